@@ -71,4 +71,38 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Found in design: self-biased inverters drew 1.9, 5.5 and 9.9 mA at ss_cold, tt and ff_hot, so gm and with it R_in moved by a factor of 2.5.
      - high
      - Each pfet gate is AC-coupled from the input and mirrored from a constant-gm reference (lna_bias), which adds one block and the port vbp to the LNA.
-     - phase bench s11_db and startup bench at every corner; this change to the architecture has not had an independent review yet
+     - phase bench s11_db and startup bench at every corner; the change was reviewed as below
+
+Review of the LNA bias change
+-----------------------------
+
+The change of R12 was reviewed by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand calculation. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - B1
+     - The 2 kohm resistor on each mixer node loads the LNA, so at ss_cold the LNA gain falls to about 2.4 dB and the conversion gain to about 7.5 dB, and R_in reaches about 79 ohm at a code of magnitude 1.
+     - medium
+     - The case assumed that the quoted R_in figures left the resistor out. They include it, and the element bench gives 11.65 dB of conversion gain at ss_cold. R_in over all fourteen codes is judged by the phase bench, whose rows are pending.
+   * - B2
+     - vbp has no decoupling, so the reference noise reaches all fifteen pfet gates in phase through the 10 kohm gate resistors. This explains the noise estimate rising from 6.96 to 7.96 dB when those resistors went from 20 to 10 kohm.
+     - medium
+     - Accepted. A decoupling cap on vbp goes in with the corner work. The noise row is met, with 1 dB of margin.
+   * - B3
+     - The core is clamped to 0 V in power-down, so at release it climbs to its operating point without the start-up circuit. The zero-current state that the start-up circuit is for is never reached by any bench.
+     - medium
+     - Accepted. A start-up case of lna_bias from its zero-current state (and from a supply ramp with pd low) is not built yet and stands in signoff/pending.
+   * - B4
+     - The corner figures quoted for the change were taken with the earlier 3 kohm core resistor.
+     - low
+     - The sign-off run re-measures every row with the 3.3 kohm resistor.
+   * - B5
+     - The plan's block table and ports do not carry lna_bias and vbp, and rf_in now sits near 0.8 V, not vdd/2.
+     - low
+     - The plan is not edited here. The circuits, the README's block diagram and this table carry the change, and every bench that holds the LNAs also holds lna_bias.

@@ -23,36 +23,36 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 Every figure below is from transistors in ngspice with the kit's models, schematic with junction areas and estimated wire loads (nothing is drawn yet). The run that made each figure is named beside it.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.033 deg | 0.0067 deg | 0.0005 deg | element bench |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 11.42 dB | 11.65 dB | 9.91 dB | element bench |
-| S11 at the four maximum-amplitude codes (595 MHz) | | -24.8 dB | -23.3 dB | -25.7 dB | element bench |
-| s11: S11 at the fourteen phase-bench codes | at most -10 dB | pending | pending | pending | phase bench, no figure (gate) |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending | phase bench, no figure (gate) |
-| phase_error_sigma | at most 1.5 deg | pending | | | phase bench, ten samples |
-| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.96 dB | | | noise bench |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 171 ns | 183 ns | not finished in 30 min | wakeup bench |
-| power: element power at LO 800 MHz | at most 20 mW | 17.59 mW | | | power bench |
-| powerdown_current (stretch) | at most 2 uA | | | 0.097 uA | powerdown bench |
-| stability: least mu, 1 MHz to 20 GHz | at least 1 | 1.077 | 1.063 | 1.099 | stability bench |
-| startup: LNA bias within 10 mV | at most 150 ns | 84 ns | 103 ns | 64 ns | startup bench |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.033 deg | 0.0067 deg | 0.0005 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 11.42 dB | 11.65 dB | 9.91 dB | element |
+| S11 at the four maximum-amplitude codes (595 MHz) | | -24.8 dB | -23.3 dB | -25.7 dB | element |
+| s11: S11 at the fourteen phase-bench codes | at most -10 dB | pending | pending | pending | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | | | phase |
+| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 8.00 dB | | | noise |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 175 ns | 183 ns | 178 ns | wakeup |
+| power: element power at LO 800 MHz | at most 20 mW | 17.04 mW | | | power |
+| powerdown_current (stretch) | at most 2 uA | | | 0.097 uA | powerdown |
+| stability: least mu, 1 MHz to 20 GHz | at least 1 | 1.075 | 1.062 | 1.098 | stability |
+| startup: LNA bias within 10 mV | at most 150 ns | 84 ns | 103 ns | 65 ns | startup |
 
-Each figure is from `signoff sim signoff/piquad.toml BENCH --corner CORNER` (with `--samples 0` for the phase bench) on the schematic. The element and phase figures are with the 14.8 pF baseband bank. The wake-up figure at tt, the power figure and the stability and start-up figures were taken with the earlier 7.2 pF bank and pfet lengths, and the wake-up run at ff_hot hit its 30 minute limit on a loaded machine. The phase bench prints no figure because its superposition check misses its gate of 0.3 degree and 0.05 dB (0.73 degree and 0.19 dB at tt), and its rows stand in signoff/pending with the figures that the records give without the gate.
+Every figure in this table is from one `signoff run signoff/piquad.toml`, the one that `.ci/run` makes, on the schematic. It ended in SIGNOFF OPEN, with the planted fault of the crossbar select lines caught. The phase bench prints no figure because its check of superposition against a direct run misses its gate of 0.3 degree and 0.05 dB (0.75 degree and 0.18 dB at tt). Its three rows stand in signoff/pending with the figures that its records give without the gate: an outer-ring RMS phase error of 2.9 to 3.8 degrees over the corners, over the 2.5 degree row, and S11 of -16.9 dB or better at every segment and corner. A scratch run with an ideal virtual ground in place of the baseband bank passes the gate, so the miss comes from the baseband voltage that the slices see through their mixers.
 
-The clock generator alone, on its own bench with fifteen mixer gates and 0.12 pF of line a phase, gives 23.1 to 23.9% duty, at least 16 ps of non-overlap (23.5 ps at ss_cold), at most 0.13 degree of I/Q timing error and 4.34 mW at LO 800 MHz at tt.
+The clock generator alone, on its own bench with fifteen mixer gates and 0.12 pF of line a phase (signoff sim at each corner), gives 23.1 to 23.9% duty, at least 16 ps of non-overlap (23.5 ps at ss_cold), at most 0.13 degree of I/Q timing error and 4.34 mW at LO 800 MHz at tt.
 
 ### Simulation time
 
-| Bench | Simulated | Wall time at tt, one thread |
+| Bench | Simulated | Wall time of one run at tt |
 |---|---|---|
-| element | 1.18 us | 24 to 29 min |
-| phase | 1.36 us | 26 to 30 min |
-| wakeup | 0.56 us | 26 min |
-| power | 0.25 us | 5.6 min |
-| stability, start-up, noise, power-down | | under 3 min each |
+| element | 1.18 us | 19 min |
+| phase | 1.36 us | 22 to 25 min (tt and the ten samples) |
+| wakeup | 0.56 us | 22 min |
+| power | 0.25 us | 4.3 min |
+| start-up, power-down, stability, noise | | under 1 min each |
 
-These are wall times of single runs while other simulations shared the machine (5 to 9 at once on 8 cores). A whole-element transient costs about 20 to 25 minutes a microsecond, against the 10 to 15 of the plan, and the wake-up bench about 45 because its time step stays near 7.5 ps with the sequencer in d_cosim. The largest cost is the phase bench, with three corners and ten mismatch samples. What would cut it: a settling time of 40 ns in place of 60 ns (about 25% of the phase bench), and finding what holds the wake-up bench's time step down.
+These are from the same sign-off run, with eight simulations at once on 8 cores. The whole-element transient costs about 16 minutes a microsecond, against 10 to 15 in the plan, and the wake-up bench about 39, because its time step stays near 7.5 ps with the sequencer in d_cosim. The spec check took 64 minutes and the whole clean-clone CI 117 minutes (7049 s). What would cut it: finding what holds the wake-up bench's time step down (it runs in the last wave alone), and a settling time of 40 ns in place of 60 ns in the phase bench, which would save about 20% of its thirteen runs, the largest cost.
 
 ## Using it
 

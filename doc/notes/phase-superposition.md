@@ -6,6 +6,7 @@ Symptom: the phase bench at tt prints no figure, because the direct run of code 
 |---|---|---|---|---|---|
 | 1 | bb_bank 7.2 pF a node (pole near 41 MHz) | 1.27 deg, 0.23 dB | 5.17 deg | 2.05 dB | -19.7 dB |
 | 2 | bb_bank 14.8 pF a node (pole near 21 MHz) | 0.73 deg, 0.19 dB | 3.75 deg | 1.54 dB | -19.6 dB |
+| 2, sign-off run | the same, with the pfet lengths of the power-down fix | 0.75 deg, 0.18 dB | 3.68 deg | 1.52 dB | -19.1 dB |
 
 Both attempts are phase bench runs at tt (signoff sim, no mismatch). With attempt 2 the other corners read 0.48 deg and 0.15 dB on the gate, 2.90 deg RMS and -16.9 dB worst S11 at ss_cold, and 0.97 deg and 0.18 dB, 3.83 deg RMS and -20.8 dB at ff_hot. The figures without the gate were computed from the same records with the bench's own measurement functions.
 
@@ -16,4 +17,6 @@ Diagnosis so far:
 - Each group's response at rotation r, recovered from its segment as D/(j^r - 1), is not j^r times its response at rotation 0. The estimate of |H[g][0]| is about 0.90 of nominal from r = 1, 1.01 from r = 2 and 1.12 from r = 3, with 2 to 9 degrees of phase, and the asymmetry is largest for the 1-slice group. A turn of +90 degrees and one of -90 degrees are therefore not alike.
 - In a model at the baseband frequency alone, a crossbar that only permutes the mixer outputs gives exactly j^r, whatever the node coupling, as long as every slice is the same for each phase. The asymmetry must then come from the LO-rate ripple on the baseband nodes (about 2 pi f_BB / f_LO, or 20%, of the swing), whose coupling does change with a turn of one group. Note also that a segment's difference D is a small difference of two large vectors, so an error of 0.5% of the whole vector is an error of 7% on the 1-slice group.
 
-Next steps, for the corner work: find which element carries the asymmetry (a scratch run with an ideal baseband virtual ground, one with a smaller mixer switch resistance, one with a longer settling time), then change the circuit. The gate stays at 0.3 degree and 0.05 dB.
+- With the bank and the baseband load replaced by ideal 0 V sources, so that the four node currents are read in place of voltages (a scratch diagnostic, four-segment version, 50 MHz offset, tt), the direct code agrees with superposition within 0.21 degree and 0.015 dB, inside the gate. The miss therefore comes from the baseband voltage swing that the slices see through their mixers, which a virtual-ground baseband would remove.
+
+Next steps, for the corner work: make the slices look more like current sources to the baseband nodes, or lower the node impedance that they see, within the specification's shared cap_mim_m3_1 bank and its 0.5 pF and 10 kohm load, and measure how the gate miss scales with the mixer path resistance. The gate stays at 0.3 degree and 0.05 dB.
