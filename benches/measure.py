@@ -31,6 +31,11 @@ def run_folder(argv):
     return folder
 
 
+def note(text):
+    """A remark on the figures that a script prints, such as one it holds back."""
+    print("%s: note: %s" % (os.path.basename(sys.argv[0]), text), file=sys.stderr)
+
+
 def main(measure, argv=None):
     """Run measure(folder) and print its figures, or fail with no figure at all."""
     argv = sys.argv if argv is None else argv
@@ -168,7 +173,7 @@ class Record:
         return v_i + 1j * v_q
 
 
-# Integration over a window
+# Windows of a record
 
 def _coverage(t, t0, t1, where):
     if not t1 > t0:
@@ -204,26 +209,6 @@ def mean(t, y, t0, t1, where="record"):
     return integral(t, y, t0, t1, where) / (t1 - t0)
 
 
-def _phasor(t, x, f, t0, span, where):
-    times, values = window_samples(t, x, t0, t0 + span, where)
-    if f != 0:
-        coarsest = np.max(np.diff(times))
-        if coarsest > 0.125 / abs(f):
-            raise MeasureError("%s: time step of %.3g s in the window at %.4g s is too coarse for %.6g Hz"
-                               % (where, coarsest, t0, f))
-    return trapezoid(times, values * np.exp(-2j * np.pi * f * times)) / span
-
-
-def phasor_complex(t, v, f, t0, span, where="record"):
-    """(1/T) integral of v(t) exp(-j 2 pi f t) over [t0, t0 + T], absolute time."""
-    return _phasor(t, v, f, t0, span, where)
-
-
-def phasor_real(t, x, f, t0, span, where="record"):
-    """(2/T) integral of x(t) exp(-j 2 pi f t): the phasor of a real signal."""
-    return 2 * _phasor(t, x, f, t0, span, where)
-
-
 def check_whole_periods(span, tones, where):
     for name, frequency in tones:
         cycles = abs(frequency) * span
@@ -232,25 +217,107 @@ def check_whole_periods(span, tones, where):
                                % (where, span, cycles, name, frequency))
 
 
+# Tone fits
+
+def boxcar_response(frequency, period):
+    """Response at frequency of the mean over the preceding period, as running_mean takes it."""
+    x = 2j * np.pi * frequency * period
+    return 1.0 if x == 0 else (1 - np.exp(-x)) / x
+
+
+def fit_tones(t, y, frequencies, t0, span, where="record", smooth=None):
+    """Least-squares phasors of y on [t0, t0 + span], one for each frequency, in absolute time.
+
+    A complex y is fitted by the sum of X_k exp(j 2 pi f_k t), with frequencies of either sign.
+    A real y is fitted by the sum of Re(X_k exp(j 2 pi f_k t)), with f_k >= 0; the DC term is real.
+    With smooth, y is first averaged over that period (an LO period), which takes out every
+    harmonic of it, and the basis carries the same average, so the phasors are those of y."""
+    frequencies = [float(f) for f in frequencies]
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError("%s: a tone fit was given the same frequency twice" % where)
+    complex_signal = np.iscomplexobj(y)
+    if not complex_signal and min(frequencies) < 0:
+        raise MeasureError("%s: a real signal is fitted at positive frequencies only" % where)
+    times, values = window_samples(t, y, t0, t0 + span, where)
+    coarsest = np.max(np.diff(times))
+    if smooth is not None:
+        if span < 2 * smooth:
+            raise MeasureError("%s: the %g s window is shorter than two smoothing periods" % (where, span))
+        if coarsest > smooth / 8:
+            raise MeasureError("%s: time step of %.3g s in the window at %.4g s is too coarse to average "
+                               "over %.3g s" % (where, coarsest, t0, smooth))
+        times, values = running_mean(times, values, smooth)
+    highest = max(abs(f) for f in frequencies)
+    if highest > 0 and coarsest > 0.125 / highest:
+        raise MeasureError("%s: time step of %.3g s in the window at %.4g s is too coarse for %.6g Hz"
+                           % (where, coarsest, t0, highest))
+
+    # Columns in time from the window start, for a well-scaled system
+    local = times - t0
+    columns, labels = [], []
+    for k, f in enumerate(frequencies):
+        gain = 1.0 if smooth is None else boxcar_response(f, smooth)
+        wave = gain * np.exp(2j * np.pi * f * local)
+        if complex_signal:
+            columns.append(wave)
+            labels.append((k, 1.0))
+        elif f == 0:
+            columns.append(np.real(wave))
+            labels.append((k, 1.0))
+        else:
+            columns += [np.real(wave), -np.imag(wave)]
+            labels += [(k, 1.0), (k, 1j)]
+    basis = np.column_stack(columns)
+
+    # Trapezoid weights, so that the fit stands for the integral over the window
+    steps = np.diff(times)
+    weights = np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2
+    root = np.sqrt(weights / np.sum(weights))[:, None]
+    scaled = basis * root
+    singular = np.linalg.svd(scaled, compute_uv=False)
+    if singular[-1] < 1e-3 * singular[0]:
+        raise MeasureError("%s: the tones %s cannot be told apart in the %g s window at %g s"
+                           % (where, ", ".join("%.6g Hz" % f for f in frequencies), span, t0))
+    solution = np.linalg.lstsq(scaled, values * root[:, 0], rcond=None)[0]
+
+    phasors = np.zeros(len(frequencies), dtype=complex)
+    for (k, unit), value in zip(labels, solution):
+        phasors[k] += unit * value
+    return phasors * np.exp(-2j * np.pi * np.array(frequencies) * t0)
+
+
 # Gain, match and angles
 
-def conversion_gain(record, f_lo, f_rf, t0, span):
-    t = record.scale
-    where = record.path
-    baseband = phasor_complex(t, record.baseband(), f_lo - f_rf, t0, span, where)
-    rf = phasor_real(t, record.column("rf_in"), f_rf, t0, span, where)
-    if rf == 0:
-        raise MeasureError("%s: no RF tone at %g Hz in the window at %g s" % (where, f_rf, t0))
-    return baseband / rf
+def baseband_phasor(record, f_lo, f_bb, t0, span):
+    """Phasor of v(t) at +f_bb over whole LO periods, fitted together with its image and DC."""
+    check_whole_periods(span, [("the LO", f_lo)], record.path)
+    tones = [f_bb, -f_bb, 0.0]
+    return fit_tones(record.scale, record.baseband(), tones, t0, span, record.path, smooth=1 / f_lo)[0]
 
 
-def s11(record, frequency, t0, span, reference=50.0):
-    t = record.scale
-    where = record.path
-    voltage = phasor_real(t, record.column("rf_in"), frequency, t0, span, where)
-    current = phasor_real(t, record.column("i_port"), frequency, t0, span, where)
-    if current == 0:
-        raise MeasureError("%s: no port current at %g Hz in the window at %g s" % (where, frequency, t0))
+def emf_phasor(record, frequency, t0, span, others=()):
+    """Phasor of the source EMF, the voltage of the port's ideal source behind its 50 ohm."""
+    tones = [frequency] + list(others) + [0.0]
+    return fit_tones(record.scale, record.column("emf"), tones, t0, span, record.path)[0]
+
+
+def conversion_gain(record, f_lo, f_rf, t0, span, others=()):
+    """Baseband phasor at f_lo - f_rf over half the source EMF, the voltage a matched load gets.
+
+    others are the source's other tones, fitted alongside."""
+    emf = emf_phasor(record, f_rf, t0, span, others)
+    if abs(emf) == 0:
+        raise MeasureError("%s: no source EMF at %g Hz in the window at %g s" % (record.path, f_rf, t0))
+    return baseband_phasor(record, f_lo, f_lo - f_rf, t0, span) / (emf / 2)
+
+
+def s11(record, frequency, t0, span, others=(), reference=50.0):
+    """Reflection at frequency of rf_in against the reference, with the other tones fitted alongside."""
+    tones = [frequency] + list(others) + [0.0]
+    voltage = fit_tones(record.scale, record.column("rf_in"), tones, t0, span, record.path)[0]
+    current = fit_tones(record.scale, record.column("i_port"), tones, t0, span, record.path)[0]
+    if abs(current) == 0:
+        raise MeasureError("%s: no port current at %g Hz in the window at %g s" % (record.path, frequency, t0))
     impedance = voltage / current
     return (impedance - reference) / (impedance + reference)
 
@@ -313,8 +380,13 @@ def constellation_errors(codes, values):
     return rms_phase, rms_gain
 
 
+def superposition_codes():
+    """The thirteen codes that superposition reads: all groups at 0, then each group alone at 1, 2 and 3."""
+    return [0] + [rotation << (2 * group) for group in range(4) for rotation in (1, 2, 3)]
+
+
 def superposition(segments):
-    """Every code's gain from the thirteen segment gains (all at 0, then each group at 1, 2, 3)."""
+    """Every code's gain from the gains of the thirteen superposition codes, in that order."""
     if len(segments) != 13:
         raise MeasureError("superposition needs 13 segments, got %d" % len(segments))
     base = segments[0]

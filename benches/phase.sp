@@ -4,94 +4,50 @@ Piquad phase: fourteen code segments for superposition, S11 at every segment
 .include $ROOT/circuits/element.sp
 
 * stimulus
-.param flo=600e6 fphase=550e6 fmatch=600e6 prf_dbm=-30
-.param tpd=5n trun=25n tseg0=100n tseg=90n topen=10n tsettle=60n twindow=20n tedge=100p
+* The phase tone sits 10 MHz below the LO, inside the baseband passband, and each window of
+* whole LO periods holds a fifth of its baseband period; the post script fits the tone, its
+* image and DC. The match tone at 600 MHz comes out at DC.
+.param flo=600e6 fphase=590e6 fmatch=600e6 prf_dbm=-30
+.param tpd=5n trun=25n tclk=0 tseg0=100n topen=2n tsettle=60n twindow=20n tedge=100p
+.param tseg={topen+tsettle+twindow}
 .func tsg(s) {tseg0 + s*tseg}
 .param tstop={tsg(14)}
 
-* supplies
-vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
-
-* RF port: 50 ohm and the pad's DC block
-vphase src tone2 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fphase})
+* two tones in series, each -30 dBm available from the port
+vphase emf tone2 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fphase})
 vmatch tone2 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fmatch})
-rsrc src port 50
-xdcblock port rf_pad sky130_fd_pr__cap_mim_m3_1 w=173 l=173
-vport rf_pad rf_in dc 0
 
-* bench clock at twice the LO, 50 ohm, 30 ps edges
-vclkp clkp_src 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 30p 30p {0.25/flo-30p} {0.5/flo})
-vclkn clkn_src 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 30p 30p {0.25/flo-30p} {0.5/flo})
-rclkp clkp_src clk_p 50
-rclkn clkn_src clk_n 50
-
-* control lines through kit inverters
-vpd npd 0 pwl(0 0 {tpd} 0 {tpd+tedge} {vdd})
-xpd npd 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
-vrun nrun 0 pwl(0 {vdd} {trun} {vdd} {trun+tedge} 0)
-xrun nrun 0 0 vddc vddc lo_run sky130_fd_sc_hd__inv_2
-xsync clk_p clk_n lo_run lo_sync vddc 0 lo_sync
-.include $ROOT/benches/phase_sel.inc
-
-* element
-xdut rf_in clk_p clk_n pd lo_sync sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 bb_ip bb_qp bb_in bb_qn vdd 0 element
-
-* baseband amplifier load
-cbb0 bb_ip 0 0.5p
-cbb1 bb_qp 0 0.5p
-cbb2 bb_in 0 0.5p
-cbb3 bb_qn 0 0.5p
-rbbi bb_ip bb_in 10k
-rbbq bb_qp bb_qn 10k
+.include $ROOT/benches/element_port.inc
+.include $ROOT/benches/element_control.inc
 
 .csparam flo = {flo}
 .csparam fphase = {fphase}
 .csparam fmatch = {fmatch}
 .csparam twindow = {twindow}
-.csparam direct_code = {direct_code}
+.csparam tstart = {tseg0+topen+tsettle}
+.csparam tseg = {tseg}
 .csparam tstop = {tstop}
-.csparam window_0 = {tsg(0)+topen+tsettle}
-.csparam window_1 = {tsg(1)+topen+tsettle}
-.csparam window_2 = {tsg(2)+topen+tsettle}
-.csparam window_3 = {tsg(3)+topen+tsettle}
-.csparam window_4 = {tsg(4)+topen+tsettle}
-.csparam window_5 = {tsg(5)+topen+tsettle}
-.csparam window_6 = {tsg(6)+topen+tsettle}
-.csparam window_7 = {tsg(7)+topen+tsettle}
-.csparam window_8 = {tsg(8)+topen+tsettle}
-.csparam window_9 = {tsg(9)+topen+tsettle}
-.csparam window_10 = {tsg(10)+topen+tsettle}
-.csparam window_11 = {tsg(11)+topen+tsettle}
-.csparam window_12 = {tsg(12)+topen+tsettle}
-.csparam window_13 = {tsg(13)+topen+tsettle}
 
 .control
-save bb_ip bb_qp bb_in bb_qn rf_in vport#branch
+save bb_ip bb_qp bb_in bb_qn rf_in emf vport#branch
 tran 20p $&tstop 0 20p
 let i_port = i(vport)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata phase.dat bb_ip bb_qp bb_in bb_qn rf_in i_port
+wrdata phase.dat bb_ip bb_qp bb_in bb_qn rf_in emf i_port
 echo "f_lo $&flo" > phase.params
 echo "f_phase $&fphase" >> phase.params
 echo "f_match $&fmatch" >> phase.params
 echo "t_window $&twindow" >> phase.params
-echo "direct_code $&direct_code" >> phase.params
-echo "window_0 $&window_0" >> phase.params
-echo "window_1 $&window_1" >> phase.params
-echo "window_2 $&window_2" >> phase.params
-echo "window_3 $&window_3" >> phase.params
-echo "window_4 $&window_4" >> phase.params
-echo "window_5 $&window_5" >> phase.params
-echo "window_6 $&window_6" >> phase.params
-echo "window_7 $&window_7" >> phase.params
-echo "window_8 $&window_8" >> phase.params
-echo "window_9 $&window_9" >> phase.params
-echo "window_10 $&window_10" >> phase.params
-echo "window_11 $&window_11" >> phase.params
-echo "window_12 $&window_12" >> phase.params
-echo "window_13 $&window_13" >> phase.params
+let s = 0
+while s < 14
+  let start = tstart + s*tseg
+  echo "window_$&s $&start" >> phase.params
+  let s = s + 1
+end
 .endc
+
+* Select schedule, and the code of each segment appended to phase.params after the run
+.include $ROOT/benches/phase_sel.inc
 .end

@@ -16,11 +16,11 @@ def figures(folder):
     f_rf = params.number("f_rf", positive=True)
     span = params.number("t_window", positive=True)
     starts = [params.number("window_%d" % k) for k in range(4)]
-    measure.check_whole_periods(span, [("the LO", f_lo), ("the RF tone", f_rf),
-                                       ("the baseband tone", f_lo - f_rf)], params.path)
+    measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
 
+    # The LO's own kick at rf_in is fitted alongside the tone
     gains = [measure.conversion_gain(record, f_lo, f_rf, t0, span) for t0 in starts]
-    reflections = [measure.s11(record, f_rf, t0, span) for t0 in starts]
+    reflections = [measure.s11(record, f_rf, t0, span, others=[f_lo]) for t0 in starts]
     errors = measure.rotation_errors(gains)
 
     result = [("rotation_error_deg", float(np.max(np.abs(errors))))]

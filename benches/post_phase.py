@@ -22,29 +22,33 @@ def figures(folder):
     f_match = params.number("f_match", positive=True)
     span = params.number("t_window", positive=True)
     starts = [params.number("window_%d" % s) for s in range(SEGMENTS)]
-    direct_code = params.integer("direct_code", 0, 255)
-    measure.check_whole_periods(span, [("the LO", f_lo), ("the phase tone", f_phase),
-                                       ("the match tone", f_match),
-                                       ("the baseband tone", f_lo - f_phase)], params.path)
+    codes = [params.integer("code_%d" % s, 0, 255) for s in range(SEGMENTS)]
+    if sorted(codes[:13]) != sorted(measure.superposition_codes()):
+        raise measure.MeasureError("%s: segments 0 to 12 must hold the thirteen superposition codes, got %s"
+                                   % (params.path, " ".join("%#04x" % c for c in codes[:13])))
+    direct_code = codes[13]
+    measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
 
-    gains = [measure.conversion_gain(record, f_lo, f_phase, t0, span) for t0 in starts]
-    reflections = [measure.s11(record, f_match, t0, span) for t0 in starts]
-    codes = measure.superposition(gains[:13])
-    rms_phase, rms_gain = measure.constellation_errors(range(256), codes)
+    gains = [measure.conversion_gain(record, f_lo, f_phase, t0, span, others=[f_match]) for t0 in starts]
+    reflections = [measure.s11(record, f_match, t0, span, others=[f_phase]) for t0 in starts]
+    by_code = dict(zip(codes[:13], gains[:13]))
+    constellation = measure.superposition([by_code[c] for c in measure.superposition_codes()])
 
     # Direct code against superposition
-    ratio = gains[13] / codes[direct_code]
+    ratio = gains[13] / constellation[direct_code]
     phase_deg = float(measure.wrap_deg(math.degrees(np.angle(ratio))))
     gain_db = measure.db20(ratio)
-    if abs(phase_deg) > PHASE_GATE_DEG or abs(gain_db) > GAIN_GATE_DB:
-        raise measure.MeasureError(
-            "code %d run directly differs from superposition by %.3f deg and %.4f dB "
-            "(allowed %.2f deg and %.2f dB)" % (direct_code, phase_deg, gain_db, PHASE_GATE_DEG, GAIN_GATE_DB))
-
-    result = [("rms_error_deg", rms_phase), ("rms_gain_error_db", rms_gain),
-              ("superposition_phase_deg", phase_deg), ("superposition_gain_db", gain_db)]
+    result = [("superposition_phase_deg", phase_deg), ("superposition_gain_db", gain_db)]
     result += [("s11_db", measure.db20(s)) for s in reflections]
-    return result
+
+    # The constellation figures stand only on a superposition that the direct code confirms
+    if abs(phase_deg) > PHASE_GATE_DEG or abs(gain_db) > GAIN_GATE_DB:
+        measure.note("code %#04x run directly differs from superposition by %.3f deg and %.4f dB "
+                     "(gate %.2f deg and %.2f dB), so rms_error_deg and rms_gain_error_db are not printed"
+                     % (direct_code, phase_deg, gain_db, PHASE_GATE_DEG, GAIN_GATE_DB))
+        return result
+    rms_phase, rms_gain = measure.constellation_errors(range(256), constellation)
+    return result + [("rms_error_deg", rms_phase), ("rms_gain_error_db", rms_gain)]
 
 
 if __name__ == "__main__":

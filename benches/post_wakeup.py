@@ -11,6 +11,11 @@ import measure
 LO_PERIODS = 4
 MIN_FINAL_V = 1e-4
 
+# The record must show the vector settled: over its last 100 ns the mean moves less than this
+FINAL_SPAN = 100e-9
+FINAL_DB = 0.1
+FINAL_DEG = 0.5
+
 
 def figures(folder):
     params = measure.Params(os.path.join(folder, "wakeup.params"))
@@ -33,6 +38,15 @@ def figures(folder):
     if abs(final) < MIN_FINAL_V:
         raise measure.MeasureError("%s: final vector of %.3g V is below %g V, no signal"
                                    % (record.path, abs(final), MIN_FINAL_V))
+    last = times >= times[-1] - FINAL_SPAN
+    if times[-1] - times[0] < FINAL_SPAN:
+        raise measure.MeasureError("%s: the running mean is shorter than %g s" % (record.path, FINAL_SPAN))
+    drift_db = np.max(np.abs(20 * np.log10(np.abs(vector[last]) / abs(final))))
+    drift_deg = np.max(np.abs(np.degrees(np.angle(vector[last] / final))))
+    if drift_db >= FINAL_DB or drift_deg >= FINAL_DEG:
+        raise measure.MeasureError("%s: over the last %g s the vector moves by %.3g dB and %.3g deg (limits %g dB "
+                                   "and %g deg), so the record does not show its final value"
+                                   % (record.path, FINAL_SPAN, drift_db, drift_deg, FINAL_DB, FINAL_DEG))
     band = (1 - 10 ** (-1 / 20)) * abs(final)
     settled = measure.last_outside(times, np.abs(vector - final), band)
     if settled is None or settled <= t_release:

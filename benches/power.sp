@@ -5,30 +5,16 @@ Piquad power: element awake at LO 800 MHz, maximum-amplitude code
 
 * stimulus
 .param flo=800e6 frf=795e6 prf_dbm=-30
-.param tpd=5n trun=25n tclose=60n tstart=150n periods=80 tedge=100p
+.param tpd=5n trun=25n tclk=0 tclose=60n tstart=150n periods=80 tedge=100p
 .param tstop={tstart + periods/flo + 1n}
 
-* supplies
-vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
+* tone, -30 dBm available from the port
+vrf emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
 
-* RF port: 50 ohm and the pad's DC block
-vrf src 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
-rsrc src port 50
-xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+.include $ROOT/benches/element_port.inc
+.include $ROOT/benches/element_control.inc
 
-* bench clock at twice the LO, 50 ohm, 30 ps edges
-vclkp clkp_src 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 30p 30p {0.25/flo-30p} {0.5/flo})
-vclkn clkn_src 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 30p 30p {0.25/flo-30p} {0.5/flo})
-rclkp clkp_src clk_p 50
-rclkn clkn_src clk_n 50
-
-* control lines through kit inverters
-vpd npd 0 pwl(0 0 {tpd} 0 {tpd+tedge} {vdd})
-xpd npd 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
-vrun nrun 0 pwl(0 {vdd} {trun} {vdd} {trun+tedge} 0)
-xrun nrun 0 0 vddc vddc lo_run sky130_fd_sc_hd__inv_2
-xsync clk_p clk_n lo_run lo_sync vddc 0 lo_sync
+* crossbar selects
 vclose nclose 0 pwl(0 {vdd} {tclose} {vdd} {tclose+tedge} 0)
 vopen nopen 0 {vdd}
 xsel0 nclose 0 0 vddc vddc sel0 sky130_fd_sc_hd__inv_2
@@ -48,17 +34,6 @@ xsel13 nopen 0 0 vddc vddc sel13 sky130_fd_sc_hd__inv_2
 xsel14 nopen 0 0 vddc vddc sel14 sky130_fd_sc_hd__inv_2
 xsel15 nopen 0 0 vddc vddc sel15 sky130_fd_sc_hd__inv_2
 
-* element
-xdut rf_in clk_p clk_n pd lo_sync sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 bb_ip bb_qp bb_in bb_qn vdd 0 element
-
-* baseband amplifier load
-cbb0 bb_ip 0 0.5p
-cbb1 bb_qp 0 0.5p
-cbb2 bb_in 0 0.5p
-cbb3 bb_qn 0 0.5p
-rbbi bb_ip bb_in 10k
-rbbq bb_qp bb_qn 10k
-
 .csparam flo = {flo}
 .csparam vsupply = {vdd}
 .csparam tstart = {tstart}
@@ -66,9 +41,10 @@ rbbq bb_qp bb_qn 10k
 .csparam tstop = {tstop}
 
 .control
-save vdd#branch
+save vdd#branch vsync#branch
 tran 20p $&tstop 0 20p
-let i_supply = -i(vdd)
+* the element's supply and a quarter of lo_sync's
+let i_supply = -i(vdd) - 0.25*i(vsync)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -4,30 +4,19 @@ Piquad power-down: pd high, lo_sync low, bench clock stopped
 .include $ROOT/circuits/element.sp
 
 * stimulus
-.param flo=800e6 tstart=100n periods=80
+.param flo=800e6 tstart=100n periods=80 tedge=100p
+* pd is never released and the bench clock never starts
+.param tpd=1 trun=1 tclk=1
 .param tstop={tstart + periods/flo + 1n}
 
-* supplies
-vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
+* RF port quiet
+vrf emf 0 dc 0
 
-* RF port, quiet
-vrf src 0 dc 0
-rsrc src port 50
-xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+.include $ROOT/benches/element_port.inc
+.include $ROOT/benches/element_control.inc
 
-* stopped bench clock, 50 ohm
-vclkp clkp_src 0 {vdd/2-0.3}
-vclkn clkn_src 0 {vdd/2+0.3}
-rclkp clkp_src clk_p 50
-rclkn clkn_src clk_n 50
-
-* control lines through kit inverters
-vasleep nasleep 0 0
+* crossbar selects
 vquiet nquiet 0 {vdd}
-xpd nasleep 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
-xrun nquiet 0 0 vddc vddc lo_run sky130_fd_sc_hd__inv_2
-xsync clk_p clk_n lo_run lo_sync vddc 0 lo_sync
 xsel0 nquiet 0 0 vddc vddc sel0 sky130_fd_sc_hd__inv_2
 xsel1 nquiet 0 0 vddc vddc sel1 sky130_fd_sc_hd__inv_2
 xsel2 nquiet 0 0 vddc vddc sel2 sky130_fd_sc_hd__inv_2
@@ -45,17 +34,6 @@ xsel13 nquiet 0 0 vddc vddc sel13 sky130_fd_sc_hd__inv_2
 xsel14 nquiet 0 0 vddc vddc sel14 sky130_fd_sc_hd__inv_2
 xsel15 nquiet 0 0 vddc vddc sel15 sky130_fd_sc_hd__inv_2
 
-* element
-xdut rf_in clk_p clk_n pd lo_sync sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 bb_ip bb_qp bb_in bb_qn vdd 0 element
-
-* baseband amplifier load
-cbb0 bb_ip 0 0.5p
-cbb1 bb_qp 0 0.5p
-cbb2 bb_in 0 0.5p
-cbb3 bb_qn 0 0.5p
-rbbi bb_ip bb_in 10k
-rbbq bb_qp bb_qn 10k
-
 .csparam flo = {flo}
 .csparam vsupply = {vdd}
 .csparam tstart = {tstart}
@@ -63,9 +41,10 @@ rbbq bb_qp bb_qn 10k
 .csparam tstop = {tstop}
 
 .control
-save vdd#branch
+save vdd#branch vsync#branch
 tran 100p $&tstop
-let i_supply = -i(vdd)
+* the element's supply and a quarter of lo_sync's
+let i_supply = -i(vdd) - 0.25*i(vsync)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -1,26 +1,16 @@
-Piquad wake-up: element with the sequencer in d_cosim, tone at the LO frequency
+Piquad wake-up: element with the chip sequencer in d_cosim, tone at the LO frequency
 .include $ROOT/circuits/slice.sp
 .include $ROOT/circuits/slice_array.sp
 .include $ROOT/circuits/element.sp
 
 * stimulus
 .param flo=600e6 frf=600e6 prf_dbm=-30
-.param treset=22n twake=61n tstop=560n settle_min=150n
+.param tclk=0 treset=22n twake=61n tstop=440n settle_min=150n
 
-* supplies
-vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
+* tone at the LO, -30 dBm available from the port
+vrf emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
 
-* RF port: 50 ohm and the pad's DC block
-vrf src 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
-rsrc src port 50
-xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173
-
-* bench clock at twice the LO, 50 ohm, 30 ps edges
-vclkp clkp_src 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 30p 30p {0.25/flo-30p} {0.5/flo})
-vclkn clkn_src 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 30p 30p {0.25/flo-30p} {0.5/flo})
-rclkp clkp_src clk_p 50
-rclkn clkn_src clk_n 50
+.include $ROOT/benches/element_port.inc
 
 * control clock, reset and wake
 * The control clock starts at time zero because d_cosim holds its outputs at 0 until the
@@ -29,18 +19,26 @@ vclk clk 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 vrst rst_n 0 pwl(0 0 {treset} 0 {treset+0.1n} {vdd})
 vwake wake 0 pwl(0 0 {twake} 0 {twake+0.1n} {vdd})
 
-* sequencer, code 0x00 and hold 12
-ain [clk rst_n wake 0 0 0 0 0 0 0 0 0 vddc vddc 0 0]
-+ [d_clk d_rst_n d_wake d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_hold4 d_hold3 d_hold2 d_hold1 d_hold0] to_digital
+* chip sequencer: element 0 at code 0x00, the others at 0x1b, 0x72 and 0xe4, hold 12
+* Their select lines stay in the digital domain, unconnected.
+ain [clk rst_n wake 0 vddc] [d_clk d_rst_n d_wake d_low d_high] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 * Icarus takes the ports in declaration order, inputs then outputs, each bus MSB first.
-actrl [d_clk d_rst_n d_wake d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_hold4 d_hold3 d_hold2 d_hold1 d_hold0]
-+ [d_pd d_lo_run d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready] piquad_ctrl_model
+actrl [d_clk d_rst_n d_wake d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
++ d_high d_high d_low d_high d_high d_low d_high d_high d_high d_low d_low d_high d_low d_high
++ d_high d_high d_low d_low d_high d_low d_low d_low d_high d_high d_low d_low]
++ [d_pd d_lo_run d_sel0_15 d_sel0_14 d_sel0_13 d_sel0_12 d_sel0_11 d_sel0_10 d_sel0_9 d_sel0_8
++ d_sel0_7 d_sel0_6 d_sel0_5 d_sel0_4 d_sel0_3 d_sel0_2 d_sel0_1 d_sel0_0 d_sel1_15 d_sel1_14
++ d_sel1_13 d_sel1_12 d_sel1_11 d_sel1_10 d_sel1_9 d_sel1_8 d_sel1_7 d_sel1_6 d_sel1_5 d_sel1_4
++ d_sel1_3 d_sel1_2 d_sel1_1 d_sel1_0 d_sel2_15 d_sel2_14 d_sel2_13 d_sel2_12 d_sel2_11 d_sel2_10
++ d_sel2_9 d_sel2_8 d_sel2_7 d_sel2_6 d_sel2_5 d_sel2_4 d_sel2_3 d_sel2_2 d_sel2_1 d_sel2_0
++ d_sel3_15 d_sel3_14 d_sel3_13 d_sel3_12 d_sel3_11 d_sel3_10 d_sel3_9 d_sel3_8 d_sel3_7 d_sel3_6
++ d_sel3_5 d_sel3_4 d_sel3_3 d_sel3_2 d_sel3_1 d_sel3_0 d_ready] piquad_ctrl_model
 .model piquad_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/piquad_ctrl.vvp"] delay=1p
-aout [d_pd d_lo_run d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
-+ [pd_dac lo_run_dac sel_dac15 sel_dac14 sel_dac13 sel_dac12 sel_dac11 sel_dac10 sel_dac9 sel_dac8 sel_dac7 sel_dac6 sel_dac5 sel_dac4 sel_dac3 sel_dac2 sel_dac1 sel_dac0] to_analog
+aout [d_pd d_lo_run d_sel0_15 d_sel0_14 d_sel0_13 d_sel0_12 d_sel0_11 d_sel0_10 d_sel0_9 d_sel0_8
++ d_sel0_7 d_sel0_6 d_sel0_5 d_sel0_4 d_sel0_3 d_sel0_2 d_sel0_1 d_sel0_0]
++ [pd_dac lo_run_dac sel_dac15 sel_dac14 sel_dac13 sel_dac12 sel_dac11 sel_dac10 sel_dac9 sel_dac8
++ sel_dac7 sel_dac6 sel_dac5 sel_dac4 sel_dac3 sel_dac2 sel_dac1 sel_dac0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * two kit inverters on every control line
@@ -67,20 +65,6 @@ xsel13 sel_dac13 sel13 vddc 0 ctrl_drive
 xsel14 sel_dac14 sel14 vddc 0 ctrl_drive
 xsel15 sel_dac15 sel15 vddc 0 ctrl_drive
 
-* chip-level LO start retiming
-xsync clk_p clk_n lo_run lo_sync vddc 0 lo_sync
-
-* element
-xdut rf_in clk_p clk_n pd lo_sync sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 bb_ip bb_qp bb_in bb_qn vdd 0 element
-
-* baseband amplifier load
-cbb0 bb_ip 0 0.5p
-cbb1 bb_qp 0 0.5p
-cbb2 bb_in 0 0.5p
-cbb3 bb_qn 0 0.5p
-rbbi bb_ip bb_in 10k
-rbbq bb_qp bb_qn 10k
-
 .csparam flo = {flo}
 .csparam vsupply = {vdd}
 .csparam tstop = {tstop}
@@ -88,6 +72,9 @@ rbbq bb_qp bb_qn 10k
 
 .control
 save bb_ip bb_qp bb_in bb_qn pd
+* ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which roughly
+* doubles the time points of the whole element. Keep the value of the other benches.
+set xtrtol=7
 tran 20p $&tstop 0 20p
 set wr_singlescale
 set wr_vecnames

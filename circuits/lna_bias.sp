@@ -25,6 +25,10 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=9 $ 3.3 kohm, 0.4 mA a slice at t
 xn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight times the core current, 0.2 mA
 xp3 vbp vbp vd3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the LNA pfet, 1 kohm on the gate line
 
+* RF bypass of the gate line
+* Without it the reference's own noise reaches the fifteen pfet gates in phase.
+xcbyp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, 90 ohm at 600 MHz against about 400 ohm of diode
+
 * start-up
 xsh sth pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsp st vbn sth vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, low trip point

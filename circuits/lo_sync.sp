@@ -1,61 +1,91 @@
 * Chip-level retiming of lo_run onto the bench clock
 
+* Every pfet is drawn at 0.18 um or longer. At 0.15 um the kit's pfet leaks
+* about 44 nA/um at ff_hot, as in clock_gen.
+
+* The rising lo_sync edge must reach every clock_gen about 0.3 ns before its
+* capture edge at ss_cold, one bench period after the launch here, so this
+* block is drawn faster than clock_gen: a larger receiver, latches at twice
+* the clock_gen flop size and an output path that avoids the slow pfet stacks.
+
 * Flop latch: one clocked inverter for each rail, long weak keepers
-.subckt lo_sync_latch en enb d db q qb vdd vss
-xpq2 pq2 db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the nfet for even edges
-xpq3 q enb pq2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnq3 q en nq2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnq2 nq2 db vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpqb2 pqb2 d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpqb3 qb enb pqb2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnqb3 qb en nqb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnqb2 nqb2 d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.subckt lo_sync_latch en enb d db q qb rst vdd vss
+xpq2 pq2 db vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet for even edges
+xpq3 q enb pq2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnq3 q en nq2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnq2 nq2 db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpqb2 pqb2 d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpqb3 qb enb pqb2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnqb3 qb en nqb2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnqb2 nqb2 d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpkq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against the stack
 xnkq q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpkqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnkqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrst q rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only against the keeper, the latch is opaque in reset
 .ends lo_sync_latch
 
-* Rising-edge flop
-.subckt lo_sync_flop ck ckb d db q qb vdd vss
-xmaster ckb ck d db m mb vdd vss lo_sync_latch
-xslave ck ckb m mb q qb vdd vss lo_sync_latch
+* Rising-edge flop. In power-down the clock rests low, so the master is
+* transparent then and only the slave is reset.
+.subckt lo_sync_flop ck ckb d db q qb rst vdd vss
+xmaster ckb ck d db m mb vss vdd vss lo_sync_latch
+xslave ck ckb m mb q qb rst vdd vss lo_sync_latch
 .ends lo_sync_flop
 
-.subckt lo_sync clk_p clk_n lo_run lo_sync vdd vss
+.subckt lo_sync clk_p clk_n lo_run pd lo_sync vdd vss
+
+* Power-down control
+xppdb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpdb pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Receiver, clk_p side
-* The same AC-coupled self-biased inverters as in clock_gen, without power-down.
-xcp clk_p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF against a few fF of gate
-xrp gp ap vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 56 kohm, 7 ns with the coupling cap
-xpap ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ self-biased at its trip point
-xnap ap gp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbp bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpckb ckb bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnckb ckb bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The self-biased receiver of clock_gen at three times its size, with its
+* supply cut the same way. In power-down ap is held high and an low, so ck
+* rests low and ckb high, and no inverter sits at its trip point when the
+* bench clock stops.
+xcp clk_p gp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF against 30 fF of gate
+xrp gp ap vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kohm, 7 ns with the coupling cap as in clock_gen
+xphp hp pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice the inverter it cuts
+xpap ap gp hp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ self-biased at its trip point
+xnap ap gp fp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnfp fp pdb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpoffp ap pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a static node only
+xnbalp ap vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xnoffn on the other side
+xpbp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbp bp ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpckb ckb bp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnckb ckb bp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Receiver, clk_n side
-xcn clk_n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF against a few fF of gate
-xrn gn an vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 56 kohm, 7 ns with the coupling cap
-xpan an gn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnan an gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbn bn an vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbn bn an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpck ck bn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four flop latches
-xnck ck bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn clk_n gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF against 30 fF of gate
+xrn gn an vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kohm, 7 ns with the coupling cap
+xphn hn pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpan an gn hn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnan an gn fn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnfn fn pdb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnoffn an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbaln an vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xpoffp on the other side
+xpbn bn an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbn bn an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpck ck bn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four flop latches, about 60 fF
+xnck ck bn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Two-flop synchroniser
 * lo_run is asynchronous, so the first flop may go metastable. Its master
 * then has half a bench period and the second flop a whole one to resolve.
-xprunb runb lo_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Both slaves are reset in power-down, so lo_sync leaves it low.
+xprunb runb lo_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnrunb runb lo_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst ck ckb lo_run runb first firstb vdd vss lo_sync_flop
-xsecond ck ckb first firstb second secondb vdd vss lo_sync_flop
+xfirst ck ckb lo_run runb first firstb pd vdd vss lo_sync_flop
+xsecond ck ckb first firstb second secondb pd vdd vss lo_sync_flop
 
 * Output driver
-xpout1 out1 second vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of four into the output stage
-xnout1 out1 second vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpout2 lo_sync out1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 0.3 pF of line to the four elements
-xnout2 lo_sync out1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Taken from secondb, which falls through the slave's nfet stack when lo_run
+* rises, so that no latch pfet stack is in the rising lo_sync path.
+xpout1 out1 secondb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ light load on the latch
+xnout1 out1 secondb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout2 out2 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ fanout of three between stages
+xnout2 out2 out1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpout3 lo_sync out2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ about 0.3 pF of line to the four elements
+xnout3 lo_sync out2 vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 .ends lo_sync

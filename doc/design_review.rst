@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A flop's clock-to-Q moves 0.45 ns from ff to ss, so four elements can leave reset half an LO period apart and one vector is inverted.
      - high
      - One lo_sync per chip retimes lo_run on the bench clock, and each clock_gen captures it one bench period later.
-     - Four-instance clock_gen test at ss_cold and ff_hot (corner work, not built yet, in signoff/pending)
+     - lo_align bench and the project's row lo_alignment (at most 10 ps at ss_cold and ff_hot): four clock_gen on one lo_sync, taps 20 ps apart, lo_run stepped over a bench period in 25 ps steps
    * - R5
      - One crossbar subcircuit for every group gives weights w/(1 + w R_x/R_s), 2.6 degrees RMS at R_x/R_s = 0.04.
      - high
@@ -106,3 +106,73 @@ The change of R12 was reviewed by a reviewer who had only the specification, the
      - The plan's block table and ports do not carry lna_bias and vbp, and rf_in now sits near 0.8 V, not vdd/2.
      - low
      - The plan is not edited here. The circuits, the README's block diagram and this table carry the change, and every bench that holds the LNAs also holds lna_bias.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole element was read and run at tt in short diagnostic transients. Each finding below has a failing case from those runs and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Gain and phase were divided by the rf_in phasor, so with R_in of 35 ohm the port-referred gain was 1.7 dB lower than printed, and R_in moving with code left the constellation.
+     - high
+     - Every gain and phase figure is the baseband phasor over half the source EMF, which the decks record as the node emf behind the 50 ohm.
+     - tests/test_measure.py (rf_in at 35/85 of the EMF reads 0 dB, where the rf_in reference would read 1.69 dB); element and phase benches
+   * - R14
+     - R14_CASE
+     - high
+     - R14_FIX
+     - R14_COVER
+   * - R15
+     - The phase tone 50 MHz from the LO sat at 2.4 times the 21 MHz pole, where the curvature of R14 reads 0.13 dB against 1.06 dB at 10 MHz.
+     - medium
+     - The phase tone is 10 MHz below the LO, inside the passband, and each 20 ns window of whole LO periods is fitted with the tone, its image and DC after a mean over one LO period. The first cut then reads a 1.80 degree gate miss and 5.7 degrees RMS by superposition at tt, as predicted.
+     - tests/test_measure.py (tone fits with LO ripple, image, absolute time and refusals); phase bench
+   * - R16
+     - piquad_ctrl held one element's code, so a chip had four controllers and four lo_run outputs for one lo_sync. ORed, an element that wakes later starts its divider on an arbitrary edge, 180 degrees from the others; ANDed, one sleeping element stops the LO of the listening ones.
+     - high
+     - piquad_ctrl is one block a chip. One wake-up sequence drives pd and lo_run of all four elements, so they wake and sleep together, and each element keeps its own code register, decoder and break-before-make update. ready is high while all four crossbars are closed on their codes.
+     - tests/rtl/piquad_ctrl_tb.sv (wake, sleep, hold count, code changes on one element and on several, reset and wake glitches in a sequence), tests/rtl/piquad_ctrl_reset_tb.sv; wakeup bench; lo_align bench (R4)
+   * - R17
+     - R17_CASE
+     - high
+     - R17_FIX
+     - R17_COVER
+   * - R18
+     - post_wakeup.py took the last sample as final, so a drift with the 0.3 us DC time constant of the bank moved the 1 dB band unseen.
+     - medium
+     - The post script fails unless the four-period mean moves less than 0.1 dB and 0.5 degree over the last 100 ns of the record.
+     - tests/test_measure.py (a 20% part with a 0.3 us time constant, and a 0.6 degree turn a 100 ns, both fail; a 2% part passes); wakeup bench at every corner
+   * - R19
+     - With the +90 and -90 selects of the 2-slice group swapped, the quadrant codes 0x55 and 0xff become 11j and -11j, so the rotation error reads 0 and the gain only drops to about 8.7 dB.
+     - medium
+     - The phase rows catch it. A scratch run of the phase bench at tt with those two select lines swapped reads 11.95 degrees RMS by superposition against 5.70 degrees for the same circuit unswapped, and the superposition gate is untouched (1.78 against 1.80 degrees), so phase_error and phase_error_samples fail on it once the gate holds.
+     - phase bench (phase_error, phase_error_samples); the scratch run above
+   * - R20
+     - Ten samples averaging 4.0 degrees RMS have a median sigma of 1.1 degrees, so every sample can exceed 2.5 degrees while the sigma row passes.
+     - medium
+     - The project's row phase_error_samples holds phase.rms_error_deg of every one of the ten samples to 2.5 degrees.
+     - signoff/piquad.toml, phase_error_samples
+   * - R21
+     - lo_sync had no pd, its self-biased receivers sat at their trip points when the bench clock stopped, and it ran on the unmetered control supply, so neither the power nor the power-down figure held it.
+     - medium
+     - lo_sync has clock_gen's supply cut and rest levels, its flops reset in power-down and every pfet is at L of 0.18 um or more. It runs from its own supply in every element bench, and the power and power-down benches add a quarter of that current to the element's. The supply cut made it 0.2 ns slower at ss_cold, so it was resized (design note on lo_sync timing).
+     - power and powerdown benches; lo_align bench
+   * - R22
+     - post_phase.py printed s11_db only after the superposition gate, so while the gate missed, the binding S11 row was never judged.
+     - medium
+     - S11 of every segment and both agreement figures are printed in any case, and the project's rows superposition_phase and superposition_gain hold them to 0.3 degree and 0.05 dB at every corner. Only rms_error_deg and rms_gain_error_db wait for the gate, and the script says so when it holds them back.
+     - tests/test_measure.py (gate miss prints the agreement and S11 figures alone); phase bench at every corner
+   * - R23
+     - The noise bench's .noise at 600 MHz gave 18.0% of the output noise from lna_bias's diode nfet xn1 and 24.7% from lna_bias in all, because vbp had no RF bypass.
+     - medium
+     - A 3 pF cap_mim_m3_1 from vbp to vdd takes lna_bias to 1.0%, the spot noise figure from 7.70 to 6.70 dB and the DSB estimate from 8.00 to 7.07 dB, with start-up at most 116 ns. The contributions before and after are in the design note on the bias noise bypass.
+     - noise and start-up benches at every corner of their rows

@@ -48,35 +48,38 @@ def baseband_columns(v, common=0.9):
 
 
 def segment_record(folder, stem, gains, impedances, f_lo, f_rf, f_match, span, guard, step,
-                   extra=(), swap_current=False, seed=1):
-    """One window a segment, each with its own conversion gain and input impedance.
+                   swap_current=False, seed=1):
+    """One window a segment, each with its own port-referred conversion gain and input impedance.
 
-    The RF tone at f_rf carries the gain and a tone at f_match (the same one when equal)
-    carries the match. A DC offset and LO feedthrough ride on the baseband."""
+    The source EMF carries a tone at f_rf, and a tone at f_match when that differs. rf_in gets
+    each EMF divided by the source and the input impedance, and the baseband gets the gain
+    times half the EMF, the tone's image, a DC offset and LO feedthrough."""
     count = len(gains)
     starts = [guard + k * (span + guard) for k in range(count)]
     t = time_grid(count * (span + guard) + guard, step, seed)
     region = np.clip(np.floor((t - guard / 2) / (span + guard)).astype(int), 0, count - 1)
     gain = np.asarray(gains, dtype=complex)[region]
     impedance = np.asarray(impedances, dtype=complex)[region]
+    division = impedance / (impedance + 50)
 
-    tone = 0.01 * np.exp(0.4j)
-    rf = np.real(tone * np.exp(2j * np.pi * f_rf * t))
-    v = gain * tone * np.exp(2j * np.pi * (f_lo - f_rf) * t)
-    v += 0.002 + 0.001j + 0.003 * np.exp(2j * np.pi * f_lo * t)
-    if f_match == f_rf:
-        current = np.real(tone / impedance * np.exp(2j * np.pi * f_rf * t))
-    else:
-        match = 0.005 * np.exp(-1.1j)
-        rf = rf + np.real(match * np.exp(2j * np.pi * f_match * t))
-        current = np.real(tone / 60.0 * np.exp(2j * np.pi * f_rf * t))
-        current += np.real(match / impedance * np.exp(2j * np.pi * f_match * t))
-        v += 0.4 * match
+    def port(phasor, frequency):
+        wave = phasor * np.exp(2j * np.pi * frequency * t)
+        return np.real(wave), np.real(wave * division), np.real(wave / (impedance + 50))
+
+    tone = 0.02 * np.exp(0.4j)
+    emf, rf, current = port(tone, f_rf)
+    v = gain * tone / 2 * (np.exp(2j * np.pi * (f_lo - f_rf) * t) + 0.03j * np.exp(-2j * np.pi * (f_lo - f_rf) * t))
+    v += 0.002 + 0.001j + 0.003 * np.exp(2j * np.pi * f_lo * t) + 0.001 * np.exp(-4j * np.pi * f_lo * t)
+    if f_match != f_rf:
+        match = 0.02 * np.exp(-1.1j)
+        extra = port(match, f_match)
+        emf, rf, current = emf + extra[0], rf + extra[1], current + extra[2]
+        v += 0.4 * match * np.exp(2j * np.pi * (f_lo - f_match) * t)
     if swap_current:
         current = -current
 
-    names = ["time", "bb_ip", "bb_qp", "bb_in", "bb_qn", "rf_in", "i_port"]
-    write_dat(os.path.join(folder, stem + ".dat"), names, [t] + baseband_columns(v) + [rf, current])
+    names = ["time", "bb_ip", "bb_qp", "bb_in", "bb_qn", "rf_in", "emf", "i_port"]
+    write_dat(os.path.join(folder, stem + ".dat"), names, [t] + baseband_columns(v) + [rf, emf, current])
     return starts
 
 
@@ -84,8 +87,8 @@ def element_case(folder, gains=None, impedances=None, swap_current=False):
     gains = [4 * np.exp(1j * (0.7 + k * np.pi / 2)) for k in range(4)] if gains is None else gains
     impedances = [50.0] * 4 if impedances is None else impedances
     f_rf = F_LO - 5e6
-    span = 200e-9
-    starts = segment_record(folder, "element", gains, impedances, F_LO, f_rf, f_rf, span, 20e-9, 50e-12,
+    span = 40e-9
+    starts = segment_record(folder, "element", gains, impedances, F_LO, f_rf, f_rf, span, 20e-9, 25e-12,
                             swap_current=swap_current)
     write_params(os.path.join(folder, "element.params"),
                  [("f_lo", F_LO), ("f_rf", f_rf), ("t_window", span)]
@@ -107,26 +110,26 @@ def code_gain(gains, code):
     return sum(gains[g][(code >> (2 * g)) & 3] for g in range(4))
 
 
-def phase_segments(gains, direct_code):
-    base = code_gain(gains, 0)
-    segments = [base]
-    for g in range(4):
-        for r in (1, 2, 3):
-            segments.append(base - gains[g][0] + gains[g][r])
-    segments.append(code_gain(gains, direct_code))
-    return segments
+def phase_codes(direct_code):
+    return [0] + [r << (2 * g) for g in range(4) for r in (1, 2, 3)] + [direct_code]
 
 
-def phase_case(folder, gains, direct_code=0xF0, direct_error=1.0, impedances=None):
-    segments = phase_segments(gains, direct_code)
+def phase_case(folder, gains, direct_code=0xF0, direct_error=1.0, impedances=None, order=None):
+    """The phase bench's fourteen segments, the thirteen superposition codes in the given order."""
+    codes = phase_codes(direct_code)
+    if order is not None:
+        codes = [codes[i] for i in order] + [direct_code]
+    segments = [code_gain(gains, c) for c in codes]
     segments[13] *= direct_error
     impedances = [52.0 + 3 * s for s in range(14)] if impedances is None else impedances
     span = 20e-9
-    starts = segment_record(folder, "phase", segments, impedances, F_LO, 550e6, F_LO, span, 20e-9, 30e-12)
+    f_phase = F_LO - 10e6
+    starts = segment_record(folder, "phase", segments, impedances, F_LO, f_phase, F_LO, span, 20e-9, 20e-12)
     write_params(os.path.join(folder, "phase.params"),
-                 [("f_lo", F_LO), ("f_phase", 550e6), ("f_match", F_LO), ("t_window", span)]
+                 [("f_lo", F_LO), ("f_phase", f_phase), ("f_match", F_LO), ("t_window", span)]
                  + [("window_%d" % s, t0) for s, t0 in enumerate(starts)]
-                 + [("direct_code", direct_code)])
+                 + [("code_%d" % s, c) for s, c in enumerate(codes)])
+    return codes
 
 
 def run_script(script, folder=None, env=None):
@@ -258,37 +261,119 @@ class TestFiles(Folder):
                                    [180, 180, -170, 170, 180, 0.5])
 
 
-# Conversion gain and image sideband (R1)
+# Tone fits over whole LO periods
+
+class TestToneFit(unittest.TestCase):
+    t = time_grid(200e-9, 15e-12, seed=9)
+    f_bb = 10e6
+
+    def baseband(self, tone, image=0.004 * np.exp(-0.2j), dc=0.25 + 0.1j, ripple=0.2):
+        t = self.t
+        v = tone * np.exp(2j * np.pi * self.f_bb * t) + image * np.exp(-2j * np.pi * self.f_bb * t) + dc
+        # LO-rate ripple, some of it carried by the tone
+        v += ripple * abs(tone) * (np.exp(2j * np.pi * F_LO * t) + 0.5 * np.exp(2j * np.pi * (F_LO + self.f_bb) * t)
+                                   + 0.3 * np.exp(-2j * np.pi * (2 * F_LO - self.f_bb) * t))
+        return v
+
+    def fit(self, v, t0=100e-9, span=20e-9):
+        return measure.fit_tones(self.t, v, [self.f_bb, -self.f_bb, 0.0], t0, span, smooth=1 / F_LO)
+
+    def test_known_tone_with_ripple(self):
+        # A fifth of a baseband period in the window; the ripple leaks below 0.1%
+        tone = 0.3 * np.exp(0.7j)
+        for scale in (1.0, 2.0):
+            phasors = self.fit(self.baseband(scale * tone))
+            self.assertAlmostEqual(abs(phasors[0] / (scale * tone)), 1.0, delta=1e-3)
+            self.assertAlmostEqual(math.degrees(np.angle(phasors[0] / tone)), 0.0, delta=0.1)
+
+    def test_clean_tone_is_exact(self):
+        tone = 0.3 * np.exp(0.7j)
+        phasors = self.fit(self.baseband(tone, ripple=0.0))
+        np.testing.assert_allclose(phasors, [tone, 0.004 * np.exp(-0.2j), 0.25 + 0.1j], atol=1e-6)
+
+    def test_absolute_time(self):
+        tone = 0.3 * np.exp(0.7j)
+        first = self.fit(self.baseband(tone, ripple=0.0), t0=30e-9)[0]
+        second = self.fit(self.baseband(tone, ripple=0.0), t0=150e-9)[0]
+        self.assertAlmostEqual(abs(first - second), 0.0, delta=1e-6)
+
+    def test_tone_below_the_lo_is_the_image(self):
+        # A tone at -10 MHz is the image: it leaves the +10 MHz phasor empty, whichever way round
+        v = self.baseband(0.0, image=0.3, dc=0.0)
+        phasors = self.fit(v)
+        self.assertLess(abs(phasors[0]), 1e-6)
+        self.assertAlmostEqual(abs(phasors[1]), 0.3, delta=1e-5)
+
+    def test_real_tones(self):
+        t = self.t
+        first, second = 0.02 * np.exp(-0.5j), 0.01 * np.exp(0.3j)
+        y = np.real(first * np.exp(2j * np.pi * 590e6 * t) + second * np.exp(2j * np.pi * 600e6 * t)) + 0.1
+        phasors = measure.fit_tones(t, y, [590e6, 600e6, 0.0], 100e-9, 20e-9)
+        np.testing.assert_allclose(phasors, [first, second, 0.1], atol=1e-8)
+        swapped = measure.fit_tones(t, y, [600e6, 590e6, 0.0], 100e-9, 20e-9)
+        np.testing.assert_allclose(swapped, [second, first, 0.1], atol=1e-8)
+
+    def test_refusals(self):
+        t = self.t
+        with self.assertRaisesRegex(measure.MeasureError, "cannot be told apart"):
+            measure.fit_tones(t, np.cos(2 * np.pi * 600e6 * t), [600e6, 600.001e6], 100e-9, 20e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "same frequency twice"):
+            measure.fit_tones(t, np.cos(2 * np.pi * 600e6 * t), [600e6, 600e6], 100e-9, 20e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "positive frequencies"):
+            measure.fit_tones(t, np.cos(2 * np.pi * 600e6 * t), [-600e6], 100e-9, 20e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "shorter than two smoothing periods"):
+            measure.fit_tones(t, self.baseband(0.3), [self.f_bb], 100e-9, 1.5 / F_LO, smooth=1 / F_LO)
+        coarse = np.linspace(0, 400e-9, 1001)
+        with self.assertRaisesRegex(measure.MeasureError, "too coarse"):
+            measure.fit_tones(coarse, np.cos(2 * np.pi * 595e6 * coarse), [595e6], 100e-9, 200e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "too coarse to average"):
+            measure.fit_tones(coarse, coarse + 0j, [self.f_bb], 100e-9, 200e-9, smooth=1 / F_LO)
+
+
+# Conversion gain on the port reference and the image sideband (R1, R13)
 
 class TestGain(Folder):
-    def tone_record(self, q_sign):
+    def tone_record(self, q_sign, division=1.0):
+        # EMF of 2 V, so half of it is 1 V, and rf_in gets the EMF times division / 2
         f_rf = F_LO - 5e6
-        t = time_grid(400e-9, 60e-12, seed=7)
+        t = time_grid(400e-9, 20e-12, seed=7)
         v = np.cos(2 * np.pi * 5e6 * t) + 1j * q_sign * np.sin(2 * np.pi * 5e6 * t)
-        rf = np.cos(2 * np.pi * f_rf * t)
+        emf = 2 * np.cos(2 * np.pi * f_rf * t)
         path = os.path.join(self.folder, "tone.dat")
-        write_dat(path, ["time", "bb_ip", "bb_qp", "bb_in", "bb_qn", "rf_in"],
-                  [t] + baseband_columns(v) + [rf])
+        write_dat(path, ["time", "bb_ip", "bb_qp", "bb_in", "bb_qn", "rf_in", "emf"],
+                  [t] + baseband_columns(v) + [division * emf / 2, emf])
         return measure.Record(path)
 
     def test_upper_baseband_tone_is_unit_gain(self):
-        gain = measure.conversion_gain(self.tone_record(+1), F_LO, F_LO - 5e6, 100e-9, 200e-9)
+        gain = measure.conversion_gain(self.tone_record(+1), F_LO, F_LO - 5e6, 100e-9, 40e-9)
         self.assertAlmostEqual(measure.db20(gain), 0.0, delta=0.01)
         self.assertAlmostEqual(np.angle(gain), 0.0, delta=1e-3)
 
     def test_image_tone_is_rejected(self):
-        gain = measure.conversion_gain(self.tone_record(-1), F_LO, F_LO - 5e6, 100e-9, 200e-9)
+        gain = measure.conversion_gain(self.tone_record(-1), F_LO, F_LO - 5e6, 100e-9, 40e-9)
         self.assertLess(measure.db20(gain), -40)
 
-    def test_coarse_steps_fail(self):
-        t = np.linspace(0, 400e-9, 1001)
-        with self.assertRaisesRegex(measure.MeasureError, "too coarse"):
-            measure.phasor_real(t, np.cos(2 * np.pi * 595e6 * t), 595e6, 100e-9, 200e-9)
+    def test_port_reference(self):
+        # With rf_in at 35/85 of the EMF the port reference reads 0 dB, where rf_in would read 1.69 dB
+        record = self.tone_record(+1, division=2 * 35 / 85)
+        gain = measure.conversion_gain(record, F_LO, F_LO - 5e6, 100e-9, 40e-9)
+        self.assertAlmostEqual(measure.db20(gain), 0.0, delta=0.01)
+        self.assertAlmostEqual(-20 * math.log10(2 * 35 / 85), 1.6864, delta=1e-3)
+
+    def test_window_of_whole_lo_periods(self):
+        with self.assertRaisesRegex(measure.MeasureError, "not a whole number"):
+            measure.conversion_gain(self.tone_record(+1), F_LO, F_LO - 5e6, 100e-9, 40.5e-9)
+
+    def test_no_emf(self):
+        record = self.tone_record(+1)
+        record.data[:, record.names.index("emf")] = 0.0
+        with self.assertRaisesRegex(measure.MeasureError, "no source EMF"):
+            measure.conversion_gain(record, F_LO, F_LO - 5e6, 100e-9, 40e-9)
 
     def test_element_gain_figures(self):
         gains = [2.0 * np.exp(1j * (0.2 + k * np.pi / 2)) for k in range(4)]
         gains[2] *= 1.5
-        element_case(self.folder, gains)
+        element_case(self.folder, gains, impedances=[35.0, 50.0, 70.0, 50.0])
         values = self.assertRuns(run_script("post_element.py", self.folder))
         self.assertEqual([n for n, _ in values],
                          ["rotation_error_deg"] + ["gain_db"] * 4 + ["s11_db"] * 4)
@@ -462,49 +547,70 @@ class TestConstellation(unittest.TestCase):
 class TestSuperposition(Folder):
     def test_every_code(self):
         gains = group_gains()
-        codes = measure.superposition(phase_segments(gains, 0)[:13])
+        segments = [code_gain(gains, c) for c in measure.superposition_codes()]
+        codes = measure.superposition(segments)
         for c in range(256):
             self.assertAlmostEqual(abs(codes[c] - code_gain(gains, c)), 0.0, places=12)
+
+    def expect_all(self, values, gains, direct_phase=0.0, direct_gain=0.0):
+        self.assertEqual([n for n, _ in values],
+                         ["superposition_phase_deg", "superposition_gain_db"] + ["s11_db"] * 14
+                         + ["rms_error_deg", "rms_gain_error_db"])
+        rms_phase, rms_gain = measure.constellation_errors(range(256), [code_gain(gains, c) for c in range(256)])
+        self.assertGreater(rms_phase, 0.3)
+        self.assertAlmostEqual(values[0][1], direct_phase, delta=0.02)
+        self.assertAlmostEqual(values[1][1], direct_gain, delta=0.002)
+        self.assertAlmostEqual(values[16][1], rms_phase, delta=0.01)
+        self.assertAlmostEqual(values[17][1], rms_gain, delta=0.002)
 
     def test_phase_bench(self):
         gains = group_gains()
         phase_case(self.folder, gains)
         values = self.assertRuns(run_script("post_phase.py", self.folder))
-        self.assertEqual([n for n, _ in values],
-                         ["rms_error_deg", "rms_gain_error_db", "superposition_phase_deg",
-                          "superposition_gain_db"] + ["s11_db"] * 14)
-        rms_phase, rms_gain = measure.constellation_errors(range(256), [code_gain(gains, c) for c in range(256)])
-        self.assertGreater(rms_phase, 0.3)
-        self.assertAlmostEqual(values[0][1], rms_phase, delta=0.01)
-        self.assertAlmostEqual(values[1][1], rms_gain, delta=0.002)
-        self.assertAlmostEqual(values[2][1], 0.0, delta=0.02)
-        self.assertAlmostEqual(values[3][1], 0.0, delta=0.002)
-        for s, (_, value) in enumerate(values[4:]):
+        self.expect_all(values, gains)
+        for s, (_, value) in enumerate(values[2:16]):
             z = 52.0 + 3 * s
             self.assertAlmostEqual(value, 20 * math.log10((z - 50) / (z + 50)), delta=0.01)
 
+    def test_segments_in_another_order(self):
+        gains = group_gains()
+        phase_case(self.folder, gains, order=[0, 12, 1, 11, 2, 10, 3, 9, 4, 8, 5, 7, 6])
+        self.expect_all(self.assertRuns(run_script("post_phase.py", self.folder)), gains)
+
     def test_direct_code_within_gate(self):
-        phase_case(self.folder, group_gains(), direct_error=10 ** (0.02 / 20) * np.exp(1j * np.radians(0.2)))
-        values = self.assertRuns(run_script("post_phase.py", self.folder))
-        self.assertAlmostEqual(values[2][1], 0.2, delta=0.02)
-        self.assertAlmostEqual(values[3][1], 0.02, delta=0.002)
+        gains = group_gains()
+        phase_case(self.folder, gains, direct_error=10 ** (0.02 / 20) * np.exp(1j * np.radians(0.2)))
+        self.expect_all(self.assertRuns(run_script("post_phase.py", self.folder)), gains, 0.2, 0.02)
+
+    def assertGateMiss(self, phase, gain):
+        # The agreement figures and S11 are printed, the constellation figures are held back
+        result = run_script("post_phase.py", self.folder)
+        values = self.assertRuns(result)
+        self.assertEqual([n for n, _ in values], ["superposition_phase_deg", "superposition_gain_db"] + ["s11_db"] * 14)
+        self.assertAlmostEqual(values[0][1], phase, delta=0.02)
+        self.assertAlmostEqual(values[1][1], gain, delta=0.002)
+        self.assertIn("rms_error_deg and rms_gain_error_db are not printed", result.stderr)
 
     def test_direct_code_off_by_half_a_degree(self):
         phase_case(self.folder, group_gains(), direct_error=np.exp(1j * np.radians(-0.5)))
-        self.assertFails(run_script("post_phase.py", self.folder), "differs from superposition")
+        self.assertGateMiss(-0.5, 0.0)
 
     def test_direct_code_off_in_gain(self):
         phase_case(self.folder, group_gains(), direct_error=10 ** (0.08 / 20))
-        self.assertFails(run_script("post_phase.py", self.folder), "differs from superposition")
+        self.assertGateMiss(0.0, 0.08)
 
-    def test_direct_code_out_of_range(self):
-        phase_case(self.folder, group_gains(), direct_code=0x3C)
-        path = os.path.join(self.folder, "phase.params")
-        with open(path) as handle:
-            text = handle.read().replace("direct_code 60", "direct_code 256")
-        with open(path, "w") as handle:
-            handle.write(text)
-        self.assertFails(run_script("post_phase.py", self.folder), "direct_code")
+    def test_bad_codes(self):
+        for old, new, words in (("code_13 240", "code_13 256", "code_13"),
+                                ("code_5 8", "code_5 9", "thirteen superposition codes")):
+            with self.subTest(new=new):
+                phase_case(self.folder, group_gains())
+                path = os.path.join(self.folder, "phase.params")
+                with open(path) as handle:
+                    text = handle.read()
+                self.assertIn(old, text)
+                with open(path, "w") as handle:
+                    handle.write(text.replace(old, new))
+                self.assertFails(run_script("post_phase.py", self.folder), words)
 
 
 # Wake-up
@@ -553,6 +659,29 @@ class TestWakeup(Folder):
         band = 1 - 10 ** (-1 / 20)
         crossing = 420e-9 + self.span * (1 - band / 0.3)
         self.assertAlmostEqual(values[0][1], (crossing - self.released) * 1e9, delta=0.01)
+
+    def test_slow_drift_is_not_final(self):
+        # A 20% part with a 0.3 us time constant still moves 2.5% (0.21 dB) in the last 100 ns
+        def drifting(t):
+            return self.exponential(t) * (1 + 0.2 * np.exp(-(t - self.t_start) / 300e-9))
+
+        self.record(drifting, stop=450e-9)
+        self.assertFails(run_script("post_wakeup.py", self.folder), "does not show its final value")
+
+    def test_slow_turn_is_not_final(self):
+        # 0.5 degree a 100 ns in phase alone
+        def turning(t):
+            return self.exponential(t) * np.exp(1j * np.radians(0.6) * (t - self.t_start) / 100e-9)
+
+        self.record(turning)
+        self.assertFails(run_script("post_wakeup.py", self.folder), "does not show its final value")
+
+    def test_small_drift_passes(self):
+        def drifting(t):
+            return self.exponential(t) * (1 + 0.02 * np.exp(-(t - self.t_start) / 300e-9))
+
+        self.record(drifting, stop=450e-9)
+        self.assertRuns(run_script("post_wakeup.py", self.folder))
 
     def test_no_release(self):
         self.record(self.exponential, pd=False)

@@ -1,4 +1,4 @@
-// Reset test of the wake-up sequencer, failing on any unknown output after reset
+// Reset test of the chip sequencer, failing on any unknown output after reset
 
 `timescale 1ns / 1ps
 
@@ -7,14 +7,16 @@ module piquad_ctrl_reset_tb;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        wake;
-  logic [7:0]  code;
+  logic [7:0]  code0, code1, code2, code3;
   logic [4:0]  hold;
   logic        pd;
   logic        lo_run;
-  logic [15:0] sel;
+  logic [15:0] sel0, sel1, sel2, sel3;
   logic        ready;
 
-  logic [18:0] unknown_seen = 19'd0;
+  localparam int WIDTH = 67;
+
+  logic [WIDTH-1:0] unknown_seen = '0;
   bit          armed = 1'b0;
   int          samples = 0;
   int          unknown_before = 0;
@@ -25,19 +27,23 @@ module piquad_ctrl_reset_tb;
 
   always #5 clk = ~clk;
 
-  function automatic int unknown_bits(input logic [18:0] word);
+  function automatic logic [WIDTH-1:0] outputs();
+    return {pd, lo_run, sel3, sel2, sel1, sel0, ready};
+  endfunction
+
+  function automatic int unknown_bits(input logic [WIDTH-1:0] word);
     int count;
     count = 0;
-    for (int i = 0; i < 19; i++)
+    for (int i = 0; i < WIDTH; i++)
       if (word[i] === 1'bx || word[i] === 1'bz)
         count++;
     return count;
   endfunction
 
   task automatic sample();
-    logic [18:0] word;
-    word = {pd, lo_run, sel, ready};
-    for (int i = 0; i < 19; i++)
+    logic [WIDTH-1:0] word;
+    word = outputs();
+    for (int i = 0; i < WIDTH; i++)
       if (word[i] === 1'bx || word[i] === 1'bz)
         unknown_seen[i] = 1'b1;
     samples++;
@@ -54,7 +60,7 @@ module piquad_ctrl_reset_tb;
     end
   end
 
-  always @(pd or lo_run or sel or ready)
+  always @(pd or lo_run or sel0 or sel1 or sel2 or sel3 or ready)
     if (armed)
       #0 sample();
 
@@ -70,16 +76,16 @@ module piquad_ctrl_reset_tb;
     // Every input unknown, and reset asserted with the clock running
     rst_n = 1'b1;
     wake  = 1'bx;
-    code  = 8'hxx;
+    {code3, code2, code1, code0} = 32'hxxxxxxxx;
     hold  = 5'hxx;
-    #2 unknown_before = unknown_bits({pd, lo_run, sel, ready});
+    #2 unknown_before = unknown_bits(outputs());
     rst_n = 1'b0;
     #0.001 armed = 1'b1;
     repeat (5) @(negedge clk);
 
     // Known inputs, then release between edges
     wake = 1'b0;
-    code = 8'h1b;
+    {code3, code2, code1, code0} = 32'h1be47200;
     hold = 5'd12;
     #2 rst_n = 1'b1;
     repeat (4) @(negedge clk);
@@ -87,7 +93,7 @@ module piquad_ctrl_reset_tb;
     // One whole sequence
     wake = 1'b1;
     repeat (25) @(negedge clk);
-    code = 8'he4;
+    code2 = 8'h0f;
     repeat (4) @(negedge clk);
     wake = 1'b0;
     repeat (8) @(negedge clk);
@@ -98,11 +104,11 @@ module piquad_ctrl_reset_tb;
     repeat (9) @(negedge clk);
     #3 rst_n = 1'b0;
     wake = 1'bx;
-    code = 8'hxx;
+    {code3, code2, code1, code0} = 32'hxxxxxxxx;
     hold = 5'hxx;
     repeat (3) @(negedge clk);
     wake = 1'b1;
-    code = 8'h72;
+    {code3, code2, code1, code0} = 32'h72c6394e;
     hold = 5'd31;
     #1 rst_n = 1'b1;
     repeat (45) @(negedge clk);
@@ -112,7 +118,12 @@ module piquad_ctrl_reset_tb;
       @(negedge clk);
       case (draw(40))
         0, 1:    wake = ~wake;
-        2, 3:    code = draw(256);
+        2:       code0 = draw(256);
+        3: begin
+          code1 = draw(256);
+          code2 = draw(256);
+          code3 = draw(256);
+        end
         4:       hold = draw(32);
         5: begin
           #(1.5 + draw(3)) rst_n = 1'b0;
@@ -126,13 +137,13 @@ module piquad_ctrl_reset_tb;
     $display("%0d output bits were unknown before reset", unknown_before);
     if (samples == 0)
       $fatal(1, "no output sample was taken");
-    for (int i = 0; i < 19; i++)
+    for (int i = 0; i < WIDTH; i++)
       if (unknown_seen[i]) begin
         unknown_outputs++;
-        if (i == 18)      $display("unknown after reset: pd");
-        else if (i == 17) $display("unknown after reset: lo_run");
-        else if (i == 0)  $display("unknown after reset: ready");
-        else              $display("unknown after reset: sel[%0d]", i - 1);
+        if (i == WIDTH - 1)      $display("unknown after reset: pd");
+        else if (i == WIDTH - 2) $display("unknown after reset: lo_run");
+        else if (i == 0)         $display("unknown after reset: ready");
+        else                     $display("unknown after reset: sel%0d[%0d]", (i - 1) / 16, (i - 1) % 16);
       end
     $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs != 0)
