@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 5 MHz phase tone needs 200 ns windows, 3.6 to 3.9 us a run and 500 to 750 core-minutes in all.
      - medium
      - Phase tone at 550 MHz with one 20 ns window a segment, about 1.4 us a run.
-     - CPU time of each bench at tt in the datasheet; the budget closure belongs to the corner work
+     - each bench's time at tt and the CI wall time in the README; the phase tone has since moved into the passband (R15), with 20 ns windows fitted over whole LO periods, 1.25 us a run
    * - R7
      - A least-squares fit over all 256 codes lets the inner codes move the outer-ring reference, 1.16 against 0.87 degree.
      - medium
@@ -93,7 +93,7 @@ The change of R12 was reviewed by a reviewer who had only the specification, the
    * - B2
      - vbp has no decoupling, so the reference noise reaches all fifteen pfet gates in phase through the 10 kohm gate resistors. This explains the noise estimate rising from 6.96 to 7.96 dB when those resistors went from 20 to 10 kohm.
      - medium
-     - Accepted. A decoupling cap on vbp goes in with the corner work. The noise row is met, with 1 dB of margin.
+     - Accepted. A 3 pF bypass from vbp to vdd went in with R23 below.
    * - B3
      - The core is clamped to 0 V in power-down, so at release it climbs to its operating point without the start-up circuit. The zero-current state that the start-up circuit is for is never reached by any bench.
      - medium
@@ -127,14 +127,14 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
      - Every gain and phase figure is the baseband phasor over half the source EMF, which the decks record as the node emf behind the 50 ohm.
      - tests/test_measure.py (rf_in at 35/85 of the EMF reads 0 dB, where the rf_in reference would read 1.69 dB); element and phase benches
    * - R14
-     - R14_CASE
+     - At tt, in band, on the port reference, code 0x80 (abs C = 1) and code 0x00 (abs C = 15) differ by 1.06 dB and -3.4 degrees in V/C. The response goes as C (1 + beta abs(C)^2), which the thirteen-segment superposition turns into 5.66 degrees RMS and a 1.77 degree gate miss in the in-band phase bench at tt.
      - high
-     - R14_FIX
-     - R14_COVER
+     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. The phase rows and the project's agreement rows stand in signoff/pending.
+     - phase bench (superposition_phase and superposition_gain at every corner); the attempts are in the design notes on the phase superposition gate and on the slice isolation buffer
    * - R15
      - The phase tone 50 MHz from the LO sat at 2.4 times the 21 MHz pole, where the curvature of R14 reads 0.13 dB against 1.06 dB at 10 MHz.
      - medium
-     - The phase tone is 10 MHz below the LO, inside the passband, and each 20 ns window of whole LO periods is fitted with the tone, its image and DC after a mean over one LO period. The first cut then reads a 1.80 degree gate miss and 5.7 degrees RMS by superposition at tt, as predicted.
+     - The phase tone is 10 MHz below the LO, inside the passband, and each 20 ns window of whole LO periods is fitted with the tone, its image and DC after a mean over one LO period. The first cut then reads a 1.77 degree gate miss and 5.66 degrees RMS by superposition at tt, as predicted.
      - tests/test_measure.py (tone fits with LO ripple, image, absolute time and refusals); phase bench
    * - R16
      - piquad_ctrl held one element's code, so a chip had four controllers and four lo_run outputs for one lo_sync. ORed, an element that wakes later starts its divider on an arbitrary edge, 180 degrees from the others; ANDed, one sleeping element stops the LO of the listening ones.
@@ -142,10 +142,10 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
      - piquad_ctrl is one block a chip. One wake-up sequence drives pd and lo_run of all four elements, so they wake and sleep together, and each element keeps its own code register, decoder and break-before-make update. ready is high while all four crossbars are closed on their codes.
      - tests/rtl/piquad_ctrl_tb.sv (wake, sleep, hold count, code changes on one element and on several, reset and wake glitches in a sequence), tests/rtl/piquad_ctrl_reset_tb.sv; wakeup bench; lo_align bench (R4)
    * - R17
-     - R17_CASE
+     - The first landing's clean-clone CI took 169 minutes and the second 117 minutes, against the 120-minute landing limit, before the drawn array, the model and the flow.
      - high
-     - R17_FIX
-     - R17_COVER
+     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench.
+     - CI wall time and each bench's CPU time in the README
    * - R18
      - post_wakeup.py took the last sample as final, so a drift with the 0.3 us DC time constant of the bank moved the 1 dB band unseen.
      - medium
@@ -176,3 +176,33 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
      - medium
      - A 3 pF cap_mim_m3_1 from vbp to vdd takes lna_bias to 1.0%, the spot noise figure from 7.70 to 6.70 dB and the DSB estimate from 8.00 to 7.07 dB, with start-up at most 116 ns. The contributions before and after are in the design note on the bias noise bypass.
      - noise and start-up benches at every corner of their rows
+
+Review of the slice isolation buffer
+------------------------------------
+
+The buffer of R14 was reviewed before it was built, by a reviewer who had the specification, the plan, the proposed netlists and the figures of the design note on the slice isolation buffer, and who worked by hand calculation and short runs of its own. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - C1
+     - With the phase bench's two -30 dBm tones and a static LO, the 580 MHz product at the mixer node is 1.50% of the tone at tt and 2.43% at ss_cold, against 0.02% in the first cut and 0.07% at the LNA output, so the buffer makes it. It lands at +20 MHz, where the 20 ns fit takes it in with a gain of 2.76, which accounts for the +0.59 dB gate reading at tt.
+     - high
+     - Accepted. The buffer is not built until its input swing against its overdrive comes down (less LNA gain or a degenerated buffer), aiming at 0.15% or less at ss_cold.
+   * - C2
+     - The buffer output's DC is set only by the balance of its two devices with 2 pF on it, and at ss_cold it comes within 10 mV of final 258 to 272 ns after release. The start-up bench stores rf_in and the LNA output only, so it would not see this.
+     - low
+     - Accepted. The buffer output must get a defined DC level that settles in well under 40 ns, and the start-up bench must store it and vbp, before the buffer is built.
+   * - C3
+     - The proposed tree carries the first cut's lo_sync, without power-down, and the old bench include, so copying it over the circuits would undo R21, and its power figure was not from the project's power bench.
+     - low
+     - Accepted. Only lna, lna_buffer, slice and bb_bank will be taken over, and the power figure in the design note is from the project's power bench (16.4 mW at tt).
+   * - C4
+     - A model that takes its cubic coefficient at the LNA output, as the plan has it, would read 0.07% of third-order product where the mixer node has 1.50%, so it would overstate the IIP3 by about 13 dB.
+     - medium
+     - Accepted for the model. Its gain, source resistance and cubic coefficient will be taken at the mixer node of the slice.

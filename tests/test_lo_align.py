@@ -1,16 +1,11 @@
 """Tests of the LO start alignment measurement on synthetic records with known edges."""
 
 import os
-import subprocess
-import sys
-import tempfile
 import unittest
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCHES = os.path.join(ROOT, "benches")
-sys.path.insert(0, BENCHES)
+from test_measure import Folder, run_script
 
 import measure  # noqa: E402
 import post_lo_align  # noqa: E402
@@ -72,36 +67,12 @@ def write_case(folder, lo_offsets, sync_offsets=None, stop=None, drop=None, stuc
         handle.write("vdd %g\nt_first %.6e\nt_period %.6e\nn_steps %d\n" % (VDD, T_FIRST, T_PERIOD, steps))
 
 
-def run_post(folder):
-    command = [sys.executable, os.path.join(BENCHES, "post_lo_align.py"), folder]
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-class TestLoAlign(unittest.TestCase):
-    def setUp(self):
-        self._folder = tempfile.TemporaryDirectory()
-        self.folder = self._folder.name
-
-    def tearDown(self):
-        self._folder.cleanup()
-
+class TestLoAlign(Folder):
     def figures(self):
-        result = run_post(self.folder)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        values = {}
-        for line in result.stdout.splitlines():
-            name, equals, number = line.partition(" = ")
-            self.assertTrue(equals, line)
-            values[name] = float(number)
-        return values
+        return dict(self.assertRuns(run_script("post_lo_align.py", self.folder)))
 
-    def assertFails(self, words):
-        result = run_post(self.folder)
-        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
-        self.assertEqual(result.stdout, "")
-        self.assertIn(words, result.stderr)
+    def expectFailure(self, words):
+        self.assertFails(run_script("post_lo_align.py", self.folder), words)
 
     def test_known_spread(self):
         write_case(self.folder, [[0, 3e-12, 7e-12, 12e-12]] * 3)
@@ -135,15 +106,15 @@ class TestLoAlign(unittest.TestCase):
 
     def test_missing_edge(self):
         write_case(self.folder, [[0, 0, 0, 0]] * 3, drop=(1, 2))
-        self.assertFails("lo0_2 gives no rising edge")
+        self.expectFailure("lo0_2 gives no rising edge")
 
     def test_divider_that_does_not_stop(self):
         write_case(self.folder, [[0, 0, 0, 0]] * 3, stuck=(0, 3))
-        self.assertFails("lo0_3 is still high at the start of the step")
+        self.expectFailure("lo0_3 is still high at the start of the step")
 
     def test_record_shorter_than_its_steps(self):
         write_case(self.folder, [[0, 0, 0, 0]] * 3, stop=T_FIRST + 2.9 * T_PERIOD)
-        self.assertFails("before the last step ends")
+        self.expectFailure("before the last step ends")
 
     def test_missing_column(self):
         write_case(self.folder, [[0, 0, 0, 0]] * 2)
@@ -152,7 +123,7 @@ class TestLoAlign(unittest.TestCase):
             text = handle.read()
         with open(path, "w") as handle:
             handle.write(text.replace("lo0_1", "lo0_x", 1))
-        self.assertFails("column lo0_1 is missing")
+        self.expectFailure("column lo0_1 is missing")
 
     def test_garbled_record(self):
         write_case(self.folder, [[0, 0, 0, 0]] * 2)
@@ -162,7 +133,7 @@ class TestLoAlign(unittest.TestCase):
         lines[500] = lines[500].replace("e", "x", 1)
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
-        self.assertFails("cannot read")
+        self.expectFailure("cannot read")
 
     def test_garbled_params(self):
         for old, new, words in (("n_steps 2", "n_steps 2.5", "n_steps"),
@@ -176,14 +147,10 @@ class TestLoAlign(unittest.TestCase):
                 self.assertIn(old, text)
                 with open(path, "w") as handle:
                     handle.write(text.replace(old, new))
-                self.assertFails(words)
+                self.expectFailure(words)
 
     def test_no_run_folder(self):
-        result = subprocess.run([sys.executable, os.path.join(BENCHES, "post_lo_align.py")], cwd=ROOT,
-                                env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"},
-                                capture_output=True, text=True, timeout=120)
-        self.assertEqual(result.returncode, 1)
-        self.assertEqual(result.stdout, "")
+        self.assertFails(run_script("post_lo_align.py"), "no run folder")
 
 
 class TestEdges(unittest.TestCase):

@@ -9,50 +9,54 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
    |    +------------------------- slice_array --------------------------+
    +----+-> slice x15: lna (Rf) -> 2 pF -> mixer (lo0..lo3) -> grpW_p    |
    |    +------------------------------+----------------------------------+
- lna_bias (constant gm) --vbp--> pfet gates   | 4 groups x 4 phases
+ lna_bias (constant gm, vbp bypassed) --vbp--> pfet gates   | 4 groups x 4 phases
                                               v
  sel0..sel15 ----------------------> crossbar x4 (switches 5, 10, 20, 40 um)
                                               |
                                    bb_bank (I+ Q+ I- Q-) --> bb_ip bb_qp bb_in bb_qn
  clk_p/clk_n, lo_sync, pd --> clock_gen: receiver, capture flop, /2, gating --> lo0..lo3
- piquad_ctrl (SystemVerilog, 100 MHz): wake, code, hold --> pd, lo_run, sel, ready
- lo_sync (one per chip): lo_run retimed on the bench clock --> every element's clock_gen
+ piquad_ctrl (SystemVerilog, 100 MHz, one per chip): wake, code0..code3, hold --> pd, lo_run, sel0..sel3, ready
+ lo_sync (one per chip, with pd): lo_run retimed on the bench clock --> the four elements' clock_gen
 ```
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models, schematic with junction areas and estimated wire loads (nothing is drawn yet). The run that made each figure is named beside it.
+Every figure below is from transistors in ngspice with the kit's models, schematic with junction areas and estimated wire loads (nothing is drawn yet). Unless a row says otherwise, each is from the one `signoff run signoff/piquad.toml` that `.ci/run` makes on a clean clone, which ended in SIGNOFF OPEN with the planted fault of the crossbar select lines caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.033 deg | 0.0067 deg | 0.0005 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 11.42 dB | 11.65 dB | 9.91 dB | element |
-| S11 at the four maximum-amplitude codes (595 MHz) | | -24.8 dB | -23.3 dB | -25.7 dB | element |
-| s11: S11 at the fourteen phase-bench codes | at most -10 dB | pending | pending | pending | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending | phase |
-| phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | | | phase |
-| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 8.00 dB | | | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 175 ns | 183 ns | 178 ns | wakeup |
-| power: element power at LO 800 MHz | at most 20 mW | 17.04 mW | | | power |
-| powerdown_current (stretch) | at most 2 uA | | | 0.097 uA | powerdown |
-| stability: least mu, 1 MHz to 20 GHz | at least 1 | 1.075 | 1.062 | 1.098 | stability |
-| startup: LNA bias within 10 mV | at most 150 ns | 84 ns | 103 ns | 65 ns | startup |
+| Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
+|---|---|---|---|---|---|---|
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.063 deg | 0.15 deg | 0.005 deg | 4.85 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 11.13 dB | 11.65 dB | 9.59 dB | 3.59 dB | element |
+| s11: S11 at 600 MHz, fourteen phase-bench codes | at most -10 dB | -21.0 dB | -18.5 dB | -23.0 dB | 8.5 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending | | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | | | | phase |
+| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | | | | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 1.77 deg | 1.45 deg | 1.59 deg | missed | phase |
+| superposition_gain (project's own) | within 0.05 dB | -0.011 dB | 0.058 dB | -0.016 dB | missed at ss_cold | phase |
+| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.07 dB | | | 1.93 dB | noise |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 178.0 ns | 182.5 ns | 175.1 ns | 117 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 17.35 mW | | | 2.65 mW | power |
+| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA | | | 0.102 uA | 1.9 uA | powerdown |
+| stability: least mu, 1 MHz to 20 GHz | at least 1 | 1.075 | 1.062 | 1.098 | 0.062 | stability |
+| startup: LNA bias within 10 mV | at most 150 ns | 94 ns | 116 ns | 71 ns | 34 ns | startup |
+| lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps | | 0.013 ps | 0.0001 ps | 9.99 ps | lo_align |
 
-Every figure in this table is from one `signoff run signoff/piquad.toml`, the one that `.ci/run` makes, on the schematic. It ended in SIGNOFF OPEN, with the planted fault of the crossbar select lines caught. The phase bench prints no figure because its check of superposition against a direct run misses its gate of 0.3 degree and 0.05 dB (0.75 degree and 0.18 dB at tt). Its three rows stand in signoff/pending with the figures that its records give without the gate: an outer-ring RMS phase error of 2.9 to 3.8 degrees over the corners, over the 2.5 degree row, and S11 of -16.9 dB or better at every segment and corner. A scratch run with an ideal virtual ground in place of the baseband bank passes the gate, so the miss comes from the baseband voltage that the slices see through their mixers.
+The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Without the gate, the records read 5.66, 5.05 and 4.98 degrees RMS over the outer ring at tt, ss_cold and ff_hot (1.50, 1.48 and 1.33 dB RMS of gain error), and the ten mismatch samples 5.5 to 5.7 degrees. An isolation buffer in each slice takes the curvature down to 0.067 dB and 0.13 degree at every corner in a five-code design bench, but its review found that it makes third-order products of the two bench tones and starts up too slowly, so it is not built yet (design note on the slice isolation buffer). The phase tone lies 10 MHz below the LO, 0.41 of the baseband pole at tt (24 MHz, a two-tone estimate from a design bench; the pole has not been measured at the other corners on this circuit, and on the buffered slice it is 18.4 MHz at ss_cold, where 10 MHz is 0.54 of it), and each segment's 20 ns window of whole LO periods is fitted for the tone, its image and DC after a mean over one LO period. A 600 MHz tone gives S11 at every segment.
 
-The clock generator alone, on its own bench with fifteen mixer gates and 0.12 pF of line a phase (signoff sim at each corner), gives 23.1 to 23.9% duty, at least 16 ps of non-overlap (23.5 ps at ss_cold), at most 0.13 degree of I/Q timing error and 4.34 mW at LO 800 MHz at tt.
+The four-element LO start (lo_align bench) keeps the four first lo0 edges within 0.013 ps at ss_cold, with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart. The capture margin at ss_cold is small (design note on lo_sync timing).
 
 ### Simulation time
 
-| Bench | Simulated | Wall time of one run at tt |
-|---|---|---|
-| element | 1.18 us | 19 min |
-| phase | 1.36 us | 22 to 25 min (tt and the ten samples) |
-| wakeup | 0.56 us | 22 min |
-| power | 0.25 us | 4.3 min |
-| start-up, power-down, stability, noise | | under 1 min each |
+| Bench | Simulated | Runs in CI | Wall time of one run at tt |
+|---|---|---|---|
+| element | 0.47 us | 3, and 1 for the planted fault | 10.4 min (4.5 min alone, the fault's rerun) |
+| phase | 1.25 us | 13 (3 corners, 10 samples) | 21.8 min (13 to 23 min over the thirteen) |
+| wakeup | 0.44 us | 3 | 6.9 min |
+| power | 0.25 us | 1 | 2.9 min |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 4.4 min at ss_cold |
+| start-up, power-down, stability, noise | | 8 | under 15 s each |
 
-These are from the same sign-off run, with eight simulations at once on 8 cores. The whole-element transient costs about 16 minutes a microsecond, against 10 to 15 in the plan, and the wake-up bench about 39, because its time step stays near 7.5 ps with the sequencer in d_cosim. The spec check took 64 minutes and the whole clean-clone CI 117 minutes (7049 s). What would cut it: finding what holds the wake-up bench's time step down (it runs in the last wave alone), and a settling time of 40 ns in place of 60 ns in the phase bench, which would save about 20% of its thirteen runs, the largest cost.
+These are wall times of single runs inside the same sign-off run, which keeps eight simulations at once on 8 cores, so each is close to its CPU time. The whole-element transient costs about 16 to 22 minutes a microsecond there, and about 10 alone, as its clock edges hold the time step near 15 ps. The wake-up bench used to cost twice as much, because ngspice lowers its truncation tolerance trtol from 7 to 1 whenever an XSPICE device is present; the deck keeps the tolerance of the other benches (design note on the wake-up bench time step). The spec stage took 40 minutes (2378 s) and the whole clean-clone `.ci/run` 45 minutes (2711 s) on a machine with 8 cores, with one other simulation alongside for its first 14 minutes. The phase bench's thirteen runs are the largest cost, and its 60 ns of settling (eight time constants of the baseband pole) is what each segment spends most on.
 
 ## Using it
 
@@ -72,8 +76,8 @@ The test command is `make test`.
 | Folder | Content |
 |---|---|
 | circuits/ | One SPICE subcircuit a block: lna, lna_bias, mixer, slice, slice_array, crossbar, bb_bank, clock_gen, lo_sync, element |
-| rtl/ | piquad_ctrl, the wake-up sequencer |
-| benches/ | ngspice decks of the sign-off benches, their post scripts and the measurement library |
+| rtl/ | piquad_ctrl, the chip's wake-up sequencer with the four elements' code registers |
+| benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, their post scripts and the measurement library |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, planted faults |
 | doc/ | Design review, design notes |

@@ -7,8 +7,9 @@ Symptom: the phase bench at tt prints no figure, because the direct run of code 
 | 1 | bb_bank 7.2 pF a node (pole near 41 MHz) | 1.27 deg, 0.23 dB | 5.17 deg | 2.05 dB | -19.7 dB |
 | 2 | bb_bank 14.8 pF a node (pole near 21 MHz) | 0.73 deg, 0.19 dB | 3.75 deg | 1.54 dB | -19.6 dB |
 | 2, sign-off run | the same, with the pfet lengths of the power-down fix | 0.75 deg, 0.18 dB | 3.68 deg | 1.52 dB | -19.1 dB |
+| 2, in band | the same circuit with the vbp bypass and the powered-down lo_sync, on the port reference, phase tone 10 MHz below the LO | 1.77 deg, -0.011 dB | 5.66 deg | 1.50 dB | -21.0 dB |
 
-Both attempts are phase bench runs at tt (signoff sim, no mismatch). With attempt 2 the other corners read 0.48 deg and 0.15 dB on the gate, 2.90 deg RMS and -16.9 dB worst S11 at ss_cold, and 0.97 deg and 0.18 dB, 3.83 deg RMS and -20.8 dB at ff_hot. The figures without the gate were computed from the same records with the bench's own measurement functions.
+The first three rows are phase bench runs at tt (signoff sim, no mismatch) with the phase tone 50 MHz below the LO and gains referred to rf_in. The in-band row is the phase bench as it now stands, with gains on the port reference and 20 ns windows fitted over whole LO periods; at ss_cold and ff_hot it reads 1.45 deg and 0.058 dB, and 1.59 deg and -0.016 dB on the gate, 5.05 and 4.98 deg RMS without it, with S11 of -18.5 and -23.0 dB at worst. These are from the sign-off run that .ci/run makes. With attempt 2 the other corners read 0.48 deg and 0.15 dB on the gate, 2.90 deg RMS and -16.9 dB worst S11 at ss_cold, and 0.97 deg and 0.18 dB, 3.83 deg RMS and -20.8 dB at ff_hot. The figures without the gate were computed from the same records with the bench's own measurement functions.
 
 Diagnosis so far:
 - The gate misses by about the same amount with both tones at -40 dBm instead of -30 dBm (1.15 deg and 0.24 dB with 7.2 pF, 0.62 deg and 0.21 dB with 14.8 pF), so the effect is linear, not compression.
@@ -19,4 +20,4 @@ Diagnosis so far:
 
 - With the bank and the baseband load replaced by ideal 0 V sources, so that the four node currents are read in place of voltages (a scratch diagnostic, four-segment version, 50 MHz offset, tt), the direct code agrees with superposition within 0.21 degree and 0.015 dB, inside the gate. The miss therefore comes from the baseband voltage swing that the slices see through their mixers, which a virtual-ground baseband would remove.
 
-Next steps, for the corner work: make the slices look more like current sources to the baseband nodes, or lower the node impedance that they see, within the specification's shared cap_mim_m3_1 bank and its 0.5 pF and 10 kohm load, and measure how the gate miss scales with the mixer path resistance. The gate stays at 0.3 degree and 0.05 dB.
+The review of the first cut traced the miss to the coupling of the slices through their shared input (design review R14): the response goes as C (1 + beta |C|^2), which superposition turns into several degrees. The in-band row agrees with that prediction (about 5.8 degrees RMS and a 1.7 degree gate miss). The attempt to remove the curvature with an isolation buffer in each slice is in the design note on the slice isolation buffer. The gate stays at 0.3 degree and 0.05 dB.
