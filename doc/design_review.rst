@@ -144,8 +144,8 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
    * - R17
      - The first landing's clean-clone CI took 169 minutes and the second 117 minutes, against the 120-minute landing limit, before the drawn array, the model and the flow.
      - high
-     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench.
-     - CI wall time and each bench's CPU time in the README
+     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench. The clean-clone CI then took 45 minutes on 8 cores.
+     - CI wall time and each bench's time in the README
    * - R18
      - post_wakeup.py took the last sample as final, so a drift with the 0.3 us DC time constant of the bank moved the 1 dB band unseen.
      - medium
