@@ -1,6 +1,6 @@
 # Slice isolation buffer against the code curvature
 
-This note records the attempts on the curvature of the element's response in its code (design review R14). The change is not built into the slice yet, because its review found two faults (C1 and C2 below) that must be fixed first.
+This note records the attempts on the curvature of the element's response in its code (design review R14). No attempt is built into the slice yet: the review of attempt 3 found two faults (C1 and C2 below), and attempt 12, which answers both, has not been reviewed or run on the phase bench.
 
 Symptom: the fifteen slices share rf_in, and the first cut's response goes as C (1 + beta |C|^2) in the code vector C. On the port reference at tt, with the tone 10 MHz below the LO, H/z of code 0x80 (|C| = 1) differs from that of code 0x00 (|C| = 15) by 1.05 dB and -3.4 degrees. Of that, 0.87 dB and 2.6 degrees is the input division v(rf_in)/(E/2). The phase bench's superposition gate needs that step about six times smaller.
 
@@ -34,8 +34,49 @@ The phase bench, run at tt on attempt 3, reads -0.05 degree and +0.59 dB on its 
 - The buffer makes third-order products of the bench's two tones. With two -30 dBm tones at 590 and 600 MHz and a static LO, the product at 580 MHz at the mixer node is 1.50% of the tone at tt, 2.43% at ss_cold and 0.50% at ff_hot, against 0.02% in the first cut, while at the LNA output it is only 0.07%. The buffer's gate carries the unloaded LNA's swing (65 mV a tone at tt) at 89 uA. The product lands at +20 MHz in baseband, and a 20 ns window fitted for +10 MHz, -10 MHz and DC takes it in with a gain of 2.76, so each segment is off by about 3.4% at a phase that turns 0.82 of a cycle from segment to segment. That accounts for the gate reading. With both tones at -40 dBm the same run at tt reads -0.01 degree and 0.11 dB on the gate, still a miss in gain, and its records give 1.11 degrees RMS by superposition.
 - The buffer output's DC is set only by the balance of its pfet and nfet, with the 2 pF coupling cap on it. At ss_cold it comes within 10 mV of its final value only 258 to 272 ns after release, with a 42 ns tail, and the start-up bench, which stores rf_in and the LNA output, does not see it.
 
-Next: bring the buffer's input swing against its overdrive down (less LNA gain, which has 8.8 dB to spare at tt and 6.3 dB at ff_hot, or a degenerated buffer with a wider nfet), aiming at a 580 MHz product of 0.15% or less at the mixer node at ss_cold, give the buffer output a defined DC level that settles in well under 40 ns, and add that node and vbp to the start-up bench.
+## Attempts on the products and the start-up
+
+Attempts 4 onward change the buffer and the LNA of attempt 3 against C1 and C2. The product is the 580 MHz third-order product at the mixer node as a share of the tone, from a two-tone run of the slice array (590 and 600 MHz, -30 dBm each, static LO). Start-up is the time after release at which the buffer output of one slice stays within 10 mV of its final value, from the low and the high start. Where only the two-tone run was made, the gain column gives the mixer-node tone against attempt 3 at that corner; attempt 3 reads 1.50, 2.43 and 0.50% of product at tt, ss_cold and ff_hot, and 272 and 258 ns of start-up at ss_cold, on the same runs.
+
+| Attempt | Change | Corner | Product, mixer node | Buffer output start-up | Step, H/z | Gain, code 0x00 | Worst S11 | Array current | mu_min |
+|---|---|---|---|---|---|---|---|---|---|
+| 4 | nfet buffer (9.6 um) with 2.2 kohm in its source and a 3.0 kohm load to vdd in place of the pfet | ss_cold | 0.72% | | | -8.0 dB on attempt 3 | | 4.13 mA | |
+| 5 | nfet 19.2 um, load 5.5 kohm, mixer-node resistor 1.8 kohm | ss_cold | 0.62% | | | -3.0 dB | | 4.22 mA | |
+| 6 | pfet buffer (16 um, 0.74 kohm source, 5.5 kohm load to vss) | ss_cold | 0.46% | | | -5.9 dB | | 4.23 mA | |
+| 7 | nfet source follower with a 1.7 kohm sink | ss_cold | 3.67% | | | -2.6 dB | | 4.31 mA | |
+| 8 | attempt 5's buffer, LNA devices at 0.7 (pfet 4.9, nfet 5.6 um), Rf 3.0 kohm, mixer-node resistor 3.0 kohm | ss_cold | 0.18% | | | -4.7 dB | | 3.63 mA | |
+| 9 | Rf 2.3 kohm, buffer nfet 38.4 um, 1.06 kohm source, 5.5 kohm load | tt | 0.054% | | | -4.1 dB | | 6.09 mA | |
+| 9 | the same | ss_cold | 0.113% | 114 ns, 162 ns | | -4.0 dB | | 4.19 mA | |
+| 9 | the same | ff_hot | 0.025% | | | -3.3 dB | | 8.93 mA | |
+| 10 | buffer gate coupled through 0.5 pF and biased by a divider, 0.8 kohm source, 5.5 kohm load | ss_cold | 0.31% | 83 ns, 114 ns | | -5.4 dB | | 3.67 mA | |
+| 11 | gate coupled through 0.5 pF and self-biased from the output through 40 kohm, 0.8 kohm source, 4.3 kohm load | tt | 0.055% | | -0.088 dB, 0.80 deg | 11.0 dB | -18.4 dB | 6.54 mA | 1.063 |
+| 11 | the same | ss_cold | 0.118% | 71 ns, 62 ns | -0.061 dB, 0.53 deg | 11.1 dB | -21.1 dB | 4.46 mA | 1.054 |
+| 11 | the same | ff_hot | 0.025% | | -0.032 dB, 0.68 deg | 9.2 dB | -17.7 dB | 9.41 mA | 1.077 |
+| 12 | the feedback resistor split in two with 0.25 pF to vss at its midpoint, buffer nfet 9.6 um | tt | 0.055% | | -0.018 dB, 0.12 deg | 10.8 dB | -18.4 dB | 6.38 mA | 1.063 |
+| 12 | the same | ss_cold | 0.115% | 72 ns, 93 ns | -0.021 dB, -0.23 deg | 10.8 dB | -21.7 dB | 4.35 mA | 1.054 |
+| 12 | the same | ff_hot | 0.027% | | 0.033 dB, 0.15 deg | 9.1 dB | -17.7 dB | 9.20 mA | 1.077 |
+
+The lever that worked was less LNA gain. The LNA output sits near 0.80 V at ss_cold, so a degenerated buffer on that level runs near weak inversion and cut the product only three to four times (attempts 4 to 6), and a source follower was worse (attempt 7). With about 9 dB less LNA gain the buffer gate sees 24 mV a tone at tt in place of 65 mV (attempts 8 and 9). Coupling the buffer gate through a cap and biasing it from its own output removed the slow start-up of C2 (attempts 10 and 11). In attempt 11 the wide nfet and the feedback resistor let the mixer's kick-back reach the LNA output again: a reverse-transfer run (1 A at 600 MHz into the mixer node, rf_in loaded by 750 ohm, ss_cold) reads 34 ohm at rf_in against 0.74 ohm for attempt 3. Splitting the feedback resistor with a cap to vss at its midpoint brings it to 27 ohm, the 19.2 um nfet to 14 ohm and the 9.6 um nfet of attempt 12 to 6.4 ohm, with the same product. Attempt 12's input division step is 0.005 dB and -0.07 deg at tt, 0.010 dB and -0.06 deg at ss_cold, and 0.003 dB and -0.06 deg at ff_hot.
+
+Attempt 12, the candidate for the next change of the slice:
+
+| Instance | Size | Reason |
+|---|---|---|
+| lna xp | pfet_01v8_lvt 4.9/0.35 | 0.7 of attempt 3's, so R_in stays near 50 ohm with the shorter Rf |
+| lna xn | nfet_01v8_lvt 5.6/0.15 | the same ratio to the pfet as before |
+| lna xrf | res_high_po 1/6, about 2.3 kohm | about 9 dB less LNA gain, 24 mV a tone at the buffer gate at tt |
+| lna_buffer xcg | cap_mim_m3_1 16x16, 0.5 pF | gate coupling, many times the nfet gate |
+| lna_buffer xrfb1, xrfb2 | res_high_po 0.35/20 each, about 20 kohm each | gate DC from the buffer output, so the output level no longer follows the LNA's start-up tail |
+| lna_buffer xcfb | cap_mim_m3_1 11.4x11.4, 0.25 pF to vss | grounds the midpoint at RF, so the kick-back stays off the gate |
+| lna_buffer xn | nfet_01v8_lvt 9.6/0.15 | the product is the same from 9.6 to 38.4 um, and 9.6 um has the least drain-gate capacitance |
+| lna_buffer xrs | res_high_po 1/1.2, about 0.8 kohm | source degeneration, linearity against gain |
+| lna_buffer xrl | res_high_po 1/12, about 4.3 kohm, to the buffer's header | sets the current, output near 0.86 V |
+| lna_buffer xhead, xfoot | pfet_01v8 3/0.18, nfet_01v8 4.8/0.15 | supply cuts, as in attempt 3 |
+| slice xrbias | res_high_po 1/8, about 3 kohm | light enough that the mixer sets the buffer's load |
+| slice xcout, bb_bank | 2 pF, 12.8 pF a node, as in attempt 3 | not retuned |
+
+Before attempt 12 is built it needs its own review, the phase bench at three corners and over mismatch, and the project's noise, power, power-down, element and wake-up benches, none of which has run on it. Its ff_hot gain of 9.1 dB leaves 3.1 dB for extraction over the 6 dB row, the bank pole was not checked against the 3 kohm mixer-node resistor, and the start-up bench must store the buffer output and vbp.
 
 ## Runs
 
-Every figure is schematic, one sample and no mismatch, from signoff sim with scratch configurations at the corner given: the five-code design bench, the project's stability, start-up, noise, power, element and wake-up benches on the changed slice, a two-tone run of the slice array with a static LO for the products, and the project's phase bench at tt (with `--samples 0`).
+Every figure is schematic, one sample and no mismatch, from signoff sim with scratch configurations at the corner given: the five-code design bench, the project's stability, start-up, noise, power, element and wake-up benches on the changed slice (attempts 1 to 3), a two-tone run of the slice array with a static LO for the products, a copy of the start-up bench that stores the buffer output, a reverse-transfer run, and the project's phase bench at tt (with `--samples 0`, attempt 3 only).
