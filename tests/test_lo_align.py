@@ -141,12 +141,7 @@ class TestLoAlign(Folder):
                                 ("t_period", "t_step", "t_period is missing")):
             with self.subTest(new=new):
                 write_case(self.folder, [[0, 0, 0, 0]] * 2)
-                path = os.path.join(self.folder, "lo_align.params")
-                with open(path) as handle:
-                    text = handle.read()
-                self.assertIn(old, text)
-                with open(path, "w") as handle:
-                    handle.write(text.replace(old, new))
+                self.replace_text("lo_align.params", old, new)
                 self.expectFailure(words)
 
     def test_no_run_folder(self):

@@ -169,6 +169,15 @@ class Folder(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         return figures(result)
 
+    def replace_text(self, name, old, new):
+        """Edits one file of the run folder, which must hold old."""
+        path = os.path.join(self.folder, name)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+
 
 # Reading files
 
@@ -604,12 +613,7 @@ class TestSuperposition(Folder):
                                 ("code_5 8", "code_5 9", "thirteen superposition codes")):
             with self.subTest(new=new):
                 phase_case(self.folder, group_gains())
-                path = os.path.join(self.folder, "phase.params")
-                with open(path) as handle:
-                    text = handle.read()
-                self.assertIn(old, text)
-                with open(path, "w") as handle:
-                    handle.write(text.replace(old, new))
+                self.replace_text("phase.params", old, new)
                 self.assertFails(run_script("post_phase.py", self.folder), words)
 
 
