@@ -206,3 +206,30 @@ The buffer of R14 was reviewed before it was built, by a reviewer who had the sp
      - A model that takes its cubic coefficient at the LNA output, as the plan has it, would read 0.07% of third-order product where the mixer node has 1.50%, so it would overstate the IIP3 by about 13 dB.
      - medium
      - Accepted for the model. Its gain, source resistance and cubic coefficient will be taken at the mixer node of the slice.
+
+Attempt 12 of the same design note, which answers C1 and C2 with about 9 dB less LNA gain and a degenerated, self-biased buffer, was reviewed in turn by another reviewer with the same documents, before it was built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - D1
+     - The noise bench on attempt 12 reads 9.92 dB at tt against the 9 dB row (first cut 7.07 dB, attempt 3 5.79 dB). The buffer and the 3 kohm mixer-node resistor make 34.8% of the output noise at f_LO, and the LNA, with less gain and smaller devices, counts for more.
+     - high
+     - Accepted. Attempt 12 is not built. The next attempt must hold the noise bench beside the two-tone product, for example by giving back part of the LNA gain and linearizing the buffer another way, or by a larger mixer-node resistor.
+   * - D2
+     - A step bench gives a baseband pole of 17.5 MHz at tt and 13.6 MHz at ss_cold (first cut 24.3 and 18.6 MHz), below the 15 to 45 MHz budget, because the mixer-node source impedance rose to about 1.9 kohm at ss_cold with the bank left at 12.8 pF. After the phase bench's 60 ns of settling a full step leaves 0.56% at ss_cold against 0.10%, worth up to 0.05 dB or 0.3 degree at the gate.
+     - medium
+     - Accepted. The bank must be retuned with the slice (about 9.2 pF a node for the first cut's pole), then ff_hot checked against 45 MHz.
+   * - D3
+     - Scaled from C1, the 0.115% product at ss_cold alone is worth about 0.047 dB or 0.31 degree at the gate, so the 0.15% target is not enough together with D2.
+     - medium
+     - Accepted. The target becomes 0.05% or less at ss_cold, and the phase bench at ss_cold must run before the slice is built.
+   * - D4
+     - The buffer's DC loop is a feedback amplifier that the stability bench does not see, and the stability and start-up benches hold the first cut's slice and nodes.
+     - low
+     - Accepted. With the buffer, the stability bench takes the slice as built, the start-up bench stores the buffer output and vbp, and the buffer loop gets its own check at ss_cold and ff_hot.

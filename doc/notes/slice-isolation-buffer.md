@@ -75,7 +75,7 @@ Attempt 12, the candidate for the next change of the slice:
 | slice xrbias | res_high_po 1/8, about 3 kohm | light enough that the mixer sets the buffer's load |
 | slice xcout, bb_bank | 2 pF, 12.8 pF a node, as in attempt 3 | not retuned |
 
-Before attempt 12 is built it needs its own review, the phase bench at three corners and over mismatch, and the project's noise, power, power-down, element and wake-up benches, none of which has run on it. Its ff_hot gain of 9.1 dB leaves 3.1 dB for extraction over the 6 dB row, the bank pole was not checked against the 3 kohm mixer-node resistor, and the start-up bench must store the buffer output and vbp.
+The review of attempt 12 (design review, D1 to D4) found that it misses the noise row, 9.92 dB at tt on the noise bench against 9 dB, because the buffer and the 3 kohm mixer-node resistor make 35% of the output noise and the LNA has less gain, and that its baseband pole falls to 17.5 MHz at tt and 13.6 MHz at ss_cold with the bank unchanged. The next attempt must hold noise, product (0.05% or less at ss_cold) and pole together. Before any attempt is built it needs its own review, the phase bench at three corners and over mismatch, and the project's noise, power, power-down, element and wake-up benches, none of which has run on it. Its ff_hot gain of 9.1 dB leaves 3.1 dB for extraction over the 6 dB row, the bank pole was not checked against the 3 kohm mixer-node resistor, and the start-up bench must store the buffer output and vbp.
 
 ## Runs
 
