@@ -16,7 +16,7 @@ build/setup.stamp: tools/setup.sh
 
 benches: benches/element_sel.inc benches/phase_sel.inc
 
-benches/element_sel.inc benches/phase_sel.inc &: benches/schedule.py
+benches/element_sel.inc benches/phase_sel.inc &: benches/schedule.py benches/measure.py
 	python3 benches/schedule.py benches
 
 # The select schedules are committed, so a stale copy must fail here.

@@ -18,8 +18,9 @@ def figures(folder):
     starts = [params.number("window_%d" % k) for k in range(4)]
     measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
 
-    # The LO's own kick at rf_in is fitted alongside the tone
     gains = [measure.conversion_gain(record, f_lo, f_rf, t0, span) for t0 in starts]
+
+    # The LO's own kick at rf_in is fitted alongside the tone
     reflections = [measure.s11(record, f_rf, t0, span, others=[f_lo]) for t0 in starts]
     errors = measure.rotation_errors(gains)
 

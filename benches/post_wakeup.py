@@ -38,9 +38,9 @@ def figures(folder):
     if abs(final) < MIN_FINAL_V:
         raise measure.MeasureError("%s: final vector of %.3g V is below %g V, no signal"
                                    % (record.path, abs(final), MIN_FINAL_V))
-    last = times >= times[-1] - FINAL_SPAN
     if times[-1] - times[0] < FINAL_SPAN:
         raise measure.MeasureError("%s: the running mean is shorter than %g s" % (record.path, FINAL_SPAN))
+    last = times >= times[-1] - FINAL_SPAN
     drift_db = np.max(np.abs(20 * np.log10(np.abs(vector[last]) / abs(final))))
     drift_deg = np.max(np.abs(np.degrees(np.angle(vector[last] / final))))
     if drift_db >= FINAL_DB or drift_deg >= FINAL_DEG:

@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-WEIGHTS = (1, 2, 4, 8)
+from measure import superposition_codes
+
 DIRECT_CODE = 0x41
 
 
@@ -20,14 +21,7 @@ def element_codes():
 
 
 def phase_codes():
-    codes = [0]
-    for group in range(4):
-        for rotation in (1, 2, 3):
-            ks = [0, 0, 0, 0]
-            ks[group] = rotation
-            codes.append(code_word(ks))
-    codes.append(DIRECT_CODE)
-    return codes
+    return superposition_codes() + [DIRECT_CODE]
 
 
 def pwl_sources(codes, header):
