@@ -3,10 +3,14 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup benches check-generated test unit signoff element clean
+.DEFAULT_GOAL := all
 
-all: setup rtl-cosim benches
+# Each block's rules add to BUILD_TARGETS and TEST_TARGETS
+BUILD_TARGETS :=
+TEST_TARGETS  :=
+include $(sort $(wildcard mk/*.mk))
 
-include mk/rtl.mk
+all: setup rtl-cosim benches $(BUILD_TARGETS)
 
 setup: build/setup.stamp
 
@@ -29,7 +33,7 @@ check-generated: setup
 unit: setup
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: unit rtl-test check-generated
+test: unit rtl-test check-generated $(TEST_TARGETS)
 
 element: all
 	signoff sim signoff/piquad.toml element --corner tt

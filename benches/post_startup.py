@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up settling of the self-biased LNA nodes from power-down release."""
+"""Start-up settling of the self-biased LNA nodes from power-down release or power-up."""
 
 import os
 import sys
@@ -9,36 +9,59 @@ import numpy as np
 import measure
 
 BAND_V = 0.01
-RECORDS = ("startup_low.dat", "startup_high.dat")
+RECORDS = ("low", "high")
+
+
+def cases(params):
+    """Record stems with their release times; one shared t_release unless records are listed."""
+    if "records" not in params.values:
+        t_release = params.number("t_release")
+        return [(stem, t_release) for stem in RECORDS]
+    stems = [s for s in params.text("records").split(",") if s]
+    if not stems:
+        raise measure.MeasureError("%s: parameter records lists no record" % params.path)
+    return [(stem, params.number("t_release_" + stem)) for stem in stems]
+
+
+def settle_time(t, v, final, t_release):
+    """Time after release from which v stays within the band around final, or the whole record."""
+    if abs(v[-1] - final) > BAND_V:
+        measure.note("a node ends %.4g V from its final value" % (v[-1] - final))
+        return t[-1] - t_release, None
+    settled = measure.last_outside(t, np.abs(v - final), BAND_V, inclusive=False)
+    settled = t_release if settled is None else max(settled, t_release)
+    return settled - t_release, settled
 
 
 def figures(folder):
     params = measure.Params(os.path.join(folder, "startup.params"))
-    t_release = params.number("t_release")
     t_settle_min = params.number("t_settle_min", positive=True)
     nodes = [n for n in params.text("nodes").split(",") if n]
     if not nodes:
         raise measure.MeasureError("%s: parameter nodes lists no node" % params.path)
 
+    # Given final values are the operating point; without them each record's last value stands.
+    finals = {node: params.number("final_" + node) for node in nodes if "final_" + node in params.values}
+    if finals and len(finals) != len(nodes):
+        raise measure.MeasureError("%s: final values are given for %s but not for every node"
+                                   % (params.path, ",".join(sorted(finals))))
+
     worst = 0.0
-    for name in RECORDS:
-        record = measure.Record(os.path.join(folder, name))
+    for stem, t_release in cases(params):
+        record = measure.Record(os.path.join(folder, "startup_%s.dat" % stem))
         t = record.scale
         if t[0] > t_release or t[-1] <= t_release:
             raise measure.MeasureError("%s: the record (%g to %g s) does not hold the release at %g s"
                                        % (record.path, t[0], t[-1], t_release))
         for node in nodes:
             v = record.column(node)
-            final = v[-1]
-
-            # A node already within the band at release counts as settled there
-            settled = measure.last_outside(t, np.abs(v - final), BAND_V, inclusive=False)
-            settled = t_release if settled is None else max(settled, t_release)
-            if t[-1] - settled < t_settle_min:
+            final = finals.get(node, v[-1])
+            elapsed, settled = settle_time(t, v, final, t_release)
+            if settled is not None and t[-1] - settled < t_settle_min:
                 raise measure.MeasureError("%s: %s settles %.4g s before the end of the record, short of "
                                            "t_settle_min = %g s" % (record.path, node, t[-1] - settled,
                                                                     t_settle_min))
-            worst = max(worst, settled - t_release)
+            worst = max(worst, elapsed)
     return [("settle_ns", worst * 1e9)]
 
 

@@ -97,7 +97,7 @@ The change of R12 was reviewed by a reviewer who had only the specification, the
    * - B3
      - The core is clamped to 0 V in power-down, so at release it climbs to its operating point without the start-up circuit. The zero-current state that the start-up circuit is for is never reached by any bench.
      - medium
-     - Accepted. A start-up case of lna_bias from its zero-current state (and from a supply ramp with pd low) is not built yet and stands in signoff/pending.
+     - Accepted. The bias_startup bench starts lna_bias with the slice array from the zero-current state of the core (vbn at 0 V, vbc and vbp at vdd) and from a 1 us supply ramp with every node at 0 V and pd low, and its figure is the time until rf_in, one LNA output, vbp and vbn stay within 10 mV of the operating point. The project's row bias_startup holds it to 1 us, since power-up is not on the wake path. Single runs with signoff sim read 135, 212 and 87 ns at tt, ss_cold and ff_hot, the zero-current case being the slower, because vbp starts at vdd and comes down through the output diode.
    * - B4
      - The corner figures quoted for the change were taken with the earlier 3 kohm core resistor.
      - low

@@ -874,6 +874,53 @@ class TestStartup(Folder):
         self.assertFails(run_script("post_startup.py", self.folder), "column mid is missing")
 
 
+class TestPowerUpStartup(Folder):
+    """Records listed by name, each with its own release, judged against given final values."""
+
+    def write(self, name, t_release, ramps, stop=600e-9):
+        t = time_grid(stop, 0.1e-9)
+        columns = [t]
+        for start, final, duration in ramps:
+            fraction = np.clip((t - t_release) / duration, 0, 1)
+            columns.append(final + (start - final) * (1 - fraction))
+        write_dat(os.path.join(self.folder, name), ["time", "in", "vbp"], columns)
+
+    def params(self, finals=(0.8, 0.4), releases=(0.0, 200e-9)):
+        values = [("records", "zero,ramp"), ("t_settle_min", 100e-9), ("nodes", "in,vbp")]
+        values += [("final_in", finals[0]), ("final_vbp", finals[1])]
+        values += [("t_release_zero", releases[0]), ("t_release_ramp", releases[1])]
+        write_params(os.path.join(self.folder, "startup.params"), values)
+
+    def test_each_record_from_its_own_release(self):
+        # The band is crossed at 1 - 0.01/0.8 of a ramp of 0.8 V
+        for zero, ramp, expected in ((100e-9, 200e-9, 197.5), (300e-9, 50e-9, 296.25)):
+            self.params()
+            self.write("startup_zero.dat", 0.0, [(0.0, 0.8, zero), (1.2, 0.4, 10e-9)])
+            self.write("startup_ramp.dat", 200e-9, [(0.0, 0.8, ramp), (1.2, 0.4, 10e-9)])
+            values = self.assertRuns(run_script("post_startup.py", self.folder))
+            self.assertAlmostEqual(values[0][1], expected, delta=0.1)
+
+    def test_stuck_away_from_the_operating_point(self):
+        # A node that settles 50 mV off the given operating point never counts as settled
+        self.params(finals=(0.85, 0.4))
+        self.write("startup_zero.dat", 0.0, [(0.0, 0.8, 50e-9), (1.2, 0.4, 10e-9)])
+        self.write("startup_ramp.dat", 200e-9, [(0.0, 0.8, 50e-9), (1.2, 0.4, 10e-9)])
+        values = self.assertRuns(run_script("post_startup.py", self.folder))
+        self.assertAlmostEqual(values[0][1], 600.0, delta=0.1)
+
+    def test_missing_release_or_final(self):
+        write_params(os.path.join(self.folder, "startup.params"),
+                     [("records", "zero,ramp"), ("t_settle_min", 100e-9), ("nodes", "in,vbp"),
+                      ("final_in", 0.8), ("final_vbp", 0.4), ("t_release_zero", 0.0)])
+        self.write("startup_zero.dat", 0.0, [(0.0, 0.8, 50e-9), (1.2, 0.4, 10e-9)])
+        self.write("startup_ramp.dat", 200e-9, [(0.0, 0.8, 50e-9), (1.2, 0.4, 10e-9)])
+        self.assertFails(run_script("post_startup.py", self.folder), "t_release_ramp is missing")
+        write_params(os.path.join(self.folder, "startup.params"),
+                     [("records", "zero,ramp"), ("t_settle_min", 100e-9), ("nodes", "in,vbp"),
+                      ("final_in", 0.8), ("t_release_zero", 0.0), ("t_release_ramp", 200e-9)])
+        self.assertFails(run_script("post_startup.py", self.folder), "not for every node")
+
+
 # Broken inputs for every script
 
 class TestBrokenInputs(Folder):
