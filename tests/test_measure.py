@@ -777,7 +777,42 @@ class TestPower(Folder):
 
     def test_unknown_quantity(self):
         self.write("energy")
-        self.assertFails(run_script("post_power.py", self.folder), "quantity must be power or idd")
+        self.assertFails(run_script("post_power.py", self.folder), "quantity must be power, breakdown or idd")
+
+    def write_breakdown(self, shares, missing=0.0):
+        # Blocks with constant currents and LO ripple; the supply carries their sum plus what is missing
+        start, periods = 20e-9, 16
+        t = time_grid(100e-9, 20e-12)
+        columns, names = [t], ["time", "i_supply"]
+        total = missing + 3e-3 * np.cos(2 * np.pi * F_LO * t)
+        for block, amps in shares:
+            names.append("i_" + block)
+            columns.append(amps + 1e-3 * np.sin(2 * np.pi * F_LO * t + len(names)))
+            total = total + columns[-1]
+        columns.insert(1, total)
+        write_dat(os.path.join(self.folder, "power.dat"), names, columns)
+        write_params(os.path.join(self.folder, "power.params"),
+                     [("quantity", "breakdown"), ("blocks", ",".join(b for b, _ in shares)), ("vdd", 1.8),
+                      ("f_lo", F_LO), ("t_start", start), ("n_periods", periods)])
+
+    def test_breakdown(self):
+        for shares in ([("clock_gen", 4e-3), ("slice_array", 6e-3)], [("clock_gen", 6e-3), ("slice_array", 4e-3)]):
+            self.write_breakdown(shares)
+            values = dict(self.assertRuns(run_script("post_power.py", self.folder)))
+            self.assertAlmostEqual(values["power_mw"], 18.0, delta=1e-3)
+            for block, amps in shares:
+                self.assertAlmostEqual(values["power_%s_mw" % block], 1.8 * amps * 1e3, delta=1e-3)
+
+    def test_breakdown_misses_a_pin(self):
+        self.write_breakdown([("clock_gen", 4e-3), ("slice_array", 6e-3)], missing=1e-3)
+        self.assertFails(run_script("post_power.py", self.folder), "in all against")
+        self.write_breakdown([("clock_gen", 4e-3), ("slice_array", 6e-3)])
+        path = os.path.join(self.folder, "power.params")
+        with open(path) as handle:
+            text = handle.read().replace("clock_gen,slice_array", "clock_gen,crossbar")
+        with open(path, "w") as handle:
+            handle.write(text)
+        self.assertFails(run_script("post_power.py", self.folder), "i_crossbar")
 
 
 # Stability
