@@ -956,6 +956,28 @@ class TestPowerUpStartup(Folder):
         self.assertFails(run_script("post_startup.py", self.folder), "not for every node")
 
 
+class TestLoSweep(Folder):
+    def case(self, gain, impedance, f_lo=F_LO):
+        f_rf = f_lo - 5e6
+        starts = segment_record(self.folder, "lo_sweep", [gain], [impedance], f_lo, f_rf, f_rf, 40e-9, 20e-9,
+                                25e-12)
+        write_params(os.path.join(self.folder, "lo_sweep.params"),
+                     [("f_lo", f_lo), ("f_rf", f_rf), ("t_window", 40e-9), ("window_0", starts[0])])
+
+    def test_gain_and_match(self):
+        # Z_in of 75 ohm reflects 25/125; 100 ohm reflects 50/150
+        for gain, impedance, f_lo, s11 in ((4.0, 75.0, F_LO, -13.98), (2.0j, 100.0, 400e6, -9.54)):
+            self.case(gain, impedance, f_lo)
+            values = dict(self.assertRuns(run_script("post_lo_sweep.py", self.folder)))
+            self.assertAlmostEqual(values["f_lo_mhz"], f_lo * 1e-6, places=6)
+            self.assertAlmostEqual(values["gain_db"], 20 * math.log10(abs(gain)), delta=0.01)
+            self.assertAlmostEqual(values["s11_db"], s11, delta=0.02)
+
+    def test_window_not_whole_lo_periods(self):
+        self.case(4.0, 50.0, f_lo=612.5e6)
+        self.assertFails(run_script("post_lo_sweep.py", self.folder), "whole")
+
+
 # Broken inputs for every script
 
 class TestBrokenInputs(Folder):
