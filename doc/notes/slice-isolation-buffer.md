@@ -80,3 +80,9 @@ The review of attempt 12 (design review, D1 to D4) found that it misses the nois
 ## Runs
 
 Every figure is schematic, one sample and no mismatch, from signoff sim with scratch configurations at the corner given: the five-code design bench, the project's stability, start-up, noise, power, element and wake-up benches on the changed slice (attempts 1 to 3), a two-tone run of the slice array with a static LO for the products, a copy of the start-up bench that stores the buffer output, a reverse-transfer run, and the project's phase bench at tt (with `--samples 0`, attempt 3 only).
+
+## Where this leaves the phase rows
+
+The phase rows stay pending on the built first cut, whose figures are in the README. The best recorded figures for the agreement gate are attempt 3's on the phase bench at tt (-0.05 degree and +0.59 dB), which meets the phase half and misses the gain half, and attempt 12's five-code steps (0.033 dB and 0.23 degree or less at every corner), which has not been through the phase bench.
+
+An estimate from the attempt 12 figures shows why the buffered slice did not close with the rows as they stand. On the noise bench the buffers and the mixer-node resistors give 35% of the output noise, so the rest of the element alone would read about 8.0 dB, and the buffer's share must fall about 2.2 times for 9 dB. The buffer's share of noise goes as 1/A^2 in the LNA gain A ahead of it, and its third-order product as A^2, so raising A to meet the noise row takes the product at ss_cold from 0.115% to about 0.25%, five times the 0.05% aim. Both at once need about five times the buffer's dynamic range, which for a degenerated common-source stage at the same bias density means about five times its current. The fifteen buffers draw about 3.3 mA at tt (0.94 V across the 4.3 kohm load each), so that is about 13 mA, or 24 mW, more against the 2.65 mW left under the power row. This covers the degenerated and the source-follower buffers that were tried. It does not cover a buffer with local feedback, a far lighter mixer path than the first scratch run's, or a change in the bench's tone level, none of which has been tried.
