@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+"""Model bench: the element model from block runs, against one element transient."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import measure
+
+SLICES = 15
+BASEBAND_NODES = ("bb_ip", "bb_qp", "bb_in", "bb_qn")
+
+# Element transient: LO 600 MHz, a -30 dBm tone 5 MHz below, code 0x00, LO started at 5 ns.
+# The window starts after ten time constants of a 30 MHz pole.
+F_LO = 600e6
+F_RF = 595e6
+TONE_DBM = -30.0
+WINDOW_START = 70e-9
+WINDOW = 40e-9
+
+# Slice array two-tone run: the fit needs whole periods of the 10 MHz spacing
+TONES = (595e6, 605e6)
+TONES_DBM = -20.0
+TONES_START = 40e-9
+TONES_WINDOW = 100e-9
+
+# Four elements steered to u0 = 0.2, interferers at the first null u0 + 0.5
+STEER = 0.2
+INTERFERER = 0.7
+
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                        r"unable to open|could not find|unknown subckt|no such command", re.I)
+
+
+def emf_amplitude(dbm):
+    """Peak EMF behind 50 ohm that makes dbm available."""
+    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+# Netlist reading
+
+def subckt_ports(text, name):
+    """Port names of one .subckt, or None when the text does not define it."""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    return None
+
+
+def subckt_body(text, name):
+    """Lines of one .subckt between its header and .ends."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines, inside = [], False
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            inside = True
+            continue
+        if inside and fields[0].lower().startswith(".ends"):
+            return lines
+        if inside:
+            lines.append(line)
+    raise measure.MeasureError("no subcircuit %s" % name)
+
+
+def passive_loads(lines, nodes, ground):
+    """Capacitors and resistors among the given nodes and ground, comments dropped."""
+    found = []
+    for line in lines:
+        text = line.split("$")[0].strip()
+        fields = text.split()
+        if len(fields) < 4 or fields[0][0].lower() not in "cr":
+            continue
+        ends = fields[1:3]
+        if all(end in nodes or end in ground for end in ends) and any(end in nodes for end in ends):
+            found.append(" ".join(fields[:4]))
+    return found
+
+
+def include_lines(path, root):
+    """Lines of a deck fragment with its .include files, $ROOT resolved."""
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            fields = line.split()
+            if fields and fields[0].lower() == ".include":
+                lines += include_lines(fields[1].replace("$ROOT", root).strip('"'), root)
+            else:
+                lines.append(line)
+    return lines
+
+
+def connect(ports, nets, name):
+    """Instance line of a subcircuit with its nets given by port name."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise measure.MeasureError("%s: no net for port %s" % (name, ", ".join(missing)))
+    return " ".join(nets[port] for port in ports) + " " + name
+
+
+# Figures of the blocks
+
+def slice_figures(params):
+    """Per-slice open-circuit gain over half the EMF and output resistance, from the array run.
+
+    The sixteen phase-0 group lines are joined, so the array's Thevenin equivalent there is that
+    of fifteen slices in parallel."""
+    short = complex(params.number("isc_re"), params.number("isc_im"))
+    impedance = complex(params.number("zout_re"), params.number("zout_im"))
+    port = params.number("port_reference", positive=True)
+    if not impedance.real > 0:
+        raise measure.MeasureError("array output resistance %g ohm is not positive" % impedance.real)
+    gain = short * impedance / port
+    if not abs(gain) > 0:
+        raise measure.MeasureError("the slice array shows no gain")
+    return gain, SLICES * impedance.real
+
+
+def cubic_coefficient(record, gain, tones, t0, span):
+    """a3/a1 at the port reference from the two products 2 f1 - f2 and 2 f2 - f1."""
+    f1, f2 = tones
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    frequencies = list(tones) + list(products) + [0.0]
+    output = measure.fit_tones(record.scale, record.column("sum"), frequencies, t0, span, record.path)
+    source = measure.fit_tones(record.scale, record.column("emf"), frequencies, t0, span, record.path)
+    v1, v2 = source[0] / 2, source[1] / 2
+    if abs(v1) == 0 or abs(v2) == 0:
+        raise measure.MeasureError("%s: a source tone is missing" % record.path)
+    lower = output[2] / (gain * 0.75 * v1 ** 2 * np.conj(v2))
+    upper = output[3] / (gain * 0.75 * v2 ** 2 * np.conj(v1))
+    if abs(lower - upper) > 0.2 * max(abs(lower), abs(upper)):
+        raise measure.MeasureError("the two third-order products disagree: a3/a1 of %s and %s"
+                                   % (lower, upper))
+    return 0.5 * (lower + upper)
+
+
+def node_figures(params):
+    """Capacitance and differential-mode resistance of one baseband node."""
+    impedance = complex(params.number("znode_re"), params.number("znode_im"))
+    frequency = params.number("frequency", positive=True)
+    if impedance == 0:
+        raise measure.MeasureError("baseband node impedance is zero")
+    admittance = 1 / impedance
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if not capacitance > 0 or not admittance.real > 0:
+        raise measure.MeasureError("baseband node reads C = %g F, G = %g S" % (capacitance, admittance.real))
+    return capacitance, 1 / admittance.real
+
+
+def switch_resistance(params):
+    """Crossbar resistance of one slice's share: fifteen times the four groups in parallel."""
+    current = params.number("current")
+    voltage = params.number("voltage", positive=True)
+    if not current > 0:
+        raise measure.MeasureError("crossbar current %g A is not positive" % current)
+    return SLICES * voltage / current
+
+
+def steering_codes(u0):
+    """Outer-ring code of each element nearest in phase to pi n u0, lowest code on a tie."""
+    ring = [code for code in range(256) if measure.outer_ring(code)]
+    codes = []
+    for n in range(4):
+        target = np.exp(1j * math.pi * n * u0)
+        codes.append(min(ring, key=lambda code: (abs(np.angle(measure.grid_point(code) / target)), code)))
+    return codes
+
+
+def pole_hz(gain_resistance, rswitch, capacitance, resistance):
+    """Baseband pole of a maximum-amplitude code: fifteen slices, each a quarter of the time."""
+    conductance = SLICES / (4 * (gain_resistance + rswitch)) + 1 / resistance
+    return conductance / (2 * math.pi * capacitance)
+
+
+# Runs
+
+def check_log(path):
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise measure.MeasureError("cannot read %s (%s)" % (path, error.strerror))
+    for line in lines:
+        if ERROR_LINE.search(line):
+            raise measure.MeasureError("%s: %s" % (path, line.strip()))
+
+
+def run(argv, log, folder, environment):
+    with open(log, "w") as handle:
+        status = subprocess.call(argv, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    if status != 0:
+        raise measure.MeasureError("%s failed with exit status %d, see %s" % (argv[0], status, log))
+
+
+class Bench:
+    def __init__(self, folder, root):
+        self.folder = folder
+        self.root = root
+        self.header = os.environ.get("SIGNOFF_HEADER", "")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST", "")
+        for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
+            if not path or not os.path.isfile(path):
+                raise measure.MeasureError("%s is not set to a file" % name)
+        with open(self.netlist) as handle:
+            text = handle.read()
+
+        # slice_array comes from the netlist once it is a layout cell, else from its schematic
+        self.includes = [self.header, self.netlist]
+        sources = [text]
+        if subckt_ports(text, "slice_array") is None:
+            for name in ("slice", "slice_array"):
+                path = os.path.join(root, "circuits", name + ".sp")
+                self.includes.append(path)
+                with open(path) as handle:
+                    sources.append(handle.read())
+        self.source = "\n".join(sources)
+        self.array_ports = subckt_ports(self.source, "slice_array")
+        self.crossbar_ports = subckt_ports(self.source, "crossbar")
+        self.bank_ports = subckt_ports(self.source, "bb_bank")
+        for name, ports in (("slice_array", self.array_ports), ("crossbar", self.crossbar_ports),
+                            ("bb_bank", self.bank_ports)):
+            if ports is None:
+                raise measure.MeasureError("the netlist defines no %s" % name)
+
+        self.environment = dict(os.environ, ROOT=root, SPICE_USERINIT_DIR=folder)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    def deck(self, name, title, body, control):
+        path = os.path.join(self.folder, name + ".sp")
+        lines = [title] + ['.include "%s"' % include for include in self.includes] + body
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"] + control
+        lines += [".endc", ".end"]
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        log = os.path.join(self.folder, name + ".log")
+        run(["ngspice", "-b", path], log, self.folder, self.environment)
+        check_log(log)
+
+    def params(self, name):
+        return measure.Params(os.path.join(self.folder, name))
+
+    def array_nets(self, output):
+        nets = {"rf_in": "rf_in", "pd": "pd", "vbp": "vbp", "vdd": "vdd", "vss": "0",
+                "lo0": "lo_on", "lo1": "0", "lo2": "0", "lo3": "0"}
+        for weight in (1, 2, 4, 8):
+            nets["grp%d_0" % weight] = output
+            for phase in (1, 2, 3):
+                nets["grp%d_%d" % (weight, phase)] = "0"
+        return connect(self.array_ports, nets, "slice_array")
+
+    def array_stage(self):
+        """Supplies, port, bias and the slice array with phase 0 held on."""
+        return [
+            "vdd vdd 0 {vdd}",
+            "vpd pd 0 0",
+            "vlo lo_on 0 {vdd}",
+            "rsrc emf port 50",
+            "xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173",
+            "xbias pd vbp vdd 0 lna_bias",
+            "xarray " + self.array_nets("sum"),
+        ]
+
+    # Slice array: short-circuit current and output impedance at the RF tone
+    def slice_run(self):
+        body = ["vsrc emf 0 dc 0 ac 2"] + self.array_stage() + ["vsum sum 0 dc 0 ac 0"]
+        control = [
+            "op",
+            "let idd = -i(vdd)",
+            "echo \"port_reference 1\" > array_ac.params",
+            "echo \"idd $&idd\" >> array_ac.params",
+            "ac lin 1 %g %g" % (F_RF, F_RF),
+            "let isc = i(vsum)",
+            "let isc_re = real(isc)",
+            "let isc_im = imag(isc)",
+            "echo \"isc_re $&isc_re\" >> array_ac.params",
+            "echo \"isc_im $&isc_im\" >> array_ac.params",
+            "alter vsum ac = 1",
+            "alter vsrc ac = 0",
+            "ac lin 1 %g %g" % (F_RF, F_RF),
+            "let zout = -1 / i(vsum)",
+            "let zout_re = real(zout)",
+            "let zout_im = imag(zout)",
+            "echo \"zout_re $&zout_re\" >> array_ac.params",
+            "echo \"zout_im $&zout_im\" >> array_ac.params",
+        ]
+        self.deck("array_ac", "Slice array: gain and output impedance at the group lines", body, control)
+        params = self.params("array_ac.params")
+        if not params.number("idd") > 1e-3:
+            raise measure.MeasureError("the slice array draws %g A, so its bias did not start" % params.number("idd"))
+        return slice_figures(params)
+
+    # Slice array: two tones, open group lines
+    def cubic_run(self, gain):
+        amplitude = emf_amplitude(TONES_DBM)
+        body = [
+            "vtone1 emf mid dc 0 sin(0 %.9g %.9g)" % (amplitude, TONES[0]),
+            "vtone2 mid 0 dc 0 sin(0 %.9g %.9g)" % (amplitude, TONES[1]),
+        ] + self.array_stage()
+        stop = TONES_START + TONES_WINDOW
+        control = [
+            "save sum emf",
+            "tran 20p %.9g 0 20p" % stop,
+            "wrdata array_tones.dat sum emf",
+        ]
+        self.deck("array_tones", "Slice array: two tones at the open group lines", body, control)
+        record = measure.Record(os.path.join(self.folder, "array_tones.dat"))
+        return cubic_coefficient(record, gain, TONES, TONES_START, TONES_WINDOW)
+
+    # Crossbars of the four groups at rotation 0, in parallel from one line
+    def switch_run(self):
+        body = ["vdd vdd 0 {vdd}", "vclose close 0 {vdd}", "vline line 0 dc 0.01", "vnode node 0 dc 0"]
+        for weight in (1, 2, 4, 8):
+            nets = {"in0": "line", "in1": "0", "in2": "0", "in3": "0", "sel0": "close", "sel1": "0",
+                    "sel2": "0", "sel3": "0", "bb0": "node", "bb1": "0", "bb2": "0", "bb3": "0",
+                    "vdd": "vdd", "vss": "0"}
+            body.append("xrot%d %s weight=%d" % (weight, connect(self.crossbar_ports, nets, "crossbar"), weight))
+        control = [
+            "op",
+            "let current = -i(vline)",
+            "echo \"voltage 0.01\" > crossbar.params",
+            "echo \"current $&current\" >> crossbar.params",
+        ]
+        self.deck("crossbar", "Crossbars at rotation 0: switch resistance", body, control)
+        return switch_resistance(self.params("crossbar.params"))
+
+    # Baseband nodes: bank, the element's own loads on them and the bench load
+    def node_run(self):
+        element = subckt_body(open(os.path.join(self.root, "circuits", "element.sp")).read(), "element")
+        loads = passive_loads(element, BASEBAND_NODES, ("vss",))
+        bench = include_lines(os.path.join(self.root, "benches", "element_port.inc"), self.root)
+        loads += passive_loads(bench, BASEBAND_NODES, ("0",))
+        body = ["vdd vdd 0 {vdd}", "vclose close 0 {vdd}"]
+        body.append("xbank " + connect(self.bank_ports, {"bb0": "bb_ip", "bb1": "bb_qp", "bb2": "bb_in",
+                                                         "bb3": "bb_qn", "vdd": "vdd", "vss": "0"}, "bb_bank"))
+        for weight in (1, 2, 4, 8):
+            nets = {"in0": "g%d_0" % weight, "in1": "g%d_1" % weight, "in2": "g%d_2" % weight,
+                    "in3": "g%d_3" % weight, "sel0": "close", "sel1": "0", "sel2": "0", "sel3": "0",
+                    "bb0": "bb_ip", "bb1": "bb_qp", "bb2": "bb_in", "bb3": "bb_qn", "vdd": "vdd", "vss": "0"}
+            body.append("xrot%d %s weight=%d" % (weight, connect(self.crossbar_ports, nets, "crossbar"), weight))
+        for number, line in enumerate(loads):
+            fields = [("0" if field == "vss" else field) for field in line.split()]
+            body.append(" ".join(["%s_load%d" % (fields[0], number)] + fields[1:]))
+        body += ["iplus 0 bb_ip dc 0 ac 1", "iminus bb_in 0 dc 0 ac 1"]
+        frequency = 1e6
+        control = [
+            "ac lin 1 %g %g" % (frequency, frequency),
+            "let znode = v(bb_ip)",
+            "let znode_re = real(znode)",
+            "let znode_im = imag(znode)",
+            "echo \"frequency %g\" > baseband.params" % frequency,
+            "echo \"znode_re $&znode_re\" >> baseband.params",
+            "echo \"znode_im $&znode_im\" >> baseband.params",
+        ]
+        self.deck("baseband", "Baseband nodes: capacitance and resistance in differential mode", body, control)
+        return node_figures(self.params("baseband.params"))
+
+    # Whole element, one code, one window
+    def element_run(self):
+        ports = ["sel%d" % k for k in range(16)]
+        closed = {"sel0", "sel4", "sel8", "sel12"}
+        body = [
+            "vrf emf 0 dc 0 sin(0 %.9g %.9g)" % (emf_amplitude(TONE_DBM), F_RF),
+            ".param flo=%.9g tclk=0 trun=5n tedge=100p" % F_LO,
+            ".include \"%s\"" % os.path.join(self.root, "benches", "element_port.inc"),
+            "* pd low from the operating point on, so the LNA starts biased",
+            "vpd npd 0 {vdd}",
+            "xpd npd 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2",
+            "vrun nrun 0 pwl(0 {vdd} {trun} {vdd} {trun+tedge} 0)",
+            "xrun nrun 0 0 vddc vddc lo_run sky130_fd_sc_hd__inv_2",
+            "vclosed nclosed 0 0",
+            "vopen nopen 0 {vdd}",
+        ]
+        for port in ports:
+            body.append("x%s %s 0 0 vddc vddc %s sky130_fd_sc_hd__inv_2"
+                        % (port, "nclosed" if port in closed else "nopen", port))
+        body.insert(0, ".include \"%s\"" % os.path.join(self.root, "circuits", "element.sp"))
+        stop = WINDOW_START + WINDOW
+        control = [
+            "save bb_ip bb_qp bb_in bb_qn emf",
+            "tran 20p %.9g 0 20p" % stop,
+            "wrdata element.dat bb_ip bb_qp bb_in bb_qn emf",
+        ]
+        self.deck("element", "Piquad element at code 0x00 for the model bench", body, control)
+        record = measure.Record(os.path.join(self.folder, "element.dat"))
+        gain = measure.conversion_gain(record, F_LO, F_RF, WINDOW_START, WINDOW)
+        return measure.db20(gain)
+
+    # Element model and four steered elements in Icarus
+    def model_run(self, figures):
+        build = os.path.join(self.folder, "model_bench_tb.vvp")
+        sources = [os.path.join(self.root, "benches", "model_bench_tb.sv"),
+                   os.path.join(self.root, "rtl", "model", "piquad_element.sv"),
+                   os.path.join(self.root, "rtl", "model", "piquad_array.sv")]
+        run(["iverilog", "-g2012", "-s", "model_bench_tb", "-o", build] + sources,
+            os.path.join(self.folder, "iverilog.log"), self.folder, self.environment)
+        out = os.path.join(self.folder, "model.params")
+        if os.path.exists(out):
+            os.remove(out)
+        plusargs = ["+%s=%.12g" % (name, value) for name, value in figures.items()]
+        plusargs += ["+code%d=%d" % (n, code) for n, code in enumerate(steering_codes(STEER))]
+        plusargs += ["+steer=%g" % STEER, "+interferer=%g" % INTERFERER, "+emf=%.9g" % emf_amplitude(TONE_DBM),
+                     "+offset_hz=%.9g" % (F_RF - F_LO), "+out=%s" % out]
+        run(["vvp", "-n", build] + plusargs, os.path.join(self.folder, "model.log"), self.folder, self.environment)
+        params = self.params("model.params")
+        return params.number("gain_db"), params.number("iip3_improvement_db")
+
+
+def figures(folder):
+    root = os.getcwd()
+    bench = Bench(folder, root)
+
+    gain, rout = bench.slice_run()
+    cubic = bench.cubic_run(gain)
+    rswitch = bench.switch_run()
+    cbb, rbb = bench.node_run()
+    model = {"gain_re": gain.real, "gain_im": gain.imag, "cubic_re": cubic.real, "cubic_im": cubic.imag,
+             "rout": rout, "rswitch": rswitch, "cbb": cbb, "rbb": rbb}
+    model_gain, improvement = bench.model_run(model)
+    transistor_gain = bench.element_run()
+
+    return [
+        ("gain_error_db", model_gain - transistor_gain),
+        ("iip3_gain_db", improvement),
+        ("model_gain_db", model_gain),
+        ("element_gain_db", transistor_gain),
+        ("slice_gain_db", measure.db20(gain)),
+        ("slice_rout_ohm", rout),
+        ("cubic_per_v2", abs(cubic)),
+        ("switch_ohm", rswitch),
+        ("node_pf", cbb * 1e12),
+        ("node_kohm", rbb * 1e-3),
+        ("pole_mhz", pole_hz(rout, rswitch, cbb, rbb) * 1e-6),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(measure.main(figures))
