@@ -18,27 +18,4 @@ xs12 rf_in lo0 lo1 lo2 lo3 grp8_0 grp8_1 grp8_2 grp8_3 pd vbp vdd vss slice
 xs13 rf_in lo0 lo1 lo2 lo3 grp4_0 grp4_1 grp4_2 grp4_3 pd vbp vdd vss slice
 xs14 rf_in lo0 lo1 lo2 lo3 grp8_0 grp8_1 grp8_2 grp8_3 pd vbp vdd vss slice
 
-* estimated wire loads
-crfbus rf_in vss 120f $ 0.8 mm RF bus along the array
-cvbp vbp vss 80f
-clo0 lo0 vss 120f $ 0.8 mm LO line
-clo1 lo1 vss 120f
-clo2 lo2 vss 120f
-clo3 lo3 vss 120f
-cg1_0 grp1_0 vss 40f $ width scaled with the group, so load per slice stays equal
-cg1_1 grp1_1 vss 40f
-cg1_2 grp1_2 vss 40f
-cg1_3 grp1_3 vss 40f
-cg2_0 grp2_0 vss 55f
-cg2_1 grp2_1 vss 55f
-cg2_2 grp2_2 vss 55f
-cg2_3 grp2_3 vss 55f
-cg4_0 grp4_0 vss 85f
-cg4_1 grp4_1 vss 85f
-cg4_2 grp4_2 vss 85f
-cg4_3 grp4_3 vss 85f
-cg8_0 grp8_0 vss 150f
-cg8_1 grp8_1 vss 150f
-cg8_2 grp8_2 vss 150f
-cg8_3 grp8_3 vss 150f
 .ends slice_array
