@@ -11,9 +11,9 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq && apt-get install -y -qq make patch diffutils
     missing=()
 fi
-for tool in ngspice iverilog vvp; do need "$tool"; done
+for tool in ngspice iverilog vvp magic klayout; do need "$tool"; done
 if [ ${#missing[@]} -gt 0 ]; then
-    apt-get update -qq && apt-get install -y -qq ngspice iverilog
+    apt-get update -qq && apt-get install -y -qq ngspice iverilog magic klayout
     missing=()
 fi
 
@@ -21,6 +21,9 @@ fi
 if ! python3 -c 'import numpy' 2>/dev/null; then
     python3 -m pip install --quiet numpy
 fi
+
+# KLayout's Python module for the layout script
+"${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null || missing+=("the klayout Python module")
 
 # Tools that no package provides
 need signoff
