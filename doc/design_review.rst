@@ -233,3 +233,25 @@ Attempt 12 of the same design note, which answers C1 and C2 with about 9 dB less
      - The buffer's DC loop is a feedback amplifier that the stability bench does not see, and the stability and start-up benches hold the first cut's slice and nodes.
      - low
      - Accepted. With the buffer, the stability bench takes the slice as built, the start-up bench stores the buffer output and vbp, and the buffer loop gets its own check at ss_cold and ff_hot.
+
+Findings of the drawn array and the model
+-----------------------------------------
+
+These came up while the slice array was drawn and the model bench built, each with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - E1
+     - S11 is read at exactly the LO frequency, where the mixers' LO feedthrough reaches rf_in in step with the match tone and cannot be told from it by frequency. On the array bench one fit read -33.6 dB where the true figure was -24.6 dB. On the phase bench at tt, with the extracted array, a second run without the match tone gives the feedthrough in each segment (0.1 to 3% of the tone at rf_in); taking it out moves single codes by up to 4.7 dB and the worst of the fourteen from -17.62 to -17.21 dB.
+     - low
+     - The array bench starts its tone late and takes out the fit of a tone-free window. The phase bench keeps the single run, since a second run a segment would double its cost; its worst S11 reads about 0.4 dB better than the corrected figure at tt, against 7 dB of margin to the -10 dB row.
+   * - E2
+     - A planted fault in the mixer's schematic never reaches the element once the array is drawn, because the element then takes the array from its extraction. The first model fault, a mixer switch on the wrong output, read a 6 dB model error on the schematic array and would have gone uncaught on the drawn one.
+     - medium
+     - The model fault is in the crossbar, which stays schematic: its rotation-0 switch of phase 2 drains into bb0, which the model's block runs do not see (5.97 dB of model error at tt). The fault of the swapped 8-slice selects is also caught by model_gain (2.30 dB at tt), a bench of about 5 minutes in place of the element bench.
