@@ -14,7 +14,8 @@ PHASE_GATE_DEG = 0.3
 GAIN_GATE_DB = 0.05
 
 
-def figures(folder):
+def segments(folder):
+    """Gains and reflections of the fourteen segments, with the segment codes."""
     params = measure.Params(os.path.join(folder, "phase.params"))
     record = measure.Record(os.path.join(folder, "phase.dat"))
     f_lo = params.number("f_lo", positive=True)
@@ -26,16 +27,26 @@ def figures(folder):
     if sorted(codes[:13]) != sorted(measure.superposition_codes()):
         raise measure.MeasureError("%s: segments 0 to 12 must hold the thirteen superposition codes, got %s"
                                    % (params.path, " ".join("%#04x" % c for c in codes[:13])))
-    direct_code = codes[13]
     measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
 
     gains = [measure.conversion_gain(record, f_lo, f_phase, t0, span, others=[f_match]) for t0 in starts]
     reflections = [measure.s11(record, f_match, t0, span, others=[f_phase]) for t0 in starts]
+    return codes, gains, reflections
+
+
+def constellation(codes, gains):
+    """Every code's gain by superposition of the thirteen group segments."""
     by_code = dict(zip(codes[:13], gains[:13]))
-    constellation = measure.superposition([by_code[c] for c in measure.superposition_codes()])
+    return measure.superposition([by_code[c] for c in measure.superposition_codes()])
+
+
+def figures(folder):
+    codes, gains, reflections = segments(folder)
+    direct_code = codes[13]
+    constellation_gains = constellation(codes, gains)
 
     # Direct code against superposition
-    ratio = gains[13] / constellation[direct_code]
+    ratio = gains[13] / constellation_gains[direct_code]
     phase_deg = float(measure.wrap_deg(math.degrees(np.angle(ratio))))
     gain_db = measure.db20(ratio)
     result = [("superposition_phase_deg", phase_deg), ("superposition_gain_db", gain_db)]
@@ -47,7 +58,7 @@ def figures(folder):
                      "(gate %.2f deg and %.2f dB), so rms_error_deg and rms_gain_error_db are not printed"
                      % (direct_code, phase_deg, gain_db, PHASE_GATE_DEG, GAIN_GATE_DB))
         return result
-    rms_phase, rms_gain = measure.constellation_errors(range(256), constellation)
+    rms_phase, rms_gain = measure.constellation_errors(range(256), constellation_gains)
     return result + [("rms_error_deg", rms_phase), ("rms_gain_error_db", rms_gain)]
 
 

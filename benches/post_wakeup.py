@@ -17,14 +17,14 @@ FINAL_DB = 0.1
 FINAL_DEG = 0.5
 
 
-def figures(folder):
+def trace(folder):
+    """Release time and the four-LO-period mean of the baseband vector."""
     params = measure.Params(os.path.join(folder, "wakeup.params"))
     record = measure.Record(os.path.join(folder, "wakeup.dat"))
     f_lo = params.number("f_lo", positive=True)
     vdd = params.number("vdd", positive=True)
     t_settle_min = params.number("t_settle_min", positive=True)
     t = record.scale
-
     t_release = measure.falling_edge(t, record.column("pd"), vdd / 2)
     if t_release is None:
         raise measure.MeasureError("%s: pd never falls through vdd/2 = %g V" % (record.path, vdd / 2))
@@ -34,6 +34,11 @@ def figures(folder):
 
     # Four LO periods take out the LO feedthrough ripple
     times, vector = measure.running_mean(t, record.baseband(), LO_PERIODS / f_lo)
+    return record, t_release, times, vector
+
+
+def figures(folder):
+    record, t_release, times, vector = trace(folder)
     final = vector[-1]
     if abs(final) < MIN_FINAL_V:
         raise measure.MeasureError("%s: final vector of %.3g V is below %g V, no signal"

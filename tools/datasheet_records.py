@@ -11,36 +11,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
-
-SEGMENTS = 14
-LO_PERIODS = 4
+import post_phase  # noqa: E402
+import post_wakeup  # noqa: E402
 
 
 def constellation(folder):
-    params = measure.Params(os.path.join(folder, "phase.params"))
-    record = measure.Record(os.path.join(folder, "phase.dat"))
-    f_lo = params.number("f_lo", positive=True)
-    f_phase = params.number("f_phase", positive=True)
-    f_match = params.number("f_match", positive=True)
-    span = params.number("t_window", positive=True)
-    starts = [params.number("window_%d" % s) for s in range(SEGMENTS)]
-    codes = [params.integer("code_%d" % s, 0, 255) for s in range(SEGMENTS)]
-    gains = [measure.conversion_gain(record, f_lo, f_phase, t0, span, others=[f_match]) for t0 in starts]
-    by_code = dict(zip(codes[:13], gains[:13]))
-    values = measure.superposition([by_code[c] for c in measure.superposition_codes()])
+    codes, gains, _ = post_phase.segments(folder)
+    values = post_phase.constellation(codes, gains)
     return [(code, values[code], measure.grid_point(code)) for code in range(256)], (codes[13], gains[13])
 
 
 def wakeup(folder, step=1e-9):
-    params = measure.Params(os.path.join(folder, "wakeup.params"))
-    record = measure.Record(os.path.join(folder, "wakeup.dat"))
-    f_lo = params.number("f_lo", positive=True)
-    vdd = params.number("vdd", positive=True)
-    t = record.scale
-    t_release = measure.falling_edge(t, record.column("pd"), vdd / 2)
-    if t_release is None:
-        raise measure.MeasureError("%s: pd never falls" % record.path)
-    times, vector = measure.running_mean(t, record.baseband(), LO_PERIODS / f_lo)
+    _, t_release, times, vector = post_wakeup.trace(folder)
     grid = np.arange(times[0], times[-1], step)
     magnitude = np.interp(grid, times, np.abs(vector))
     return [(x - t_release, m) for x, m in zip(grid, magnitude)], abs(vector[-1])
