@@ -1,6 +1,6 @@
 # Slice isolation buffer against the code curvature
 
-This note records the attempts on the curvature of the element's response in its code (design review R14). No attempt is built into the slice yet: the review of attempt 3 found two faults (C1 and C2 below), and attempt 12, which answers both, has not been reviewed or run on the phase bench.
+This note records the attempts on the curvature of the element's response in its code (design review R14). No attempt is built into the slice yet. The reviews of attempts 3 and 12 found the faults C1 to C4 and D1 to D4 (design review), and attempt 14v, a flipped voltage follower, holds noise, product and pole together but has not been through all its benches or its own review.
 
 Symptom: the fifteen slices share rf_in, and the first cut's response goes as C (1 + beta |C|^2) in the code vector C. On the port reference at tt, with the tone 10 MHz below the LO, H/z of code 0x80 (|C| = 1) differs from that of code 0x00 (|C| = 15) by 1.05 dB and -3.4 degrees. Of that, 0.87 dB and 2.6 degrees is the input division v(rf_in)/(E/2). The phase bench's superposition gate needs that step about six times smaller.
 
@@ -85,4 +85,26 @@ Every figure is schematic, one sample and no mismatch, from signoff sim with scr
 
 The phase rows stay pending on the built first cut, whose figures are in the README. The best recorded figures for the agreement gate are attempt 3's on the phase bench at tt (-0.05 degree and +0.59 dB), which meets the phase half and misses the gain half, and attempt 12's five-code steps (0.033 dB and 0.23 degree or less at every corner), which has not been through the phase bench.
 
-An estimate from the attempt 12 figures shows why the buffered slice did not close with the rows as they stand. On the noise bench the buffers and the mixer-node resistors give 35% of the output noise, so the rest of the element alone would read about 8.0 dB, and the buffer's share must fall about 2.2 times for 9 dB. The buffer's share of noise goes as 1/A^2 in the LNA gain A ahead of it, and its third-order product as A^2, so raising A to meet the noise row takes the product at ss_cold from 0.115% to about 0.25%, five times the 0.05% aim. Both at once need about five times the buffer's dynamic range, which for a degenerated common-source stage at the same bias density means about five times its current. The fifteen buffers draw about 3.3 mA at tt (0.94 V across the 4.3 kohm load each), so that is about 13 mA, or 24 mW, more against the 2.65 mW left under the power row. This covers the degenerated and the source-follower buffers that were tried. It does not cover a buffer with local feedback, a far lighter mixer path than the first scratch run's, or a change in the bench's tone level, none of which has been tried.
+An estimate from the attempt 12 figures shows why the buffered slice did not close with the rows as they stand. On the noise bench the buffers and the mixer-node resistors give 35% of the output noise, so the rest of the element alone would read about 8.0 dB, and the buffer's share must fall about 2.2 times for 9 dB. The buffer's share of noise goes as 1/A^2 in the LNA gain A ahead of it, and its third-order product as A^2, so raising A to meet the noise row takes the product at ss_cold from 0.115% to about 0.25%, five times the 0.05% aim. Both at once need about five times the buffer's dynamic range, which for a degenerated common-source stage at the same bias density means about five times its current. The fifteen buffers draw about 3.3 mA at tt (0.94 V across the 4.3 kohm load each), so that is about 13 mA, or 24 mW, more against the 2.65 mW left under the power row. This covers the degenerated and the source-follower buffers of attempts 4 to 12. It does not cover a buffer with local feedback, which the next section tries.
+
+## Attempts with local feedback
+
+Two further series test the lever that the estimate above leaves out. The figures are from the same kind of scratch runs (two-tone run of the slice array with a static LO for the product at xs7's mixer node, the noise bench, a pole bench that steps a tone at the LO on the slice array with the crossbars at code 0x00, the bank and the baseband load, and the five-code design bench), schematic, one sample. On attempt 12 these benches read 9.99 dB of noise at tt, 0.114% of product and 15.4 MHz of pole at ss_cold, against 9.92 dB, 0.115% and 13.6 MHz in the rows above; the pole bench reads about 13% higher than the earlier step bench.
+
+Attempt 13 replaces the buffer by a self-biased complementary inverter (nfet_01v8_lvt and pfet_01v8_lvt with joined drains, gate coupled through 0.5 pF and biased from the output as in attempt 12, no load or source resistor). It has twice the gm for its current and no resistor noise, so the noise falls (8.64 to 9.84 dB at tt), but at its trip point at ss_cold both devices are only weakly inverted and vdd/2 leaves no room for degeneration, so the product rises to 0.33 to 0.40% at ss_cold. It was not taken further.
+
+Attempt 14 is a flipped voltage follower. The follower nfet carries a fixed current from a pfet on vbp, and its drain drives a sink nfet that supplies the load current, so the follower's gate-source voltage hardly moves with the signal and the output impedance is low. The buffer gate is coupled through 0.5 pF and biased by a divider at about 0.73 of the cut supply, which leaves the sink 0.31 V of drain-source voltage at ss_cold. With the low output impedance the mixer-node resistor's noise is shunted, so part of the LNA gain could come back (Rf about 2.7 kohm, LNA devices at 0.8 of the first cut), and the pole rises, so the bank grows.
+
+| Variant | Change | Corner | Product, mixer node | Noise | Pole | Step, H/z | Input division step | Gain, code 0x00 | Worst S11 of the five codes | Power | mu_min | Start-up (rf_in, LNA output, buffer output) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 14b | first sizing, gate bias at 0.6 of the supply | ss_cold | 0.108% | 9.61 dB (tt) | 35.0 MHz (bank 12.8 pF) | | | | | | | |
+| 14d | gate bias at 0.67 | ss_cold | 0.051% | 9.61 dB (tt) | | | | | | | | |
+| 14n | larger LNA, twice the follower current, 2 um mixer switches, bias 0.7 | ss_cold | 0.043% | 8.60 dB (tt) | | | | | | | | |
+| 14u | Rf 1/7, bias 0.73, bank 21.6 pF a node | tt | | 7.99 dB | | 0.054 dB, -0.33 deg | -0.003 dB, 0.24 deg | 12.8 dB | -16.9 dB | 17.19 mW | 1.042 | |
+| 14u | the same | ss_cold | 0.046% | | 37.1 MHz | 0.162 dB, -0.62 deg | 0.006 dB, 0.27 deg | 13.6 dB | -18.7 dB | | 1.035 | 120, 85, 149 ns |
+| 14u | the same | ff_hot | | | 42.9 MHz | 0.215 dB, -0.33 deg | -0.005 dB, 0.21 deg | 10.0 dB | -17.5 dB | | 1.070 | |
+| 14v | 14u with 1 um mixer switches, bank 16.9 pF a node | ss_cold | 0.046% | 8.12 dB (tt) | 27.5 MHz (36.0 at ff_hot) | 0.107 dB, -0.29 deg | 0.008 dB, 0.13 deg | 13.0 dB | -18.8 dB | 16.98 mW (tt) | 1.044, 1.036, 1.072 (tt, ss_cold, ff_hot) | 120, 85, 149 ns |
+
+Attempt 14v is the first that holds noise, product and pole together and meets the step at ss_cold. The local loop takes the buffer's own product out once the sink has headroom, which leaves about the LNA's 0.039%. What is left of the step follows the mixer switch size rather than rf_in, whose division step stays under 0.02 dB at every corner: 2 um switches took ss_cold from 0.107 to 0.162 dB, and filtering vbp for the buffer pfets changed little. The buffer's transfer from the LNA output reads -1.8 dB at 600 MHz with 0.03 dB of peaking at 2.6 GHz at ss_cold and none at ff_hot.
+
+Attempt 14v is not built. Its five-code step at tt and ff_hot, the element bench at ff_hot, the phase bench at three corners and over mismatch, the power-down, wake-up and reverse-transfer benches, a check of the buffer's divider in power-down and a loop check of its own (D4) have not been run, and its architecture change needs its own review before it is built. It then changes the drawn slice. Start-up at ss_cold is 149 ns on the row's nodes with the buffer output, just inside 150 ns; vbp itself settles in 165 ns, as in the first cut (158 ns), which is lna_bias's own tail.
