@@ -21,51 +21,71 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models, schematic with junction areas and estimated wire loads (nothing is drawn yet). Unless a row says otherwise, each is from the one `signoff run signoff/piquad.toml` that `.ci/run` makes on a clean clone, which ended in SIGNOFF OPEN with the planted fault of the crossbar select lines caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone, which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.063 deg | 0.15 deg | 0.005 deg | 4.85 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 11.13 dB | 11.65 dB | 9.59 dB | 3.59 dB | element |
-| s11: S11 at 600 MHz, fourteen phase-bench codes | at most -10 dB | -21.0 dB | -18.5 dB | -23.0 dB | 8.5 dB | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending | | phase |
-| phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | | | | phase |
-| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | | | | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 1.77 deg | 1.45 deg | 1.59 deg | missed | phase |
-| superposition_gain (project's own) | within 0.05 dB | -0.011 dB | 0.058 dB | -0.016 dB | missed at ss_cold | phase |
-| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.07 dB | | | 1.93 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 178.0 ns | 182.5 ns | 175.1 ns | 117 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 17.35 mW | | | 2.65 mW | power |
-| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA | | | 0.102 uA | 1.9 uA | powerdown |
-| stability: least mu, 1 MHz to 20 GHz | at least 1 | 1.075 | 1.062 | 1.098 | 0.062 | stability |
-| startup: LNA bias within 10 mV | at most 150 ns | 94 ns | 116 ns | 71 ns | 34 ns | startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps | | 0.013 ps | 0.0001 ps | 9.99 ps | lo_align |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.087 deg | 0.230 deg | 0.008 deg | 4.77 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 10.39 dB | 10.77 dB | 8.87 dB | 2.87 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -17.6 dB | -16.2 dB | -18.2 dB | 6.2 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending |  | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | |  |  | phase |
+| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | |  |  | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 1.17 deg | 0.62 deg | 1.24 deg | missed | phase |
+| superposition_gain (project's own) | within 0.05 dB | -0.051 dB | 0.027 dB | -0.044 dB | missed at tt | phase |
+| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.18 dB | |  | 1.82 dB | noise |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 178.4 ns | 185.2 ns | 174.9 ns | 115 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.41 mW | |  | 1.59 mW | power |
+| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.104 uA | 1.90 uA | powerdown |
+| stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.075 | 1.062 | 1.098 | 0.062 | stability |
+| startup: LNA bias within 10 mV of pd release | at most 150 ns | 102 ns | 124 ns | 77 ns | 26 ns | startup |
+| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 146 ns | 226 ns | 95 ns | 774 ns | bias_startup |
+| lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps |  | 0.0126 ps | 0.0001 ps | 9.99 ps | lo_align |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.331 dB | -0.238 dB | -0.261 dB | 0.67 dB | model |
+| iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
+| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -24.9 dB | -25.0 dB | -22.4 dB | 12.4 dB | array (slice_array) |
+| logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
+| logic_reset: unknown outputs in the reset test | 0 | 0 | |  |  | sequencer |
+| setup_slack: worst over the slow and fast corners, routed | at least 0 ns | 0.446 ns | |  | 0.446 ns | flow |
+| hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
+| route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Without the gate, the records read 5.66, 5.05 and 4.98 degrees RMS over the outer ring at tt, ss_cold and ff_hot (1.50, 1.48 and 1.33 dB RMS of gain error), and the ten mismatch samples 5.5 to 5.7 degrees. An isolation buffer in each slice takes the curvature down to 0.067 dB and 0.13 degree at every corner in a five-code design bench, but its review found that it makes third-order products of the two bench tones and starts up too slowly, so it is not built yet (design note on the slice isolation buffer). The phase tone lies 10 MHz below the LO, 0.41 of the baseband pole at tt (24 MHz, a two-tone estimate from a design bench; the pole has not been measured at the other corners on this circuit, and on the buffered slice it is 18.4 MHz at ss_cold, where 10 MHz is 0.54 of it), and each segment's 20 ns window of whole LO periods is fitted for the tone, its image and DC after a mean over one LO period. A 600 MHz tone gives S11 at every segment.
+The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Without the gate, the records read 3.89, 2.79 and 3.75 degrees RMS over the outer ring at tt, ss_cold and ff_hot, and the ten mismatch samples 3.63 to 3.94 degrees, which is the curvature seen through superposition. The ten samples' agreement figures read 1.07 to 1.20 degrees and -0.060 to -0.031 dB. The phase tone lies 10 MHz below the LO, and each segment's 20 ns window of whole LO periods is fitted for the tone, its image and DC after a mean over one LO period. A 600 MHz tone gives S11 at every segment; read at exactly the LO, it carries the mixers' LO feedthrough, which a scratch run puts at about 0.4 dB on the worst code at tt (design review E1). The attempts on the curvature are in the design note on the slice isolation buffer; the latest, a flipped voltage follower between each LNA and its coupling cap, holds noise, products and pole together in scratch runs but has not been through its remaining benches or its review.
 
-The four-element LO start (lo_align bench) keeps the four first lo0 edges within 0.013 ps at ss_cold, with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart. The capture margin at ss_cold is small (design note on lo_sync timing).
+The drawn array costs about 0.7 dB of conversion gain against the schematic with estimated loads (11.13, 11.65 and 9.59 dB before), mostly through its larger rf_in and group-line capacitance (design note on the slice array layout). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
+
+Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.11 mW, clock_gen 5.49 mW, lna_bias 0.50 mW, a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 18.41 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand.
 
 ### Simulation time
 
-| Bench | Simulated | Runs in CI | Wall time of one run at tt |
+| Bench | Simulated | Runs in CI | Wall time of one run |
 |---|---|---|---|
-| element | 0.47 us | 3, and 1 for the planted fault | 10.4 min (4.5 min alone, the fault's rerun) |
-| phase | 1.25 us | 13 (3 corners, 10 samples) | 21.8 min (13 to 23 min over the thirteen) |
-| wakeup | 0.44 us | 3 | 6.9 min |
-| power | 0.25 us | 1 | 2.9 min |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 4.4 min at ss_cold |
-| start-up, power-down, stability, noise | | 8 | under 15 s each |
+| element | 0.47 us | 3 | 28 to 35 min |
+| phase | 1.25 us | 13 (3 corners, 10 samples) | 53 to 71 min |
+| wakeup | 0.44 us | 3 | 21 to 24 min |
+| power | 0.25 us | 1 | 12.8 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 5.4 to 6.8 min |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 10.7 to 11.8 min |
+| flow | OpenROAD on 2 threads | 1 | 8.2 min |
+| sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | 0.5 min |
+| start-up, bias start-up, power-down, stability, noise | | 12 | 2.2 min or less each |
+| slice_array: DRC, LVS, extraction, array S11 | 0.11 us for the array bench | 3 array runs, 1 LVS for the layout fault | 7 min for the whole configuration |
 
-These are wall times of single runs inside the same sign-off run, which keeps eight simulations at once on 8 cores, so each is close to its CPU time. The whole-element transient costs about 16 to 22 minutes a microsecond there, and about 10 alone, as its clock edges hold the time step near 15 ps. The wake-up bench used to cost twice as much, because ngspice lowers its truncation tolerance trtol from 7 to 1 whenever an XSPICE device is present; the deck keeps the tolerance of the other benches (design note on the wake-up bench time step). The spec stage took 40 minutes (2378 s) and the whole clean-clone `.ci/run` 45 minutes (2711 s) on a machine with 8 cores, with one other simulation alongside for its first 14 minutes. The phase bench's thirteen runs are the largest cost, and its 60 ns of settling (eight time constants of the baseband pole) is what each segment spends most on.
+These are the wall times of the CI run above, made with Sparse as ngspice's solver, with eight simulations at once on 8 cores, three more from design runs alongside for the first 60 minutes and three more for 35 minutes near the end of the phase runs, so each is well above its CPU time alone. The whole CI took 146 minutes (8748 s; spec stage of signoff/piquad.toml 133 minutes, its three planted faults 11 minutes), far over the 80 minutes aimed at. After that run the element decks were given KLU as their solver, which factors the extracted element about 1.6 times faster on the same time steps: single runs at tt with KLU read the same figures as the CI run to the printed digits on the element bench (0.086988 deg, 10.394 to 10.404 dB), the phase bench (1.1706 deg, -0.051133 dB, S11 -28.602 to -17.62 dB) and the wake-up bench (178.41 ns), in 17, 37 and 13 minutes against 32, 66 and 23 minutes in the CI run. The noise bench keeps Sparse, since KLU breaks .noise. The phase bench's thirteen runs are the largest cost; its 60 ns of settling a segment (about nine time constants of the baseband pole) is what each segment spends most on, and the extracted array costs about 1.3 times the schematic's time a step.
 
 ## Using it
 
-The project needs these tools, which the machine provides: `signoff` (the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list), ngspice 45 with d_cosim and ivlng, Icarus Verilog 13, Python 3 with NumPy, and the sky130A kit under `PDK_ROOT`.
+The project needs these tools, which the machine provides: `signoff` (the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list), ngspice 45 with d_cosim and ivlng, Icarus Verilog 13, Magic with the kit's device generators and KLayout with its Python module (for the layout), OpenROAD-flow-scripts under `FLOW_HOME` (for the sequencer's flow), Python 3 with NumPy, and the sky130A kit under `PDK_ROOT`. The datasheet plots also need matplotlib.
 
 | Command | What it does |
 |---|---|
 | `make element` | Set-up and build, then the element bench at typical: conversion gain, rotation error and S11 of the four maximum-amplitude codes |
-| `make test` | Set-up, then the measurement unit tests, the sequencer testbench and reset test in Icarus, and the check of the generated select schedules |
+| `make test` | Set-up, then the measurement unit tests, the sequencer testbench and reset test, the element model's three reproduced results in Icarus, and the check of the generated select schedules |
+| `make layout` | Draws the slice array into build/gds/slice_array.gds (about 2 s) |
+| `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
+| `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |
+| `make lo-sweep` | Conversion gain and S11 at LO 400 to 800 MHz on the extracted array at typical, recorded in doc/data/lo_sweep.csv (about 10 minutes on 5 cores) |
+| `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, and the pending list |
 
@@ -76,11 +96,15 @@ The test command is `make test`.
 | Folder | Content |
 |---|---|
 | circuits/ | One SPICE subcircuit a block: lna, lna_bias, mixer, slice, slice_array, crossbar, bb_bank, clock_gen, lo_sync, element |
-| rtl/ | piquad_ctrl, the chip's wake-up sequencer with the four elements' code registers |
-| benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, their post scripts and the measurement library |
-| signoff/ | The configuration, the locked limits and the pending list |
-| tests/ | Unit tests of the measurements, the sequencer testbenches, planted faults |
-| doc/ | Design review, design notes |
+| layout/ | The slice array's layout script and the script of its plot |
+| rtl/ | piquad_ctrl, the chip's wake-up sequencer with the four elements' code registers, and in rtl/model/ the real-number model of one element and of four |
+| flow/ | The sequencer's OpenROAD flow: script, design settings, constraints and report reader |
+| benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, the model and sequencer benches, their post scripts and the measurement library |
+| signoff/ | The configurations, the locked limits and the pending list |
+| sweeps/ | The LO sweep's configuration, which sign-off does not run |
+| tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
+| tools/ | Set-up, the LO sweep, and the datasheet's records and plots |
+| doc/ | Datasheet, design review, design notes, records (doc/data) and plots |
 
 ## Open items
 

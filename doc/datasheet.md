@@ -1,0 +1,102 @@
+# Piquad receive element datasheet
+
+Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
+
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone (`.ci/run`, 2026-12-19), in which every bench that holds the slice array simulates its extraction (capacitance only). The benches and their conditions are in the README.
+
+## Pins of one element
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| rf_in | input | -30 dBm available for the figures below; DC near 0.8 V, set inside | RF input, the fifteen LNA inputs joined; the pad supplies the DC block (60 pF in the benches) |
+| clk_p, clk_n | input | 0.8 to 1.6 GHz, vdd/2 +- 0.3 V, 50 ohm source, 30 ps edges | differential bench clock at twice the LO |
+| lo_sync | input | CMOS, from the chip's lo_sync | divider release, captured on the bench clock |
+| pd | input | CMOS, high is power-down | releases the LNAs, the bias and the clock receiver |
+| sel0 to sel15 | input | CMOS, from piquad_ctrl | crossbar selects, sel[4g+k] closes group g (1, 2, 4, 8 slices) at rotation k, one-hot per group |
+| bb_ip, bb_qp, bb_in, bb_qn | output | DC 0 V, for 0.5 pF to ground and 10 kohm across each pair | baseband I+, Q+, I-, Q- |
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for every block |
+
+## Pins of the chip blocks
+
+| Block | Pin | Direction | Function |
+|---|---|---|---|
+| piquad_ctrl | clk | input | 100 MHz control clock |
+| | rst_n | input | asynchronous reset, released on a clock edge inside |
+| | wake | input | wakes (rising) and sleeps (falling) the four elements, synchronised inside |
+| | code0 to code3 [7:0] | input | each element's code, two bits a group, code[1:0] for the 1-slice group |
+| | hold [4:0] | input | control cycles between lo_run and the closed crossbars |
+| | pd, lo_run | output | to the four elements and to lo_sync |
+| | sel0 to sel3 [15:0] | output | each element's crossbar selects |
+| | ready | output | high while every crossbar is closed on its code |
+| lo_sync | clk_p, clk_n, lo_run, pd | input | lo_run retimed on the bench clock |
+| | lo_sync | output | to the four elements' clock_gen |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum |
+|---|---|---|---|
+| Supply vdd | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -20 C | 27 C | 85 C |
+| LO frequency | 400 MHz | 600 MHz | 800 MHz |
+| Control clock | | 100 MHz | |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+
+## Parameters
+
+| Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 8.87 dB | 10.39 dB | 10.77 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.008 deg | 0.087 deg | 0.230 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes | -18.2 dB | -17.6 dB | -16.2 dB | at most -10 dB | phase bench, CI run, extracted array |
+| S11 of the array alone | 600 MHz, LO 600 MHz | -25.0 dB | -24.9 dB | -22.4 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 590 MHz | 0.62 deg | 1.17 deg | 1.24 deg | within 0.3 deg (missed) | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | -0.051 dB | -0.051 dB | 0.027 dB | within 0.05 dB (missed at tt) | phase bench, CI run, extracted array |
+| RMS phase error, outer ring |  |  | pending |  | at most 2.5 deg | phase bench; not printed while the agreement misses |
+| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.18 dB |  | at most 9 dB | noise bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 174.9 ns | 178.4 ns | 185.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 18.41 mW |  | at most 20 mW | power bench, CI run, extracted array |
+| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.104 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
+| Stability, least mu | 1 MHz to 20 GHz | 1.062 | 1.075 | 1.098 | at least 1 | stability bench, CI run, schematic slices |
+| LNA start-up | pd release to within 10 mV | 77 ns | 102 ns | 124 ns | at most 150 ns | startup bench, CI run, extracted array |
+| Bias start-up | zero-current state and 1 us supply ramp | 95 ns | 146 ns | 226 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, ss_cold and ff_hot | 0.0001 ps |  | 0.0126 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.331 dB | -0.331 dB | -0.238 dB | within 1 dB | model bench, CI run, model and extracted array |
+| Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
+| Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
+| Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
+
+The phase rows are not met. The slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C, and the phase bench's direct code disagrees with its superposition (design note on the slice isolation buffer). Without that gate the superposition reads 3.89 degrees RMS over the outer ring at tt, which is the curvature seen through superposition and not a measured code-by-code error.
+
+## Power by block
+
+| Block | Power at tt, LO 800 MHz | Share |
+|---|---|---|
+| slice_array (fifteen LNAs and mixers, extracted) | 12.11 mW | 66% |
+| clock_gen (receiver, divider, gating, LO drivers) | 5.49 mW | 30% |
+| lna_bias | 0.50 mW | 3% |
+| a quarter of lo_sync | 0.31 mW | 2% |
+| crossbar and bb_bank | under 0.01 mW | |
+| element | 18.41 mW | |
+
+From one run of the power_breakdown bench (signoff sim at tt, extracted array), which probes each block's supply pin with the element's blocks at the top level; its total equals the power bench's figure in the CI run. The clock drivers carry the extracted LO lines, about 195 fF each.
+
+## Curves
+
+Conversion gain and S11 at code 0x00 against the LO frequency, at tt on the extracted array (`make lo-sweep`, doc/data/lo_sweep.csv):
+
+![gain and S11 against LO](plots/lo_sweep.png)
+
+The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). It shows the curvature in |C| that keeps the phase rows open:
+
+![constellation](plots/constellation.png)
+
+The wake-up trace at tt, the four-LO-period mean of the baseband vector after pd falls, with the 1 dB band around its final value and the 300 ns limit (CI run, doc/data/wakeup_tt.csv):
+
+![wake-up](plots/wakeup.png)
+
+The drawn slice array, 809 by 138 um, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
+
+![slice array](slice_array.png)
+
+The plots are made by tools/datasheet_plots.py (`make datasheet-plots`) from the records in doc/data, and the records of the CI run by tools/datasheet_records.py.
