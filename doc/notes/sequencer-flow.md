@@ -17,7 +17,7 @@ The design settings are in flow/config.mk and the constraints in flow/constraint
 
 The SDC sets a 10 ns clock with 0.2 ns setup and 0.05 ns hold uncertainty, a sky130_fd_sc_hd__buf_4 driver on every input and 10 fF on every output. Every port gets 20% of the period as its external delay (2 ns maximum, 0 ns minimum), relative to the clock at its port. This includes wake and rst_n. They are asynchronous, but wake goes to a two-flop synchroniser and rst_n is released on a clock edge, so the budget only keeps their wires short. A derate of 5% is applied to every cell and net (set_timing_derate -early 0.95 and -late 1.05). The flow keeps it in every SDC that it writes.
 
-The slack figures come from a separate OpenROAD session (flow/report_slack.tcl) on 6_final.odb with the flow's extracted SPEF, both Liberty corners and the final SDC, with the clock propagated. The violation count is the last iteration of the detailed router, and it must agree with the number of markers in 5_route_drc.rpt. flow/flow_report.py turns both into figures. It fails on a missing report, a corner without a slack, or a slack near 1e30 (a corner with no constrained path).
+The slack figures come from a separate OpenROAD run (flow/report_slack.tcl) on 6_final.odb with the flow's extracted SPEF, both Liberty corners and the final SDC, with the clock propagated. The violation count is the last iteration of the detailed router, and it must agree with the number of markers in 5_route_drc.rpt. flow/flow_report.py turns both into figures. It fails on a missing report, a corner without a slack, or a slack near 1e30 (a corner with no constrained path).
 
 ## Results
 
