@@ -56,7 +56,7 @@ Figures of the model bench, one run at each corner on the schematic, with slice_
 | node_kohm | 4.07 | 4.13 | 4.00 |
 | pole_mhz, model | 27.4 | 22.2 | 32.6 |
 
-On the extracted array the CI run reads -0.331, -0.238 and -0.261 dB at tt, ss_cold and ff_hot, since the block runs see the array's wiring only through its ports. On the schematic the model reads about 0.08 dB low at every corner. It leaves out the coupling of the slices through their shared input (the response goes as C (1 + beta |C|^2), design review R14), because the block run joins every group at one rotation, which is a maximum-amplitude code. It should not be trusted for the small codes near the origin.
+On the extracted array the CI run reads -0.331, -0.238 and -0.261 dB at tt, ss_cold and ff_hot; the cause of the larger error has not been looked into. On the schematic the model reads about 0.08 dB low at every corner. It leaves out the coupling of the slices through their shared input (the response goes as C (1 + beta |C|^2), design review R14), because the block run joins every group at one rotation, which is a maximum-amplitude code. It should not be trusted for the small codes near the origin.
 
 ## Tests
 
