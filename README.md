@@ -71,7 +71,7 @@ Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (sig
 | start-up, bias start-up, power-down, stability, noise | | 12 | 2.2 min or less each |
 | slice_array: DRC, LVS, extraction, array S11 | 0.11 us for the array bench | 3 array runs, 1 LVS for the layout fault | 7 min for the whole configuration |
 
-These are the wall times of the CI run above, made with Sparse as ngspice's solver, with eight simulations at once on 8 cores, three more from design runs alongside for the first 60 minutes and three more for 35 minutes near the end of the phase runs, so each is well above its CPU time alone. The whole CI took 146 minutes (8748 s; spec stage of signoff/piquad.toml 133 minutes, its three planted faults 11 minutes), far over the 80 minutes aimed at. After that run the element decks were given KLU as their solver, which factors the extracted element about 1.6 times faster on the same time steps: single runs at tt with KLU read the same figures as the CI run to the printed digits on the element bench (0.086988 deg, 10.394 to 10.404 dB), the phase bench (1.1706 deg, -0.051133 dB, S11 -28.602 to -17.62 dB) and the wake-up bench (178.41 ns), in 17, 37 and 13 minutes against 32, 66 and 23 minutes in the CI run. The power (18.409 mW), power-down (0.10391 uA at ff_hot) and model (-0.33087 dB) benches read the same with KLU too. The noise bench keeps Sparse, since KLU breaks .noise. The phase bench's thirteen runs are the largest cost; its 60 ns of settling a segment (about nine time constants of the baseband pole) is what each segment spends most on, and the extracted array costs about 1.3 times the schematic's time a step.
+These are the wall times of the CI run above, made with Sparse as ngspice's solver, with eight simulations at once on 8 cores, three more from design runs alongside for the first 60 minutes and three more for 35 minutes near the end of the phase runs, so each is well above its CPU time alone. CPU time was not measured bench by bench; the nearest figures are the single KLU runs below, made with about ten simulations on the machine. The whole CI took 146 minutes (8748 s; spec stage of signoff/piquad.toml 133 minutes, its three planted faults 11 minutes), far over the 80 minutes aimed at. After that run the element decks were given KLU as their solver, which factors the extracted element about 1.6 times faster on the same time steps: single runs at tt with KLU read the same figures as the CI run to the printed digits on the element bench (0.086988 deg, 10.394 to 10.404 dB), the phase bench (1.1706 deg, -0.051133 dB, S11 -28.602 to -17.62 dB) and the wake-up bench (178.41 ns), in 17, 37 and 13 minutes against 32, 66 and 23 minutes in the CI run. The power (18.409 mW), power-down (0.10391 uA at ff_hot) and model (-0.33087 dB) benches read the same with KLU too. The noise bench keeps Sparse, since KLU breaks .noise. The phase bench's thirteen runs are the largest cost; its 60 ns of settling a segment (about nine time constants of the baseband pole) is what each segment spends most on, and the extracted array costs about 1.3 times the schematic's time a step.
 
 ## Using it
 
