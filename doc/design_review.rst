@@ -129,7 +129,7 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
    * - R14
      - At tt, in band, on the port reference, code 0x80 (abs C = 1) and code 0x00 (abs C = 15) differ by 1.06 dB and -3.4 degrees in V/C. The response goes as C (1 + beta abs(C)^2), which the thirteen-segment superposition turns into 5.66 degrees RMS and a 1.77 degree gate miss in the in-band phase bench at tt.
      - high
-     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. A later attempt with less LNA gain and a degenerated, self-biased buffer answers both on the schematic (0.115% of product and 93 ns of start-up at ss_cold, steps of 0.033 dB and 0.23 degree or less) but has not been reviewed or run on the phase bench. The phase rows and the project's agreement rows stand in signoff/pending.
+     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. A later attempt with less LNA gain and a degenerated, self-biased buffer answers both on the schematic (0.115% of product and 93 ns of start-up at ss_cold, steps of 0.033 dB and 0.23 degree or less) but has not been reviewed or run on the phase bench. The phase rows and the project's agreement rows stand in signoff/pending. Attempt 14v, a flipped voltage follower, holds noise, products and pole together in scratch runs and meets the step at ss_cold; its other benches and its own review are still to come. On the extracted array the CI run reads 1.17, 0.62 and 1.24 degrees on the gate.
      - phase bench (superposition_phase and superposition_gain at every corner); the attempts are in the design notes on the phase superposition gate and on the slice isolation buffer
    * - R15
      - The phase tone 50 MHz from the LO sat at 2.4 times the 21 MHz pole, where the curvature of R14 reads 0.13 dB against 1.06 dB at 10 MHz.
@@ -144,7 +144,7 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
    * - R17
      - The first landing's clean-clone CI took 169 minutes and the second 117 minutes, against the 120-minute landing limit, before the drawn array, the model and the flow.
      - high
-     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench. The clean-clone CI then took 45 minutes on 8 cores.
+     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench. The clean-clone CI then took 45 minutes on 8 cores. With the drawn array, the model and the flow added, the clean-clone CI took 146 minutes with design runs alongside; the element decks then moved to KLU, about 1.6 times faster on the same time steps, and the configurations run side by side. Under 80 minutes is not shown.
      - CI wall time and each bench's time in the README
    * - R18
      - post_wakeup.py took the last sample as final, so a drift with the 0.3 us DC time constant of the bank moved the 1 dB band unseen.
