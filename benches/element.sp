@@ -7,7 +7,7 @@ Piquad element: four maximum-amplitude codes at LO 600 MHz
 * A window of whole LO periods holds a fifth of the 5 MHz baseband period, and the post
 * script fits the tone, its image and DC over it.
 .param flo=600e6 frf=595e6 prf_dbm=-30
-.param tpd=5n trun=25n tclk=0 tseg0=100n topen=2n tsettle=50n twindow=40n tedge=100p
+.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=50n twindow=40n tedge=100p
 .param tseg={topen+tsettle+twindow}
 .func tsg(s) {tseg0 + s*tseg}
 .param tstop={tsg(4)}
@@ -43,5 +43,6 @@ while s < 4
   echo "window_$&s $&start" >> element.params
   let s = s + 1
 end
+rusage time
 .endc
 .end

@@ -8,7 +8,9 @@ Piquad phase: fourteen code segments for superposition, S11 at every segment
 * whole LO periods holds a fifth of its baseband period; the post script fits the tone, its
 * image and DC. The match tone at 600 MHz comes out at DC.
 .param flo=600e6 fphase=590e6 fmatch=600e6 prf_dbm=-30
-.param tpd=5n trun=25n tclk=0 tseg0=100n topen=2n tsettle=60n twindow=20n tedge=100p
+* pd stays low from the operating point on (tpd = 0), so segment 0, the baseline of every
+* superposed code, is not read while vbp is still settling.
+.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=60n twindow=20n tedge=100p
 .param tseg={topen+tsettle+twindow}
 .func tsg(s) {tseg0 + s*tseg}
 .param tstop={tsg(14)}
@@ -46,6 +48,7 @@ while s < 14
   echo "window_$&s $&start" >> phase.params
   let s = s + 1
 end
+rusage time
 .endc
 
 * Select schedule, and the code of each segment appended to phase.params after the run

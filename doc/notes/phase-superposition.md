@@ -21,3 +21,11 @@ Diagnosis so far:
 - With the bank and the baseband load replaced by ideal 0 V sources, so that the four node currents are read in place of voltages (a scratch diagnostic, four-segment version, 50 MHz offset, tt), the direct code agrees with superposition within 0.21 degree and 0.015 dB, inside the gate. The miss therefore comes from the baseband voltage swing that the slices see through their mixers, which a virtual-ground baseband would remove.
 
 The review of the first cut traced the miss to the coupling of the slices through their shared input (design review R14): the response goes as C (1 + beta |C|^2), which superposition turns into several degrees. The in-band row agrees with that prediction (about 5.8 degrees RMS and a 1.7 degree gate miss). The attempt to remove the curvature with an isolation buffer in each slice is in the design note on the slice isolation buffer. The gate stays at 0.3 degree and 0.05 dB.
+
+## Start of the bench and position of the windows
+
+Symptom: with the drawn array, the agreement at ss_cold read 0.62 degree against 1.17 degree at tt and 1.24 degree at ff_hot, although the curvature is largest where the gain is highest.
+
+Cause: the bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. Segment 0 was therefore read on a bias that was still moving.
+
+Fix: the bench holds pd low from the operating point on and starts its first segment at 30 ns. It then reads 1.13 degree and -0.043 dB at ss_cold and 1.33 degree and -0.064 dB at tt (signoff sim, extracted array, with the tanh bench clock, which alone moves the agreement at ss_cold by 0.01 degree). A reference deck with only the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), pd low from the operating point, 300 ns before the first segment and 200 ns of settling in each, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt as its windows are moved back by 0 to 120 ns. The spread follows the position of the 20 ns window on the 100 ns period of the 10 MHz tone, and a ramp or a 20 MHz term added to the fit does not take it out, so the agreement carries about 0.17 degree and 0.03 dB either way from where its windows fall (design review E3).
