@@ -74,5 +74,6 @@ echo "t_tone $&ttone" >> array_s11.params
 echo "t_off $&toff" >> array_s11.params
 echo "t_on $&ton" >> array_s11.params
 echo "t_window $&twindow" >> array_s11.params
+rusage time
 .endc
 .end

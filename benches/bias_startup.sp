@@ -71,5 +71,6 @@ let vbp = v(vbp)
 let vbn = v(xbias.vbn)
 wrdata startup_ramp.dat in out vbp vbn
 echo "t_release_ramp $&tramp" >> startup.params
+rusage time
 .endc
 .end

@@ -9,6 +9,9 @@ Piquad LO start alignment: four clock_gen instances on the chip's lo_sync, lo_ru
 .param tpd=5n tfirst=30n tperiod={13*tbench + tshift} ton={6*tbench} tedge=100p
 .param tstop={tfirst + steps*tperiod}
 
+* solver
+.option klu
+
 * supplies
 vdd vdd 0 {vdd}
 vsync vsync 0 {vdd}
@@ -90,5 +93,6 @@ echo "vdd $&vsupply" > lo_align.params
 echo "t_first $&tfirst" >> lo_align.params
 echo "t_period $&tperiod" >> lo_align.params
 echo "n_steps $&steps" >> lo_align.params
+rusage time
 .endc
 .end

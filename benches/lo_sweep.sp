@@ -57,5 +57,6 @@ echo "f_lo $&flo" > lo_sweep.params
 echo "f_rf $&frf" >> lo_sweep.params
 echo "t_window $&twindow" >> lo_sweep.params
 echo "window_0 $&tstart" >> lo_sweep.params
+rusage time
 .endc
 .end

@@ -238,7 +238,7 @@ class Bench:
         path = os.path.join(self.folder, name + ".sp")
         lines = [title] + ['.include "%s"' % include for include in self.includes] + body
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"] + control
-        lines += [".endc", ".end"]
+        lines += ["rusage time", ".endc", ".end"]
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         log = os.path.join(self.folder, name + ".log")

@@ -53,5 +53,6 @@ end
 echo "f_lo $&flo" > noise.params
 echo "r_source 50" >> noise.params
 echo "temp_k $&temp_k" >> noise.params
+rusage time
 .endc
 .end

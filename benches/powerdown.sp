@@ -54,5 +54,6 @@ echo "vdd $&vsupply" >> power.params
 echo "f_lo $&flo" >> power.params
 echo "t_start $&tstart" >> power.params
 echo "n_periods $&periods" >> power.params
+rusage time
 .endc
 .end

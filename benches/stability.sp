@@ -55,5 +55,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata stability.dat s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+rusage time
 .endc
 .end

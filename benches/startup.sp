@@ -47,5 +47,6 @@ wrdata startup_high.dat in out
 echo "t_release $&trelease" > startup.params
 echo "t_settle_min $&settle_min" >> startup.params
 echo "nodes in,out" >> startup.params
+rusage time
 .endc
 .end

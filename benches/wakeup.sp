@@ -83,5 +83,6 @@ wrdata wakeup.dat bb_ip bb_qp bb_in bb_qn pd
 echo "f_lo $&flo" > wakeup.params
 echo "vdd $&vsupply" >> wakeup.params
 echo "t_settle_min $&settle_min" >> wakeup.params
+rusage time
 .endc
 .end

@@ -1,0 +1,1 @@
+cd . && python3 benches/model_bench.py
