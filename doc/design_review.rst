@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R7
      - A least-squares fit over all 256 codes lets the inner codes move the outer-ring reference, 1.16 against 0.87 degree.
      - medium
-     - Phase error uses arg a from the circular mean over the 60 outer-ring codes; the 256-code fit gives only |a| for the gain error.
+     - Phase error uses arg a from the circular mean over the 60 outer-ring codes; the 256-code fit gives only the magnitude of a for the gain error.
      - tests/test_measure.py (grid with known scale, rotation and pattern, codes in two orders)
    * - R8
      - An ngspice port keeps its 50 ohm at DC and pulls a slice output near 0.85 V to 60 mV.
@@ -234,6 +234,44 @@ Attempt 12 of the same design note, which answers C1 and C2 with about 9 dB less
      - low
      - Accepted. With the buffer, the stability bench takes the slice as built, the start-up bench stores the buffer output and vbp, and the buffer loop gets its own check at ss_cold and ff_hot.
 
+Review of the flipped voltage follower
+--------------------------------------
+
+Attempt 14v of the design note, a flipped voltage follower between each LNA and its coupling cap, was reviewed before it was built by a reviewer who had the specification, the plan, the note, the scratch netlists of 14v and the rows above, and who worked with scratch runs of its own on the schematic (a loop-gain run by injection at the sink gate, two-tone, start-up and spread runs over six seeded mismatch samples, a reverse-transfer run and the power-down bench). No drawn 14v slice exists, so every drawn load in these rows is an estimate taken from the extraction of the built slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Disposition
+   * - F1
+     - The follower gate sits at a fixed 0.66 to 0.68 of the supply while its drain is held near 0.82 V by the sink's gate-source voltage, so its drain-source voltage falls from 0.496 V at ss_cold to 0.336 V at tt and 0.227 V at ff_hot (saturation limit 0.179 V). At ff_hot the product at the mixer node is 0.270% (0.189 to 0.313% over six samples) against 0.015% at the LNA output, the buffer's gain falls to -4.05 dB with 2.95% sigma between slices, and the 1-slice group weight is off by 4.33% against the 2% budget. A longer divider resistor gives 0.077% at ff_hot and 0.054% at ss_cold. The phase bench on 14v misses the gain half of the gate at ff_hot by about four times (0.194 dB).
+     - high
+     - Accepted. 14v is not built. The follower gates must be biased from a level that tracks the sink's gate-source voltage (a shared, bypassed replica from lna_bias), and the two-tone run must hold 0.05% at all three corners and over mismatch at tt and ff_hot before the phase bench.
+   * - F2
+     - At pd release the LNA output falls about 1 V and kicks the buffer gate through its 0.5 pF coupling cap, and the gate recovers through its divider of about 28 kohm. Start-up at ss_cold is 148.7 ns, 150.7 ns with 35 fF on the gate as the drawn slice would give it, and 120 to 165 ns over six samples, three of them over 150 ns. A start-up bench that also judges vbp reads 165.0 ns, lna_bias's own tail, with or without the buffer.
+     - medium
+     - Accepted. The gates need a much lower-resistance bias path or a precharge at release, the start-up bench keeps the buffer gate among its nodes, and the nodes that the row judges are settled before the slice is built.
+   * - F3
+     - The follower loop, broken at the sink gate inside the array, has 61 to 87 degrees of phase margin with the mixer on, but with the mixer open and 35 fF on gate and output it has 43.4, 46.6 and 61.3 degrees at ss_cold, tt and ff_hot (36.5 degrees at ss_cold with 100 fF on the output). The stability bench, which sees the LNA port, cannot see this loop.
+     - low
+     - Accepted. A small compensation cap on the follower's drain node or a short output net, and the margin shown on the extracted slice.
+   * - F4
+     - The buffer cuts the reverse transfer from the mixer node to rf_in to 1.24 to 1.59 ohm against 112 to 133 ohm for the first cut, but the built slice's drawn couplings (4.5 fF from the mixer node and 4.1 fF from the coupling-cap node to rf_in) take it to 1.94 to 2.92 ohm and 18.3 ohm at 3.2 GHz.
+     - low
+     - Accepted. The mixer node and the buffer output are routed away from rf_in in the drawn slice, and the reverse transfer is checked on its extraction.
+   * - F5
+     - In power-down the five buffer nodes float together at 1.02 V at ff_hot and 0.81 V at ss_cold, set only by leakage. The current is fine (0.142 uA for the element at ff_hot).
+     - low
+     - Accepted. A pd nfet clamps the buffer gate to vss.
+   * - F6
+     - 14v's smaller LNA devices widen the LNA gain spread between slices at ss_cold to 1.25 to 2.06% sigma (first cut 0.91 to 1.35%) over six samples, and the worst group weight to 2.46% against the 2% budget. The buffer adds only 0.11 to 0.18%, and at tt 14v and the first cut are alike.
+     - low
+     - Accepted. The LNA keeps its gate area in the next attempt, or the spread is carried through the phase rows over the ten samples.
+
 Findings of the drawn array and the model
 -----------------------------------------
 
@@ -255,3 +293,7 @@ These came up while the slice array was drawn and the model bench built, each wi
      - A planted fault in the mixer's schematic never reaches the element once the array is drawn, because the element then takes the array from its extraction. The first model fault, a mixer switch on the wrong output, read a 6 dB model error on the schematic array and would have gone uncaught on the drawn one.
      - medium
      - The model fault is in the crossbar, which stays schematic: its rotation-0 switch of phase 2 drains into bb0, which the model's block runs do not see (5.97 dB of model error at tt). The fault of the swapped 8-slice selects is also caught by model_gain (2.30 dB at tt), a bench of about 5 minutes in place of the element bench.
+   * - E3
+     - The phase bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. With pd held low from the operating point on, the same bench reads the agreement at ss_cold as 1.13 degree and -0.043 dB in place of 0.62 degree and 0.027 dB (0.63 degree and 0.025 dB with only the bench clock changed, design note on the bench clock). A reference run of the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), each after 80 to 200 ns of settling, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt, moving with where its 20 ns window falls on the 100 ns period of the baseband tone. Fitting a ramp or a 20 MHz term as well does not take that out.
+     - medium
+     - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread of about 0.17 degree and 0.03 dB either way stays, against the 0.3 degree and 0.05 dB gate, so a slice that reads near the gate must also be shown with its windows moved by half a tone period before the agreement rows are taken as met.

@@ -83,7 +83,7 @@ Every figure is schematic, one sample and no mismatch, from signoff sim with scr
 
 ## Where this leaves the phase rows
 
-The phase rows stay pending on the built first cut, whose figures are in the README. The best recorded figures for the agreement gate are attempt 3's on the phase bench at tt (-0.05 degree and +0.59 dB), which meets the phase half and misses the gain half, and attempt 12's five-code steps (0.033 dB and 0.23 degree or less at every corner), which has not been through the phase bench.
+The phase rows stay pending on the built first cut, whose figures are in the README. The best recorded figures for the agreement gate are attempt 14v's on the phase bench (0.392 degree and 0.049 dB at tt, 0.164 degree and 0.070 dB at ss_cold, 0.057 degree and 0.194 dB at ff_hot, schematic with estimated wire loads), with 0.84 to 1.72 degrees RMS on the outer ring without the gate; before it, attempt 3 read -0.05 degree and +0.59 dB at tt.
 
 An estimate from the attempt 12 figures shows why the buffered slice did not close with the rows as they stand. On the noise bench the buffers and the mixer-node resistors give 35% of the output noise, so the rest of the element alone would read about 8.0 dB, and the buffer's share must fall about 2.2 times for 9 dB. The buffer's share of noise goes as 1/A^2 in the LNA gain A ahead of it, and its third-order product as A^2, so raising A to meet the noise row takes the product at ss_cold from 0.115% to about 0.25%, five times the 0.05% aim. Both at once need about five times the buffer's dynamic range, which for a degenerated common-source stage at the same bias density means about five times its current. The fifteen buffers draw about 3.3 mA at tt (0.94 V across the 4.3 kohm load each), so that is about 13 mA, or 24 mW, more against the 2.65 mW left under the power row. This covers the degenerated and the source-follower buffers of attempts 4 to 12. It does not cover a buffer with local feedback, which the next section tries.
 
@@ -107,4 +107,21 @@ Attempt 14 is a flipped voltage follower. The follower nfet carries a fixed curr
 
 Attempt 14v is the first that holds noise, product and pole together and meets the step at ss_cold. The local loop takes the buffer's own product out once the sink has headroom, which leaves about the LNA's 0.039%. What is left of the step follows the mixer switch size rather than rf_in, whose division step stays under 0.02 dB at every corner: 2 um switches took ss_cold from 0.107 to 0.162 dB, and filtering vbp for the buffer pfets changed little. The buffer's transfer from the LNA output reads -1.8 dB at 600 MHz with 0.03 dB of peaking at 2.6 GHz at ss_cold and none at ff_hot.
 
-Attempt 14v is not built. Its five-code step at tt and ff_hot, the element bench at ff_hot, the phase bench at three corners and over mismatch, the power-down, wake-up and reverse-transfer benches, a check of the buffer's divider in power-down and a loop check of its own (D4) have not been run, and its architecture change needs its own review before it is built. It then changes the drawn slice. Start-up at ss_cold is 149 ns on the row's nodes with the buffer output, just inside 150 ns; vbp itself settles in 165 ns, as in the first cut (158 ns), which is lna_bias's own tail.
+The table's last rows and the phase bench below complete 14v. The phase bench ran on the schematic array with the first cut's estimated wire loads (120 fF on the RF bus, 80 fF on vbp, 120 fF on each LO line, 40, 55, 85 and 150 fF on the group outputs), since no drawn 14v slice exists; the five-code and element runs have no wire loads, as in the rows above.
+
+| Variant | Change | Corner | Product, mixer node | Noise | Pole | Step, H/z | Input division step | Gain, code 0x00 | Worst S11 of the five codes | Power | mu_min | Start-up (rf_in, LNA output, buffer output) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 14v | the same | tt | 0.043% | | | 0.042 dB, -0.47 deg | -0.000 dB, 0.13 deg | 12.3 dB | -16.9 dB | | | |
+| 14v | the same | ff_hot | 0.270% | | | 0.146 dB, -0.22 deg | -0.002 dB, 0.13 deg | 9.6 dB | -17.5 dB | | | |
+
+| Phase bench, 14v, wired array | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Agreement, phase | 0.392 deg | 0.164 deg | 0.057 deg |
+| Agreement, gain | 0.049 dB | 0.070 dB | 0.194 dB |
+| Worst S11 of fourteen codes | -16.88 dB | -18.77 dB | -17.43 dB |
+| RMS phase error of the outer ring, without the gate | 0.86 deg | 0.84 deg | 1.72 deg |
+| RMS gain error, without the gate | 0.49 dB | 0.47 dB | 0.79 dB |
+
+The curvature is mostly gone: without the gate the outer ring reads 0.84 to 1.72 degrees RMS, against 2.79 to 3.89 degrees for the built array, and a fit of C (1 + beta |C|^2) to each corner's step predicts only 0.10 to 0.21 degree and 0.01 dB for code 0x41. The gate still misses one half at every corner (phase at tt, gain at ss_cold and ff_hot). The same tt run without wire loads reads 0.395 degree and 0.142 dB, so the gain half at tt is not robust. The element bench at ff_hot reads 9.76 dB and 0.040 degree, the wake-up bench 178.9 ns at ss_cold, and the power-down bench 0.142 uA at ff_hot, of which the fifteen buffers' dividers and pfets draw about 3 nA.
+
+Its review (rows F1 to F6 in the design review) found the cause of the ff_hot gain miss. The follower gate is biased at a fixed fraction of the supply while its drain sits near 0.82 V, set by the sink's gate-source voltage, so the follower's drain-source voltage falls from 0.496 V at ss_cold to 0.227 V at ff_hot, close to its 0.179 V saturation limit. At ff_hot the buffer then makes the product (0.27% at its output against 0.015% at the LNA output, 0.19 to 0.31% over six mismatch samples), and its gain falls to -4.05 dB with 2.95% spread between slices. A different divider only trades ff_hot against ss_cold. The buffer gate also recovers slowly through its divider after pd release, so start-up at ss_cold spreads from 120 to 165 ns over six samples against 150 ns. Attempt 14v is therefore not built. The next attempt biases the follower gates from a level that tracks the sink's gate-source voltage, with a faster gate bias path and a power-down clamp.
