@@ -17,11 +17,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--lo-mhz", default="400,500,600,700,800")
     parser.add_argument("--output", default="doc/data/lo_sweep.csv")
+    parser.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
     args = parser.parse_args()
 
     frequencies = [float(f) * 1e6 for f in args.lo_mhz.split(",")]
     at = "flo=" + ",".join("%g" % f for f in frequencies)
     command = ["signoff", "sim", CONFIG, "lo_sweep", "--corner", args.corner, "--at", at]
+    if args.jobs:
+        command += ["-j", str(args.jobs)]
     print(" ".join(command), flush=True)
     if subprocess.call(command, cwd=ROOT) != 0:
         sys.exit("lo_sweep: signoff sim failed")
