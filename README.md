@@ -87,7 +87,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make lo-sweep` | Conversion gain and S11 at LO 400 to 800 MHz on the extracted array at typical, recorded in doc/data/lo_sweep.csv (about 10 minutes on 5 cores) |
 | `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, and the pending list |
+| `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, the CPU time of each simulation (tools/bench_times.py) and the pending list |
 
 The test command is `make test`.
 
@@ -103,7 +103,7 @@ The test command is `make test`.
 | signoff/ | The configurations, the locked limits and the pending list |
 | sweeps/ | The LO sweep's configuration, which sign-off does not run |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
-| tools/ | Set-up, the LO sweep, and the datasheet's records and plots |
+| tools/ | Set-up, the LO sweep, the CPU-time table of a sign-off run, and the datasheet's records and plots |
 | doc/ | Datasheet, design review, design notes, records (doc/data) and plots |
 
 ## Open items
