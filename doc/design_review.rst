@@ -129,7 +129,7 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
    * - R14
      - At tt, in band, on the port reference, code 0x80 (abs C = 1) and code 0x00 (abs C = 15) differ by 1.06 dB and -3.4 degrees in V/C. The response goes as C (1 + beta abs(C)^2), which the thirteen-segment superposition turns into 5.66 degrees RMS and a 1.77 degree gate miss in the in-band phase bench at tt.
      - high
-     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. A later attempt with less LNA gain and a degenerated, self-biased buffer answers both on the schematic (0.115% of product and 93 ns of start-up at ss_cold, steps of 0.033 dB and 0.23 degree or less) but has not been reviewed or run on the phase bench. The phase rows and the project's agreement rows stand in signoff/pending. Attempt 14v, a flipped voltage follower, holds noise, products and pole together in scratch runs and meets the step at ss_cold; its other benches and its own review are still to come. On the extracted array the CI run reads 1.17, 0.62 and 1.24 degrees on the gate.
+     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. A later attempt with less LNA gain and a degenerated, self-biased buffer answers both on the schematic (0.115% of product and 93 ns of start-up at ss_cold, steps of 0.033 dB and 0.23 degree or less) but has not been reviewed or run on the phase bench. The phase rows and the project's agreement rows stand in signoff/pending. Attempt 14v, a flipped voltage follower, takes the phase bench without the gate to 0.84 to 1.72 degrees RMS on the schematic, and its review (F1 to F6 below) found its follower out of headroom at ff_hot. Attempt 15d biases the follower from a replica and reads 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot, 0.80 to 0.83 degrees RMS without it, which misses by less than the bench's own window-position spread (E3). On the extracted array of the built slice the gate reads 1.33, 1.13 and 1.30 degrees.
      - phase bench (superposition_phase and superposition_gain at every corner); the attempts are in the design notes on the phase superposition gate and on the slice isolation buffer
    * - R15
      - The phase tone 50 MHz from the LO sat at 2.4 times the 21 MHz pole, where the curvature of R14 reads 0.13 dB against 1.06 dB at 10 MHz.
@@ -250,11 +250,11 @@ Attempt 14v of the design note, a flipped voltage follower between each LNA and 
    * - F1
      - The follower gate sits at a fixed 0.66 to 0.68 of the supply while its drain is held near 0.82 V by the sink's gate-source voltage, so its drain-source voltage falls from 0.496 V at ss_cold to 0.336 V at tt and 0.227 V at ff_hot (saturation limit 0.179 V). At ff_hot the product at the mixer node is 0.270% (0.189 to 0.313% over six samples) against 0.015% at the LNA output, the buffer's gain falls to -4.05 dB with 2.95% sigma between slices, and the 1-slice group weight is off by 4.33% against the 2% budget. A longer divider resistor gives 0.077% at ff_hot and 0.054% at ss_cold. The phase bench on 14v misses the gain half of the gate at ff_hot by about four times (0.194 dB).
      - high
-     - Accepted. 14v is not built. The follower gates must be biased from a level that tracks the sink's gate-source voltage (a shared, bypassed replica from lna_bias), and the two-tone run must hold 0.05% at all three corners and over mismatch at tt and ff_hot before the phase bench.
+     - Accepted. 14v is not built. The follower gates must be biased from a level that tracks the sink's gate-source voltage (a shared, bypassed replica from lna_bias), and the two-tone run must hold 0.05% at all three corners and over mismatch at tt and ff_hot before the phase bench. Attempt 15d biases each follower gate from a quarter-size replica on a divider to vss and reads 0.029, 0.042 and 0.030% at tt, ss_cold and ff_hot (0.027 to 0.030% over four samples at ff_hot on its first variant), with 0.064 dB of gain miss at ff_hot on the phase bench.
    * - F2
      - At pd release the LNA output falls about 1 V and kicks the buffer gate through its 0.5 pF coupling cap, and the gate recovers through its divider of about 28 kohm. Start-up at ss_cold is 148.7 ns, 150.7 ns with 35 fF on the gate as the drawn slice would give it, and 120 to 165 ns over six samples, three of them over 150 ns. A start-up bench that also judges vbp reads 165.0 ns, lna_bias's own tail, with or without the buffer.
      - medium
-     - Accepted. The gates need a much lower-resistance bias path or a precharge at release, the start-up bench keeps the buffer gate among its nodes, and the nodes that the row judges are settled before the slice is built.
+     - Accepted. The gates need a much lower-resistance bias path or a precharge at release, the start-up bench keeps the buffer gate among its nodes, and the nodes that the row judges are settled before the slice is built. In attempt 15d the gate is fed through 5 kohm and settles by 133 ns at ss_cold in each of four samples, and the slowest node is rf_in (106.6 to 139.5 ns).
    * - F3
      - The follower loop, broken at the sink gate inside the array, has 61 to 87 degrees of phase margin with the mixer on, but with the mixer open and 35 fF on gate and output it has 43.4, 46.6 and 61.3 degrees at ss_cold, tt and ff_hot (36.5 degrees at ss_cold with 100 fF on the output). The stability bench, which sees the LNA port, cannot see this loop.
      - low
@@ -266,7 +266,7 @@ Attempt 14v of the design note, a flipped voltage follower between each LNA and 
    * - F5
      - In power-down the five buffer nodes float together at 1.02 V at ff_hot and 0.81 V at ss_cold, set only by leakage. The current is fine (0.142 uA for the element at ff_hot).
      - low
-     - Accepted. A pd nfet clamps the buffer gate to vss.
+     - Accepted. A pd nfet clamps the buffer gate to vss. Attempt 15d holds it at 0 V, with 0.151 uA for the element at ff_hot.
    * - F6
      - 14v's smaller LNA devices widen the LNA gain spread between slices at ss_cold to 1.25 to 2.06% sigma (first cut 0.91 to 1.35%) over six samples, and the worst group weight to 2.46% against the 2% budget. The buffer adds only 0.11 to 0.18%, and at tt 14v and the first cut are alike.
      - low

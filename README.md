@@ -25,23 +25,23 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.087 deg | 0.230 deg | 0.008 deg | 4.77 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 10.39 dB | 10.77 dB | 8.87 dB | 2.87 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -17.6 dB | -16.2 dB | -18.2 dB | 6.2 dB | phase |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.029 deg | 0.258 deg | 0.015 deg | 4.74 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 10.40 dB | 10.73 dB | 8.87 dB | 2.87 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -17.2 dB | -16.4 dB | -18.2 dB | 6.4 dB | phase |
 | phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending |  | phase |
 | phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | |  |  | phase |
 | phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | |  |  | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 1.17 deg | 0.62 deg | 1.24 deg | missed | phase |
-| superposition_gain (project's own) | within 0.05 dB | -0.051 dB | 0.027 dB | -0.044 dB | missed at tt | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 1.33 deg | 1.13 deg | 1.30 deg | missed | phase |
+| superposition_gain (project's own) | within 0.05 dB | -0.064 dB | -0.043 dB | -0.060 dB | missed at tt and ff_hot | phase |
 | noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.18 dB | |  | 1.82 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 178.4 ns | 185.2 ns | 174.9 ns | 115 ns | wakeup |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 178.4 ns | 185.1 ns | 174.9 ns | 115 ns | wakeup |
 | power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.41 mW | |  | 1.59 mW | power |
 | powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.104 uA | 1.90 uA | powerdown |
 | stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.075 | 1.062 | 1.098 | 0.062 | stability |
 | startup: LNA bias within 10 mV of pd release | at most 150 ns | 102 ns | 124 ns | 77 ns | 26 ns | startup |
 | bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 146 ns | 226 ns | 95 ns | 774 ns | bias_startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps |  | 0.0126 ps | 0.0001 ps | 9.99 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.331 dB | -0.238 dB | -0.261 dB | 0.67 dB | model |
+| lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps |  | 0.0126 ps | 0.00004 ps | 9.99 ps | lo_align |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.328 dB | -0.243 dB | -0.261 dB | 0.67 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
 | array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -24.9 dB | -25.0 dB | -22.4 dB | 12.4 dB | array (slice_array) |
 | logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
@@ -50,28 +50,28 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Without the gate, the records read 3.89, 2.79 and 3.75 degrees RMS over the outer ring at tt, ss_cold and ff_hot, and the ten mismatch samples 3.63 to 3.94 degrees, which is the curvature seen through superposition. The ten samples' agreement figures read 1.07 to 1.20 degrees and -0.060 to -0.031 dB. The phase tone lies 10 MHz below the LO, and each segment's 20 ns window of whole LO periods is fitted for the tone, its image and DC after a mean over one LO period. A 600 MHz tone gives S11 at every segment; read at exactly the LO, it carries the mixers' LO feedthrough, which a scratch run puts at about 0.4 dB on the worst code at tt (design review E1). The attempts on the curvature are in the design note on the slice isolation buffer; the latest, a flipped voltage follower between each LNA and its coupling cap, holds noise, products and pole together in scratch runs but has not been through its remaining benches or its review.
+The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Without the gate, the records read 3.96, 2.78 and 3.79 degrees RMS over the outer ring at tt, ss_cold and ff_hot, and the ten mismatch samples 3.86 to 4.01 degrees, which is the curvature seen through superposition. The ten samples' agreement figures read 1.29 to 1.35 degrees and -0.068 to -0.061 dB. The phase tone lies 10 MHz below the LO, and each segment's 20 ns window of whole LO periods is fitted for the tone, its image and DC after a mean over one LO period. The bench starts with pd low from the operating point, so its first segment, the baseline of every superposed code, is no longer read while vbp settles, which had made ss_cold read 0.62 degree; the agreement also moves by about 0.17 degree and 0.03 dB with where its windows fall on the 100 ns tone period (design review E3). A 600 MHz tone gives S11 at every segment; read at exactly the LO, it carries the mixers' LO feedthrough, which a scratch run puts at about 0.4 dB on the worst code at tt (design review E1). The attempts on the curvature are in the design note on the slice isolation buffer. The latest, a flipped voltage follower between each LNA and its coupling cap with its gate biased from a replica (attempt 15d), reads 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot and 0.80 to 0.83 degrees RMS without it, on the schematic with estimated wire loads in scratch runs. It is not built, since it has no drawn slice and several of its benches and its own review are still to come.
 
 The drawn array costs about 0.7 dB of conversion gain against the schematic with estimated loads (11.13, 11.65 and 9.59 dB before), mostly through its larger rf_in and group-line capacitance (design note on the slice array layout). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
-Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.11 mW, clock_gen 5.49 mW, lna_bias 0.50 mW, a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 18.41 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand.
+Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, made with the former PULSE bench clock, which reads the power bench 0.003 mW higher), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.11 mW, clock_gen 5.49 mW, lna_bias 0.50 mW, a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 18.41 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand.
 
 ### Simulation time
 
-| Bench | Simulated | Runs in CI | Wall time of one run |
+| Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
-| element | 0.47 us | 3 | 28 to 35 min |
-| phase | 1.25 us | 13 (3 corners, 10 samples) | 53 to 71 min |
-| wakeup | 0.44 us | 3 | 21 to 24 min |
-| power | 0.25 us | 1 | 12.8 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 5.4 to 6.8 min |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 10.7 to 11.8 min |
-| flow | OpenROAD on 2 threads | 1 | 8.2 min |
-| sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | 0.5 min |
-| start-up, bias start-up, power-down, stability, noise | | 12 | 2.2 min or less each |
-| slice_array: DRC, LVS, extraction, array S11 | 0.11 us for the array bench | 3 array runs, 1 LVS for the layout fault | 7 min for the whole configuration |
+| element | 0.40 us | 3 | 9.7 min at tt (8.8 to 10.2) |
+| phase | 1.18 us | 13 (3 corners, 10 samples) | 28.8 min at tt (27.0 to 31.0) |
+| wakeup | 0.44 us | 3 | 11.0 min at tt (10.1 to 11.7) |
+| power | 0.25 us at LO 800 MHz | 1 | 6.0 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 3.1 min at tt (2.8 to 3.6) |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 9.3 to 9.9 min |
+| array (slice_array) | 0.11 us | 3 | 2.8 min at tt |
+| bias_startup, startup, powerdown, stability, noise | | 11 | 1.8 min or less each |
+| flow | OpenROAD on 2 threads | 1 | not an ngspice run; about 8 minutes of wall time |
+| sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-These are the wall times of the CI run above, made with Sparse as ngspice's solver, with eight simulations at once on 8 cores, three more from design runs alongside for the first 60 minutes and three more for 35 minutes near the end of the phase runs, so each is well above its CPU time alone. CPU time was not measured bench by bench; the nearest figures are the single KLU runs below, made with about ten simulations on the machine. The whole CI took 146 minutes (8748 s; spec stage of signoff/piquad.toml 133 minutes, its three planted faults 11 minutes), far over the 80 minutes aimed at. After that run the element decks were given KLU as their solver, which factors the extracted element about 1.6 times faster on the same time steps: single runs at tt with KLU read the same figures as the CI run to the printed digits on the element bench (0.086988 deg, 10.394 to 10.404 dB), the phase bench (1.1706 deg, -0.051133 dB, S11 -28.602 to -17.62 dB) and the wake-up bench (178.41 ns), in 17, 37 and 13 minutes against 32, 66 and 23 minutes in the CI run. The power (18.409 mW), power-down (0.10391 uA at ff_hot) and model (-0.33087 dB) benches read the same with KLU too. The noise bench keeps Sparse, since KLU breaks .noise. The phase bench's thirteen runs are the largest cost; its 60 ns of settling a segment (about nine time constants of the baseband pole) is what each segment spends most on, and the extracted array costs about 1.3 times the schematic's time a step.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone on an otherwise idle machine with eight simulations at once on 8 cores, so each run is somewhat slower than alone. Its simulations took 507 core-minutes in all, and the whole CI took 4608 s (77 minutes) (spec stage of signoff/piquad.toml 67 minutes, its three planted faults 8 minutes), under the 80 minutes asked for but over the 60 aimed at. The phase bench's thirteen runs are three quarters of the cost and come in three waves on eight cores, with the element runs in the first. The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 

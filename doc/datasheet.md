@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone (`.ci/run`, 2026-12-19), in which every bench that holds the slice array simulates its extraction (capacitance only). The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone (`.ci/run`, 2026-12-20), in which every bench that holds the slice array simulates its extraction (capacitance only). The benches and their conditions are in the README.
 
 ## Pins of one element
 
@@ -46,27 +46,27 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 8.87 dB | 10.39 dB | 10.77 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.008 deg | 0.087 deg | 0.230 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes | -18.2 dB | -17.6 dB | -16.2 dB | at most -10 dB | phase bench, CI run, extracted array |
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 8.87 dB | 10.40 dB | 10.73 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.015 deg | 0.029 deg | 0.258 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes | -18.2 dB | -17.2 dB | -16.4 dB | at most -10 dB | phase bench, CI run, extracted array |
 | S11 of the array alone | 600 MHz, LO 600 MHz | -25.0 dB | -24.9 dB | -22.4 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 590 MHz | 0.62 deg | 1.17 deg | 1.24 deg | within 0.3 deg (missed) | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | -0.051 dB | -0.051 dB | 0.027 dB | within 0.05 dB (missed at tt) | phase bench, CI run, extracted array |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 590 MHz | 1.13 deg | 1.33 deg | 1.33 deg | within 0.3 deg (missed) | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | -0.064 dB | -0.064 dB | -0.043 dB | within 0.05 dB (missed at tt and ff_hot) | phase bench, CI run, extracted array |
 | RMS phase error, outer ring |  |  | pending |  | at most 2.5 deg | phase bench; not printed while the agreement misses |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.18 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 174.9 ns | 178.4 ns | 185.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 174.9 ns | 178.4 ns | 185.1 ns | at most 300 ns | wakeup bench, CI run, extracted array |
 | Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 18.41 mW |  | at most 20 mW | power bench, CI run, extracted array |
 | Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.104 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.062 | 1.075 | 1.098 | at least 1 | stability bench, CI run, schematic slices |
 | LNA start-up | pd release to within 10 mV | 77 ns | 102 ns | 124 ns | at most 150 ns | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 95 ns | 146 ns | 226 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, ss_cold and ff_hot | 0.0001 ps |  | 0.0126 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.331 dB | -0.331 dB | -0.238 dB | within 1 dB | model bench, CI run, model and extracted array |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, ss_cold and ff_hot | 0.00004 ps |  | 0.0126 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.328 dB | -0.328 dB | -0.243 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
 
-The phase rows are not met. The slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C, and the phase bench's direct code disagrees with its superposition (design note on the slice isolation buffer). Without that gate the superposition reads 3.89 degrees RMS over the outer ring at tt, which is the curvature seen through superposition and not a measured code-by-code error.
+The phase rows are not met. The slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C, and the phase bench's direct code disagrees with its superposition (design note on the slice isolation buffer). Without that gate the superposition reads 3.96 degrees RMS over the outer ring at tt, which is the curvature seen through superposition and not a measured code-by-code error.
 
 ## Power by block
 
@@ -79,7 +79,7 @@ The phase rows are not met. The slices couple through their shared input, so the
 | crossbar and bb_bank | under 0.01 mW | |
 | element | 18.41 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array), which probes each block's supply pin with the element's blocks at the top level; its total equals the power bench's figure in the CI run. The clock drivers carry the extracted LO lines, about 195 fF each.
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, made with the former PULSE bench clock, which reads the power bench 0.003 mW higher), which probes each block's supply pin with the element's blocks at the top level; its total equals the power bench's figure in the CI run. The clock drivers carry the extracted LO lines, about 195 fF each.
 
 ## Curves
 

@@ -83,7 +83,7 @@ Every figure is schematic, one sample and no mismatch, from signoff sim with scr
 
 ## Where this leaves the phase rows
 
-The phase rows stay pending on the built first cut, whose figures are in the README. The best recorded figures for the agreement gate are attempt 14v's on the phase bench (0.392 degree and 0.049 dB at tt, 0.164 degree and 0.070 dB at ss_cold, 0.057 degree and 0.194 dB at ff_hot, schematic with estimated wire loads), with 0.84 to 1.72 degrees RMS on the outer ring without the gate; before it, attempt 3 read -0.05 degree and +0.59 dB at tt.
+The phase rows stay pending on the built first cut, whose figures are in the README. The best recorded figures for the agreement gate are attempt 15d's on the phase bench (0.366 degree and 0.045 dB at tt, 0.196 degree and 0.076 dB at ss_cold, 0.060 degree and 0.064 dB at ff_hot, schematic with estimated wire loads), with 0.80 to 0.83 degrees RMS on the outer ring without the gate; before it, attempt 14v read 0.392, 0.164 and 0.057 degree and 0.049, 0.070 and 0.194 dB.
 
 An estimate from the attempt 12 figures shows why the buffered slice did not close with the rows as they stand. On the noise bench the buffers and the mixer-node resistors give 35% of the output noise, so the rest of the element alone would read about 8.0 dB, and the buffer's share must fall about 2.2 times for 9 dB. The buffer's share of noise goes as 1/A^2 in the LNA gain A ahead of it, and its third-order product as A^2, so raising A to meet the noise row takes the product at ss_cold from 0.115% to about 0.25%, five times the 0.05% aim. Both at once need about five times the buffer's dynamic range, which for a degenerated common-source stage at the same bias density means about five times its current. The fifteen buffers draw about 3.3 mA at tt (0.94 V across the 4.3 kohm load each), so that is about 13 mA, or 24 mW, more against the 2.65 mW left under the power row. This covers the degenerated and the source-follower buffers of attempts 4 to 12. It does not cover a buffer with local feedback, which the next section tries.
 
@@ -125,3 +125,21 @@ The table's last rows and the phase bench below complete 14v. The phase bench ra
 The curvature is mostly gone: without the gate the outer ring reads 0.84 to 1.72 degrees RMS, against 2.79 to 3.89 degrees for the built array, and a fit of C (1 + beta |C|^2) to each corner's step predicts only 0.10 to 0.21 degree and 0.01 dB for code 0x41. The gate still misses one half at every corner (phase at tt, gain at ss_cold and ff_hot). The same tt run without wire loads reads 0.395 degree and 0.142 dB, so the gain half at tt is not robust. The element bench at ff_hot reads 9.76 dB and 0.040 degree, the wake-up bench 178.9 ns at ss_cold, and the power-down bench 0.142 uA at ff_hot, of which the fifteen buffers' dividers and pfets draw about 3 nA.
 
 Its review (rows F1 to F6 in the design review) found the cause of the ff_hot gain miss. The follower gate is biased at a fixed fraction of the supply while its drain sits near 0.82 V, set by the sink's gate-source voltage, so the follower's drain-source voltage falls from 0.496 V at ss_cold to 0.227 V at ff_hot, close to its 0.179 V saturation limit. At ff_hot the buffer then makes the product (0.27% at its output against 0.015% at the LNA output, 0.19 to 0.31% over six mismatch samples), and its gain falls to -4.05 dB with 2.95% spread between slices. A different divider only trades ff_hot against ss_cold. The buffer gate also recovers slowly through its divider after pd release, so start-up at ss_cold spreads from 120 to 165 ns over six samples against 150 ns. Attempt 14v is therefore not built. The next attempt biases the follower gates from a level that tracks the sink's gate-source voltage, with a faster gate bias path and a power-down clamp.
+
+Attempt 15 does that and changes nothing else of 14v. Each follower gate is biased from a quarter-size replica of the follower (an nfet_01v8_lvt of 2/0.15 at the same current density, fed by a 2.5/1 pfet_01v8_lvt on vbp), whose source sits on a divider of the cut supply to vss, so the gate follows the follower's own gate-source voltage over process and temperature. The replica reaches the gate through about 5 kohm, which keeps its own distortion off the gate and leaves 2.5 ns with the 0.5 pF coupling cap, and an nfet on pd clamps the gate to vss in power-down. The sink then keeps 0.32, 0.36 and 0.41 V of drain-source voltage and the follower 0.49, 0.43 and 0.41 V at ss_cold, tt and ff_hot, at least 2.2 times its saturation voltage. Of the variants, 15a (replica straight to the gate, 70 and 6.6 kohm divider) took up to 163 ns to start over four samples, because the gate followed vbp's slow tail through the divider, 15b (20 and 3.5 kohm) loaded the gate (0.046% at ss_cold), 15c added the 5 kohm and read 2.39 ohm of reverse transfer with the divider on the sink's source, and 15d returns the divider to vss (1.49 ohm, 14v 1.45 ohm).
+
+| Variant | Change | Corner | Product, mixer node | Noise | Pole | Step, H/z | Input division step | Gain, code 0x00 | Worst S11 of the five codes | Power | mu_min | Start-up (rf_in, LNA output, buffer output, gate) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 15d | follower gate from a replica on a divider to vss, 5 kohm to the gate, pd clamp | tt | 0.029% | 8.35 dB | | | | | | 18.16 mW | | |
+| 15d | the same | ss_cold | 0.042% | | 27.4 MHz | 0.101 dB, -0.36 deg | 0.002 dB, 0.12 deg | 12.65 dB | -20.9 dB | | | 119.3, 84.1, 60.5, 98.8 ns |
+| 15d | the same | ff_hot | 0.030% | | | 0.151 dB, -0.21 deg | -0.005 dB, 0.09 deg | 10.04 dB | -19.1 dB | | | |
+
+| Phase bench, 15d, wired array | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Agreement, phase | 0.366 deg | 0.196 deg | 0.060 deg |
+| Agreement, gain | 0.045 dB | 0.076 dB | 0.064 dB |
+| Worst S11 of fourteen codes | -18.56 dB | -20.92 dB | -18.99 dB |
+| RMS phase error of the outer ring, without the gate | 0.81 deg | 0.83 deg | 0.80 deg |
+| RMS gain error, without the gate | 0.46 dB | 0.45 dB | 0.42 dB |
+
+Attempt 15d answers F1, F2 and F5. The product stays at 0.043% or less at every corner, start-up on rf_in, the LNA output, the buffer output and its gate reads 106.6 to 139.5 ns over four samples at ss_cold (rf_in is now the slowest node), power-down reads 0.151 uA at ff_hot, and the ff_hot gain half of the gate falls from 0.194 to 0.064 dB. Without the gate the outer ring reads 0.80 to 0.83 degrees RMS at every corner. The gate still misses by 0.066 degree at tt and by 0.026 and 0.014 dB at ss_cold and ff_hot, which is inside the bench's own window-position spread of about 0.17 degree and 0.03 dB (design review E3), so the phase bench as it stands cannot decide it. The input division step is 0.005 dB or less, so what is left is not rf_in. The start-up bench that also judges vbp reads 165.3 ns at ss_cold, lna_bias's own tail, as in the review. Not run on 15d: the element, wake-up, stability and noise-over-mismatch benches, the five-code step at tt, the follower loop margin (F3), start-up with the drawn gate capacitance and the phase bench over mismatch. Attempt 15d is not built.
