@@ -144,8 +144,8 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
    * - R17
      - The first landing's clean-clone CI took 169 minutes and the second 117 minutes, against the 120-minute landing limit, before the drawn array, the model and the flow.
      - high
-     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench. The clean-clone CI then took 45 minutes on 8 cores. With the drawn array, the model and the flow added, the clean-clone CI took 146 minutes with design runs alongside; the element decks then moved to KLU, about 1.6 times faster on the same time steps, and the configurations run side by side. Under 80 minutes is not shown.
-     - CI wall time and each bench's time in the README
+     - The element bench holds 40 ns windows of whole LO periods fitted for the 5 MHz tone (0.47 us in place of 1.18 us), the phase bench 2 ns of open crossbar in place of 10 (1.25 us in place of 1.36 us), and the wake-up record ends at 440 ns in place of 560 ns. The wake-up bench keeps the truncation tolerance of the other benches (set xtrtol=7), which ngspice otherwise lowers from 7 to 1 for XSPICE devices, and so runs at half its former cost. The planted fault reruns the shorter element bench. The clean-clone CI then took 45 minutes on 8 cores. With the drawn array, the model and the flow added, the clean-clone CI took 146 minutes with design runs alongside; the element decks then moved to KLU, about 1.6 times faster on the same time steps, and the configurations run side by side, and the landing CI took 85 minutes. The bench clock then became a smooth source, which spares the time step the breakpoints of a PULSE source at every clock edge (about 15% less a simulated nanosecond), the element and phase benches start biased from the operating point (70 ns shorter each), and lo_align moved to KLU. The clean-clone CI then took 77 minutes on an otherwise idle machine (4608 s, 507 core-minutes of ngspice analysis), under the 80 minutes asked for and over the 60 aimed at.
+     - CI wall time and each bench's CPU time in the README, printed by .ci/run for every run (tools/bench_times.py, tests/test_bench_times.py)
    * - R18
      - post_wakeup.py took the last sample as final, so a drift with the 0.3 us DC time constant of the bank moved the 1 dB band unseen.
      - medium
