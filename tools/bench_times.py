@@ -3,11 +3,14 @@
 
 import argparse
 import os
-import re
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from measure import NUMBER  # noqa: E402
+
 LINE = "Total analysis time (seconds) ="
-NUMBER = re.compile(r"^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$")
 
 
 class TimeError(Exception):
@@ -22,7 +25,7 @@ def analysis_seconds(path):
             if LINE not in line:
                 continue
             value = line.split("=", 1)[1].strip()
-            if not NUMBER.match(value):
+            if not NUMBER.match(value) or float(value) < 0:
                 raise TimeError("%s:%d: unreadable analysis time %r" % (path, number, value))
             total += float(value)
             count += 1
