@@ -294,6 +294,6 @@ These came up while the slice array was drawn and the model bench built, each wi
      - medium
      - The model fault is in the crossbar, which stays schematic: its rotation-0 switch of phase 2 drains into bb0, which the model's block runs do not see (5.97 dB of model error at tt). The fault of the swapped 8-slice selects is also caught by model_gain (2.30 dB at tt), a bench of about 5 minutes in place of the element bench.
    * - E3
-     - The phase bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. With pd held low from the operating point on, the same bench reads the agreement at ss_cold as 1.13 degree and -0.043 dB in place of 0.62 degree and 0.027 dB (0.63 degree and 0.025 dB with only the bench clock changed, design note on the bench clock). A reference run of the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), each after 80 to 200 ns of settling, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt, moving with where its 20 ns window falls on the 100 ns period of the baseband tone. Fitting a ramp or a 20 MHz term as well does not take that out.
+     - The phase bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. With pd held low from the operating point on, the same bench (signoff sim at ss_cold, extracted array) reads the agreement at ss_cold as 1.13 degree and -0.043 dB in place of the 0.62 degree and 0.027 dB of the CI run of 2026-12-19 (0.63 degree and 0.025 dB with only the bench clock changed, design note on the bench clock). A scratch reference deck of the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), each after 80 to 200 ns of settling, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt, moving with where its 20 ns window falls on the 100 ns period of the baseband tone. Fitting a ramp or a 20 MHz term as well does not take that out.
      - medium
      - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread of about 0.17 degree and 0.03 dB either way stays, against the 0.3 degree and 0.05 dB gate, so a slice that reads near the gate must also be shown with its windows moved by half a tone period before the agreement rows are taken as met.

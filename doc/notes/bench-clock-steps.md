@@ -2,11 +2,11 @@
 
 The element benches drive clk_p and clk_n from the bench through 50 ohm, with 30 ps edges at twice the LO. They used to be PULSE sources, and every corner of a PULSE waveform is a breakpoint: ngspice lands a time point on it and restarts the step small after it. At 1.2 GHz the two sources give a corner every 208 ps, so the step spent most of each interval climbing back to the 20 ps ceiling.
 
-Symptom: after the move to KLU the whole CI still took 85 minutes on 8 cores, and the phase bench's thirteen runs were about two thirds of it. A 150 ns stretch of the phase bench at tt took 9,659 time points and 40,189 Newton iterations, about 4.1 a point, and 76% of the time went into loading the devices. Tighter or looser tolerances (rshunt 1e12, abstol 1e-10, vntol 1e-5) left the iteration count within 0.5%.
+Symptom: after the move to KLU the landing CI still took 85 minutes on 8 cores, and the phase bench's thirteen runs were about two thirds of it. A 150 ns stretch of the phase bench at tt (a scratch copy of the deck, signoff sim, extracted array) took 9,659 time points and 40,189 Newton iterations, about 4.1 a point, and 76% of the time went into loading the devices. Tighter or looser tolerances (rshunt 1e12, abstol 1e-10, vntol 1e-5) left the iteration count within 0.5%.
 
 Cause: the breakpoints, not the circuit. The same stretch with the clock made by a B source, a tanh of a sine with the same swing, period and slope at its crossings, took 7,577 points and 33,823 iterations.
 
-Fix: element_bench.inc makes the bench clock as 0.3 V tanh(sin(4 pi f_LO t) / (2 pi f_LO 30 ps)) about mid-supply, whose slope at the crossings equals the 0.6 V in 30 ps of the former ramp, and which crosses at the same instants (15 ps after each period starts). Its 10 to 90% edge is 33 ps. A clock that starts after the run (tclk, the power-down bench) holds the low level. The phase bench then runs about 15% faster per simulated nanosecond. At ss_cold with the extracted array, the old and the new clock read the agreement as 0.617 and 0.628 degree and 0.0269 and 0.0252 dB. Every one of the fourteen segments turns by 0.83 to 0.89 degree and gains 0.010 to 0.015 dB, which is the clock's own timing and drive and drops out of the phase figures. The lo_align bench keeps its PULSE clock, since it times the first LO edges against the clock itself; it moved to KLU instead.
+Fix: element_bench.inc makes the bench clock as 0.3 V tanh(sin(4 pi f_LO t) / (2 pi f_LO 30 ps)) about mid-supply, whose slope at the crossings equals the 0.6 V in 30 ps of the former ramp, and which crosses at the same instants (15 ps after each period starts). Its 10 to 90% edge is 33 ps. A clock that starts after the run (tclk, the power-down bench) holds the low level. The phase bench then runs about 15% faster per simulated nanosecond. At ss_cold with the extracted array, the CI run of 2026-12-19 with the old clock and a signoff sim run with the new one read the agreement as 0.617 and 0.628 degree and 0.0269 and 0.0252 dB. Every one of the fourteen segments turns by 0.83 to 0.89 degree and gains 0.010 to 0.015 dB, which is the clock's own timing and drive and drops out of the phase figures. The lo_align bench keeps its PULSE clock, since it times the first LO edges against the clock itself; it moved to KLU instead.
 
 | Run, 150 ns of the phase bench at tt | Time points | Newton iterations |
 |---|---|---|

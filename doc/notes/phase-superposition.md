@@ -24,7 +24,7 @@ The review of the first cut traced the miss to the coupling of the slices throug
 
 ## Start of the bench and position of the windows
 
-Symptom: with the drawn array, the agreement at ss_cold read 0.62 degree against 1.17 degree at tt and 1.24 degree at ff_hot, although the curvature is largest where the gain is highest.
+Symptom: with the drawn array, the CI run of 2026-12-19 read the agreement at ss_cold as 0.62 degree against 1.17 degree at tt and 1.24 degree at ff_hot, although the curvature is largest where the gain is highest.
 
 Cause: the bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. Segment 0 was therefore read on a bias that was still moving.
 
