@@ -34,6 +34,7 @@ unit: setup
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 test: unit rtl-test check-generated $(TEST_TARGETS)
+	@echo "make test: passed (unit tests, sequencer bench and reset test, model tests, select schedules)"
 
 element: all
 	signoff sim signoff/piquad.toml element --corner tt

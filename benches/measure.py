@@ -55,6 +55,25 @@ def main(measure, argv=None):
 
 # Parameter files
 
+def read_lines(path):
+    """Lines of a text file that ngspice or a bench wrote, which must be UTF-8 throughout."""
+    try:
+        with open(path, "rb") as handle:
+            raw = handle.read()
+    except OSError as error:
+        raise MeasureError("cannot read %s (%s)" % (path, error.strerror))
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = len((raw[:error.start].decode("utf-8") + "x").splitlines())
+        raise MeasureError("%s line %d: byte 0x%02x does not decode as UTF-8"
+                           % (path, line, raw[error.start]))
+    if "\0" in text:
+        line = len((text[:text.index("\0")] + "x").splitlines())
+        raise MeasureError("%s line %d: holds a NUL byte" % (path, line))
+    return text.splitlines()
+
+
 def parse_number(text, where):
     if not NUMBER.match(text):
         raise MeasureError("%s: %r is not a number" % (where, text))
@@ -65,11 +84,7 @@ class Params:
     def __init__(self, path):
         self.path = path
         self.values = {}
-        try:
-            with open(path) as handle:
-                lines = handle.read().splitlines()
-        except OSError as error:
-            raise MeasureError("cannot read %s (%s)" % (path, error.strerror))
+        lines = read_lines(path)
         for number, line in enumerate(lines, 1):
             fields = line.split()
             if not fields:
@@ -104,11 +119,7 @@ class Params:
 class Record:
     def __init__(self, path, scale="time"):
         self.path = path
-        try:
-            with open(path) as handle:
-                lines = handle.read().splitlines()
-        except OSError as error:
-            raise MeasureError("cannot read %s (%s)" % (path, error.strerror))
+        lines = read_lines(path)
         while lines and not lines[-1].strip():
             lines.pop()
         if not lines:

@@ -4,13 +4,15 @@ Piquad phase: fourteen code segments for superposition, S11 at every segment
 .include $ROOT/circuits/element.sp
 
 * stimulus
-* The phase tone sits 10 MHz below the LO, inside the baseband passband, and each window of
-* whole LO periods holds a fifth of its baseband period; the post script fits the tone, its
-* image and DC. The match tone at 600 MHz comes out at DC.
-.param flo=600e6 fphase=590e6 fmatch=600e6 prf_dbm=-30
+* The 80 ns segment holds 48 LO periods, 47 of the phase tone and 48 of the match tone, so
+* every window sees each tone and each of their products at the same phase. The phase tone
+* sits 12.5 MHz below the LO, inside the baseband passband, and a 20 ns window of whole LO
+* periods holds a quarter of its baseband period; the post script fits the tone, its image
+* and DC. The match tone at 600 MHz comes out at DC.
+.param flo=600e6 fphase=587.5e6 fmatch=600e6 prf_dbm=-30
 * pd stays low from the operating point on (tpd = 0), so segment 0, the baseline of every
 * superposed code, is not read while vbp is still settling.
-.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=60n twindow=20n tedge=100p
+.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=58n twindow=20n tedge=100p
 .param tseg={topen+tsettle+twindow}
 .func tsg(s) {tseg0 + s*tseg}
 .param tstop={tsg(14)}
@@ -42,6 +44,7 @@ echo "f_lo $&flo" > phase.params
 echo "f_phase $&fphase" >> phase.params
 echo "f_match $&fmatch" >> phase.params
 echo "t_window $&twindow" >> phase.params
+echo "t_segment $&tseg" >> phase.params
 let s = 0
 while s < 14
   let start = tstart + s*tseg

@@ -14,6 +14,29 @@ PHASE_GATE_DEG = 0.3
 GAIN_GATE_DB = 0.05
 
 
+def check_timing(where, tones, period, span, starts):
+    """Refuses a schedule whose segments do not repeat every tone at the same phase."""
+    if span > period:
+        raise measure.MeasureError("%s: the %g s window is longer than the %g s segment" % (where, span, period))
+    for name, frequency in tones:
+        cycles = frequency * period
+        if abs(cycles - round(cycles)) > 1e-5:
+            raise measure.MeasureError("%s: the %g s segment holds %.6f periods of %s (%g Hz), not a whole number"
+                                       % (where, period, cycles, name, frequency))
+    for s, start in enumerate(starts):
+        offset = start - starts[0] - s * period
+        if abs(offset) > 1e-5 * period:
+            raise measure.MeasureError("%s: window_%d starts %.4g s off the %g s segment spacing from window_0"
+                                       % (where, s, offset, period))
+
+
+def segment_gains(record, f_lo, f_phase, f_match, starts, span):
+    """Port-referred gain at the phase tone and S11 at the match tone in each window."""
+    gains = [measure.conversion_gain(record, f_lo, f_phase, t0, span, others=[f_match]) for t0 in starts]
+    reflections = [measure.s11(record, f_match, t0, span, others=[f_phase]) for t0 in starts]
+    return gains, reflections
+
+
 def segments(folder):
     """Gains and reflections of the fourteen segments, with the segment codes."""
     params = measure.Params(os.path.join(folder, "phase.params"))
@@ -22,15 +45,16 @@ def segments(folder):
     f_phase = params.number("f_phase", positive=True)
     f_match = params.number("f_match", positive=True)
     span = params.number("t_window", positive=True)
+    period = params.number("t_segment", positive=True)
     starts = [params.number("window_%d" % s) for s in range(SEGMENTS)]
     codes = [params.integer("code_%d" % s, 0, 255) for s in range(SEGMENTS)]
     if sorted(codes[:13]) != sorted(measure.superposition_codes()):
         raise measure.MeasureError("%s: segments 0 to 12 must hold the thirteen superposition codes, got %s"
                                    % (params.path, " ".join("%#04x" % c for c in codes[:13])))
     measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
-
-    gains = [measure.conversion_gain(record, f_lo, f_phase, t0, span, others=[f_match]) for t0 in starts]
-    reflections = [measure.s11(record, f_match, t0, span, others=[f_phase]) for t0 in starts]
+    tones = [("the LO", f_lo), ("the phase tone", f_phase), ("the match tone", f_match)]
+    check_timing(params.path, tones, period, span, starts)
+    gains, reflections = segment_gains(record, f_lo, f_phase, f_match, starts, span)
     return codes, gains, reflections
 
 
@@ -40,15 +64,17 @@ def constellation(codes, gains):
     return measure.superposition([by_code[c] for c in measure.superposition_codes()])
 
 
+def agreement(codes, gains):
+    """Phase in degrees and gain in dB of the direct code against its superposition."""
+    ratio = gains[13] / constellation(codes, gains)[codes[13]]
+    return float(measure.wrap_deg(math.degrees(np.angle(ratio)))), measure.db20(ratio)
+
+
 def figures(folder):
     codes, gains, reflections = segments(folder)
     direct_code = codes[13]
     constellation_gains = constellation(codes, gains)
-
-    # Direct code against superposition
-    ratio = gains[13] / constellation_gains[direct_code]
-    phase_deg = float(measure.wrap_deg(math.degrees(np.angle(ratio))))
-    gain_db = measure.db20(ratio)
+    phase_deg, gain_db = agreement(codes, gains)
     result = [("superposition_phase_deg", phase_deg), ("superposition_gain_db", gain_db)]
     result += [("s11_db", measure.db20(s)) for s in reflections]
 

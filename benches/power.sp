@@ -4,7 +4,7 @@ Piquad power: element awake at LO 800 MHz, maximum-amplitude code
 .include $ROOT/circuits/element.sp
 
 * stimulus
-.param flo=800e6 frf=795e6 prf_dbm=-30
+.param flo=800e6 frf={flo-5e6} prf_dbm=-30
 .param tpd=5n trun=25n tclk=0 tclose=60n tstart=150n periods=80 tedge=100p
 .param tstop={tstart + periods/flo + 1n}
 

@@ -5,7 +5,7 @@ Piquad LNA start-up: slice array from power-down release, inputs starting low an
 * stimulus
 .param trelease=10n tstop=400n tedge=100p settle_min=100n vstart=0
 
-* supplies
+* supplies, vdd for lna_bias and the array alone
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
@@ -33,20 +33,24 @@ xarray rf_in lo lo lo lo pd vbp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slice_arra
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save rf_in xarray.xs7.lna_out vbp
+save rf_in xarray.xs7.lna_out vbp vdd#branch
 tran 50p $&tstop
 let in = v(rf_in)
 let out = v(xarray.xs7.lna_out)
-wrdata startup_low.dat in out
+let i_supply = -i(vdd)
+wrdata startup_low.dat in out vbp i_supply
 alterparam vstart = 1.8
 reset
 tran 50p $&tstop
 let in = v(rf_in)
 let out = v(xarray.xs7.lna_out)
-wrdata startup_high.dat in out
+let i_supply = -i(vdd)
+wrdata startup_high.dat in out vbp i_supply
 echo "t_release $&trelease" > startup.params
 echo "t_settle_min $&settle_min" >> startup.params
 echo "nodes in,out" >> startup.params
+echo "bias_node vbp" >> startup.params
+echo "supply_current i_supply" >> startup.params
 rusage time
 .endc
 .end

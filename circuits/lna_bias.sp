@@ -23,11 +23,11 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=9 $ 3.3 kohm, 0.4 mA a slice at t
 * The LNA gate lines hang on their own diode so that the 8 pF of coupling caps, kicked by the
 * input at start-up, are recharged by a diode and not by the slow core loop.
 xn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight times the core current, 0.2 mA
-xp3 vbp vbp vd3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the LNA pfet, 1 kohm on the gate line
+xp3 vbp vbp vd3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the LNA pfet, 1.5 kohm on the gate line at tt (2.1 ss_cold, 1.1 ff_hot)
 
 * RF bypass of the gate line
 * Without it the reference's own noise reaches the fifteen pfet gates in phase.
-xcbyp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, 90 ohm at 600 MHz against about 400 ohm of diode
+xcbyp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, 90 ohm at 600 MHz against 1.1 to 2.1 kohm of diode
 
 * start-up
 xsh sth pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -38,6 +38,15 @@ xsi vbc st vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * power-down clamps
 xcc vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp vbp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates rest low, so the diode recharges them fast
 xcn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate line rest level
+* In power-down the line is held just below its lowest operating level (0.42 V at ss_cold) by a
+* weak lvt diode, so the pfets start near their running current and xp3 still recharges the line
+* from below. Resting at 0 V they start fully on, and resting at vdd the line is pulled down by
+* xn3 alone, which is too slow at ss, 1.62 V, 85 C.
+xhp1 vh1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two long pfets, 0.15 to 0.42 uA over corners
+xhp2 vbp pdb vh1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhn vbp vbp vhs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, for 0.32 to 0.41 V over corners
+xhs vhs pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lna_bias

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 5 MHz phase tone needs 200 ns windows, 3.6 to 3.9 us a run and 500 to 750 core-minutes in all.
      - medium
      - Phase tone at 550 MHz with one 20 ns window a segment, about 1.4 us a run.
-     - each bench's time at tt and the CI wall time in the README; the phase tone has since moved into the passband (R15), with 20 ns windows fitted over whole LO periods, 1.25 us a run
+     - each bench's time at tt and the CI wall time in the README; the phase tone has since moved into the passband (R15), 12.5 MHz below the LO, with 20 ns windows fitted over whole LO periods in 80 ns segments, 1.15 us a run
    * - R7
      - A least-squares fit over all 256 codes lets the inner codes move the outer-ring reference, 1.16 against 0.87 degree.
      - medium
@@ -288,7 +288,7 @@ These came up while the slice array was drawn and the model bench built, each wi
    * - E1
      - S11 is read at exactly the LO frequency, where the mixers' LO feedthrough reaches rf_in in step with the match tone and cannot be told from it by frequency. On the array bench one fit read -33.6 dB where the true figure was -24.6 dB. On the phase bench at tt, with the extracted array, a second run without the match tone gives the feedthrough in each segment (0.1 to 3% of the tone at rf_in); taking it out moves single codes by up to 4.7 dB and the worst of the fourteen from -17.62 to -17.21 dB.
      - low
-     - The array bench starts its tone late and takes out the fit of a tone-free window. The phase bench keeps the single run, since a second run a segment would double its cost; its worst S11 reads about 0.4 dB better than the corrected figure at tt, against 7 dB of margin to the -10 dB row.
+     - The array bench starts its tone late and takes out the fit of a tone-free window. The phase bench keeps the single run, since a second reading of each code would double its cost. With the coherent segments of R25 at tt (signoff sim, scratch runs), a run with the match tone inverted takes the feedthrough out: the worst code (0x80) reads -16.83 dB plain and -17.20 dB corrected, so the plain figure is now 0.37 dB worse, and the sign follows the feedthrough's phase against the match tone. The error is a fraction of a dB against more than 6 dB of margin to the -10 dB row.
    * - E2
      - A planted fault in the mixer's schematic never reaches the element once the array is drawn, because the element then takes the array from its extraction. The first model fault, a mixer switch on the wrong output, read a 6 dB model error on the schematic array and would have gone uncaught on the drawn one.
      - medium
@@ -296,4 +296,49 @@ These came up while the slice array was drawn and the model bench built, each wi
    * - E3
      - The phase bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. With pd held low from the operating point on, the same bench (signoff sim at ss_cold, extracted array) reads the agreement at ss_cold as 1.13 degree and -0.043 dB in place of the 0.62 degree and 0.027 dB of the CI run of 2026-12-19 (0.63 degree and 0.025 dB with only the bench clock changed, design note on the bench clock). A scratch reference deck of the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), each after 80 to 200 ns of settling, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt, moving with where its 20 ns window falls on the 100 ns period of the baseband tone. Fitting a ramp or a 20 MHz term as well does not take that out.
      - medium
-     - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread of about 0.17 degree and 0.03 dB either way stays, against the 0.3 degree and 0.05 dB gate, so a slice that reads near the gate must also be shown with its windows moved by half a tone period before the agreement rows are taken as met.
+     - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread is then taken out by coherent segments (R25): with 80 ns segments the phase bench on the extracted array at tt (signoff sim, scratch runs) reads the agreement as 1.2038 degree and -0.0408 dB with its first window at 90 ns, and 1.2035 degree and -0.0402 dB with every window moved 40 ns later, half a baseband period, so the spread is below 0.001 degree and 0.001 dB. The gate still misses at 1.20 degree, which is the curvature of the shared input (R14) and not the windows.
+
+Review of the built element
+---------------------------
+
+The landed element (every block built, the slice array drawn, the model, the sequencer flow and the datasheet) was reviewed by one fresh reviewer by reading, against the specification and the plan, and its findings were checked by scratch runs at tt where a run was cheap. The rows below keep the reviewer's numbering. R26 and R28 concern the buffered slice, which is not built yet, so they stand open here and in signoff/pending's reasons until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Extraction is capacitance only, and the first drawing fed rf_in (2 um metal2, 51 ohm end to end), vdd (1.5 um metal2, 67 ohm) and vss from the left end of the 809 um array. The schematic array with those resistances as a ladder (2.98, 3.97 and 1.6 ohm a slice pitch) read 8.42 dB of gain against 11.13 dB, S11 -15.0 dB against -25.6 dB and 9.74 dB of noise figure against 7.16 dB at tt, which fails the 9 dB row.
+     - high
+     - R24_FIX
+     - R24_COVER
+   * - R25
+     - The phase bench's 82 ns segments put the windows that the agreement uses at different phases of the 100 ns beat between the phase and match tones. With code 0x00 held on the extracted first cut at tt, the project's own fit slid in 2 ns steps moves 0.145 degree and 0.015 dB peak to peak, and the best attempt on the curvature misses the 0.3 degree gate by less than that.
+     - medium
+     - Segments of 80 ns (2 ns open, 58 ns settling, a 20 ns window) hold 48 LO periods, 47 periods of a 587.5 MHz phase tone and 48 of the 600 MHz match tone, so every window sees every tone and every product at the same phase. post_phase.py refuses a record whose segment period is not whole periods of each tone it fits or whose windows are not spaced by it.
+     - tests/test_phase.py (a synthetic record with the beat's products and a settling tail at the bank pole reads within 0.003 degree and 0.001 dB at eight window positions, where the 82 ns timing reads up to 0.128 degree and 0.040 dB; the 82 ns timing is refused), and the half-period run of E3
+   * - R26
+     - Extraction added 1.06 mW to the first cut (mostly the LO lines), attempt 15d of the design note on the slice isolation buffer reads 18.16 mW on the schematic, and its nine more devices a slice in one device row would take the pitch from 47.6 um to about 80 um and the LO lines with it, about 20.6 mW by hand against the 20 mW row.
+     - high (estimate)
+     - Open. The buffered slice is to get one bypassed replica for its fifteen follower gates, a second device row to hold the pitch, and clock drivers sized to the drawn LO load.
+     - Open: the power bench and its breakdown by block on the extracted buffered array
+   * - R27
+     - lna_bias clamped vbp to vss in power-down, so at release every pfet on vbp started at V_SG = vdd, by hand 1.5 to 2 mA a slice for 10 to 20 ns in the four elements at once, and vbp came within 10 mV of its final value only 165 ns after release at ss_cold.
+     - medium
+     - In power-down a weak lvt diode fed by two long pfets holds vbp at 0.32 to 0.41 V, just below its lowest operating level (0.42 V at ss_cold), and all four devices are off while the element runs. The peak supply current of lna_bias and the array at release falls from 16.6 to 14.2 mA at tt (21.5 to 19.3 mA at ff_hot), LNA start-up reads 94.1, 129.0 and 72.6 ns at tt, ss_cold and ff_hot, and power-down 0.52 uA at ff_hot (design note on the gate line rest level, signoff sim, scratch runs). A clamp to vdd removes the inrush but reads 204.8 ns at ss, 1.62 V, 85 C against the 150 ns row. vbp itself still settles 45 to 50 ns after the LNA bias at the slow corners (174.2 ns at ss_cold), which no row judges, since the LNA's own bias is what the startup row holds.
+     - the startup bench, which prints peak_supply_ma and vbp_settle_ns beside settle_ns at every corner; tests/test_startup.py
+   * - R28
+     - The follower loop of attempt 14v, broken at the sink gate, has 61 to 87 degrees of phase margin with the mixer on, but 43.4 degrees at ss_cold with the mixer open and 35 fF on gate and output (36.5 degrees with 100 fF), and the mixer is open on every wake until lo_run. The drawn slice puts the 2 pF coupling cap's bottom plate on the node that would become the follower output.
+     - medium
+     - Open. Compensation on the follower's drain node, and the coupling cap's plates placed for the margin when the buffered slice is drawn.
+     - Open: a row of the project's own on the follower's phase margin (at least 45 degrees), mixer open and clocked, every corner, on the extracted buffered slice
+   * - R29
+     - The corners are tt, ss_cold and ff_hot. The start-up bench at ss, 1.62 V and 85 C (a scratch corner) read 137.5 ns against 124 ns at ss_cold and the 150 ns row, and the stability bench 1.060 against 1.062.
+     - low
+     - The start-up and stability benches are run at ss, 1.62 V, 85 C with a scratch corner whenever the bias or the slice changes, and their figures are recorded beside the sign-off corners'. With the held gate line they read 130.6 ns and 1.060, and bias_startup 233.1 ns (signoff sim, scratch runs).
+     - the design note on the gate line rest level; the sign-off corners stay three

@@ -1,9 +1,16 @@
-# Datasheet curves: the LO sweep is a long run whose results are committed, the plots are made from records
+# Datasheet curves: the LO sweep and the linearity runs are long, so their results are committed,
+# and the plots are made from the records
 
-.PHONY: lo-sweep datasheet-plots
+.PHONY: lo-sweep linearity power-sweep datasheet-plots
 
 lo-sweep: all
 	python3 tools/lo_sweep.py
+
+linearity: all
+	python3 tools/linearity.py
+
+power-sweep: all
+	python3 tools/power_sweep.py
 
 datasheet-plots:
 	python3 tools/datasheet_plots.py

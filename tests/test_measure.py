@@ -123,10 +123,11 @@ def phase_case(folder, gains, direct_code=0xF0, direct_error=1.0, impedances=Non
     segments[13] *= direct_error
     impedances = [52.0 + 3 * s for s in range(14)] if impedances is None else impedances
     span = 20e-9
-    f_phase = F_LO - 10e6
-    starts = segment_record(folder, "phase", segments, impedances, F_LO, f_phase, F_LO, span, 20e-9, 20e-12)
+    f_phase = F_LO - 12.5e6
+    starts = segment_record(folder, "phase", segments, impedances, F_LO, f_phase, F_LO, span, 60e-9, 20e-12)
     write_params(os.path.join(folder, "phase.params"),
-                 [("f_lo", F_LO), ("f_phase", f_phase), ("f_match", F_LO), ("t_window", span)]
+                 [("f_lo", F_LO), ("f_phase", f_phase), ("f_match", F_LO), ("t_window", span),
+                  ("t_segment", 80e-9)]
                  + [("window_%d" % s, t0) for s, t0 in enumerate(starts)]
                  + [("code_%d" % s, c) for s, c in enumerate(codes)])
     return codes
@@ -957,12 +958,26 @@ class TestPowerUpStartup(Folder):
 
 
 class TestLoSweep(Folder):
-    def case(self, gain, impedance, f_lo=F_LO):
+    def case(self, gain, impedance, f_lo=F_LO, gap=25e-12):
         f_rf = f_lo - 5e6
         starts = segment_record(self.folder, "lo_sweep", [gain], [impedance], f_lo, f_rf, f_rf, 40e-9, 20e-9,
-                                25e-12)
+                                5e-12)
         write_params(os.path.join(self.folder, "lo_sweep.params"),
-                     [("f_lo", f_lo), ("f_rf", f_rf), ("t_window", 40e-9), ("window_0", starts[0])])
+                     [("f_lo", f_lo), ("f_rf", f_rf), ("t_window", 40e-9), ("window_0", starts[0]),
+                      ("vdd", 1.8)])
+
+        # Four 25% LO phases with the given gap at mid-supply, 30 ps edges
+        path = os.path.join(self.folder, "lo_sweep.dat")
+        with open(path) as handle:
+            names = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1)
+        t, period, edge = table[:, 0], 1 / f_lo, 30e-12
+        phases = []
+        for p in range(4):
+            local = np.mod(t - p * period / 4 - gap / 2 + edge / 2, period)
+            width = period / 4 - gap
+            phases.append(1.8 * np.clip(np.minimum(local, width + edge - local) / edge, 0, 1))
+        write_dat(path, names + ["lo0", "lo1", "lo2", "lo3"], [table[:, k] for k in range(len(names))] + phases)
 
     def test_gain_and_match(self):
         # Z_in of 75 ohm reflects 25/125; 100 ohm reflects 50/150
@@ -972,6 +987,12 @@ class TestLoSweep(Folder):
             self.assertAlmostEqual(values["f_lo_mhz"], f_lo * 1e-6, places=6)
             self.assertAlmostEqual(values["gain_db"], 20 * math.log10(abs(gain)), delta=0.01)
             self.assertAlmostEqual(values["s11_db"], s11, delta=0.02)
+            self.assertAlmostEqual(values["nonoverlap_ps"], 25.0, delta=0.5)
+
+    def test_overlapping_phases(self):
+        self.case(4.0, 50.0, gap=-12e-12)
+        values = dict(self.assertRuns(run_script("post_lo_sweep.py", self.folder)))
+        self.assertAlmostEqual(values["nonoverlap_ps"], -12.0, delta=0.5)
 
     def test_window_not_whole_lo_periods(self):
         self.case(4.0, 50.0, f_lo=612.5e6)

@@ -33,19 +33,24 @@ def save(figure, name, source):
     plt.close(figure)
 
 
+CORNERS = (("tt", "tab:blue", "o-"), ("ss_cold", "tab:purple", "v-"), ("ff_hot", "tab:orange", "^-"))
+
+
 def lo_sweep():
-    data = table("lo_sweep.csv")
-    figure, gain = plt.subplots(figsize=(5, 3.2))
-    gain.plot(data["f_lo_mhz"], data["gain_db"], "o-", color="tab:blue")
-    gain.set_xlabel("LO frequency (MHz)")
-    gain.set_ylabel("conversion gain (dB)", color="tab:blue")
-    gain.axhline(6, color="tab:blue", linestyle=":", linewidth=1)
-    match = gain.twinx()
-    match.plot(data["f_lo_mhz"], data["s11_db"], "s--", color="tab:red")
-    match.set_ylabel("S11 (dB)", color="tab:red")
-    match.axhline(-10, color="tab:red", linestyle=":", linewidth=1)
-    gain.grid(alpha=0.3)
-    save(figure, "lo_sweep.png", "lo_sweep.csv")
+    figure, (gain, match) = plt.subplots(1, 2, figsize=(7, 3))
+    for corner, color, style in CORNERS:
+        data = table("lo_sweep_%s.csv" % corner)
+        gain.plot(data["f_lo_mhz"], data["gain_db"], style, color=color, markersize=4, label=corner)
+        match.plot(data["f_lo_mhz"], data["s11_db"], style, color=color, markersize=4, label=corner)
+    gain.axhline(6, color="tab:red", linestyle=":", linewidth=1, label="limit 6 dB")
+    match.axhline(-10, color="tab:red", linestyle=":", linewidth=1, label="limit -10 dB")
+    gain.set_ylabel("conversion gain (dB)")
+    match.set_ylabel("S11 (dB)")
+    for axes in (gain, match):
+        axes.set_xlabel("LO frequency (MHz)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    save(figure, "lo_sweep.png", "lo_sweep_tt.csv, lo_sweep_ss_cold.csv and lo_sweep_ff_hot.csv")
 
 
 def constellation():
@@ -69,14 +74,16 @@ def constellation():
 def wakeup():
     data = table("wakeup_tt.csv")
     figure, axes = plt.subplots(figsize=(5, 3))
-    axes.plot(data["t_ns"], data["magnitude_v"] * 1e3, color="tab:blue")
+    axes.plot(data["t_ns"], data["magnitude_v"] * 1e3, color="tab:blue", label="four-LO-period mean")
     final = data["magnitude_v"][-1] * 1e3
-    axes.axhspan(final * 10 ** (-1 / 20), final * 10 ** (1 / 20), color="tab:green", alpha=0.15)
-    axes.axvline(300, color="tab:red", linestyle=":", linewidth=1)
+    axes.axhspan(final * 10 ** (-1 / 20), final * 10 ** (1 / 20), color="tab:green", alpha=0.15,
+                 label="1 dB band around the final value")
+    axes.axvline(300, color="tab:red", linestyle=":", linewidth=1, label="limit 300 ns")
     axes.set_xlim(left=0)
     axes.set_xlabel("time after pd release (ns)")
     axes.set_ylabel("|baseband vector| (mV)")
     axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right")
     save(figure, "wakeup.png", "wakeup_tt.csv")
 
 

@@ -2,6 +2,22 @@
 
 Piquad is one antenna's receive element for a four-antenna, sub-gigahertz beamforming radio on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a 4x4 baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the input match and the baseband pole do not move with the code, and the 256 codes fill a 16x16 grid turned by 45 degrees. The LO band is 0.4 to 0.8 GHz, made by a divide-by-two from a differential bench clock at twice the LO.
 
+```
+make element    # set-up, build, then the element bench at typical (gain, rotation, S11 of the four maximum codes)
+make test       # measurement unit tests, sequencer bench and reset test, model tests, select schedules
+```
+
+## Sign-off status
+
+`signoff run` judges two configurations, and only a last line of SIGNOFF PASS is signed off. signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, its planted layout fault) ends in SIGNOFF PASS. signoff/piquad.toml (the element) ends in SIGNOFF OPEN, which means that everything that fails is on the pending list, signoff/pending. Its open rows are the phase rows:
+
+| Pending row | Why |
+|---|---|
+| phase_error, phase_error_sigma, phase_error_samples | not printed while the direct code disagrees with superposition |
+| superposition_phase, superposition_gain | the slices couple through their shared input, so the response is not linear in the code (design review R14) |
+
+Every other row of the specification is met at every corner where it applies (Results below).
+
 The technique follows "A Beamformer with Constant-Gm Vector Modulators and its Spatial Intermodulation Distortion" (Soer, Klumperink, van den Broek, Nauta, van Vliet), sections II.B and III.
 
 ```

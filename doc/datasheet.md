@@ -18,18 +18,23 @@ Each figure below names the run that made it and whether it comes from the real-
 
 ## Pins of the chip blocks
 
-| Block | Pin | Direction | Function |
-|---|---|---|---|
-| piquad_ctrl | clk | input | 100 MHz control clock |
-| | rst_n | input | asynchronous reset, released on a clock edge inside |
-| | wake | input | wakes (rising) and sleeps (falling) the four elements, synchronised inside |
-| | code0 to code3 [7:0] | input | each element's code, two bits a group, code[1:0] for the 1-slice group |
-| | hold [4:0] | input | control cycles between lo_run and the closed crossbars |
-| | pd, lo_run | output | to the four elements and to lo_sync |
-| | sel0 to sel3 [15:0] | output | each element's crossbar selects |
-| | ready | output | high while every crossbar is closed on its code |
-| lo_sync | clk_p, clk_n, lo_run, pd | input | lo_run retimed on the bench clock |
-| | lo_sync | output | to the four elements' clock_gen |
+One piquad_ctrl and one lo_sync serve the four elements of a chip. Both run from the element supply (1.62 to 1.98 V), and every pin below is CMOS at that supply.
+
+| Block | Pin | Direction | Range and timing | Function |
+|---|---|---|---|---|
+| piquad_ctrl | clk | input | 100 MHz (10 ns), routed on sky130_fd_sc_hd with 0.2 ns of setup uncertainty | control clock |
+| | rst_n | input | asynchronous assertion, released inside on the second clk edge | reset, which puts the chip in sleep (pd high, lo_run low, every sel low) |
+| | wake | input | asynchronous, sampled by two flip-flops, so it acts 2 to 3 clk cycles after it changes | wakes (rising) and sleeps (falling) the four elements |
+| | code0 to code3 [7:0] | input | registered on clk, 2 ns of input delay allowed | each element's code, two bits a group, code[1:0] for the 1-slice group |
+| | hold [4:0] | input | 0 to 31 cycles, read while the elements start (12 by default, 120 ns) | control cycles between lo_run and the closed crossbars |
+| | pd | output | falls on the first clk edge after the synchronised wake rises, rises one cycle after lo_run falls | to the four elements and to lo_sync |
+| | lo_run | output | rises 4 cycles after pd falls, falls one cycle after the crossbars open on a falling wake | to lo_sync |
+| | sel0 to sel3 [15:0] | output | close hold cycles after lo_run and open on the first edge after the synchronised wake falls; one-hot per group, break-before-make with one open cycle at a code change | each element's crossbar selects |
+| | ready | output | high while every crossbar is closed on its code | |
+| lo_sync | clk_p, clk_n | input | the bench clock, 0.8 to 1.6 GHz, as at the elements | retiming clock |
+| | lo_run | input | from piquad_ctrl, asynchronous to the bench clock | LO start |
+| | pd | input | from piquad_ctrl, high cuts the receiver and holds lo_sync low | power-down |
+| | lo_sync | output | lo_run retimed on the bench clock, reaching each clock_gen 0.35 to 0.42 ns before its capture edge one bench period later at ss_cold, LO 800 MHz (design note on lo_sync timing) | to the four elements' clock_gen |
 
 ## Operating conditions
 

@@ -7,3 +7,5 @@ Cause: the fifteen pfet gate coupling caps (7.5 pF in all) are kicked by up to 1
 Fix: the gate line has its own diode branch at eight times the core current (0.2 mA, 1 kohm), the gate resistors are 10 kohm, and in power-down the line is held at 0 V so that the diode recharges it from below. The start-up bench then settles in 82 ns at tt and 100 ns at ss_cold.
 
 Runs: the start-up bench, signoff sim at tt and ss_cold.
+
+The line no longer rests at 0 V. It is held just below its operating level in power-down, which cuts the current at release, as the note on the gate line rest level describes.

@@ -142,4 +142,4 @@ Attempt 15 does that and changes nothing else of 14v. Each follower gate is bias
 | RMS phase error of the outer ring, without the gate | 0.81 deg | 0.83 deg | 0.80 deg |
 | RMS gain error, without the gate | 0.46 dB | 0.45 dB | 0.42 dB |
 
-Attempt 15d answers F1, F2 and F5. The product stays at 0.043% or less at every corner, start-up on rf_in, the LNA output, the buffer output and its gate reads 106.6 to 139.5 ns over four samples at ss_cold (rf_in is now the slowest node), power-down reads 0.151 uA at ff_hot, and the ff_hot gain half of the gate falls from 0.194 to 0.064 dB. Without the gate the outer ring reads 0.80 to 0.83 degrees RMS at every corner. The gate still misses by 0.066 degree at tt and by 0.026 and 0.014 dB at ss_cold and ff_hot, which is inside the bench's own window-position spread of about 0.17 degree and 0.03 dB (design review E3), so the phase bench as it stands cannot decide it. The input division step is 0.005 dB or less, so what is left is not rf_in. The start-up bench that also judges vbp reads 165.3 ns at ss_cold, lna_bias's own tail, as in the review. Not run on 15d: the element, wake-up, stability and noise-over-mismatch benches, the five-code step at tt, the follower loop margin (F3), start-up with the drawn gate capacitance and the phase bench over mismatch. Attempt 15d is not built.
+Attempt 15d answers F5 and only part of F1 and F2. At nominal devices the product stays at 0.043% or less at every corner, but no two-tone run over mismatch was made on 15d, which F1 asks for at tt and ff_hot. Start-up on rf_in, the LNA output, the buffer output and its gate reads 106.6 to 139.5 ns over four samples at ss_cold (rf_in is now the slowest node), but vbp, which lna_bias drives for every slice, still comes within 10 mV only at 165 ns, so F2's start-up is not shown settled. Power-down reads 0.151 uA at ff_hot, and the ff_hot gain half of the gate falls from 0.194 to 0.064 dB. Without the gate the outer ring reads 0.80 to 0.83 degrees RMS at every corner. The gate still misses by 0.066 degree at tt and by 0.026 and 0.014 dB at ss_cold and ff_hot, which is inside the bench's own window-position spread of about 0.17 degree and 0.03 dB (design review E3), so the phase bench as it stands cannot decide it. The input division step is 0.005 dB or less, so what is left is not rf_in. The start-up bench that also judges vbp reads 165.3 ns at ss_cold, lna_bias's own tail, as in the review. Not run on 15d: the element, wake-up, stability and noise-over-mismatch benches, the five-code step at tt, the follower loop margin (F3), start-up with the drawn gate capacitance and the phase bench over mismatch. Attempt 15d is not built.
