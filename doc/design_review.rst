@@ -297,6 +297,10 @@ These came up while the slice array was drawn and the model bench built, each wi
      - The phase bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. With pd held low from the operating point on, the same bench (signoff sim at ss_cold, extracted array) reads the agreement at ss_cold as 1.13 degree and -0.043 dB in place of the 0.62 degree and 0.027 dB of the CI run of 2026-12-19 (0.63 degree and 0.025 dB with only the bench clock changed, design note on the bench clock). A scratch reference deck of the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), each after 80 to 200 ns of settling, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt, moving with where its 20 ns window falls on the 100 ns period of the baseband tone. Fitting a ramp or a 20 MHz term as well does not take that out.
      - medium
      - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread is then taken out by coherent segments (R25): with 80 ns segments the phase bench on the extracted array at tt (signoff sim, scratch runs) reads the agreement as 1.2038 degree and -0.0408 dB with its first window at 90 ns, and 1.2035 degree and -0.0402 dB with every window moved 40 ns later, half a baseband period, so the spread is below 0.001 degree and 0.001 dB. The gate still misses at 1.20 degree, which is the curvature of the shared input (R14) and not the windows.
+   * - E4
+     - The element bench fits its tone over 40 ns, a fifth of the 5 MHz baseband period, so its figure at one code leaks the products near the tone as the phase bench's did (E3). In the ladder run of the design note on the slice array layout, a ladder with every resistor at 1 uohm moved the four schematic gains by up to 0.079 dB at tt and 0.122 dB at ff_hot, and the rotation error from 0.61 to 0.29 degree at tt, while a 200 ns window (one baseband period) reads 0.040 degree and agrees within 0.012 dB over the four codes.
+     - low
+     - Not fixed. The gain row keeps more than 2.5 dB of margin and the function rows more than 4 degrees, so the bench's spread does not decide them; a whole baseband period a code would take the element bench from 0.40 to about 1 us. Differences of a tenth of a dB between two element runs are read with a 200 ns window in a scratch copy, as the ladder run does.
 
 Review of the built element
 ---------------------------
@@ -315,8 +319,8 @@ The landed element (every block built, the slice array drawn, the model, the seq
    * - R24
      - Extraction is capacitance only, and the first drawing fed rf_in (2 um metal2, 51 ohm end to end), vdd (1.5 um metal2, 67 ohm) and vss from the left end of the 809 um array. The schematic array with those resistances as a ladder (2.98, 3.97 and 1.6 ohm a slice pitch) read 8.42 dB of gain against 11.13 dB, S11 -15.0 dB against -25.6 dB and 9.74 dB of noise figure against 7.16 dB at tt, which fails the 9 dB row.
      - high
-     - R24_FIX
-     - R24_COVER
+     - The array is redrawn: rf_in on a 12 um metal5 band fed from the middle, vss on a metal3 plane and vdd on metal4 and metal5 over the device row, fed at both ends and the middle, the LO lines doubled on metal3 or metal4 and fed from the middle, and the group outputs fed from the middle slice. layout/slice_array.py solves each long line as a ladder from its drawn widths and fails when a budget of the plan's table is missed: rf_in 0.273 ohm and 0.41% slice to slice, 0.76 mV of supply drop, 0.173 ohm of largest transfer resistance, 0.705 ps of LO delay spread and 11.9 ohm of group resistance spread against 16.3 ohm.
+     - make layout (its printed budget table, tests/test_line_budget.py), signoff/slice_array.toml, and a recorded ladder run at tt and ff_hot in the design note on the slice array layout: gain -0.040 dB at most, S11 0.34 dB, noise +0.028 dB and group weights 0.34% at most, against 0.1 dB, 1 dB, 0.1 dB and 0.5%
    * - R25
      - The phase bench's 82 ns segments put the windows that the agreement uses at different phases of the 100 ns beat between the phase and match tones. With code 0x00 held on the extracted first cut at tt, the project's own fit slid in 2 ns steps moves 0.145 degree and 0.015 dB peak to peak, and the best attempt on the curvature misses the 0.3 degree gate by less than that.
      - medium

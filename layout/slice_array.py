@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Draws slice_array: the kit's devices from Magic's generators, placed and wired with klayout.db."""
+"""Draws slice_array: the kit's devices from Magic's generators, placed and wired with klayout.db.
+Prints the long lines' resistance against their budgets and writes no GDS when one is missed."""
 
 import os
 import subprocess
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import line_budget as budget  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "slice_array.gds")
@@ -53,22 +57,24 @@ NFETS = [
 SUPPLIES = ("vdd", "vss")
 
 # Channel tracks in metal2, bottom to top: name, width and space above, in um. Grounded shields
-# keep the LO lines off vbp and the group outputs. A group's output width grows with its slice
-# count, so that each slice sees the same line resistance and capacitance.
+# keep the LO lines off vbp and the group outputs. The group outputs are fed from the middle, and
+# their widths give every group with more than one slice the same line resistance a slice.
+GROUP_WIDTH = {1: 0.4, 2: 2.0, 4: 3.0, 8: 5.5}
 GLOBAL = {"pd", "vbp", "lo0", "lo1", "lo2", "lo3", "rf_in", "vss", "shield_bias", "shield_out"}
 TRACKS = ([("pd", 0.6, 0.6), ("pdb", 0.5, 0.6), ("vdi", 0.5, 0.6), ("vsi", 0.5, 0.6), ("vbp", 0.6, 1.0),
            ("shield_bias", 0.6, 1.0)]
-          + [("lo%d" % k, 1.5, 1.0) for k in range(4)]
+          + [("lo%d" % k, 1.5, 2.0) for k in range(4)]
           + [("shield_out", 0.6, 1.0)]
-          + [("grp%d_%d" % (g, k), 0.4 * g, 0.6) for g in (1, 2, 4, 8) for k in range(4)]
+          + [("grp%d_%d" % (g, k), GROUP_WIDTH[g], 0.6) for g in (1, 2, 4, 8) for k in range(4)]
           + [("lna_out", 0.5, 0.6), ("mix", 0.5, 0.6), ("gp", 0.5, 0.6), ("rf_in", 2.0, 0.6), ("vss", 1.0, 0.6)])
-GLOBAL |= {name for name, _, _ in TRACKS if name.startswith("grp")}
+GROUP_LINES = {name for name, _, _ in TRACKS if name.startswith("grp")}
+GLOBAL |= GROUP_LINES
 SHIELDS = ("shield_bias", "shield_out")
 
 LAYERS = {
     "nwell": (64, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "m1_label": (68, 5), "m2_label": (69, 5),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44),
+    "m1_label": (68, 5), "m2_label": (69, 5), "m3_label": (70, 5), "m4_label": (71, 5), "m5_label": (72, 5),
 }
 BOUNDARY = (235, 4)
 
@@ -77,6 +83,15 @@ LANE = 0.35      # strap centre outside a device's box
 SPACE = 0.4      # between straps of neighbouring devices
 WELL_GAP = 1.2   # between the pfets' last strap and the first nfet's
 MIM_STRAP = 0.6
+GRID = 0.005
+
+# Upper metal: supply planes over the rails and the device row, rf_in on a metal5 band between
+# the channel and the capacitors, metal3 or metal4 over each LO line
+RF_BAND = 12.0           # metal5 width of rf_in
+RF_RISER = (41.5, 43.5)  # metal3 riser from the rf_in track, clear of the MIM straps (x in a slice)
+ISLAND_PITCH = 5.0       # vdd landings in the vss metal3 plane
+HOLE = 0.5               # vss plane clear of a vdd landing
+LO_METAL = ("m3", "m4", "m3", "m4")
 
 
 # Devices from the kit's generators
@@ -112,6 +127,7 @@ class Drawing:
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
 
     def box(self, cell, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = [round(v / GRID) * GRID for v in (x0, y0, x1, y1)]
         cell.shapes(self.index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def via(self, cell, layer, x, y, size):
@@ -261,7 +277,7 @@ class Slice:
                          x + MIM_STRAP / 2, down_to + MIM_STRAP / 2)
         self.mims.append((self.net(net), x))
 
-    def draw(self, rails, row_top, track_y, channel_top):
+    def draw(self, rails, row_top, track_y, cap_floor):
         self.rails = rails
         self.row_top = row_top
         self.track_y = track_y
@@ -293,7 +309,7 @@ class Slice:
 
         # Capacitors above the channel: cout, with cg stacked over its right side
         cout, cg = self.devices["xcout"], self.devices["xcg"]
-        cout_bottom = channel_top + 3.5
+        cout_bottom = cap_floor + 3.5
         offset_out = db.DVector(1.0 - cout.box.left, cout_bottom - cout.box.bottom)
         self.cell.insert(db.DCellInstArray(cout.cell.cell_index(), db.DTrans(offset_out)))
         out_box = cout.box.moved(offset_out)
@@ -304,7 +320,7 @@ class Slice:
         self.cell.insert(db.DCellInstArray(cg.cell.cell_index(), db.DTrans(offset_gate)))
         gate_box = cg.box.moved(offset_gate)
         lane_bottom = gate_box.right - 0.2 - MIM_STRAP / 2
-        via_y = channel_top + 1.0
+        via_y = cap_floor + 1.0
         capm_out = cout.capm.moved(offset_out)
         self.mim_strap_bottom(cout, offset_out, capm_out.left + 0.75 * capm_out.width(), self.net("lna_out"))
         self.mim_strap_top(cout, offset_out, capm_out.left + 0.25 * capm_out.width(), "mix", via_y)
@@ -313,6 +329,12 @@ class Slice:
 
         self.width = max(row_right, gate_box.right) + 1.0
         return self.width
+
+    def tap_x(self, net):
+        found = [x for name, x in self.ups if name == net]
+        if len(found) != 1:
+            raise SystemExit("slice_array.py: %s has %d straps on %s, expected 1" % (self.cell.name, len(found), net))
+        return found[0]
 
     def local_tracks(self):
         """Metal2 of the slice's own nets, from its first strap to its last, and every via."""
@@ -328,6 +350,202 @@ class Slice:
             half = self.track_width[net] / 2
             self.drawing.box(self.cell, "m2", min(xs) - 0.4, self.track_y[net] - half,
                              max(xs) + 0.4, self.track_y[net] + half)
+
+
+def group_span(name, taps, feed, pitch):
+    """A group output runs from its outermost taps (and its feed) plus a margin. The one-slice
+    group has its tap next to the feed, and its line is drawn over the middle seven pitches so
+    that it carries about the capacitance a slice of the others."""
+    xs = list(taps) + [feed]
+    if name.startswith("grp1_"):
+        return feed - 3.5 * pitch, feed + 3.5 * pitch
+    return min(xs) - 1.0, max(xs) + 1.0
+
+
+def via_array(drawing, cell, layer, x0, y0, x1, y1, size, space):
+    """Cuts on a grid inside the box, centred in it. Returns how many."""
+    step = size + space
+    nx = max(1, int((x1 - x0 - size) // step) + 1)
+    ny = max(1, int((y1 - y0 - size) // step) + 1)
+    left = (x0 + x1) / 2 - (nx - 1) * step / 2
+    bottom = (y0 + y1) / 2 - (ny - 1) * step / 2
+    for i in range(nx):
+        for j in range(ny):
+            drawing.via(cell, layer, left + i * step, bottom + j * step, size)
+    return nx * ny
+
+
+def draw_supplies(drawing, top, rails, row_top, length):
+    vss, vdd = rails["vss"], rails["vdd"]
+    plane_top = row_top + 0.5
+    cuts = {"via1": 0, "via2_vss": 0, "via2_vdd": 0, "via3": 0, "via4": 0}
+
+    # Rails: metal1 vss doubled on metal2, metal2 vdd
+    drawing.box(top, "m1", 0, vss[0], length, vss[1])
+    drawing.box(top, "m2", 0, vss[0], length, vss[1])
+    drawing.box(top, "m2", 0, vdd[0], length, vdd[1])
+
+    # vdd landings: metal3 islands on the vdd rail, each a hole in the vss plane
+    islands = []
+    x = ISLAND_PITCH / 2
+    while x + 1.0 + HOLE + 1.0 < length:
+        islands.append((x - 1.0, x + 1.0))
+        x += ISLAND_PITCH
+    dbu = drawing.layout.dbu
+    plane = db.Region(db.DBox(0, vss[0], length, plane_top).to_itype(dbu))
+    holes = db.Region()
+    for left, right in islands:
+        holes.insert(db.DBox(left - HOLE, vdd[0] - HOLE, right + HOLE, vdd[1] + HOLE).to_itype(dbu))
+        drawing.box(top, "m3", left, vdd[0], right, vdd[1])
+        cuts["via2_vdd"] += via_array(drawing, top, "via2", left + 0.1, vdd[0] + 0.15, left + 0.9, vdd[1] - 0.15,
+                                      0.2, 0.2)
+        cuts["via3"] += via_array(drawing, top, "via3", right - 0.9, vdd[0] + 0.15, right - 0.1, vdd[1] - 0.15,
+                                  0.2, 0.2)
+    top.shapes(drawing.index["m3"]).insert(plane - holes)
+
+    # vss cuts along the rail: via1 and via2 on alternate sites
+    x = 0.4
+    while x + 0.4 < length:
+        drawing.via(top, "via1", x, sum(vss) / 2, 0.15)
+        drawing.via(top, "via2", x + 0.4, sum(vss) / 2, 0.2)
+        cuts["via1"] += 1
+        cuts["via2_vss"] += 1
+        x += 0.8
+
+    # vdd planes on metal4 and metal5, joined by a grid of via4
+    drawing.box(top, "m4", 0, vss[0], length, plane_top)
+    drawing.box(top, "m5", 0, vss[0], length, plane_top)
+    cuts["via4"] = via_array(drawing, top, "via4", 0.5, vss[0] + 0.5, length - 0.5, plane_top - 0.5, 0.8, 0.8)
+    return dict(plane=(vss[0], plane_top), solid=(vdd[1] + HOLE, plane_top), cuts=cuts,
+                vdd_label_y=(vss[0] + plane_top) / 2, vss_label_y=(vdd[1] + HOLE + plane_top) / 2)
+
+
+def draw_rf_band(drawing, top, track, width, band, risers):
+    """Metal5 band over the slices, and in every slice a riser: via2 on the rf_in track, metal3
+    up into the band, via3, a metal4 pad and via4. Returns the cuts of one riser."""
+    left, right = RF_RISER[0] - sum(RF_RISER) / 2, RF_RISER[1] - sum(RF_RISER) / 2
+    drawing.box(top, "m5", risers[0] + left - 1.0, band[0], risers[-1] + right + 1.0, band[1])
+    for x in risers:
+        drawing.box(top, "m3", x + left, track - width / 2, x + right, band[1] - 0.3)
+        cuts = {
+            "via2": via_array(drawing, top, "via2", x + left + 0.1, track - width / 2 + 0.15, x + right - 0.1,
+                              track + width / 2 - 0.15, 0.2, 0.2),
+            "via3": via_array(drawing, top, "via3", x + left + 0.1, band[0] + 0.45, x + right - 0.1,
+                              band[1] - 0.45, 0.2, 0.2),
+            "via4": via_array(drawing, top, "via4", x + left + 0.2, band[0] + 0.5, x + right - 0.2,
+                              band[1] - 0.5, 0.8, 0.8),
+        }
+        drawing.box(top, "m4", x + left, band[0] + 0.3, x + right, band[1] - 0.3)
+    return cuts
+
+
+# Budget inputs that the drawing does not hold
+SLICE_LOAD = 15 * 50.0      # input resistance of one slice at 600 MHz, ohm
+SLICE_SUPPLY = 0.50e-3      # DC supply current of one slice at tt, A (operating point of the schematic)
+LO_WIRE = 266e-15           # extracted capacitance of the heaviest LO line (lo2), F
+LO_GATE = 2e-15             # one mixer switch gate, F
+MIXER_PATH = 666.0 + 150.0  # switch on-resistance at tt and the crossbar's 150 ohm for one slice
+
+
+def report(geometry):
+    """Prints every long line's resistance against its budget. Returns False on a miss."""
+    length, pitch = geometry["length"], geometry["pitch"]
+    feeds, taps, width = geometry["feeds"], geometry["taps"], geometry["track_width"]
+    supply = geometry["supply"]
+    columns = geometry["columns"]
+    rows = []
+    lines = []
+
+    # rf_in: band and track in parallel. A slice's branch is its riser and the track from the
+    # riser to the farther of the slice's own rf_in straps.
+    risers, rise = geometry["risers"], geometry["rise"]
+    own = [x for x in taps["rf_in"] if risers[0] - pitch < x < risers[0]]
+    branch = (budget.via_stack(geometry["riser_cuts"])
+              + budget.ohm_per_um([("m3", RF_RISER[1] - RF_RISER[0])]) * rise
+              + budget.ohm_per_um([("m2", width["rf_in"])]) * max(risers[0] - x for x in own))
+    band = budget.Line("rf_in", risers[0] - 2.0, risers[-1] + 2.0,
+                       budget.ohm_per_um([("m5", RF_BAND), ("m2", width["rf_in"])]), [feeds["rf_in"]], risers,
+                       branch_ohm=branch)
+    series, skew = budget.rf_input(band, SLICE_LOAD)
+    lines.append(("rf_in", "metal5 %.1f and metal2 %.1f, fed from the middle" % (RF_BAND, width["rf_in"]),
+                  band, series))
+    rows.append(("rf_in effective series resistance", series, 1.0, "ohm"))
+    rows.append(("rf_in slice to slice", 100 * skew, 0.5, "%"))
+
+    # Supplies: fed at both ends and in the middle
+    low, high = supply["plane"]
+    pins = geometry["supply_pins"]
+    solid = supply["solid"][1] - supply["solid"][0]
+    cuts = supply["cuts"]
+    count = len(geometry["order"])
+    vdd = budget.Line("vdd", 0, length, budget.ohm_per_um([("m5", high - low), ("m4", high - low), ("m2", 1.5)]),
+                      pins, [(c + 0.5) * pitch for c in columns],
+                      branch_ohm=budget.via_stack({"via4": cuts["via4"] // count, "via3": cuts["via3"] // count,
+                                                   "via2": cuts["via2_vdd"] // count}))
+    vss = budget.Line("vss", 0, length,
+                      budget.ohm_per_um([("m3", solid), ("m3", 1.5), ("m2", 1.5), ("m1", 1.5)]),
+                      pins, [(c + 0.5) * pitch for c in columns],
+                      branch_ohm=budget.via_stack({"via2": cuts["via2_vss"] // count,
+                                                   "via1": cuts["via1"] // count}))
+    drop, mutual, shared = budget.supply([vdd, vss], SLICE_SUPPLY)
+    lines.append(("vdd", "metal5 and metal4 %.1f, metal2 1.5, ends and middle" % (high - low), vdd, None))
+    lines.append(("vss", "metal3 %.1f, metal2 and metal1 1.5, ends and middle" % (solid + 1.5), vss, None))
+    rows.append(("supply drop to the farthest slice, vdd and vss", 1e3 * drop, 10.0, "mV"))
+    for name in ("vdd", "vss"):
+        rows.append(("%s path shared by every slice" % name, shared[name], 0.5, "ohm"))
+    for name in ("vdd", "vss"):
+        rows.append(("%s largest transfer resistance of two slices" % name, mutual[name], 0.5, "ohm"))
+
+    # LO lines, fed from the middle
+    delays = {}
+    for k in range(4):
+        name = "lo%d" % k
+        line = budget.Line(name, 0, length, budget.ohm_per_um([("m2", width[name]), (LO_METAL[k], width[name])]),
+                           [feeds[name]], taps[name])
+        delay = line.elmore(LO_WIRE, LO_GATE)
+        delays[name] = budget.spread(delay)
+        lines.append((name, "metal2 and metal%s %.1f, fed from the middle" % (LO_METAL[k][1], width[name]),
+                      line, None))
+    worst = max(delays, key=delays.get)
+    rows.append(("LO delay spread between slices (%s)" % worst, 1e12 * delays[worst], 1.0, "ps"))
+
+    # Group outputs: resistance a slice, compared across the groups phase by phase
+    per_group = {}
+    for phase in range(4):
+        for group in (1, 2, 4, 8):
+            name = "grp%d_%d" % (group, phase)
+            start, end = geometry["drawn"][name]
+            line = budget.Line(name, start, end, budget.ohm_per_um([("m2", width[name])]), [feeds[name]],
+                               taps[name], branch_ohm=budget.CUT["via1"])
+            per_group[name] = budget.per_slice(line)
+            if phase == 0:
+                lines.append(("grp%d_*" % group, "metal2 %.1f over %.0f um, fed from the middle"
+                              % (width[name], end - start), line, per_group[name]))
+    skews = {phase: budget.spread(per_group["grp%d_%d" % (g, phase)] for g in (1, 2, 4, 8)) for phase in range(4)}
+    phase = max(skews, key=skews.get)
+    rows.append(("group resistance a slice, max - min over groups (phase %d)" % phase, skews[phase],
+                 0.02 * MIXER_PATH, "ohm"))
+
+    for name in ("pd", "vbp"):
+        line = budget.Line(name, 0, length, budget.ohm_per_um([("m2", width[name])]), [0.5], taps[name])
+        lines.append((name, "metal2 %.1f, fed from the left end" % width[name], line, None))
+
+    print("\nLong lines (ohm)")
+    print("  %-8s %-58s %10s %9s %8s %9s" % ("line", "drawn", "end to end", "a pitch", "branch", "effective"))
+    for name, drawn, line, effective in lines:
+        print("  %-8s %-58s %10.2f %9.4f %8.3f %9s" % (name, drawn, line.end_to_end, line.r_per_um * pitch,
+                                                     line.branch_ohm, "" if effective is None else "%.3f" % effective))
+    print("  The effective figure of rf_in is its series resistance to the fifteen inputs. That of a group")
+    print("  output is its resistance a slice for phase 0 with its via1, against a mixer path of %.0f ohm." % MIXER_PATH)
+    print("\nBudgets")
+    missed = []
+    for what, value, limit, unit in rows:
+        if value > limit:
+            missed.append(what)
+        print("  %-62s %8.3f %-3s at most %-6g %s" % (what, value, unit, limit, "MISSED" if value > limit else "met"))
+    if missed:
+        print("slice_array.py: missed %s" % ", ".join(missed), file=sys.stderr)
+    return not missed
 
 
 def main():
@@ -352,7 +570,7 @@ def main():
     for group in (None, 1, 2, 4, 8):
         name = "slice_dummy" if group is None else "slice_g%d" % group
         part = Slice(drawing, devices, name, group)
-        part.draw(rails, row_top, track_y, channel_top)
+        part.draw(rails, row_top, track_y, channel_top + 1.0 + RF_BAND)
         part.track_width = track_width
         part.local_tracks()
         slices[group] = part
@@ -363,16 +581,83 @@ def main():
     for position, group in enumerate(order):
         top.insert(db.DCellInstArray(slices[group].cell.cell_index(), db.DTrans(db.DVector(position * pitch, 0))))
     length = len(order) * pitch
+    columns = [position for position, group in enumerate(order) if group is not None]
+    middle = columns[len(columns) // 2]
 
-    # Global metal2 tracks and rails along the whole array, labelled at the left end
+    # Taps of every net on its track, in array coordinates
+    taps = {}
+    for position in columns:
+        for net, x in slices[order[position]].ups:
+            taps.setdefault(net, []).append(position * pitch + x)
+
+    # Channel tracks: LO lines, pd and vbp over the whole array, group outputs over their taps.
+    # Every middle-fed line has its pin at the middle slice's tap of the same phase.
+    feeds = {}
+    for name in ["lo%d" % k for k in range(4)] + sorted(GROUP_LINES):
+        feeds[name] = middle * pitch + slices[order[middle]].tap_x(
+            name if name.startswith("lo") else "grp%d_%s" % (order[middle], name[-1]))
+    drawn = {}
     for name, width, _ in TRACKS:
-        if name in GLOBAL:
-            drawing.box(top, "m2", 0, track_y[name] - width / 2, length, track_y[name] + width / 2)
-            if name not in SHIELDS:
-                drawing.label(top, "m2_label", name, 0.5, track_y[name])
-    drawing.box(top, "m1", 0, rails["vss"][0], length, rails["vss"][1])
-    drawing.box(top, "m2", 0, rails["vdd"][0], length, rails["vdd"][1])
-    drawing.label(top, "m2_label", "vdd", 0.5, sum(rails["vdd"]) / 2)
+        if name in GROUP_LINES:
+            start, end = group_span(name, taps[name], feeds[name], pitch)
+        elif name in GLOBAL:
+            start, end = 0.0, length
+        else:
+            continue
+        y = track_y[name]
+        drawing.box(top, "m2", start, y - width / 2, end, y + width / 2)
+        drawn[name] = (start, end)
+    # Each LO line is doubled on upper metal, stitched at every column edge. Neighbouring lines
+    # alternate between metal3 and metal4 and sit 2 um apart, which holds their coupling to what
+    # metal2 alone had at 1 um.
+    for k in range(4):
+        name = "lo%d" % k
+        y, half = track_y[name], track_width[name] / 2
+        drawing.box(top, LO_METAL[k], 0, y - half, length, y + half)
+        for position in range(len(order)):
+            x = position * pitch
+            for dx in (0.3, 0.7):
+                drawing.via(top, "via2", x + dx, y, 0.2)
+            if LO_METAL[k] == "m4":
+                drawing.box(top, "m3", x + 0.1, y - half, x + 1.7, y + half)
+                for dx in (1.1, 1.5):
+                    drawing.via(top, "via3", x + dx, y, 0.2)
+
+    # Supplies: vss on metal1 and metal2 under a metal3 plane, vdd on metal2 under metal4 and metal5
+    supply = draw_supplies(drawing, top, rails, row_top, length)
+
+    # rf_in: a metal5 band over the slices, one riser from the rf_in track in every slice
+    band_bottom = channel_top + 1.0
+    band = (band_bottom, band_bottom + RF_BAND)
+    risers = [position * pitch + sum(RF_RISER) / 2 for position in columns]
+    riser_cuts = draw_rf_band(drawing, top, track_y["rf_in"], track_width["rf_in"], band, risers)
+
+    # Port labels where each line is fed
+    feeds["rf_in"] = risers[len(risers) // 2]
+    drawing.label(top, "m5_label", "rf_in", feeds["rf_in"], sum(band) / 2)
+    for k in range(4):
+        name = "lo%d" % k
+        drawing.label(top, LO_METAL[k] + "_label", name, feeds[name], track_y[name])
+    for name in sorted(GROUP_LINES):
+        drawing.label(top, "m2_label", name, feeds[name], track_y[name])
+    for name in ("pd", "vbp"):
+        feeds[name] = 0.5
+        drawing.label(top, "m2_label", name, 0.5, track_y[name])
+    # The supplies have a pin in the middle as well as at both ends, because the middle slices
+    # sit farthest from the ends and lose gain to their supply drop first.
+    supply_pins = [0.5, length / 2, length - 0.5]
+    for x in supply_pins:
+        drawing.label(top, "m5_label", "vdd", x, supply["vdd_label_y"])
+        drawing.label(top, "m3_label", "vss", x, supply["vss_label_y"])
+
+    geometry = dict(length=length, pitch=pitch, columns=columns, order=order, taps=taps, drawn=drawn,
+                    feeds=feeds, risers=risers, riser_cuts=riser_cuts, rise=band[1] - track_y["rf_in"],
+                    track_width=track_width, supply=supply, supply_pins=supply_pins)
+    # A drawing that misses a budget is not written, so that make does not take it for built
+    if not report(geometry):
+        if os.path.exists(OUTPUT):
+            os.remove(OUTPUT)
+        sys.exit(1)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     options = db.SaveLayoutOptions()

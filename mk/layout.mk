@@ -9,5 +9,5 @@ BUILD_TARGETS += $(LAYOUT_GDS)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/slice_array.py
+$(LAYOUT_GDS): layout/slice_array.py layout/line_budget.py
 	$(PYTHON_EXE) layout/slice_array.py
