@@ -4,11 +4,12 @@ Piquad two-tone: third-order product of code 0x00 at one input power, LO 600 MHz
 .include $ROOT/circuits/element.sp
 
 * stimulus
-* Tones 10 and 15 MHz below the LO put the product 2 f1 - f2 at 5 MHz, where the element
-* bench reads the gain, and 2 f2 - f1 at 20 MHz. The 200 ns window holds whole periods of
-* every product, so the fit takes them apart exactly.
-.param flo=600e6 f1=590e6 f2=585e6 prf_dbm=-30
-.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=50n twindow=200n tedge=100p
+* Tones 7.5 and 10 MHz below the LO put the product 2 f1 - f2 at 5 MHz, where the element
+* bench reads the gain, and 2 f2 - f1 at 12.5 MHz. The tones are not 2 to 3 apart in offset,
+* since then 2 f1 - f2 lands on their difference, where the even-order product sits. The 400 ns
+* window holds whole periods of every product, so the fit takes them apart exactly.
+.param flo=600e6 f1=592.5e6 f2=590e6 prf_dbm=-30
+.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=50n twindow=400n tedge=100p
 .param tstop={tseg0+topen+tsettle+twindow}
 
 * two tones in series, each available from the port at prf_dbm

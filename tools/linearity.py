@@ -52,10 +52,12 @@ def main():
 
     single = [float(p) for p in args.compression_dbm.split(",")]
     double = [float(p) for p in args.two_tone_dbm.split(",")]
-    gains, failures = sweep.run(CONFIG, "compression", args.corner, "prf_dbm", single, "post_compression.py",
+    gains, failures, judged = sweep.run(CONFIG, "compression", args.corner, "prf_dbm", single, "post_compression.py",
                                 args.jobs)
-    products, more = sweep.run(CONFIG, "two_tone", args.corner, "prf_dbm", double, "post_two_tone.py", args.jobs)
+    products, more, also = sweep.run(CONFIG, "two_tone", args.corner, "prf_dbm", double, "post_two_tone.py",
+                                     args.jobs)
     failures += more
+    judged += also
     gains.sort(key=lambda r: r["p_in_dbm"])
     products.sort(key=lambda r: r["p_in_dbm"])
 
@@ -81,7 +83,7 @@ def main():
                "code 0x00, LO 600 MHz" % (CONFIG, args.corner))
     path = os.path.join(sweep.ROOT, "doc", "data", "linearity_%s.csv" % args.corner)
     with open(path, "w") as handle:
-        sweep.header(handle, command, failures)
+        sweep.header(handle, command, failures, judged)
         for line in summary:
             handle.write("# %s\n" % line)
         handle.write("test,p_in_dbm,gain_db,im3_low_db,im3_high_db,iip3_dbm\n")

@@ -21,13 +21,14 @@ def main():
     frequencies = [float(f) * 1e6 for f in args.lo_mhz.split(",")]
     failed = False
     for corner in args.corners.split(","):
-        results, failures = sweep.run(CONFIG, "lo_sweep", corner, "flo", frequencies, "post_lo_sweep.py", args.jobs)
+        results, failures, judged = sweep.run(CONFIG, "lo_sweep", corner, "flo", frequencies, "post_lo_sweep.py",
+                                              args.jobs)
         found = {round(r["f_lo_mhz"]) for r in results}
         failures += ["LO %.0f MHz: no figures" % (f * 1e-6) for f in frequencies if round(f * 1e-6) not in found]
         output = args.output.format(corner=corner)
         with open(os.path.join(sweep.ROOT, output), "w") as handle:
             sweep.header(handle, "make lo-sweep (tools/lo_sweep.py): signoff sim %s lo_sweep --corner %s, "
-                         "code 0x00, tone 5 MHz below the LO" % (CONFIG, corner), failures)
+                         "code 0x00, tone 5 MHz below the LO" % (CONFIG, corner), failures, judged)
             handle.write("f_lo_mhz,gain_db,s11_db,nonoverlap_ps\n")
             for r in sorted(results, key=lambda r: r["f_lo_mhz"]):
                 handle.write("%.0f,%.3f,%.3f,%.1f\n" % (r["f_lo_mhz"], r["gain_db"], r["s11_db"], r["nonoverlap_ps"]))

@@ -18,10 +18,11 @@ def main():
     args = parser.parse_args()
 
     frequencies = [float(f) * 1e6 for f in args.lo_mhz.split(",")]
-    rows, failures = [], []
+    rows, failures, judged = [], [], []
     for corner in args.corners.split(","):
-        results, more = sweep.run(CONFIG, "power", corner, "flo", frequencies, "post_power.py", args.jobs)
+        results, more, also = sweep.run(CONFIG, "power", corner, "flo", frequencies, "post_power.py", args.jobs)
         failures += more
+        judged += also
         found = {round(r["flo"]) for r in results}
         failures += ["%s, LO %.0f MHz: no figure" % (corner, f * 1e-6) for f in frequencies if round(f) not in found]
         rows += [(corner, r["flo"] * 1e-6, r["power_mw"]) for r in sorted(results, key=lambda r: r["flo"])]
@@ -29,7 +30,7 @@ def main():
     path = os.path.join(sweep.ROOT, "doc", "data", "power.csv")
     with open(path, "w") as handle:
         sweep.header(handle, "make power-sweep (tools/power_sweep.py): signoff sim %s power at each corner, "
-                     "element awake, code 0x00, a quarter of lo_sync" % CONFIG, failures)
+                     "element awake, code 0x00, a quarter of lo_sync" % CONFIG, failures, judged)
         handle.write("corner,f_lo_mhz,power_mw\n")
         for row in rows:
             handle.write("%s,%.0f,%.3f\n" % row)

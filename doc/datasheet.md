@@ -77,14 +77,26 @@ The phase rows are not met. The slices couple through their shared input, so the
 
 | Block | Power at tt, LO 800 MHz | Share |
 |---|---|---|
-| slice_array (fifteen LNAs and mixers, extracted) | 12.11 mW | 66% |
-| clock_gen (receiver, divider, gating, LO drivers) | 5.49 mW | 30% |
+| slice_array (fifteen LNAs and mixers, extracted) | 12.10 mW | 64% |
+| clock_gen (receiver, divider, gating, LO drivers) | 6.05 mW | 32% |
 | lna_bias | 0.50 mW | 3% |
 | a quarter of lo_sync | 0.31 mW | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
-| element | 18.41 mW | |
+| element | 18.95 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, made with the former PULSE bench clock, which reads the power bench 0.003 mW higher), which probes each block's supply pin with the element's blocks at the top level; its total equals the power bench's figure in the CI run. The clock drivers carry the extracted LO lines, about 195 fF each.
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run), which probes each block's supply pin with the element's blocks at the top level. The clock drivers carry the extracted LO lines, 257 to 266 fF each (design note on the slice array layout).
+
+## Power over corners and LO frequency
+
+The element awake at code 0x00, with a quarter of lo_sync, on the extracted array (`make power-sweep`, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
+
+| Corner | LO 400 MHz | LO 800 MHz |
+|---|---|---|
+| tt | 15.89 mW | 18.95 mW |
+| ss_cold | 10.03 mW | 11.71 mW |
+| ff_hot | 25.00 mW | 28.98 mW |
+
+At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at ss_cold or ff_hot.
 
 ## Curves
 

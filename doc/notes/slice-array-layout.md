@@ -114,7 +114,7 @@ A slice of group 1, 2, 4 and 8 sees 52 to 58, 52 to 54, 49 to 53 and 45 to 49 fF
 
 Most of rf_in's total (about 450 fF) lies between the bottom and the top plate of each 0.5 pF MIM, because Magic adds the plate's fringe to the device. It sits in parallel with the MIM. What loads the port is the 565 fF to the supplies, 190 fF more than the first drawing's 373 fF. The band's area and fringe over the substrate come to about 100 fF by the tech file's coefficients, and its fringe to the vss track below it and to the vss straps accounts for much of the rest. rf_in also couples to every group output where its metal1 straps cross under the group tracks, in proportion to the track's width (about 3 fF a slice for groups 2, 4 and 8, and 1.7 fF for group 1).
 
-Each LO line carries 257 to 266 fF, against 190 to 203 fF on the first drawing and the 0.12 pF on each LO line of benches/lo_align.sp. The clock_gen drivers have not been run on this load at ss_cold and LO 800 MHz. At LO 800 MHz and 1.8 V the extra 65 fF a line comes to about 0.7 mW over the four lines by C V^2 f, and the power bench reads 0.56 mW more than on the first drawing (Results).
+Each LO line carries 257 to 266 fF, against 190 to 203 fF on the first drawing and the 0.12 pF on each LO line of benches/lo_align.sp. The LO sweep (`make lo-sweep`, element on the extracted array) runs the clock_gen drivers on this load at LO 800 MHz: the least gap between one LO phase falling and the next rising at mid-supply is 44.0, 82.4 and 25.3 ps at tt, ss_cold and ff_hot, against the plan's 10 ps at ss_cold, with 9.61, 8.94 and 8.21 dB of gain at code 0x00. lo_align has not been run with this load. At LO 800 MHz and 1.8 V the extra 65 fF a line comes to about 0.7 mW over the four lines by C V^2 f, and the power bench reads 0.56 mW more than on the first drawing (Results).
 
 ## Results
 
@@ -128,7 +128,7 @@ Each LO line carries 257 to 266 fF, against 190 to 203 fF on the first drawing a
 
 The first drawing gave -24.86, -25.05 and -22.37 dB. We put the 2 to 3 dB lost down to the added capacitance of rf_in to the supplies, the largest change on that net, but no run has separated it.
 
-In the whole element at tt (element bench, signoff sim with the extracted array and every other block as its schematic, scratch run), the conversion gain at the maximum-amplitude codes is 10.08 to 10.09 dB, the rotation error 0.032 deg and S11 -20.1 to -19.4 dB. The first drawing gave 10.40 dB and 0.029 deg in the CI run, so the redrawn array costs about 0.31 dB of gain. Both come from the committed bench, whose figure at one code can move by about 0.1 dB with the netlist alone (Ladder run). Its extra capacitance on rf_in and on the LO lines are the likely causes, and no run has separated them. The element has not been run on the redrawn array at ss_cold or ff_hot.
+In the whole element at tt (element bench, signoff sim with the extracted array and every other block as its schematic, scratch run), the conversion gain at the maximum-amplitude codes is 10.08 to 10.09 dB, the rotation error 0.032 deg and S11 -20.1 to -19.4 dB. The first drawing gave 10.40 dB and 0.029 deg in the CI run, so the redrawn array costs about 0.31 dB of gain. Both come from the committed bench, whose figure at one code can move by about 0.1 dB with the netlist alone (Ladder run). Its extra capacitance on rf_in and on the LO lines are the likely causes, and no run has separated them. The LO sweep gives code 0x00 at LO 600 MHz on the redrawn array as 10.08, 10.23 and 8.58 dB at tt, ss_cold and ff_hot (`make lo-sweep`), and the CI run gives the element bench at every corner (README).
 
 | Bench at tt, extracted array (signoff sim, scratch runs) | Redrawn array | First drawing | Limit |
 |---|---|---|---|
