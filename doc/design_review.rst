@@ -296,7 +296,7 @@ These came up while the slice array was drawn and the model bench built, each wi
    * - E3
      - The phase bench released pd at 5 ns and read segment 0, the baseline of every superposed code, from 162 to 182 ns, while vbp comes within 10 mV of its final value only at 165 ns at ss_cold. With pd held low from the operating point on, the same bench (signoff sim at ss_cold, extracted array) reads the agreement at ss_cold as 1.13 degree and -0.043 dB in place of the 0.62 degree and 0.027 dB of the CI run of 2026-12-19 (0.63 degree and 0.025 dB with only the bench clock changed, design note on the bench clock). A scratch reference deck of the four codes that the agreement takes (0x00, 0x01, 0x40, 0x41), each after 80 to 200 ns of settling, reads 0.79 to 1.15 degree and -0.066 to -0.009 dB at ss_cold and 1.07 to 1.38 degree and -0.081 to -0.035 dB at tt, moving with where its 20 ns window falls on the 100 ns period of the baseband tone. Fitting a ramp or a 20 MHz term as well does not take that out.
      - medium
-     - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread is then taken out by coherent segments (R25): with 80 ns segments the phase bench on the extracted array at tt (signoff sim, scratch runs) reads the agreement as 1.2038 degree and -0.0408 dB with its first window at 90 ns, and 1.2035 degree and -0.0402 dB with every window moved 40 ns later, half a baseband period, so the spread is below 0.001 degree and 0.001 dB. The gate still misses at 1.20 degree, which is the curvature of the shared input (R14) and not the windows.
+     - The phase and element benches hold pd low from the operating point on and start their first segment at 30 ns, 70 ns earlier than before. The window-position spread is then taken out by coherent segments (R25): with 80 ns segments the phase bench on the first drawing of the extracted array at tt (signoff sim, scratch runs) reads the agreement as 1.2038 degree and -0.0408 dB with its first window at 90 ns, and 1.2035 degree and -0.0402 dB with every window moved 40 ns later, half a baseband period, so the spread is below 0.001 degree and 0.001 dB. The gate still misses at 1.20 degree there, and at 0.996 degree on the redrawn array in the CI run of 06503f9, which is the curvature of the shared input (R14) and not the windows.
    * - E4
      - The element bench fits its tone over 40 ns, a fifth of the 5 MHz baseband period, so its figure at one code leaks the products near the tone as the phase bench's did (E3). In the ladder run of the design note on the slice array layout, a ladder with every resistor at 1 uohm moved the four schematic gains by up to 0.079 dB at tt and 0.122 dB at ff_hot, and the rotation error from 0.61 to 0.29 degree at tt, while a 200 ns window (one baseband period) reads 0.040 degree and agrees within 0.012 dB over the four codes.
      - low
@@ -305,7 +305,7 @@ These came up while the slice array was drawn and the model bench built, each wi
 Review of the built element
 ---------------------------
 
-The landed element (every block built, the slice array drawn, the model, the sequencer flow and the datasheet) was reviewed by one fresh reviewer by reading, against the specification and the plan, and its findings were checked by scratch runs at tt where a run was cheap. The rows below keep the reviewer's numbering. R26 and R28 concern the buffered slice, which is not built yet, so they stand open here and in signoff/pending's reasons until it is.
+The landed element (every block built, the slice array drawn, the model, the sequencer flow and the datasheet) was reviewed by one fresh reviewer by reading, against the specification and the plan, and its findings were checked by scratch runs at tt where a run was cheap. The rows below keep the reviewer's numbering. R26 and R28 concern the buffered slice, which is not built yet, so they stand open until it is.
 
 .. list-table::
    :header-rows: 1

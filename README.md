@@ -37,57 +37,57 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone, which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 06503f9), which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.029 deg | 0.258 deg | 0.015 deg | 4.74 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 10.40 dB | 10.73 dB | 8.87 dB | 2.87 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -17.2 dB | -16.4 dB | -18.2 dB | 6.4 dB | phase |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.032 deg | 0.388 deg | 0.035 deg | 4.61 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 10.08 dB | 10.20 dB | 8.57 dB | 2.57 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -15.7 dB | -15.1 dB | -16.7 dB | 5.1 dB | phase |
 | phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending |  | phase |
 | phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | |  |  | phase |
 | phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | |  |  | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 1.33 deg | 1.13 deg | 1.30 deg | missed | phase |
-| superposition_gain (project's own) | within 0.05 dB | -0.064 dB | -0.043 dB | -0.060 dB | missed at tt and ff_hot | phase |
-| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.18 dB | |  | 1.82 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 178.4 ns | 185.1 ns | 174.9 ns | 115 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.41 mW | |  | 1.59 mW | power |
-| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.104 uA | 1.90 uA | powerdown |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 0.996 deg | 0.360 deg | 1.129 deg | missed | phase |
+| superposition_gain (project's own) | within 0.05 dB | -0.061 dB | -0.028 dB | -0.063 dB | missed at tt and ff_hot | phase |
+| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.27 dB | |  | 1.73 dB | noise |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 178.7 ns | 187.4 ns | 174.9 ns | 112.6 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.95 mW | |  | 1.05 mW | power |
+| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.524 uA | 1.48 uA | powerdown |
 | stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.075 | 1.062 | 1.098 | 0.062 | stability |
-| startup: LNA bias within 10 mV of pd release | at most 150 ns | 102 ns | 124 ns | 77 ns | 26 ns | startup |
-| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 146 ns | 226 ns | 95 ns | 774 ns | bias_startup |
+| startup: LNA bias within 10 mV of pd release | at most 150 ns | 95.0 ns | 129.9 ns | 73.4 ns | 20.1 ns | startup |
+| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 147.9 ns | 228.6 ns | 96.9 ns | 771 ns | bias_startup |
 | lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps |  | 0.0126 ps | 0.00004 ps | 9.99 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.328 dB | -0.243 dB | -0.261 dB | 0.67 dB | model |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.216 dB | 0.032 dB | -0.145 dB | 0.78 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
-| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -24.9 dB | -25.0 dB | -22.4 dB | 12.4 dB | array (slice_array) |
+| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -21.9 dB | -21.3 dB | -20.1 dB | 10.1 dB | array (slice_array) |
 | logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
 | logic_reset: unknown outputs in the reset test | 0 | 0 | |  |  | sequencer |
 | setup_slack: worst over the slow and fast corners, routed | at least 0 ns | 0.446 ns | |  | 0.446 ns | flow |
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Without the gate, the records read 3.96, 2.78 and 3.79 degrees RMS over the outer ring at tt, ss_cold and ff_hot, and the ten mismatch samples 3.86 to 4.01 degrees, which is the curvature seen through superposition. The ten samples' agreement figures read 1.29 to 1.35 degrees and -0.068 to -0.061 dB. The phase tone lies 10 MHz below the LO, and each segment's 20 ns window of whole LO periods is fitted for the tone, its image and DC after a mean over one LO period. The bench starts with pd low from the operating point, so its first segment, the baseline of every superposed code, is no longer read while vbp settles, which had made ss_cold read 0.62 degree; the agreement also moves by about 0.17 degree and 0.03 dB with where its windows fall on the 100 ns tone period (design review E3). A 600 MHz tone gives S11 at every segment; read at exactly the LO, it carries the mixers' LO feedthrough, which a scratch run puts at about 0.4 dB on the worst code at tt (design review E1). The attempts on the curvature are in the design note on the slice isolation buffer. The latest, a flipped voltage follower between each LNA and its coupling cap with its gate biased from a replica (attempt 15d), reads 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot and 0.80 to 0.83 degrees RMS without it, on the schematic with estimated wire loads in scratch runs. It is not built, since it has no drawn slice and several of its benches and its own review are still to come.
+The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Read without the gate, the records give 3.27, 1.75 and 3.41 degrees RMS over the outer ring at tt, ss_cold and ff_hot, and the ten mismatch samples 3.20 to 3.32 degrees, which is the curvature seen through superposition. The ten samples' agreement figures read 0.962 to 1.008 degrees and -0.067 to -0.059 dB. The bench steps its code every 80 ns, which holds 48 LO periods, 47 periods of the 587.5 MHz phase tone and 48 of the 600 MHz match tone, so every 20 ns window sees every tone and product at the same phase. With every window moved by half a baseband period the agreement at tt moves by under 0.001 degree and 0.001 dB (design review R25 and E3), where the former 82 ns segments carried about 0.17 degree and 0.03 dB of window-position spread. The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough, which moves the worst code by about 0.4 dB in a scratch run at tt (design review E1). The attempts on the curvature are in the design note on the slice isolation buffer. The latest, a flipped voltage follower between each LNA and its coupling cap with its gate biased from a replica (attempt 15d), read 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot and 0.80 to 0.83 degrees RMS without it, on the schematic with estimated wire loads in scratch runs of the former bench. It is not built, since it has no drawn slice and several of its benches and its own review are still to come.
 
-The drawn array costs about 0.7 dB of conversion gain against the schematic with estimated loads (11.13, 11.65 and 9.59 dB before), mostly through its larger rf_in and group-line capacitance (design note on the slice array layout). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
+The array is drawn with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle), and `make layout` prints their resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.34 dB, 0.028 dB and 0.34% (design note on the slice array layout). The drawn array costs about 1.05 dB of conversion gain at tt against the schematic (11.13 dB), mostly through the capacitance of its rf_in band and its LO lines. The gate line vbp rests just below its operating level in power-down, so the peak supply current at release is 14.1 mA at tt against 16.6 mA with the former 0 V rest (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
-Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, made with the former PULSE bench clock, which reads the power bench 0.003 mW higher), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.11 mW, clock_gen 5.49 mW, lna_bias 0.50 mW, a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 18.41 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand.
+Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.10 mW, clock_gen 6.05 mW, lna_bias 0.50 mW, a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 18.95 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz, the LO band at every corner, and the element's compression and two-tone intercept at tt, from make targets whose records are committed.
 
 ### Simulation time
 
 | Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
-| element | 0.40 us | 3 | 9.7 min at tt (8.8 to 10.2) |
-| phase | 1.18 us | 13 (3 corners, 10 samples) | 28.8 min at tt (27.0 to 31.0) |
-| wakeup | 0.44 us | 3 | 11.0 min at tt (10.1 to 11.7) |
-| power | 0.25 us at LO 800 MHz | 1 | 6.0 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 3.1 min at tt (2.8 to 3.6) |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 9.3 to 9.9 min |
-| array (slice_array) | 0.11 us | 3 | 2.8 min at tt |
-| bias_startup, startup, powerdown, stability, noise | | 11 | 1.8 min or less each |
-| flow | OpenROAD on 2 threads | 1 | not an ngspice run; about 8 minutes of wall time |
+| element | 0.40 us | 3 | 7.2 min at tt (6.4 to 7.2) |
+| phase | 1.15 us | 13 (3 corners, 10 samples) | 17.8 min at tt (16.4 to 19.1) |
+| wakeup | 0.44 us | 3 | 8.5 min at tt (7.6 to 8.5) |
+| power | 0.25 us at LO 800 MHz | 1 | 4.7 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 2.4 min at tt (1.5 to 2.4) |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 4.9 to 5.3 min |
+| array (slice_array) | 0.11 us | 3 | 1.4 min at tt (1.4 to 1.5) |
+| bias_startup, startup, powerdown, stability, noise | | 11 | 0.7 min or less each |
+| flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone on an otherwise idle machine with eight simulations at once on 8 cores, so each run is somewhat slower than alone. Its simulations took 507 core-minutes in all, and the whole CI took 4608 s (77 minutes) (spec stage of signoff/piquad.toml 67 minutes, its three planted faults 8 minutes), under the 80 minutes asked for but over the 60 aimed at. The phase bench's thirteen runs are three quarters of the cost and come in three waves on eight cores, with the element runs in the first. The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 06503f9 on an otherwise idle machine with eight simulations at once on 8 cores, so each run is somewhat slower than alone. Its simulations took 319 core-minutes in all, and the whole CI took 2885 s (48 minutes), with the spec stage of signoff/piquad.toml at 42 minutes and its three planted faults at 4 minutes, under the 80 minutes asked for and the 60 aimed at. The previous CI run of the same benches took 507 core-minutes and 77 minutes; the element bench, whose deck and circuits changed only by the redrawn array, took 7.2 minutes at tt against 9.7, so most of the difference is the machine's speed on the day and not the benches, and the margin to the 120-minute landing limit should be read with that in mind. The phase bench's thirteen runs are three quarters of the cost. The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 
@@ -97,10 +97,12 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 |---|---|
 | `make element` | Set-up and build, then the element bench at typical: conversion gain, rotation error and S11 of the four maximum-amplitude codes |
 | `make test` | Set-up, then the measurement unit tests, the sequencer testbench and reset test, the element model's three reproduced results in Icarus, and the check of the generated select schedules |
-| `make layout` | Draws the slice array into build/gds/slice_array.gds (about 2 s) |
+| `make layout` | Draws the slice array into build/gds/slice_array.gds and prints its line-resistance budgets; fails and writes no GDS when a budget is missed (a few seconds) |
 | `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
 | `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |
-| `make lo-sweep` | Conversion gain and S11 at LO 400 to 800 MHz on the extracted array at typical, recorded in doc/data/lo_sweep.csv (about 10 minutes on 5 cores) |
+| `make lo-sweep` | Conversion gain, S11 and the LO phases' non-overlap at LO 400 to 800 MHz on the extracted array at tt, ss_cold and ff_hot, recorded with any failure in doc/data/lo_sweep_CORNER.csv (about 25 minutes on 4 cores) |
+| `make linearity` | Single-tone compression and two-tone intercept at tt on the extracted array, recorded in doc/data/linearity_tt.csv (about 10 minutes on 5 cores) |
+| `make power-sweep` | Element power at LO 400 and 800 MHz at every corner, recorded in doc/data/power.csv (about 15 minutes on 2 cores) |
 | `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, the CPU time of each simulation (tools/bench_times.py) and the pending list |
@@ -112,14 +114,14 @@ The test command is `make test`.
 | Folder | Content |
 |---|---|
 | circuits/ | One SPICE subcircuit a block: lna, lna_bias, mixer, slice, slice_array, crossbar, bb_bank, clock_gen, lo_sync, element |
-| layout/ | The slice array's layout script and the script of its plot |
+| layout/ | The slice array's layout script, its line-resistance budget and the script of its plot |
 | rtl/ | piquad_ctrl, the chip's wake-up sequencer with the four elements' code registers, and in rtl/model/ the real-number model of one element and of four |
 | flow/ | The sequencer's OpenROAD flow: script, design settings, constraints and report reader |
 | benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, the model and sequencer benches, their post scripts and the measurement library |
 | signoff/ | The configurations, the locked limits and the pending list |
-| sweeps/ | The LO sweep's configuration, which sign-off does not run |
+| sweeps/ | The configurations of the LO and linearity sweeps, which sign-off does not run |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
-| tools/ | Set-up, the LO sweep, the CPU-time table of a sign-off run, and the datasheet's records and plots |
+| tools/ | Set-up, the LO, linearity and power sweeps, the CPU-time table of a sign-off run, and the datasheet's records and plots |
 | doc/ | Datasheet, design review, design notes, records (doc/data) and plots |
 
 ## Open items

@@ -47,18 +47,18 @@ The post script refuses a record whose segment period (t_segment in the paramete
 
 The unit tests of the phase post script build a record from group responses that add by construction: the tone, its image, the match tone's DC, products at two and three times the baseband tone, a tail at the bank pole after each crossbar close, and LO ripple. We slide the whole schedule over one segment period in eight steps. With 80 ns segments the direct code agrees with its superposition within 0.003 degree and 0.001 dB at every step, against a test bound of 0.02 degree and 0.005 dB. The same record with the old timing reads from -0.128 to +0.109 degree and from -0.013 to +0.040 dB, and it holds within 0.005 degree only once the products and the tail are taken out.
 
-Two runs at tt show the same on the element (signoff sim, extracted slice array, scratch runs run-tt and run-tt-half). The second has its first segment 40 ns later, which moves every window by half a baseband period.
+Two runs at tt show the same on the element (signoff sim, the first drawing of the extracted slice array, scratch runs run-tt and run-tt-half). The second has its first segment 40 ns later, which moves every window by half a baseband period.
 
 | Run | First window | Agreement, phase | Agreement, gain | Worst S11 |
 |---|---|---|---|---|
 | run-tt | 90 ns | 1.2038 deg | -0.0408 dB | -16.83 dB (0x80) |
 | run-tt-half | 130 ns | 1.2035 deg | -0.0402 dB | -17.05 dB (0x80) |
 
-The two readings agree within 0.0003 degree and 0.0006 dB. With 82 ns segments the scratch reference deck moved by about 0.17 degree and 0.03 dB either way. The gate still misses at 1.20 degree, which is the curvature of the shared input and not the windows.
+The two readings agree within 0.0003 degree and 0.0006 dB. With 82 ns segments the scratch reference deck moved by about 0.17 degree and 0.03 dB either way. The gate still misses at 1.20 degree, which is the curvature of the shared input and not the windows. On the redrawn array the CI run of 06503f9 reads the agreement as 0.996, 0.360 and 1.129 degree and -0.061, -0.028 and -0.063 dB at tt, ss_cold and ff_hot.
 
 ## Match tone and S11
 
-The match tone stays at exactly 600 MHz during the phase windows. It comes out at DC in the baseband, where the fit takes it out, and it is coherent with the segments like every other tone. Two more scratch runs at tt check that it does not disturb the agreement (signoff sim, extracted slice array). With the match tone inverted (run-tt-flip) the agreement reads 1.2179 degree and -0.0406 dB, and without the match tone (run-tt-nomatch) 1.2051 degree and -0.0414 dB, so the match tone moves it by 0.014 degree and 0.001 dB at most.
+The match tone stays at exactly 600 MHz during the phase windows. It comes out at DC in the baseband, where the fit takes it out, and it is coherent with the segments like every other tone. Two more scratch runs at tt check that it does not disturb the agreement (signoff sim, the first drawing of the extracted slice array). With the match tone inverted (run-tt-flip) the agreement reads 1.2179 degree and -0.0406 dB, and without the match tone (run-tt-nomatch) 1.2051 degree and -0.0414 dB, so the match tone moves it by 0.014 degree and 0.001 dB at most.
 
 S11 is read in the same windows, from the fit of rf_in and the port current at 600 MHz. The fit cannot tell the match tone from two other parts of rf_in. The first is the LO feedthrough, which sits at exactly 600 MHz and reaches the port as a wave of 1.6 to 1.7% of the match tone's incident wave, fairly even over the codes. The second is what the phase tone returns to rf_in near 600 MHz, about 0.2 to 0.35% of the incident wave, which the 20 ns fit does not separate from 600 MHz. That part moves with where the window falls on the baseband beat, so the two window positions read different S11 (table below). The difference of run-tt and run-tt-flip holds the match tone's response alone, and its ratio of voltage to current is the S11 without either part.
 
