@@ -18,6 +18,7 @@ def check_timing(where, tones, period, span, starts):
     """Refuses a schedule whose segments do not repeat every tone at the same phase."""
     if span > period:
         raise measure.MeasureError("%s: the %g s window is longer than the %g s segment" % (where, span, period))
+    # Held to 1e-5 of a period, tighter than check_whole_periods, since the slip adds up over the segments
     for name, frequency in tones:
         cycles = frequency * period
         if abs(cycles - round(cycles)) > 1e-5:

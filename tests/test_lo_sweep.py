@@ -13,24 +13,23 @@ PERIOD = 1.25e-9
 EDGE = 30e-12
 
 
-def four_phases(gaps, periods=8, step=1e-12, order=(0, 1, 2, 3)):
-    """Trapezoid phases of 1.8 V, each high for a quarter period less the gaps on either side.
+def phase_waves(t, period, gaps, order=(0, 1, 2, 3), edge=EDGE, high=1.8):
+    """Trapezoid LO phases on t, each high for a quarter period less the gaps on either side.
 
-    gaps[p] is the gap from phase p falling to phase p + 1 rising, at mid-level."""
+    gaps[p] is the gap from phase p falling to phase p + 1 rising, at mid-level, and order gives
+    the phase in each quarter of the period."""
+    phases = [None] * 4
+    for slot, p in enumerate(order):
+        start = slot * period / 4 + gaps[(p - 1) % 4] / 2
+        width = period / 4 - gaps[(p - 1) % 4] / 2 - gaps[p] / 2
+        local = np.mod(t - start + edge / 2, period)
+        phases[p] = high * np.clip(np.minimum(local, width + edge - local) / edge, 0, 1)
+    return phases
+
+
+def four_phases(gaps, periods=8, step=1e-12, order=(0, 1, 2, 3)):
     t = np.arange(0, periods * PERIOD, step)
-    phases = []
-    for slot, p in enumerate(order):
-        start = slot * PERIOD / 4 + gaps[(p - 1) % 4] / 2
-        stop = (slot + 1) * PERIOD / 4 - gaps[p] / 2
-        local = np.mod(t - start + EDGE / 2, PERIOD)
-        width = stop - start
-        rise = np.clip(local / EDGE, 0, 1)
-        fall = np.clip((width + EDGE - local) / EDGE, 0, 1)
-        phases.append(1.8 * np.minimum(rise, fall))
-    ordered = [None] * 4
-    for slot, p in enumerate(order):
-        ordered[p] = phases[slot]
-    return t, ordered
+    return t, phase_waves(t, PERIOD, gaps, order)
 
 
 class NonOverlap(unittest.TestCase):

@@ -16,6 +16,9 @@ sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from test_lo_sweep import phase_waves  # noqa: E402
+
 K_B = 1.380649e-23
 F_LO = 600e6
 
@@ -958,6 +961,7 @@ class TestPowerUpStartup(Folder):
 
 
 class TestLoSweep(Folder):
+    # Four 25% LO phases with the given gap at mid-supply, 30 ps edges
     def case(self, gain, impedance, f_lo=F_LO, gap=25e-12):
         f_rf = f_lo - 5e6
         starts = segment_record(self.folder, "lo_sweep", [gain], [impedance], f_lo, f_rf, f_rf, 40e-9, 20e-9,
@@ -966,17 +970,11 @@ class TestLoSweep(Folder):
                      [("f_lo", f_lo), ("f_rf", f_rf), ("t_window", 40e-9), ("window_0", starts[0]),
                       ("vdd", 1.8)])
 
-        # Four 25% LO phases with the given gap at mid-supply, 30 ps edges
         path = os.path.join(self.folder, "lo_sweep.dat")
         with open(path) as handle:
             names = handle.readline().split()
         table = np.loadtxt(path, skiprows=1)
-        t, period, edge = table[:, 0], 1 / f_lo, 30e-12
-        phases = []
-        for p in range(4):
-            local = np.mod(t - p * period / 4 - gap / 2 + edge / 2, period)
-            width = period / 4 - gap
-            phases.append(1.8 * np.clip(np.minimum(local, width + edge - local) / edge, 0, 1))
+        phases = phase_waves(table[:, 0], 1 / f_lo, [gap] * 4)
         write_dat(path, names + ["lo0", "lo1", "lo2", "lo3"], [table[:, k] for k in range(len(names))] + phases)
 
     def test_gain_and_match(self):
