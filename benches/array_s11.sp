@@ -17,7 +17,7 @@ Piquad array S11: extracted slice array at 600 MHz, mixers clocked, groups loade
 * supplies and bias
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias pd vbp vdd 0 lna_bias
+xbias pd vbp vbq vbf vdd 0 lna_bias
 
 * RF port: 50 ohm and the pad's DC block, metered at rf_in
 vtone emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {ftone} {ttone})
@@ -36,7 +36,7 @@ xinv2 nlo2 0 0 vdd vdd lo2 sky130_fd_sc_hd__inv_16
 xinv3 nlo3 0 0 vdd vdd lo3 sky130_fd_sc_hd__inv_16
 
 * array
-xarray rf_in lo0 lo1 lo2 lo3 pd vbp grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
+xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
 
 * crossbars at rotation 0, the bank and the baseband amplifier load
 vsel0 sel0 0 {vdd}

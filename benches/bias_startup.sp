@@ -20,8 +20,8 @@ xpd vddc 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
 
 * LO stopped low, group lines at the crossbar's 0 V
 vlo lo 0 0
-xbias pd vbp vdd 0 lna_bias
-xarray rf_in lo lo lo lo pd vbp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slice_array
+xbias pd vbp vbq vbf vdd 0 lna_bias
+xarray rf_in lo lo lo lo pd vbp vbq vbf 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slice_array
 
 * The core starts with both mirrors off, the state the start-up branch must leave. Under the
 * ramp every node starts at 0 V.

@@ -249,7 +249,7 @@ class Bench:
         return measure.Params(os.path.join(self.folder, name))
 
     def array_nets(self, output):
-        nets = {"rf_in": "rf_in", "pd": "pd", "vbp": "vbp", "vdd": "vdd", "vss": "0",
+        nets = {"rf_in": "rf_in", "pd": "pd", "vbp": "vbp", "vbq": "vbq", "vbf": "vbf", "vdd": "vdd", "vss": "0",
                 "lo0": "lo_on", "lo1": "0", "lo2": "0", "lo3": "0"}
         for weight in (1, 2, 4, 8):
             nets["grp%d_0" % weight] = output
@@ -265,7 +265,7 @@ class Bench:
             "vlo lo_on 0 {vdd}",
             "rsrc emf port 50",
             "xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173",
-            "xbias pd vbp vdd 0 lna_bias",
+            "xbias pd vbp vbq vbf vdd 0 lna_bias",
             "xarray " + self.array_nets("sum"),
         ]
 

@@ -23,8 +23,8 @@ vlo2 lo2 0 0
 vlo3 lo3 0 0
 
 * transconductors
-xbias pd vbp vdd 0 lna_bias
-xarray rf_in lo0 lo1 lo2 lo3 pd vbp grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
+xbias pd vbp vbq vbf vdd 0 lna_bias
+xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
 
 * crossbars at rotation 0 onto the summing node
 vclose close 0 {vdd}

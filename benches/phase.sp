@@ -22,6 +22,13 @@ vphase emf tone2 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fphase})
 vmatch tone2 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fmatch})
 
 .include $ROOT/benches/element_port.inc
+
+* solver tolerance
+* At the default reltol of 1e-3 the element with its followers leaves about 0.2% of the tone in
+* each window as numerical residue, which moves the agreement by up to 1.5 degrees from one
+* window position to the next. At 3e-4 the residue is near the first cut's, for 1.6 times the
+* run time.
+.option reltol=3e-4
 .include $ROOT/benches/element_control.inc
 
 .csparam flo = {flo}

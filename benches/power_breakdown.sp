@@ -15,8 +15,8 @@ vrf emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
 
 * element, block by block as in the element subcircuit, so each supply pin can be probed
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd 0 clock_gen
-xbias pd vbp vdd 0 lna_bias
-xarray rf_in lo0 lo1 lo2 lo3 pd vbp grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
+xbias pd vbp vbq vbf vdd 0 lna_bias
+xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
 xrot1 grp1_0 grp1_1 grp1_2 grp1_3 sel0 sel1 sel2 sel3 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=1
 xrot2 grp2_0 grp2_1 grp2_2 grp2_3 sel4 sel5 sel6 sel7 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=2
 xrot4 grp4_0 grp4_1 grp4_2 grp4_3 sel8 sel9 sel10 sel11 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=4
@@ -28,7 +28,7 @@ cbbw2 bb_in 0 30f
 cbbw3 bb_qn 0 30f
 
 * supply pins, by position in each instance line
-.probe I(xclk:9) I(xbias:3) I(xarray:24) I(xrot1:13) I(xrot2:13) I(xrot4:13) I(xrot8:13) I(xbank:5)
+.probe I(xclk:9) I(xbias:5) I(xarray:26) I(xrot1:13) I(xrot2:13) I(xrot4:13) I(xrot8:13) I(xbank:5)
 
 * crossbar selects
 vclose nclose 0 pwl(0 {vdd} {tclose} {vdd} {tclose+tedge} 0)

@@ -9,27 +9,28 @@ vpd pd 0 0
 vlo lo 0 0
 
 * transconductors
-xbias pd vbp vdd 0 lna_bias
-xs0 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs1 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs2 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs3 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs4 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs5 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs6 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs8 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs9 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs10 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs11 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs12 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs13 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
-xs14 rf_in lo lo lo lo 0 0 0 0 pd vbp vdd 0 slice
+xbias pd vbp vbq vbf vdd 0 lna_bias
+xs0 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs1 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs2 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs3 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs4 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs5 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs6 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs8 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs9 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs10 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs11 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs12 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs13 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
+xs14 rf_in lo lo lo lo 0 0 0 0 pd vbp vbq vbf vdd 0 slice
 crfbus rf_in 0 120f
 
 * slice under test, opened at its LNA output
 xlna rf_in lna_out pd vbp vdd 0 lna
-xcout mix lna_out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xrbias mix 0 0 sky130_fd_pr__res_high_po w=1 l=5
+xbuf lna_out buf vbf pd vbq vdd 0 lna_buffer
+xcout mix buf sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrbias mix 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
 xmix mix lo lo lo lo 0 0 0 0 vdd 0 mixer
 
 * ports through bench DC blocks

@@ -20,8 +20,8 @@ xpd npd 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
 
 * LO stopped low, group lines at the crossbar's 0 V
 vlo lo 0 0
-xbias pd vbp vdd 0 lna_bias
-xarray rf_in lo lo lo lo pd vbp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slice_array
+xbias pd vbp vbq vbf vdd 0 lna_bias
+xarray rf_in lo lo lo lo pd vbp vbq vbf 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slice_array
 
 .ic v(rf_in)={vstart}
 
@@ -33,22 +33,26 @@ xarray rf_in lo lo lo lo pd vbp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slice_arra
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save rf_in xarray.xs7.lna_out vbp vdd#branch
+save rf_in xarray.xs7.lna_out xarray.xs7.buf xarray.xs7.xbuf.gate vbp vdd#branch
 tran 50p $&tstop
 let in = v(rf_in)
 let out = v(xarray.xs7.lna_out)
+let buf = v(xarray.xs7.buf)
+let gate = v(xarray.xs7.xbuf.gate)
 let i_supply = -i(vdd)
-wrdata startup_low.dat in out vbp i_supply
+wrdata startup_low.dat in out buf gate vbp i_supply
 alterparam vstart = 1.8
 reset
 tran 50p $&tstop
 let in = v(rf_in)
 let out = v(xarray.xs7.lna_out)
+let buf = v(xarray.xs7.buf)
+let gate = v(xarray.xs7.xbuf.gate)
 let i_supply = -i(vdd)
-wrdata startup_high.dat in out vbp i_supply
+wrdata startup_high.dat in out buf gate vbp i_supply
 echo "t_release $&trelease" > startup.params
 echo "t_settle_min $&settle_min" >> startup.params
-echo "nodes in,out" >> startup.params
+echo "nodes in,out,buf,gate" >> startup.params
 echo "bias_node vbp" >> startup.params
 echo "supply_current i_supply" >> startup.params
 rusage time

@@ -5,8 +5,8 @@
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss clock_gen
 
 * transconductors
-xbias pd vbp vdd vss lna_bias
-xarray rf_in lo0 lo1 lo2 lo3 pd vbp grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd vss slice_array
+xbias pd vbp vbq vbf vdd vss lna_bias
+xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd vss slice_array
 
 * rotation onto I+ Q+ I- Q-
 xrot1 grp1_0 grp1_1 grp1_2 grp1_3 sel0 sel1 sel2 sel3 bb_ip bb_qp bb_in bb_qn vdd vss crossbar weight=1

@@ -14,9 +14,9 @@ xcg gp in sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ten times the pfet gate
 xrg vbp gp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, 5 ns with the coupling cap
 
 * inverter
-xp out gp vdi vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 times the bias pfet, 0.4 mA
-xn out in vsi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ self-biased through rf, about 3 mS
+xp out gp vdi vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.78 as=2.78 pd=19.78 ps=19.78 $ 0.8 of 16 times the bias pfet, 0.39 mA at tt
+xn out in vsi vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.58 ps=13.58 $ self-biased through rf, the pfet ratio kept
 
 * feedback
-xrf in out vss sky130_fd_pr__res_high_po w=1 l=6 $ 2.3 kohm, Rin 46 to 72 ohm over codes and corners
+xrf in out vss sky130_fd_pr__res_high_po w=1 l=7 $ 2.7 kohm, unloaded by the follower
 .ends lna

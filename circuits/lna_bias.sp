@@ -1,5 +1,5 @@
 * Constant-gm reference for the LNA pfet gates
-.subckt lna_bias pd vbp vdd vss
+.subckt lna_bias pd vbp vbq vbf vdd vss
 
 * power-down inverse
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,4 +49,22 @@ xhp1 vh1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42
 xhp2 vbp pdb vh1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhn vbp vbp vhs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, for 0.32 to 0.41 V over corners
 xhs vhs pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follower current line
+* The followers' current sources have a line of their own. On vbp they followed its slow tail
+* after release, which the fifteen LNA gate couplings kick, and the follower nodes settled only
+* 245 ns after release at ss_cold.
+xhead5 vd5 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4 vbq vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the core current
+xp4 vbq vbq vd5 vdd sky130_fd_pr__pfet_01v8_lvt w=11.1 l=1 ad=3.22 as=3.22 pd=23.38 ps=23.38 $ same length as each xcs
+xqoff vbq pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ current sources off in power-down
+
+* follower gate line
+* A replica of two followers sets vbf one follower gate-source voltage above the drop on xrr, so
+* each follower output sits at that drop over process and temperature. The line has no bypass
+* cap, since 2 pF on it held the gates' start-up to 150 to 178 ns at ss_cold.
+xhead4 vd4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp vbf vbq vd4 vdd sky130_fd_pr__pfet_01v8_lvt w=13.4 l=1 ad=3.89 as=3.89 pd=29.18 ps=29.18 $ twice xcs
+xrn vbf vbf vrs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xf
+xrr vrs vss vss sky130_fd_pr__res_high_po w=1 l=7 $ 2.6 kohm, outputs at 0.29 to 0.48 V over corners
 .ends lna_bias

@@ -41,6 +41,17 @@ def ohm_per_um(strips):
     return 1.0 / conductance
 
 
+def with_gaps(full, bare, gaps, length):
+    """Mean ohm per um of a line at full ohm per um but for gaps um in all at bare ohm per um."""
+    full = _positive(full, "resistance per um")
+    bare = _positive(bare, "resistance per um of the gaps")
+    gaps = _number(gaps, "length of the gaps")
+    length = _positive(length, "length")
+    if not 0 <= gaps <= length:
+        raise ValueError("gaps of %r um don't fit a line of %r um" % (gaps, length))
+    return (full * (length - gaps) + bare * gaps) / length
+
+
 def via_stack(cuts):
     """Series resistance of a stack given as {via: number of cuts}."""
     total = 0.0

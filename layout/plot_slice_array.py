@@ -40,7 +40,7 @@ def annotate(layout, top):
     notes = top.shapes(layout.layer(*NOTES))
     box = top.dbbox()
     ports = label_positions(layout, top)
-    missing = {"rf_in", "lo0", "lo3", "grp1_0", "grp8_3", "vdd", "vss", "pd", "vbp"} - set(ports)
+    missing = {"rf_in", "lo0", "lo3", "grp1_0", "grp8_3", "vdd", "vss", "pd", "vbp", "vbf"} - set(ports)
     if missing:
         sys.exit("plot_slice_array.py: no label for %s in %s" % (", ".join(sorted(missing)), GDS))
 
@@ -56,7 +56,7 @@ def annotate(layout, top):
 
     left = box.left - 4
     bands = [("vdd, vss", (ports["vdd"][1] + ports["vss"][1]) / 2), ("pd, vbp", (ports["pd"][1] + ports["vbp"][1]) / 2),
-             ("lo0-3", (ports["lo0"][1] + ports["lo3"][1]) / 2),
+             ("vbf", ports["vbf"][1]), ("lo0-3", (ports["lo0"][1] + ports["lo3"][1]) / 2),
              ("grp*", (ports["grp1_0"][1] + ports["grp8_3"][1]) / 2), ("rf_in", ports["rf_in"][1])]
     for name, y in bands:
         text(name, left, y, db.HAlign.HAlignRight)

@@ -21,55 +21,99 @@ GROUPS = [8, 4, 8, 2, 8, 4, 8, 1, 8, 4, 8, 2, 8, 4, 8]
 MOS = "nf 1 m 1 guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0"
 RES = "guard 1 viagb 100 viagt 0 viagl 0 viagr 0"
 DEVICES = {
+    # LNA
     "xpdp": ("sky130_fd_pr__pfet_01v8", "w 1 l 0.18 " + MOS),
     "xhead": ("sky130_fd_pr__pfet_01v8", "w 10 l 0.18 " + MOS),
-    "xp": ("sky130_fd_pr__pfet_01v8_lvt", "w 12 l 0.35 " + MOS),
+    "xp": ("sky130_fd_pr__pfet_01v8_lvt", "w 9.6 l 0.35 " + MOS),
     "xpdn": ("sky130_fd_pr__nfet_01v8", "w 0.5 l 0.15 " + MOS),
     "xfoot": ("sky130_fd_pr__nfet_01v8", "w 16 l 0.15 " + MOS),
-    "xn": ("sky130_fd_pr__nfet_01v8_lvt", "w 8 l 0.15 " + MOS),
-    "xrf": ("sky130_fd_pr__res_high_po_0p69", "w 1 l 6 wmin 0.35 wmax 2 " + RES),
+    "xn": ("sky130_fd_pr__nfet_01v8_lvt", "w 6.4 l 0.15 " + MOS),
+    "xrf": ("sky130_fd_pr__res_high_po_0p69", "w 1 l 7 wmin 0.35 wmax 2 " + RES),
     "xrg": ("sky130_fd_pr__res_high_po_0p35", "w 0.35 l 10 " + RES),
-    "xrbias": ("sky130_fd_pr__res_high_po_0p69", "w 1 l 5 wmin 0.35 wmax 2 " + RES),
-    "xmix": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.15 " + MOS),
     "xcg": ("sky130_fd_pr__cap_mim_m3_1", "w 16 l 16"),
+    # follower
+    "buffer_xhead": ("sky130_fd_pr__pfet_01v8", "w 4 l 0.18 " + MOS),
+    "buffer_xcs": ("sky130_fd_pr__pfet_01v8_lvt", "w 6.7 l 1 " + MOS),
+    "buffer_xf": ("sky130_fd_pr__nfet_01v8_lvt", "w 8 l 0.15 " + MOS),
+    "buffer_xsink": ("sky130_fd_pr__nfet_01v8", "w 2 l 0.15 " + MOS),
+    "buffer_xclamp": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 0.15 " + MOS),
+    "buffer_xrg": ("sky130_fd_pr__res_high_po_0p35", "w 0.35 l 5 " + RES),
+    "buffer_xcg": ("sky130_fd_pr__cap_mim_m3_1", "w 11.4 l 11.4"),
+    # coupling and mixer
     "xcout": ("sky130_fd_pr__cap_mim_m3_1", "w 32 l 32 wmax 40 lmax 40"),
+    "xrbias": ("sky130_fd_pr__res_high_po_0p35", "w 0.35 l 20 " + RES),
+    "xmix": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.15 " + MOS),
 }
 
-# Transistor row, left to right: name, device, nets of the left strip, gate and right strip.
-# Resistors give the nets of their bottom and top contacts.
-PFETS = [
-    ("xpdp", "xpdp", ("vdd", "pd", "pdb")),
-    ("xhead", "xhead", ("vdd", "pd", "vdi")),
-    ("xp", "xp", ("vdi", "gp", "lna_out")),
-]
-NFETS = [
-    ("xpdn", "xpdn", ("vss", "pd", "pdb")),
-    ("xfoot", "xfoot", ("vss", "pdb", "vsi")),
-    ("xn", "xn", ("vsi", "rf_in", "lna_out")),
-    ("xrf", "xrf", ("lna_out", "rf_in")),
-    ("xrg", "xrg", ("vbp", "gp")),
-    ("xrbias", "xrbias", ("vss", "mix")),
-    ("xs0", "xmix", ("out0", "lo0", "mix")),
-    ("xs1", "xmix", ("out1", "lo1", "mix")),
-    ("xs2", "xmix", ("out2", "lo2", "mix")),
-    ("xs3", "xmix", ("out3", "lo3", "mix")),
-]
+# Two transistor rows, each left to right: name, device, nets of the left strip, gate and right
+# strip. Resistors give the nets of their bottom and top contacts. The LNA row sits on the main
+# rails, and the output row (follower, mixer bias and switches) on a second pair of rails above
+# the small capacitors, so that mix and buf stay on the far side of the rf_in band.
+ROWS = {
+    "lna": {
+        "pfets": [
+            ("xpdp", "xpdp", ("vdd", "pd", "pdb")),
+            ("xhead", "xhead", ("vdd", "pd", "vdi")),
+            ("xp", "xp", ("vdi", "gp", "lna_out")),
+        ],
+        "nfets": [
+            ("xpdn", "xpdn", ("vss", "pd", "pdb")),
+            ("xfoot", "xfoot", ("vss", "pdb", "vsi")),
+            ("xn", "xn", ("vsi", "rf_in", "lna_out")),
+            ("xrf", "xrf", ("lna_out", "rf_in")),
+            ("xrg", "xrg", ("vbp", "gp")),
+        ],
+    },
+    "output": {
+        "pfets": [
+            ("xbuf.xhead", "buffer_xhead", ("vdd", "pd", "vdf")),
+            ("xbuf.xcs", "buffer_xcs", ("vdf", "vbq", "fold")),
+        ],
+        # Magic names the right strip the drain. The follower loop bench finds each loop by the
+        # drains and sources of xf and xsink, so these two keep the schematic's drain on the right.
+        "nfets": [
+            ("xbuf.xf", "buffer_xf", ("buf", "gate", "fold")),
+            ("xbuf.xsink", "buffer_xsink", ("vss", "fold", "buf")),
+            ("xbuf.xclamp", "buffer_xclamp", ("vss", "pd", "gate")),
+            ("xbuf.xrg", "buffer_xrg", ("vbf", "gate")),
+            ("xrbias", "xrbias", ("vss", "mix")),
+            ("xs0", "xmix", ("out0", "lo0", "mix")),
+            ("xs1", "xmix", ("out1", "lo1", "mix")),
+            ("xs2", "xmix", ("out2", "lo2", "mix")),
+            ("xs3", "xmix", ("out3", "lo3", "mix")),
+        ],
+    },
+}
 SUPPLIES = ("vdd", "vss")
 
-# Channel tracks in metal2, bottom to top: name, width and space above, in um. Grounded shields
-# keep the LO lines off vbp and the group outputs. The group outputs are fed from the middle, and
-# their widths give every group with more than one slice the same line resistance a slice.
+# Capacitor nets in the schematic's order, which LVS holds to: top plate (metal4), then bottom
+# plate (metal3). The schematic puts buf on the coupling capacitor's bottom plate. Both of its
+# straps land in the output channel, so swapping the pair here and in the schematic moves mix
+# onto that plate. The follower's capacitor has its bottom plate on lna_out, the driven node,
+# and its top plate on gate, which goes up to the output channel.
+CAPACITORS = {"xcout": ("mix", "buf"), "xcg": ("gp", "rf_in"), "buffer_xcg": ("gate", "lna_out")}
+
+# Channel tracks in metal2, bottom to top: name, width and space above, in um. The LNA row has
+# its channel above it. The output row has buf and mix right above it, then the follower's
+# nets and the LO lines, all under the coupling capacitor, and the group outputs above the
+# capacitor, so that the mixer node, the follower output and the LO gates have short straps.
+# pd runs in both channels. Grounded shields keep the LO lines off the bias lines and
+# the coupling capacitor's straps.
 GROUP_WIDTH = {1: 0.4, 2: 2.0, 4: 3.0, 8: 5.5}
-GLOBAL = {"pd", "vbp", "lo0", "lo1", "lo2", "lo3", "rf_in", "vss", "shield_bias", "shield_out"}
-TRACKS = ([("pd", 0.6, 0.6), ("pdb", 0.5, 0.6), ("vdi", 0.5, 0.6), ("vsi", 0.5, 0.6), ("vbp", 0.6, 1.0),
-           ("shield_bias", 0.6, 1.0)]
-          + [("lo%d" % k, 1.5, 2.0) for k in range(4)]
-          + [("shield_out", 0.6, 1.0)]
-          + [("grp%d_%d" % (g, k), GROUP_WIDTH[g], 0.6) for g in (1, 2, 4, 8) for k in range(4)]
-          + [("lna_out", 0.5, 0.6), ("mix", 0.5, 0.6), ("gp", 0.5, 0.6), ("rf_in", 2.0, 0.6), ("vss", 1.0, 0.6)])
-GROUP_LINES = {name for name, _, _ in TRACKS if name.startswith("grp")}
-GLOBAL |= GROUP_LINES
+CHANNELS = {
+    "lna": [("pd", 0.6, 0.6), ("pdb", 0.5, 0.6), ("vdi", 0.5, 0.6), ("vsi", 0.5, 0.6), ("vbp", 0.6, 1.0),
+            ("lna_out", 0.5, 0.6), ("gp", 0.5, 0.6), ("rf_in", 2.0, 0.6), ("vss", 1.0, 0.6)],
+    "output": ([("buf", 0.5, 0.6), ("mix", 0.5, 1.0), ("pd", 0.6, 1.0), ("vbq", 0.6, 1.0), ("vbf", 0.6, 1.0),
+                ("vdf", 0.5, 0.6), ("gate", 0.5, 0.6), ("fold", 0.5, 1.0), ("shield_bias", 0.6, 1.0)]
+               + [("lo%d" % k, 1.5, 2.0) for k in range(4)]
+               + [("shield_out", 0.6, 1.0)]),
+    "mixer": ([("grp%d_%d" % (g, k), GROUP_WIDTH[g], 0.6) for g in (1, 2, 4, 8) for k in range(4)]
+              + [("vss", 1.0, 0.6)]),
+}
+GROUP_LINES = {name for name, _, _ in CHANNELS["mixer"] if name.startswith("grp")}
+GLOBAL = {"pd", "vbp", "vbq", "vbf", "lo0", "lo1", "lo2", "lo3", "rf_in", "vss", "shield_bias", "shield_out"} | GROUP_LINES
 SHIELDS = ("shield_bias", "shield_out")
+BIAS_LINKS = {"pd": (-1.5, -1.0)}   # metal1 between the channels, left of the array
 
 LAYERS = {
     "nwell": (64, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
@@ -85,12 +129,15 @@ WELL_GAP = 1.2   # between the pfets' last strap and the first nfet's
 MIM_STRAP = 0.6
 GRID = 0.005
 
-# Upper metal: supply planes over the rails and the device row, rf_in on a metal5 band between
-# the channel and the capacitors, metal3 or metal4 over each LO line
+# Upper metal: supply planes over the main rails and the LNA row, rf_in on a metal5 band between
+# the LNA channel and the small capacitors, metal3 or metal4 over each LO line
 RF_BAND = 12.0           # metal5 width of rf_in
 RF_RISER = (41.5, 43.5)  # metal3 riser from the rf_in track, clear of the MIM straps (x in a slice)
+SUPPLY_LANE = (43.9, 46.6)  # metal3 vss and metal4 vdd from the planes up to the output row's rails
+CAP_GAP = 3.0            # between the two small capacitors
 ISLAND_PITCH = 5.0       # vdd landings in the vss metal3 plane
 HOLE = 0.5               # vss plane clear of a vdd landing
+LO_GAP = 2.0             # cut in a metal3 LO strip around a capacitor strap
 LO_METAL = ("m3", "m4", "m3", "m4")
 
 
@@ -182,8 +229,10 @@ class Slice:
         self.devices = devices
         self.group = group
         self.cell = drawing.layout.create_cell(name)
-        self.ups = []       # (net, x) of metal1 straps that end on a channel track
-        self.mims = []      # (net, x) of metal3 straps that end on a channel track
+        self.ups = []       # (net, x, track y) of metal1 straps that end on a channel track
+        self.mims = []      # (net, x, track y) of metal3 straps that end on a channel track
+        self.link_cuts = {}
+        self.crossings = []  # x of the coupling capacitor's metal3 straps through the LO lines
 
     def net(self, name):
         if self.group is None:
@@ -200,7 +249,7 @@ class Slice:
 
     def strap_up(self, net, x, y, width=STRAP):
         self.drawing.box(self.cell, "m1", x - width / 2, y, x + width / 2, self.track_y[net] + 0.3)
-        self.ups.append((net, x))
+        self.ups.append((net, x, self.track_y[net]))
 
     def strap_down(self, net, x, y, width=STRAP):
         bottom = self.rails["vss"][0] if net == "vss" else self.rails["vdd"][0] + 0.05
@@ -260,96 +309,158 @@ class Slice:
         self.strap_up(self.net(nets[1]), top.center().x, top.bottom, max(STRAP, top.width()))
         return box.right
 
-    def mim_strap_bottom(self, part, offset, x, net):
-        """Bottom plate: metal3 from the plate's lower edge down to the track."""
-        plate = part.plate.moved(offset)
-        self.drawing.box(self.cell, "m3", x - MIM_STRAP / 2, self.track_y[net] - 0.3,
-                         x + MIM_STRAP / 2, plate.bottom + 0.1)
-        self.mims.append((net, x))
-
-    def mim_strap_top(self, part, offset, x, net, down_to):
-        """Top plate: metal4 down past the plate and clear of it, then metal3 to the track."""
-        top = part.top.moved(offset)
-        self.drawing.box(self.cell, "m4", x - MIM_STRAP / 2, down_to - MIM_STRAP / 2,
-                         x + MIM_STRAP / 2, top.bottom + 0.1)
-        self.drawing.via(self.cell, "via3", x, down_to, 0.2)
-        self.drawing.box(self.cell, "m3", x - MIM_STRAP / 2, self.track_y[self.net(net)] - 0.3,
-                         x + MIM_STRAP / 2, down_to + MIM_STRAP / 2)
-        self.mims.append((self.net(net), x))
-
-    def draw(self, rails, row_top, track_y, cap_floor):
+    def row(self, name, rails, row_top, track_y, shields=()):
+        """One transistor row on its rails, straps up into its channel. Returns its right edge."""
         self.rails = rails
         self.row_top = row_top
         self.track_y = track_y
+        pfets, nfets = ROWS[name]["pfets"], ROWS[name]["nfets"]
         step = LANE + STRAP / 2
         x = 1.0 + step
 
-        # Transistor row: the pfets share one n-well
+        # The pfets share one n-well
         well_left = x
-        for name, device, nets in PFETS:
+        for _, device, nets in pfets:
             edge = self.mos(device, x, nets)
             x = edge + SPACE + step
         well_right = edge - step
-        tallest = max(self.devices[d].box.height() for _, d, _ in PFETS)
+        tallest = max(self.devices[d].box.height() for _, d, _ in pfets)
         self.drawing.box(self.cell, "nwell", well_left, row_top - tallest, well_right, row_top)
         x = edge + WELL_GAP + step
-        for name, device, nets in NFETS:
+        for _, device, nets in nfets:
             if len(nets) == 3:
                 edge = self.mos(device, x, nets)
             else:
                 edge = self.resistor(device, x, nets)
             x = edge + SPACE + step
 
-        # Channel vss track to both rails
+        # Channel vss track (and shields) to the row's vss rail
         link = edge + SPACE + 0.25
         self.drawing.box(self.cell, "m1", link - 0.25, rails["vss"][0], link + 0.25, track_y["vss"] + 0.3)
-        for net in ("vss",) + SHIELDS:
-            self.ups.append((net, link))
-        row_right = link + 0.25
+        for net in ("vss",) + shields:
+            self.ups.append((net, link, track_y[net]))
+        return link + 0.25
 
-        # Capacitors above the channel: cout, with cg stacked over its right side
-        cout, cg = self.devices["xcout"], self.devices["xcg"]
-        cout_bottom = cap_floor + 3.5
-        offset_out = db.DVector(1.0 - cout.box.left, cout_bottom - cout.box.bottom)
+    def mim_strap_bottom(self, part, offset, x, net, track_y):
+        """Bottom plate: metal3 from the plate's lower edge down to the track."""
+        plate = part.plate.moved(offset)
+        self.drawing.box(self.cell, "m3", x - MIM_STRAP / 2, track_y[net] - 0.3,
+                         x + MIM_STRAP / 2, plate.bottom + 0.1)
+        self.mims.append((net, x, track_y[net]))
+
+    def mim_strap_top(self, part, offset, x, net, down_to, track_y):
+        """Top plate: metal4 down past the plate and clear of it, then metal3 to the track."""
+        top = part.top.moved(offset)
+        net = self.net(net)
+        self.drawing.box(self.cell, "m4", x - MIM_STRAP / 2, down_to - MIM_STRAP / 2,
+                         x + MIM_STRAP / 2, top.bottom + 0.1)
+        self.drawing.via(self.cell, "via3", x, down_to, 0.2)
+        self.drawing.box(self.cell, "m3", x - MIM_STRAP / 2, track_y[net] - 0.3,
+                         x + MIM_STRAP / 2, down_to + MIM_STRAP / 2)
+        self.mims.append((net, x, track_y[net]))
+
+    def mim_strap_up(self, part, offset, x, net, track_y):
+        """Top plate: metal4 up over the row above, then metal3 onto the track from below."""
+        top = part.top.moved(offset)
+        landing = track_y[net] - 1.0
+        self.drawing.box(self.cell, "m4", x - MIM_STRAP / 2, top.top - 0.1, x + MIM_STRAP / 2,
+                         landing + MIM_STRAP / 2)
+        self.drawing.via(self.cell, "via3", x, landing, 0.2)
+        self.drawing.box(self.cell, "m3", x - MIM_STRAP / 2, landing - MIM_STRAP / 2,
+                         x + MIM_STRAP / 2, track_y[net] + 0.3)
+        self.mims.append((net, x, track_y[net]))
+
+    def supply_link(self, frame):
+        """The output row's rails from the supply planes: vss on metal3 and vdd on metal4, one
+        over the other in the lane at the slice's right edge."""
+        left, right = SUPPLY_LANE
+        vss, vdd = frame["rails_output"]["vss"], frame["rails_output"]["vdd"]
+        start = frame["plane_top"] - 1.0
+        self.drawing.box(self.cell, "m3", left, start, right, vss[1])
+        self.drawing.box(self.cell, "m4", left, start, right, vdd[1])
+        self.drawing.box(self.cell, "m3", left, vdd[0], right, vdd[1])
+        middle = (left + right) / 2
+        self.link_cuts = {
+            "via2_vss": via_array(self.drawing, self.cell, "via2", left + 0.1, vss[0] + 0.15, right - 0.1,
+                                  vss[1] - 0.15, 0.2, 0.2),
+            "via2_vdd": via_array(self.drawing, self.cell, "via2", left + 0.1, vdd[0] + 0.15, middle - 0.1,
+                                  vdd[1] - 0.15, 0.2, 0.2),
+            "via3": via_array(self.drawing, self.cell, "via3", middle + 0.1, vdd[0] + 0.15, right - 0.1,
+                              vdd[1] - 0.15, 0.2, 0.2),
+        }
+
+    def draw(self, frame):
+        lna_right = self.row("lna", frame["rails_lna"], frame["row_lna"], frame["tracks_lna"])
+        lna_tracks = frame["tracks_lna"]
+        output_tracks = dict(frame["tracks_output"], **frame["tracks_mixer"])
+        shields = SHIELDS
+        if self.group is None:
+            # A dummy's output row and coupling capacitor land on a vss segment in the mix track's
+            # place, because the vss track lies above the capacitor, past the group outputs
+            output_tracks["vss"] = frame["tracks_output"]["mix"]
+            shields = ()
+        output_right = self.row("output", frame["rails_output"], frame["row_output"], output_tracks, shields)
+
+        # Small capacitors above the rf_in band: the follower's on the left, the LNA's on the right
+        follower, lna = self.devices["buffer_xcg"], self.devices["xcg"]
+        floor = frame["band"][1] + 3.5
+        offset_follower = db.DVector(1.0 - follower.box.left, floor - follower.box.bottom)
+        offset_lna = db.DVector(1.0 + follower.box.width() + CAP_GAP - lna.box.left, floor - lna.box.bottom)
+        for part, offset in ((follower, offset_follower), (lna, offset_lna)):
+            self.cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(offset)))
+        via_y = frame["band"][1] + 1.0
+        top_net, bottom_net = CAPACITORS["buffer_xcg"]
+        capm = follower.capm.moved(offset_follower)
+        self.mim_strap_bottom(follower, offset_follower, capm.left + 0.75 * capm.width(), self.net(bottom_net),
+                              lna_tracks)
+        if self.group is None:
+            self.mim_strap_top(follower, offset_follower, capm.left + 0.25 * capm.width(), top_net, via_y,
+                               lna_tracks)
+        else:
+            self.mim_strap_up(follower, offset_follower, capm.left + 0.25 * capm.width(), top_net, output_tracks)
+        top_net, bottom_net = CAPACITORS["xcg"]
+        capm = lna.capm.moved(offset_lna)
+        lna_box = lna.box.moved(offset_lna)
+        self.mim_strap_bottom(lna, offset_lna, lna_box.right - 0.5, self.net(bottom_net), lna_tracks)
+        self.mim_strap_top(lna, offset_lna, capm.left + 0.25 * capm.width(), top_net, via_y, lna_tracks)
+
+        # Coupling capacitor above the output channel
+        top_net, bottom_net = CAPACITORS["xcout"]
+        cout = self.devices["xcout"]
+        offset_out = db.DVector(1.0 - cout.box.left, frame["cout_floor"] - cout.box.bottom)
         self.cell.insert(db.DCellInstArray(cout.cell.cell_index(), db.DTrans(offset_out)))
-        out_box = cout.box.moved(offset_out)
-        # cg's straps pass cout on its right, top plate on metal4 and bottom plate on metal3
-        lane_top = out_box.right + 0.8
-        cg_right = lane_top + 0.5 + (cg.box.right - cg.top.right) + MIM_STRAP
-        offset_gate = db.DVector(cg_right - cg.box.right, out_box.top + 2.0 - cg.box.bottom)
-        self.cell.insert(db.DCellInstArray(cg.cell.cell_index(), db.DTrans(offset_gate)))
-        gate_box = cg.box.moved(offset_gate)
-        lane_bottom = gate_box.right - 0.2 - MIM_STRAP / 2
-        via_y = cap_floor + 1.0
-        capm_out = cout.capm.moved(offset_out)
-        self.mim_strap_bottom(cout, offset_out, capm_out.left + 0.75 * capm_out.width(), self.net("lna_out"))
-        self.mim_strap_top(cout, offset_out, capm_out.left + 0.25 * capm_out.width(), "mix", via_y)
-        self.mim_strap_bottom(cg, offset_gate, lane_bottom, self.net("rf_in"))
-        self.mim_strap_top(cg, offset_gate, lane_top, "gp", via_y)
+        capm = cout.capm.moved(offset_out)
+        self.crossings = [capm.left + 0.25 * capm.width(), capm.left + 0.75 * capm.width()]
+        self.mim_strap_bottom(cout, offset_out, capm.left + 0.75 * capm.width(), self.net(bottom_net),
+                              output_tracks)
+        self.mim_strap_top(cout, offset_out, capm.left + 0.25 * capm.width(), top_net,
+                           frame["channel_output_top"] + 1.0, output_tracks)
 
-        self.width = max(row_right, gate_box.right) + 1.0
+        self.supply_link(frame)
+        self.width = max(lna_right, output_right, lna_box.right, cout.box.moved(offset_out).right,
+                         SUPPLY_LANE[1]) + 1.0
         return self.width
 
     def tap_x(self, net):
-        found = [x for name, x in self.ups if name == net]
+        found = [x for name, x, _ in self.ups if name == net]
         if len(found) != 1:
             raise SystemExit("slice_array.py: %s has %d straps on %s, expected 1" % (self.cell.name, len(found), net))
         return found[0]
 
-    def local_tracks(self):
-        """Metal2 of the slice's own nets, from its first strap to its last, and every via."""
-        for net, x in self.ups:
-            self.drawing.via(self.cell, "via1", x, self.track_y[net], 0.15)
-        for net, x in self.mims:
-            self.drawing.via(self.cell, "via2", x, self.track_y[net], 0.2)
+    def local_tracks(self, widths, vss_tracks):
+        """Metal2 of the slice's own nets, from its first strap to its last, and every via. A vss
+        strap off the global vss tracks lands on a segment of its own, as wide as that track."""
+        for net, x, y in self.ups:
+            self.drawing.via(self.cell, "via1", x, y, 0.15)
+        for net, x, y in self.mims:
+            self.drawing.via(self.cell, "via2", x, y, 0.2)
         local = {}
-        for net, x in self.ups + self.mims:
-            if net not in GLOBAL and net not in SUPPLIES:
-                local.setdefault(net, []).append(x)
-        for net, xs in local.items():
-            half = self.track_width[net] / 2
-            self.drawing.box(self.cell, "m2", min(xs) - 0.4, self.track_y[net] - half,
-                             max(xs) + 0.4, self.track_y[net] + half)
+        for net, x, y in self.ups + self.mims:
+            if (net not in GLOBAL and net not in SUPPLIES) or (net == "vss" and y not in vss_tracks):
+                local.setdefault((net, y), []).append(x)
+        for (net, y), xs in local.items():
+            half = (widths["mix"] if net == "vss" else widths[net]) / 2
+            self.drawing.box(self.cell, "m2", min(xs) - 0.4, y - half, max(xs) + 0.4, y + half)
 
 
 def group_span(name, taps, feed, pitch):
@@ -441,8 +552,9 @@ def draw_rf_band(drawing, top, track, width, band, risers):
 
 # Budget inputs that the drawing does not hold
 SLICE_LOAD = 15 * 50.0      # input resistance of one slice at 600 MHz, ohm
-SLICE_SUPPLY = 0.50e-3      # DC supply current of one slice at tt, A (operating point of the schematic)
-LO_WIRE = 266e-15           # extracted capacitance of the heaviest LO line (lo2), F
+SLICE_SUPPLY = 0.47e-3      # DC supply current of one slice at tt, A (operating point of the schematic)
+FOLLOWER_SUPPLY = 0.08e-3   # the follower's share of it, A
+LO_WIRE = 244e-15           # extracted capacitance of the heaviest LO line (lo2), F
 LO_GATE = 2e-15             # one mixer switch gate, F
 MIXER_PATH = 666.0 + 150.0  # switch on-resistance at tt and the crossbar's 150 ohm for one slice
 
@@ -490,18 +602,43 @@ def report(geometry):
     drop, mutual, shared = budget.supply([vdd, vss], SLICE_SUPPLY)
     lines.append(("vdd", "metal5 and metal4 %.1f, metal2 1.5, ends and middle" % (high - low), vdd, None))
     lines.append(("vss", "metal3 %.1f, metal2 and metal1 1.5, ends and middle" % (solid + 1.5), vss, None))
+
+    # The output row's rails, fed from the planes through the lane of every column. The follower
+    # current is counted twice, on the planes with the whole slice and again on these rails.
+    link = geometry["link"]
+    cuts = link["cuts"]
+    centres = [(c + 0.5) * pitch for c in columns]
+    vdd_link = (budget.ohm_per_um([("m4", link["lane"])]) * link["vdd"]
+                + budget.via_stack({"via3": cuts["via3"], "via2": cuts["via2_vdd"]}))
+    vss_link = budget.ohm_per_um([("m3", link["lane"])]) * link["vss"] + budget.via_stack({"via2": cuts["via2_vss"]})
+    vdd_output = budget.Line("vdd_out", 0, length, budget.ohm_per_um([("m3", 1.5), ("m2", 1.5)]), link["feeds"],
+                             centres, feed_ohm=vdd_link)
+    vss_output = budget.Line("vss_out", 0, length, budget.ohm_per_um([("m3", 1.5), ("m2", 1.5), ("m1", 1.5)]),
+                             link["feeds"],
+                             centres, feed_ohm=vss_link)
+    drop_output, mutual_output, _ = budget.supply([vdd_output, vss_output], FOLLOWER_SUPPLY)
+    lines.append(("vdd_out", "metal3 and metal2 1.5, fed by a %.2f ohm link a column" % vdd_link,
+                  vdd_output, None))
+    lines.append(("vss_out", "metal3 to metal1 1.5, fed by a %.2f ohm link a column" % vss_link,
+                  vss_output, None))
     rows.append(("supply drop to the farthest slice, vdd and vss", 1e3 * drop, 10.0, "mV"))
+    rows.append(("supply drop to the farthest follower, vdd and vss", 1e3 * (drop + drop_output), 10.0, "mV"))
     for name in ("vdd", "vss"):
         rows.append(("%s path shared by every slice" % name, shared[name], 0.5, "ohm"))
     for name in ("vdd", "vss"):
         rows.append(("%s largest transfer resistance of two slices" % name, mutual[name], 0.5, "ohm"))
+    for name in ("vdd_out", "vss_out"):
+        rows.append(("%s largest transfer resistance of two followers" % name, mutual_output[name], 0.5, "ohm"))
 
     # LO lines, fed from the middle
     delays = {}
     for k in range(4):
         name = "lo%d" % k
-        line = budget.Line(name, 0, length, budget.ohm_per_um([("m2", width[name]), (LO_METAL[k], width[name])]),
-                           [feeds[name]], taps[name])
+        doubled = budget.ohm_per_um([("m2", width[name]), (LO_METAL[k], width[name])])
+        if LO_METAL[k] == "m3":
+            bare = budget.ohm_per_um([("m2", width[name])])
+            doubled = budget.with_gaps(doubled, bare, geometry["lo_gaps"], length)
+        line = budget.Line(name, 0, length, doubled, [feeds[name]], taps[name])
         delay = line.elmore(LO_WIRE, LO_GATE)
         delays[name] = budget.spread(delay)
         lines.append((name, "metal2 and metal%s %.1f, fed from the middle" % (LO_METAL[k][1], width[name]),
@@ -526,7 +663,7 @@ def report(geometry):
     rows.append(("group resistance a slice, max - min over groups (phase %d)" % phase, skews[phase],
                  0.02 * MIXER_PATH, "ohm"))
 
-    for name in ("pd", "vbp"):
+    for name in ("pd", "vbp", "vbq", "vbf"):
         line = budget.Line(name, 0, length, budget.ohm_per_um([("m2", width[name])]), [0.5], taps[name])
         lines.append((name, "metal2 %.1f, fed from the left end" % width[name], line, None))
 
@@ -548,31 +685,82 @@ def report(geometry):
     return not missed
 
 
+def channel(bottom, tracks):
+    """Track centres and widths from the channel's bottom edge. Returns them and the top edge."""
+    y, track_y, track_width = bottom, {}, {}
+    for name, width, space in tracks:
+        track_y[name] = y + width / 2
+        track_width[name] = width
+        y += width + space
+    return track_y, track_width, y
+
+
+def draw_output_rails(drawing, top, rails, length, pitch):
+    """The output row's rails: vss on metal1 to metal3, vdd on metal2 and metal3. The rails' own
+    via2 stay out of each column's supply lane, which has cuts of its own."""
+    vss, vdd = rails["vss"], rails["vdd"]
+    for layer in ("m1", "m2", "m3"):
+        drawing.box(top, layer, 0, vss[0], length, vss[1])
+    for layer in ("m2", "m3"):
+        drawing.box(top, layer, 0, vdd[0], length, vdd[1])
+
+    def clear(x):
+        lane = x % pitch
+        return not SUPPLY_LANE[0] - 0.5 < lane < SUPPLY_LANE[1] + 0.5
+
+    x = 0.4
+    while x + 0.8 < length:
+        drawing.via(top, "via1", x, sum(vss) / 2, 0.15)
+        if clear(x + 0.4):
+            drawing.via(top, "via2", x + 0.4, sum(vss) / 2, 0.2)
+            drawing.via(top, "via2", x + 0.4, sum(vdd) / 2, 0.2)
+        x += 0.8
+
+
+def frame_of(devices):
+    """Heights of every row, rail, channel and band of a slice, bottom up."""
+    frame = {}
+
+    def tallest(row):
+        return max(devices[d].box.height() for _, d, _ in ROWS[row]["pfets"] + ROWS[row]["nfets"])
+
+    frame["rails_lna"] = {"vss": (0.0, 1.5), "vdd": (2.0, 3.5)}
+    frame["row_lna"] = 4.5 + tallest("lna")
+    frame["plane_top"] = frame["row_lna"] + 0.5
+    frame["tracks_lna"], widths_lna, top = channel(frame["row_lna"] + 1.5, CHANNELS["lna"])
+    frame["band"] = (top + 1.0, top + 1.0 + RF_BAND)
+    caps_top = frame["band"][1] + 3.5 + max(devices[d].box.height() for d in ("xcg", "buffer_xcg"))
+    rail = caps_top + 2.0
+    frame["rails_output"] = {"vss": (rail, rail + 1.5), "vdd": (rail + 2.0, rail + 3.5)}
+    frame["row_output"] = rail + 4.5 + tallest("output")
+    frame["tracks_output"], widths_output, frame["channel_output_top"] = channel(frame["row_output"] + 1.5,
+                                                                                CHANNELS["output"])
+    frame["cout_floor"] = frame["channel_output_top"] + 3.5
+    frame["tracks_mixer"], widths_mixer, _ = channel(frame["cout_floor"] + devices["xcout"].box.height() + 2.0,
+                                                     CHANNELS["mixer"])
+    widths_output.update(widths_mixer)
+    frame["widths"] = dict(widths_lna, **widths_output)
+    return frame
+
+
 def main():
     generate_devices()
     drawing = Drawing()
     devices = {name: Device(drawing, name) for name in DEVICES}
 
-    # Rows, bottom up: vss rail (metal1), vdd rail (metal2), transistors, channel, capacitors
-    rails = {"vss": (0.0, 1.5), "vdd": (2.0, 3.5)}
-    row_height = max(devices[d].box.height() for _, d, _ in PFETS + NFETS)
-    row_top = 4.5 + row_height
-    y = row_top + 1.5
-    track_y, track_width = {}, {}
-    for name, width, space in TRACKS:
-        track_y[name] = y + width / 2
-        track_width[name] = width
-        y += width + space
-    channel_top = y
+    # Bottom up: main rails, LNA row and channel, rf_in band, small capacitors, the output row's
+    # rails, output row and channel, coupling capacitor, LO and group channel
+    frame = frame_of(devices)
+    lna_tracks, widths = frame["tracks_lna"], frame["widths"]
+    output_tracks = dict(frame["tracks_output"], **frame["tracks_mixer"])
 
     # One slice cell for each group, as the outputs differ only in their tracks
     slices = {}
     for group in (None, 1, 2, 4, 8):
         name = "slice_dummy" if group is None else "slice_g%d" % group
         part = Slice(drawing, devices, name, group)
-        part.draw(rails, row_top, track_y, channel_top + 1.0 + RF_BAND)
-        part.track_width = track_width
-        part.local_tracks()
+        part.draw(frame)
+        part.local_tracks(widths, (frame["tracks_lna"]["vss"], frame["tracks_mixer"]["vss"]))
         slices[group] = part
 
     pitch = max(part.width for part in slices.values())
@@ -587,33 +775,52 @@ def main():
     # Taps of every net on its track, in array coordinates
     taps = {}
     for position in columns:
-        for net, x in slices[order[position]].ups:
+        for net, x, _ in slices[order[position]].ups:
             taps.setdefault(net, []).append(position * pitch + x)
 
-    # Channel tracks: LO lines, pd and vbp over the whole array, group outputs over their taps.
-    # Every middle-fed line has its pin at the middle slice's tap of the same phase.
+    # Channel tracks: LO lines, bias lines and shields over the whole array, group outputs over
+    # their taps. Every middle-fed line has its pin at the middle slice's tap of the same phase.
     feeds = {}
     for name in ["lo%d" % k for k in range(4)] + sorted(GROUP_LINES):
         feeds[name] = middle * pitch + slices[order[middle]].tap_x(
             name if name.startswith("lo") else "grp%d_%s" % (order[middle], name[-1]))
     drawn = {}
-    for name, width, _ in TRACKS:
-        if name in GROUP_LINES:
-            start, end = group_span(name, taps[name], feeds[name], pitch)
-        elif name in GLOBAL:
-            start, end = 0.0, length
-        else:
-            continue
-        y = track_y[name]
-        drawing.box(top, "m2", start, y - width / 2, end, y + width / 2)
-        drawn[name] = (start, end)
+    for row in ("lna", "output", "mixer"):
+        for name, width, _ in CHANNELS[row]:
+            if name in GROUP_LINES:
+                start, end = group_span(name, taps[name], feeds[name], pitch)
+            elif name in GLOBAL:
+                start, end = (BIAS_LINKS[name][0], length) if name in BIAS_LINKS else (0.0, length)
+            else:
+                continue
+            y = frame["tracks_" + row][name]
+            drawing.box(top, "m2", start, y - width / 2, end, y + width / 2)
+            drawn.setdefault(name, (start, end))
+
+    # pd joins its two tracks on metal1 left of the array, where nothing else runs
+    for name, (left, right) in BIAS_LINKS.items():
+        low, high = lna_tracks[name], output_tracks[name]
+        drawing.box(top, "m1", left, low - 0.3, right, high + 0.3)
+        for y in (low, high):
+            drawing.via(top, "via1", (left + right) / 2, y, 0.15)
+
     # Each LO line is doubled on upper metal, stitched at every column edge. Neighbouring lines
     # alternate between metal3 and metal4 and sit 2 um apart, which holds their coupling to what
-    # metal2 alone had at 1 um.
+    # metal2 alone had at 1 um. The metal3 strips are cut where the coupling capacitor's straps
+    # come down through them.
     for k in range(4):
         name = "lo%d" % k
-        y, half = track_y[name], track_width[name] / 2
-        drawing.box(top, LO_METAL[k], 0, y - half, length, y + half)
+        y, half = output_tracks[name], widths[name] / 2
+        if LO_METAL[k] == "m3":
+            edges = [0.0]
+            for position in range(len(order)):
+                for x in slices[order[position]].crossings:
+                    edges += [position * pitch + x - LO_GAP / 2, position * pitch + x + LO_GAP / 2]
+            edges.append(length)
+            for left, right in zip(edges[0::2], edges[1::2]):
+                drawing.box(top, "m3", left, y - half, right, y + half)
+        else:
+            drawing.box(top, "m4", 0, y - half, length, y + half)
         for position in range(len(order)):
             x = position * pitch
             for dx in (0.3, 0.7):
@@ -623,26 +830,28 @@ def main():
                 for dx in (1.1, 1.5):
                     drawing.via(top, "via3", x + dx, y, 0.2)
 
-    # Supplies: vss on metal1 and metal2 under a metal3 plane, vdd on metal2 under metal4 and metal5
-    supply = draw_supplies(drawing, top, rails, row_top, length)
+    # Supplies: vss on metal1 and metal2 under a metal3 plane, vdd on metal2 under metal4 and
+    # metal5, and the output row's rails fed from the planes in every column
+    supply = draw_supplies(drawing, top, frame["rails_lna"], frame["row_lna"], length)
+    draw_output_rails(drawing, top, frame["rails_output"], length, pitch)
 
     # rf_in: a metal5 band over the slices, one riser from the rf_in track in every slice
-    band_bottom = channel_top + 1.0
-    band = (band_bottom, band_bottom + RF_BAND)
+    band = frame["band"]
     risers = [position * pitch + sum(RF_RISER) / 2 for position in columns]
-    riser_cuts = draw_rf_band(drawing, top, track_y["rf_in"], track_width["rf_in"], band, risers)
+    riser_cuts = draw_rf_band(drawing, top, lna_tracks["rf_in"], widths["rf_in"], band, risers)
 
     # Port labels where each line is fed
     feeds["rf_in"] = risers[len(risers) // 2]
     drawing.label(top, "m5_label", "rf_in", feeds["rf_in"], sum(band) / 2)
     for k in range(4):
         name = "lo%d" % k
-        drawing.label(top, LO_METAL[k] + "_label", name, feeds[name], track_y[name])
+        drawing.label(top, LO_METAL[k] + "_label", name, feeds[name], output_tracks[name])
     for name in sorted(GROUP_LINES):
-        drawing.label(top, "m2_label", name, feeds[name], track_y[name])
-    for name in ("pd", "vbp"):
+        drawing.label(top, "m2_label", name, feeds[name], output_tracks[name])
+    for name, y in (("pd", lna_tracks["pd"]), ("vbp", lna_tracks["vbp"]), ("vbq", output_tracks["vbq"]),
+                    ("vbf", output_tracks["vbf"])):
         feeds[name] = 0.5
-        drawing.label(top, "m2_label", name, 0.5, track_y[name])
+        drawing.label(top, "m2_label", name, 0.5, y)
     # The supplies have a pin in the middle as well as at both ends, because the middle slices
     # sit farthest from the ends and lose gain to their supply drop first.
     supply_pins = [0.5, length / 2, length - 0.5]
@@ -650,9 +859,14 @@ def main():
         drawing.label(top, "m5_label", "vdd", x, supply["vdd_label_y"])
         drawing.label(top, "m3_label", "vss", x, supply["vss_label_y"])
 
+    rails = frame["rails_output"]
+    link = dict(cuts=slices[None].link_cuts, lane=SUPPLY_LANE[1] - SUPPLY_LANE[0],
+                vss=sum(rails["vss"]) / 2 - supply["plane"][1], vdd=sum(rails["vdd"]) / 2 - supply["plane"][1],
+                feeds=[position * pitch + sum(SUPPLY_LANE) / 2 for position in range(len(order))])
     geometry = dict(length=length, pitch=pitch, columns=columns, order=order, taps=taps, drawn=drawn,
-                    feeds=feeds, risers=risers, riser_cuts=riser_cuts, rise=band[1] - track_y["rf_in"],
-                    track_width=track_width, supply=supply, supply_pins=supply_pins)
+                    feeds=feeds, risers=risers, riser_cuts=riser_cuts, rise=band[1] - lna_tracks["rf_in"],
+                    track_width=widths, supply=supply, supply_pins=supply_pins, link=link,
+                    lo_gaps=LO_GAP * sum(len(slices[group].crossings) for group in order))
     # A drawing that misses a budget is not written, so that make does not take it for built
     if not report(geometry):
         if os.path.exists(OUTPUT):

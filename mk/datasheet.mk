@@ -1,7 +1,7 @@
 # Datasheet curves: the LO sweep and the linearity runs are long, so their results are committed,
 # and the plots are made from the records
 
-.PHONY: lo-sweep linearity power-sweep datasheet-plots
+.PHONY: lo-sweep linearity power-sweep product datasheet-plots
 
 lo-sweep: all
 	python3 tools/lo_sweep.py
@@ -11,6 +11,9 @@ linearity: all
 
 power-sweep: all
 	python3 tools/power_sweep.py
+
+product: all
+	python3 tools/product_sweep.py
 
 datasheet-plots:
 	python3 tools/datasheet_plots.py

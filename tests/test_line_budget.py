@@ -25,6 +25,20 @@ class Strips(unittest.TestCase):
     def test_via_cuts_in_parallel(self):
         self.assertAlmostEqual(budget.via_stack({"via2": 4, "via4": 2}), 3.41 / 4 + 0.38 / 2)
 
+    def test_cut_upper_strip(self):
+        # 10 um of 100 at the bare strip's 0.1 ohm per um, the rest at 0.02
+        self.assertAlmostEqual(budget.with_gaps(0.02, 0.1, 10.0, 100.0), (0.02 * 90 + 0.1 * 10) / 100)
+        self.assertAlmostEqual(budget.with_gaps(0.02, 0.1, 0.0, 100.0), 0.02)
+        self.assertAlmostEqual(budget.with_gaps(0.02, 0.1, 100.0, 100.0), 0.1)
+        # Swapping the two resistances gives a different answer
+        self.assertAlmostEqual(budget.with_gaps(0.1, 0.02, 10.0, 100.0), (0.1 * 90 + 0.02 * 10) / 100)
+
+    def test_garbled_gaps_fail(self):
+        for args in ((0.02, 0.1, 101.0, 100.0), (0.02, 0.1, -1.0, 100.0), (0.02, 0.1, None, 100.0),
+                     (0.0, 0.1, 1.0, 100.0), (0.02, 0.1, 1.0, 0.0), (0.02, "bare", 1.0, 100.0)):
+            with self.assertRaises(ValueError, msg=repr(args)):
+                budget.with_gaps(*args)
+
     def test_garbled_strips_fail(self):
         for strips in ([], [("m7", 1.0)], [("m2", 0.0)], [("m2", -1.0)], [("m2", "wide")], [("m2", float("nan"))]):
             with self.assertRaises(ValueError):
@@ -120,6 +134,22 @@ class Supply(unittest.TestCase):
                                budget.supply([lopsided, vdd], 1e-3)[0])
         self.assertAlmostEqual(budget.supply([vdd, lopsided], 1e-3)[0], 1e-3 * (0.3 * (10 * 2 + 80) + 0.1 * 10 * 2))
 
+    def test_rail_fed_through_links(self):
+        # Feeds at both ends behind 2 ohm each, one tap in the middle: the two halves in parallel
+        line = budget.Line("vdd_out", 0, 100, 0.01, [0.0, 100.0], [50.0], feed_ohm=2.0)
+        self.assertAlmostEqual(line.sinking(1e-3)[0], -1e-3 * (2.0 + 0.5) / 2)
+
+    def test_transfer_through_links_in_both_orders(self):
+        # Each tap on its own link of 2 ohm, 3 ohm of rail between: Z12 = R R / (2 R + Rl)
+        line = budget.Line("vss_out", 0, 100, 0.03, [0.0, 100.0], [0.0, 100.0], feed_ohm=2.0)
+        impedance = line.transfer()
+        self.assertAlmostEqual(impedance[0, 1], 2.0 * 2.0 / (2 * 2.0 + 3.0))
+        self.assertAlmostEqual(impedance[0, 0], 2.0 * (2.0 + 3.0) / (2 * 2.0 + 3.0))
+        near = budget.Line("vss_out", 0, 100, 0.03, [0.0], [10.0, 90.0], feed_ohm=2.0).sinking(1e-3)
+        far = budget.Line("vss_out", 0, 100, 0.03, [100.0], [10.0, 90.0], feed_ohm=2.0).sinking(1e-3)
+        self.assertAlmostEqual(near[0], far[1])
+        self.assertAlmostEqual(near[1], -1e-3 * (2 * 2.0 + 0.03 * (10 * 2 + 80)))
+
     def test_mismatched_taps_fail(self):
         a = budget.Line("vdd", 0, 100, 0.1, [0.0], [10.0, 90.0])
         b = budget.Line("vss", 0, 100, 0.1, [0.0], [10.0])
@@ -177,6 +207,8 @@ class Inputs(unittest.TestCase):
             dict(start=0, end=10, r_per_um=0.0, feeds=[0.0], taps=[5.0]),
             dict(start=0, end=10, r_per_um="low", feeds=[0.0], taps=[5.0]),
             dict(start=0, end=10, r_per_um=0.1, feeds=[0.0], taps=[5.0], branch_ohm=-1.0),
+            dict(start=0, end=10, r_per_um=0.1, feeds=[0.0], taps=[5.0], feed_ohm=-1.0),
+            dict(start=0, end=10, r_per_um=0.1, feeds=[0.0], taps=[5.0], feed_ohm="none"),
         ]
         for case in cases:
             with self.assertRaises(ValueError, msg=repr(case)):

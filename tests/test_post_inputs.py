@@ -19,6 +19,7 @@ INPUTS = {
     "post_element.py": ("element.params", "", ["element.dat"], "time"),
     "post_lo_align.py": ("lo_align.params", "", ["lo_align.dat"], "time"),
     "post_lo_sweep.py": ("lo_sweep.params", "", ["lo_sweep.dat"], "time"),
+    "post_mixer_product.py": ("mixer_product.params", "", ["mixer_product.dat"], "time"),
     "post_noise.py": ("noise.params", "", ["noise.dat"], "frequency"),
     "post_phase.py": ("phase.params", "", ["phase.dat"], "time"),
     "post_power.py": ("power.params", "", ["power.dat"], "time"),
