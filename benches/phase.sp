@@ -29,6 +29,7 @@ vmatch tone2 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fmatch})
 * window position to the next. At 3e-4 the residue is near the first cut's, for 1.6 times the
 * run time.
 .option reltol=3e-4
+
 .include $ROOT/benches/element_control.inc
 
 .csparam flo = {flo}

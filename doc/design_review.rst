@@ -346,3 +346,53 @@ The landed element (every block built, the slice array drawn, the model, the seq
      - low
      - The start-up and stability benches are run at ss, 1.62 V, 85 C with a scratch corner whenever the bias or the slice changes, and their figures are recorded beside the sign-off corners'. With the held gate line they read 130.6 ns and 1.060, and bias_startup 233.1 ns (signoff sim, scratch runs).
      - the design note on the gate line rest level; the sign-off corners stay three
+
+Review of the buffered slice
+----------------------------
+
+The buffered slice (a flipped voltage follower between each LNA and its coupling cap, with its current line vbq and its shared replica line vbf in lna_bias) was reviewed as built on the schematic, before it was drawn, by one fresh reviewer who had the specification, the plan, the circuit files, the design note on the slice isolation buffer and the rows above, and who worked with scratch runs of its own at tt, ss_cold, ff_hot and two scratch corners (ss, 1.62 V, 85 C and ff, 1.98 V, -20 C), with drawn capacitance estimated as added capacitors. The rows keep the reviewer's numbering. E5 was found while the slice was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The two-tone product at the mixer node misses the 0.05% aim at every corner: 0.055, 0.090 and 0.072% at tt, ss_cold and ff_hot, 0.100% at ss, 1.62 V, 85 C. At ss the follower makes it, its sink current swinging from 17.6 to 96.6 uA around 51.6 uA. Doubling the follower and replica current brings ss_cold to 0.060%, at about 2.4 mW more power.
+     - high
+     - Not fixed. The power row leaves about 0.4 mW, and the LNA alone reads 0.040% at ss_cold. The miss and the attempts are recorded in the design note on the slice isolation buffer; the phase rows, which the product was to protect, are judged directly.
+     - make product (doc/data/mixer_product.csv): every corner and the ten mismatch samples at tt
+   * - G2
+     - xcs (4.2/1) leaves saturation at ss, 1.62 V, 85 C: 10 mV short of its saturation voltage at nominal devices and 102 mV over mismatch, and the loop gain at 600 MHz falls from 10.4 to 8.0.
+     - medium
+     - xcs, xp4 and xrp widened at the same length (6.7/1, 11.1/1 and 13.4/1), which lowers their overdrive: xcs keeps 129 mV above its saturation voltage at ss, 1.62 V, 85 C at nominal devices (signoff sim, scratch run).
+     - operating point at the scratch corner, recorded in the design note
+   * - G3
+     - The follower loop margin on the schematic falls from 60.3 to 42.9 degrees at ss_cold with 35 fF more on buf and the mixer open, and a compensating cap on fold raises the product.
+     - medium
+     - No compensation cap. The drawn slice keeps mix and buf straps 2 to 3 um long, away from the LO lines, and the margin is read on the extracted array: 52.8, 54.8 and 58.3 degrees at ss_cold, tt and ff_hot with the mixer open (signoff sim, scratch runs).
+     - the follower_loop row (at least 45 degrees, every corner, extracted)
+   * - G4
+     - The follower gates are kicked to -1.11 V at release and pull the shared vbf line below 0 V, which the replica recovers at about 12 mV/ns. With 35 fF more on gate and buf, start-up at ss_cold reads 114 to 159.7 ns over ten mismatch samples against the 150 ns row.
+     - medium
+     - The gate coupling cap is 0.25 pF and vbf has no bypass cap, so the line carries 3.75 pF in all; a gate clamp to the LNA output in place of vss (attempt B4) did not lift the kick. The extracted array reads 139.6 ns at ss_cold at nominal devices.
+     - the startup row at every corner; the ten mismatch samples at ss_cold on the extracted array are a scratch run in the design note
+   * - G5
+     - vbf and vbq carry the mixers' kick-back from slice to slice: 1 A at 610 MHz into one mixer node reads 0.403 ohm at another, and 0.360 or 0.332 ohm with vbf or vbq held at AC ground, against 0.150 ohm at rf_in.
+     - low
+     - Not changed. Bypass caps on both lines (attempt B2) held the gates' start-up to 152 to 178 ns at ss_cold, and the phase bench at the default reltol could not tell the variants apart (E5).
+     - the phase bench's agreement rows at every corner, extracted
+   * - G6
+     - The stability bench's probed slice kept the first cut's 2 kohm xrbias.
+     - low
+     - The probed slice takes the follower and the 20 kohm xrbias, as built. mu read 1.065, 1.054 and 1.083 either way.
+     - stability row
+   * - E5
+     - With the followers, the phase bench read the agreement at tt anywhere from -0.98 to +1.63 degrees as xrbias, xrg or the bypass caps changed, and one record read 0.11, 1.36, 0.69 and 0.91 degree with every window moved by -30, -20, -10 and 0 ns. A 0.48 us run at code 0x00 keeps 0.05 to 0.12 mV of residue on a 43 mV tone in a 60 ns window after the tone, image, DC and a ramp are fitted, against 0.016 mV in the first cut's records. It is the time step's truncation error at the default reltol of 1e-3: at 3e-4 it is 0.016 to 0.019 mV, at 1e-4 0.015 mV, while a tighter Newton tolerance alone changes nothing.
+     - high
+     - The phase bench runs at reltol 3e-4, for about 1.6 times its run time. The other benches keep the default, since their rows hold margins far above 0.2% of the tone.
+     - benches/phase.sp; the window-position spread of the CI records, recorded in the design note

@@ -23,9 +23,10 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 ```
  rf_in (joined LNA inputs, DC near 0.8 V; the pad's DC block is outside)
    |    +------------------------- slice_array --------------------------+
-   +----+-> slice x15: lna (Rf) -> 2 pF -> mixer (lo0..lo3) -> grpW_p    |
-   |    +------------------------------+----------------------------------+
- lna_bias (constant gm, vbp bypassed) --vbp--> pfet gates   | 4 groups x 4 phases
+   +----+-> slice x15: lna (Rf) -> follower -> 2 pF -> mixer (lo0..lo3) -> grpW_p |
+   |    +----------------------------------+--------------------------------------+
+ lna_bias (constant gm) --vbp--> LNA pfets, --vbq--> follower currents,  | 4 groups
+          replica of two followers --vbf--> follower gates               | x 4 phases
                                               v
  sel0..sel15 ----------------------> crossbar x4 (switches 5, 10, 20, 40 um)
                                               |
@@ -103,6 +104,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make lo-sweep` | Conversion gain, S11 and the LO phases' non-overlap at LO 400 to 800 MHz on the extracted array at tt, ss_cold and ff_hot, recorded with any failure in doc/data/lo_sweep_CORNER.csv (about 25 minutes on 4 cores) |
 | `make linearity` | Single-tone compression and two-tone intercept at tt on the extracted array, recorded in doc/data/linearity_tt.csv (about 10 minutes on 5 cores) |
 | `make power-sweep` | Element power at LO 400 and 800 MHz at every corner, recorded in doc/data/power.csv (about 15 minutes on 2 cores) |
+| `make product` | Third-order product of two tones at the mixer nodes at every corner and over the ten mismatch samples at tt, recorded in doc/data/mixer_product.csv |
 | `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, the CPU time of each simulation (tools/bench_times.py) and the pending list |
@@ -113,13 +115,13 @@ The test command is `make test`.
 
 | Folder | Content |
 |---|---|
-| circuits/ | One SPICE subcircuit a block: lna, lna_bias, mixer, slice, slice_array, crossbar, bb_bank, clock_gen, lo_sync, element |
+| circuits/ | One SPICE subcircuit a block: lna, lna_buffer (the follower), lna_bias, mixer, slice, slice_array, crossbar, bb_bank, clock_gen, lo_sync, element |
 | layout/ | The slice array's layout script, its line-resistance budget and the script of its plot |
 | rtl/ | piquad_ctrl, the chip's wake-up sequencer with the four elements' code registers, and in rtl/model/ the real-number model of one element and of four |
 | flow/ | The sequencer's OpenROAD flow: script, design settings, constraints and report reader |
 | benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, the model and sequencer benches, their post scripts and the measurement library |
 | signoff/ | The configurations, the locked limits and the pending list |
-| sweeps/ | The configurations of the LO and linearity sweeps, which sign-off does not run |
+| sweeps/ | The configurations of the LO, linearity and mixer-node product sweeps, which sign-off does not run |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
 | tools/ | Set-up, the LO, linearity and power sweeps, the CPU-time table of a sign-off run, and the datasheet's records and plots |
 | doc/ | Datasheet, design review, design notes, records (doc/data) and plots |
