@@ -129,7 +129,7 @@ The first cut of the whole element was read and run at tt in short diagnostic tr
    * - R14
      - At tt, in band, on the port reference, code 0x80 (abs C = 1) and code 0x00 (abs C = 15) differ by 1.06 dB and -3.4 degrees in V/C. The response goes as C (1 + beta abs(C)^2), which the thirteen-segment superposition turns into 5.66 degrees RMS and a 1.77 degree gate miss in the in-band phase bench at tt.
      - high
-     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. A later attempt with less LNA gain and a degenerated, self-biased buffer answers both on the schematic (0.115% of product and 93 ns of start-up at ss_cold, steps of 0.033 dB and 0.23 degree or less) but has not been reviewed or run on the phase bench. The phase rows and the project's agreement rows stand in signoff/pending. Attempt 14v, a flipped voltage follower, takes the phase bench without the gate to 0.84 to 1.72 degrees RMS on the schematic, and its review (F1 to F6 below) found its follower out of headroom at ff_hot. Attempt 15d biases the follower from a replica and reads 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot, 0.80 to 0.83 degrees RMS without it, which misses by less than the bench's own window-position spread (E3). On the extracted array of the built slice the gate reads 1.33, 1.13 and 1.30 degrees.
+     - Not fixed yet. An isolation buffer in each slice takes the step to 0.067 dB and 0.13 degree or less at every corner, but its review below found that it makes third-order products that spoil the gate and that its output starts up too slowly, so it is not built. A later attempt with less LNA gain and a degenerated, self-biased buffer answers both on the schematic (0.115% of product and 93 ns of start-up at ss_cold, steps of 0.033 dB and 0.23 degree or less) but has not been reviewed or run on the phase bench. The phase rows and the project's agreement rows stand in signoff/pending. Attempt 14v, a flipped voltage follower, takes the phase bench without the gate to 0.84 to 1.72 degrees RMS on the schematic, and its review (F1 to F6 below) found its follower out of headroom at ff_hot. Attempt 15d biases the follower from a replica and reads 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot, 0.80 to 0.83 degrees RMS without it, which misses by less than the bench's own window-position spread (E3). On the extracted array of the built slice the gate reads 1.33, 1.13 and 1.30 degrees. The follower is now built (review of the buffered slice, G1 to G6): on its extracted array the gate reads 0.465, 0.188 and 0.435 degree and 0.054, 0.033 and 0.064 dB at tt, ss_cold and ff_hot (CI run of 474f42d), met at ss_cold only.
      - phase bench (superposition_phase and superposition_gain at every corner); the attempts are in the design notes on the phase superposition gate and on the slice isolation buffer
    * - R15
      - The phase tone 50 MHz from the LO sat at 2.4 times the 21 MHz pole, where the curvature of R14 reads 0.13 dB against 1.06 dB at 10 MHz.
@@ -305,7 +305,7 @@ These came up while the slice array was drawn and the model bench built, each wi
 Review of the built element
 ---------------------------
 
-The landed element (every block built, the slice array drawn, the model, the sequencer flow and the datasheet) was reviewed by one fresh reviewer by reading, against the specification and the plan, and its findings were checked by scratch runs at tt where a run was cheap. The rows below keep the reviewer's numbering. R26 and R28 concern the buffered slice, which is not built yet, so they stand open until it is.
+The landed element (every block built, the slice array drawn, the model, the sequencer flow and the datasheet) was reviewed by one fresh reviewer by reading, against the specification and the plan, and its findings were checked by scratch runs at tt where a run was cheap. The rows below keep the reviewer's numbering. R26 and R28 concern the buffered slice and were closed when it was built.
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +329,8 @@ The landed element (every block built, the slice array drawn, the model, the seq
    * - R26
      - Extraction added 1.06 mW to the first cut (mostly the LO lines), attempt 15d of the design note on the slice isolation buffer reads 18.16 mW on the schematic, and its nine more devices a slice in one device row would take the pitch from 47.6 um to about 80 um and the LO lines with it, about 20.6 mW by hand against the 20 mW row.
      - high (estimate)
-     - Open. The buffered slice is to get one bypassed replica for its fifteen follower gates, a second device row to hold the pitch, and clock drivers sized to the drawn LO load.
-     - Open: the power bench and its breakdown by block on the extracted buffered array
+     - The built slice has one shared replica for its fifteen follower gates (in lna_bias, unbypassed, see G4), its follower in a second device row, so the pitch holds at 47.60 um, and 0.8 of the first cut's LNA devices. The clock drivers were not resized. The extracted array reads 19.56 mW at tt, LO 800 MHz: slice_array 12.61, clock_gen 5.78, lna_bias 0.87 and a quarter of lo_sync 0.31 mW (power_breakdown, scratch run), so 0.44 mW of margin.
+     - the power row on the extracted buffered array; the breakdown in the datasheet
    * - R27
      - lna_bias clamped vbp to vss in power-down, so at release every pfet on vbp started at V_SG = vdd, by hand 1.5 to 2 mA a slice for 10 to 20 ns in the four elements at once, and vbp came within 10 mV of its final value only 165 ns after release at ss_cold.
      - medium
@@ -339,8 +339,8 @@ The landed element (every block built, the slice array drawn, the model, the seq
    * - R28
      - The follower loop of attempt 14v, broken at the sink gate, has 61 to 87 degrees of phase margin with the mixer on, but 43.4 degrees at ss_cold with the mixer open and 35 fF on gate and output (36.5 degrees with 100 fF), and the mixer is open on every wake until lo_run. The drawn slice puts the 2 pF coupling cap's bottom plate on the node that would become the follower output.
      - medium
-     - Open. Compensation on the follower's drain node, and the coupling cap's plates placed for the margin when the buffered slice is drawn.
-     - Open: a row of the project's own on the follower's phase margin (at least 45 degrees), mixer open and clocked, every corner, on the extracted buffered slice
+     - No compensation cap (G3). mix and buf are drawn with 2 to 3 um straps, away from the LO lines; the coupling cap's bottom plate is on buf, since with the mixer open the capacitances of mix and buf add in the loop either way. The extracted array reads 52.9, 51.0 and 56.1 degrees at tt, ss_cold and ff_hot with the mixer open, and 83.0, 81.6 and 86.0 degrees with one phase on.
+     - the follower_loop row (at least 45 degrees, every corner, extracted)
    * - R29
      - The corners are tt, ss_cold and ff_hot. The start-up bench at ss, 1.62 V and 85 C (a scratch corner) read 137.5 ns against 124 ns at ss_cold and the 150 ns row, and the stability bench 1.060 against 1.062.
      - low

@@ -13,8 +13,8 @@ make test       # measurement unit tests, sequencer bench and reset test, model 
 
 | Pending row | Why |
 |---|---|
-| phase_error, phase_error_sigma, phase_error_samples | not printed while the direct code disagrees with superposition |
-| superposition_phase, superposition_gain | the slices couple through their shared input, so the response is not linear in the code (design review R14) |
+| superposition_phase, superposition_gain | the direct code agrees with superposition at ss_cold but misses by 0.17 and 0.14 degree at tt and ff_hot; the followers took the curvature of the shared input (design review R14) from about 1 degree to under 0.5 |
+| phase_error, phase_error_sigma, phase_error_samples | not printed at tt and ff_hot while the agreement misses there (met at ss_cold: 0.69 degree RMS) |
 
 Every other row of the specification is met at every corner where it applies (Results below).
 
@@ -38,57 +38,59 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 06503f9), which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 474f42d), which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.032 deg | 0.388 deg | 0.035 deg | 4.61 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 10.08 dB | 10.20 dB | 8.57 dB | 2.57 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -15.7 dB | -15.1 dB | -16.7 dB | 5.1 dB | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | pending | pending |  | phase |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.031 deg | 0.094 deg | 0.017 deg | 4.91 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.47 dB | 13.02 dB | 10.43 dB | 4.43 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -16.7 dB | -18.4 dB | -17.4 dB | 6.7 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | 0.69 deg | pending |  | phase |
 | phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | |  |  | phase |
 | phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | |  |  | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 0.996 deg | 0.360 deg | 1.129 deg | missed | phase |
-| superposition_gain (project's own) | within 0.05 dB | -0.061 dB | -0.028 dB | -0.063 dB | missed at tt and ff_hot | phase |
-| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.27 dB | |  | 1.73 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 178.7 ns | 187.4 ns | 174.9 ns | 112.6 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.95 mW | |  | 1.05 mW | power |
-| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.524 uA | 1.48 uA | powerdown |
-| stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.075 | 1.062 | 1.098 | 0.062 | stability |
-| startup: LNA bias within 10 mV of pd release | at most 150 ns | 95.0 ns | 129.9 ns | 73.4 ns | 20.1 ns | startup |
-| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 147.9 ns | 228.6 ns | 96.9 ns | 771 ns | bias_startup |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 0.465 deg | 0.188 deg | 0.435 deg | missed at tt and ff_hot | phase |
+| superposition_gain (project's own) | within 0.05 dB | 0.054 dB | 0.033 dB | 0.064 dB | missed at tt and ff_hot | phase |
+| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.84 dB | |  | 1.16 dB | noise |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 176.6 ns | 184.2 ns | 173.6 ns | 115.8 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 19.56 mW | |  | 0.44 mW | power |
+| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.528 uA | 1.47 uA | powerdown |
+| stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.065 | 1.054 | 1.083 | 0.054 | stability |
+| follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 52.9 deg | 51.0 deg | 56.1 deg | 6.0 deg | follower_loop |
+| startup: rf_in, LNA output, follower output and gate within 10 mV of pd release | at most 150 ns | 101.6 ns | 145.2 ns | 76.4 ns | 4.8 ns | startup |
+| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.8 ns | 220.9 ns | 93.5 ns | 779 ns | bias_startup |
 | lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps |  | 0.0126 ps | 0.00004 ps | 9.99 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.216 dB | 0.032 dB | -0.145 dB | 0.78 dB | model |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.311 dB | 0.101 dB | -0.367 dB | 0.63 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
-| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -21.9 dB | -21.3 dB | -20.1 dB | 10.1 dB | array (slice_array) |
+| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -16.5 dB | -18.1 dB | -17.2 dB | 6.5 dB | array (slice_array) |
 | logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
 | logic_reset: unknown outputs in the reset test | 0 | 0 | |  |  | sequencer |
 | setup_slack: worst over the slow and fast corners, routed | at least 0 ns | 0.446 ns | |  | 0.446 ns | flow |
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. It does not yet: the slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C (design review R14). Read without the gate, the records give 3.27, 1.75 and 3.41 degrees RMS over the outer ring at tt, ss_cold and ff_hot, and the ten mismatch samples 3.20 to 3.32 degrees, which is the curvature seen through superposition. The ten samples' agreement figures read 0.962 to 1.008 degrees and -0.067 to -0.059 dB. The bench steps its code every 80 ns, which holds 48 LO periods, 47 periods of the 587.5 MHz phase tone and 48 of the 600 MHz match tone, so every 20 ns window sees every tone and product at the same phase. With every window moved by half a baseband period the agreement at tt moves by under 0.001 degree and 0.001 dB (design review R25 and E3), where the former 82 ns segments carried about 0.17 degree and 0.03 dB of window-position spread. The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough, which moves the worst code by about 0.4 dB in a scratch run at tt (design review E1). The attempts on the curvature are in the design note on the slice isolation buffer. The latest, a flipped voltage follower between each LNA and its coupling cap with its gate biased from a replica (attempt 15d), read 0.366, 0.196 and 0.060 degree and 0.045, 0.076 and 0.064 dB on the gate at tt, ss_cold and ff_hot and 0.80 to 0.83 degrees RMS without it, on the schematic with estimated wire loads in scratch runs of the former bench. It is not built, since it has no drawn slice and several of its benches and its own review are still to come.
+The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The slices share rf_in, and a passive mixer has no reverse isolation, so the first cut's response went as C (1 + beta |C|^2) in the code vector C (design review R14) and read 0.996, 0.360 and 1.129 degrees on the gate in the previous CI run. Each slice now drives its mixer through a flipped voltage follower, whose gate is biased from one shared replica in lna_bias (design note on the slice isolation buffer). The gate reads 0.465, 0.188 and 0.435 degree and 0.054, 0.033 and 0.064 dB at tt, ss_cold and ff_hot, so it holds at ss_cold, where the outer ring reads 0.69 degree RMS, and misses at tt and ff_hot. Read without the gate, the tt record gives 0.93 degree RMS against 3.27 for the first cut. The bench runs at reltol 3e-4: at the default of 1e-3 the element with its followers leaves about 0.2% of the tone as numerical residue in each window, which moved the agreement by up to 1.5 degrees from one window position to the next (design review E5). The bench steps its code every 80 ns, which holds 48 LO periods, 47 periods of the 587.5 MHz phase tone and 48 of the 600 MHz match tone, so every 20 ns window sees every tone and product at the same phase (design review R25). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough, which moves the worst code by about 0.4 dB in a scratch run at tt (design review E1).
 
-The array is drawn with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle), and `make layout` prints their resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.34 dB, 0.028 dB and 0.34% (design note on the slice array layout). The drawn array costs about 1.05 dB of conversion gain at tt against the schematic (11.13 dB), mostly through the capacitance of its rf_in band and its LO lines. The gate line vbp rests just below its operating level in power-down, so the peak supply current at release is 14.1 mA at tt against 16.6 mA with the former 0 V rest (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
+The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row), and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
-Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.10 mW, clock_gen 6.05 mW, lna_bias 0.50 mW, a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 18.95 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz, the LO band at every corner, and the element's compression and two-tone intercept at tt, from make targets whose records are committed.
+Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run of 474f42d), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.61 mW, clock_gen 5.78 mW, lna_bias 0.87 mW (with the follower current line and the replica), a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 19.56 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz and the element's compression and two-tone intercept, both still of the first cut, the LO band at every corner (tt of the buffered slice, ss_cold and ff_hot of the first cut), and the mixer-node product of the buffered slice, from make targets whose records are committed.
 
 ### Simulation time
 
 | Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
-| element | 0.40 us | 3 | 7.2 min at tt (6.4 to 7.2) |
-| phase | 1.15 us | 13 (3 corners, 10 samples) | 17.8 min at tt (16.4 to 19.1) |
-| wakeup | 0.44 us | 3 | 8.5 min at tt (7.6 to 8.5) |
-| power | 0.25 us at LO 800 MHz | 1 | 4.7 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 2.4 min at tt (1.5 to 2.4) |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 4.9 to 5.3 min |
-| array (slice_array) | 0.11 us | 3 | 1.4 min at tt (1.4 to 1.5) |
+| element | 0.40 us | 3 | 14.0 min at tt (12.9 to 14.3) |
+| phase | 1.15 us, at reltol 3e-4 | 13 (3 corners, 10 samples) | 53.9 min at tt (43.0 to 59.9) |
+| wakeup | 0.44 us | 3 | 10.4 min at tt (9.2 to 11.0) |
+| power | 0.25 us at LO 800 MHz | 1 | 6.1 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 3.1 min at tt (2.8 to 3.1) |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | about 5 min |
+| array (slice_array) | 0.11 us | 3 | under 2 min |
+| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | under 1 min |
 | bias_startup, startup, powerdown, stability, noise | | 11 | 0.7 min or less each |
 | flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 06503f9 on an otherwise idle machine with eight simulations at once on 8 cores, so each run is somewhat slower than alone. Its simulations took 319 core-minutes in all, and the whole CI took 2885 s (48 minutes), with the spec stage of signoff/piquad.toml at 42 minutes and its three planted faults at 4 minutes, under the 80 minutes asked for and the 60 aimed at. The previous CI run of the same benches took 507 core-minutes and 77 minutes; the element bench, whose deck and circuits changed only by the redrawn array, took 7.2 minutes at tt against 9.7, so most of the difference is the machine's speed on the day and not the benches, and the margin to the 120-minute landing limit should be read with that in mind. The phase bench's thirteen runs are three quarters of the cost. The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 474f42d. That run shared the machine with up to six other simulations (the mixer-product and LO sweeps, a ladder run and scratch runs of the short benches), so each run took about 1.5 to 2 times its idle time: the extracted phase bench alone at reltol 3e-4 read 23 minutes at ss_cold with nine simulations on 8 cores, the whole CI took 6223 s (104 minutes, 753 core-minutes of simulation) and ended green, with signoff/piquad.toml in SIGNOFF OPEN on its five phase rows and its three planted faults caught, and signoff/slice_array.toml in SIGNOFF PASS. Scaled by the phase bench's idle time, an idle 8-core machine should take about 60 to 70 minutes, which this run does not show; the landing limit of 120 minutes held even shared. The phase bench's thirteen runs are most of the cost; at reltol 3e-4 each costs about 1.6 times what it did at the default (design review E5). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 06503f9 (`.ci/run`, 2026-12-20), in which every bench that holds the slice array simulates its extraction (capacitance only). The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 474f42d (`.ci/run`, 2026-12-20), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer); records that were not made again on this slice are marked as the first cut's. The benches and their conditions are in the README.
 
 ## Pins of one element
 
@@ -51,49 +51,53 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 8.57 dB | 10.08 dB | 10.26 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.032 deg | 0.032 deg | 0.388 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes | -16.7 dB | -15.7 dB | -15.1 dB | at most -10 dB | phase bench, CI run, extracted array |
-| S11 of the array alone | 600 MHz, LO 600 MHz | -21.9 dB | -21.9 dB | -20.1 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 587.5 MHz | 0.360 deg | 0.996 deg | 1.129 deg | within 0.3 deg (missed) | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | -0.063 dB | -0.061 dB | -0.028 dB | within 0.05 dB (missed at tt and ff_hot) | phase bench, CI run, extracted array |
-| RMS phase error, outer ring |  |  | pending |  | at most 2.5 deg | phase bench; not printed while the agreement misses |
-| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.27 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 174.9 ns | 178.7 ns | 187.4 ns | at most 300 ns | wakeup bench, CI run, extracted array |
-| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 18.95 mW |  | at most 20 mW | power bench, CI run, extracted array |
-| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.524 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
-| Stability, least mu | 1 MHz to 20 GHz | 1.062 | 1.075 | 1.098 | at least 1 | stability bench, CI run, schematic slices |
-| LNA start-up | pd release to within 10 mV | 73.4 ns | 95.0 ns | 129.9 ns | at most 150 ns | startup bench, CI run, extracted array |
-| Gate line vbp start-up | pd release to within 10 mV | 88.7 ns | 122.9 ns | 175.5 ns | | startup bench, CI run, extracted array |
-| Supply current at release | peak, lna_bias and the array of one element | 8.8 mA | 14.1 mA | 19.3 mA | | startup bench, CI run, extracted array |
-| Bias start-up | zero-current state and 1 us supply ramp | 96.9 ns | 147.9 ns | 228.6 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
-| Baseband pole | maximum-amplitude code, from the block runs | 25.6 MHz | 30.7 MHz | 35.8 MHz | 15 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.43 dB | 12.47 dB | 13.06 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.017 deg | 0.031 deg | 0.094 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes | -18.4 dB | -16.7 dB | -16.7 dB | at most -10 dB | phase bench, CI run, extracted array |
+| S11 of the array alone | 600 MHz, LO 600 MHz | -18.1 dB | -16.5 dB | -17.2 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 587.5 MHz | 0.188 deg | 0.465 deg | 0.435 deg | within 0.3 deg (missed at tt and ff_hot) | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | 0.033 dB | 0.054 dB | 0.064 dB | within 0.05 dB (missed at tt and ff_hot) | phase bench, CI run, extracted array |
+| RMS phase error, outer ring | by superposition | 0.69 deg (ss_cold) | pending | pending | at most 2.5 deg | phase bench, CI run; not printed at tt and ff_hot while the agreement misses |
+| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.84 dB |  | at most 9 dB | noise bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 173.6 ns | 176.6 ns | 184.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.56 mW |  | at most 20 mW | power bench, CI run, extracted array |
+| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.528 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
+| Stability, least mu | 1 MHz to 20 GHz | 1.054 | 1.065 | 1.083 | at least 1 | stability bench, CI run, schematic slices |
+| Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 51.0 deg | 52.9 deg | 56.1 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
+| Reverse transfer | 1 A at 600 MHz into the one-slice group's mixer node, read at rf_in, mixer open | 0.24 ohm | 0.30 ohm | 0.38 ohm | | follower_loop bench, CI run, extracted array |
+| Start-up | pd release to within 10 mV: rf_in, LNA output, follower output and gate | 76.4 ns | 101.6 ns | 145.2 ns | at most 150 ns | startup bench, CI run, extracted array |
+| Gate line vbp start-up | pd release to within 10 mV | 86.9 ns | 120.9 ns | 173.3 ns | | startup bench, CI run, extracted array |
+| Supply current at release | peak, lna_bias and the array of one element | 8.2 mA | 13.1 mA | 17.9 mA | | startup bench, CI run, extracted array |
+| Bias start-up | zero-current state and 1 us supply ramp | 93.5 ns | 142.8 ns | 220.9 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
+| Baseband pole | maximum-amplitude code, from the block runs | 30.3 MHz | 36.6 MHz | 41.1 MHz | 15 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
 | LO alignment of four elements | first lo0 edges, LO 800 MHz, ss_cold and ff_hot | 0.00004 ps |  | 0.0126 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.216 dB | -0.216 dB | 0.032 dB | within 1 dB | model bench, CI run, model and extracted array |
+| Model against transistors | conversion gain at code 0x00 | -0.367 dB | -0.311 dB | 0.101 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
 
-Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 25.6 MHz, tt's 30.7 MHz and ff_hot's 35.8 MHz.
+Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 30.3 MHz, tt's 36.6 MHz and ff_hot's 41.1 MHz, inside the plan's 15 to 45 MHz.
 
-The phase rows are not met. The slices couple through their shared input, so the response goes as C (1 + beta |C|^2) in the code vector C, and the phase bench's direct code disagrees with its superposition (design note on the slice isolation buffer). The bench's segments are coherent with every tone, so its own window position no longer moves the agreement (design review R25 and E3). Read without that gate, the superposition gives 3.27 degrees RMS over the outer ring at tt (1.75 at ss_cold, 3.41 at ff_hot), which is the curvature seen through superposition and not a measured code-by-code error.
+The phase rows are met at ss_cold and not at tt and ff_hot. The follower takes the curvature that the shared input puts on the response, C (1 + beta |C|^2) in the code vector C, from about 1 degree on the superposition gate to under 0.5 degree (design note on the slice isolation buffer), but the direct code still differs from its superposition by 0.465 and 0.435 degree at tt and ff_hot against 0.3 degree. Read without that gate, the superposition gives 0.93 degree RMS over the outer ring at tt, against 3.27 for the first cut. The bench runs at reltol 3e-4 (design review E5).
+
+The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
 
 ## Power by block
 
 | Block | Power at tt, LO 800 MHz | Share |
 |---|---|---|
-| slice_array (fifteen LNAs and mixers, extracted) | 12.10 mW | 64% |
-| clock_gen (receiver, divider, gating, LO drivers) | 6.05 mW | 32% |
-| lna_bias | 0.50 mW | 3% |
+| slice_array (fifteen LNAs, followers and mixers, extracted) | 12.61 mW | 64% |
+| clock_gen (receiver, divider, gating, LO drivers) | 5.78 mW | 30% |
+| lna_bias (with the follower current line and replica) | 0.87 mW | 4% |
 | a quarter of lo_sync | 0.31 mW | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
-| element | 18.95 mW | |
+| element | 19.56 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run), which probes each block's supply pin with the element's blocks at the top level. The clock drivers carry the extracted LO lines, 257 to 266 fF each (design note on the slice array layout).
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 474f42d), which probes each block's supply pin with the element's blocks at the top level. The power row keeps 0.44 mW of margin.
 
 ## Power over corners and LO frequency
 
-The element awake at code 0x00, with a quarter of lo_sync, on the extracted array (`make power-sweep`, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
+The first cut's element (no followers) awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep`, doc/data/power.csv); the sweep was not run again on the buffered slice, which reads 19.56 mW at tt and LO 800 MHz. The specification's 20 mW row is at typical and LO 800 MHz.
 
 | Corner | LO 400 MHz | LO 800 MHz |
 |---|---|---|
@@ -105,7 +109,7 @@ At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at s
 
 ## Linearity
 
-Single-tone compression and two-tone intercept at tt, code 0x00, LO 600 MHz, on the extracted array (`make linearity`, doc/data/linearity_tt.csv, design note on the linearity benches). Powers are available power at the port.
+Single-tone compression and two-tone intercept of the first cut (no followers) at tt, code 0x00, LO 600 MHz, on its extracted array (`make linearity`, doc/data/linearity_tt.csv, design note on the linearity benches); not run again on the buffered slice. Powers are available power at the port.
 
 | Parameter | Condition | Value |
 |---|---|---|
@@ -116,18 +120,18 @@ At -35 and -30 dBm a tone the product grows by 2.5 to 2.7 dB a dB, less than a c
 
 ## Curves
 
-Conversion gain and S11 at code 0x00 against the LO frequency, at every corner on the extracted array (`make lo-sweep`, doc/data/lo_sweep_tt.csv, lo_sweep_ss_cold.csv and lo_sweep_ff_hot.csv). Every run of the sweep gave its figures.
+Conversion gain and S11 at code 0x00 against the LO frequency on the extracted array (`make lo-sweep`, doc/data/lo_sweep_tt.csv, lo_sweep_ss_cold.csv and lo_sweep_ff_hot.csv). The tt record is of the buffered slice (12.41 to 12.51 dB, S11 -16.0 to -17.7 dB from 400 to 800 MHz); the ss_cold and ff_hot records are still the first cut's, since their runs on the buffered slice were stopped to free the cores for the CI run.
 
 ![gain and S11 against LO](plots/lo_sweep.png)
 
-The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines:
+The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines (tt of the buffered slice; ss_cold and ff_hot of the first cut):
 
 | LO | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 400 MHz | 47.5 ps | 78.2 ps | 28.3 ps |
-| 800 MHz | 44.0 ps | 82.4 ps | 25.3 ps |
+| 400 MHz | 40.4 ps | 78.2 ps | 28.3 ps |
+| 800 MHz | 35.2 ps | 82.4 ps | 25.3 ps |
 
-The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). It shows the curvature in |C| that keeps the phase rows open:
+The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The followers take out most of the curvature in |C| that the first cut showed:
 
 ![constellation](plots/constellation.png)
 
@@ -135,7 +139,7 @@ The wake-up trace at tt, the four-LO-period mean of the baseband vector after pd
 
 ![wake-up](plots/wakeup.png)
 
-The drawn slice array, 809 by 175 um, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
+The drawn slice array, 809 by 223 um in two device rows, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
 
 ![slice array](slice_array.png)
 

@@ -18,7 +18,7 @@ A slice in one device row would be about 80 um wide, which would lengthen the fo
 | LNA row | 4.5 to 22.2 | xpdp, xhead and xp in one n-well, then xpdn, xfoot, xn, xrf and xrg |
 | LNA channel | 23.7 to 35.6 | nine metal2 tracks (below) |
 | rf_in band | 37.2 to 49.2 | 12 um of metal5 over slices 1 to 15 |
-| Small capacitors | 52.7 to 69.1 | the follower's xcg on the left, the LNA's xcg on the right, both 16 x 16 um |
+| Small capacitors | 52.7 to 69.1 | the follower's xcg (11.4 x 11.4 um) on the left, the LNA's xcg (16 x 16 um) on the right |
 | Output rails | 71.1 to 74.6 | vss on metal1 to metal3, vdd on metal2 and metal3 |
 | Output row | 75.6 to 101.3 | the follower's xhead and xcs in one n-well, then xf, xsink, xclamp, xrg, xrbias and the four mixer switches |
 | Output channel | 102.8 to 130.1 | buf, mix, the bias lines, the follower's nets and the LO lines |
@@ -52,7 +52,7 @@ The tracks are listed from the bottom of each channel. The group outputs, like t
 | LNA | rf_in | 2.0 | array |
 | LNA | vss | 1.0 | array |
 | output | buf, mix | 0.5 | slice |
-| output | pd, vbp, vbf | 0.6, spaced 1.0 | array |
+| output | pd, vbq, vbf | 0.6, spaced 1.0 | array |
 | output | vdf, gate, fold | 0.5 | slice |
 | output | vss shield | 0.6 | array |
 | output | lo0, lo1, lo2, lo3 | 1.5, spaced 2.0, with 1.5 um of metal3 (lo0, lo2) or metal4 (lo1, lo3) over each | array |
@@ -63,7 +63,7 @@ The tracks are listed from the bottom of each channel. The group outputs, like t
 | group | grp8_* | 5.5 | 668 um |
 | group | vss | 1.0 | array |
 
-pd and vbp run in both the LNA and the output channel, joined by metal1 left of the first column. Each row's vss link (metal1 at the right end of the row) ties its channel's vss track and shields to the row's vss rail.
+pd runs in both the LNA and the output channel, joined by metal1 left of the first column. vbp (the LNA pfet gates) runs in the LNA channel only, and vbq (the follower current sources) and vbf (the follower gates) in the output channel only. Each row's vss link (metal1 at the right end of the row) ties its channel's vss track and shields to the row's vss rail.
 
 A group output's resistance a slice is its mean tap voltage over one slice's current, with every slice of the group driving the line at once. Fed from the middle, the one-slice group has its tap next to its pin and sees only its via1 (4.5 ohm), while the others see 16.4 ohm with their via1 and the widths above. The grp1 lines are drawn over seven pitches so that their capacitance a slice comes near that of the other groups.
 
@@ -81,7 +81,7 @@ vdd runs on metal4 and metal5 over the main rails and the LNA row, joined by a g
 | vdd | metal5 | both ends and the middle |
 | vss | metal3 | both ends and the middle |
 | pd, vbp | metal2 | left end, LNA channel |
-| vbf | metal2 | left end, output channel |
+| vbq, vbf | metal2 | left end, output channel |
 
 The element must connect every port where it is labelled, including all three supply pins, since the budgets below assume those feeds.
 
@@ -102,7 +102,7 @@ The figures are printed by `make layout` from the sheet resistances of Magic's s
 | grp2_* | metal2 2.0 um over 383 um | 23.9 | 2.98 | 4.5 |
 | grp4_* | metal2 3.0 um over 573 um | 23.9 | 1.98 | 4.5 |
 | grp8_* | metal2 5.5 um over 668 um | 15.2 | 1.08 | 4.5 |
-| pd, vbp, vbf | metal2 0.6 um, fed from the left end | 169 | 9.9 | |
+| pd, vbp, vbq, vbf | metal2 0.6 um, fed from the left end | 169 | 9.9 | |
 
 | Budget | Definition and inputs | Figure | Limit |
 |---|---|---|---|
@@ -118,83 +118,69 @@ The figures are printed by `make layout` from the sheet resistances of Magic's s
 
 The follower's current is counted twice, once with the whole slice on the planes and again on the output rails, and the two worst drops are added although they belong to different slices. The shared path is zero because the middle slice sits on the middle pin, so no resistance is common to every slice. The coupling that the row is about, kick-back from one slice into another through the strap, is the transfer resistance, and its largest value is gated with the same limit on every rail.
 
-The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.081 mA, from a transient of one slice with lna_bias at tt (signoff sim of a scratch deck on the schematic, averaged over 300 to 400 ns). The mixer path of the group row is 816 ohm, the switch's on-resistance at tt (666 ohm with the gate at 1.8 V, from an earlier scratch run) plus the crossbar's 150 ohm for one slice, so its 2% is 16.3 ohm. The LO capacitance is lo2's extracted total (the heaviest line, below), and the gate figure is an estimate for a 1 x 0.15 um switch.
+The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.076 mA at tt, from an operating point of the schematic array with lna_bias (signoff sim of a scratch deck). The mixer path of the group row is 816 ohm, the switch's on-resistance at tt (666 ohm with the gate at 1.8 V, from an earlier scratch run) plus the crossbar's 150 ohm for one slice, so its 2% is 16.3 ohm. The LO capacitance is lo2's extracted total (the heaviest line, below), and the gate figure is an estimate for a 1 x 0.15 um switch.
 
 ## Parasitics
 
-signoff reports 10.5 pF of wiring capacitance (slice_array.wiring_fF) for the whole array. The nets below are summed from build/signoff/slice_array/netlists/slice_array.spice of the signoff run below. The slice nets are those of the middle slice (group 1).
+The nets below are summed from build/signoff/slice_array/netlists/slice_array.spice of the CI run of 474f42d. The slice nets are those of the middle slice (group 1).
 
 | Net | Total (fF) | To vss and vdd (fF) | Largest coupling (fF) |
 |---|---|---|---|
-| rf_in | 944 | 488 (412 vss, 76 vdd) | 26 to each slice's gp, 390 in all |
+| rf_in | 952 | 499 | 26 to each slice's gp |
 | lo0, lo1, lo2, lo3 | 240, 238, 244, 242 | 117, 101, 91, 129 | 29 to the next LO line |
-| pd | 317 | 162 | 50 to vbp |
-| vbp | 314 | 138 | 50 to pd, 33 to vbf, 17 to rf_in |
-| vbf | 152 | 63 | 33 to vbp |
-| grp1_0 to grp1_3 | 50 to 56 | 11 to 22 | 19 to the next output |
-| grp2_* | 90 to 91 | 29 to 32 | 23 |
-| grp4_* | 164 to 169 | 63 to 73 | 37 |
-| grp8_* | 291 to 298 | 136 to 187 | 51 |
-| vdd | 3399 | 3136 to vss | 76 to rf_in |
+| pd | 313 | 165 | 35 to vbq |
+| vbp | 151 | 96 | 17 to rf_in, 8.5 to pd |
+| vbq | 152 | 36 | 35 to pd, 33 to vbf |
+| vbf | 152 | 63 | 33 to vbq |
+| grp1_0, grp2_0, grp4_0, grp8_0 | 50, 91, 164, 291 | 22, 32, 73, 147 | 19, 23, 37, 51 to the next output |
 | mix | 108 | 8 | 91 to buf |
 | buf | 127 | 24 | 91 to mix, 2.4 to grp1_0, 1.8 to fold |
-| gate | 38 | 9 | 23 to lna_out |
-| fold | 9.9 | 4.3 | 1.8 to buf, 1.4 to gate |
-| lna_out | 46 | 15 | 23 to gate, 2.5 to rf_in |
-| gp | 35 | 6 | 26 to rf_in |
+| gate | 27 | 9 | 12 to lna_out |
+| fold | 10.0 | 4.4 | 1.8 to buf, 1.4 to gate |
+| lna_out | 32 | 12 | 12 to gate, 2.4 to rf_in |
 
-A slice of group 1, 2, 4 and 8 sees 50 to 56, 45 to 46, 41 to 42 and 36 to 37 fF of its group lines. The 91 fF between mix and buf and the 23 fF between gate and lna_out lie across the MIMs, as does most of rf_in's coupling to gp, and only add to those capacitors. buf's 24 fF to the supplies is mostly the bottom plate of xcout. rf_in's load on the supplies fell from 565 fF on the one-row drawing to 488 fF, of which 76 fF is to vdd. The metal4 supply lanes cross under the band in every column, and no run has separated their share. pd, vbp and vbf run side by side in the output channel, which gives vbp 50 fF to pd and 33 fF to vbf, against 8 fF to pd on the one-row drawing.
+The 91 fF between mix and buf and the 12 fF between gate and lna_out lie across the MIMs and only add to those capacitors. buf's 24 fF to the supplies is mostly the bottom plate of xcout. pd, vbq and vbf run side by side in the output channel, which gives vbq 35 fF to pd and 33 fF to vbf.
 
 ## Results
 
-`signoff run signoff/slice_array.toml -j 2` in a scratch copy of the project ends in SIGNOFF PASS, with the planted fault of crossed LO lines (tests/faults/crossed_lo_lines.patch) caught by LVS.
+`signoff run signoff/slice_array.toml` in the CI run of 474f42d ends in SIGNOFF PASS, with the planted fault of crossed LO lines (tests/faults/crossed_lo_lines.patch) caught by LVS.
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | | |
-| LVS | 330 devices and 26 ports match | | |
-| array_s11, at most -10 dB | -20.89 dB | -24.92 dB | -20.89 dB |
+| LVS | 330 devices and 27 ports match | | |
+| array_s11, at most -10 dB | -16.5 dB | -18.1 dB | -17.2 dB |
 
 The one-row drawing of the slice without the follower gave -21.91, -21.29 and -20.06 dB.
 
-The follower loop bench (benches/follower_loop.py, added to a scratch configuration that includes signoff/piquad.toml, signoff sim with the extracted array) gives the least phase margin over the fifteen loops. The project's row is at least 45 degrees.
+The follower loop bench (benches/follower_loop.py, the project's follower_loop row, at least 45 degrees) gives the least phase margin over the fifteen loops of the extracted array (signoff sim of signoff/piquad.toml at 474f42d, scratch runs, the same decks as CI).
 
 | Follower loop margin (deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phase_margin_deg | 53.1 | 50.9 | 57.8 |
-| margin_open_deg, every LO phase low | 53.1 | 50.9 | 57.8 |
-| margin_on_deg, phase 0 held on | 82.3 | 81.0 | 86.0 |
-| schematic, margin_open_deg (signoff sim --schematic) | | 61.3 | |
+| phase_margin_deg | 52.9 | 51.0 | 56.1 |
+| margin_open_deg, every LO phase low | 52.9 | 51.0 | 56.1 |
+| margin_on_deg, phase 0 held on | 83.0 | 81.6 | 86.0 |
 
-The drawn array loses 10 degrees at ss_cold with the mixer open, and the capacitance on buf and mix does it. With every extracted capacitor on buf removed from the extracted netlist (scratch run of the bench's own functions), the margin reads 62.1 degrees, with those on mix removed 55.2 degrees, and with both 72.5 degrees. With the mixer open, mix has no path to ground but its own capacitance, so it loads buf through the 2 pF in series. The extracted capacitance on fold and gate raises the margin (40.2 and 39.4 degrees without it, from 41.5 degrees, on the first drawing of the two rows). The first drawing of the two rows had mix and buf at the top of the output channel, above the LO lines, and read 41.5 degrees at ss_cold with 82 fF on mix and 54 fF on buf outside the 91 fF between them.
+The drawn array loses about 10 degrees against the schematic at ss_cold with the mixer open, and the capacitance on buf and mix does it. On an earlier drawing with xcs 6/1, removing every extracted capacitor on buf from the extracted netlist (scratch run of the bench's own functions) raised the margin from 50.9 to 62.1 degrees, on mix to 55.2 and on both to 72.5 degrees. With the mixer open, mix has no path to ground but its own capacitance, so it loads buf through the 2 pF in series, and the plate of xcout that faces the substrate counts the same on either node. The extracted capacitance on fold and gate raises the margin. The first drawing of the two rows had mix and buf at the top of the output channel, above the LO lines, and read 41.5 degrees at ss_cold with 82 fF on mix and 54 fF on buf outside the 91 fF between them.
 
-The element and power benches were run at tt on the extracted array, with every other block as its schematic (signoff sim of signoff/piquad.toml, scratch runs). The one-row drawing's figures are for the slice without the follower, so they compare circuits as well as drawings.
-
-| Bench at tt, extracted array | This drawing | One-row drawing | Limit |
-|---|---|---|---|
-| element: conversion gain at the maximum-amplitude codes | 11.83 to 11.84 dB | 10.08 to 10.09 dB | at least 6 dB |
-| element: rotation error | 0.033 deg | 0.032 deg | at most 5 deg |
-| element: S11 of the four codes | -21.1 to -21.0 dB | -20.1 to -19.4 dB | |
-| power, LO 800 MHz | 19.63 mW | 18.97 mW | at most 20 mW |
-
-The power row keeps 0.37 mW of margin. The noise, LO sweep and other corners of the element bench have not been run on this drawing.
+The element bench of the CI run reads 12.47, 13.02 and 10.43 dB of conversion gain at tt, ss_cold and ff_hot on this drawing, against 10.08, 10.20 and 8.57 dB for the one-row drawing of the slice without the follower, and the power bench 19.56 mW at tt against 18.95 mW.
 
 ## Ladder run
 
-The ladder run was made on the one-row drawing, whose rf_in band, planes and pins are unchanged in this drawing (rf_in 0.1107 ohm a pitch then, 0.1108 now). The schematic array was run with the drawn rf_in, vdd and vss resistances as a ladder (scratch copy of the project with circuits/slice_array.sp replaced, signoff sim --schematic) against the same schematic without them, with one node a slice pitch on each line. The element rows use a scratch copy of the element bench with a 200 ns window (one whole 5 MHz baseband period) in place of 40 ns.
+The schematic array was run with the drawn resistances of rf_in, vdd, vss and the output rails (vdd_out and vss_out, which feed the follower rows) as a ladder against the same schematic without them (scratch copy of the project, signoff sim --schematic, scratch runs). Each slice has its own node at its column centre on every line, the planes and output rails also a node at each column's lane, and each resistor is the per-pitch value of the script's table scaled by the distance between its nodes: rf_in 0.1108 ohm a pitch with 2.03 ohm into each slice, vdd 0.0373 and vss 0.1050 ohm a pitch fed at both ends and the middle, vdd_out 1.084 and vss_out 0.851 ohm a pitch fed by every column's lane (1.65 and 1.05 ohm). A scratch slice puts the LNA on vdd and vss and the follower, xrbias and the mixer on the output rails. Solved by hand, this ladder gives the script's figures (0.273 ohm and 0.412% for rf_in, 0.710 mV on the planes, 0.390 and 0.251 ohm of transfer resistance on the output rails). The element rows use a scratch copy of the element bench with a 200 ns window (one whole 5 MHz baseband period) in place of 40 ns.
 
 | Figure | Corner | Without | With the ladder | Moved | Allowed |
 |---|---|---|---|---|---|
-| element gain at the four codes (dB) | tt | 11.137, 11.134, 11.133, 11.140 | 11.098, 11.102, 11.096, 11.100 | -0.039, -0.033, -0.037, -0.040 | 0.1 |
-| element gain at the four codes (dB) | ff_hot | 9.583, 9.591, 9.583, 9.579 | 9.550, 9.553, 9.557, 9.547 | -0.033, -0.038, -0.026, -0.032 | 0.1 |
-| element S11 (dB) | tt | -25.78 to -25.77 | -26.07 to -26.04 | 0.28 | 1 |
-| element S11 (dB) | ff_hot | -25.86 to -25.84 | -26.19 to -26.18 | 0.34 | 1 |
-| noise figure (dB) | tt | 7.163 | 7.191 | +0.028 | 0.1 |
-| noise figure (dB) | ff_hot | 8.626 | 8.652 | +0.026 | 0.1 |
-| group weights, each against the mean of the four | tt | equal, 740.6 uA a slice | g1 +0.34%, g2 -0.17%, g4 -0.09%, g8 -0.07% | 0.34% | 0.5% |
-| group weights, each against the mean of the four | ff_hot | equal, 666.0 uA a slice | g1 +0.34%, g2 -0.17%, g4 -0.09%, g8 -0.07% | 0.34% | 0.5% |
+| element gain at the four codes (dB) | tt | 13.064, 13.063, 13.063, 13.068 | 13.034, 13.024, 13.033, 13.027 | -0.030 to -0.040 | 0.1 |
+| element gain at the four codes (dB) | ff_hot | 11.072, 11.067, 11.065, 11.074 | 11.035, 11.043, 11.038, 11.043 | -0.024 to -0.037 | 0.1 |
+| element S11 (dB) | tt | -15.21 | -15.43 | 0.22 | 1 |
+| element S11 (dB) | ff_hot | -16.36 | -16.60 | 0.24 | 1 |
+| noise figure (dB) | tt | 7.795 | 7.823 | +0.028 | 0.1 |
+| noise figure (dB) | ff_hot | 9.398 | 9.427 | +0.029 | 0.1 |
+| group weights, each against the mean of the four | tt | equal, 321.9 uA a slice | g1 +0.18%, g2 -0.09%, g4 -0.05%, g8 -0.05% | 0.18% | 0.5% |
+| group weights, each against the mean of the four | ff_hot | equal, 126.8 uA a slice | g1 +0.35%, g2 -0.16%, g4 -0.10%, g8 -0.09% | 0.35% | 0.5% |
 
-The group weights come from a scratch .ac run of the array alone at 600 MHz, each group output into the crossbar's 150 ohm a slice and a 0 V source whose current is read. The element bench as committed fits the tone over 40 ns, a fifth of the baseband period, and its figure at one code moved by up to 0.12 dB when only the netlist's topology changed (the same ladder with every resistor at 1 uohm), so the ladder's element runs use the 200 ns window. The output rails were added after this run and are not in its ladder.
+The group weights come from a scratch .ac run of the array alone at 600 MHz with phase 0 held on, each group output into 150/g ohm and a 0 V source whose current is read. The LO, group and bias lines are not in the ladder. The noise row is judged at tt only; the ff_hot figure on the schematic is above 9 dB with or without the ladder.
 
 ## Problems met
 

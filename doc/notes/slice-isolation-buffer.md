@@ -63,10 +63,12 @@ With the followers in the element, the phase bench at the default reltol of 1e-3
 
 ## Mixer-node product
 
-The product is the larger third-order product of two -30 dBm tones 10 and 15 MHz below the LO at four mixer nodes, code 0x00 (benches/mixer_product.sp, `make product`). It misses the 0.05% aim at ss_cold. The LNA alone reads 0.040% there, the follower adds its own, and doubling the follower current brings the follower output to 0.047% and the mixer node to 0.060% at ss_cold at about 2.4 mW more power, which the power row does not leave. The recorded run is doc/data/mixer_product.csv.
+The product is the larger third-order product of two -30 dBm tones 10 and 15 MHz below the LO at four mixer nodes, code 0x00 (benches/mixer_product.sp, `make product`, recorded on the schematic array in doc/data/mixer_product.csv). It misses the 0.05% aim: 0.050, 0.093 and 0.070% at tt, ss_cold and ff_hot, and 0.051 to 0.093% over the ten mismatch samples at tt. The LNA output alone reads 0.023, 0.039 and 0.019%, so at ss_cold the follower makes most of it, its sink current swinging to within a third of its bias (design review G1). Doubling the follower current brought the mixer node to 0.060% at ss_cold in a scratch run, for about 2.4 mW that the power row does not leave. At the baseband output the same product is 0.13, 0.18 and 0.08% of the tone.
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| xcs 4.2/1 on vbq, xrbias 20 kohm (schematic) | 0.055% | 0.090% | 0.072% |
-| xcs 6/1 on vbp, xrbias 20 kohm (schematic) | 0.071% | 0.078% | 0.080% |
-| xcs 6/1 on vbp, xrbias 2 kohm (schematic) | 0.096% | 0.258% | 0.042% |
+| built slice, xcs 6.7/1 on vbq (make product) | 0.050% | 0.093% | 0.070% |
+| xcs 4.2/1 on vbq | 0.055% | 0.090% | 0.072% |
+| xcs 6/1 on vbp | 0.071% | 0.078% | 0.080% |
+| xcs 6/1 on vbp, xrbias 2 kohm | 0.096% | 0.258% | 0.042% |
+| first cut, no follower | | 0.042% | |
