@@ -34,13 +34,14 @@ Schematic figures are from signoff sim with `--schematic` (scratch runs), extrac
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Follower loop margin, mixer open (mixer on) | 54.8 (82.6) deg | 52.8 (81.0) deg | 58.3 (86.2) deg | follower_loop, extracted, xcs 8.7/1 |
-| Reverse transfer, mixer node to rf_in at 600 MHz (peak) | 0.27 ohm (1.29 ohm at 3.5 GHz) | 0.35 ohm (1.44 ohm at 3.2 GHz) | 0.23 ohm (1.15 ohm at 4.0 GHz) | follower_loop, extracted, xcs 8.7/1 |
-| Start-up, slowest of rf_in, LNA output, follower output and gate | | 139.6 ns | | startup, extracted, xcs 8.7/1 |
-| Power at LO 800 MHz | 19.56 mW | | | power, extracted |
+| Follower loop margin, mixer open (mixer on) | 52.9 (83.0) deg | 51.0 (81.6) deg | 56.1 (86.0) deg | follower_loop, CI run of 474f42d |
+| Reverse transfer, mixer node to rf_in at 600 MHz (peak) | 0.30 ohm (1.41 ohm at 3.5 GHz) | 0.38 ohm (1.60 ohm at 2.8 GHz) | 0.24 ohm (1.25 ohm at 4.0 GHz) | follower_loop, CI run of 474f42d |
+| Start-up, slowest of rf_in, LNA output, follower output and gate | 101.6 ns | 145.2 ns | 76.4 ns | startup, CI run of 474f42d |
+| Power at LO 800 MHz | 19.56 mW | | | power, CI run of 474f42d |
+| Superposition agreement, phase and gain | 0.465 deg, 0.054 dB | 0.188 deg, 0.033 dB | 0.435 deg, 0.064 dB | phase, CI run of 474f42d |
 | Numerical residue in a 60 ns window, default reltol (reltol 3e-4) | 0.05 to 0.12 mV (0.015 to 0.019 mV) of a 43 mV tone | | | a 0.48 us element run at code 0x00, schematic |
 
-Attempt 15d of the former version of this note read 1.49 ohm of reverse transfer at ss_cold (1 A at 600 MHz into one mixer node, rf_in loaded by 750 ohm); the built slice reads 0.35 ohm with rf_in on the 50 ohm port.
+Attempt 15d of the former version of this note read 1.49 ohm of reverse transfer at ss_cold (1 A at 600 MHz into one mixer node, rf_in loaded by 750 ohm); the built slice reads 0.38 ohm at ss_cold with rf_in on the 50 ohm port.
 
 ## Attempts that failed
 
