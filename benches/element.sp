@@ -7,7 +7,7 @@ Piquad element: four maximum-amplitude codes at LO 600 MHz
 * A window of whole LO periods holds a fifth of the 5 MHz baseband period, and the post
 * script fits the tone, its image and DC over it.
 .param flo=600e6 frf=595e6 prf_dbm=-30
-.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=50n twindow=40n tedge=100p
+.param tpd=0 trun=2.76n tclk=0 tseg0=10n topen=2n tsettle=50n twindow=40n tedge=100p
 .param tseg={topen+tsettle+twindow}
 .func tsg(s) {tseg0 + s*tseg}
 .param tstop={tsg(4)}
@@ -15,7 +15,7 @@ Piquad element: four maximum-amplitude codes at LO 600 MHz
 * tone, -30 dBm available from the port
 vrf emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
 
-.include $ROOT/benches/element_port.inc
+.include $ROOT/benches/element_started.inc
 .include $ROOT/benches/element_control.inc
 .include $ROOT/benches/element_sel.inc
 

@@ -1,4 +1,4 @@
-* Port, bench clock, chip LO start and load around the element, shared by the element benches
+* Port, bench clock and load around the element, shared by the element benches
 * Needs flo, and tclk for the first clock edge (a clock that starts after the run is stopped).
 * The deck drives the EMF node with its tones, pd and lo_run, and sel0 to sel15.
 
@@ -26,9 +26,6 @@ bclkp clkp_src 0 v = time < tclk ? vdd/2-0.3 : vdd/2 + 0.3*tanh(sin(4*pi*flo*(ti
 bclkn clkn_src 0 v = time < tclk ? vdd/2+0.3 : vdd/2 - 0.3*tanh(sin(4*pi*flo*(time-tclk-15p))/(2*pi*flo*30p))
 rclkp clkp_src clk_p 50
 rclkn clkn_src clk_n 50
-
-* chip-level LO start retiming
-xsync clk_p clk_n lo_run pd lo_sync vsync 0 lo_sync
 
 * baseband amplifier load
 cbb0 bb_ip 0 0.5p

@@ -89,6 +89,9 @@ class Params:
             fields = line.split()
             if not fields:
                 continue
+            # ngspice's print writes "name = value", at the precision that echo does not give
+            if len(fields) == 3 and fields[1] == "=":
+                fields = [fields[0], fields[2]]
             if len(fields) != 2:
                 raise MeasureError("%s line %d: expected 'name value', got %r" % (path, number, line))
             if fields[0] in self.values:
@@ -236,13 +239,14 @@ def boxcar_response(frequency, period):
     return 1.0 if x == 0 else (1 - np.exp(-x)) / x
 
 
-def fit_tones(t, y, frequencies, t0, span, where="record", smooth=None):
+def fit_tones(t, y, frequencies, t0, span, where="record", smooth=None, residue=False):
     """Least-squares phasors of y on [t0, t0 + span], one for each frequency, in absolute time.
 
     A complex y is fitted by the sum of X_k exp(j 2 pi f_k t), with frequencies of either sign.
     A real y is fitted by the sum of Re(X_k exp(j 2 pi f_k t)), with f_k >= 0; the DC term is real.
     With smooth, y is first averaged over that period (an LO period), which takes out every
-    harmonic of it, and the basis carries the same average, so the phasors are those of y."""
+    harmonic of it, and the basis carries the same average, so the phasors are those of y.
+    With residue, the RMS over the window of what the fit leaves is returned as well."""
     frequencies = [float(f) for f in frequencies]
     if len(set(frequencies)) != len(frequencies):
         raise MeasureError("%s: a tone fit was given the same frequency twice" % where)
@@ -294,7 +298,11 @@ def fit_tones(t, y, frequencies, t0, span, where="record", smooth=None):
     phasors = np.zeros(len(frequencies), dtype=complex)
     for (k, unit), value in zip(labels, solution):
         phasors[k] += unit * value
-    return phasors * np.exp(-2j * np.pi * np.array(frequencies) * t0)
+    phasors = phasors * np.exp(-2j * np.pi * np.array(frequencies) * t0)
+    if not residue:
+        return phasors
+    left = values * root[:, 0] - scaled @ solution
+    return phasors, float(np.sqrt(np.sum(np.abs(left) ** 2)))
 
 
 # Gain, match and angles
@@ -304,6 +312,17 @@ def baseband_phasor(record, f_lo, f_bb, t0, span):
     check_whole_periods(span, [("the LO", f_lo)], record.path)
     tones = [f_bb, -f_bb, 0.0]
     return fit_tones(record.scale, record.baseband(), tones, t0, span, record.path, smooth=1 / f_lo)[0]
+
+
+def baseband_residue(record, f_lo, f_bb, t0, span):
+    """RMS of what the fit of baseband_phasor leaves in its window, against the tone's amplitude."""
+    check_whole_periods(span, [("the LO", f_lo)], record.path)
+    tones = [f_bb, -f_bb, 0.0]
+    phasors, left = fit_tones(record.scale, record.baseband(), tones, t0, span, record.path, smooth=1 / f_lo,
+                              residue=True)
+    if abs(phasors[0]) == 0:
+        raise MeasureError("%s: no baseband tone at %g Hz in the window at %g s" % (record.path, f_bb, t0))
+    return left / abs(phasors[0])
 
 
 def emf_phasor(record, frequency, t0, span, others=()):

@@ -4,31 +4,36 @@ Piquad phase: fourteen code segments for superposition, S11 at every segment
 .include $ROOT/circuits/element.sp
 
 * stimulus
-* The 80 ns segment holds 48 LO periods, 47 of the phase tone and 48 of the match tone, so
+* The 60 ns segment holds 36 LO periods, 35 of the phase tone and 36 of the match tone, so
 * every window sees each tone and each of their products at the same phase. The phase tone
-* sits 12.5 MHz below the LO, inside the baseband passband, and a 20 ns window of whole LO
-* periods holds a quarter of its baseband period; the post script fits the tone, its image
-* and DC. The match tone at 600 MHz comes out at DC.
-.param flo=600e6 fphase=587.5e6 fmatch=600e6 prf_dbm=-30
+* sits one segment rate (16.7 MHz) below the LO, inside the baseband passband. The window is
+* 8 LO periods, under a quarter of the baseband period, so that 44.7 ns of settling fit in
+* the segment; the post script fits the tone, its image and DC. The match tone at 600 MHz
+* comes out at DC. The phase figures are small-signal figures, so both tones are at -40 dBm,
+* where the agreement and the outer ring move by under 0.05 degree down to -46 dBm and the
+* fit residue is under 0.05 degree (make level-sweep).
+.param flo=600e6 fmatch=600e6 prf_dbm=-40
 * pd stays low from the operating point on (tpd = 0), so segment 0, the baseline of every
 * superposed code, is not read while vbp is still settling.
-.param tpd=0 trun=5n tclk=0 tseg0=30n topen=2n tsettle=58n twindow=20n tedge=100p
-.param tseg={topen+tsettle+twindow}
+.param tpd=0 trun=2.76n tclk=0 tseg0=10n topen=2n tedge=100p
+.param tseg={36/flo} twindow={8/flo} tsettle={tseg-topen-twindow}
+.param fphase={flo - 1/tseg}
 .func tsg(s) {tseg0 + s*tseg}
-.param tstop={tsg(14)}
+* The run ends 1 ns after the last window, since echo writes each window's start to six digits.
+.param tstop={tsg(14) + 1n}
 
-* two tones in series, each -30 dBm available from the port
+* two tones in series, each prf_dbm available from the port
 vphase emf tone2 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fphase})
 vmatch tone2 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fmatch})
 
-.include $ROOT/benches/element_port.inc
+.include $ROOT/benches/element_started.inc
 
 * solver tolerance
 * At the default reltol of 1e-3 the element with its followers leaves about 0.2% of the tone in
 * each window as numerical residue, which moves the agreement by up to 1.5 degrees from one
-* window position to the next. At 3e-4 the residue is near the first cut's, for 1.6 times the
-* run time.
-.option reltol=3e-4
+* window position to the next. At 5e-4 the agreement and the outer ring read within 0.02 degree
+* of a run at 3e-4, for 0.85 of its time.
+.option reltol=5e-4
 
 .include $ROOT/benches/element_control.inc
 
@@ -49,7 +54,10 @@ set wr_vecnames
 option numdgt=12
 wrdata phase.dat bb_ip bb_qp bb_in bb_qn rf_in emf i_port
 echo "f_lo $&flo" > phase.params
-echo "f_phase $&fphase" >> phase.params
+* echo gives six digits, too few for a tone that is not a round number
+let f_phase = fphase
+set numdgt=12
+print f_phase >> phase.params
 echo "f_match $&fmatch" >> phase.params
 echo "t_window $&twindow" >> phase.params
 echo "t_segment $&tseg" >> phase.params

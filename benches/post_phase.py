@@ -38,8 +38,18 @@ def segment_gains(record, f_lo, f_phase, f_match, starts, span):
     return gains, reflections
 
 
-def segments(folder):
-    """Gains and reflections of the fourteen segments, with the segment codes."""
+def residue_deg(record, f_lo, f_phase, starts, span):
+    """Largest RMS residue of the baseband fit over the windows, as an angle against the tone.
+
+    It bounds what the time step's truncation error and anything else the fit leaves can do
+    to the phase of one window."""
+    return max(math.degrees(measure.baseband_residue(record, f_lo, f_lo - f_phase, t0, span)) for t0 in starts)
+
+
+def segments(folder, shift=0.0):
+    """Gains and reflections of the fourteen segments, with the segment codes and the fit residue.
+
+    shift moves every window by the same time, to show how much the settling moves a reading."""
     params = measure.Params(os.path.join(folder, "phase.params"))
     record = measure.Record(os.path.join(folder, "phase.dat"))
     f_lo = params.number("f_lo", positive=True)
@@ -55,8 +65,12 @@ def segments(folder):
     measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
     tones = [("the LO", f_lo), ("the phase tone", f_phase), ("the match tone", f_match)]
     check_timing(params.path, tones, period, span, starts)
+    if abs(shift) >= period - span:
+        raise measure.MeasureError("%s: a shift of %g s moves the %g s windows out of their %g s segments"
+                                   % (params.path, shift, span, period))
+    starts = [start + shift for start in starts]
     gains, reflections = segment_gains(record, f_lo, f_phase, f_match, starts, span)
-    return codes, gains, reflections
+    return codes, gains, reflections, residue_deg(record, f_lo, f_phase, starts, span)
 
 
 def constellation(codes, gains):
@@ -71,13 +85,24 @@ def agreement(codes, gains):
     return float(measure.wrap_deg(math.degrees(np.angle(ratio)))), measure.db20(ratio)
 
 
+def readings(folder, shift=0.0):
+    """Agreement and constellation errors of one record, read without the gate, for comparisons
+    of benches, levels and window positions."""
+    codes, gains, reflections, residue = segments(folder, shift)
+    phase_deg, gain_db = agreement(codes, gains)
+    rms_phase, rms_gain = measure.constellation_errors(range(256), constellation(codes, gains))
+    return {"superposition_phase_deg": phase_deg, "superposition_gain_db": gain_db, "residue_deg": residue,
+            "rms_error_deg": rms_phase, "rms_gain_error_db": rms_gain,
+            "s11_worst_db": max(measure.db20(s) for s in reflections)}
+
+
 def figures(folder):
-    codes, gains, reflections = segments(folder)
+    codes, gains, reflections, residue = segments(folder)
     direct_code = codes[13]
     constellation_gains = constellation(codes, gains)
     phase_deg, gain_db = agreement(codes, gains)
     result = [("superposition_phase_deg", phase_deg), ("superposition_gain_db", gain_db)]
-    result += [("s11_db", measure.db20(s)) for s in reflections]
+    result += [("s11_db", measure.db20(s)) for s in reflections] + [("residue_deg", residue)]
 
     # The constellation figures stand only on a superposition that the direct code confirms
     if abs(phase_deg) > PHASE_GATE_DEG or abs(gain_db) > GAIN_GATE_DB:

@@ -13,6 +13,9 @@ vrf emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
 .include $ROOT/benches/element_bench.inc
 .include $ROOT/benches/element_control.inc
 
+* chip-level LO start retiming
+xsync clk_p clk_n lo_run pd lo_sync vsync 0 lo_sync
+
 * element, block by block as in the element subcircuit, so each supply pin can be probed
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd 0 clock_gen
 xbias pd vbp vbq vbf vdd 0 lna_bias

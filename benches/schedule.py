@@ -20,8 +20,16 @@ def element_codes():
     return [code_word([k] * 4) for k in range(4)]
 
 
+# Phase segments in an order where each code moves the baseband vector by a small step from the
+# one before (at most 8/15 of full scale, and 1/15 to 6/15 before each code that the agreement
+# reads), since the window still holds a tail of that step. The direct code stays last.
+PHASE_ORDER = [0x80, 0x20, 0xc0, 0x30, 0x0c, 0x08, 0x02, 0x03, 0x00, 0x01, 0x04, 0x10, 0x40]
+
+
 def phase_codes():
-    return superposition_codes() + [DIRECT_CODE]
+    if sorted(PHASE_ORDER) != sorted(superposition_codes()):
+        raise SystemExit("schedule.py: the phase order must hold every superposition code once")
+    return PHASE_ORDER + [DIRECT_CODE]
 
 
 def pwl_sources(codes, header):

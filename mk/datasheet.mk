@@ -1,7 +1,7 @@
 # Datasheet curves: the LO sweep and the linearity runs are long, so their results are committed,
 # and the plots are made from the records
 
-.PHONY: lo-sweep linearity power-sweep product datasheet-plots
+.PHONY: lo-sweep linearity power-sweep product level-sweep datasheet-plots
 
 lo-sweep: all
 	python3 tools/lo_sweep.py
@@ -14,6 +14,9 @@ power-sweep: all
 
 product: all
 	python3 tools/product_sweep.py
+
+level-sweep: all
+	python3 tools/level_sweep.py
 
 datasheet-plots:
 	python3 tools/datasheet_plots.py

@@ -234,7 +234,8 @@ class TestFiles(Folder):
             ("f_lo 6E+0B\n", "number", "f_lo"),
             ("f_lo nan\n", "number", "f_lo"),
             ("f_lo 600meg\n", "number", "f_lo"),
-            ("f_lo = 6e8\n", "expected 'name value'", "f_lo"),
+            ("f_lo = = 6e8\n", "expected 'name value'", "f_lo"),
+            ("f_lo : 6e8\n", "expected 'name value'", "f_lo"),
             ("f_lo 6e8\nf_lo 7e8\n", "given twice", "f_lo"),
             ("f_rf 6e8\n", "parameter f_lo is missing", "f_lo"),
         ]
@@ -244,6 +245,15 @@ class TestFiles(Folder):
                     handle.write(text)
                 with self.assertRaisesRegex(measure.MeasureError, words):
                     measure.Params(path).number(name)
+
+    def test_params_as_ngspice_prints_them(self):
+        # A deck writes a value that echo would round to six digits with print, as "name = value"
+        path = os.path.join(self.folder, "x.params")
+        with open(path, "w") as handle:
+            handle.write("f_lo 6E+08\nf_phase = 5.833333333333e+08\n")
+        params = measure.Params(path)
+        self.assertEqual(params.number("f_lo"), 6e8)
+        self.assertAlmostEqual(params.number("f_phase"), 583333333.3333, delta=1e-3)
 
     def test_window_coverage(self):
         t = np.linspace(0, 100e-9, 1001)
@@ -568,13 +578,13 @@ class TestSuperposition(Folder):
     def expect_all(self, values, gains, direct_phase=0.0, direct_gain=0.0):
         self.assertEqual([n for n, _ in values],
                          ["superposition_phase_deg", "superposition_gain_db"] + ["s11_db"] * 14
-                         + ["rms_error_deg", "rms_gain_error_db"])
+                         + ["residue_deg", "rms_error_deg", "rms_gain_error_db"])
         rms_phase, rms_gain = measure.constellation_errors(range(256), [code_gain(gains, c) for c in range(256)])
         self.assertGreater(rms_phase, 0.3)
         self.assertAlmostEqual(values[0][1], direct_phase, delta=0.02)
         self.assertAlmostEqual(values[1][1], direct_gain, delta=0.002)
-        self.assertAlmostEqual(values[16][1], rms_phase, delta=0.01)
-        self.assertAlmostEqual(values[17][1], rms_gain, delta=0.002)
+        self.assertAlmostEqual(values[17][1], rms_phase, delta=0.01)
+        self.assertAlmostEqual(values[18][1], rms_gain, delta=0.002)
 
     def test_phase_bench(self):
         gains = group_gains()
@@ -599,7 +609,8 @@ class TestSuperposition(Folder):
         # The agreement figures and S11 are printed, the constellation figures are held back
         result = run_script("post_phase.py", self.folder)
         values = self.assertRuns(result)
-        self.assertEqual([n for n, _ in values], ["superposition_phase_deg", "superposition_gain_db"] + ["s11_db"] * 14)
+        self.assertEqual([n for n, _ in values],
+                         ["superposition_phase_deg", "superposition_gain_db"] + ["s11_db"] * 14 + ["residue_deg"])
         self.assertAlmostEqual(values[0][1], phase, delta=0.02)
         self.assertAlmostEqual(values[1][1], gain, delta=0.002)
         self.assertIn("rms_error_deg and rms_gain_error_db are not printed", result.stderr)

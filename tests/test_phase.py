@@ -45,6 +45,7 @@ class Timing:
 
 
 COHERENT = Timing(587.5e6, 2e-9, 58e-9, 20e-9)
+SHORT = Timing(F_LO - 1 / 60e-9, 2e-9, 38e-9, 20e-9, first=10e-9)
 LANDED = Timing(590e6, 2e-9, 60e-9, 20e-9)
 
 
@@ -84,7 +85,7 @@ def time_grid(stop, step, seed=1):
 class SyntheticRecord:
     """The columns that the phase fit reads, built from group terms that add by construction."""
 
-    def __init__(self, timing, terms, direct_error=1.0, step=20e-12, seed=1):
+    def __init__(self, timing, terms, direct_error=1.0, step=20e-12, seed=1, memory=0.0):
         self.path = "synthetic"
         # The select edges are breakpoints, so each segment ends on a time point of its own.
         edges = [timing.segment_start(s) for s in range(len(CODES) + 1)]
@@ -117,6 +118,10 @@ class SyntheticRecord:
         v += abs(match) * per_code("match")
         v += abs(tone) * (per_code("second") * np.exp(2j * w * t) + per_code("third") * np.exp(3j * w * t))
         v += abs(tone) * settling * (per_code("tail") + per_code("tone_tail") * np.exp(1j * w * t))
+        # A tail that remembers the previous code does not superpose
+        tones = np.array([code_sum(terms, "tone", c) for c in CODES])
+        previous = np.concatenate(([0], tones[:-1]))
+        v += memory * tone / 2 * settling * (previous - tones)[segment] * np.exp(1j * w * t)
         v += 0.003 * np.exp(2j * np.pi * F_LO * t) + 0.001 * np.exp(-4j * np.pi * F_LO * t)
         self.v = v
 
@@ -147,6 +152,14 @@ class TestFit(unittest.TestCase):
                 self.assertLess(abs(phase), 0.02)
                 self.assertLess(abs(gain), 0.005)
 
+    def test_short_segments_read_the_same_at_every_window_start(self):
+        terms = group_terms()
+        for timing in slid(SHORT):
+            phase, gain = fitted_agreement(timing, terms)
+            with self.subTest(first=timing.first):
+                self.assertLess(abs(phase), 0.02)
+                self.assertLess(abs(gain), 0.005)
+
     def test_coherent_segments_read_a_direct_code_error(self):
         terms = group_terms()
         for timing in slid(COHERENT, 3):
@@ -171,10 +184,42 @@ class TestFit(unittest.TestCase):
             self.assertLess(abs(gain), 0.005)
 
 
+class TestResidue(unittest.TestCase):
+    """A 300 MHz term survives the LO-period average at 2/pi of its size and is nearly orthogonal to
+    the fitted tones over a 20 ns window, so the residue reads 2/pi of it against the tone."""
+
+    SIZE = 0.002
+
+    def reading(self, disturbed):
+        terms = group_terms()
+        for name in ("second", "third", "tail", "tone_tail"):
+            terms[name] = np.zeros_like(terms[name])
+        record = SyntheticRecord(SHORT, terms)
+        starts = [SHORT.window_start(s) for s in range(len(CODES))]
+        if disturbed is not None:
+            start = starts[disturbed]
+            inside = (record.scale >= start) & (record.scale <= start + SHORT.window)
+            record.v = record.v + inside * self.SIZE * np.exp(2j * np.pi * F_LO / 2 * record.scale)
+        figure = post_phase.residue_deg(record, F_LO, SHORT.f_phase, starts, SHORT.window)
+        tone = abs(measure.baseband_phasor(record, F_LO, F_LO - SHORT.f_phase, starts[disturbed or 0],
+                                           SHORT.window))
+        return figure, np.degrees(2 / np.pi * self.SIZE / tone)
+
+    def test_clean_record_leaves_little(self):
+        figure, expected = self.reading(None)
+        self.assertLess(figure, 0.1 * expected)
+
+    def test_disturbed_window_is_read_early_or_late(self):
+        for window in (2, 11):
+            with self.subTest(window=window):
+                figure, expected = self.reading(window)
+                self.assertAlmostEqual(figure, expected, delta=0.05 * expected)
+
+
 # Run folders
 
-def write_case(folder, timing, terms, direct_error=1.0):
-    record = SyntheticRecord(timing, terms, direct_error)
+def write_case(folder, timing, terms, direct_error=1.0, memory=0.0):
+    record = SyntheticRecord(timing, terms, direct_error, memory=memory)
     names = ["time", "bb_ip", "bb_qp", "bb_in", "bb_qn", "rf_in", "emf", "i_port"]
     v = record.baseband()
     columns = [record.scale, 0.9 + v.real / 2, 0.9 + v.imag / 2, 0.9 - v.real / 2, 0.9 - v.imag / 2,
@@ -235,12 +280,14 @@ class TestTiming(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
         self.assertEqual(names, ["superposition_phase_deg", "superposition_gain_db"] + ["s11_db"] * 14
-                         + ["rms_error_deg", "rms_gain_error_db"])
+                         + ["residue_deg", "rms_error_deg", "rms_gain_error_db"])
         values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
         self.assertLess(abs(values[0]), 0.02)
         self.assertLess(abs(values[1]), 0.005)
         self.assertAlmostEqual(values[2], 20 * np.log10(2 / 102), delta=0.01)
         self.assertAlmostEqual(values[15], 20 * np.log10(41 / 141), delta=0.01)
+        self.assertGreater(values[16], 0)
+        self.assertLess(values[16], 1)
 
     def landed(self):
         changes = {"f_phase": "%.6e" % LANDED.f_phase, "t_segment": "%.6e" % LANDED.period}
@@ -278,6 +325,41 @@ class TestTiming(unittest.TestCase):
     def test_segment_period_garbled(self):
         self.edit_params({"t_segment": "80n"})
         self.assertRefused(["t_segment"])
+
+    def test_readings_without_the_gate(self):
+        figures = dict(line.split(" = ") for line in run_post(self.folder).stdout.splitlines())
+        readings = post_phase.readings(self.folder)
+        self.assertAlmostEqual(readings["superposition_phase_deg"], float(figures["superposition_phase_deg"]),
+                               delta=1e-4)
+        self.assertAlmostEqual(readings["rms_error_deg"], float(figures["rms_error_deg"]), delta=1e-4)
+        self.assertAlmostEqual(readings["s11_worst_db"], 20 * np.log10(41 / 141), delta=0.01)
+
+    def test_shift_into_the_settling_moves_the_reading(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_case(folder, COHERENT, group_terms(), memory=1.0)
+            settled = post_phase.readings(folder)
+            early = post_phase.readings(folder, -40e-9)
+        # 58 and 18 ns of settling at an 8 ns bank time constant leave 7e-4 and 0.1 of each step
+        self.assertLess(abs(settled["superposition_phase_deg"]), 0.1)
+        self.assertGreater(abs(early["superposition_phase_deg"]), 0.1)
+
+    def test_readings_tool(self):
+        tool = os.path.join(ROOT, "tools", "phase_readings.py")
+        result = subprocess.run([sys.executable, tool, self.folder, "--shift-ns=0,-10"], capture_output=True,
+                                text=True, timeout=120)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(lines[0].split(",")[:3], ["folder", "shift_ns", "superposition_phase_deg"])
+        self.assertEqual([line.split(",")[1] for line in lines[1:]], ["0", "-10"])
+        with tempfile.TemporaryDirectory() as empty:
+            result = subprocess.run([sys.executable, tool, empty], capture_output=True, text=True, timeout=120)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("phase.params", result.stderr)
+
+    def test_shift_out_of_the_segment(self):
+        for shift in (-61e-9, 61e-9):
+            with self.assertRaises(measure.MeasureError):
+                post_phase.readings(self.folder, shift)
 
     def test_window_longer_than_the_segment(self):
         self.edit_params({"t_window": "1e-07"})

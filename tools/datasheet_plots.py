@@ -87,11 +87,34 @@ def wakeup():
     save(figure, "wakeup.png", "wakeup_tt.csv")
 
 
+def phase_level():
+    data = table("phase_level_tt.csv")
+    figure, (agreement, ring) = plt.subplots(1, 2, figsize=(7, 3))
+    agreement.plot(data["prf_dbm"], np.abs(data["superposition_phase_deg"]), "o-", color="tab:blue", markersize=4,
+                   label="direct code against superposition")
+    agreement.axhline(0.3, color="tab:red", linestyle=":", linewidth=1, label="gate 0.3 deg")
+    agreement.plot(data["prf_dbm"], data["residue_deg"], "s--", color="0.5", markersize=3, label="fit residue")
+    agreement.set_yscale("log")
+    agreement.set_ylabel("phase (deg)")
+    ring.plot(data["prf_dbm"], data["rms_error_deg"], "o-", color="tab:blue", markersize=4,
+              label="outer ring, RMS")
+    ring.axhline(2.5, color="tab:red", linestyle=":", linewidth=1, label="limit 2.5 deg")
+    ring.set_ylim(bottom=0)
+    ring.set_ylabel("phase error (deg)")
+    for axes in (agreement, ring):
+        axes.axvline(-40, color="0.6", linestyle="--", linewidth=1, label="bench level")
+        axes.set_xlabel("available power of each tone (dBm)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    save(figure, "phase_level.png", "phase_level_tt.csv")
+
+
 def main():
     os.makedirs(PLOTS, exist_ok=True)
     lo_sweep()
     constellation()
     wakeup()
+    phase_level()
 
 
 if __name__ == "__main__":

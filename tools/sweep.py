@@ -8,15 +8,15 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def run(config, bench, corner, parameter, values, post, jobs=None):
+def run(config, bench, corner, parameter, values, post, jobs=None, samples=None):
     """Figures of every run as dictionaries with the swept value, the failures met, and the rows that
     signoff sim judged missed, each as text."""
-    name = os.path.splitext(os.path.basename(config))[0]
-    runs = os.path.join(ROOT, "build", "signoff", "%s.sim.%s" % (name, bench), "spec", bench)
     at = "%s=%s" % (parameter, ",".join("%g" % value for value in values))
     command = ["signoff", "sim", config, bench, "--corner", corner, "--at", at]
     if jobs:
         command += ["-j", str(jobs)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     print(" ".join(command), flush=True)
     failures, missed = [], []
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -27,7 +27,7 @@ def run(config, bench, corner, parameter, values, post, jobs=None):
     status = process.wait()
 
     results = []
-    for folder in sorted(glob.glob(os.path.join(runs, "%s_%s_*" % (corner, parameter)))):
+    for folder in run_folders(config, bench, corner, parameter):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", post), folder],
                                 capture_output=True, text=True)
         if result.returncode != 0:
@@ -47,6 +47,13 @@ def run(config, bench, corner, parameter, values, post, jobs=None):
     if status != 0 and not (found and missed):
         failures.append("signoff sim exited with status %d at %s" % (status, corner))
     return results, failures, missed if status != 0 else []
+
+
+def run_folders(config, bench, corner, parameter):
+    """The run folders that signoff sim left for one swept parameter, in name order."""
+    name = os.path.splitext(os.path.basename(config))[0]
+    runs = os.path.join(ROOT, "build", "signoff", "%s.sim.%s" % (name, bench), "spec", bench)
+    return sorted(glob.glob(os.path.join(runs, "%s_%s_*" % (corner, parameter))))
 
 
 def header(handle, command, failures, judged=()):
