@@ -414,10 +414,10 @@ A fresh review of the landed element found that CI sat at the landing limit and 
    * - R30
      - The clean-clone .ci/run of ddac73f on an idle 8-core machine took 6896 s of the 7200 s allowed and 800 core-minutes, 636 of them the phase bench's thirteen runs (45 to 57 minutes each, 1150 ns at reltol 3e-4).
      - high
-     - The phase bench simulates 851 ns: 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window), a 583.33 MHz phase tone, codes in an order where each code moves the baseband vector by at most 8/15 of full scale, reltol 5e-4, and the element's lo_sync pin driven by the bench's lo_run inverter. At tt it takes 46,552 time points and 1299 s against 78,931 and 2545 s in the same batch (0.51). Every window moved 10 ns into the settling moves the agreement by 0.019 degree and the outer ring by 0.01 degree, and the landed and the new bench read the agreement 0.286 and 0.295 degree at -40 dBm (scratch runs). The element bench drives lo_sync the same way and starts 20 ns earlier.
+     - The phase bench simulates 851 ns: 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window), a 583.33 MHz phase tone, codes in an order where each code moves the baseband vector by at most 8/15 of full scale, reltol 5e-4, and the element's lo_sync pin driven by the bench's lo_run inverter. At tt it takes 46,552 time points and 1299 s against 78,931 and 2545 s in the same batch (0.51). Every window moved 10 ns into the settling moves the agreement by 0.019 degree and the outer ring by 0.01 degree, and the landed and the new bench read the agreement 0.286 and 0.295 degree at -40 dBm but the outer ring 0.77 and 1.01 degree RMS (scratch runs). That difference follows the order of the codes (0.72 degree RMS with the new timing in the plan's order) and is not yet placed, so the old and new benches do not agree within 0.05 degree on the outer ring. The element bench drives lo_sync the same way and starts 20 ns earlier.
      - the CI wall time and the CPU time of every run, printed by .ci/run and given in the README; tools/phase_readings.py on recorded runs (design note on the phase bench cost)
    * - R31
      - The phase bench at tt on the schematic read the agreement 0.404 degree with both tones at -30 dBm and 0.187 degree at -40 dBm, and cutting vbf, vbq, vbp and rf_in between the slices left 0.496 degree, so the pending reasons that blamed the bias lines (G5) were wrong.
      - high
-     - The phase rows are read at -40 dBm, where make level-sweep shows the agreement and the outer ring moving by less than 0.05 degree down to -46 dBm, with a fit residue of 0.025 degree. What is left at small signal, 0.295 to 0.31 degree and 0.040 to 0.055 dB at tt, is the same on the schematic and the drawn array and is not carried by the couplings of the group lines, the LO lines or rf_in (netlist runs with each grounded). It is carried by the shared bank. A grounded shield between the group lines was drawn and not kept. A change of the summing node is the fix that remains, an architecture change that is not built, so the phase rows stay pending.
+     - The phase rows are read at -40 dBm, where make level-sweep shows the agreement and the outer ring moving by less than 0.05 degree down to -46 dBm, with a fit residue of 0.025 degree. What is left at small signal, 0.295 to 0.31 degree and 0.040 to 0.055 dB at tt, is not carried by the couplings of the group lines, the LO lines or rf_in (netlist runs with each grounded), and it acts on the shared bank. About 0.1 degree of it moves with the order of the codes, which a 400 ns lead does not change. A grounded shield between the group lines was drawn and not kept. A change of the summing node is the fix that remains, an architecture change that is not built, so the phase rows stay pending.
      - make level-sweep and its record and plot in the datasheet; the phase bench at every corner and sample; the placement runs in the design note on the phase superposition gate

@@ -16,7 +16,7 @@ import post_wakeup  # noqa: E402
 
 
 def constellation(folder):
-    codes, gains, _ = post_phase.segments(folder)
+    codes, gains, _, _ = post_phase.segments(folder)
     values = post_phase.constellation(codes, gains)
     return [(code, values[code], measure.grid_point(code)) for code in range(256)], (codes[13], gains[13])
 

@@ -9,12 +9,12 @@ make test       # measurement unit tests, sequencer bench and reset test, model 
 
 ## Sign-off status
 
-`signoff run` judges two configurations, and only a last line of SIGNOFF PASS is signed off. signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, its planted layout fault) ends in SIGNOFF PASS. signoff/piquad.toml (the element) ends in SIGNOFF OPEN, which means that everything that fails is on the pending list, signoff/pending. Its open rows are the phase rows:
+`signoff run` judges two configurations, and only a last line of SIGNOFF PASS is signed off. The locked limits of clock_gen and lna_bias are copied in, but those blocks are not drawn yet, so their configurations do not exist and they stand in the pending list. signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, its planted layout fault) ends in SIGNOFF PASS. signoff/piquad.toml (the element) ends in SIGNOFF OPEN, which means that everything that fails is on the pending list, signoff/pending. Its open rows are the phase rows:
 
 | Pending row | Why |
 |---|---|
-| superposition_phase, superposition_gain | the direct code agrees with superposition at ss_cold but misses by 0.17 and 0.14 degree at tt and ff_hot; the followers took the curvature of the shared input (design review R14) from about 1 degree to under 0.5 |
-| phase_error, phase_error_sigma, phase_error_samples | not printed at tt and ff_hot while the agreement misses there (met at ss_cold: 0.69 degree RMS) |
+| superposition_phase, superposition_gain | with both tones at the small-signal level of -40 dBm the direct code agrees with superposition at ss_cold and ff_hot, and misses at tt by 0.007 degree and 0.005 dB (0.307 degree and 0.055 dB); the miss is carried by the shared bank (design note on the phase superposition gate) |
+| phase_error, phase_error_sigma, phase_error_samples | not printed at tt, nor in seven of the ten samples, while the agreement misses there (met at ss_cold and ff_hot: 0.77 and 1.09 degree RMS) |
 
 Every other row of the specification is met at every corner where it applies (Results below).
 
@@ -38,18 +38,18 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 474f42d), which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 7b02b7d), which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.031 deg | 0.094 deg | 0.017 deg | 4.91 deg | element |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.024 deg | 0.109 deg | 0.011 deg | 4.89 deg | element |
 | gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.47 dB | 13.02 dB | 10.43 dB | 4.43 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes | at most -10 dB | -16.7 dB | -18.4 dB | -17.4 dB | 6.7 dB | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | 0.69 deg | pending |  | phase |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -16.6 dB | -18.2 dB | -17.1 dB | 6.6 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | pending | 0.77 deg | 1.09 deg |  | phase |
 | phase_error_sigma, ten mismatch samples | at most 1.5 deg | pending | |  |  | phase |
-| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | pending | |  |  | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 0.465 deg | 0.188 deg | 0.435 deg | missed at tt and ff_hot | phase |
-| superposition_gain (project's own) | within 0.05 dB | 0.054 dB | 0.033 dB | 0.064 dB | missed at tt and ff_hot | phase |
+| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.91 to 1.01 deg in 3 samples, pending in 7 | |  |  | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 0.307 deg (samples 0.120 to 0.317) | 0.044 deg | 0.201 deg | missed at tt | phase |
+| superposition_gain (project's own) | within 0.05 dB | 0.055 dB (samples 0.034 to 0.061) | 0.026 dB | -0.012 dB | missed at tt | phase |
 | noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.84 dB | |  | 1.16 dB | noise |
 | wakeup: power-down release to within 1 dB | at most 300 ns | 176.6 ns | 184.2 ns | 173.6 ns | 115.8 ns | wakeup |
 | power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 19.56 mW | |  | 0.44 mW | power |
@@ -68,7 +68,7 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures and S11 at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The slices share rf_in, and a passive mixer has no reverse isolation, so the first cut's response went as C (1 + beta |C|^2) in the code vector C (design review R14) and read 0.996, 0.360 and 1.129 degrees on the gate in the previous CI run. Each slice now drives its mixer through a flipped voltage follower, whose gate is biased from one shared replica in lna_bias (design note on the slice isolation buffer). The gate reads 0.465, 0.188 and 0.435 degree and 0.054, 0.033 and 0.064 dB at tt, ss_cold and ff_hot, so it holds at ss_cold, where the outer ring reads 0.69 degree RMS, and misses at tt and ff_hot. Read without the gate, the tt record gives 0.93 degree RMS against 3.27 for the first cut. The bench runs at reltol 3e-4: at the default of 1e-3 the element with its followers leaves about 0.2% of the tone as numerical residue in each window, which moved the agreement by up to 1.5 degrees from one window position to the next (design review E5). The bench steps its code every 80 ns, which holds 48 LO periods, 47 periods of the 587.5 MHz phase tone and 48 of the 600 MHz match tone, so every 20 ns window sees every tone and product at the same phase (design review R25). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough, which moves the worst code by about 0.4 dB in a scratch run at tt (design review E1).
+The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the agreement and the outer ring moving by under 0.05 degree down to -46 dBm and the fit residue at 0.025 degree (datasheet). There the gate reads 0.307 degree and 0.055 dB at tt, 0.044 degree and 0.026 dB at ss_cold and 0.201 degree and -0.012 dB at ff_hot, so it holds at ss_cold and ff_hot, where the outer ring reads 0.77 and 1.09 degree RMS, and misses at tt by 0.007 degree and 0.005 dB. Over the ten samples at tt it reads 0.120 to 0.317 degree and 0.034 to 0.061 dB, and the three samples that hold it read 0.91 to 1.01 degree RMS. The miss does not grow or shrink with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines or the LO lines; it is carried by the shared bank (design note on the phase superposition gate). The landed bench read 0.465 degree at tt with both tones at -30 dBm, which is the large-signal range, and at -40 dBm it reads 0.187 degree on the schematic where this bench reads 0.310, and the outer ring 0.77 degree RMS on the drawn array where this bench reads 1.01. Both differences follow the order in which the codes run (0.204 degree and 0.72 degree in the plan's order on this bench's timing) and are not yet placed. The bench steps its code every 60 ns (36 LO periods, 35 of the 583.33 MHz phase tone and 36 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter, for half the landed bench's cost (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm, yet the worst code reads -16.6 to -16.8 dB from -50 to -30 dBm.
 
 The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row), and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
@@ -78,19 +78,20 @@ Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (sig
 
 | Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
-| element | 0.40 us | 3 | 14.0 min at tt (12.9 to 14.3) |
-| phase | 1.15 us, at reltol 3e-4 | 13 (3 corners, 10 samples) | 53.9 min at tt (43.0 to 59.9) |
-| wakeup | 0.44 us | 3 | 10.4 min at tt (9.2 to 11.0) |
-| power | 0.25 us at LO 800 MHz | 1 | 6.1 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 3.1 min at tt (2.8 to 3.1) |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | about 5 min |
-| array (slice_array) | 0.11 us | 3 | under 2 min |
-| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | under 1 min |
-| bias_startup, startup, powerdown, stability, noise | | 11 | 0.7 min or less each |
+| element | 0.38 us | 3 | 12.2 min at tt (11.4 to 12.8) |
+| phase | 0.85 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 25.3 min at tt (21.5 to 26.0) |
+| wakeup | 0.44 us | 3 | 13.3 min at tt (12.0 to 13.8) |
+| power | 0.25 us at LO 800 MHz | 1 | 7.3 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 4.0 min at tt (3.3 to 4.2) |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 7.4 and 8.4 min |
+| array (slice_array) | 0.11 us | 3 | 5.6 to 5.8 min |
+| bias_startup | | 3 | 2.0 to 2.1 min |
+| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.5 to 0.6 min |
+| startup, powerdown, stability, noise | | 8 | 0.7 min or less each |
 | flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 474f42d. That run shared the machine with up to six other simulations (the mixer-product and LO sweeps, a ladder run and scratch runs of the short benches), so each run took about 1.5 to 2 times its idle time: the extracted phase bench alone at reltol 3e-4 read 23 minutes at ss_cold with nine simulations on 8 cores, the whole CI took 6223 s (104 minutes, 753 core-minutes of simulation) and ended green, with signoff/piquad.toml in SIGNOFF OPEN on its five phase rows and its three planted faults caught, and signoff/slice_array.toml in SIGNOFF PASS. Scaled by the phase bench's idle time, an idle 8-core machine should take about 60 to 70 minutes, which this run does not show; the landing limit of 120 minutes held even shared. The phase bench's thirteen runs are most of the cost; at reltol 3e-4 each costs about 1.6 times what it did at the default (design review E5). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 7b02b7d run as `bash .ci/run` with CI=true and an empty HOME. It took 4176 s (70 minutes) and 465 core-minutes of simulation and ended green, with signoff/piquad.toml in SIGNOFF OPEN on its five phase rows and its three planted faults caught, and signoff/slice_array.toml in SIGNOFF PASS. For its first 20 minutes the machine also ran one or two scratch simulations of the phase bench. The sign-off stage of signoff/piquad.toml took 3548 s and its planted faults 476 s more, since they rerun the model bench at every corner after the whole stage. The landed bench's CI run of ddac73f took 6896 s and 800 core-minutes on an idle machine; the phase bench's thirteen runs now take 305 core-minutes against 636 (design note on the phase bench cost), and the element bench drives its lo_sync pin the same way and starts 20 ns earlier. The 60-minute aim is not met: the 465 core-minutes alone fill 8 cores for 58 minutes. The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 
@@ -107,6 +108,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make linearity` | Single-tone compression and two-tone intercept at tt on the extracted array, recorded in doc/data/linearity_tt.csv (about 10 minutes on 5 cores) |
 | `make power-sweep` | Element power at LO 400 and 800 MHz at every corner, recorded in doc/data/power.csv (about 15 minutes on 2 cores) |
 | `make product` | Third-order product of two tones at the mixer nodes at every corner and over the ten mismatch samples at tt, recorded in doc/data/mixer_product.csv |
+| `make level-sweep` | The whole phase bench at tt with both tones at -50 to -20 dBm, agreement, outer ring, fit residue and worst S11 read without the gate, recorded with any failure in doc/data/phase_level_tt.csv (about 25 minutes on 6 cores) |
 | `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, the CPU time of each simulation (tools/bench_times.py) and the pending list |
@@ -125,7 +127,7 @@ The test command is `make test`.
 | signoff/ | The configurations, the locked limits and the pending list |
 | sweeps/ | The configurations of the LO, linearity and mixer-node product sweeps, which sign-off does not run |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
-| tools/ | Set-up, the LO, linearity and power sweeps, the CPU-time table of a sign-off run, and the datasheet's records and plots |
+| tools/ | Set-up, the LO, linearity, power and level sweeps, readings of phase-bench run folders without the gate (phase_readings.py), the CPU-time table of a sign-off run, and the datasheet's records and plots |
 | doc/ | Datasheet, design review, design notes, records (doc/data) and plots |
 
 ## Open items

@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 474f42d (`.ci/run`, 2026-12-20), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer); records that were not made again on this slice are marked as the first cut's. The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 7b02b7d (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer); records that were not made again on this slice are marked as the first cut's. The benches and their conditions are in the README.
 
 ## Pins of one element
 
@@ -52,12 +52,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
 | Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.43 dB | 12.47 dB | 13.06 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.017 deg | 0.031 deg | 0.094 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes | -18.4 dB | -16.7 dB | -16.7 dB | at most -10 dB | phase bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.011 deg | 0.024 deg | 0.109 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -18.2 dB | -16.6 dB | -16.6 dB | at most -10 dB | phase bench, CI run, extracted array |
 | S11 of the array alone | 600 MHz, LO 600 MHz | -18.1 dB | -16.5 dB | -17.2 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 587.5 MHz | 0.188 deg | 0.465 deg | 0.435 deg | within 0.3 deg (missed at tt and ff_hot) | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | 0.033 dB | 0.054 dB | 0.064 dB | within 0.05 dB (missed at tt and ff_hot) | phase bench, CI run, extracted array |
-| RMS phase error, outer ring | by superposition | 0.69 deg (ss_cold) | pending | pending | at most 2.5 deg | phase bench, CI run; not printed at tt and ff_hot while the agreement misses |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 583.33 MHz, both tones at -40 dBm | 0.044 deg | 0.307 deg | 0.307 deg | within 0.3 deg (missed at tt) | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | -0.012 dB | 0.055 dB | 0.055 dB | within 0.05 dB (missed at tt) | phase bench, CI run, extracted array |
+| Superposition agreement over mismatch | ten samples at tt, phase and gain | 0.120 deg, 0.034 dB | | 0.317 deg, 0.061 dB | within 0.3 deg and 0.05 dB (held in 3 samples) | phase bench, CI run, extracted array |
+| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.77 deg (ss_cold) | pending | 1.09 deg (ff_hot) | at most 2.5 deg | phase bench, CI run; not printed at tt while the agreement misses |
+| RMS phase error over mismatch | the three samples at tt that hold the gate | 0.91 deg | | 1.01 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run; pending in the other seven |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.84 dB |  | at most 9 dB | noise bench, CI run, extracted array |
 | Wake-up time | pd release to within 1 dB, tone at the LO | 173.6 ns | 176.6 ns | 184.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
 | Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.56 mW |  | at most 20 mW | power bench, CI run, extracted array |
@@ -78,7 +80,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 
 Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 30.3 MHz, tt's 36.6 MHz and ff_hot's 41.1 MHz, inside the plan's 15 to 45 MHz.
 
-The phase rows are met at ss_cold and not at tt and ff_hot. The follower takes the curvature that the shared input puts on the response, C (1 + beta |C|^2) in the code vector C, from about 1 degree on the superposition gate to under 0.5 degree (design note on the slice isolation buffer), but the direct code still differs from its superposition by 0.465 and 0.435 degree at tt and ff_hot against 0.3 degree. Read without that gate, the superposition gives 0.93 degree RMS over the outer ring at tt, against 3.27 for the first cut. The bench runs at reltol 3e-4 (design review E5).
+The phase rows are small-signal figures, read with both tones at -40 dBm, where the agreement and the outer ring move by under 0.05 degree down to -46 dBm (curve below). The gate holds at ss_cold and ff_hot and misses at tt by 0.007 degree and 0.005 dB, and in seven of the ten samples at tt. The miss does not move with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines or the LO lines; it is carried by the bank that the four groups share (design note on the phase superposition gate). The bench steps its code every 60 ns with a 583.33 MHz phase tone, at reltol 5e-4 (design note on the phase bench cost). At -30 dBm, the large-signal range, the same bench reads 0.331 degree and 0.068 dB on the gate and 1.20 degree RMS without it at tt (make level-sweep), and the landed bench read 0.465 degree and 0.054 dB (CI run of 474f42d).
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
 
@@ -131,7 +133,11 @@ The same runs give the LO phases' non-overlap, the least gap from one phase fall
 | 400 MHz | 40.4 ps | 78.2 ps | 28.3 ps |
 | 800 MHz | 35.2 ps | 82.4 ps | 25.3 ps |
 
-The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The followers take out most of the curvature in |C| that the first cut showed:
+The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep`, doc/data/phase_level_tt.csv, extracted array). Below -36 dBm the figures stop moving, and the bench reads its rows at -40 dBm:
+
+![phase against level](plots/phase_level.png)
+
+The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate misses at tt by 0.007 degree, so these points are read without it. The followers take out most of the curvature in |C| that the first cut showed:
 
 ![constellation](plots/constellation.png)
 

@@ -28,7 +28,7 @@ A larger step ceiling and gear integration do not make the bench cheaper, and a 
 
 The bench now simulates 851 ns: a 10 ns lead and fourteen 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window of 8 LO periods), at reltol 5e-4, with the element's lo_sync pin on the bench's lo_run inverter. The segment holds 36 LO periods, 35 periods of the 583.33 MHz phase tone and 36 of the match tone, so the windows stay coherent. The codes run in an order where each code moves the baseband vector by at most 8/15 of full scale from the one before, and the four codes that the agreement reads follow steps of 1/15 to 6/15. In the order of the plan the direct code followed a step of 17/15 of full scale (from 0xc0) and code 0x00 the start from zero. Since echo writes six digits, the deck writes the phase tone with print, and the run ends 1 ns after the last window.
 
-One run at tt takes 46,552 time points against 78,931, and 1299 s of CPU time against 2545 s for the landed bench in the same batch of runs, so the bench costs 0.51 of what it did.
+One run at tt takes 46,552 time points against 78,931, and 1299 s of CPU time against 2545 s for the landed bench in the same batch of runs, so the bench costs 0.51 of what it did. In the clean-clone CI run of 7b02b7d its thirteen runs took 21.5 to 26.0 CPU minutes each (25.3 at tt), against 43.0 to 59.9 (53.9 at tt) in the CI run of 474f42d.
 
 ## Accuracy
 
@@ -47,4 +47,10 @@ Every reading below is at tt on the extracted array, read without the gate by to
 
 With the codes in the plan's order, 38 ns of settling left a tail that moved the agreement by 0.45 degree when the windows were moved 10 ns into it. In the order as built, the same move changes the agreement by 0.012 to 0.019 degree and the outer ring by 0.01 degree. A run at reltol 3e-4 reads the agreement 0.012 degree and the outer ring 0.021 degree away from one at 5e-4. The fit residue, the RMS of what the fit of the tone, its image and DC leaves in a window against the tone, is the bench's printed residue_deg. It stays at 0.024 to 0.025 degree from -50 to -36 dBm, so it scales with the tone and is not a numerical floor of fixed size.
 
+At -40 dBm the landed bench reads the agreement 0.286 degree and 0.040 dB and the outer ring 0.77 degree RMS (reltol 3e-4), so the two benches agree on the agreement within 0.021 degree but not on the outer ring, which the bench as built reads 0.22 degree higher. The difference follows the order of the codes: the same 60 ns timing in the plan's order reads 0.72 degree RMS (design note on the phase superposition gate). It is not yet placed.
+
 The landed bench at -30 dBm is in the large-signal range of the element, where the agreement moves with where the windows fall (0.465, 0.369 and 0.440 degree with every window 0, 10 and 20 ns earlier), because products that do not follow the code linearly leak into the fit by an amount that depends on the window. The new bench reads 0.343 degree there.
+
+## Level
+
+`make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). From -50 to -36 dBm the agreement reads 0.286 to 0.307 degree and 0.048 to 0.055 dB and the outer ring 0.99 to 1.03 degree RMS, and from -40 to -46 dBm they move by 0.022 degree, 0.006 dB and 0.009 degree. At -30 dBm the agreement reads 0.331 degree and the outer ring 1.20 degree, and at -20 dBm 1.80 and 3.73 degrees. The bench reads its rows at -40 dBm, the highest level of the flat part, where the fit residue is 0.025 degree, so the -30 dBm figures are large-signal figures.

@@ -26,10 +26,19 @@ Each run below is the phase bench as built at tt, both tones at -40 dBm, read wi
 | extracted array, every coupling of rf_in grounded | 0.295 deg, 0.051 dB | 1.03 deg |
 | extracted array, every coupling capacitor grounded | 0.237 deg, 0.037 dB | 0.88 deg |
 | landed bench (80 ns segments, 587.5 MHz tone), extracted array | 0.286 deg, 0.040 dB | 0.77 deg |
+| landed bench, schematic array | 0.187 deg, 0.040 dB | 0.81 deg |
+| extracted array, reltol 5e-4, codes in the plan's order | 0.335 deg, 0.034 dB | 0.72 deg |
+| schematic array, codes in the plan's order | 0.204 deg, 0.004 dB | 0.73 deg |
+| extracted array, reltol 5e-4, a 400 ns lead before the first segment | 0.305 deg, 0.046 dB | 0.98 deg |
+| schematic array, a 400 ns lead before the first segment | 0.211 deg, 0.026 dB | 0.72 deg |
+| extracted array, reltol 5e-4, match tone taken out | 0.291 deg, 0.048 dB | 1.00 deg |
+| extracted array, reltol 5e-4, match tone 10 dB below the phase tone | 0.247 deg, 0.048 dB | 1.01 deg |
 
-The small-signal miss is the same on the schematic and on the drawn array, so the drawing does not add it, and neither the couplings between group lines nor those of the LO lines or of rf_in carry it. Grounding every coupling capacitor of the extraction takes 0.06 degree off, but that also grounds the couplings inside each slice (90 fF between buf and mix beside the 2 pF coupling cap, for example), so it is a bound and not a drawing. Earlier schematic runs at -30 dBm with vbf, vbq, vbp and rf_in each cut between the slices read 0.509, 0.424, 0.430 and 0.376 degree against 0.404 degree, so the shared bias lines and the input do not carry it either (design review R31). With the four lines cut and group 1 moved onto a bank of its own, scaled to one slice and summed at 1/15 by an ideal buffer, the miss was gone (-0.003 degree): it is carried by the shared bank, the summing node itself.
+None of the couplings of the group lines, the LO lines or rf_in carries the small-signal miss. Grounding every coupling capacitor of the extraction takes 0.06 degree off, but that also grounds the couplings inside each slice (90 fF between buf and mix beside the 2 pF coupling cap, for example), so it is a bound and not a drawing. Earlier schematic runs at -30 dBm with vbf, vbq, vbp and rf_in each cut between the slices read 0.509, 0.424, 0.430 and 0.376 degree against 0.404 degree, so the shared bias lines and the input do not carry it either (design review R31). With the four lines cut and group 1 moved onto a bank of its own, scaled to one slice and summed at 1/15 by an ideal buffer, the miss was gone (-0.003 degree): what is left acts on the shared bank, the summing node itself.
 
-The outer ring reads 0.77 degree RMS with the landed bench's 12.5 MHz baseband tone and 1.01 degree with the 16.7 MHz tone of the bench as built, close to the ratio of the two offsets (0.77 times 16.7/12.5 is 1.03), as a group delay that differs between the groups would give.
+The readings also depend on the order in which the codes run. With the same 60 ns segments in the plan's order the extracted array reads the outer ring 0.72 degree RMS against 0.99, and the schematic reads the agreement 0.204 degree against 0.310. A 400 ns lead before the first segment changes nothing on the drawn array (0.305 degree and 0.98 degree RMS) but takes the schematic to 0.211 degree and 0.72 degree RMS, so on the schematic part of it is the start of the run. Each window therefore still carries something of the codes and the time before it, 44.7 ns after the crossbar closed, that decays much more slowly than the bank pole. The match tone does not carry the miss in this order: without the match tone the drawn array reads 0.291 degree and 1.00 degree RMS, and with it 10 dB below the phase tone 0.247 degree and 1.01 degree RMS. Until that is placed, the small-signal figures of the bench as built carry about 0.1 degree of agreement and 0.3 degree of outer ring that depend on the code order, and the comparison of schematic and drawn array stands on one order only.
+
+The same code order with 80 ns segments and the landed bench's 587.5 MHz tone reads 0.314 degree, 0.060 dB and 1.05 degree RMS on the extracted array (reltol 5e-4), so neither the tone's offset nor the segment length sets the difference between the two benches; the order does.
 
 ## Attempts
 
@@ -39,4 +48,4 @@ The outer ring reads 0.77 degree RMS with the landed bench's 12.5 MHz baseband t
 | 2 | a grounded metal2 shield between every two group outputs of the drawing, DRC and LVS clean; in its extraction the neighbouring lines of different groups couple by 0.2 to 2.5 fF against 18.5 to 34.4 fF | 0.301 deg with every coupling between group lines grounded in the netlist, against 0.295 | no gain, and 15 um more array height, so the drawing was not simulated |
 | 3 | every coupling of the LO lines or of rf_in taken out (grounded in the netlist) | 0.316 and 0.295 deg | no gain, so no drawing of those lines is tried |
 
-A change that cuts the miss must act on the summing node: a lower-impedance or virtual-ground summing node, per-group banks summed after buffers, or switches whose resistance the bank voltage moves less. Each is a change of the architecture and needs its own review; none is built. The gate stays at 0.3 degree and 0.05 dB, and the phase rows stay pending with these figures.
+Two things remain. The part of the readings that follows the code order and the start of the run must be placed first, since it is as large as the gate's miss at tt; a run with every code held for several segments and read in each would show how it decays. What is left after that acts on the summing node, and a change that cuts it must act there: a lower-impedance or virtual-ground summing node, per-group banks summed after buffers, or switches whose resistance the bank voltage moves less. Each is a change of the architecture and needs its own review; none is built. The gate stays at 0.3 degree and 0.05 dB, and the phase rows stay pending with the figures of the CI run of 7b02b7d: 0.307 degree and 0.055 dB at tt, 0.044 degree and 0.026 dB at ss_cold, 0.201 degree and -0.012 dB at ff_hot, and 0.120 to 0.317 degree and 0.034 to 0.061 dB over the ten samples at tt.
