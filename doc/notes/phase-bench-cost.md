@@ -32,7 +32,7 @@ One run at tt takes 46,552 time points against 78,931, and 1299 s of CPU time ag
 
 ## Accuracy
 
-Every reading below is at tt on the extracted array, read without the gate by tools/phase_readings.py from signoff sim run folders (scratch runs).
+Every reading below is at tt on the extracted array, read without the gate by tools/phase_readings.py from signoff sim run folders, or from copies of them with one edit run by ngspice (scratch runs).
 
 | Bench | Tones | Agreement | Outer ring, RMS | Fit residue |
 |---|---|---|---|---|

@@ -14,7 +14,7 @@ The miss that grows with level is a product of the two tones on what the groups 
 
 ## What the gate sees at small signal
 
-Each run below is the phase bench as built at tt, both tones at -40 dBm, read without the gate (signoff sim, scratch runs, reltol 3e-4 unless a row says otherwise). The netlist variants keep every node's capacitance and move a coupling capacitor's two halves to ground.
+Each run below is the phase bench as built at tt, both tones at -40 dBm, read without the gate by tools/phase_readings.py (signoff sim run folders, or copies of them with one edit run by ngspice, scratch runs, reltol 3e-4 unless a row says otherwise). The netlist variants keep every node's capacitance and move a coupling capacitor's two halves to ground.
 
 | Run | Agreement | Outer ring, RMS |
 |---|---|---|
