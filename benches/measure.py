@@ -307,19 +307,21 @@ def fit_tones(t, y, frequencies, t0, span, where="record", smooth=None, residue=
 
 # Gain, match and angles
 
-def baseband_phasor(record, f_lo, f_bb, t0, span):
-    """Phasor of v(t) at +f_bb over whole LO periods, fitted together with its image and DC."""
+def baseband_fit(record, f_lo, f_bb, t0, span):
+    """Phasors of v(t) at +f_bb, its image and DC over whole LO periods, and the RMS the fit leaves."""
     check_whole_periods(span, [("the LO", f_lo)], record.path)
     tones = [f_bb, -f_bb, 0.0]
-    return fit_tones(record.scale, record.baseband(), tones, t0, span, record.path, smooth=1 / f_lo)[0]
+    return fit_tones(record.scale, record.baseband(), tones, t0, span, record.path, smooth=1 / f_lo, residue=True)
+
+
+def baseband_phasor(record, f_lo, f_bb, t0, span):
+    """Phasor of v(t) at +f_bb over whole LO periods, fitted together with its image and DC."""
+    return baseband_fit(record, f_lo, f_bb, t0, span)[0][0]
 
 
 def baseband_residue(record, f_lo, f_bb, t0, span):
     """RMS of what the fit of baseband_phasor leaves in its window, against the tone's amplitude."""
-    check_whole_periods(span, [("the LO", f_lo)], record.path)
-    tones = [f_bb, -f_bb, 0.0]
-    phasors, left = fit_tones(record.scale, record.baseband(), tones, t0, span, record.path, smooth=1 / f_lo,
-                              residue=True)
+    phasors, left = baseband_fit(record, f_lo, f_bb, t0, span)
     if abs(phasors[0]) == 0:
         raise MeasureError("%s: no baseband tone at %g Hz in the window at %g s" % (record.path, f_bb, t0))
     return left / abs(phasors[0])

@@ -31,8 +31,8 @@ vmatch tone2 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {fmatch})
 * solver tolerance
 * At the default reltol of 1e-3 the element with its followers leaves about 0.2% of the tone in
 * each window as numerical residue, which moves the agreement by up to 1.5 degrees from one
-* window position to the next. At 5e-4 the agreement and the outer ring read within 0.02 degree
-* of a run at 3e-4, for 0.85 of its time.
+* window position to the next. At 5e-4 the agreement and the outer ring read 0.012 and 0.021
+* degree away from a run at 3e-4, for 0.85 of its time.
 .option reltol=5e-4
 
 .include $ROOT/benches/element_control.inc
