@@ -421,3 +421,30 @@ A fresh review of the landed element found that CI sat at the landing limit and 
      - high
      - The phase rows are read at -40 dBm, where make level-sweep shows the agreement and the outer ring moving by less than 0.05 degree down to -46 dBm, with a fit residue of 0.025 degree. What is left at small signal, 0.295 to 0.31 degree and 0.040 to 0.055 dB at tt, is not carried by the couplings of the group lines, the LO lines or rf_in (netlist runs with each grounded), and it acts on the shared bank. About 0.1 degree of it moves with the order of the codes, which a 400 ns lead does not change. A grounded shield between the group lines was drawn and not kept. A change of the summing node is the fix that remains, an architecture change that is not built, so the phase rows stay pending.
      - make level-sweep and its record and plot in the datasheet; the phase bench at every corner and sample; the placement runs in the design note on the phase superposition gate
+
+The same review found three faults at release and in the records that are not fixed yet. Each stands in signoff/pending until the test that covers it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A copy of the lo_align bench at ss_cold, LO 800 MHz, with lo_run stepped in 0.2 ps steps near 591 ps after a bench-clock edge: lo_sync comes about 100 ps late, and the elements on the 40 and 60 ps taps leave reset one bench period after the others, so their vectors are inverted (4 of 25 steps). The lo_alignment row steps lo_run in 25 ps and loads each LO output with 120 fF against the 240 fF that the drawn array extracts.
+     - high
+     - Not built. The metastable part of lo_sync's delay is to be kept out of the capture margin, and lo_align is to search lo_run's phase for the worst delay with the drawn LO load.
+     - none yet; signoff/pending (design_review_R32)
+   * - R33
+     - The start-up bench at ss_cold over ten fixed-seed mismatch samples reads 119.8 to 171.9 ns, and three samples miss the 150 ns row. The follower gate is kicked to -1.10 V at release in the case with rf_in resting high, which starts rf_in at 1.8 V above a 1.62 V supply.
+     - medium
+     - Not built. The kick is to be removed, the high case started at vdd, the worst excursion beyond the supplies printed, and start-up over ten samples at ss_cold given a row of the project's own.
+     - none yet; signoff/pending (design_review_R33)
+   * - R34
+     - Start-up and stability at ss, 1.62 V, 85 C (R29) and the ten-sample start-up run of G4 are not recorded for the buffered slice, and the datasheet's power over corners and LO, linearity, and LO sweep at ss_cold and ff_hot are still the first cut's.
+     - low
+     - Not built. The records are to be made on the built slice with the runs that made them.
+     - none yet; signoff/pending (design_review_R34)

@@ -13,10 +13,10 @@ make test       # measurement unit tests, sequencer bench and reset test, model 
 
 | Pending row | Why |
 |---|---|
-| superposition_phase, superposition_gain | with both tones at the small-signal level of -40 dBm the direct code agrees with superposition at ss_cold and ff_hot, and misses at tt by 0.007 degree and 0.005 dB (0.307 degree and 0.055 dB); the miss is carried by the shared bank (design note on the phase superposition gate) |
+| superposition_phase, superposition_gain | with both tones at the small-signal level of -40 dBm the direct code agrees with superposition at ss_cold and ff_hot, and misses at tt by 0.007 degree and 0.005 dB (0.307 degree and 0.055 dB); the miss acts on the shared bank, and about 0.1 degree of it moves with the order of the codes, which is not yet placed (design note on the phase superposition gate) |
 | phase_error, phase_error_sigma, phase_error_samples | not printed at tt, nor in seven of the ten samples, while the agreement misses there (met at ss_cold and ff_hot: 0.77 and 1.09 degree RMS) |
 
-Every other row of the specification is met at every corner where it applies (Results below).
+Every other row of the specification is met at every corner where it applies (Results below). The pending list also holds the drawings of clock_gen and lna_bias, which are not made yet, and three faults of the latest design review that are not fixed yet (R32 to R34: a lo_sync delay that can start two elements a bench period apart, start-up over mismatch at ss_cold, and records still of the first cut).
 
 The technique follows "A Beamformer with Constant-Gm Vector Modulators and its Spatial Intermodulation Distortion" (Soer, Klumperink, van den Broek, Nauta, van Vliet), sections II.B and III.
 
@@ -68,7 +68,7 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the agreement and the outer ring moving by under 0.05 degree down to -46 dBm and the fit residue at 0.025 degree (datasheet). There the gate reads 0.307 degree and 0.055 dB at tt, 0.044 degree and 0.026 dB at ss_cold and 0.201 degree and -0.012 dB at ff_hot, so it holds at ss_cold and ff_hot, where the outer ring reads 0.77 and 1.09 degree RMS, and misses at tt by 0.007 degree and 0.005 dB. Over the ten samples at tt it reads 0.120 to 0.317 degree and 0.034 to 0.061 dB, and the three samples that hold it read 0.91 to 1.01 degree RMS. The miss does not grow or shrink with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines or the LO lines; it is carried by the shared bank (design note on the phase superposition gate). The landed bench read 0.465 degree at tt with both tones at -30 dBm, which is the large-signal range, and at -40 dBm it reads 0.187 degree on the schematic where this bench reads 0.310, and the outer ring 0.77 degree RMS on the drawn array where this bench reads 1.01. Both differences follow the order in which the codes run (0.204 degree and 0.72 degree in the plan's order on this bench's timing) and are not yet placed. The bench steps its code every 60 ns (36 LO periods, 35 of the 583.33 MHz phase tone and 36 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter, for half the landed bench's cost (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm, yet the worst code reads -16.6 to -16.8 dB from -50 to -30 dBm.
+The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the agreement and the outer ring moving by under 0.05 degree down to -46 dBm and the fit residue at 0.025 degree (datasheet). There the gate reads 0.307 degree and 0.055 dB at tt, 0.044 degree and 0.026 dB at ss_cold and 0.201 degree and -0.012 dB at ff_hot, so it holds at ss_cold and ff_hot, where the outer ring reads 0.77 and 1.09 degree RMS, and misses at tt by 0.007 degree and 0.005 dB. Over the ten samples at tt it reads 0.120 to 0.317 degree and 0.034 to 0.061 dB, and the three samples that hold it read 0.91 to 1.01 degree RMS. The miss does not grow or shrink with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines, the LO lines or the match tone; it acts on the shared bank (design note on the phase superposition gate). The landed bench read 0.465 degree at tt with both tones at -30 dBm, which is the large-signal range, and at -40 dBm it reads 0.187 degree on the schematic where this bench reads 0.310, and the outer ring 0.77 degree RMS on the drawn array where this bench reads 1.01. Both differences follow the order in which the codes run (0.204 degree and 0.72 degree in the plan's order on this bench's timing) and are not yet placed. The bench steps its code every 60 ns (36 LO periods, 35 of the 583.33 MHz phase tone and 36 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter, for half the landed bench's cost (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm, yet the worst code reads -16.6 to -16.8 dB from -50 to -30 dBm.
 
 The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row), and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 

@@ -80,7 +80,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 
 Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 30.3 MHz, tt's 36.6 MHz and ff_hot's 41.1 MHz, inside the plan's 15 to 45 MHz.
 
-The phase rows are small-signal figures, read with both tones at -40 dBm, where the agreement and the outer ring move by under 0.05 degree down to -46 dBm (curve below). The gate holds at ss_cold and ff_hot and misses at tt by 0.007 degree and 0.005 dB, and in seven of the ten samples at tt. The miss does not move with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines or the LO lines; it is carried by the bank that the four groups share (design note on the phase superposition gate). The bench steps its code every 60 ns with a 583.33 MHz phase tone, at reltol 5e-4 (design note on the phase bench cost). At -30 dBm, the large-signal range, the same bench reads 0.331 degree and 0.068 dB on the gate and 1.20 degree RMS without it at tt (make level-sweep), and the landed bench read 0.465 degree and 0.054 dB (CI run of 474f42d).
+The phase rows are small-signal figures, read with both tones at -40 dBm, where the agreement and the outer ring move by under 0.05 degree down to -46 dBm (curve below). The gate holds at ss_cold and ff_hot and misses at tt by 0.007 degree and 0.005 dB, and in seven of the ten samples at tt. The miss does not move with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines, the LO lines or the match tone; it acts on the bank that the four groups share, and about 0.1 degree of it moves with the order in which the codes run, which is not yet placed (design note on the phase superposition gate). The bench steps its code every 60 ns with a 583.33 MHz phase tone, at reltol 5e-4 (design note on the phase bench cost). At -30 dBm, the large-signal range, the same bench reads 0.331 degree and 0.068 dB on the gate and 1.20 degree RMS without it at tt (make level-sweep), and the landed bench read 0.465 degree and 0.054 dB (CI run of 474f42d).
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
 

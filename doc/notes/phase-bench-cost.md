@@ -1,6 +1,6 @@
 # Phase bench cost
 
-Symptom: the clean-clone CI run of ddac73f on an idle 8-core machine took 6896 s, at the 120-minute landing limit. The phase bench's thirteen runs (three corners and ten mismatch samples at tt) were 636 of its 800 core-minutes, 45 to 57 minutes each. One run simulated 1150 ns, fourteen 80 ns segments after a 30 ns lead, at reltol 3e-4, and took 78,931 time points at tt.
+Symptom: the clean-clone CI run of ddac73f on an idle 8-core machine took 6896 s, at the 120-minute landing limit. The phase bench's thirteen runs (three corners and ten mismatch samples at tt) were 636 of its 800 core-minutes, 45 to 57 minutes each. One run simulated 1150 ns, fourteen 80 ns segments after a 30 ns lead, at reltol 3e-4, and took 78,931 time points at tt (signoff sim, scratch run).
 
 Cause: a run's cost is its time points, and the points are set by the solver, not by a step ceiling. Between the clock edges the time step sits near 20 ps, where the truncation error at reltol 3e-4 holds it, and the edges of the bench clock, the divider and the LO phases add about 40% more. Of the 80 ns segment, 58 ns were settling, and the chip's lo_sync, which only starts the divider, switched on every bench-clock edge of the run.
 

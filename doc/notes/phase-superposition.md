@@ -10,7 +10,7 @@ On the landed bench (both tones at -30 dBm) the CI run of 474f42d read the agree
 
 The phase rows are small-signal figures. make level-sweep runs the whole bench at tt with both tones at each level and records the agreement, the outer ring and the fit residue without the gate (doc/data/phase_level_tt.csv, plotted in the datasheet). Below -36 dBm the agreement and the outer ring stop moving, and at -20 dBm the element is far out of its small-signal range. The bench reads its rows at -40 dBm: from -40 to -46 dBm the agreement and the outer ring move by less than 0.05 degree, and the fit residue is 0.025 degree.
 
-The miss that grows with level is a product of the two tones on what the groups share. The 600 MHz match tone sits exactly at the LO and comes out as a DC vector on the bank that turns with the code, 1.2 times the size of the phase tone's vector at every level (0.9 to 13.6 mV at -40 dBm, 12 to 135 mV at -20 dBm, tt). The crossbar and mixer switches see it as a code-dependent bias, so the phase tone's gain moves with the code by an amount that grows with the level. At -30 dBm the landed bench's reading also moved with where its windows fell (0.465, 0.369 and 0.440 degree with every window 0, 10 and 20 ns earlier), as a product that does not follow the code linearly leaks into the fit by an amount that depends on the window.
+The miss that grows with level is a product of the two tones on what the groups share. The 600 MHz match tone sits exactly at the LO and comes out as a DC vector on the bank that turns with the code, 1.2 times the size of the phase tone's vector at every level (0.9 to 13.6 mV at -40 dBm, 12 to 135 mV at -20 dBm, tt, fitted in the run folders of a scratch level sweep at reltol 3e-4). The crossbar and mixer switches see it as a code-dependent bias, so the phase tone's gain moves with the code by an amount that grows with the level. At -30 dBm the landed bench's reading also moved with where its windows fell (0.465, 0.369 and 0.440 degree with every window 0, 10 and 20 ns earlier, one signoff sim scratch run read by tools/phase_readings.py), as a product that does not follow the code linearly leaks into the fit by an amount that depends on the window.
 
 ## What the gate sees at small signal
 
