@@ -146,17 +146,9 @@ def slid(timing, steps=8):
 class TestFit(unittest.TestCase):
     def test_coherent_segments_read_the_same_at_every_window_start(self):
         terms = group_terms()
-        for timing in slid(COHERENT):
+        for timing in slid(COHERENT) + slid(SHORT):
             phase, gain = fitted_agreement(timing, terms)
-            with self.subTest(first=timing.first):
-                self.assertLess(abs(phase), 0.02)
-                self.assertLess(abs(gain), 0.005)
-
-    def test_short_segments_read_the_same_at_every_window_start(self):
-        terms = group_terms()
-        for timing in slid(SHORT):
-            phase, gain = fitted_agreement(timing, terms)
-            with self.subTest(first=timing.first):
+            with self.subTest(period=timing.period, first=timing.first):
                 self.assertLess(abs(phase), 0.02)
                 self.assertLess(abs(gain), 0.005)
 
