@@ -2,6 +2,7 @@ Piquad array S11: extracted slice array at 600 MHz, mixers clocked, groups loade
 .include $ROOT/circuits/slice.sp
 .include $ROOT/circuits/slice_array.sp
 .include $ROOT/circuits/lna_bias.sp
+.include $ROOT/circuits/group_filter.sp
 .include $ROOT/circuits/crossbar.sp
 .include $ROOT/circuits/bb_bank.sp
 
@@ -38,12 +39,13 @@ xinv3 nlo3 0 0 vdd vdd lo3 sky130_fd_sc_hd__inv_16
 * array
 xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
 
-* crossbars at rotation 0, the bank and the baseband amplifier load
+* group-line filters, crossbars at rotation 0, the bank and the baseband amplifier load
 vsel0 sel0 0 {vdd}
-xrot1 grp1_0 grp1_1 grp1_2 grp1_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=1
-xrot2 grp2_0 grp2_1 grp2_2 grp2_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=2
-xrot4 grp4_0 grp4_1 grp4_2 grp4_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=4
-xrot8 grp8_0 grp8_1 grp8_2 grp8_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=8
+xfilter grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 flt1_0 flt1_1 flt1_2 flt1_3 flt2_0 flt2_1 flt2_2 flt2_3 flt4_0 flt4_1 flt4_2 flt4_3 flt8_0 flt8_1 flt8_2 flt8_3 0 group_filter
+xrot1 flt1_0 flt1_1 flt1_2 flt1_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=1
+xrot2 flt2_0 flt2_1 flt2_2 flt2_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=2
+xrot4 flt4_0 flt4_1 flt4_2 flt4_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=4
+xrot8 flt8_0 flt8_1 flt8_2 flt8_3 sel0 0 0 0 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=8
 xbank bb_ip bb_qp bb_in bb_qn vdd 0 bb_bank
 cbb0 bb_ip 0 0.5p
 cbb1 bb_qp 0 0.5p

@@ -217,11 +217,7 @@ class Bench:
         body = ["vdd vdd 0 {vdd}", "vpd pd 0 0", "rsrc 0 port 50",
                 "xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173",
                 "xbias pd vbp vbq vbf vdd 0 lna_bias"]
-        # Group lines at the bank: an RF short, and 0 V through its DC resistors
-        for port in self.ports:
-            if port.startswith("grp"):
-                body += ["c%s %s 0 15p" % (port, port), "r%s %s 0 20k" % (port, port)]
-        body += lines + probes
+        body += self.group_loads() + lines + probes
         control = ["op"]
         for index, (_, gate, _) in enumerate(self.sinks):
             stem = "%s_%d" % (name, index)
@@ -241,10 +237,7 @@ class Bench:
         body = ["vdd vdd 0 {vdd}", "vpd pd 0 0", "vlo0 lo0 0 0", "rsrc 0 port 50",
                 "xdcblock port rf_in sky130_fd_pr__cap_mim_m3_1 w=173 l=173",
                 "xbias pd vbp vbq vbf vdd 0 lna_bias", "iinject 0 %s dc 0 ac 1" % node]
-        for port in self.ports:
-            if port.startswith("grp"):
-                body += ["c%s %s 0 15p" % (port, port), "r%s %s 0 20k" % (port, port)]
-        body += lines
+        body += self.group_loads() + lines
         control = ["op", "ac lin 3 %g %g" % (F_REVERSE - 1e5, F_REVERSE + 1e5), "let z_re = real(v(rf_in))",
                    "let z_im = imag(v(rf_in))", "wrdata reverse_600.dat z_re z_im",
                    "ac " + REVERSE_SWEEP, "let z_re = real(v(rf_in))", "let z_im = imag(v(rf_in))",
@@ -258,6 +251,18 @@ class Bench:
         magnitude = np.hypot(sweep.column("z_re"), sweep.column("z_im"))
         peak = int(np.argmax(magnitude))
         return at_600, float(magnitude[peak]), float(sweep.scale[peak])
+
+    def group_loads(self):
+        """Group lines through their filters to the bank: 7.4 pF, an RF short, and 0 V through 20 kohm."""
+        lines = ["grp%d_%d" % (weight, phase) for weight in (1, 2, 4, 8) for phase in range(4)]
+        missing = [line for line in lines if line not in self.ports]
+        if missing:
+            raise measure.MeasureError("slice_array has no group line %s" % ", ".join(missing))
+        outputs = ["flt" + port[3:] for port in lines]
+        body = ["xfilter %s %s 0 group_filter" % (" ".join(lines), " ".join(outputs))]
+        for output in outputs:
+            body += ["c%s %s 0 7.4p" % (output, output), "r%s %s 0 20k" % (output, output)]
+        return body
 
     def write_and_run(self, name, title, body, control):
         path = os.path.join(self.folder, "%s.sp" % name)

@@ -20,10 +20,11 @@ xsync clk_p clk_n lo_run pd lo_sync vsync 0 lo_sync
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd 0 clock_gen
 xbias pd vbp vbq vbf vdd 0 lna_bias
 xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
-xrot1 grp1_0 grp1_1 grp1_2 grp1_3 sel0 sel1 sel2 sel3 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=1
-xrot2 grp2_0 grp2_1 grp2_2 grp2_3 sel4 sel5 sel6 sel7 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=2
-xrot4 grp4_0 grp4_1 grp4_2 grp4_3 sel8 sel9 sel10 sel11 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=4
-xrot8 grp8_0 grp8_1 grp8_2 grp8_3 sel12 sel13 sel14 sel15 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=8
+xfilter grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 flt1_0 flt1_1 flt1_2 flt1_3 flt2_0 flt2_1 flt2_2 flt2_3 flt4_0 flt4_1 flt4_2 flt4_3 flt8_0 flt8_1 flt8_2 flt8_3 0 group_filter
+xrot1 flt1_0 flt1_1 flt1_2 flt1_3 sel0 sel1 sel2 sel3 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=1
+xrot2 flt2_0 flt2_1 flt2_2 flt2_3 sel4 sel5 sel6 sel7 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=2
+xrot4 flt4_0 flt4_1 flt4_2 flt4_3 sel8 sel9 sel10 sel11 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=4
+xrot8 flt8_0 flt8_1 flt8_2 flt8_3 sel12 sel13 sel14 sel15 bb_ip bb_qp bb_in bb_qn vdd 0 crossbar weight=8
 xbank bb_ip bb_qp bb_in bb_qn vdd 0 bb_bank
 cbbw0 bb_ip 0 30f
 cbbw1 bb_qp 0 30f

@@ -40,7 +40,7 @@ class TestPowerBreakdownDeck(unittest.TestCase):
         probes = re.findall(r"I\((\w+):(\d+)\)", text)
         blocks = [line.split()[0] for line in element_lines(os.path.join(ROOT, "benches", "power_breakdown.sp"),
                                                               "* element, block by block", "* supply pins")
-                  if line.startswith("x")]
+                  if line.startswith("x") and "vdd" in line.split()[1:]]
         self.assertEqual(sorted(p for p, _ in probes), sorted(blocks))
         for instance, pin in probes:
             self.assertEqual(instances[instance][int(pin)], "vdd", instance)
