@@ -164,6 +164,26 @@ def switch_resistance(params):
     return SLICES * voltage / current
 
 
+def filter_figures(params):
+    """Series resistance and line capacitance of one slice's filter share.
+
+    Every group's phase-0 lines are driven together into the shorted outputs, so the run sees
+    fifteen shares in parallel."""
+    frequency = params.number("frequency", positive=True)
+    line = complex(params.number("iline_re"), params.number("iline_im"))
+    through = complex(params.number("iout_re"), params.number("iout_im"))
+    if not through.real > 0:
+        raise measure.MeasureError("group filter passes %g A/V to its outputs" % through.real)
+    shunt = line - through
+    capacitance = shunt.imag / (2 * math.pi * frequency)
+    if not capacitance > 0:
+        raise measure.MeasureError("group filter lines read %g F to ground" % capacitance)
+    if abs(shunt.real) > 0.01 * through.real:
+        raise measure.MeasureError("group filter lines lose %g A/V to ground, against %g A/V through"
+                                   % (shunt.real, through.real))
+    return SLICES * (1 / through).real, capacitance / SLICES
+
+
 def steering_codes(u0):
     """Outer-ring code of each element nearest in phase to pi n u0, lowest code on a tie."""
     ring = [code for code in range(256) if measure.outer_ring(code)]
@@ -174,10 +194,24 @@ def steering_codes(u0):
     return codes
 
 
-def pole_hz(gain_resistance, rswitch, capacitance, resistance):
-    """Baseband pole of a maximum-amplitude code: fifteen slices, each a quarter of the time."""
-    conductance = SLICES / (4 * (gain_resistance + rswitch)) + 1 / resistance
-    return conductance / (2 * math.pi * capacitance)
+def pole_hz(rout, rswitch, rfilter, cgroup, cbb, rbb):
+    """Dominant baseband pole of a maximum-amplitude code, all fifteen slices on one phase.
+
+    The mixers charge the joined group lines through the slice resistance a quarter of the time,
+    and the filter and crossbar join the lines to the bank."""
+    for name, value in (("rout", rout), ("rswitch", rswitch), ("rfilter", rfilter), ("cgroup", cgroup),
+                        ("cbb", cbb), ("rbb", rbb)):
+        if not value > 0:
+            raise measure.MeasureError("pole: %s = %g must be positive" % (name, value))
+    mixer = SLICES / (4 * rout)
+    coupling = SLICES / (rfilter + rswitch)
+    line = SLICES * cgroup
+
+    # det(G + s C) = 0 for the two nodes, the smaller root taken without cancellation
+    a = line * cbb
+    b = (mixer + coupling) * cbb + (coupling + 1 / rbb) * line
+    c = mixer * coupling + (mixer + coupling) / rbb
+    return 2 * c / (b + math.sqrt(b * b - 4 * a * c)) / (2 * math.pi)
 
 
 # Runs
@@ -225,8 +259,9 @@ class Bench:
         self.array_ports = subckt_ports(self.source, "slice_array")
         self.crossbar_ports = subckt_ports(self.source, "crossbar")
         self.bank_ports = subckt_ports(self.source, "bb_bank")
+        self.filter_ports = subckt_ports(self.source, "group_filter")
         for name, ports in (("slice_array", self.array_ports), ("crossbar", self.crossbar_ports),
-                            ("bb_bank", self.bank_ports)):
+                            ("bb_bank", self.bank_ports), ("group_filter", self.filter_ports)):
             if ports is None:
                 raise measure.MeasureError("the netlist defines no %s" % name)
 
@@ -332,7 +367,34 @@ class Bench:
         self.deck("crossbar", "Crossbars at rotation 0: switch resistance", body, control)
         return switch_resistance(self.params("crossbar.params"))
 
-    # Baseband nodes: bank, the element's own loads on them and the bench load
+    # Group filter: every phase-0 line driven, outputs shorted
+    def filter_run(self):
+        nets = {"vss": "0"}
+        for weight in (1, 2, 4, 8):
+            for phase in range(4):
+                nets["grp%d_%d" % (weight, phase)] = "line" if phase == 0 else "0"
+                nets["out%d_%d" % (weight, phase)] = "node" if phase == 0 else "0"
+        body = ["vline line 0 dc 0 ac 1", "vnode node 0 dc 0 ac 0",
+                "xfilter " + connect(self.filter_ports, nets, "group_filter")]
+        frequency = 1e6
+        control = [
+            "ac lin 1 %g %g" % (frequency, frequency),
+            "let iline = -i(vline)",
+            "let iout = i(vnode)",
+            "let iline_re = real(iline)",
+            "let iline_im = imag(iline)",
+            "let iout_re = real(iout)",
+            "let iout_im = imag(iout)",
+            "echo \"frequency %g\" > filter.params" % frequency,
+            "echo \"iline_re $&iline_re\" >> filter.params",
+            "echo \"iline_im $&iline_im\" >> filter.params",
+            "echo \"iout_re $&iout_re\" >> filter.params",
+            "echo \"iout_im $&iout_im\" >> filter.params",
+        ]
+        self.deck("filter", "Group filter: share resistance and line capacitance", body, control)
+        return filter_figures(self.params("filter.params"))
+
+    # Bank nodes: bank, the crossbars, the element's own loads on them and the bench load
     def node_run(self):
         element = subckt_body(open(os.path.join(self.root, "circuits", "element.sp")).read(), "element")
         loads = passive_loads(element, BASEBAND_NODES, ("vss",))
@@ -421,9 +483,10 @@ def figures(folder):
     gain, rout = bench.slice_run()
     cubic = bench.cubic_run(gain)
     rswitch = bench.switch_run()
+    rfilter, cgroup = bench.filter_run()
     cbb, rbb = bench.node_run()
     model = {"gain_re": gain.real, "gain_im": gain.imag, "cubic_re": cubic.real, "cubic_im": cubic.imag,
-             "rout": rout, "rswitch": rswitch, "cbb": cbb, "rbb": rbb}
+             "rout": rout, "rswitch": rswitch, "rfilter": rfilter, "cgroup": cgroup, "cbb": cbb, "rbb": rbb}
     model_gain, improvement = bench.model_run(model)
     transistor_gain = bench.element_run()
 
@@ -436,9 +499,11 @@ def figures(folder):
         ("slice_rout_ohm", rout),
         ("cubic_per_v2", abs(cubic)),
         ("switch_ohm", rswitch),
+        ("filter_ohm", rfilter),
+        ("group_pf", cgroup * 1e12),
         ("node_pf", cbb * 1e12),
         ("node_kohm", rbb * 1e-3),
-        ("pole_mhz", pole_hz(rout, rswitch, cbb, rbb) * 1e-6),
+        ("pole_mhz", pole_hz(rout, rswitch, rfilter, cgroup, cbb, rbb) * 1e-6),
     ]
 
 

@@ -119,9 +119,46 @@ class BlockFigureTest(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 model_bench.switch_resistance(params(folder, "voltage 0.01\n"))
 
-    def test_pole(self):
-        expected = (15 / (4 * 1500.0) + 1 / 4000.0) / (2 * math.pi * 16e-12)
-        self.assertAlmostEqual(model_bench.pole_hz(1350.0, 150.0, 16e-12, 4000.0) / expected, 1.0, places=12)
+    def test_filter_share(self):
+        # Fifteen shares of 1.9 kohm and 0.51 pF in parallel, read at 1 MHz
+        through = 15 / 1900.0
+        shunt = 2 * math.pi * 1e6 * 15 * 0.51e-12
+
+        def run(folder, line_re, line_im, out_re, out_im=0.0, frequency="1e6"):
+            return params(folder, "frequency %s\niline_re %.12g\niline_im %.12g\niout_re %.12g\niout_im %.12g\n"
+                          % (frequency, line_re, line_im, out_re, out_im))
+
+        with tempfile.TemporaryDirectory() as folder:
+            resistance, capacitance = model_bench.filter_figures(run(folder, through, shunt, through))
+            self.assertAlmostEqual(resistance / 1900.0, 1.0, places=9)
+            self.assertAlmostEqual(capacitance / 0.51e-12, 1.0, places=9)
+            for bad in (run(folder, through, shunt, -through), run(folder, through, -shunt, through),
+                        run(folder, through, 0.0, through, shunt), run(folder, 1.1 * through, shunt, through),
+                        run(folder, through, shunt, 0.0), run(folder, through, shunt, through, frequency="0"),
+                        params(folder, "frequency 1e6\niline_re 1e-2\niline_im 1e-4\niout_re 1e-2\n"),
+                        params(folder, "frequency 1e6\niline_re 1e-2\niline_im 1e-4\niout_re 1e-2\niout_im x\n")):
+                with self.assertRaises(measure.MeasureError):
+                    model_bench.filter_figures(bad)
+
+    def test_pole_two_equal_nodes(self):
+        # Equal capacitors and g = 1 mS in each of the mixer, filter and bank paths: poles at g/C and 3 g/C
+        pole = model_bench.pole_hz(15 / 4e-3, 150.0, 15 / 1e-3 - 150.0, 1e-12, 15e-12, 1000.0)
+        self.assertAlmostEqual(pole / (1e-3 / (2 * math.pi * 15e-12)), 1.0, places=9)
+
+    def test_pole_without_line_capacitance(self):
+        # With no line capacitance the filter is in series with four times the slice resistance
+        expected = (15 / (4 * 1350.0 + 1900.0 + 150.0) + 1 / 4000.0) / (2 * math.pi * 8e-12)
+        pole = model_bench.pole_hz(1350.0, 150.0, 1900.0, 1e-21, 8e-12, 4000.0)
+        self.assertAlmostEqual(pole / expected, 1.0, places=6)
+
+    def test_pole_rejects_bad_figures(self):
+        figures = [1350.0, 150.0, 1900.0, 0.5e-12, 8e-12, 4000.0]
+        for index in range(len(figures)):
+            for value in (0.0, -figures[index], float("nan")):
+                bad = list(figures)
+                bad[index] = value
+                with self.assertRaises(measure.MeasureError, msg=str(bad)):
+                    model_bench.pole_hz(*bad)
 
     def test_emf(self):
         # -30 dBm available is 10 mV peak on a matched load, so 20 mV of EMF
@@ -194,8 +231,8 @@ class SteeringTest(unittest.TestCase):
 class ModelRunTest(unittest.TestCase):
     """The model bench's testbench against the closed form of the element model."""
 
-    FIGURES = {"gain_re": -2.2, "gain_im": 0.0, "cubic_re": -2.0, "cubic_im": 0.0,
-               "rout": 1350.0, "rswitch": 150.0, "cbb": 16e-12, "rbb": 4000.0}
+    FIGURES = {"gain_re": -2.2, "gain_im": 0.0, "cubic_re": -2.0, "cubic_im": 0.0, "rout": 1350.0,
+               "rswitch": 150.0, "rfilter": 1900.0, "cgroup": 0.5e-12, "cbb": 8e-12, "rbb": 4000.0}
 
     def run_model(self, folder, figures, codes):
         build = os.path.join(folder, "tb.vvp")
@@ -215,11 +252,14 @@ class ModelRunTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             result = self.run_model(folder, self.FIGURES, codes)
 
-        # Maximum code: M |A| g15 / (g15 + 1/R), then the pole at 5 MHz
-        slice_conductance = 1 / (4 * (1350.0 + 150.0))
-        total = 15 * slice_conductance + 1 / 4000.0
-        pole = total / (2 * math.pi * 16e-12)
-        expected = 4 * math.sqrt(2) / math.pi * 2.2 * 15 * slice_conductance / total / abs(1 + 1j * 5e6 / pole)
+        # Maximum code: M |A| times the two-node response at 5 MHz, lines of 15 Cg charged through
+        # 15 / (4 Ro), joined to the bank through 15 / (Rf + Rsw)
+        mixer = 15 / (4 * 1350.0)
+        coupling = 15 / (1900.0 + 150.0)
+        s = 2j * math.pi * 5e6
+        response = mixer * coupling / ((mixer + coupling + s * 15 * 0.5e-12) * (coupling + 1 / 4000.0 + s * 8e-12)
+                                       - coupling ** 2)
+        expected = 4 * math.sqrt(2) / math.pi * 2.2 * abs(response)
         self.assertAlmostEqual(result.number("gain_db"), 20 * math.log10(expected), delta=0.01)
 
         # Equal interferer angles: the improvement is the beam over the product's array factor

@@ -4,17 +4,24 @@ The real-number model (rtl/model/piquad_element.sv, and piquad_array.sv for four
 
 ## Equations
 
-Each slice is a Thevenin source at its group output. Its open-circuit voltage is y = A x (1 + 3/4 c3 |x|^2), where x = e/2 is the port reference and c3 = a3/a1 is the cubic coefficient of y = a1 x + a3 x^3 seen in band. Behind it are the slice's output resistance R_o and its share R_sw of the crossbar switch.
+Each slice is a Thevenin source at its group output. Its open-circuit voltage is y = A x (1 + 3/4 c3 |x|^2), where x = e/2 is the port reference and c3 = a3/a1 is the cubic coefficient of y = a1 x + a3 x^3 seen in band. Behind it is the slice's output resistance R_o.
 
-A 25% mixer connects each slice to a baseband node for a quarter of the LO period. With the baseband pole far below the LO, a node charged this way sees the mean of the source over its window, and the conductance 1/(4 (R_o + R_sw)) on average. The mean of a cosine over a quarter period is 2 sqrt(2)/pi, so the differential pair reads M = 4 sqrt(2)/pi = 1.80 times the slice voltage. The windows are centred on 45 degrees of the LO, and quarter p feeds node p, so the tone comes out conjugated and turned by -45 degrees. A tone below the LO appears at a positive baseband frequency, as in the architecture's sign convention.
+A 25% mixer connects each slice to one of its group's four lines for a quarter of the LO period. With the baseband pole far below the LO, a line charged this way sees the mean of the source over its window, and the conductance 1/(4 R_o) on average. The mean of a cosine over a quarter period is 2 sqrt(2)/pi, so the differential pair reads M = 4 sqrt(2)/pi = 1.80 times the slice voltage. The windows are centred on 45 degrees of the LO, and quarter p feeds line p, so the tone comes out conjugated and turned by -45 degrees. A tone below the LO appears at a positive baseband frequency, as in the architecture's sign convention.
 
-The crossbar adds each group g at rotation k as w_g j^k. With D the sum of w_g j^k over the closed switches and L the sum of w_g over them, the baseband state obeys
+The baseband has two kinds of node. Each group g of weight w_g has its own line vector u_g, in the group's own frame, with w_g C_g on each line (C_g is one slice's share of the group filter). Its slices charge it with the source e = M e^(-j pi/4) conj(y). The group filter and the crossbar join it to the bank vector v through w_g g_f, where g_f = 1 / (R_f + R_sw) is one slice's share of the filter resistance and the crossbar switch in series. The crossbar turns the group by T_g, the sum of j^k over its closed rotations, and n_g is the number closed. Then
 
-    C dv/dt = g M e^(-j pi/4) D conj(y) - (g L + 1/R_bb) v,    g = 1 / (4 (R_o + R_sw))
+    w_g C_g du_g/dt = w_g g_m (e - u_g) + w_g g_f (conj(T_g) v - n_g u_g),    g_m = 1 / (4 R_o)
+    C dv/dt = sum over g of w_g g_f (T_g u_g - n_g v) - v / R_bb
 
-where C is the capacitance of one baseband node and R_bb its resistance in differential mode. A group with every select line low adds neither drive nor load. With pd high or lo_run low there is no LO, so D = L = 0 and v decays through R_bb C. The state is advanced by the exact solution of this equation over a fixed step (50 ps by default) with the drive held, so a long step stays exact for a constant envelope.
+where C is the bank capacitance of one node and R_bb its resistance in differential mode. A group with every select line low is cut off from the bank, and its lines hold their charge. With pd high or lo_run low there is no LO, so g_m = 0 and the mixers no longer charge the lines, while the crossbars still join the lines to the bank and the charge decays through R_bb. The controller opens a group before it closes the next rotation. Two rotations of a group closed at once would short bank nodes through the switches, and the model then takes each rotation as a path of its own through a whole filter share.
 
-At a maximum-amplitude code (D = 15, L = 15) the conversion gain on the port reference is M |A| 15 g / (15 g + 1/R_bb), and the pole is (15 g + 1/R_bb) / (2 pi C).
+Each node is advanced by the exact solution of its own equation with the other nodes held, the lines first and then the bank from the new lines. We cut each model step into sub-steps no longer than the shortest node time constant (about 0.75 ns on the lines at tt). The default 50 ps step is a fifteenth of that, where the gain at 5 MHz is within 0.002 dB of the closed form. The settled value is exact at any step, which the tests with tones at the LO and steps of 0.2 and 1 ns rely on.
+
+At a maximum-amplitude code (all fifteen slices in one frame) the lines act as one node of 15 C_g, so the conversion gain on the port reference is
+
+    M |A| G_m G_f / ((G_m + G_f + s 15 C_g)(G_f + 1/R_bb + s C) - G_f^2),    G_m = 15 g_m, G_f = 15 g_f
+
+and the dominant pole is the smaller root of the denominator. At DC the gain is M |A| R_bb / (R_bb + 4 R_o/15 + (R_f + R_sw)/15). Note that the filter resistance is not in the quarter-period charging path, so it does not take the factor 4 that R_o takes.
 
 Four elements are spaced half a wavelength apart, so element n sees a wave from direction u = sin(theta) with the phase pi n u. plane_waves makes the four inputs of two tones from two directions, and piquad_array adds the four baseband vectors. Because of the conjugation, element n is steered to u0 by a code near e^(+j pi n u0).
 
@@ -28,7 +35,8 @@ Every parameter has a default and can be replaced by a plusarg of the same name 
 | rout | R_o, fifteen times the real part of that output impedance | same run |
 | cubic_re, cubic_im | c3, in 1/V^2 at the port reference | same array, group lines open, two -20 dBm tones at 595 and 605 MHz, both products 2 f1 - f2 and 2 f2 - f1 fitted over 100 ns (they must agree within 20%) |
 | rswitch | R_sw, fifteen times the resistance of the four crossbars in parallel at rotation 0 | crossbar, .op with 10 mV across |
-| cbb, rbb | C and R_bb of one node | bb_bank, the four crossbars closed, the element's wire capacitors on the baseband nodes and the bench load, read by .ac at 1 MHz with opposite currents into bb_ip and bb_in |
+| rfilter, cgroup | R_f and C_g, one slice's filter share: fifteen times the resistance and a fifteenth of the line capacitance of the whole filter seen from every group's phase-0 line | group_filter, .ac at 1 MHz with the outputs shorted: the current through gives R_f, and the rest of the current into the lines gives C_g |
+| cbb, rbb | C and R_bb of one bank node | bb_bank, the four crossbars closed, the element's wire capacitors on the baseband nodes and the bench load, read by .ac at 1 MHz with opposite currents into bb_ip and bb_in. The filter capacitance is not included, since it is a node of its own |
 
 The block runs only use the ports of slice_array, so they work unchanged when the array becomes an extracted layout. When the netlist from signoff defines slice_array, the bench takes it from there, and otherwise from circuits/. The loads on the baseband nodes are read from circuits/element.sp and from the element bench's port file, so they follow those files.
 
@@ -40,23 +48,25 @@ The IIP3 figure is for four elements steered to u0 = 0.2 with the outer-ring cod
 
 ## Agreement
 
-Figures of the model bench, one run at each corner on the schematic, with slice_array already without its estimated wire capacitors.
+Figures of the model bench with the group filters in place, from one run of `signoff sim signoff/piquad.toml model --corner tt,ss_cold,ff_hot --samples 0` with the slice array extracted and the other blocks from their schematics.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_error_db (model minus transistors) | -0.081 dB | -0.085 dB | -0.082 dB |
-| model_gain_db | 11.04 dB | 11.61 dB | 9.50 dB |
-| element_gain_db (transistors) | 11.12 dB | 11.70 dB | 9.58 dB |
+| gain_error_db (model minus transistors) | -0.282 dB | 0.094 dB | -0.316 dB |
+| model_gain_db | 11.96 dB | 12.92 dB | 9.90 dB |
+| element_gain_db (transistors) | 12.24 dB | 12.83 dB | 10.22 dB |
 | iip3_gain_db | 12.48 dB | 12.48 dB | 12.48 dB |
-| slice_gain_db, 20 log abs(A) | 6.88 dB | 7.61 dB | 5.27 dB |
-| slice_rout_ohm | 1339 | 1512 | 1228 |
-| cubic_per_v2, abs(c3) | 2.18 | 4.43 | 1.46 |
+| slice_gain_db, 20 log abs(A) | 7.73 dB | 8.80 dB | 5.63 dB |
+| slice_rout_ohm | 938 | 1032 | 918 |
+| cubic_per_v2, abs(c3) | 4.22 | 12.54 | 3.28 |
 | switch_ohm | 151.7 | 158.6 | 170.1 |
-| node_pf | 16.02 | 17.80 | 14.31 |
-| node_kohm | 4.07 | 4.13 | 4.00 |
-| pole_mhz, model | 27.4 | 22.2 | 32.6 |
+| filter_ohm | 1939 | 2141 | 1725 |
+| group_pf | 0.522 | 0.589 | 0.459 |
+| node_pf, bank node | 8.60 | 9.53 | 7.71 |
+| node_kohm, bank node | 4.07 | 4.13 | 4.00 |
+| pole_mhz, dominant pole of the two nodes | 36.0 | 29.6 | 41.7 |
 
-On the extracted array the CI run reads -0.331, -0.238 and -0.261 dB at tt, ss_cold and ff_hot; the cause of the larger error has not been looked into. On the schematic the model reads about 0.08 dB low at every corner. It leaves out the coupling of the slices through their shared input (the response goes as C (1 + beta |C|^2), design review R14), because the block run joins every group at one rotation, which is a maximum-amplitude code. It should not be trusted for the small codes near the origin.
+Before the filters the CI run read -0.311, 0.101 and -0.367 dB. Had we kept one baseband node and put the filter resistance in series with the crossbar switch, the filter resistance would have taken the factor 4 of the quarter-period charging and would have charged all of the capacitance, which gives a pole of 14 MHz at tt and a gain at 5 MHz that is 1.2 dB lower than the two-node model's (closed forms with the figures above). The model leaves out the coupling of the slices through their shared input (the response goes as C (1 + beta |C|^2), design review R14), because the block run joins every group at one rotation, which is a maximum-amplitude code. It should not be trusted for the small codes near the origin.
 
 ## Tests
 
@@ -68,7 +78,7 @@ The model's own tests run in `make test` (tests/model/), each with a known answe
 | outer_ring | all 256 codes lie on the odd grid of the frame turned 45 degrees, code 0x55 turns by +90 degrees, 60 codes lie on the outer ring, and their largest phase step is 7.628 degrees on each of the four sides | 0.02 degree |
 | null_depth | 400 trials of random gain errors of 0.5 dB RMS and phase errors of 3 degrees RMS (seed 20261219): the null at u = 0.5 of the broadside beam predicted from each element's measured gain and phase is 10 log(N / sigma^2) = 28.20 dB, and each prediction matches the array's own null | 0.5 dB, and 0.01 dB for each trial |
 
-The measured null depth over the 400 trials was 28.29 dB. tests/test_model_bench.py checks the bench's figures from block runs on synthetic results, including the cubic coefficient of a known polynomial of either sign, and runs the bench's testbench against the closed form of the gain and of the IIP3 improvement.
+The measured null depth over the 400 trials was 28.29 dB. tests/test_model_bench.py checks the bench's figures from block runs on synthetic results, including the cubic coefficient of a known polynomial of either sign, the filter share of fifteen known shares in parallel, and the pole of two equal nodes (at g/C, the other at 3 g/C) and of lines without capacitance. It runs the bench's testbench against the closed form of the two-node gain and of the IIP3 improvement.
 
 ## Planted fault
 
