@@ -4,22 +4,23 @@ Piquad phase: fourteen code segments for superposition, S11 at every segment
 .include $ROOT/circuits/element.sp
 
 * stimulus
-* The 60 ns segment holds 36 LO periods, 35 of the phase tone and 36 of the match tone, so
+* The 80 ns segment holds 48 LO periods, 46 of the phase tone and 48 of the match tone, so
 * every window sees each tone and each of their products at the same phase. The phase tone
-* sits one segment rate (16.7 MHz) below the LO, inside the baseband passband. The window is
-* 8 LO periods, under a quarter of the baseband period, so that 44.7 ns of settling fit in
-* the segment; the post script fits the tone, its image and DC. The match tone at 600 MHz
-* comes out at DC. The phase figures are small-signal figures, so both tones are at -40 dBm,
-* where the agreement and the outer ring move by under 0.05 degree down to -46 dBm and the
-* fit residue is under 0.05 degree (make level-sweep).
+* sits two segment rates (25 MHz) below the LO, below the baseband pole at every corner. The
+* window is 8 LO periods, a third of a baseband period, and the 64.7 ns of settling before it
+* hold the tt readings within 0.03 degree when every window is moved 30 ns earlier. Keep the
+* window near a third of a period: at 11.1 MHz (a seventh) the fit of the tone against its
+* image amplified a small part of the ff_hot record that the segments do not repeat, and the
+* agreement swung by up to 0.8 degree with the window position. The post script fits the
+* tone, its image and DC. The match tone at 600 MHz comes out at DC. The phase figures are
+* small-signal figures, so both tones are at -40 dBm (make level-sweep).
 .param flo=600e6 fmatch=600e6 prf_dbm=-40
 * pd stays low from the operating point on (tpd = 0), so segment 0, the baseline of every
 * superposed code, is not read while vbp is still settling.
 .param tpd=0 trun=2.76n tclk=0 tseg0=10n topen=2n tedge=100p
-.param tseg={36/flo} twindow={8/flo} tsettle={tseg-topen-twindow}
-.param fphase={flo - 1/tseg}
+.param tseg={48/flo} twindow={8/flo} tsettle={tseg-topen-twindow}
+.param fphase={flo - 2/tseg}
 .func tsg(s) {tseg0 + s*tseg}
-* The run ends 1 ns after the last window, since echo writes each window's start to six digits.
 .param tstop={tsg(14) + 1n}
 
 * two tones in series, each prf_dbm available from the port
@@ -61,10 +62,11 @@ print f_phase >> phase.params
 echo "f_match $&fmatch" >> phase.params
 echo "t_window $&twindow" >> phase.params
 echo "t_segment $&tseg" >> phase.params
+* echo gives six digits, so each window start is printed
 let s = 0
 while s < 14
-  let start = tstart + s*tseg
-  echo "window_$&s $&start" >> phase.params
+  let window_$&s = tstart + s*tseg
+  print window_$&s >> phase.params
   let s = s + 1
 end
 rusage time

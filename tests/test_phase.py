@@ -45,7 +45,7 @@ class Timing:
 
 
 COHERENT = Timing(587.5e6, 2e-9, 58e-9, 20e-9)
-SHORT = Timing(F_LO - 1 / 60e-9, 2e-9, 38e-9, 20e-9, first=10e-9)
+BUILT = Timing(F_LO - 2 / 80e-9, 2e-9, 80e-9 - 2e-9 - 8 / F_LO, 8 / F_LO, first=10e-9)
 LANDED = Timing(590e6, 2e-9, 60e-9, 20e-9)
 
 
@@ -91,7 +91,10 @@ class SyntheticRecord:
         edges = [timing.segment_start(s) for s in range(len(CODES) + 1)]
         t = np.union1d(time_grid(timing.stop(), step, seed), edges)
         self.scale = t
-        segment = np.clip(np.ceil((t - timing.first) / timing.period).astype(int) - 1, 0, len(CODES) - 1)
+        # A point on a segment boundary still belongs to the segment that ends there, as the
+        # selects only start to move at that edge; rounding would otherwise hand it on.
+        position = (t - timing.first) / timing.period
+        segment = np.clip(np.ceil(position - 1e-6).astype(int) - 1, 0, len(CODES) - 1)
         since_close = np.maximum(t - timing.segment_start(segment) - timing.open_time, 0)
         settling = np.exp(-since_close / BANK_TAU)
 
@@ -146,7 +149,7 @@ def slid(timing, steps=8):
 class TestFit(unittest.TestCase):
     def test_coherent_segments_read_the_same_at_every_window_start(self):
         terms = group_terms()
-        for timing in slid(COHERENT) + slid(SHORT):
+        for timing in slid(COHERENT) + slid(BUILT):
             phase, gain = fitted_agreement(timing, terms)
             with self.subTest(period=timing.period, first=timing.first):
                 self.assertLess(abs(phase), 0.02)
@@ -186,15 +189,15 @@ class TestResidue(unittest.TestCase):
         terms = group_terms()
         for name in ("second", "third", "tail", "tone_tail"):
             terms[name] = np.zeros_like(terms[name])
-        record = SyntheticRecord(SHORT, terms)
-        starts = [SHORT.window_start(s) for s in range(len(CODES))]
+        record = SyntheticRecord(BUILT, terms)
+        starts = [BUILT.window_start(s) for s in range(len(CODES))]
         if disturbed is not None:
             start = starts[disturbed]
-            inside = (record.scale >= start) & (record.scale <= start + SHORT.window)
+            inside = (record.scale >= start) & (record.scale <= start + BUILT.window)
             record.v = record.v + inside * self.SIZE * np.exp(2j * np.pi * F_LO / 2 * record.scale)
-        figure = post_phase.residue_deg(record, F_LO, SHORT.f_phase, starts, SHORT.window)
-        tone = abs(measure.baseband_phasor(record, F_LO, F_LO - SHORT.f_phase, starts[disturbed or 0],
-                                           SHORT.window))
+        figure = post_phase.residue_deg(record, F_LO, BUILT.f_phase, starts, BUILT.window)
+        tone = abs(measure.baseband_phasor(record, F_LO, F_LO - BUILT.f_phase, starts[disturbed or 0],
+                                           BUILT.window))
         return figure, np.degrees(2 / np.pi * self.SIZE / tone)
 
     def test_clean_record_leaves_little(self):
