@@ -415,12 +415,12 @@ A fresh review of the landed element found that CI sat at the landing limit and 
      - The clean-clone .ci/run of ddac73f on an idle 8-core machine took 6896 s of the 7200 s allowed and 800 core-minutes, 636 of them the phase bench's thirteen runs (45 to 57 minutes each, 1150 ns at reltol 3e-4).
      - high
      - The phase bench simulates 851 ns: 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window), a 583.33 MHz phase tone, codes in an order where each code moves the baseband vector by at most 8/15 of full scale, reltol 5e-4, and the element's lo_sync pin driven by the bench's lo_run inverter. At tt it takes 46,552 time points and 1299 s against 78,931 and 2545 s in the same batch (0.51). Every window moved 10 ns into the settling moves the agreement by 0.019 degree and the outer ring by 0.01 degree, and the landed and the new bench read the agreement 0.286 and 0.295 degree at -40 dBm but the outer ring 0.77 and 1.01 degree RMS (scratch runs). That difference follows the order of the codes (0.72 degree RMS with the new timing in the plan's order) and is not yet placed, so the old and new benches do not agree within 0.05 degree on the outer ring. The element bench drives lo_sync the same way and starts 20 ns earlier.
-     - the CI wall time and the CPU time of every run, printed by .ci/run and given in the README; tools/phase_readings.py on recorded runs (design note on the phase bench cost)
+     - the CI wall time and the CPU time of every run, printed by .ci/run and given in the README; tools/phase_readings.py on recorded runs (design note on the phase bench cost). Closed by that bench and by the clean-clone CI of 93529b2 on an idle 8-core machine (2269 s); the order-dependent part of the readings was the bank interaction of R38, which the group-line filters took out with it
    * - R31
      - The phase bench at tt on the schematic read the agreement 0.404 degree with both tones at -30 dBm and 0.187 degree at -40 dBm, and cutting vbf, vbq, vbp and rf_in between the slices left 0.496 degree, so the pending reasons that blamed the bias lines (G5) were wrong.
      - high
      - The phase rows are read at -40 dBm, where make level-sweep shows the agreement and the outer ring moving by less than 0.05 degree down to -46 dBm, with a fit residue of 0.025 degree. What is left at small signal, 0.295 to 0.31 degree and 0.040 to 0.055 dB at tt, is not carried by the couplings of the group lines, the LO lines or rf_in (netlist runs with each grounded), and it acts on the shared bank. About 0.1 degree of it moves with the order of the codes, which a 400 ns lead does not change. A grounded shield between the group lines was drawn and not kept. A change of the summing node is the fix that remains, an architecture change that is not built, so the phase rows stay pending.
-     - make level-sweep and its record and plot in the datasheet; the phase bench at every corner and sample; the placement runs in the design note on the phase superposition gate
+     - make level-sweep and its record and plot in the datasheet; the phase bench at every corner and sample; the placement runs in the design note on the phase superposition gate. Closed by the group-line filters of R38, a change at the summing node; the drawn part needed no change of the layout
 
 The same review found three faults at release and in the records that are not fixed yet. Each stands in signoff/pending until the test that covers it is built.
 
@@ -448,3 +448,73 @@ The same review found three faults at release and in the records that are not fi
      - low
      - Not built. The records are to be made on the built slice with the runs that made them.
      - none yet; signoff/pending (design_review_R34)
+
+Review of the landed phase bench
+--------------------------------
+
+Main at 93529b2 was read and run after its landing: a clean-clone CI, runs of the CI's own tt phase folder with one edit each, clock_gen alone on both of the kit's model sets, and a fresh review with runs of its own. R38 is fixed by the group-line filters. R35 to R37 are not fixed yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - clock_gen alone with 240 fF a phase at ss, 1.62 V, -20 C divides up to LO 900 MHz on the continuous models, with LO pulses of 1.50 V of 1.62 V at 800 MHz, and stops dividing above about 550 MHz on the kit's discrete ngspice models.
+     - high
+     - Not built. The LO generator is to divide over the band at every corner on both model sets, with margin to 960 MHz at ss_cold.
+     - none yet; signoff/pending (design_review_R35)
+   * - R36
+     - piquad_ctrl opens all sixteen selects for a whole control cycle at every code change, so the vector leaves the 1 dB band for 17 to 24 ns, and ready is high for the last 7 to 14 ns of it.
+     - medium
+     - Not built. Only the groups whose rotation changes are to break, and ready is to rise only once the vector is within 1 dB.
+     - none yet; signoff/pending (design_review_R36)
+   * - R37
+     - The model bench reads iip3_improvement_db = 12.47789 at every corner, because four identical model elements reduce the ratio to the array factor.
+     - low
+     - Not built. Four elements with the errors of four mismatch seeds and a cubic coefficient from the element with the LO running are to be run by a make target.
+     - none yet; signoff/pending (design_review_R37)
+   * - R38
+     - With 120 ns segments the agreement at tt reads 0.599, 0.334, 0.190 and 0.131 degree with the bank at half, one, 1.4 and two times its area, and wider mixer switches raise it: each group meets the other groups' LO-rate ripple on the shared bank, which depends on their rotations.
+     - high
+     - Half of the baseband capacitance moved onto the group lines with a resistor towards each crossbar (circuits/group_filter.sp: 0.51 pF and 1.94 kohm a slice, bank 7.4 pF a node), so each group's ripple stays on its own capacitors and the pole stays at 29.6 to 41.7 MHz. The phase bench runs 80 ns segments with the tone 25 MHz below the LO, and its readings move 0.03 degree or less at tt with every window 10 or 30 ns earlier.
+     - the phase bench at every corner and in the ten samples; the window shifts and the filter sweep in the design note on the phase superposition gate; the cost in the design note on the phase bench cost
+
+Review of the group-line filters
+--------------------------------
+
+A fresh reviewer had the specification, the plan's budgets, R38 and the change (the filters and the halved bank on the 90 ns phase bench of an earlier version), and runs of its own on at most two cores. It confirmed the agreement at tt, at ss_cold and in samples 3 and 6 (0.013 and 0.002 degree), S11 at every corner, the filter parts at every corner, the resistor mismatch (0.3% of the 1-slice group's weight), the follower loop with the filter as its load, and that the start-up and stability benches hold the LO low and never see the filter. It did not run the element, wake-up, power or array benches, the other eight samples, an LO other than 600 MHz, or a code change on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The 90 ns phase bench with the tone 11.1 MHz below the LO reads the ff_hot agreement 0.843 degree and 0.064 dB, and 0.009 and 0.273 degree with every window 10 and 30 ns earlier; at reltol 3e-4 it reads 0.825 degree. The ff_hot record holds a small part that the segments do not repeat (fit residue 0.037 degree against 0.003 at tt), already there before the change (0.201 and 0.295 degree at shifts of 0 and 10 ns on the bench of 93529b2).
+     - high
+     - The tone moved two segment rates below the LO (25 MHz with 80 ns segments), so the 13.3 ns window holds a third of a baseband period and the fit of the tone against its image amplifies that part about five times less: the ff_hot agreement reads -0.079 degree and moves within -0.104 to 0.153 degree over shifts of 0 to 30 ns. Its source is not placed; the match tone taken out is recorded in the design note on the phase bench cost.
+     - the phase bench at ff_hot in CI; the window shifts at ff_hot in the design note on the phase bench cost
+   * - H2
+     - The 90 ns segments cost 1.49 times the time points of the bench of 93529b2 (69,555 against 46,612 at tt) and 1.35 times its CPU time side by side.
+     - medium
+     - 80 ns segments with the tone 25 MHz off, which at tt still hold the readings within 0.03 degree over window shifts of 10 and 30 ns.
+     - the side-by-side CPU times in the README and the design note on the phase bench cost
+   * - H3
+     - benches/noise.sp had no filter resistor, so it still read 7.84 dB at tt; with 0.2 of the 1.94 kohm in series with each group line, the bench's own factor for a baseband impedance behind the 25% mixer, it reads 8.14 dB, and 9.26 dB with the full value.
+     - medium
+     - The filter is in the noise bench as the 0.2-scaled series resistance, and the deck says how it maps. The crossbar stays at its full value, which errs high. The estimate reads 8.13 dB at tt, 0.87 dB inside the row, against 1.16 dB before the change.
+     - the noise bench in CI
+   * - H4
+     - The model bench's single baseband node ignored the filter: at ss_cold gain_error_db read 0.399 dB and pole_mhz 56.7 MHz, outside the plan's 10 to 45 MHz.
+     - low
+     - The element model has a node for each group's lines, joined to the bank through the filter and the crossbar, and the bench takes the share's resistance and capacitance from a run of group_filter and prints the two-node pole.
+     - the model bench at every corner in CI; tests/test_model_bench.py

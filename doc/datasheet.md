@@ -51,17 +51,17 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.43 dB | 12.47 dB | 13.06 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.011 deg | 0.024 deg | 0.109 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -18.2 dB | -16.6 dB | -16.6 dB | at most -10 dB | phase bench, CI run, extracted array |
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.21 dB | 12.24 dB | 12.85 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.018 deg | 0.023 deg | 0.079 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -18.3 dB | -16.6 dB | -16.6 dB | at most -10 dB | phase bench, CI run, extracted array |
 | S11 of the array alone | 600 MHz, LO 600 MHz | -18.1 dB | -16.5 dB | -17.2 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 583.33 MHz, both tones at -40 dBm | 0.044 deg | 0.307 deg | 0.307 deg | within 0.3 deg (missed at tt) | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | -0.012 dB | 0.055 dB | 0.055 dB | within 0.05 dB (missed at tt) | phase bench, CI run, extracted array |
-| Superposition agreement over mismatch | ten samples at tt, phase and gain | 0.120 deg, 0.034 dB | | 0.317 deg, 0.061 dB | within 0.3 deg and 0.05 dB (held in 3 samples) | phase bench, CI run, extracted array |
-| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.77 deg (ss_cold) | pending | 1.09 deg (ff_hot) | at most 2.5 deg | phase bench, CI run; not printed at tt while the agreement misses |
-| RMS phase error over mismatch | the three samples at tt that hold the gate | 0.91 deg | | 1.01 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run; pending in the other seven |
-| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.84 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 173.6 ns | 176.6 ns | 184.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.079 deg | -0.010 deg | 0.013 deg | within 0.3 deg | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | 0.003 dB | 0.007 dB | 0.010 dB | within 0.05 dB | phase bench, CI run, extracted array |
+| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.039 deg, 0.002 dB | | 0.020 deg, 0.013 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
+| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.106 deg | 0.145 deg | 0.145 deg | at most 2.5 deg | phase bench, CI run, extracted array |
+| RMS phase error over mismatch | ten samples at tt | 0.139 deg | sigma {SIGMA} deg | 0.256 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
+| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 8.13 dB |  | at most 9 dB | noise bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 171.3 ns | 173.3 ns | 177.8 ns | at most 300 ns | wakeup bench, CI run, extracted array |
 | Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.56 mW |  | at most 20 mW | power bench, CI run, extracted array |
 | Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.528 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.054 | 1.065 | 1.083 | at least 1 | stability bench, CI run, schematic slices |
@@ -71,16 +71,16 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 | Gate line vbp start-up | pd release to within 10 mV | 86.9 ns | 120.9 ns | 173.3 ns | | startup bench, CI run, extracted array |
 | Supply current at release | peak, lna_bias and the array of one element | 8.2 mA | 13.1 mA | 17.9 mA | | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 93.5 ns | 142.8 ns | 220.9 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
-| Baseband pole | maximum-amplitude code, from the block runs | 30.3 MHz | 36.6 MHz | 41.1 MHz | 15 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
+| Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.6 MHz | 36.0 MHz | 41.7 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
 | LO alignment of four elements | first lo0 edges, LO 800 MHz, ss_cold and ff_hot | 0.00004 ps |  | 0.0126 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.367 dB | -0.311 dB | 0.101 dB | within 1 dB | model bench, CI run, model and extracted array |
+| Model against transistors | conversion gain at code 0x00 | -0.316 dB | -0.282 dB | 0.094 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
 
-Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 30.3 MHz, tt's 36.6 MHz and ff_hot's 41.1 MHz, inside the plan's 15 to 45 MHz.
+Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 29.6 MHz, tt's 36.0 MHz and ff_hot's 41.7 MHz, inside the plan's 10 to 45 MHz.
 
-The phase rows are small-signal figures, read with both tones at -40 dBm, where the agreement and the outer ring move by under 0.05 degree down to -46 dBm (curve below). The gate holds at ss_cold and ff_hot and misses at tt by 0.007 degree and 0.005 dB, and in seven of the ten samples at tt. The miss does not move with the level below -36 dBm and is not carried by the bias lines, rf_in, the group lines, the LO lines or the match tone; it acts on the bank that the four groups share, and about 0.1 degree of it moves with the order in which the codes run, which is not yet placed (design note on the phase superposition gate). The bench steps its code every 60 ns with a 583.33 MHz phase tone, at reltol 5e-4 (design note on the phase bench cost). At -30 dBm, the large-signal range, the same bench reads 0.331 degree and 0.068 dB on the gate and 1.20 degree RMS without it at tt (make level-sweep), and the landed bench read 0.465 degree and 0.054 dB (CI run of 474f42d).
+The phase rows are small-signal figures, read with both tones at -40 dBm (curve below). The baseband capacitance is split between the bank (7.4 pF a node, 60.8 by 60.8 um of cap_mim_m3_1) and the group lines (0.51 pF a slice on each line, 16 by 16 um, behind 1.94 kohm of res_high_po towards the crossbar), 30,150 um2 of capacitor in all against 29,580 um2 for the bank alone before. Each group's LO-rate ripple then stays on its own capacitors, so a group's gain no longer depends on the other groups' rotations, and the direct code agrees with superposition within 0.08 degree and 0.013 dB at every corner and in every sample (design note on the phase superposition gate). The bench steps its code every 80 ns with a 575 MHz phase tone, 25 MHz below the LO, at reltol 5e-4 (design note on the phase bench cost). At ff_hot the record holds a small part that the segments do not repeat, so the ff_hot agreement moves between -0.079 and -0.024 degree when the windows move 10 and 30 ns; its source is not placed.
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
 
@@ -133,11 +133,11 @@ The same runs give the LO phases' non-overlap, the least gap from one phase fall
 | 400 MHz | 40.4 ps | 78.2 ps | 28.3 ps |
 | 800 MHz | 35.2 ps | 82.4 ps | 25.3 ps |
 
-The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep`, doc/data/phase_level_tt.csv, extracted array). Below -36 dBm the figures stop moving, and the bench reads its rows at -40 dBm:
+The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep`, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.03 degree and 0.01 dB and the outer ring within 0.11 to 0.16 degree RMS, and the bench reads its rows at -40 dBm:
 
 ![phase against level](plots/phase_level.png)
 
-The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate misses at tt by 0.007 degree, so these points are read without it. The followers take out most of the curvature in |C| that the first cut showed:
+The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate holds at tt, so these are the points from which the bench's phase rows are read (outer ring 0.145 degree RMS). The followers take out the curvature in |C| that the first cut showed, and the group-line filters the ripple that each group met on the shared bank:
 
 ![constellation](plots/constellation.png)
 

@@ -24,33 +24,32 @@ Each lever was measured on the first 130 ns of the phase deck at tt on the extra
 
 A larger step ceiling and gear integration do not make the bench cheaper, and a looser Newton tolerance at the same truncation tolerance (reltol 1e-3 with trtol 2.1) takes the same steps at the same cost, so the truncation tolerance alone sets the cost of the record. Driving the element's lo_sync pin from the bench takes 10% of the points and 18% of the time out.
 
+## The 60 ns bench
+
+The bench that closed R30 simulated 851 ns: a 10 ns lead and fourteen 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window of 8 LO periods) with the phase tone 16.7 MHz below the LO, at reltol 5e-4, with the element's lo_sync pin on the bench's lo_run inverter. The codes run in an order where each code moves the baseband vector by at most 8/15 of full scale from the one before (benches/schedule.py), since the window still holds a tail of that step. One run at tt took 46,552 time points against 78,931, and 1299 s of CPU time against 2545 s for the bench before it in the same batch of runs. In the clean-clone CI run of 7b02b7d its thirteen runs took 21.5 to 26.0 CPU minutes each, and 10.3 to 14.2 on the idle machine of the clean-clone CI of 93529b2.
+
+## The bench on the group-line filters
+
+The group-line filters leave the pole where it was (design note on the phase superposition gate), but the readings must also stay put when every window moves 10 and 30 ns earlier. With 44.7 ns of settling a 30 ns move leaves 14.7 ns, and the bench of 93529b2 read its tt agreement 3.09 degree there. The bench therefore settles longer, and its tone sits two segment rates below the LO:
+
+| Bench at tt | Segment | Tone offset | CPU time, same batch | Agreement at 0 / -10 / -30 ns | Outer ring at 0 / -10 / -30 ns |
+|---|---|---|---|---|---|
+| 93529b2, bank as built then | 60 ns | 16.7 MHz | 352.8 s | 0.307 / 0.288 / 3.089 deg | 0.99 / 1.00 / 2.28 deg |
+| filters, 54 LO periods | 90 ns | 11.1 MHz | 476.9 s (1.35) | -0.000 / 0.001 / 0.002 deg | 0.110 / 0.126 / 0.134 deg |
+| the same, with device bypass | 90 ns | 11.1 MHz | 414.9 s (1.18) | 0.177 / 0.103 / 0.331 deg | 0.41 / 0.23 / 0.27 deg |
+| filters, 48 LO periods | 80 ns | 12.5 MHz | | -0.013 / -0.010 / 0.047 deg | 0.122 / 0.140 / 0.187 deg |
+| filters, 48 LO periods, as built | 80 ns | 25 MHz | {PAIR} | -0.010 / -0.020 / -0.009 deg | 0.145 / 0.153 / 0.143 deg |
+
+The 80 ns segment at 12.5 MHz is a scratch run of an earlier filter (2.4 kohm shares) with its readings taken from a copy of its record, so it has no CPU time of its own here. Device bypass raises the fit residue from 0.003 to 0.027 degree and moves the agreement by 0.18 degree, so it stays off.
+
+The 90 ns bench with the tone 11.1 MHz off read the ff_hot agreement 0.843 degree and 0.064 dB, and 0.009 and 0.273 degree with the windows 10 and 30 ns earlier (signoff sim scratch run). Its 13.3 ns window held a seventh of a baseband period, where the fit cannot tell the tone from its image well, and it amplified a small part of the ff_hot record that the segments do not repeat: the fit residue reads 0.037 degree at ff_hot against 0.003 at tt, and each segment's phase moved by up to 0.9 degree with the window position. reltol 3e-4 did not take it away (0.825 degree), and neither did the match tone taken out of the 80 ns bench at ff_hot (fit residue 0.022 to 0.031 degree). The same part was in the bench of 93529b2 at ff_hot (fit residue 0.031 degree, agreement 0.201, 0.699 and 0.295 degree with the windows 0, 5 and 10 ns earlier), so it is not the filters'. Its source is not placed. With the tone 25 MHz off the window holds a third of a period, and in the 80 ns bench at ff_hot the agreement reads -0.079, -0.024 and -0.064 degree with the windows 0, 10 and 30 ns earlier, and the outer ring 0.11, 0.10 and 0.25 degree.
+
 ## The bench as built
 
-The bench now simulates 851 ns: a 10 ns lead and fourteen 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window of 8 LO periods), at reltol 5e-4, with the element's lo_sync pin on the bench's lo_run inverter. The segment holds 36 LO periods, 35 periods of the 583.33 MHz phase tone and 36 of the match tone, so the windows stay coherent. The codes run in an order where each code moves the baseband vector by at most 8/15 of full scale from the one before, and the four codes that the agreement reads follow steps of 1/15 to 6/15. In the order of the plan the direct code followed a step of 17/15 of full scale (from 0xc0) and code 0x00 the start from zero. Since echo writes six digits, the deck writes the phase tone with print, and the run ends 1 ns after the last window.
+The bench simulates 1131 ns: a 10 ns lead and fourteen 80 ns segments (2 ns open, 64.7 ns settling, a 13.3 ns window of 8 LO periods), at reltol 5e-4. The segment holds 48 LO periods, 46 periods of the 575 MHz phase tone and 48 of the match tone, so the windows stay coherent. The code order is the one of the 60 ns bench. Since echo writes six digits, the deck prints the phase tone and every window start with twelve.
 
-One run at tt takes 46,552 time points against 78,931, and 1299 s of CPU time against 2545 s for the landed bench in the same batch of runs, so the bench costs 0.51 of what it did. In the clean-clone CI run of 7b02b7d its thirteen runs took 21.5 to 26.0 CPU minutes each (25.3 at tt), against 43.0 to 59.9 (53.9 at tt) in the CI run of 474f42d.
-
-## Accuracy
-
-Every reading below is at tt on the extracted array, read without the gate by tools/phase_readings.py from signoff sim run folders, or from copies of them with one edit run by ngspice (scratch runs).
-
-| Bench | Tones | Agreement | Outer ring, RMS | Fit residue |
-|---|---|---|---|---|
-| landed (80 ns, reltol 3e-4) | -30 dBm | 0.465 deg, 0.054 dB | 0.93 deg | 0.019 deg |
-| landed, every window 10 ns earlier | -30 dBm | 0.369 deg, 0.034 dB | 0.90 deg | 0.023 deg |
-| 60 ns, 20 ns window, codes in the plan's order, reltol 3e-4 | -40 dBm | 0.261 deg, 0.052 dB | 0.84 deg | 0.056 deg |
-| the same, every window 10 ns earlier | -40 dBm | 0.708 deg, 0.109 dB | 1.36 deg | 0.290 deg |
-| as built, reltol 3e-4 | -40 dBm | 0.295 deg, 0.050 dB | 1.01 deg | 0.024 deg |
-| as built, reltol 3e-4, every window 10 ns earlier | -40 dBm | 0.284 deg, 0.063 dB | 1.00 deg | 0.024 deg |
-| as built (reltol 5e-4) | -40 dBm | 0.307 deg, 0.055 dB | 0.99 deg | 0.025 deg |
-| as built, every window 10 ns earlier | -40 dBm | 0.288 deg, 0.065 dB | 1.00 deg | 0.025 deg |
-
-With the codes in the plan's order, 38 ns of settling left a tail that moved the agreement by 0.45 degree when the windows were moved 10 ns into it. In the order as built, the same move changes the agreement by 0.012 to 0.019 degree and the outer ring by 0.01 degree. A run at reltol 3e-4 reads the agreement 0.012 degree and the outer ring 0.021 degree away from one at 5e-4. The fit residue, the RMS of what the fit of the tone, its image and DC leaves in a window against the tone, is the bench's printed residue_deg. It stays at 0.024 to 0.025 degree from -50 to -36 dBm, so it scales with the tone and is not a numerical floor of fixed size.
-
-At -40 dBm the landed bench reads the agreement 0.286 degree and 0.040 dB and the outer ring 0.77 degree RMS (reltol 3e-4), so the two benches agree on the agreement within 0.021 degree but not on the outer ring, which the bench as built reads 0.22 degree higher. The difference follows the order of the codes: the same 60 ns timing in the plan's order reads 0.72 degree RMS (design note on the phase superposition gate). It is not yet placed.
-
-The landed bench at -30 dBm is in the large-signal range of the element, where the agreement moves with where the windows fall (0.465, 0.369 and 0.440 degree with every window 0, 10 and 20 ns earlier), because products that do not follow the code linearly leak into the fit by an amount that depends on the window. The new bench reads 0.343 degree there.
+{BUILT}
 
 ## Level
 
-`make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). From -50 to -36 dBm the agreement reads 0.286 to 0.307 degree and 0.048 to 0.055 dB and the outer ring 0.99 to 1.03 degree RMS, and from -40 to -46 dBm they move by 0.022 degree, 0.006 dB and 0.009 degree. At -30 dBm the agreement reads 0.331 degree and the outer ring 1.20 degree, and at -20 dBm 1.80 and 3.73 degrees. The bench reads its rows at -40 dBm, the highest level of the flat part, where the fit residue is 0.025 degree, so the -30 dBm figures are large-signal figures.
+`make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). From -50 to -36 dBm the agreement reads -0.029 to -0.006 degree and -0.002 to 0.009 dB and the outer ring 0.110 to 0.155 degree RMS, and from -40 to -46 dBm they move by 0.018 degree, 0.003 dB and 0.007 degree. At -30 dBm the agreement reads 0.001 degree and 0.018 dB and the outer ring 0.228 degree, and at -20 dBm 0.063 degree, 0.181 dB and 1.77 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.016 degree, so at the lowest level part of the residue no longer scales with the tone.

@@ -1,51 +1,62 @@
 # Phase bench: superposition gate
 
-The phase bench measures each group's complex gain at each crossbar phase from thirteen code segments and builds every code by superposition. A fourteenth segment runs code 0x41 directly, and the RMS phase and gain errors are printed only when that code agrees with its superposition within 0.3 degree and 0.05 dB. This note gives what the gate sees on the built element and where its miss comes from. The bench's timing and cost are in the design note on the phase bench cost.
+The phase bench measures each group's complex gain at each crossbar phase from thirteen code segments and builds every code by superposition. A fourteenth segment runs code 0x41 directly, and the RMS phase and gain errors are printed only when that code agrees with its superposition within 0.3 degree and 0.05 dB. This note gives what broke the agreement on the shared bank, the group-line filters that cut it, and the runs behind both. The bench's timing and cost are in the design note on the phase bench cost.
 
 ## Symptom
 
-On the landed bench (both tones at -30 dBm) the CI run of 474f42d read the agreement as 0.465, 0.188 and 0.435 degree and 0.054, 0.033 and 0.064 dB at tt, ss_cold and ff_hot, so rms_error_deg was never printed at tt. Read without the gate the same tt record gives 0.93 degree RMS over the outer ring, far inside the 2.5 degree row.
+With both tones at the small-signal level of -40 dBm, the CI run of 7b02b7d read the agreement as 0.307, 0.044 and 0.201 degree and 0.055, 0.026 and -0.012 dB at tt, ss_cold and ff_hot, and 0.120 to 0.317 degree and 0.034 to 0.061 dB over the ten samples at tt, so the gate missed at tt and in seven samples. Read without the gate the outer ring was 0.99 degree RMS at tt. The miss did not move with the level below -36 dBm, and grounding the couplings of the group lines, the LO lines or rf_in in the extracted netlist did not take it away (attempts 1 to 3 below).
 
-## Input level
+## Cause
 
-The phase rows are small-signal figures. make level-sweep runs the whole bench at tt with both tones at each level and records the agreement, the outer ring and the fit residue without the gate (doc/data/phase_level_tt.csv, plotted in the datasheet). Below -36 dBm the agreement and the outer ring stop moving, and at -20 dBm the element is far out of its small-signal range. The bench reads its rows at -40 dBm: from -40 to -46 dBm the agreement and the outer ring move by less than 0.05 degree, and the fit residue is 0.025 degree.
+Each group's mixer charges a bank node only during its own quarter of the LO period, and which node it charges in which quarter depends on the group's rotation. On a bank that all four groups share, a group's switch therefore meets an LO-rate ripple that the other groups put there, and that ripple depends on their rotations. A group's gain then depends on the other groups' codes, which is exactly what superposition cannot hold. The size of the ripple goes as the charge of a quarter over the node capacitance. Design review R38 placed it with runs of the CI's own tt phase folder: settled, the agreement read 0.599, 0.334, 0.190 and 0.131 degree with the bank at half, one, 1.4 and two times its area, wider mixer switches raised it, and a common-mode clamp on the bank, a shorter crossbar break, a different tone offset and the LO phases' symmetry did not move it.
 
-The miss that grows with level is a product of the two tones on what the groups share. The 600 MHz match tone sits exactly at the LO and comes out as a DC vector on the bank that turns with the code, 1.2 times the size of the phase tone's vector at every level (0.9 to 13.6 mV at -40 dBm, 12 to 135 mV at -20 dBm, tt, fitted in the run folders of a scratch level sweep at reltol 3e-4). The crossbar and mixer switches see it as a code-dependent bias, so the phase tone's gain moves with the code by an amount that grows with the level. At -30 dBm the landed bench's reading also moved with where its windows fell (0.465, 0.369 and 0.440 degree with every window 0, 10 and 20 ns earlier, one signoff sim scratch run read by tools/phase_readings.py), as a product that does not follow the code linearly leaks into the fit by an amount that depends on the window.
+An ideal-switch model of the summing node shows the same thing with nothing else in it. Each group is one Thevenin source at its follower output, its 2 pF coupling cap, four 25% switches of 1 kohm a slice and its crossbar of 150 ohm a slice, onto four bank nodes with their 20 kohm and the 10 kohm loads, each code run to steady state (a scratch deck, LO 600 MHz, tone 16.7 MHz below it). It reads the agreement 0.242 degree and the outer ring 0.66 degree RMS with the built bank, and 0.130 degree and 0.34 degree with twice the bank, as the transistor runs do. Twice the bank halves the baseband pole, so that is no way out: the settling of every segment, the wake-up and a code change double with it.
 
-## What the gate sees at small signal
+## The change
 
-Each run below is the phase bench as built at tt, both tones at -40 dBm, read without the gate by tools/phase_readings.py (signoff sim run folders, or copies of them with one edit run by ngspice, scratch runs, reltol 3e-4 unless a row says otherwise). The netlist variants keep every node's capacitance and move a coupling capacitor's two halves to ground.
+The bank's capacitance is split. Half of it stays on the four bank nodes (7.4 pF each, circuits/bb_bank.sp), and the other half sits on the group lines, ahead of the crossbars, with a resistor between each group line and its crossbar (circuits/group_filter.sp). Each slice has its own share: 0.51 pF from each of its group's four lines to ground and a 1.94 kohm res_high_po in series. A group of weight w has w shares, so the groups scale 1:2:4:8 with matched units. Each group's mixers now charge their own capacitors at the LO rate, and the resistor with that capacitor (1 ns, 0.6 of an LO period at 600 MHz) keeps the other groups' ripple on the bank from reaching them. At baseband the two halves are in parallel, so the pole stays where it was: the model bench's two-node pole reads 35.98, 29.56 and 41.70 MHz at tt, ss_cold and ff_hot (signoff sim scratch run) against 36.6, 30.3 and 41.1 MHz before.
 
-| Run | Agreement | Outer ring, RMS |
+The filter resistance sets the isolation. In the ideal-switch model, with half the capacitance on the group lines:
+
+| Share resistor | Agreement | Outer ring, RMS |
 |---|---|---|
-| extracted array, as built | 0.295 deg, 0.050 dB | 1.01 deg |
-| extracted array, reltol 5e-4 | 0.307 deg, 0.055 dB | 0.99 deg |
-| schematic array with its estimated wire loads | 0.310 deg, 0.040 dB | 0.64 deg |
-| extracted array, every coupling between group lines grounded | 0.301 deg, 0.048 dB | 0.98 deg |
-| extracted array, every coupling of the LO lines grounded | 0.316 deg, 0.053 dB | 1.04 deg |
-| extracted array, every coupling of rf_in grounded | 0.295 deg, 0.051 dB | 1.03 deg |
-| extracted array, every coupling capacitor grounded | 0.237 deg, 0.037 dB | 0.88 deg |
-| landed bench (80 ns segments, 587.5 MHz tone), extracted array | 0.286 deg, 0.040 dB | 0.77 deg |
-| landed bench, schematic array | 0.187 deg, 0.040 dB | 0.81 deg |
-| extracted array, reltol 5e-4, codes in the plan's order | 0.335 deg, 0.034 dB | 0.72 deg |
-| schematic array, codes in the plan's order | 0.204 deg, 0.004 dB | 0.73 deg |
-| extracted array, reltol 5e-4, a 400 ns lead before the first segment | 0.305 deg, 0.046 dB | 0.98 deg |
-| schematic array, a 400 ns lead before the first segment | 0.211 deg, 0.026 dB | 0.72 deg |
-| extracted array, reltol 5e-4, match tone taken out | 0.291 deg, 0.048 dB | 1.00 deg |
-| extracted array, reltol 5e-4, match tone 10 dB below the phase tone | 0.247 deg, 0.048 dB | 1.01 deg |
+| 150 ohm | 0.790 deg, 0.088 dB | 1.42 deg |
+| 600 ohm | 0.486 deg, 0.061 dB | 0.93 deg |
+| 1.2 kohm | 0.130 deg, 0.019 dB | 0.27 deg |
+| 1.8 kohm | 0.042 deg, 0.007 dB | 0.09 deg |
+| 2.4 kohm | 0.017 deg, 0.003 dB | 0.05 deg |
+| 3.6 kohm | 0.004 deg, 0.001 dB | 0.03 deg |
 
-None of the couplings of the group lines, the LO lines or rf_in carries the small-signal miss. Grounding every coupling capacitor of the extraction takes 0.06 degree off, but that also grounds the couplings inside each slice (90 fF between buf and mix beside the 2 pF coupling cap, for example), so it is a bound and not a drawing. Earlier schematic runs at -30 dBm with vbf, vbq, vbp and rf_in each cut between the slices read 0.509, 0.424, 0.430 and 0.376 degree against 0.404 degree, so the shared bias lines and the input do not carry it either (design review R31). With the four lines cut and group 1 moved onto a bank of its own, scaled to one slice and summed at 1/15 by an ideal buffer, the miss was gone (-0.003 degree): what is left acts on the shared bank, the summing node itself.
+A small resistor makes things worse than no filter, since the group capacitors then only add ripple of their own. With a quarter or three quarters of the capacitance on the group lines it reads 0.266 and 0.119 degree at 1.2 kohm, against 0.130 with half, and three quarters reads 0.017 degree at 2.4 kohm as half does, so the split matters little once it is past a quarter, and half is kept. A 2 kohm mixer switch without a filter reads 0.156 degree for 2.2 dB less gain.
 
-The readings also depend on the order in which the codes run. With the same 60 ns segments in the plan's order the extracted array reads the outer ring 0.72 degree RMS against 0.99, and the schematic reads the agreement 0.204 degree against 0.310. A 400 ns lead before the first segment changes nothing on the drawn array (0.305 degree and 0.98 degree RMS) but takes the schematic to 0.211 degree and 0.72 degree RMS, so on the schematic part of it is the start of the run. Each window therefore still carries something of the codes and the time before it, 44.7 ns after the crossbar closed, that decays much more slowly than the bank pole. The match tone does not carry the miss in this order: without the match tone the drawn array reads 0.291 degree and 1.00 degree RMS, and with it 10 dB below the phase tone 0.247 degree and 1.01 degree RMS. Until that is placed, the small-signal figures of the bench as built carry about 0.1 degree of agreement and 0.3 degree of outer ring that depend on the code order, and the comparison of schematic and drawn array stands on one order only.
+The same filters in the CI's own tt phase folder of 93529b2 (extracted array, -40 dBm, the 60 ns bench of that commit, scratch runs read by tools/phase_readings.py) read:
 
-The same code order with 80 ns segments and the landed bench's 587.5 MHz tone reads 0.314 degree, 0.060 dB and 1.05 degree RMS on the extracted array (reltol 5e-4), so neither the tone's offset nor the segment length sets the difference between the two benches; the order does.
+| Share resistor | Agreement | Outer ring, RMS |
+|---|---|---|
+| none, as built then | 0.307 deg, 0.055 dB | 0.99 deg |
+| 1.8 kohm | -0.020 deg, 0.007 dB | 0.14 deg |
+| 2.4 kohm | -0.030 deg, 0.006 dB | 0.14 deg |
+| 3.6 kohm | -0.039 deg, 0.004 dB | 0.13 deg |
 
-## Attempts
+The outer ring drops with the agreement, so most of the 1 degree that it read before was this interaction too. The resistor is the cost: it sits in the baseband signal path, so it makes noise and a little gain loss. The noise bench, which carries it as 0.2 of its value behind the 25% mixer, reads 8.13 dB at tt against 7.84 dB without it, and the model bench reads 12.24 dB of conversion gain at code 0x00 at tt. The built share is 1.94 kohm (res_high_po 1 um by 4.8 um), near the least resistance that leaves the agreement a tenth of the gate.
+
+## Results
+
+The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both tones at -40 dBm, extracted array) reads, in the clean-clone CI run named in the README:
+
+| Run | Agreement | Outer ring, RMS | Fit residue |
+|---|---|---|---|
+| tt | -0.010 deg, 0.007 dB | 0.145 deg | 0.008 deg |
+| ss_cold | 0.013 deg, 0.003 dB | 0.136 deg | 0.010 deg |
+| ff_hot | -0.079 deg, 0.010 dB | 0.106 deg | 0.038 deg |
+| ten samples at tt | -0.039 to 0.020 deg, 0.002 to 0.013 dB | 0.139 to 0.256 deg | 0.008 to 0.020 deg |
+
+So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at a tenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings move by at most 0.010 degree in the agreement and 0.008 degree in the outer ring (tools/phase_readings.py on the tt record). ss_cold, whose pole is lowest, moves 0.10 degree and 0.21 degree at 30 ns, and ff_hot swings -0.079, -0.024 and -0.064 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows with the filters are in the README; the filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter.
+
+## Attempts before the change
 
 | Attempt | Change | Agreement at tt | Why it was not kept |
 |---|---|---|---|
-| 1 | both tones at -40 dBm, the small-signal level | 0.295 deg, 0.050 dB (reltol 3e-4); 0.307 deg, 0.055 dB (5e-4) | kept; the gate still misses by 0.01 deg and 0.005 dB |
+| 1 | both tones at -40 dBm, the small-signal level | 0.295 deg, 0.050 dB (reltol 3e-4); 0.307 deg, 0.055 dB (5e-4) | kept; the gate still missed by 0.01 deg and 0.005 dB |
 | 2 | a grounded metal2 shield between every two group outputs of the drawing, DRC and LVS clean; in its extraction the neighbouring lines of different groups couple by 0.2 to 2.5 fF against 18.5 to 34.4 fF | 0.301 deg with every coupling between group lines grounded in the netlist, against 0.295 | no gain, and 15 um more array height, so the drawing was not simulated |
-| 3 | every coupling of the LO lines or of rf_in taken out (grounded in the netlist) | 0.316 and 0.295 deg | no gain, so no drawing of those lines is tried |
-
-Two things remain. The part of the readings that follows the code order and the start of the run must be placed first, since it is as large as the gate's miss at tt; a run with every code held for several segments and read in each would show how it decays. What is left after that acts on the summing node, and a change that cuts it must act there: a lower-impedance or virtual-ground summing node, per-group banks summed after buffers, or switches whose resistance the bank voltage moves less. Each is a change of the architecture and needs its own review; none is built. The gate stays at 0.3 degree and 0.05 dB, and the phase rows stay pending with the figures of the CI run of 7b02b7d: 0.307 degree and 0.055 dB at tt, 0.044 degree and 0.026 dB at ss_cold, 0.201 degree and -0.012 dB at ff_hot, and 0.120 to 0.317 degree and 0.034 to 0.061 dB over the ten samples at tt.
+| 3 | every coupling of the LO lines or of rf_in taken out (grounded in the netlist) | 0.316 and 0.295 deg | no gain, so no drawing of those lines was tried |
