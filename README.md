@@ -33,7 +33,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 7b02b7d), which ended in SIGNOFF OPEN for signoff/piquad.toml, with its three planted faults caught, and in SIGNOFF PASS for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 0836175), which ended in SIGNOFF PASS for signoff/piquad.toml, with its three planted faults caught, and for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 | gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.24 dB | 12.82 dB | 10.21 dB | 4.21 dB | element |
 | s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -16.6 dB | -18.3 dB | -17.1 dB | 6.6 dB | phase |
 | phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.145 deg | 0.136 deg | 0.106 deg | 2.36 deg | phase |
-| phase_error_sigma, ten mismatch samples | at most 1.5 deg | {SIGMA} deg | |  | {SIGMA_M} deg | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.032 deg | |  | 1.47 deg | phase |
 | phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.139 to 0.256 deg | |  | 2.24 deg | phase |
 | superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.010 deg (samples -0.039 to 0.020) | 0.013 deg | -0.079 deg | 0.22 deg | phase |
 | superposition_gain (project's own) | within 0.05 dB | 0.007 dB (samples 0.002 to 0.013) | 0.003 dB | 0.010 dB | 0.037 dB | phase |
@@ -63,7 +63,7 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the readings flat against level (datasheet). Each group's mixers used to charge the shared bank directly, so every group met the other groups' LO-rate ripple, which depends on their rotations, and the agreement missed at tt by 0.007 degree (0.307 degree and 0.055 dB, CI run of 7b02b7d) with the outer ring at 0.99 degree RMS (design review R38). Half of the baseband capacitance now sits on each group's own lines, 0.51 pF a slice from each line to ground, with 1.94 kohm a slice in series towards the crossbar (circuits/group_filter.sp), and the bank keeps 7.4 pF a node. The agreement reads -0.010, 0.013 and -0.079 degree and 0.007, 0.003 and 0.010 dB at tt, ss_cold and ff_hot, and -0.039 to 0.020 degree and 0.002 to 0.013 dB over the ten samples, and the outer ring 0.106 to 0.256 degree RMS. The filters leave the baseband pole at 29.6 to 41.7 MHz and cost 0.22 dB of conversion gain and 0.29 dB of the noise estimate at tt (design note on the phase superposition gate). The bench steps its code every 80 ns (48 LO periods, 46 of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), with 64.7 ns of settling and the tone 25 MHz below the LO, in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter. With every window 10 or 30 ns earlier the tt readings move by 0.010 degree or less. At ff_hot the record holds a small part that the segments do not repeat, already there before the filters, which moves the ff_hot agreement between -0.079 and -0.024 degree over the same shifts; its source is not placed (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm.
+The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the readings flat against level (datasheet). Each group's mixers used to charge the shared bank directly, so every group met the other groups' LO-rate ripple, which depends on their rotations, and the agreement missed at tt by 0.007 degree (0.307 degree and 0.055 dB, CI run of 7b02b7d) with the outer ring at 0.99 degree RMS (design review R38). Half of the baseband capacitance now sits on each group's own lines, 0.51 pF a slice from each line to ground, with 1.94 kohm a slice in series towards the crossbar (circuits/group_filter.sp), and the bank keeps 7.4 pF a node (60.8 by 60.8 um of cap_mim_m3_1, 30,150 um2 of capacitor with the group lines against 29,580 um2 before). The agreement reads -0.010, 0.013 and -0.079 degree and 0.007, 0.003 and 0.010 dB at tt, ss_cold and ff_hot, and -0.039 to 0.020 degree and 0.002 to 0.013 dB over the ten samples, and the outer ring 0.106 to 0.256 degree RMS. The filters leave the baseband pole at 29.6 to 41.7 MHz and cost 0.22 dB of conversion gain and 0.29 dB of the noise estimate at tt (design note on the phase superposition gate). The bench steps its code every 80 ns (48 LO periods, 46 of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), with 64.7 ns of settling and the tone 25 MHz below the LO, in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter. With every window 10 or 30 ns earlier the tt readings move by 0.010 degree or less. At ff_hot the record holds a small part that the segments do not repeat, already there before the filters, which moves the ff_hot agreement between -0.079 and -0.024 degree over the same shifts; its source is not placed (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm.
 
 The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row), and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
@@ -73,20 +73,20 @@ Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (sig
 
 | Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
-| element | 0.38 us | 3 | 12.2 min at tt (11.4 to 12.8) |
-| phase | 0.85 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 25.3 min at tt (21.5 to 26.0) |
-| wakeup | 0.44 us | 3 | 13.3 min at tt (12.0 to 13.8) |
-| power | 0.25 us at LO 800 MHz | 1 | 7.3 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 4.0 min at tt (3.3 to 4.2) |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 7.4 and 8.4 min |
-| array (slice_array) | 0.11 us | 3 | 5.6 to 5.8 min |
-| bias_startup | | 3 | 2.0 to 2.1 min |
-| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.5 to 0.6 min |
-| startup, powerdown, stability, noise | | 8 | 0.7 min or less each |
+| element | 0.38 us | 3 | 4.6 min at tt (4.1 to 4.6) |
+| phase | 1.13 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 15.5 min at tt (13.4 to 16.9) |
+| wakeup | 0.44 us | 3 | 8.2 min at tt (7.3 to 8.6) |
+| power | 0.25 us at LO 800 MHz | 1 | 4.2 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 2.4 min at tt (2.0 to 2.6) |
+| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 4.5 and 4.8 min |
+| array (slice_array) | 0.11 us | 3 | 2.1 to 2.2 min |
+| bias_startup | | 3 | 1.1 to 1.2 min |
+| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.2 to 0.3 min |
+| startup, powerdown, stability, noise | | 8 | 0.3 min or less each |
 | flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 7b02b7d run as `bash .ci/run` with CI=true and an empty HOME. It took 4176 s (70 minutes) and 465 core-minutes of simulation and ended green, with signoff/piquad.toml in SIGNOFF OPEN on its five phase rows and its three planted faults caught, and signoff/slice_array.toml in SIGNOFF PASS. For its first 20 minutes the machine also ran one or two scratch simulations of the phase bench. The sign-off stage of signoff/piquad.toml took 3548 s and its planted faults 476 s more, since they rerun the model bench at every corner after the whole stage. The landed bench's CI run of ddac73f took 6896 s and 800 core-minutes on an idle machine; the phase bench's thirteen runs now take 305 core-minutes against 636 (design note on the phase bench cost), and the element bench drives its lo_sync pin the same way and starts 20 ns earlier. The 60-minute aim is not met: the 465 core-minutes alone fill 8 cores for 58 minutes. The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 0836175 run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 2650 s (44 minutes) and 282 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2168 s and its planted faults 322 s more, since they rerun the model bench at every corner after the whole stage. The same machine ran a clean clone of 93529b2, before the change, the same way and idle in 2217 s and 238 core-minutes, its thirteen phase runs taking 11.2 to 12.8 CPU minutes each (12.4 at tt), so the change adds 433 s of wall time and 44 core-minutes. The phase bench's thirteen runs take 199 core-minutes. Its 80 ns segments cost 1.28 times the CPU time of the 60 ns bench of 93529b2 at tt, the two run side by side on this machine (818.8 s against 639.4 s, design note on the phase bench cost). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 

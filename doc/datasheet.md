@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 7b02b7d (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer); records that were not made again on this slice are marked as the first cut's. The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 0836175 (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer); records that were not made again on this slice are marked as the first cut's. The benches and their conditions are in the README.
 
 ## Pins of one element
 
@@ -59,7 +59,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 | Superposition agreement, gain | the same | 0.003 dB | 0.007 dB | 0.010 dB | within 0.05 dB | phase bench, CI run, extracted array |
 | Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.039 deg, 0.002 dB | | 0.020 deg, 0.013 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
 | RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.106 deg | 0.145 deg | 0.145 deg | at most 2.5 deg | phase bench, CI run, extracted array |
-| RMS phase error over mismatch | ten samples at tt | 0.139 deg | sigma {SIGMA} deg | 0.256 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
+| RMS phase error over mismatch | ten samples at tt | 0.139 deg | sigma 0.032 deg | 0.256 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 8.13 dB |  | at most 9 dB | noise bench, CI run, extracted array |
 | Wake-up time | pd release to within 1 dB, tone at the LO | 171.3 ns | 173.3 ns | 177.8 ns | at most 300 ns | wakeup bench, CI run, extracted array |
 | Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.56 mW |  | at most 20 mW | power bench, CI run, extracted array |

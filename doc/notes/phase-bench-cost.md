@@ -26,7 +26,7 @@ A larger step ceiling and gear integration do not make the bench cheaper, and a 
 
 ## The 60 ns bench
 
-The bench that closed R30 simulated 851 ns: a 10 ns lead and fourteen 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window of 8 LO periods) with the phase tone 16.7 MHz below the LO, at reltol 5e-4, with the element's lo_sync pin on the bench's lo_run inverter. The codes run in an order where each code moves the baseband vector by at most 8/15 of full scale from the one before (benches/schedule.py), since the window still holds a tail of that step. One run at tt took 46,552 time points against 78,931, and 1299 s of CPU time against 2545 s for the bench before it in the same batch of runs. In the clean-clone CI run of 7b02b7d its thirteen runs took 21.5 to 26.0 CPU minutes each, and 10.3 to 14.2 on the idle machine of the clean-clone CI of 93529b2.
+The bench that closed R30 simulated 851 ns: a 10 ns lead and fourteen 60 ns segments (2 ns open, 44.7 ns settling, a 13.3 ns window of 8 LO periods) with the phase tone 16.7 MHz below the LO, at reltol 5e-4, with the element's lo_sync pin on the bench's lo_run inverter. The codes run in an order where each code moves the baseband vector by at most 8/15 of full scale from the one before (benches/schedule.py), since the window still holds a tail of that step. One run at tt took 46,552 time points against 78,931, and 1299 s of CPU time against 2545 s for the bench before it in the same batch of runs. In the clean-clone CI run of 7b02b7d its thirteen runs took 21.5 to 26.0 CPU minutes each, and 11.2 to 12.8 (12.4 at tt) in a clean-clone CI of 93529b2 on the idle machine of the CI run of 0836175 (2217 s and 238 core-minutes in all).
 
 ## The bench on the group-line filters
 
@@ -38,7 +38,7 @@ The group-line filters leave the pole where it was (design note on the phase sup
 | filters, 54 LO periods | 90 ns | 11.1 MHz | 476.9 s (1.35) | -0.000 / 0.001 / 0.002 deg | 0.110 / 0.126 / 0.134 deg |
 | the same, with device bypass | 90 ns | 11.1 MHz | 414.9 s (1.18) | 0.177 / 0.103 / 0.331 deg | 0.41 / 0.23 / 0.27 deg |
 | filters, 48 LO periods | 80 ns | 12.5 MHz | | -0.013 / -0.010 / 0.047 deg | 0.122 / 0.140 / 0.187 deg |
-| filters, 48 LO periods, as built | 80 ns | 25 MHz | {PAIR} | -0.010 / -0.020 / -0.009 deg | 0.145 / 0.153 / 0.143 deg |
+| filters, 48 LO periods, as built | 80 ns | 25 MHz | see below | -0.010 / -0.020 / -0.009 deg | 0.145 / 0.153 / 0.143 deg |
 
 The 80 ns segment at 12.5 MHz is a scratch run of an earlier filter (2.4 kohm shares) with its readings taken from a copy of its record, so it has no CPU time of its own here. Device bypass raises the fit residue from 0.003 to 0.027 degree and moves the agreement by 0.18 degree, so it stays off.
 
@@ -48,7 +48,7 @@ The 90 ns bench with the tone 11.1 MHz off read the ff_hot agreement 0.843 degre
 
 The bench simulates 1131 ns: a 10 ns lead and fourteen 80 ns segments (2 ns open, 64.7 ns settling, a 13.3 ns window of 8 LO periods), at reltol 5e-4. The segment holds 48 LO periods, 46 periods of the 575 MHz phase tone and 48 of the match tone, so the windows stay coherent. The code order is the one of the 60 ns bench. Since echo writes six digits, the deck prints the phase tone and every window start with twelve.
 
-{BUILT}
+One run at tt takes 61,911 time points against 46,612 for the 60 ns bench of 93529b2, and 818.8 s of CPU time against 639.4 s for that bench, the two run side by side on this machine while it was also running other simulations (1.28). The CPU time of one run moves by a factor of two with the load and the host, so only such pairs compare. In the clean-clone CI run of 0836175 on the same otherwise idle 8-core machine the thirteen runs took 13.4 to 16.9 CPU minutes each (15.5 at tt), 199 core-minutes in all, and the whole run 2650 s against 2217 s for 93529b2.
 
 ## Level
 

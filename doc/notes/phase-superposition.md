@@ -14,7 +14,7 @@ An ideal-switch model of the summing node shows the same thing with nothing else
 
 ## The change
 
-The bank's capacitance is split. Half of it stays on the four bank nodes (7.4 pF each, circuits/bb_bank.sp), and the other half sits on the group lines, ahead of the crossbars, with a resistor between each group line and its crossbar (circuits/group_filter.sp). Each slice has its own share: 0.51 pF from each of its group's four lines to ground and a 1.94 kohm res_high_po in series. A group of weight w has w shares, so the groups scale 1:2:4:8 with matched units. Each group's mixers now charge their own capacitors at the LO rate, and the resistor with that capacitor (1 ns, 0.6 of an LO period at 600 MHz) keeps the other groups' ripple on the bank from reaching them. At baseband the two halves are in parallel, so the pole stays where it was: the model bench's two-node pole reads 35.98, 29.56 and 41.70 MHz at tt, ss_cold and ff_hot (signoff sim scratch run) against 36.6, 30.3 and 41.1 MHz before.
+The bank's capacitance is split. Half of it stays on the four bank nodes (7.4 pF each, circuits/bb_bank.sp), and the other half sits on the group lines, ahead of the crossbars, with a resistor between each group line and its crossbar (circuits/group_filter.sp). Each slice has its own share: 0.51 pF from each of its group's four lines to ground and a 1.94 kohm res_high_po in series. A group of weight w has w shares, so the groups scale 1:2:4:8 with matched units. Each group's mixers now charge their own capacitors at the LO rate, and the resistor with that capacitor (1 ns, 0.6 of an LO period at 600 MHz) keeps the other groups' ripple on the bank from reaching them. At baseband the two halves are in parallel, so the pole stays where it was: the model bench's two-node pole reads 35.98, 29.56 and 41.70 MHz at tt, ss_cold and ff_hot (CI run of 0836175) against 36.6, 30.3 and 41.1 MHz before (CI run of 7b02b7d).
 
 The filter resistance sets the isolation. In the ideal-switch model, with half the capacitance on the group lines:
 
@@ -38,11 +38,11 @@ The same filters in the CI's own tt phase folder of 93529b2 (extracted array, -4
 | 2.4 kohm | -0.030 deg, 0.006 dB | 0.14 deg |
 | 3.6 kohm | -0.039 deg, 0.004 dB | 0.13 deg |
 
-The outer ring drops with the agreement, so most of the 1 degree that it read before was this interaction too. The resistor is the cost: it sits in the baseband signal path, so it makes noise and a little gain loss. The noise bench, which carries it as 0.2 of its value behind the 25% mixer, reads 8.13 dB at tt against 7.84 dB without it, and the model bench reads 12.24 dB of conversion gain at code 0x00 at tt. The built share is 1.94 kohm (res_high_po 1 um by 4.8 um), near the least resistance that leaves the agreement a tenth of the gate.
+The outer ring drops with the agreement, so most of the 1 degree that it read before was this interaction too. The resistor is the cost: it sits in the baseband signal path, so it makes noise and a little gain loss. The noise bench, which carries it as 0.2 of its value behind the 25% mixer, reads 8.13 dB at tt against 7.84 dB without it, and the element bench reads 12.24 dB of conversion gain at tt against 12.47 dB (CI runs of 0836175 and 7b02b7d). The built share is 1.94 kohm (res_high_po 1 um by 4.8 um), just above the 1.8 kohm run, which already leaves the agreement under a tenth of the gate.
 
 ## Results
 
-The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both tones at -40 dBm, extracted array) reads, in the clean-clone CI run named in the README:
+The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both tones at -40 dBm, extracted array) reads, in the clean-clone CI run of 0836175:
 
 | Run | Agreement | Outer ring, RMS | Fit residue |
 |---|---|---|---|
