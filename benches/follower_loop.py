@@ -253,7 +253,7 @@ class Bench:
         return at_600, float(magnitude[peak]), float(sweep.scale[peak])
 
     def group_loads(self):
-        """Group lines through their filters to the bank: 7.4 pF, an RF short, and 0 V through 20 kohm."""
+        """Group lines through their filters to the bank: 7.4 pF, an RF short, and 0 V through the bias of 105 kohm."""
         lines = ["grp%d_%d" % (weight, phase) for weight in (1, 2, 4, 8) for phase in range(4)]
         missing = [line for line in lines if line not in self.ports]
         if missing:
@@ -261,7 +261,7 @@ class Bench:
         outputs = ["flt" + port[3:] for port in lines]
         body = ["xfilter %s %s 0 group_filter" % (" ".join(lines), " ".join(outputs))]
         for output in outputs:
-            body += ["c%s %s 0 7.4p" % (output, output), "r%s %s 0 20k" % (output, output)]
+            body += ["c%s %s 0 7.4p" % (output, output), "r%s %s 0 105k" % (output, output)]
         return body
 
     def write_and_run(self, name, title, body, control):

@@ -108,6 +108,15 @@ def connect(ports, nets, name):
 
 # Figures of the blocks
 
+def complex_echo(name, expression, path):
+    """Control lines that evaluate a complex expression and append its two parts to a params file."""
+    return ["let %s = %s" % (name, expression),
+            "let %s_re = real(%s)" % (name, name),
+            "let %s_im = imag(%s)" % (name, name),
+            "echo \"%s_re $&%s_re\" >> %s" % (name, name, path),
+            "echo \"%s_im $&%s_im\" >> %s" % (name, name, path)]
+
+
 def slice_figures(params):
     """Per-slice open-circuit gain over half the EMF and output resistance, from the array run.
 
@@ -313,20 +322,10 @@ class Bench:
             "echo \"port_reference 1\" > array_ac.params",
             "echo \"idd $&idd\" >> array_ac.params",
             "ac lin 1 %g %g" % (F_RF, F_RF),
-            "let isc = i(vsum)",
-            "let isc_re = real(isc)",
-            "let isc_im = imag(isc)",
-            "echo \"isc_re $&isc_re\" >> array_ac.params",
-            "echo \"isc_im $&isc_im\" >> array_ac.params",
-            "alter vsum ac = 1",
-            "alter vsrc ac = 0",
-            "ac lin 1 %g %g" % (F_RF, F_RF),
-            "let zout = -1 / i(vsum)",
-            "let zout_re = real(zout)",
-            "let zout_im = imag(zout)",
-            "echo \"zout_re $&zout_re\" >> array_ac.params",
-            "echo \"zout_im $&zout_im\" >> array_ac.params",
         ]
+        control += complex_echo("isc", "i(vsum)", "array_ac.params")
+        control += ["alter vsum ac = 1", "alter vsrc ac = 0", "ac lin 1 %g %g" % (F_RF, F_RF)]
+        control += complex_echo("zout", "-1 / i(vsum)", "array_ac.params")
         self.deck("array_ac", "Slice array: gain and output impedance at the group lines", body, control)
         params = self.params("array_ac.params")
         if not params.number("idd") > 1e-3:
@@ -377,20 +376,9 @@ class Bench:
         body = ["vline line 0 dc 0 ac 1", "vnode node 0 dc 0 ac 0",
                 "xfilter " + connect(self.filter_ports, nets, "group_filter")]
         frequency = 1e6
-        control = [
-            "ac lin 1 %g %g" % (frequency, frequency),
-            "let iline = -i(vline)",
-            "let iout = i(vnode)",
-            "let iline_re = real(iline)",
-            "let iline_im = imag(iline)",
-            "let iout_re = real(iout)",
-            "let iout_im = imag(iout)",
-            "echo \"frequency %g\" > filter.params" % frequency,
-            "echo \"iline_re $&iline_re\" >> filter.params",
-            "echo \"iline_im $&iline_im\" >> filter.params",
-            "echo \"iout_re $&iout_re\" >> filter.params",
-            "echo \"iout_im $&iout_im\" >> filter.params",
-        ]
+        control = ["ac lin 1 %g %g" % (frequency, frequency), "echo \"frequency %g\" > filter.params" % frequency]
+        control += complex_echo("iline", "-i(vline)", "filter.params")
+        control += complex_echo("iout", "i(vnode)", "filter.params")
         self.deck("filter", "Group filter: share resistance and line capacitance", body, control)
         return filter_figures(self.params("filter.params"))
 
@@ -413,15 +401,8 @@ class Bench:
             body.append(" ".join(["%s_load%d" % (fields[0], number)] + fields[1:]))
         body += ["iplus 0 bb_ip dc 0 ac 1", "iminus bb_in 0 dc 0 ac 1"]
         frequency = 1e6
-        control = [
-            "ac lin 1 %g %g" % (frequency, frequency),
-            "let znode = v(bb_ip)",
-            "let znode_re = real(znode)",
-            "let znode_im = imag(znode)",
-            "echo \"frequency %g\" > baseband.params" % frequency,
-            "echo \"znode_re $&znode_re\" >> baseband.params",
-            "echo \"znode_im $&znode_im\" >> baseband.params",
-        ]
+        control = ["ac lin 1 %g %g" % (frequency, frequency), "echo \"frequency %g\" > baseband.params" % frequency]
+        control += complex_echo("znode", "v(bb_ip)", "baseband.params")
         self.deck("baseband", "Baseband nodes: capacitance and resistance in differential mode", body, control)
         return node_figures(self.params("baseband.params"))
 

@@ -4,8 +4,8 @@ Piquad noise estimate: slice array with the mixer as a loading resistance
 
 * conditions
 * Phase 0 is held on, so every mixer is a resistance into one baseband node. The baseband
-* load seen through a 25% mixer near the LO is 0.2 times the node impedance (5 kohm || 20 kohm).
-.param flo=600e6 rmix=800 temp_k=300.15
+* load seen through a 25% mixer near the LO is 0.2 times the node impedance (5 kohm || 105 kohm).
+.param flo=600e6 rmix=955 temp_k=300.15
 
 * supplies
 vdd vdd 0 {vdd}

@@ -28,7 +28,7 @@ DEVICES = {
     "xpdn": ("sky130_fd_pr__nfet_01v8", "w 0.5 l 0.15 " + MOS),
     "xfoot": ("sky130_fd_pr__nfet_01v8", "w 16 l 0.15 " + MOS),
     "xn": ("sky130_fd_pr__nfet_01v8_lvt", "w 6.4 l 0.15 " + MOS),
-    "xrf": ("sky130_fd_pr__res_high_po_0p69", "w 1 l 7 wmin 0.35 wmax 2 " + RES),
+    "xrf": ("sky130_fd_pr__res_high_po_0p69", "w 1 l 7.5 wmin 0.35 wmax 2 " + RES),
     "xrg": ("sky130_fd_pr__res_high_po_0p35", "w 0.35 l 10 " + RES),
     "xcg": ("sky130_fd_pr__cap_mim_m3_1", "w 16 l 16"),
     # follower

@@ -38,7 +38,7 @@ The same filters in the CI's own tt phase folder of 93529b2 (extracted array, -4
 | 2.4 kohm | -0.030 deg, 0.006 dB | 0.14 deg |
 | 3.6 kohm | -0.039 deg, 0.004 dB | 0.13 deg |
 
-The outer ring drops with the agreement, so most of the 1 degree that it read before was this interaction too. The resistor is the cost: it sits in the baseband signal path, so it makes noise and a little gain loss. The noise bench, which carries it as 0.2 of its value behind the 25% mixer, reads 8.13 dB at tt against 7.84 dB without it, and the element bench reads 12.24 dB of conversion gain at tt against 12.47 dB (CI runs of 0836175 and 7b02b7d). The built share is 1.94 kohm (res_high_po 1 um by 4.8 um), just above the 1.8 kohm run, which already leaves the agreement under a tenth of the gate.
+The outer ring drops with the agreement, so most of the 1 degree that it read before was this interaction too. The resistor is the cost: it sits in the baseband signal path, so it makes noise and a little gain loss. The noise bench, which carries it as 0.2 of its value behind the 25% mixer, reads 8.13 dB at tt against 7.84 dB without it, and the element bench reads 12.24 dB of conversion gain at tt against 12.47 dB (CI runs of 0836175 and 7b02b7d). The built share is 1.94 kohm (res_high_po 1 um by 4.8 um), just above the 1.8 kohm run, which already leaves the agreement under a tenth of the gate. On the built bench (80 ns segments, a scratch run at tt on e2a92a3), a 1.19 kohm share (l 2.5 um) reads 0.025 degree and 0.017 dB, with the outer ring at 0.221 degree RMS, against -0.010 degree, 0.007 dB and 0.145 degree as built, for 0.11 dB less noise; the share was kept and the noise bought back in the slice (design note on the group filters' gain and noise).
 
 ## Results
 
@@ -51,7 +51,7 @@ The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both ton
 | ff_hot | -0.079 deg, 0.010 dB | 0.106 deg | 0.038 deg |
 | ten samples at tt | -0.039 to 0.020 deg, 0.002 to 0.013 dB | 0.139 to 0.256 deg | 0.008 to 0.020 deg |
 
-So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at a tenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings move by at most 0.010 degree in the agreement and 0.008 degree in the outer ring (tools/phase_readings.py on the tt record). ss_cold, whose pole is lowest, moves 0.10 degree and 0.21 degree at 30 ns, and ff_hot swings -0.079, -0.024 and -0.064 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows with the filters are in the README; the filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter.
+So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at a tenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings move by at most 0.010 degree in the agreement and 0.008 degree in the outer ring (tools/phase_readings.py on the tt record). ss_cold, whose pole is lowest, moves 0.10 degree and 0.21 degree at 30 ns, and ff_hot swings -0.079, -0.024 and -0.064 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows with the filters are in the README; the filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter. The slice has since bought both back, with a longer LNA feedback resistor and a lighter bank bias (design note on the group filters' gain and noise).
 
 ## Attempts before the change
 

@@ -1,0 +1,39 @@
+# The group filters' gain and noise, bought back in the slice
+
+The group-line filters (design note on the phase superposition gate) cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), CI runs of 0836175 and 7b02b7d. This note gives where that went and what bought it back. Every figure below is from a scratch `signoff sim` run of one bench at one corner, nominal devices, on a copy of e2a92a3 with one edit; the slice array is the extracted drawing in every bench that holds it, and the stability bench builds its own schematic slices.
+
+## Cause
+
+Gain: each filter resistor sits in series between its group's capacitors and the bank, and so in series with the bank's resistive load (the 5 kohm half load and the bias resistor of each node, 21.9 kohm then).
+
+Noise: the resistors' own thermal noise. With the filter resistors of the noise bench shorted it reads 7.84 dB, with them noiseless 7.87 dB, and as built 8.13 dB. At the LO, the output noise of the noise bench as built splits into the source 16.7%, the LNA nfets 21.1%, the followers 17.2%, the LNA feedback resistors 14.1%, the mixer switches 9.6%, the filter resistors 6.0%, the load 2.8%, and the LNA pfets, headers and feet 6.5% together.
+
+The resistance sets the isolation and the split of the capacitance hardly matters (design note on the phase superposition gate), so the noise cannot leave the summing node without the interaction coming back. It is bought back in the slice.
+
+## Runs
+
+| Edit | NF at tt | mu, ss_cold / tt | Power at tt | Other |
+|---|---|---|---|---|
+| none | 8.132 dB | 1.05391 / 1.06512 | 19.563 mW | gain 12.239 dB at tt; array S11 -16.5 dB at tt; phase at tt: outer ring 0.145 deg (CI run of 0836175) |
+| bank bias 105 kohm (l 105, was 21.9 kohm at l 21) | 8.108 dB | | | gain 12.379 dB |
+| filter share 1.19 kohm (l 2.5, was 1.94 kohm at l 4.8) | 8.024 dB | | | gain 12.335 dB; phase at tt: agreement 0.025 deg and 0.017 dB, outer ring 0.221 deg |
+| both | 8.003 dB | | | gain 12.464 dB; agreement 0.025 deg, 0.017 dB, ring 0.232 deg |
+| LNA rf 2.82 kohm (l 7.5, was 2.65 kohm at l 7) | 7.840 dB | 1.05183 / 1.0628 | | |
+| rf 2.98 kohm (l 8) | 7.578 dB | 1.04999 / 1.06075 | | gain 13.165 dB at tt, 11.126 at ff_hot |
+| rf 2.82 kohm, LNA header 15 um (was 10) | 7.621 dB | 1.0547 / 1.06598 | 21.038 mW | |
+| the same, bias headers scaled with it | 7.614 dB | 1.05339 / 1.06467 | 20.451 mW | |
+| rf 2.82 kohm, LNA foot 24 um (was 16) | 7.727 dB | 1.0523 / 1.06352 | 19.579 mW | array 8 um taller |
+| rf 2.98 kohm, foot 24 um | 7.469 dB | 1.05046 / 1.06146 | 19.578 mW | |
+| header 15 um, foot 24 um | 7.793 dB | 1.05728 / 1.06904 | | |
+| follower xf 12 um (was 8), replica 24 | 8.061 dB | | | follower loop 54.9 / 52.9 / 57.9 deg (tt / ss_cold / ff_hot) |
+| follower xf 16 um, replica 32 | 8.029 dB | | | follower loop 56.2 / 54.2 / 59.1 deg |
+| LNA nfet 9.6 um (was 6.4) | 7.486 dB | 1.05629 / 1.06966 | 19.683 mW | |
+| nfet 9.6 um, pfet 9.4 um (was 9.6) | 7.502 dB | 1.05615 / 1.06947 | 19.548 mW | array S11 -13.4 / -14.4 / -14.2 dB |
+| nfet 9.6 um, rf 2.82 kohm | 7.217 dB | 1.05421 / 1.06734 | | |
+| rf 2.82 kohm, xf 12 um, bank bias 105 kohm | 7.748 dB | 1.05183 / 1.0628 | 19.564 mW | gain 10.755 dB at ff_hot; array S11 -17.4 / -19.0 / -18.3 dB; phase at tt: outer ring 0.200 deg, agreement -0.010 deg and 0.009 dB |
+| xf 12 um alone | | | | phase at tt: outer ring 0.184 deg, agreement -0.010 deg and 0.009 dB |
+| **rf 2.82 kohm, bank bias 105 kohm (built)** | 7.817 dB | 1.05183 / 1.0628 | | phase at tt: outer ring 0.159 deg, agreement -0.010 deg and 0.007 dB, S11 -17.4 dB |
+
+With the LNA current held, the slice buys noise in two ways, and each costs a different row. More nfet gm lowers the array's input resistance, 37 ohm as it was, further below 50 ohm: with the nfet at 9.6 um it reads 32 ohm (the noise bench's AC input at 600 MHz) and the array S11 loses 3 dB. A longer rf raises the input resistance and the gain and lowers the noise, but the stability row's least mu sits at 1 MHz, where the pfet's gate is held by its bias and the matched input leaves mu at about 1/|S22|, so it follows the LNA's output resistance there, rf in parallel with the device resistances. A wider header buys mu back only through more current, which the power row cannot take, and a wider foot buys little and makes the array taller. The follower's xf and the bank bias act behind the LNA and touch neither, but a wider xf raises the outer ring at tt by 0.04 degree.
+
+The built slice takes rf at 2.82 kohm (l 7.5) and the bank bias at 105 kohm, and keeps the follower as it was. Resistances are the kit's continuous models at tt and 27 C. In the scratch runs the noise estimate reads 7.82 dB at tt, below the 7.84 dB before the filters, and the array S11 improves by about 1 dB at every corner. The cost is in the stability row's least mu, which falls by about 0.002 over the whole sweep at ss_cold (1.0518 against 1.0539 at 1 MHz, 1.0609 against 1.0631 from 0.1 to 3 GHz, 1.0574 against 1.0606 above 3 GHz), and in the outer ring at tt, 0.159 against 0.145 degree RMS.
