@@ -1,6 +1,6 @@
 # The group filters' gain and noise, bought back in the slice
 
-The group-line filters (design note on the phase superposition gate) cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), CI runs of 0836175 and 7b02b7d. This note gives where that went and what bought it back. Every figure below is from a scratch `signoff sim` run of one bench at one corner, nominal devices, on a copy of e2a92a3 with one edit; the slice array is the extracted drawing in every bench that holds it, and the stability bench builds its own schematic slices.
+The group-line filters (design note on the phase superposition gate) cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), CI runs of 0836175 and 7b02b7d. This note gives where that went and what bought it back. Every figure below is from a scratch `signoff sim` run of one bench at one corner, nominal devices, on a copy of e2a92a3 with the edits of its row; the slice array is the extracted drawing in every bench that holds it, and the stability bench builds its own schematic slices.
 
 ## Cause
 
@@ -36,4 +36,25 @@ The resistance sets the isolation and the split of the capacitance hardly matter
 
 With the LNA current held, the slice buys noise in two ways, and each costs a different row. More nfet gm lowers the array's input resistance, 37 ohm as it was, further below 50 ohm: with the nfet at 9.6 um it reads 32 ohm (the noise bench's AC input at 600 MHz) and the array S11 loses 3 dB. A longer rf raises the input resistance and the gain and lowers the noise, but the stability row's least mu sits at 1 MHz, where the pfet's gate is held by its bias and the matched input leaves mu at about 1/|S22|, so it follows the LNA's output resistance there, rf in parallel with the device resistances. A wider header buys mu back only through more current, which the power row cannot take, and a wider foot buys little and makes the array taller. The follower's xf and the bank bias act behind the LNA and touch neither, but a wider xf raises the outer ring at tt by 0.04 degree.
 
-The built slice takes rf at 2.82 kohm (l 7.5) and the bank bias at 105 kohm, and keeps the follower as it was. Resistances are the kit's continuous models at tt and 27 C. In the scratch runs the noise estimate reads 7.82 dB at tt, below the 7.84 dB before the filters, and the array S11 improves by about 1 dB at every corner. The cost is in the stability row's least mu, which falls by about 0.002 over the whole sweep at ss_cold (1.0518 against 1.0539 at 1 MHz, 1.0609 against 1.0631 from 0.1 to 3 GHz, 1.0574 against 1.0606 above 3 GHz), and in the outer ring at tt, 0.159 against 0.145 degree RMS.
+The built slice takes rf at 2.82 kohm (l 7.5) and the bank bias at 105 kohm, and keeps the follower as it was. Resistances are the kit's continuous models at tt and 27 C.
+
+## Result
+
+The clean-clone CI run of 147adf8, against that of 0836175 (the filters, the slice before) and that of 7b02b7d (before the filters, as the README of 93529b2 quotes it):
+
+| Row | 147adf8 | 0836175 | 7b02b7d |
+|---|---|---|---|
+| gain, least corner (ff_hot) | 10.83 dB | 10.21 dB | 10.43 dB |
+| noise estimate, tt | 7.82 dB | 8.13 dB | 7.84 dB |
+| S11, worst corner (tt) | -17.4 dB | -16.6 dB | -16.6 dB |
+| array S11, tt | -17.3 dB | -16.5 dB | -16.5 dB |
+| stability, least mu (ss_cold) | 1.0518 | 1.054 | 1.054 |
+| outer ring, worst corner | 0.161 deg (ss_cold) | 0.145 deg (tt) | pending at tt; 1.09 deg (ff_hot) |
+| wake-up, slowest corner (ss_cold) | 178.4 ns | 177.8 ns | 184.2 ns |
+| start-up, slowest corner (ss_cold) | 144.3 ns | 145.2 ns | 145.2 ns |
+| follower loop, least margin (ss_cold) | 51.1 deg | 51.0 deg | 51.0 deg |
+| power, tt | 19.56 mW | 19.56 mW | 19.56 mW |
+| model against transistors, worst corner | -0.339 dB | -0.316 dB | -0.367 dB |
+| baseband pole, ss_cold to ff_hot | 29.2 to 41.2 MHz | 29.6 to 41.7 MHz | 30.3 to 41.1 MHz |
+
+Against the element before the filters every row keeps its margin or gains some, except the stability row, whose least mu falls by about 0.002 over the whole sweep at ss_cold (1.0518 against 1.0539 at 1 MHz, 1.0609 against 1.0631 from 0.1 to 3 GHz and 1.0574 against 1.0606 above 3 GHz, scratch runs), and bias_startup, which reads 221.0 against 220.9 ns at ss_cold of its 1000 ns row.

@@ -52,4 +52,4 @@ One run at tt takes 61,911 time points against 46,612 for the 60 ns bench of 935
 
 ## Level
 
-`make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). From -50 to -36 dBm the agreement reads -0.029 to -0.006 degree and -0.002 to 0.009 dB and the outer ring 0.110 to 0.155 degree RMS, and from -40 to -46 dBm they move by 0.018 degree, 0.003 dB and 0.007 degree. At -30 dBm the agreement reads 0.001 degree and 0.018 dB and the outer ring 0.228 degree, and at -20 dBm 0.063 degree, 0.181 dB and 1.77 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.016 degree, so at the lowest level part of the residue no longer scales with the tone.
+`make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). On the built slice (LNA feedback resistor 2.82 kohm, run on 147adf8), from -50 to -36 dBm the agreement reads -0.012 to -0.006 degree and 0.001 to 0.010 dB and the outer ring 0.135 to 0.178 degree RMS, and from -40 to -46 dBm they move by 0.004 degree, 0.006 dB and 0.025 degree. At -30 dBm the agreement reads 0.002 degree and 0.019 dB and the outer ring 0.249 degree, and at -20 dBm 0.192 degree, 0.209 dB and 2.07 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.013 degree, so at the lowest level part of the residue no longer scales with the tone.

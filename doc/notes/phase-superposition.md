@@ -42,16 +42,16 @@ The outer ring drops with the agreement, so most of the 1 degree that it read be
 
 ## Results
 
-The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both tones at -40 dBm, extracted array) reads, in the clean-clone CI run of 0836175:
+The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both tones at -40 dBm, extracted array) reads, in the clean-clone CI run of 147adf8, whose LNA feedback resistor and bank bias buy back the filters' gain and noise (design note on the group filters' gain and noise):
 
 | Run | Agreement | Outer ring, RMS | Fit residue |
 |---|---|---|---|
-| tt | -0.010 deg, 0.007 dB | 0.145 deg | 0.008 deg |
-| ss_cold | 0.013 deg, 0.003 dB | 0.136 deg | 0.010 deg |
-| ff_hot | -0.079 deg, 0.010 dB | 0.106 deg | 0.038 deg |
-| ten samples at tt | -0.039 to 0.020 deg, 0.002 to 0.013 dB | 0.139 to 0.256 deg | 0.008 to 0.020 deg |
+| tt | -0.010 deg, 0.007 dB | 0.159 deg | 0.008 deg |
+| ss_cold | 0.012 deg, 0.003 dB | 0.161 deg | 0.009 deg |
+| ff_hot | 0.045 deg, 0.008 dB | 0.138 deg | 0.032 deg |
+| ten samples at tt | -0.027 to 0.072 deg, 0.002 to 0.014 dB | 0.143 to 0.235 deg | 0.008 to 0.017 deg |
 
-So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at a tenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings move by at most 0.010 degree in the agreement and 0.008 degree in the outer ring (tools/phase_readings.py on the tt record). ss_cold, whose pole is lowest, moves 0.10 degree and 0.21 degree at 30 ns, and ff_hot swings -0.079, -0.024 and -0.064 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows with the filters are in the README; the filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter. The slice has since bought both back, with a longer LNA feedback resistor and a lighter bank bias (design note on the group filters' gain and noise).
+The CI run of 0836175, with the filters and the slice before that, read -0.010, 0.013 and -0.079 degree and 0.007, 0.003 and 0.010 dB at tt, ss_cold and ff_hot, -0.039 to 0.020 degree and 0.002 to 0.013 dB over the samples, and the outer ring 0.106 to 0.256 degree. So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at about a fifteenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings of 147adf8 move by at most 0.019 degree in the agreement and 0.011 degree in the outer ring (tools/phase_readings.py on the CI's tt record). ss_cold, whose pole is lowest, moves 0.11 degree and 0.23 degree at 30 ns, and ff_hot swings 0.045, 0.101 and -0.115 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows with the filters are in the README; the filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter. The slice has since bought both back, with a longer LNA feedback resistor and a lighter bank bias (design note on the group filters' gain and noise).
 
 ## Attempts before the change
 
