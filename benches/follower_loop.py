@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 import measure
-from model_bench import check_log, run, subckt_body, subckt_ports
+from model_bench import check_log, connect, run, subckt_body, subckt_ports
 
 SLICES = 15
 SUPPLIES = ("vdd", "vss", "0")
@@ -253,15 +253,23 @@ class Bench:
         return at_600, float(magnitude[peak]), float(sweep.scale[peak])
 
     def group_loads(self):
-        """Group lines through their filters to the bank: 7.4 pF, an RF short, and 0 V through the bias of 105 kohm."""
+        """Group lines through their filters, the crossbars at rotation 0 and the bank, as the element has them."""
         lines = ["grp%d_%d" % (weight, phase) for weight in (1, 2, 4, 8) for phase in range(4)]
         missing = [line for line in lines if line not in self.ports]
         if missing:
             raise measure.MeasureError("slice_array has no group line %s" % ", ".join(missing))
+        cells = {name: subckt_ports(self.source, name) for name in ("group_filter", "crossbar", "bb_bank")}
+        absent = [name for name, ports in cells.items() if ports is None]
+        if absent:
+            raise measure.MeasureError("the netlist defines no %s" % ", ".join(absent))
         outputs = ["flt" + port[3:] for port in lines]
-        body = ["xfilter %s %s 0 group_filter" % (" ".join(lines), " ".join(outputs))]
-        for output in outputs:
-            body += ["c%s %s 0 7.4p" % (output, output), "r%s %s 0 105k" % (output, output)]
+        body = ["xfilter %s %s 0 group_filter" % (" ".join(lines), " ".join(outputs)), "vclose close 0 {vdd}"]
+        bank = {"bb0": "bb_ip", "bb1": "bb_qp", "bb2": "bb_in", "bb3": "bb_qn", "vdd": "vdd", "vss": "0"}
+        for weight in (1, 2, 4, 8):
+            nets = dict(bank, sel0="close", sel1="0", sel2="0", sel3="0")
+            nets.update(("in%d" % phase, "flt%d_%d" % (weight, phase)) for phase in range(4))
+            body.append("xrot%d %s weight=%d" % (weight, connect(cells["crossbar"], nets, "crossbar"), weight))
+        body.append("xbank " + connect(cells["bb_bank"], bank, "bb_bank"))
         return body
 
     def write_and_run(self, name, title, body, control):

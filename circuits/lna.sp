@@ -18,5 +18,5 @@ xp out gp vdi vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.78 as=2.78 pd=19
 xn out in vsi vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.58 ps=13.58 $ self-biased through rf, the pfet ratio kept
 
 * feedback
-xrf in out vss sky130_fd_pr__res_high_po w=1 l=7.5 $ 2.82 kohm; the follower leaves R_in (38 ohm for fifteen) and gain to rf alone, and longer lowers mu at 1 MHz
+xrf in out vss sky130_fd_pr__res_high_po w=1 l=7.5 $ 2.82 kohm; the follower leaves R_in (38 ohm for fifteen) and gain to rf alone; longer lowers the stability row's mu
 .ends lna

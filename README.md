@@ -65,7 +65,7 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 
 The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the readings flat against level (datasheet). Each group's mixers used to charge the shared bank directly, so every group met the other groups' LO-rate ripple, which depends on their rotations, and the agreement missed at tt by 0.007 degree (0.307 degree and 0.055 dB, CI run of 7b02b7d) with the outer ring at 0.99 degree RMS (design review R38). Half of the baseband capacitance now sits on each group's own lines, 0.51 pF a slice from each line to ground, with 1.94 kohm a slice in series towards the crossbar (circuits/group_filter.sp), and the bank keeps 7.4 pF a node (60.8 by 60.8 um of cap_mim_m3_1, 30,150 um2 of capacitor with the group lines against 29,580 um2 before). The agreement reads -0.010, 0.012 and 0.045 degree and 0.007, 0.003 and 0.008 dB at tt, ss_cold and ff_hot, and -0.027 to 0.072 degree and 0.002 to 0.014 dB over the ten samples, and the outer ring 0.138 to 0.235 degree RMS. The filters leave the baseband pole at 29.2 to 41.2 MHz (model bench). Their resistors cost 0.22 dB of conversion gain and 0.29 dB of the noise estimate at tt (CI run of 0836175, design note on the phase superposition gate), which the slice buys back with a longer LNA feedback resistor (2.82 against 2.65 kohm) and a lighter bank bias (105 against 21.9 kohm): 12.86 dB and 7.82 dB at tt against 12.47 and 7.84 dB before the filters, with the array S11 about 1 dB better and the stability row's least mu 0.002 lower (design note on the group filters' gain and noise). The bench steps its code every 80 ns (48 LO periods, 46 of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), with 64.7 ns of settling and the tone 25 MHz below the LO, in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter. With every window 10 or 30 ns earlier the tt agreement moves by 0.019 degree or less and the outer ring by 0.011 degree or less (tools/phase_readings.py on the CI record). At ff_hot the record holds a small part that the segments do not repeat, already there before the filters, which moves the ff_hot agreement between -0.115 and 0.101 degree over the same shifts; its source is not placed (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm.
 
-The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row), and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
+The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row); its group lines now load into the element's own crossbars and bank instead of a copy of the bank's values, which reads 52.97, 51.07 and 56.12 degrees at tt, ss_cold and ff_hot (scratch signoff sim runs) against the CI run's 52.97, 51.08 and 56.13 with the copy, and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
 Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run of 474f42d), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.61 mW, clock_gen 5.78 mW, lna_bias 0.87 mW (with the follower current line and the replica), a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 19.56 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz and the element's compression and two-tone intercept, both still of the first cut, the LO band at every corner (tt of the buffered slice, ss_cold and ff_hot of the first cut), and the mixer-node product of the buffered slice, from make targets whose records are committed.
 
@@ -86,7 +86,7 @@ Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (sig
 | flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 147adf8 run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3057 s (51 minutes) and 339 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2604 s and its planted faults 272 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 244 core-minutes. The same machine ran a clean clone of 0836175, whose circuits differ from 147adf8 only in the LNA feedback resistor and the bank bias, in 2650 s and 282 core-minutes earlier on the same day, and a clean clone of 93529b2 (before the group filters) in 2217 s and 238 core-minutes; the host was slower in the afternoon, when the element bench took 8.4 CPU minutes at tt in CI against 4.6, and the phase bench of 93529b2 took 732 s (five runs at once) and 992 s (two at once) at tt against 639.4 s (two at once) in the morning. Side by side in the afternoon, the phase bench of 147adf8 and that of 0836175 took 1081 s and 1080 s at tt (five runs at once), so the slice change leaves its cost as it was. Against the 60 ns bench of 93529b2 the 80 ns bench costs 1.28 times the CPU time at tt with the two run side by side on the idle machine in the morning (818.8 s against 639.4 s, design note on the phase bench cost), 1.31 times in the afternoon (1302.7 s against 992.1 s, two runs at once), and 1.48 times with five runs at once (1081 s against 732 s). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 147adf8 run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3057 s (51 minutes) and 339 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2604 s and its planted faults 272 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 244 core-minutes. The same machine ran a clean clone of 0836175, whose circuits differ from 147adf8 only in the LNA feedback resistor and the bank bias, in 2650 s and 282 core-minutes earlier on the same day, and a clean clone of 93529b2 (before the group filters) in 2217 s and 238 core-minutes; the host was slower in the afternoon, when the element bench took 8.4 CPU minutes at tt in CI against 4.6, and the phase bench of 93529b2 took 732 s (five runs at once) and 992 s (two at once) at tt against 639.4 s (two at once) in the morning. Side by side in the afternoon, the phase bench of 147adf8 and that of 0836175 took 1081 s and 1080 s at tt (five runs at once), so the slice change leaves its cost as it was; run the same way four at once, the element bench of 147adf8 took 337 s against 324 s for 0836175's slice and the wake-up bench 544 s against 537 s, so the change adds about 4% and 1% to those. The CI's longer wall time against the morning's run of 0836175 is therefore the host's, which no clean clone of 0836175 was run beside this afternoon. Against the 60 ns bench of 93529b2 the 80 ns bench costs 1.28 times the CPU time at tt with the two run side by side on the idle machine in the morning (818.8 s against 639.4 s, design note on the phase bench cost), 1.31 times in the afternoon (1302.7 s against 992.1 s, two runs at once), and 1.48 times with five runs at once (1081 s against 732 s). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 

@@ -133,7 +133,7 @@ The same runs give the LO phases' non-overlap, the least gap from one phase fall
 | 400 MHz | 40.4 ps | 78.2 ps | 28.3 ps |
 | 800 MHz | 35.2 ps | 82.4 ps | 25.3 ps |
 
-The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep`, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.02 degree and 0.01 dB and the outer ring within 0.13 to 0.18 degree RMS, and the bench reads its rows at -40 dBm:
+The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep` run on 147adf8, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.02 degree and 0.01 dB and the outer ring within 0.13 to 0.18 degree RMS, and the bench reads its rows at -40 dBm:
 
 ![phase against level](plots/phase_level.png)
 
