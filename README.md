@@ -86,7 +86,7 @@ Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (sig
 | flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 147adf8 run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3057 s (51 minutes) and 339 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2604 s and its planted faults 272 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 244 core-minutes. The same machine ran a clean clone of 0836175, whose circuits differ from 147adf8 only in the LNA feedback resistor and the bank bias, in 2650 s and 282 core-minutes earlier on the same day, and a clean clone of 93529b2 (before the group filters) in 2217 s and 238 core-minutes; the host was slower in the afternoon, when the element bench took 8.4 CPU minutes at tt in CI against 4.6, and the phase bench of 93529b2 took 732 s (five runs at once) and 992 s (two at once) at tt against 639.4 s (two at once) in the morning. Side by side in the afternoon, the phase bench of 147adf8 and that of 0836175 took 1081 s and 1080 s at tt (five runs at once), so the slice change leaves its cost as it was; run the same way four at once, the element bench of 147adf8 took 337 s against 324 s for 0836175's slice and the wake-up bench 544 s against 537 s, so the change adds about 4% and 1% to those. The CI's longer wall time against the morning's run of 0836175 is therefore the host's, which no clean clone of 0836175 was run beside this afternoon. Against the 60 ns bench of 93529b2 the 80 ns bench costs 1.28 times the CPU time at tt with the two run side by side on the idle machine in the morning (818.8 s against 639.4 s, design note on the phase bench cost), 1.31 times in the afternoon (1302.7 s against 992.1 s, two runs at once), and 1.48 times with five runs at once (1081 s against 732 s). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 147adf8 run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3057 s (51 minutes) and 339 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2604 s and its planted faults 272 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 244 core-minutes. The same machine ran a clean clone of 0836175, whose circuits differ from 147adf8 only in the LNA feedback resistor and the bank bias, in 2650 s and 282 core-minutes earlier on the same day, and a clean clone of 93529b2 (before the group filters) in 2217 s and 238 core-minutes; the host was slower in the afternoon, when the element bench took 8.4 CPU minutes at tt in CI against 4.6, and the phase bench of 93529b2 took 732 s (five runs at once) and 992 s (two at once) at tt against 639.4 s (two at once) in the morning. Side by side in the afternoon, the phase bench of 147adf8 and that of 0836175 took 1081 s and 1080 s at tt (five runs at once), so the slice change leaves its cost as it was; run the same way four at once, the element bench of 147adf8 took 337 s against 324 s for 0836175's slice and the wake-up bench 544 s against 537 s, so the change adds about 4% and 1% to those. Most of the CI's longer wall time against the morning's run of 0836175 is therefore the host's; no clean clone of 0836175 was run beside it this afternoon. Against the 60 ns bench of 93529b2 the 80 ns bench costs 1.28 times the CPU time at tt with the two run side by side on the idle machine in the morning (818.8 s against 639.4 s, design note on the phase bench cost), 1.31 times in the afternoon (1302.7 s against 992.1 s, two runs at once), and 1.48 times with five runs at once (1081 s against 732 s). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 
