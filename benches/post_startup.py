@@ -53,6 +53,17 @@ def peak_after(record, column, t_release):
     return float(np.max(current))
 
 
+def excursion(record, nodes, vdd, t_release):
+    """Furthest that any node goes below vss (0 V) or above vdd from release on, in V; zero when
+    every node stays within the supplies."""
+    after = record.scale >= t_release
+    worst = 0.0
+    for node in nodes:
+        v = record.column(node)[after]
+        worst = max(worst, float(np.max(v)) - vdd, -float(np.min(v)))
+    return worst
+
+
 def figures(folder):
     params = measure.Params(os.path.join(folder, "startup.params"))
     t_settle_min = params.number("t_settle_min", positive=True)
@@ -67,6 +78,14 @@ def figures(folder):
         raise measure.MeasureError("%s: bias node %s is also one of the nodes" % (params.path, bias_node))
     judged = nodes + ([bias_node] if bias_node else [])
 
+    # Only the start-up bench asks for the excursion beyond the supplies
+    spread = None
+    if "excursion_nodes" in params.values:
+        spread = [n for n in params.text("excursion_nodes").split(",") if n]
+        if not spread:
+            raise measure.MeasureError("%s: parameter excursion_nodes lists no node" % params.path)
+        vdd = params.number("vdd", positive=True)
+
     # Given final values are the operating point; without them each record's last value stands.
     finals = {node: params.number("final_" + node) for node in judged if "final_" + node in params.values}
     if finals and len(finals) != len(judged):
@@ -76,6 +95,7 @@ def figures(folder):
     worst = 0.0
     worst_bias = 0.0
     peak = None
+    beyond = 0.0
     for stem, t_release in cases(params):
         record = measure.Record(os.path.join(folder, "startup_%s.dat" % stem))
         t = record.scale
@@ -92,12 +112,16 @@ def figures(folder):
         if supply:
             current = peak_after(record, supply, t_release)
             peak = current if peak is None else max(peak, current)
+        if spread:
+            beyond = max(beyond, excursion(record, spread, vdd, t_release))
 
     results = [("settle_ns", worst * 1e9)]
     if bias_node:
         results.append(("vbp_settle_ns", worst_bias * 1e9))
     if supply:
         results.append(("peak_supply_ma", peak * 1e3))
+    if spread:
+        results.append(("excursion_v", beyond))
     return results
 
 

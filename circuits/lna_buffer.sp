@@ -1,13 +1,18 @@
 * Flipped voltage follower between the LNA and its coupling cap
 .subckt lna_buffer in out vbf pd vbq vdd vss
 
+* power-down inverse
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * supply cut
 xhead vdf pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 10 mV at 0.1 mA
 
 * gate coupling and bias
 xcg gate in sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 0.25 pF, 0.98 of the LNA output with the 5 kohm at 600 MHz
 xrg vbf gate vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5 kohm, keeps the gate's RF off the shared line
-xclamp gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate held at 0 V in power-down
+xclamp gate pd in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclampp gate pdb in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower and sink
 * The follower's current is fixed by xcs, so its gate-source voltage hardly moves with the signal

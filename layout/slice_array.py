@@ -37,6 +37,7 @@ DEVICES = {
     "buffer_xf": ("sky130_fd_pr__nfet_01v8_lvt", "w 8 l 0.15 " + MOS),
     "buffer_xsink": ("sky130_fd_pr__nfet_01v8", "w 2 l 0.15 " + MOS),
     "buffer_xclamp": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 0.15 " + MOS),
+    "buffer_xclampp": ("sky130_fd_pr__pfet_01v8", "w 0.42 l 0.18 " + MOS),
     "buffer_xrg": ("sky130_fd_pr__res_high_po_0p35", "w 0.35 l 5 " + RES),
     "buffer_xcg": ("sky130_fd_pr__cap_mim_m3_1", "w 11.4 l 11.4"),
     # coupling and mixer
@@ -48,13 +49,17 @@ DEVICES = {
 # Two transistor rows, each left to right: name, device, nets of the left strip, gate and right
 # strip. Resistors give the nets of their bottom and top contacts. The LNA row sits on the main
 # rails, and the output row (follower, mixer bias and switches) on a second pair of rails above
-# the small capacitors, so that mix and buf stay on the far side of the rf_in band.
+# the small capacitors, so that mix and buf stay on the far side of the rf_in band. The
+# follower's power-down switches sit in the LNA row, next to lna_out, and reach gate through a
+# second strap from the follower capacitor's top plate.
 ROWS = {
     "lna": {
         "pfets": [
             ("xpdp", "xpdp", ("vdd", "pd", "pdb")),
             ("xhead", "xhead", ("vdd", "pd", "vdi")),
             ("xp", "xp", ("vdi", "gp", "lna_out")),
+            ("xbuf.xpdp", "xpdp", ("vdd", "pd", "buffer_pdb")),
+            ("xbuf.xclampp", "buffer_xclampp", ("lna_out", "buffer_pdb", "gate")),
         ],
         "nfets": [
             ("xpdn", "xpdn", ("vss", "pd", "pdb")),
@@ -62,6 +67,8 @@ ROWS = {
             ("xn", "xn", ("vsi", "rf_in", "lna_out")),
             ("xrf", "xrf", ("lna_out", "rf_in")),
             ("xrg", "xrg", ("vbp", "gp")),
+            ("xbuf.xpdn", "xpdn", ("vss", "pd", "buffer_pdb")),
+            ("xbuf.xclamp", "buffer_xclamp", ("lna_out", "pd", "gate")),
         ],
     },
     "output": {
@@ -74,7 +81,6 @@ ROWS = {
         "nfets": [
             ("xbuf.xf", "buffer_xf", ("buf", "gate", "fold")),
             ("xbuf.xsink", "buffer_xsink", ("vss", "fold", "buf")),
-            ("xbuf.xclamp", "buffer_xclamp", ("vss", "pd", "gate")),
             ("xbuf.xrg", "buffer_xrg", ("vbf", "gate")),
             ("xrbias", "xrbias", ("vss", "mix")),
             ("xs0", "xmix", ("out0", "lo0", "mix")),
@@ -90,7 +96,7 @@ SUPPLIES = ("vdd", "vss")
 # plate (metal3). The schematic puts buf on the coupling capacitor's bottom plate. Both of its
 # straps land in the output channel, so swapping the pair here and in the schematic moves mix
 # onto that plate. The follower's capacitor has its bottom plate on lna_out, the driven node,
-# and its top plate on gate, which goes up to the output channel.
+# and its top plate on gate, which goes up to the output channel and down to the LNA channel.
 CAPACITORS = {"xcout": ("mix", "buf"), "xcg": ("gp", "rf_in"), "buffer_xcg": ("gate", "lna_out")}
 
 # Channel tracks in metal2, bottom to top: name, width and space above, in um. The LNA row has
@@ -101,8 +107,8 @@ CAPACITORS = {"xcout": ("mix", "buf"), "xcg": ("gp", "rf_in"), "buffer_xcg": ("g
 # the coupling capacitor's straps.
 GROUP_WIDTH = {1: 0.4, 2: 2.0, 4: 3.0, 8: 5.5}
 CHANNELS = {
-    "lna": [("pd", 0.6, 0.6), ("pdb", 0.5, 0.6), ("vdi", 0.5, 0.6), ("vsi", 0.5, 0.6), ("vbp", 0.6, 1.0),
-            ("lna_out", 0.5, 0.6), ("gp", 0.5, 0.6), ("rf_in", 2.0, 0.6), ("vss", 1.0, 0.6)],
+    "lna": [("pd", 0.6, 0.6), ("pdb", 0.5, 0.6), ("buffer_pdb", 0.5, 0.6), ("vdi", 0.5, 0.6), ("vsi", 0.5, 0.6),
+            ("vbp", 0.6, 1.0), ("gate", 0.5, 0.6), ("lna_out", 0.5, 0.6), ("gp", 0.5, 0.6), ("rf_in", 2.0, 0.6), ("vss", 1.0, 0.6)],
     "output": ([("buf", 0.5, 0.6), ("mix", 0.5, 1.0), ("pd", 0.6, 1.0), ("vbq", 0.6, 1.0), ("vbf", 0.6, 1.0),
                 ("vdf", 0.5, 0.6), ("gate", 0.5, 0.6), ("fold", 0.5, 1.0), ("shield_bias", 0.6, 1.0)]
                + [("lo%d" % k, 1.5, 2.0) for k in range(4)]
@@ -413,10 +419,9 @@ class Slice:
         capm = follower.capm.moved(offset_follower)
         self.mim_strap_bottom(follower, offset_follower, capm.left + 0.75 * capm.width(), self.net(bottom_net),
                               lna_tracks)
-        if self.group is None:
-            self.mim_strap_top(follower, offset_follower, capm.left + 0.25 * capm.width(), top_net, via_y,
-                               lna_tracks)
-        else:
+        self.mim_strap_top(follower, offset_follower, capm.left + 0.25 * capm.width(), top_net, via_y,
+                           lna_tracks)
+        if self.group is not None:
             self.mim_strap_up(follower, offset_follower, capm.left + 0.25 * capm.width(), top_net, output_tracks)
         top_net, bottom_net = CAPACITORS["xcg"]
         capm = lna.capm.moved(offset_lna)
@@ -843,9 +848,11 @@ def main():
     # Port labels where each line is fed
     feeds["rf_in"] = risers[len(risers) // 2]
     drawing.label(top, "m5_label", "rf_in", feeds["rf_in"], sum(band) / 2)
+    # The LO labels go on the metal2 tracks. A metal3 strip between a slice's two capacitor
+    # straps has no stitch of its own, so a label there would name a floating island.
     for k in range(4):
         name = "lo%d" % k
-        drawing.label(top, LO_METAL[k] + "_label", name, feeds[name], output_tracks[name])
+        drawing.label(top, "m2_label", name, feeds[name], output_tracks[name])
     for name in sorted(GROUP_LINES):
         drawing.label(top, "m2_label", name, feeds[name], output_tracks[name])
     for name, y in (("pd", lna_tracks["pd"]), ("vbp", lna_tracks["vbp"]), ("vbq", output_tracks["vbq"]),
