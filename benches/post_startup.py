@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up settling of the self-biased LNA nodes, and the supply inrush, from power-down release or power-up."""
+"""Start-up settling of the self-biased LNA nodes, the supply inrush and the swing beyond the supplies, from power-down release or power-up."""
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Tests of the start-up figures: LNA bias, gate line and supply inrush after power-down release."""
+"""Tests of the start-up figures: LNA bias, gate line, supply inrush and swing beyond the supplies after power-down release."""
 
 import os
 import sys

@@ -1,15 +1,15 @@
 # Gate line rest level in power-down
 
-In power-down, lna_bias holds the LNA gate line vbp at 0.32 to 0.41 V, just below its lowest operating level (0.42 V at ss_cold). A weak lvt diode to vss (xhn, 16/4 um, switched by pd through xhs) takes the current of two long pfets from vdd (xhp1 and xhp2, 0.42/20 um each, gated by pdb). All four are off while the element runs, so the operating point does not move (vbp 0.580 V, 7.00 mA for lna_bias and the array at tt). At release the fifteen LNA pfets start near their running current, and the output diode xp3 recharges the line from below as it did before.
+In power-down, lna_bias holds the LNA gate line vbp at 0.32 to 0.41 V, just below its lowest operating level (0.424 V at ss_cold). A weak lvt diode to vss (xhn, 16/4 um, switched by pd through xhs) takes the current of two long pfets from vdd (xhp1 and xhp2, 0.42/20 um each, gated by pdb). All four are off while the element runs, so the operating point does not move (vbp 0.588 V, 7.41 mA for lna_bias and the array at tt). At release the fifteen LNA pfets start near their running current, and the output diode xp3 recharges the line from below as it did before.
 
 | Corner | vbp running | vbp in power-down | Held-level current |
 |---|---|---|---|
-| tt | 0.580 V | 0.375 V | 0.27 uA |
-| ss_cold | 0.417 V | 0.413 V | 0.15 uA |
-| ss, 1.62 V, 85 C | 0.449 V | 0.323 V | 0.15 uA |
-| ff_hot | 0.661 V | 0.330 V | 0.42 uA |
+| tt | 0.588 V | 0.375 V | 0.27 uA |
+| ss_cold | 0.424 V | 0.413 V | 0.15 uA |
+| ss, 1.62 V, 85 C | 0.458 V | 0.323 V | 0.15 uA |
+| ff_hot | 0.670 V | 0.330 V | 0.42 uA |
 
-The power-down levels come from an operating point of lna_bias and the slice array with pd high (signoff sim, scratch deck, scratch corner for ss at 85 C). The running levels come from the same deck with pd low, and at ss, 85 C from the end of the start-up record. The held-level current is the difference from the same deck with the line clamped to 0 V.
+The power-down levels come from an operating point of lna_bias and the slice array with pd high (signoff sim, scratch deck, scratch corner for ss at 85 C). The held-level current is the difference from the same deck with the line clamped to 0 V. The running levels are the ends of the start-up records of ebc8e60 (signoff sim, scratch runs), with xp3 at 6.25 um. Before that trim, which the design note on the power margin describes, they read 0.580, 0.417, 0.449 and 0.661 V.
 
 The gate line's small-signal resistance, read at 1 kHz with the array attached, is 1.54 kohm at tt, 2.05 kohm at ss_cold and 1.12 kohm at ff_hot. Its 3 pF bypass brings it to about 90 to 110 ohm at 600 MHz.
 

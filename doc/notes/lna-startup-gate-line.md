@@ -9,3 +9,5 @@ Fix: the gate line has its own diode branch at eight times the core current (0.2
 Runs: the start-up bench, signoff sim at tt and ss_cold.
 
 The line no longer rests at 0 V. It is held just below its operating level in power-down, which cuts the current at release, as the note on the gate line rest level describes.
+
+The start-up bench now starts the high case at vdd rather than 1.8 V, and its slowest node was for a while the follower gate, kicked below ground in that case. The design note on the follower gate kick gives that fault and its fix.
