@@ -1,6 +1,6 @@
 # Slice array layout
 
-slice_array is drawn by layout/slice_array.py (`make layout`, a few seconds). Magic's sky130 generators make each device once, and klayout.db places them, wires them with straight straps and writes build/gds/slice_array.gds. The columns span 809.2 um (seventeen at a pitch of 47.60 um) and the array is 223.2 um tall, with the fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 and a dummy slice at each end. Two short metal1 links left of the first column bring the bounding box to 810.7 um. layout/plot_slice_array.py draws doc/slice_array.png from the GDS.
+slice_array is drawn by layout/slice_array.py (`make layout`, a few seconds). Magic's sky130 generators make each device once, and klayout.db places them, wires them with straight straps and writes build/gds/slice_array.gds. The columns span 809.2 um (seventeen at a pitch of 47.60 um) and the array is 225.4 um tall, with the fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 and a dummy slice at each end. Two short metal1 links left of the first column bring the bounding box to 810.7 um. layout/plot_slice_array.py draws doc/slice_array.png from the GDS.
 
 ![slice_array](../slice_array.png)
 
@@ -15,21 +15,21 @@ A slice in one device row would be about 80 um wide, which would lengthen the fo
 | Band | y (um) | Content |
 |---|---|---|
 | Main rails | 0 to 3.5 | vss on metal1 doubled on metal2, vdd on metal2 |
-| LNA row | 4.5 to 22.2 | xpdp, xhead and xp in one n-well, then xpdn, xfoot, xn, xrf and xrg |
-| LNA channel | 23.7 to 35.6 | nine metal2 tracks (below) |
-| rf_in band | 37.2 to 49.2 | 12 um of metal5 over slices 1 to 15 |
-| Small capacitors | 52.7 to 69.1 | the follower's xcg (11.4 x 11.4 um) on the left, the LNA's xcg (16 x 16 um) on the right |
-| Output rails | 71.1 to 74.6 | vss on metal1 to metal3, vdd on metal2 and metal3 |
-| Output row | 75.6 to 101.3 | the follower's xhead and xcs in one n-well, then xf, xsink, xclamp, xrg, xrbias and the four mixer switches |
-| Output channel | 102.8 to 130.1 | buf, mix, the bias lines, the follower's nets and the LO lines |
-| Coupling capacitor | 134.6 to 167.0 | xcout, 32 x 32 um |
-| Group channel | 169.0 to 223.2 | the sixteen group outputs and a vss track |
+| LNA row | 4.5 to 22.2 | xpdp, xhead, xp and the follower's xpdp and xclampp in one n-well, then xpdn, xfoot, xn, xrf, xrg and the follower's xpdn and xclamp |
+| LNA channel | 23.7 to 37.8 | eleven metal2 tracks (below) |
+| rf_in band | 39.4 to 51.4 | 12 um of metal5 over slices 1 to 15 |
+| Small capacitors | 54.9 to 71.3 | the follower's xcg (11.4 x 11.4 um) on the left, the LNA's xcg (16 x 16 um) on the right |
+| Output rails | 73.3 to 76.8 | vss on metal1 to metal3, vdd on metal2 and metal3 |
+| Output row | 77.8 to 103.5 | the follower's xhead and xcs in one n-well, then xf, xsink, xrg, xrbias and the four mixer switches |
+| Output channel | 105.0 to 133.3 | buf, mix, the bias lines, the follower's nets and the LO lines |
+| Coupling capacitor | 136.8 to 169.2 | xcout, 32 x 32 um |
+| Group channel | 171.2 to 225.4 | the sixteen group outputs and a vss track |
 
-The LNA row is 17.7 um tall (xfoot) and 29.5 um wide. The output row is 25.7 um tall, set by xrbias (0.35 x 20 um), and 39.6 um wide. The supply planes (vss on metal3, vdd on metal4 and metal5) cover the main rails and the LNA row, as before. In each column a lane at x = 43.9 to 46.6 um carries vss on metal3 and vdd on metal4 over it from the planes up to the output rails. The vdd lane ends on a metal3 landing of the vdd rail through via3 and via2.
+The LNA row is 17.7 um tall (xfoot) and about 43 um wide with the follower's power-down switches. The output row is 25.7 um tall, set by xrbias (0.35 x 20 um), and about 36 um wide. The supply planes (vss on metal3, vdd on metal4 and metal5) cover the main rails and the LNA row, as before. In each column a lane at x = 43.9 to 46.6 um carries vss on metal3 and vdd on metal4 over it from the planes up to the output rails. The vdd lane ends on a metal3 landing of the vdd rail through via3 and via2.
 
 Every transistor is drawn with one finger, because the generator leaves the fingers of a multi-finger device unwired. Each guard ring has metal1 on its bottom side only, strapped down to its row's rail (ntap rings to vdd, ptap rings to vss). Source and drain strips jog out of the ring at their top to a metal1 strap beside the device. A strap on vdd or vss runs down to the row's rail, and every other strap runs up into the row's channel and ends on its track with a via. The mixer switches' gate straps end on the LO lines in the output channel, and their output straps pass under xcout to the group channel. Magic names a transistor's right strip its drain, so xf and xsink have the schematic's drain on their right. The follower loop bench finds each loop by those drains and sources.
 
-mix and buf are the lowest tracks of the output channel, so the five mix straps and the two buf straps are 2 to 3 um long. Both stay on the far side of the output rails from rf_in. The two straps of xcout come down on metal3 through the output channel to those tracks, and the metal3 strips of lo0 and lo2 are cut for 2 um around each strap. The follower's gate runs from the top plate of its xcg on metal4 over the output rails and the output row to the gate track, about 40 um. fold stays inside the output row and its channel, with three straps of about 11 um and a 7 um track between xcs, xf and xsink.
+mix and buf are the lowest tracks of the output channel, so the five mix straps and the two buf straps are 2 to 3 um long. Both stay on the far side of the output rails from rf_in. The two straps of xcout come down on metal3 through the output channel to those tracks, and the metal3 strips of lo0 and lo2 are cut for 2 um around each strap. The follower's gate runs from the top plate of its xcg on metal4 over the output rails and the output row to the gate track, about 40 um. A second strap takes it down under the rf_in band to the LNA channel's gate track, where the power-down switches tie it to lna_out. That strap adds about 1.5 fF from each gate to rf_in, which costs the extracted array about 0.12 dB of noise figure (design note on the follower gate kick). fold stays inside the output row and its channel, with three straps of about 11 um and a 7 um track between xcs, xf and xsink.
 
 Each slice type is its own cell (slice_g1, slice_g2, slice_g4, slice_g8), since the four mixer outputs of a slice go to its group's tracks. The dummy (slice_dummy) is the same drawing with every terminal on vss, so that LVS drops its devices. In the dummy, the output row and xcout land on a vss segment in the mix track's place, and the top plate of the follower's xcg comes down to the LNA channel's vss track.
 
@@ -46,9 +46,9 @@ The tracks are listed from the bottom of each channel. The group outputs, like t
 | Channel | Track | Width (um) | Span |
 |---|---|---|---|
 | LNA | pd | 0.6 | array |
-| LNA | pdb, vdi, vsi | 0.5 | slice |
+| LNA | pdb, buffer_pdb, vdi, vsi | 0.5 | slice |
 | LNA | vbp | 0.6 | array |
-| LNA | lna_out, gp | 0.5 | slice |
+| LNA | gate, lna_out, gp | 0.5 | slice |
 | LNA | rf_in | 2.0 | array |
 | LNA | vss | 1.0 | array |
 | output | buf, mix | 0.5 | slice |

@@ -16,7 +16,7 @@ The follower nfet carries a fixed current from a pfet, and its drain drives a si
 | Rf | lna | res_high_po 1/7, 2.7 kohm | the LNA output is no longer loaded by the mixer, so its gain and R_in are set by Rf alone |
 | xcg | lna_buffer | 0.25 pF | couples the LNA output to the follower gate, 0.98 of it at 600 MHz with the 5 kohm |
 | xrg | lna_buffer | 5 kohm | gate bias from the shared line vbf, with the gate's RF kept off it |
-| xclamp | lna_buffer | nfet 0.42/0.15 | holds the gate at 0 V in power-down, so no follower node floats |
+| xclamp, xclampp | lna_buffer | nfet 0.42/0.15 and pfet 0.42/0.18 | tie the gate to the LNA output in power-down, so no follower node floats and the coupling cap rests uncharged (design note on the follower gate kick) |
 | xcs | lna_buffer | pfet_01v8_lvt 6.7/1 on vbq | the follower current, 76 uA at tt (51 and 108 uA at ss_cold and ff_hot); long for the loop gain, wide to stay in saturation at ss, 1.62 V, 85 C |
 | xf | lna_buffer | nfet_01v8_lvt 8/0.15 | the follower, at the replica's current density |
 | xsink | lna_buffer | nfet_01v8 2/0.15 | regular Vt, so its gate (fold) sits near 0.95 V and xf keeps about 0.5 V of drain-source voltage at every corner |
