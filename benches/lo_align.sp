@@ -9,7 +9,7 @@ Piquad LO start alignment: four clock_gen instances on the chip's lo_sync, worst
 .param flo=800e6 tbench={0.5/flo} tshift=25p steps=25
 .param tpd=5n tfirst=30n tperiod={13*tbench + tshift} ton={6*tbench} tedge=100p
 .param tstop={tfirst + steps*tperiod}
-.param tsearch=15n tphase=0 tprobe={9*tbench} resolution=0.05p margin=10p
+.param tsearch=15n tphase=0 tprobe={8*tbench} resolution=0.05p
 
 * solver
 .option klu
@@ -28,8 +28,7 @@ cclkp clk_p 0 60f $ bench-clock line to the four elements
 cclkn clk_n 0 60f
 
 * control lines through kit inverters
-* tpd = 0 holds pd low from the operating point on.
-vpd npd 0 pwl(0 {tpd > 0 ? 0 : vdd} {tpd > 0 ? tpd : 1n} {tpd > 0 ? 0 : vdd} {(tpd > 0 ? tpd : 1n) + tedge} {vdd})
+vpd npd 0 pwl(0 0 {tpd} 0 {tpd+tedge} {vdd})
 xpd npd 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
 vrun nrun 0 pulse({vdd} 0 {tfirst + tphase} {tedge} {tedge} {ton} {tperiod})
 xrun nrun 0 0 vddc vddc lo_run sky130_fd_sc_hd__inv_2
@@ -89,7 +88,6 @@ xload33 lo3_3 lo_line
 .csparam tsearch = {tsearch}
 .csparam tprobe = {tprobe}
 .csparam resolution = {resolution}
-.csparam margin = {margin}
 
 .control
 set wr_singlescale
@@ -111,9 +109,8 @@ echo "n_steps $&steps" >> lo_align.params
 
 * bracket of the search
 * lo_sync's delay from the start of a step falls by tshift a step and jumps up by about a bench
-* period where the capture moves to the next clock edge. The probes bracket that jump with
-* 10 ps to spare each side, because the receivers settle differently in them (the jump moved
-* by 4 ps at ss_cold).
+* period where the capture moves to the next clock edge. The two steps around that jump
+* bracket the search.
 let delay = vector(steps)
 let k = 0
 while k < steps
@@ -132,8 +129,8 @@ while k < steps
   end
   let k = k + 1
 end
-let low = (jump - 1) * tshift - margin
-let high = jump * tshift + margin
+let low = (jump - 1) * tshift
+let high = jump * tshift
 let threshold = tsearch + (jump - 1) * tshift + delay[jump - 1] + tbench / 2
 set low = "$&low"
 set high = "$&high"
@@ -141,11 +138,12 @@ set threshold = "$&threshold"
 set probes = 0
 
 * probes
-* The probes start from the operating point with pd low, which leaves the receivers closer to
-* their running bias than a power-down does and saves its 5 ns. Each runs on to the first LO
-* edges and is kept, since the elements can split at a phase short of the worst one. Shell
-* variables carry the state because every tran makes a new current plot.
-alterparam tpd = 0
+* The probes release pd at 1 ns, which saves 4 ns a probe. pd must still be high at the
+* operating point, or the operating point fails and leaves the flops at random levels. Each
+* probe runs on to the first LO edges and is kept, since the elements can split at a phase
+* short of the worst one. Shell variables carry the state because every tran makes a new
+* current plot.
+alterparam tpd = 1n
 alterparam tfirst = $&tsearch
 
 * reference probe, half a bench period clear of the capture edge
@@ -156,8 +154,8 @@ reset
 let stop = tsearch + $middle + tprobe
 tran 20p $&stop 0 20p
 wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
-meas tran tprobe_first when v(lo0_0)=$half rise=1
-meas tran tprobe_last when v(lo0_3)=$half rise=1
+meas tran tprobe_first when v(lo0_0)=$half rise=1 td=$&tsearch
+meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
 set reference = "$middle"
 set reference_first = "$&tprobe_first"
 set reference_last = "$&tprobe_last"
@@ -167,9 +165,67 @@ let probes = $probes + 1
 set probes = "$&probes"
 rusage time
 
+* ends of the bracket
+* The probes start the receivers from another state than the steps do, which can move the
+* jump, so each end is probed first and moved out by a step until it lies on its own side.
+* A probe that gives lo_sync before threshold was captured on the early edge.
+repeat 6
+  set middle = "$low"
+  alterparam tphase = $middle
+  reset
+  let stop = tsearch + $middle + tprobe
+  tran 20p $&stop 0 20p
+  wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+  meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
+  meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
+  rusage time
+  if tprobe_sync < $threshold
+    set early = 1
+    set worst_last = "$&tprobe_last"
+  else
+    set early = 0
+    set high = "$low"
+    let low = $low - tshift
+    set low = "$&low"
+  end
+  echo "probe_phase_$probes $middle" >> lo_align.params
+  echo "probe_early_$probes $early" >> lo_align.params
+  let probes = $probes + 1
+  set probes = "$&probes"
+  if $early eq 1
+    break
+  end
+end
+repeat 6
+  set middle = "$high"
+  alterparam tphase = $middle
+  reset
+  let stop = tsearch + $middle + tprobe
+  tran 20p $&stop 0 20p
+  wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+  meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
+  meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
+  rusage time
+  if tprobe_sync < $threshold
+    set early = 1
+    set worst_last = "$&tprobe_last"
+    set low = "$high"
+    let high = $high + tshift
+    set high = "$&high"
+  else
+    set early = 0
+  end
+  echo "probe_phase_$probes $middle" >> lo_align.params
+  echo "probe_early_$probes $early" >> lo_align.params
+  let probes = $probes + 1
+  set probes = "$&probes"
+  if $early eq 0
+    break
+  end
+end
+
 * bisection on the capture edge of lo_sync
-* A probe that gives lo_sync before threshold was captured on the early edge, and the last such
-* probe is the worst delay found.
+* The last probe on the early side is the worst delay found.
 let width = $high - $low
 while width > resolution
   let middle = ($low + $high) / 2
@@ -179,8 +235,9 @@ while width > resolution
   let stop = tsearch + $middle + tprobe
   tran 20p $&stop 0 20p
   wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
-  meas tran tprobe_sync when v(lo_sync)=$half rise=1
-  meas tran tprobe_last when v(lo0_3)=$half rise=1
+  meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
+  meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
+  rusage time
   if tprobe_sync < $threshold
     set low = "$middle"
     set worst_last = "$&tprobe_last"
@@ -194,7 +251,6 @@ while width > resolution
   let probes = $probes + 1
   set probes = "$&probes"
   let width = $high - $low
-  rusage time
 end
 
 * search for a split
@@ -215,8 +271,8 @@ if moved > tbench / 2
     let stop = tsearch + $middle + tprobe
     tran 20p $&stop 0 20p
     wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
-    meas tran tprobe_first when v(lo0_0)=$half rise=1
-    meas tran tprobe_last when v(lo0_3)=$half rise=1
+    meas tran tprobe_first when v(lo0_0)=$half rise=1 td=$&tsearch
+    meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
     echo "probe_phase_$probes $middle" >> lo_align.params
     echo "probe_early_$probes 1" >> lo_align.params
     let probes = $probes + 1

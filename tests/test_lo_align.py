@@ -22,7 +22,7 @@ RUN_DELAY = 100e-12
 SYNC_DELAY = 300e-12
 LO_DELAY = 4.1e-9
 T_SEARCH = 20e-9
-T_PROBE = 9 * T_BENCH
+T_PROBE = 8 * T_BENCH
 NAMES = (["time", "lo_run", "clk_p", "xsync.ck", "lo_sync"] + ["sync%d" % i for i in range(4)]
          + ["lo0_%d" % i for i in range(4)])
 TAPS = [0, 20e-12, 40e-12, 60e-12]
