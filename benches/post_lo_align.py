@@ -75,10 +75,9 @@ def start_timing(record, level, t0, t1):
     return run, clock, sync
 
 
-def stepped(folder, params, level):
+def stepped(record, params, level):
     """Worst spread and skew over the steps of lo_run, the number of whole clock periods from the
     sampling edge to lo_sync's own clock edge, and lo_sync's delay from its own edge at each step."""
-    record = measure.Record(os.path.join(folder, "lo_align.dat"))
     t_first = params.number("t_first", positive=True)
     t_period = params.number("t_period", positive=True)
     t_bench = params.number("t_bench", positive=True)
@@ -159,10 +158,11 @@ def searched(folder, params, level, periods):
 
 def figures(folder):
     params = measure.Params(os.path.join(folder, "lo_align.params"))
+    record = measure.Record(os.path.join(folder, "lo_align.dat"))
     vdd = params.number("vdd", positive=True)
     level = vdd / 2
 
-    step_spread, skew, periods, step_delays = stepped(folder, params, level)
+    step_spread, skew, periods, step_delays = stepped(record, params, level)
     search_spread, worst_spread, worst_delay, setup, phase, interval = searched(folder, params, level, periods)
 
     return [("lo0_spread_ps", max(step_spread, search_spread) * 1e12),
