@@ -422,7 +422,7 @@ A fresh review of the landed element found that CI sat at the landing limit and 
      - The phase rows are read at -40 dBm, where make level-sweep shows the agreement and the outer ring moving by less than 0.05 degree down to -46 dBm, with a fit residue of 0.025 degree. What is left at small signal, 0.295 to 0.31 degree and 0.040 to 0.055 dB at tt, is not carried by the couplings of the group lines, the LO lines or rf_in (netlist runs with each grounded), and it acts on the shared bank. About 0.1 degree of it moves with the order of the codes, which a 400 ns lead does not change. A grounded shield between the group lines was drawn and not kept. A change of the summing node is the fix that remains, an architecture change that is not built, so the phase rows stay pending.
      - make level-sweep and its record and plot in the datasheet; the phase bench at every corner and sample; the placement runs in the design note on the phase superposition gate. Closed by the group-line filters of R38, a change at the summing node; the drawn part needed no change of the layout
 
-The same review found three faults at release and in the records that are not fixed yet. Each stands in signoff/pending until the test that covers it is built.
+The same review found three faults at release and in the records. They are fixed, with the review of the three-flop lo_sync below.
 
 .. list-table::
    :header-rows: 1
@@ -436,18 +436,18 @@ The same review found three faults at release and in the records that are not fi
    * - R32
      - A copy of the lo_align bench at ss_cold, LO 800 MHz, with lo_run stepped in 0.2 ps steps near 591 ps after a bench-clock edge: lo_sync comes about 100 ps late, and the elements on the 40 and 60 ps taps leave reset one bench period after the others, so their vectors are inverted (4 of 25 steps). The lo_alignment row steps lo_run in 25 ps and loads each LO output with 120 fF against the 240 fF that the drawn array extracts.
      - high
-     - Not built. The metastable part of lo_sync's delay is to be kept out of the capture margin, and lo_align is to search lo_run's phase for the worst delay with the drawn LO load.
-     - none yet; signoff/pending (design_review_R32)
+     - lo_sync has three flops. The first is built from sampling latches whose cross-coupled pairs sit on a shared clocked foot and head, the second retimes it, and the launching flop and driver are those of the two-flop design. At the worst phase that the search finds (0.049 ps interval), lo_sync leaves its own clock edge 305.48 ps after it at ss_cold against a normal 305.16 ps (210.50 and 167.14 ps at tt and ff_hot), and the four first lo0 edges lie within 0.012 ps. The farthest element may receive lo_sync 67.5 ps later at ss_cold before its capture slips (261.9 and 335.0 ps at tt and ff_hot). The same bench on the two-flop lo_sync finds lo_sync 804.98 ps late and a split of 625.2 ps at ss_cold (design note on lo_sync timing, signoff sim runs).
+     - the lo_alignment row at tt, ss_cold and ff_hot: 25 steps and a bisection on lo_run's phase to 0.05 ps or finer, then a bisection for a split phase, with 244.4 fF of extracted lo2 wire and fifteen switch gates on every LO output; the wakeup row at every corner
    * - R33
      - The start-up bench at ss_cold over ten fixed-seed mismatch samples reads 119.8 to 171.9 ns, and three samples miss the 150 ns row. The follower gate is kicked to -1.10 V at release in the case with rf_in resting high, which starts rf_in at 1.8 V above a 1.62 V supply.
      - medium
-     - Not built. The kick is to be removed, the high case started at vdd, the worst excursion beyond the supplies printed, and start-up over ten samples at ss_cold given a row of the project's own.
-     - none yet; signoff/pending (design_review_R33)
+     - In power-down a transmission gate in each lna_buffer ties the follower gate to the LNA output, so the 0.25 pF coupling cap rests uncharged and the gate moves with the output at release. The high case starts at vdd. Start-up reads 96.4, 132.5 and 76.7 ns at tt, ss_cold and ff_hot, and 120.9 to 139.1 ns over the ten samples at ss_cold, and no stored node goes more than 0.132 V beyond a supply (design note on the follower gate kick, signoff sim runs). The drawn switches reach the gate through a strap under the rf_in band, which costs the extracted array about 0.12 dB of noise figure. Its gain falls by about 0.33 dB at every corner, which no run has split between that strap and the trim below. The LNA gate-line diode xp3 at 6.25 um trims the LNA current for 0.59 mW of power margin (design note on the power margin).
+     - the startup, startup_margin (135 ns, every corner), startup_samples (ten samples at ss_cold) and startup_excursion (0.3 V, every corner) rows; the power_margin row (19.5 mW at tt)
    * - R34
      - Start-up and stability at ss, 1.62 V, 85 C (R29) and the ten-sample start-up run of G4 are not recorded for the buffered slice, and the datasheet's power over corners and LO, linearity, and LO sweep at ss_cold and ff_hot are still the first cut's.
      - low
-     - Not built. The records are to be made on the built slice with the runs that made them.
-     - none yet; signoff/pending (design_review_R34)
+     - At ss, 1.62 V, 85 C (a scratch corner) start-up reads 129.3 ns and the least mu 1.0505 on the built slice. make power-sweep, make linearity and make lo-sweep at every corner were run again on the built slice, and the datasheet gives their records with the commit that made them.
+     - doc/data/power.csv, linearity_tt.csv and lo_sweep_CORNER.csv with the datasheet tables and plots that cite them; the startup_samples row in CI
 
 Review of the landed phase bench
 --------------------------------
@@ -518,3 +518,44 @@ A fresh reviewer had the specification, the plan's budgets, R38 and the change (
      - low
      - The element model has a node for each group's lines, joined to the bank through the filter and the crossbar, and the bench takes the share's resistance and capacitance from a run of group_filter and prints the two-node pole.
      - the model bench at every corner in CI; tests/test_model_bench.py
+
+Review of the three-flop lo_sync
+--------------------------------
+
+Before lo_sync was changed, a fresh reviewer had the plan, R32 and the planned change (a third flop of the two-flop design's kind, with the capture in clock_gen left as it was) and ran scratch copies of the lo_align bench and of lo_sync alone at ss_cold only, on one core. It did not run tt, ff_hot, mismatch samples, the falling lo_run window, lo_run near pd release, the wake-up bench or a direct measure of clock_gen's setup. The built design took up F1 to F3 and F5. F4's claim that the lo_alignment row is locked is not so, since the row is the project's own in signoff/piquad.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With a third flop of the same kind, a lo_align copy at ss_cold with 240 fF and fifteen gates a phase and lo_run stepped by 0.1 ps still splits the four elements: at a phase of 432.9 ps the third flop is 99 ps late and elements 1 to 3 start a bench period after element 0 (622 ps). The latches regenerate only through their 0.42/0.3 um keepers, with a time constant of about 300 to 460 ps at ss_cold, so one more bench period buys about e^1.5.
+     - high
+     - The first flop is built from sampling latches whose cross-coupled pairs share a clocked foot and head, and the second from latches with clocked hold inverters. At ff_hot the sampling latch regenerates with about 20 ps; at ss_cold it still resolves only as the next clock edge opens its slave when lo_run comes within 0.3 to 1 ps of its boundary, against 3 to 10 ps before, and the second flop then takes up the rest. More regeneration in the sampling latch is not built.
+     - the lo_alignment row's bisection at every corner; the resolution table in the design note on lo_sync timing
+   * - F2
+     - lo_sync alone at ss_cold: over 24 ps of lo_run phase the first flop's output moves by 8 to 12 ps a ps, and single runs find lo_sync delays anywhere from 1358 to 1906 ps, because m rises through the pfet stack from a 0.84/0.42 um inverter and the keeper completes it after the master has closed.
+     - high
+     - The search bisects on which clock edge lo_sync comes from, runs every probe on to the first LO edges, and bisects again for a phase that splits the four elements once a probe has moved the farthest element's capture, so a soft capture is judged where it matters. The launching flop is fed by two 2/1 um inverters. The first flop's lo_run inverter was not resized.
+     - the lo_alignment row (every probe and step judged)
+   * - F3
+     - The third flop delays the normal edge by 22 ps at ss_cold, and the farthest tap leads its capture boundary by 64 to 149 ps.
+     - medium
+     - The launching flop and driver stay those of the two-flop design, so lo_sync leaves its own clock edge as before. The farthest element's margin reads 67.5, 261.9 and 335.0 ps at ss_cold, tt and ff_hot. More setup in clock_gen's capture is left to the LO generator's redesign (R35).
+     - the margin table in the design note on lo_sync timing
+   * - F4
+     - lo_align stepped 25 ps with 120 fF a phase, and both scratch sweeps of lo_sync alone stopped with a time step too small in the soft region.
+     - medium
+     - lo_align searches and loads every LO output with 244.4 fF and fifteen gates. Its probes hold pd high to 1 ns and converged at every corner, and the post-processing fails on a short or missing record and has tests with a split step.
+     - the lo_alignment row; tests/test_lo_align.py
+   * - F5
+     - One more flop raises lo_sync's clock power at ss_cold from 1.18 to 1.36 mW, 0.044 mW of the element's quarter share, and adds a bench period to the wake-up.
+     - low
+     - The built lo_sync reads 19.558 mW with the element at tt against 19.563 mW before, and the wake-up 173.5, 179.0 and 171.5 ns at tt, ss_cold and ff_hot (signoff sim runs). The plan's block table still says two flip-flops.
+     - the power and power_margin rows at tt; the wakeup row at every corner
+

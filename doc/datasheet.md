@@ -122,16 +122,16 @@ At -35 and -30 dBm a tone the product grows by 2.5 to 2.7 dB a dB, less than a c
 
 ## Curves
 
-Conversion gain and S11 at code 0x00 against the LO frequency on the extracted array (`make lo-sweep`, doc/data/lo_sweep_tt.csv, lo_sweep_ss_cold.csv and lo_sweep_ff_hot.csv). The tt record is of the buffered slice (12.41 to 12.51 dB, S11 -16.0 to -17.7 dB from 400 to 800 MHz); the ss_cold and ff_hot records are still the first cut's, since their runs on the buffered slice were stopped to free the cores for the CI run.
+Conversion gain and S11 at code 0x00 against the LO frequency on the extracted array of the built slice (`make lo-sweep` run on 1989ce8, doc/data/lo_sweep_tt.csv, lo_sweep_ss_cold.csv and lo_sweep_ff_hot.csv). From 400 to 800 MHz the gain reads 12.43 to 12.57 dB at tt, 12.40 to 13.39 dB at ss_cold and 10.46 to 10.52 dB at ff_hot, and S11 stays at -17.0 dB or below. The run's lo_sync is the two-flop design, which only starts the divider before the windows.
 
 ![gain and S11 against LO](plots/lo_sweep.png)
 
-The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines (tt of the buffered slice; ss_cold and ff_hot of the first cut):
+The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines:
 
 | LO | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 400 MHz | 40.4 ps | 78.2 ps | 28.3 ps |
-| 800 MHz | 35.2 ps | 82.4 ps | 25.3 ps |
+| 400 MHz | 40.7 ps | 65.7 ps | 24.0 ps |
+| 800 MHz | 35.6 ps | 65.0 ps | 20.4 ps |
 
 The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep` run on 147adf8, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.02 degree and 0.01 dB and the outer ring within 0.13 to 0.18 degree RMS, and the bench reads its rows at -40 dBm:
 
