@@ -9,7 +9,7 @@ make test       # measurement unit tests, sequencer bench and reset test, model 
 
 ## Sign-off status
 
-`signoff run` judges two configurations, and only a last line of SIGNOFF PASS is signed off. signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, its planted layout fault) and signoff/piquad.toml (the element) both end in SIGNOFF PASS. The locked limits of clock_gen and lna_bias are copied in, but those blocks are not drawn yet, so their configurations do not exist and they stand in the pending list, signoff/pending. The list also holds six faults of the latest design reviews that are not fixed yet (R32 to R37: a lo_sync delay that can start two elements a bench period apart, start-up over mismatch at ss_cold, records still of the first cut, too little speed in the LO generator at ss_cold, code changes that take the element out of band, and an IIP3-improvement row that sees only the array factor). Every row of the specification is met at every corner where it applies (Results below).
+`signoff run` judges two configurations, and only a last line of SIGNOFF PASS is signed off. signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, its planted layout fault) and signoff/piquad.toml (the element) both end in SIGNOFF PASS. The locked limits of clock_gen and lna_bias are copied in, but those blocks are not drawn yet, so their configurations do not exist and they stand in the pending list, signoff/pending. The list also holds three faults of the latest design review that are not fixed yet (R35 to R37: too little speed in the LO generator at ss_cold, code changes that take the element out of band, and an IIP3-improvement row that sees only the array factor). Every row of the specification is met at every corner where it applies (Results below).
 
 The technique follows "A Beamformer with Constant-Gm Vector Modulators and its Spatial Intermodulation Distortion" (Soer, Klumperink, van den Broek, Nauta, van Vliet), sections II.B and III.
 
@@ -67,7 +67,7 @@ The phase bench prints its two agreement figures, S11 and its fit residue at eve
 
 The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row); its group lines now load into the element's own crossbars and bank instead of a copy of the bank's values, which reads 52.97, 51.07 and 56.12 degrees at tt, ss_cold and ff_hot (scratch signoff sim runs) against the CI run's 52.97, 51.08 and 56.13 with the copy, and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
-Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run of 474f42d), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.61 mW, clock_gen 5.78 mW, lna_bias 0.87 mW (with the follower current line and the replica), a quarter of lo_sync 0.31 mW, the crossbars and bb_bank under 0.01 mW, 19.56 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz and the element's compression and two-tone intercept, both still of the first cut, the LO band at every corner (tt of the buffered slice, ss_cold and ff_hot of the first cut), and the mixer-node product of the buffered slice, from make targets whose records are committed.
+Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.45 mW, clock_gen 5.78 mW, lna_bias 0.87 mW (with the follower current line and the replica), a quarter of lo_sync 0.30 mW, the crossbars and bb_bank under 0.01 mW, 19.40 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz, the element's compression and two-tone intercept at tt, the LO band at every corner and the mixer-node product, all of the built slice, from make targets whose records are committed.
 
 ### Simulation time
 

@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 147adf8 (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer); records that were not made again on this slice are marked as the first cut's. The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 147adf8 (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The benches and their conditions are in the README.
 
 ## Pins of one element
 
@@ -88,37 +88,37 @@ The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below t
 
 | Block | Power at tt, LO 800 MHz | Share |
 |---|---|---|
-| slice_array (fifteen LNAs, followers and mixers, extracted) | 12.61 mW | 64% |
+| slice_array (fifteen LNAs, followers and mixers, extracted) | 12.45 mW | 64% |
 | clock_gen (receiver, divider, gating, LO drivers) | 5.78 mW | 30% |
 | lna_bias (with the follower current line and replica) | 0.87 mW | 4% |
-| a quarter of lo_sync | 0.31 mW | 2% |
+| a quarter of lo_sync | 0.30 mW | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
-| element | 19.56 mW | |
+| element | 19.40 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 474f42d), which probes each block's supply pin with the element's blocks at the top level. The power row keeps 0.44 mW of margin.
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level. The power row keeps 0.60 mW of margin, and the power_margin row holds 0.5 mW of it.
 
 ## Power over corners and LO frequency
 
-The first cut's element (no followers) awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep`, doc/data/power.csv); the sweep was not run again on the buffered slice, which reads 19.56 mW at tt and LO 800 MHz. The specification's 20 mW row is at typical and LO 800 MHz.
+The element awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep` run on 542df53, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
 
 | Corner | LO 400 MHz | LO 800 MHz |
 |---|---|---|
-| tt | 15.89 mW | 18.95 mW |
-| ss_cold | 10.03 mW | 11.71 mW |
-| ff_hot | 25.00 mW | 28.98 mW |
+| tt | 16.46 mW | 19.40 mW |
+| ss_cold | 10.38 mW | 12.07 mW |
+| ff_hot | 25.84 mW | 29.63 mW |
 
 At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at ss_cold or ff_hot.
 
 ## Linearity
 
-Single-tone compression and two-tone intercept of the first cut (no followers) at tt, code 0x00, LO 600 MHz, on its extracted array (`make linearity`, doc/data/linearity_tt.csv, design note on the linearity benches); not run again on the buffered slice. Powers are available power at the port.
+Single-tone compression and two-tone intercept of the built slice at tt, code 0x00, LO 600 MHz, on its extracted array (`make linearity` run on 1989ce8, doc/data/linearity_tt.csv, design note on the linearity benches). Powers are available power at the port.
 
 | Parameter | Condition | Value |
 |---|---|---|
-| Input 1 dB compression | one tone 5 MHz below the LO | -4.2 dBm |
-| Input IP3 | tones 7.5 and 10 MHz below the LO, product 2 f1 - f2 at 5 MHz, from -25 and -20 dBm a tone | 6.2 to 6.5 dBm |
+| Input 1 dB compression | one tone 5 MHz below the LO | -8.2 dBm |
+| Input IP3 | tones 7.5 and 10 MHz below the LO, product 2 f1 - f2 at 5 MHz, from -25 and -20 dBm a tone | 4.4 to 5.0 dBm |
 
-At -35 and -30 dBm a tone the product grows by 2.5 to 2.7 dB a dB, less than a clean third-order product, and the intercepts read 4.3 and 5.5 dBm there.
+At -35 and -30 dBm a tone the product grows by 1.6 and 3.4 dB a dB, and the intercept reads 2.6 dBm at -35 dBm, because a part near 5 MHz that does not follow the cube of the input sits under the product there.
 
 ## Curves
 

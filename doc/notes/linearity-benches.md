@@ -8,15 +8,15 @@ The two-tone bench (benches/two_tone.sp) puts two tones of equal available power
 
 ## Results at tt
 
-From `make linearity` (doc/data/linearity_tt.csv, extracted array):
+From `make linearity` run on 1989ce8, the built slice with its followers (doc/data/linearity_tt.csv, extracted array), beside the first cut without followers:
 
-| Figure | Value |
-|---|---|
-| Input 1 dB compression, single tone 5 MHz below the LO | -4.2 dBm |
-| Input IP3 from the levels of -25 and -20 dBm a tone | 6.2 and 6.5 dBm |
-| Growth of the product from -35 to -30, -30 to -25 and -25 to -20 dBm | 2.54, 2.72 and 2.87 dB/dB |
+| Figure | Built slice | First cut |
+|---|---|---|
+| Input 1 dB compression, single tone 5 MHz below the LO | -8.2 dBm | -4.2 dBm |
+| Input IP3 from the levels of -25 and -20 dBm a tone | 5.0 and 4.4 dBm | 6.2 and 6.5 dBm |
+| Growth of the product from -35 to -30, -30 to -25 and -25 to -20 dBm | 1.62, 3.43 and 3.25 dB/dB | 2.54, 2.72 and 2.87 dB/dB |
 
-The product grows by less than 3 dB a dB at the lowest levels, so something near 5 MHz that does not follow the cube of the input sits under it there, and the intercepts of 4.3 and 5.5 dBm at -35 and -30 dBm read low. We quote the two highest levels, where the growth is closest to 3. A cubic alone would put the intercept 9.6 dB above the 1 dB compression point, at about 5.4 dBm, which agrees within 1 dB. What sits under the product at low levels was not looked into.
+At the two lowest levels the product grows by much less than 3 dB a dB, so something near 5 MHz that does not follow the cube of the input sits under it there (-62.7 dB of the tones at -35 dBm), and the intercept of 2.6 dBm at -35 dBm reads low. We quote the two highest levels, where the growth is close to 3. A cubic alone would put the intercept 9.6 dB above the 1 dB compression point, at about 1.4 dBm, so the built slice compresses more sharply than a cubic. The gain falls by 0.56 dB at -9 dBm and by 2.24 dB at -6 dBm. No run has placed the stage that clips first. The run's lo_sync is the two-flop design, which only starts the divider before the windows.
 
 ## Problems met
 
