@@ -33,39 +33,45 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of 147adf8), which ended in SIGNOFF PASS for signoff/piquad.toml, with its three planted faults caught, and for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of acea63c), which ended in SIGNOFF PASS for signoff/piquad.toml, with its three planted faults caught, and for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.036 deg | 0.091 deg | 0.014 deg | 4.91 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.86 dB | 13.47 dB | 10.83 dB | 4.83 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -17.4 dB | -19.2 dB | -18.0 dB | 7.4 dB | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.159 deg | 0.161 deg | 0.138 deg | 2.34 deg | phase |
-| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.030 deg | |  | 1.47 deg | phase |
-| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.143 to 0.235 deg | |  | 2.27 deg | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.010 deg (samples -0.027 to 0.072) | 0.012 deg | 0.045 deg | 0.23 deg | phase |
-| superposition_gain (project's own) | within 0.05 dB | 0.007 dB (samples 0.002 to 0.014) | 0.003 dB | 0.008 dB | 0.036 dB | phase |
-| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.82 dB | |  | 1.18 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 173.6 ns | 178.4 ns | 171.5 ns | 121.6 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 19.56 mW | |  | 0.44 mW | power |
-| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.528 uA | 1.47 uA | powerdown |
-| stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.063 | 1.052 | 1.081 | 0.052 | stability |
-| follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 53.0 deg | 51.1 deg | 56.1 deg | 6.1 deg | follower_loop |
-| startup: rf_in, LNA output, follower output and gate within 10 mV of pd release | at most 150 ns | 100.8 ns | 144.3 ns | 75.6 ns | 5.7 ns | startup |
-| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.9 ns | 221.0 ns | 93.6 ns | 779 ns | bias_startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges | at most 10 ps |  | 0.0126 ps | 0.00004 ps | 9.99 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.310 dB | 0.047 dB | -0.339 dB | 0.66 dB | model |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.024 deg | 0.079 deg | 0.012 deg | 4.92 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.53 dB | 13.12 dB | 10.50 dB | 4.50 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -18.0 dB | -20.0 dB | -18.5 dB | 8.0 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.160 deg | 0.143 deg | 0.177 deg | 2.32 deg | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.032 deg | |  | 1.47 deg | phase |
+| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.151 to 0.258 deg | |  | 2.24 deg | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.024 deg (samples -0.031 to 0.046) | 0.010 deg | -0.101 deg | 0.20 deg | phase |
+| superposition_gain (project's own) | within 0.05 dB | 0.005 dB (samples -0.012 to 0.011) | 0.002 dB | 0.006 dB | 0.038 dB | phase |
+| noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.94 dB | |  | 1.06 dB | noise |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 173.5 ns | 178.2 ns | 171.6 ns | 121.8 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 19.40 mW | |  | 0.60 mW | power |
+| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 19.40 mW | |  | 0.10 mW | power |
+| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.582 uA | 1.42 uA | powerdown |
+| stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.063 | 1.052 | 1.080 | 0.052 | stability |
+| follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 53.4 deg | 51.4 deg | 56.5 deg | 6.4 deg | follower_loop |
+| startup: rf_in, LNA output, follower output and gate within 10 mV of pd release | at most 150 ns | 96.4 ns | 132.5 ns | 76.7 ns | 17.5 ns | startup |
+| startup_margin (project's own): the startup row with 15 ns of margin | at most 135 ns | 96.4 ns | 132.5 ns | 76.7 ns | 2.5 ns | startup |
+| startup_samples (project's own): each of ten mismatch samples at ss_cold | at most 150 ns | | 120.9 to 139.1 ns | | 10.9 ns | startup |
+| startup_excursion (project's own): furthest any stored node goes beyond vss or vdd after release | at most 0.3 V | 0.072 V | 0.010 V | 0.132 V | 0.17 V | startup |
+| bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.2 ns | 220.0 ns | 93.1 ns | 780 ns | bias_startup |
+| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps and a search of lo_run's phase | at most 10 ps | 0.00007 ps | 0.0116 ps | 0.00003 ps | 9.99 ps | lo_align |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.302 dB | 0.038 dB | -0.332 dB | 0.67 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
-| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -17.3 dB | -19.0 dB | -18.2 dB | 7.3 dB | array (slice_array) |
+| array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -18.0 dB | -19.9 dB | -18.7 dB | 8.0 dB | array (slice_array) |
 | logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
 | logic_reset: unknown outputs in the reset test | 0 | 0 | |  |  | sequencer |
 | setup_slack: worst over the slow and fast corners, routed | at least 0 ns | 0.446 ns | |  | 0.446 ns | flow |
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the readings flat against level (datasheet). Each group's mixers used to charge the shared bank directly, so every group met the other groups' LO-rate ripple, which depends on their rotations, and the agreement missed at tt by 0.007 degree (0.307 degree and 0.055 dB, CI run of 7b02b7d) with the outer ring at 0.99 degree RMS (design review R38). Half of the baseband capacitance now sits on each group's own lines, 0.51 pF a slice from each line to ground, with 1.94 kohm a slice in series towards the crossbar (circuits/group_filter.sp), and the bank keeps 7.4 pF a node (60.8 by 60.8 um of cap_mim_m3_1, 30,150 um2 of capacitor with the group lines against 29,580 um2 before). The agreement reads -0.010, 0.012 and 0.045 degree and 0.007, 0.003 and 0.008 dB at tt, ss_cold and ff_hot, and -0.027 to 0.072 degree and 0.002 to 0.014 dB over the ten samples, and the outer ring 0.138 to 0.235 degree RMS. The filters leave the baseband pole at 29.2 to 41.2 MHz (model bench). Their resistors cost 0.22 dB of conversion gain and 0.29 dB of the noise estimate at tt (CI run of 0836175, design note on the phase superposition gate), which the slice buys back with a longer LNA feedback resistor (2.82 against 2.65 kohm) and a lighter bank bias (105 against 21.9 kohm): 12.86 dB and 7.82 dB at tt against 12.47 and 7.84 dB before the filters, with the array S11 about 1 dB better and the stability row's least mu 0.002 lower (design note on the group filters' gain and noise). The bench steps its code every 80 ns (48 LO periods, 46 of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), with 64.7 ns of settling and the tone 25 MHz below the LO, in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter. With every window 10 or 30 ns earlier the tt agreement moves by 0.019 degree or less and the outer ring by 0.011 degree or less (tools/phase_readings.py on the CI record). At ff_hot the record holds a small part that the segments do not repeat, already there before the filters, which moves the ff_hot agreement between -0.115 and 0.101 degree over the same shifts; its source is not placed (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm.
+The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the readings flat against level (datasheet). Each group's mixers used to charge the shared bank directly, so every group met the other groups' LO-rate ripple, which depends on their rotations, and the agreement missed at tt by 0.007 degree (0.307 degree and 0.055 dB, CI run of 7b02b7d) with the outer ring at 0.99 degree RMS (design review R38). Half of the baseband capacitance now sits on each group's own lines, 0.51 pF a slice from each line to ground, with 1.94 kohm a slice in series towards the crossbar (circuits/group_filter.sp), and the bank keeps 7.4 pF a node (60.8 by 60.8 um of cap_mim_m3_1, 30,150 um2 of capacitor with the group lines against 29,580 um2 before). The agreement reads -0.024, 0.010 and -0.101 degree and 0.005, 0.002 and 0.006 dB at tt, ss_cold and ff_hot, and -0.031 to 0.046 degree and -0.012 to 0.011 dB over the ten samples, and the outer ring 0.143 to 0.258 degree RMS. The filters leave the baseband pole at 29.1 to 41.1 MHz (model bench). Their resistors cost 0.22 dB of conversion gain and 0.29 dB of the noise estimate at tt (CI run of 0836175, design note on the phase superposition gate), which the slice buys back with a longer LNA feedback resistor (2.82 against 2.65 kohm) and a lighter bank bias (105 against 21.9 kohm): 12.86 dB and 7.82 dB at tt against 12.47 and 7.84 dB before the filters, with the array S11 about 1 dB better and the stability row's least mu 0.002 lower (CI run of 147adf8, design note on the group filters' gain and noise). The follower's power-down switches and the LNA current trim then took the element to 12.53 dB and 7.94 dB (design notes on the follower gate kick and on the power margin). The bench steps its code every 80 ns (48 LO periods, 46 of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), with 64.7 ns of settling and the tone 25 MHz below the LO, in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter. With every window 10 or 30 ns earlier the tt agreement moves by 0.019 degree or less and the outer ring by 0.011 degree or less (tools/phase_readings.py on the record of the CI run of 147adf8). At ff_hot the record holds a small part that the segments do not repeat, already there before the filters, which moves the ff_hot agreement between -0.115 and 0.101 degree over the same shifts; its source is not placed (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm.
 
-The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row); its group lines now load into the element's own crossbars and bank instead of a copy of the bank's values, which reads 52.97, 51.07 and 56.12 degrees at tt, ss_cold and ff_hot (scratch signoff sim runs) against the CI run's 52.97, 51.08 and 56.13 with the copy, and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together with lo_run stepped over one bench period in 25 ps steps and the lo_sync taps 20 ps apart; the capture margin at ss_cold is small (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
+lo_sync retimes lo_run through three flops. The first is built from sampling latches whose cross-coupled pairs share a clocked foot and head, so a lo_run edge close to the sampling edge resolves inside the flops and lo_sync leaves its own clock edge with its normal delay. The two-flop design held its latches with weak keepers that did not regenerate, and a lo_run phase within about a picosecond of its boundary started some elements a bench period late (design review R32). The lo_align bench steps lo_run over a bench period in 25 ps, bisects lo_run's phase to 0.05 ps or finer for the phase where lo_sync moves to the next clock edge, and then searches for a phase that splits the four elements, judging every probe, with each LO output loaded by 244.4 fF of extracted lo2 wire and fifteen switch gates (design note on lo_sync timing). In power-down each follower gate follows its LNA output through a transmission gate, so its coupling cap is no longer kicked below ground at release (design review R33). Start-up is held to 135 ns at every corner and to 150 ns in each of ten mismatch samples at ss_cold, no stored node goes more than 0.3 V beyond a supply, and the power row keeps 0.5 mW of margin, each by a row of the project's own (design notes on the follower gate kick and on the power margin).
+
+The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row); its group lines load into the element's own crossbars and bank, and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together at every step and probe of lo_run's phase, with the lo_sync taps 20 ps apart. The farthest element may receive lo_sync 67.5 ps later at ss_cold before its capture slips, against 261.9 and 335.0 ps at tt and ff_hot (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
 
 Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.45 mW, clock_gen 5.78 mW, lna_bias 0.87 mW (with the follower current line and the replica), a quarter of lo_sync 0.30 mW, the crossbars and bb_bank under 0.01 mW, 19.40 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz, the element's compression and two-tone intercept at tt, the LO band at every corner and the mixer-node product, all of the built slice, from make targets whose records are committed.
 
@@ -73,20 +79,21 @@ Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (sig
 
 | Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
-| element | 0.38 us | 3 | 8.4 min at tt (7.9 to 8.5) |
-| phase | 1.13 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 20.4 min at tt (16.8 to 21.1) |
-| wakeup | 0.44 us | 3 | 8.5 min at tt (7.1 to 8.5) |
-| power | 0.25 us at LO 800 MHz | 1 | 3.4 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 1.7 min at tt (1.7 to 2.3) |
-| lo_align | 0.23 us, four clock_gen and lo_sync | 2 (ss_cold, ff_hot) | 4.5 and 4.9 min |
-| array (slice_array) | 0.11 us | 3 | 3.1 to 3.6 min |
-| bias_startup | | 3 | 1.2 to 1.3 min |
-| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.2 to 0.3 min |
-| startup, powerdown, stability, noise | | 8 | 0.3 min or less each |
+| element | 0.38 us | 3 | 7.1 min at tt (6.7 to 7.3) |
+| phase | 1.13 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 20.0 min at tt (18.1 to 21.3) |
+| wakeup | 0.44 us | 3 | 9.4 min at tt (8.3 to 9.7) |
+| power | 0.25 us at LO 800 MHz | 1 | 4.8 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 2.4 min at tt (2.0 to 2.8) |
+| lo_align | 0.23 us of 25 steps and about a dozen probes of 20 ns, four clock_gen and lo_sync | 3 | 9.0 min at tt (8.7 to 9.5) |
+| array (slice_array) | 0.11 us | 3 | 3.0 to 3.3 min |
+| bias_startup | | 3 | 1.5 to 1.7 min |
+| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.5 min |
+| startup | both input cases | 13 (3 corners, 10 samples at ss_cold) | 0.3 to 0.6 min |
+| powerdown, stability, noise | | 5 | 0.5 min or less each |
 | flow | OpenROAD on 2 threads | 1 | not an ngspice run |
 | sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of 147adf8 run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3057 s (51 minutes) and 339 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2604 s and its planted faults 272 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 244 core-minutes. The same machine ran a clean clone of 0836175, whose circuits differ from 147adf8 only in the LNA feedback resistor and the bank bias, in 2650 s and 282 core-minutes earlier on the same day, and a clean clone of 93529b2 (before the group filters) in 2217 s and 238 core-minutes; the host was slower in the afternoon, when the element bench took 8.4 CPU minutes at tt in CI against 4.6, and the phase bench of 93529b2 took 732 s (five runs at once) and 992 s (two at once) at tt against 639.4 s (two at once) in the morning. Side by side in the afternoon, the phase bench of 147adf8 and that of 0836175 took 1081 s and 1080 s at tt (five runs at once), so the slice change leaves its cost as it was; run the same way four at once, the element bench of 147adf8 took 337 s against 324 s for 0836175's slice and the wake-up bench 544 s against 537 s, so the change adds about 4% and 1% to those. Most of the CI's longer wall time against the morning's run of 0836175 is therefore the host's; no clean clone of 0836175 was run beside it this afternoon. Against the 60 ns bench of 93529b2 the 80 ns bench costs 1.28 times the CPU time at tt with the two run side by side on the idle machine in the morning (818.8 s against 639.4 s, design note on the phase bench cost), 1.31 times in the afternoon (1302.7 s against 992.1 s, two runs at once), and 1.48 times with five runs at once (1081 s against 732 s). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of acea63c run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3498 s (58 minutes) and 377 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2985 s and its planted faults 327 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 254 core-minutes. The previous clean clone, of 147adf8, took 3057 s and 339 core-minutes on the same machine with its phase bench at 20.4 CPU minutes at tt, so the host ran at about the same speed. The sign-off stage took 381 s more. The lo_align bench now runs at three corners at about twice its former cost (4.5 and 4.9 CPU minutes at two corners before), and its three runs were the last of the stage. The ten start-up samples add about 4 CPU minutes. CI sits 2 minutes inside its 60-minute bound on this machine, and a slower host would take it past. Against the 60 ns bench of 93529b2 the 80 ns phase bench costs 1.28 times the CPU time at tt side by side on the idle machine, 1.31 times in the afternoon with two runs at once, and 1.48 times with five runs at once (design note on the phase bench cost). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
 
 ## Using it
 

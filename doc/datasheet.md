@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 147adf8 (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of acea63c (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The benches and their conditions are in the README.
 
 ## Pins of one element
 
@@ -51,36 +51,38 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.83 dB | 12.86 dB | 13.49 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.014 deg | 0.036 deg | 0.091 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -19.2 dB | -17.4 dB | -17.4 dB | at most -10 dB | phase bench, CI run, extracted array |
-| S11 of the array alone | 600 MHz, LO 600 MHz | -19.0 dB | -17.3 dB | -17.3 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.010 deg | -0.010 deg | 0.045 deg | within 0.3 deg | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | 0.003 dB | 0.007 dB | 0.008 dB | within 0.05 dB | phase bench, CI run, extracted array |
-| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.027 deg, 0.002 dB | | 0.072 deg, 0.014 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
-| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.138 deg | 0.159 deg | 0.161 deg | at most 2.5 deg | phase bench, CI run, extracted array |
-| RMS phase error over mismatch | ten samples at tt | 0.143 deg | sigma 0.030 deg | 0.235 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
-| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.82 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 171.5 ns | 173.6 ns | 178.4 ns | at most 300 ns | wakeup bench, CI run, extracted array |
-| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.56 mW |  | at most 20 mW | power bench, CI run, extracted array |
-| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.528 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
-| Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.081 | at least 1 | stability bench, CI run, schematic slices |
-| Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 51.1 deg | 53.0 deg | 56.1 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.50 dB | 12.53 dB | 13.15 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.012 deg | 0.024 deg | 0.079 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -20.0 dB | -18.0 dB | -18.0 dB | at most -10 dB | phase bench, CI run, extracted array |
+| S11 of the array alone | 600 MHz, LO 600 MHz | -19.9 dB | -18.0 dB | -18.0 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.101 deg | -0.024 deg | 0.010 deg | within 0.3 deg | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | 0.002 dB | 0.005 dB | 0.006 dB | within 0.05 dB | phase bench, CI run, extracted array |
+| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.031 deg, -0.012 dB | | 0.046 deg, 0.011 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
+| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.143 deg | 0.160 deg | 0.177 deg | at most 2.5 deg | phase bench, CI run, extracted array |
+| RMS phase error over mismatch | ten samples at tt | 0.151 deg | sigma 0.032 deg | 0.258 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
+| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.94 dB |  | at most 9 dB | noise bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 173.5 ns | 178.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.40 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
+| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.582 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
+| Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.080 | at least 1 | stability bench, CI run, schematic slices |
+| Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 51.4 deg | 53.4 deg | 56.5 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
 | Reverse transfer | 1 A at 600 MHz into the one-slice group's mixer node, read at rf_in, mixer open | 0.24 ohm | 0.29 ohm | 0.38 ohm | | follower_loop bench, CI run, extracted array |
-| Start-up | pd release to within 10 mV: rf_in, LNA output, follower output and gate | 75.6 ns | 100.8 ns | 144.3 ns | at most 150 ns | startup bench, CI run, extracted array |
-| Gate line vbp start-up | pd release to within 10 mV | 87.1 ns | 121.1 ns | 173.4 ns | | startup bench, CI run, extracted array |
-| Supply current at release | peak, lna_bias and the array of one element | 8.2 mA | 13.1 mA | 17.9 mA | | startup bench, CI run, extracted array |
-| Bias start-up | zero-current state and 1 us supply ramp | 93.6 ns | 142.9 ns | 221.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
-| Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.2 MHz | 35.5 MHz | 41.2 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, ss_cold and ff_hot | 0.00004 ps |  | 0.0126 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.339 dB | -0.310 dB | 0.047 dB | within 1 dB | model bench, CI run, model and extracted array |
+| Start-up | pd release to within 10 mV: rf_in, LNA output, follower output and gate, inputs starting at 0 V and at vdd | 76.7 ns | 96.4 ns | 132.5 ns | at most 150 ns (135 ns held by a row of the project's own) | startup bench, CI run, extracted array |
+| Start-up over mismatch | ten samples at ss_cold | 120.9 ns | | 139.1 ns | at most 150 ns | startup bench, CI run, extracted array |
+| Excursion beyond the supplies at release | LNA input and output, follower gate and output, LNA pfet gate, vbp, vbq, vbf | 0.010 V | 0.072 V | 0.132 V | at most 0.3 V | startup bench, CI run, extracted array |
+| Gate line vbp start-up | pd release to within 10 mV | 89.3 ns | 120.3 ns | 172.8 ns | | startup bench, CI run, extracted array |
+| Supply current at release | peak, lna_bias and the array of one element | 8.2 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
+| Bias start-up | zero-current state and 1 us supply ramp | 93.1 ns | 142.2 ns | 220.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
+| Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.1 MHz | 35.5 MHz | 41.1 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run and a search of its phase to 0.05 ps | 0.00003 ps | 0.00007 ps | 0.0116 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.332 dB | -0.302 dB | 0.038 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
 
-Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 29.2 MHz, tt's 35.5 MHz and ff_hot's 41.2 MHz, inside the plan's 10 to 45 MHz.
+Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 29.1 MHz, tt's 35.5 MHz and ff_hot's 41.1 MHz, inside the plan's 10 to 45 MHz.
 
-The phase rows are small-signal figures, read with both tones at -40 dBm (curve below). The baseband capacitance is split between the bank (7.4 pF a node, 60.8 by 60.8 um of cap_mim_m3_1) and the group lines (0.51 pF a slice on each line, 16 by 16 um, behind 1.94 kohm of res_high_po towards the crossbar), 30,150 um2 of capacitor in all against 29,580 um2 for the bank alone before. Each group's LO-rate ripple then stays on its own capacitors, so a group's gain no longer depends on the other groups' rotations, and the direct code agrees with superposition within 0.08 degree and 0.014 dB at every corner and in every sample (design note on the phase superposition gate). The bench steps its code every 80 ns with a 575 MHz phase tone, 25 MHz below the LO, at reltol 5e-4 (design note on the phase bench cost). At ff_hot the record holds a small part that the segments do not repeat, so the ff_hot agreement moves between -0.115 and 0.101 degree when the windows move 10 and 30 ns; its source is not placed.
+The phase rows are small-signal figures, read with both tones at -40 dBm (curve below). The baseband capacitance is split between the bank (7.4 pF a node, 60.8 by 60.8 um of cap_mim_m3_1) and the group lines (0.51 pF a slice on each line, 16 by 16 um, behind 1.94 kohm of res_high_po towards the crossbar), 30,150 um2 of capacitor in all against 29,580 um2 for the bank alone before. Each group's LO-rate ripple then stays on its own capacitors, so a group's gain no longer depends on the other groups' rotations, and the direct code agrees with superposition within 0.11 degree and 0.013 dB at every corner and in every sample (design note on the phase superposition gate). The bench steps its code every 80 ns with a 575 MHz phase tone, 25 MHz below the LO, at reltol 5e-4 (design note on the phase bench cost). At ff_hot the record holds a small part that the segments do not repeat, so the ff_hot agreement moves between -0.115 and 0.101 degree when the windows move 10 and 30 ns; its source is not placed.
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
 
@@ -137,7 +139,7 @@ The phase bench's agreement, fit residue and outer-ring RMS error against the le
 
 ![phase against level](plots/phase_level.png)
 
-The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate holds at tt, so these are the points from which the bench's phase rows are read (outer ring 0.159 degree RMS). The followers take out the curvature in |C| that the first cut showed, and the group-line filters the ripple that each group met on the shared bank:
+The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate holds at tt, so these are the points from which the bench's phase rows are read (outer ring 0.160 degree RMS). The followers take out the curvature in |C| that the first cut showed, and the group-line filters the ripple that each group met on the shared bank:
 
 ![constellation](plots/constellation.png)
 
