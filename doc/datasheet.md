@@ -80,7 +80,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
 
-Minimum and maximum are the least and the greatest of the three corners. The baseband pole is ss_cold's 29.1 MHz, tt's 35.5 MHz and ff_hot's 41.1 MHz, inside the plan's 10 to 45 MHz.
+Minimum and maximum are the least and the greatest of the three corners. At ss, 1.62 V, 85 C, a corner outside sign-off, start-up reads 129.3 ns with 0.109 V of excursion and the least mu 1.0505 (signoff sim of the startup and stability benches with that corner added to a scratch copy of the configuration, on ebc8e60, the built slice). The baseband pole is ss_cold's 29.1 MHz, tt's 35.5 MHz and ff_hot's 41.1 MHz, inside the plan's 10 to 45 MHz.
 
 The phase rows are small-signal figures, read with both tones at -40 dBm (curve below). The baseband capacitance is split between the bank (7.4 pF a node, 60.8 by 60.8 um of cap_mim_m3_1) and the group lines (0.51 pF a slice on each line, 16 by 16 um, behind 1.94 kohm of res_high_po towards the crossbar), 30,150 um2 of capacitor in all against 29,580 um2 for the bank alone before. Each group's LO-rate ripple then stays on its own capacitors, so a group's gain no longer depends on the other groups' rotations, and the direct code agrees with superposition within 0.11 degree and 0.013 dB at every corner and in every sample (design note on the phase superposition gate). The bench steps its code every 80 ns with a 575 MHz phase tone, 25 MHz below the LO, at reltol 5e-4 (design note on the phase bench cost). At ff_hot the record holds a small part that the segments do not repeat, so the ff_hot agreement moves between -0.115 and 0.101 degree when the windows move 10 and 30 ns; its source is not placed.
 
