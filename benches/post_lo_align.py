@@ -33,6 +33,14 @@ def level_at(t, x, when):
     return float(np.interp(when, t, x))
 
 
+def first_edge(record, column, level, t0, t1):
+    edge = first_rise(record.scale, record.column(column), level, t0, t1)
+    if edge is None:
+        raise measure.MeasureError("%s: %s gives no rising edge between %.4g and %.4g s"
+                                   % (record.path, column, t0, t1))
+    return edge
+
+
 def step_edges(record, columns, level, t0, t1, what):
     """First rising edge of each column in one step, failing if any column has none."""
     t = record.scale
@@ -42,24 +50,12 @@ def step_edges(record, columns, level, t0, t1, what):
         if level_at(t, x, t0) >= level:
             raise measure.MeasureError("%s: %s is still high at the start of the step at %.4g s, so "
                                        "its %s did not stop" % (record.path, name, t0, what))
-        edge = first_rise(t, x, level, t0, t1)
-        if edge is None:
-            raise measure.MeasureError("%s: %s gives no rising edge between %.4g and %.4g s"
-                                       % (record.path, name, t0, t1))
-        edges.append(edge)
+        edges.append(first_edge(record, name, level, t0, t1))
     return np.array(edges)
 
 
 def clock_edges(record, level):
     return rising_edges(record.scale, record.column("xsync.ck"), level)
-
-
-def first_edge(record, column, level, t0, t1):
-    edge = first_rise(record.scale, record.column(column), level, t0, t1)
-    if edge is None:
-        raise measure.MeasureError("%s: %s gives no rising edge between %.4g and %.4g s"
-                                   % (record.path, column, t0, t1))
-    return edge
 
 
 def start_timing(record, level, t0, t1):

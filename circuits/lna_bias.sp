@@ -23,7 +23,7 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=9 $ 3.3 kohm, 0.4 mA a slice at t
 * The LNA gate lines hang on their own diode so that the 8 pF of coupling caps, kicked by the
 * input at start-up, are recharged by a diode and not by the slow core loop.
 xn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight times the core current, 0.2 mA
-xp3 vbp vbp vd3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ widened from 6 um, which lowers the LNA current for power margin; 1.5 kohm on the gate line at tt
+xp3 vbp vbp vd3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ a little over half the LNA pfet, which trims the LNA current for power margin; 1.5 kohm on the gate line at tt
 
 * RF bypass of the gate line
 * Without it the reference's own noise reaches the fifteen pfet gates in phase.

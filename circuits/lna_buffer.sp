@@ -13,8 +13,8 @@ xcg gate in sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 0.25 pF, 0.98 of the LNA 
 xrg vbf gate vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5 kohm, keeps the gate's RF off the shared line
 
 * power-down switch
-* In power-down the gate is tied to the LNA output, so the coupling cap rests near its running
-* charge. Clamped to 0 V instead, it kicked the gate to -1.1 V when an input resting high fell
+* In power-down the gate is tied to the LNA output, so the coupling cap rests uncharged and the
+* gate moves with the output at release. Clamped to 0 V instead, it kicked the gate to -1.1 V when an input resting high fell
 * at release. The pfet half passes an output resting near vdd.
 xclamp gate pd in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off while running
 xclampp gate pdb in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, L=0.18 for leakage at ff_hot

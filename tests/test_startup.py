@@ -205,29 +205,20 @@ class TestStartupExcursion(Folder):
         self.write("high", gate_dip=-1.5)
         self.assertNotIn("excursion_v", self.figures())
 
-    def test_missing_supply_fails(self):
-        self.params(vdd=None)
-        self.write("low")
-        self.write("high")
-        self.assertFails(run_script("post_startup.py", self.folder), "vdd")
-
-    def test_empty_node_list_fails(self):
-        self.params(nodes=",")
-        self.write("low")
-        self.write("high")
-        self.assertFails(run_script("post_startup.py", self.folder), "excursion_nodes lists no node")
+    def test_bad_parameters_fail(self):
+        for values, words in (({"vdd": None}, "vdd"), ({"nodes": ","}, "excursion_nodes lists no node"),
+                              ({"vdd": "1.62V"}, "is not a number")):
+            with self.subTest(**{k: str(v) for k, v in values.items()}):
+                self.params(**values)
+                self.write("low")
+                self.write("high")
+                self.assertFails(run_script("post_startup.py", self.folder), words)
 
     def test_missing_column_fails(self):
         self.params()
         self.write("low")
         self.write("high", names=["time", "in", "out", "gate", "vb"])
         self.assertFails(run_script("post_startup.py", self.folder), "column vbf is missing")
-
-    def test_garbled_supply_fails(self):
-        self.params(vdd="1.62V")
-        self.write("low")
-        self.write("high")
-        self.assertFails(run_script("post_startup.py", self.folder), "is not a number")
 
     def test_bench_parameters(self):
         # The parameter file as the start-up bench writes it at ss_cold
