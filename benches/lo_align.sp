@@ -1,15 +1,23 @@
-Piquad LO start alignment: four clock_gen instances on the chip's lo_sync, worst lo_run phase searched and lo_run stepped over a bench period
+Piquad LO start alignment: four clock_gen instances on the chip's lo_sync, worst lo_run phase searched and lo_run stepped over a sampling period
 
 * stimulus
-* Each step starts lo_run thirteen bench periods and 25 ps after the one before, so the 25
-* steps move its edge once over a bench period against the clock. lo_run stays high long
-* enough for every divider to leave reset and give its first edges, and low long enough for
-* all of them to stop again. The search probes start lo_run once, tsearch plus tphase after
-* time zero, and bisect tphase down to the resolution.
-.param flo=800e6 tbench={0.5/flo} tshift=25p steps=25
-.param tpd=5n tfirst=30n tperiod={13*tbench + tshift} ton={6*tbench} tedge=100p
+* lo_sync samples lo_run on the half-rate clock xsync.ckh, so its sampling period is two
+* bench periods. Each step starts lo_run an even number of bench periods and 50 ps after
+* the one before, so the 25 steps move its edge once over a sampling period in phase order.
+* lo_run stays high for five bench periods at mid-supply, which puts its fall half a
+* sampling period off its rise, and long enough for every divider to leave reset and give
+* its first edges. The step is long enough for all of them to stop again. The search
+* probes start lo_run once, tsearch plus the phase after time zero, and bisect the phase
+* down to the resolution. A probe runs on a bench period past the first lo0 edges of the
+* latest phase at ss_cold, so an element that captures a period late is still measured.
+.param flo=800e6 tbench={0.5/flo} tshift=50p steps=25
+.param tpd=1n tfirst=30n tperiod={16*tbench + tshift} tedge=100p ton={5*tbench - tedge}
 .param tstop={tfirst + steps*tperiod}
-.param tsearch=15n tphase=0 tprobe={8*tbench} resolution=0.05p
+.param tsearch=15n tprobe={13*tbench} resolution=1e-18
+
+* The phase is set in whole picoseconds and attoseconds, because ngspice substitutes a
+* vector into a command with six digits only.
+.param phase_ps=0 phase_as=0 tphase={phase_ps*1e-12 + phase_as*1e-18}
 
 * solver
 .option klu
@@ -28,6 +36,10 @@ cclkp clk_p 0 60f $ bench-clock line to the four elements
 cclkn clk_n 0 60f
 
 * control lines through kit inverters
+* The steps and the probes release pd at the same time, so that xsync.ckh starts on the
+* same bench-clock edge in both, and tfirst and tsearch are whole sampling periods, so the
+* phases of the steps hold in the probes. pd must still be high at the operating point, or
+* the operating point fails and leaves the flops at random levels.
 vpd npd 0 pwl(0 0 {tpd} 0 {tpd+tedge} {vdd})
 xpd npd 0 0 vddc vddc pd sky130_fd_sc_hd__inv_2
 vrun nrun 0 pulse({vdd} 0 {tfirst + tphase} {tedge} {tedge} {ton} {tperiod})
@@ -92,14 +104,14 @@ xload33 lo3_3 lo_line
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
-save lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+set numdgt=12
+save lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
 let half = vsupply / 2
 set half = "$&half"
 
-* steps over one bench period
+* steps over one sampling period
 tran 20p $&tstop 0 20p
-wrdata lo_align.dat lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+wrdata lo_align.dat lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
 rusage time
 echo "vdd $&vsupply" > lo_align.params
 echo "t_first $&tfirst" >> lo_align.params
@@ -107,10 +119,16 @@ echo "t_period $&tperiod" >> lo_align.params
 echo "t_bench $&tbench" >> lo_align.params
 echo "n_steps $&steps" >> lo_align.params
 
+* The search keeps its state as vectors in the plot of the steps, because a string variable
+* holds six digits only. Each probe returns to that plot once its own plot has been read and
+* destroyed. Phases are counted in whole attoseconds, so the bisection closes on whole numbers.
+set state = "$curplot"
+
 * bracket of the search
-* lo_sync's delay from the start of a step falls by tshift a step and jumps up by about a bench
-* period where the capture moves to the next clock edge. The two steps around that jump
-* bracket the search.
+* lo_sync's delay from the start of a step falls by tshift a step and jumps up by about a
+* sampling period where the capture moves to the next edge of xsync.ckh. The two steps
+* around that jump bracket the search. Without a jump inside the steps, the bracket is the
+* last step and the first one a sampling period later.
 let delay = vector(steps)
 let k = 0
 while k < steps
@@ -122,135 +140,159 @@ end
 let jump = steps
 let k = 1
 while k < steps
-  if delay[k] - delay[k - 1] > tbench / 2
+  if delay[k] - delay[k - 1] > tbench
     if jump eq steps
       let jump = k
     end
   end
   let k = k + 1
 end
-let low = (jump - 1) * tshift
-let high = jump * tshift
-let threshold = tsearch + (jump - 1) * tshift + delay[jump - 1] + tbench / 2
-set low = "$&low"
-set high = "$&high"
-set threshold = "$&threshold"
-set probes = 0
+let step_as = nint(tshift / resolution)
+let bench_as = nint(tbench / resolution)
+let low = (jump - 1) * step_as
+let high = jump * step_as
+let threshold = tsearch + (jump - 1) * tshift + delay[jump - 1] + tbench
+let probes = 0
+let worst_last = 0
 
 * probes
-* The probes release pd at 1 ns, which saves 4 ns a probe. pd must still be high at the
-* operating point, or the operating point fails and leaves the flops at random levels. Each
-* probe runs on to the first LO edges and is kept, since the elements can split at a phase
-* short of the worst one. Shell variables carry the state because every tran makes a new
-* current plot.
-alterparam tpd = 1n
+* Each probe runs on to the first LO edges and is kept, since the elements can split at a
+* phase short of the worst one. A probe that gives lo_sync before threshold was captured on
+* the early edge.
 alterparam tfirst = $&tsearch
 
-* reference probe, half a bench period clear of the capture edge
-let reference = (jump - 1) * tshift - tbench / 2
-set middle = "$&reference"
-alterparam tphase = $middle
+* reference probe, half a sampling period clear of the boundary
+let middle = low - bench_as
+let phase_ps = floor(middle / 1e6)
+let phase_as = middle - phase_ps * 1e6
+alterparam phase_ps = $&phase_ps
+alterparam phase_as = $&phase_as
 reset
-let stop = tsearch + $middle + tprobe
+let stop = tsearch + middle * resolution + tprobe
+set count = "$&probes"
 tran 20p $&stop 0 20p
-wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+set probe = "$curplot"
+wrdata lo_align_probe_$count lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
 meas tran tprobe_first when v(lo0_0)=$half rise=1 td=$&tsearch
 meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
-set reference = "$middle"
-set reference_first = "$&tprobe_first"
-set reference_last = "$&tprobe_last"
-echo "probe_phase_$probes $middle" >> lo_align.params
-echo "probe_early_$probes 1" >> lo_align.params
-let probes = $probes + 1
-set probes = "$&probes"
 rusage time
+setplot $state
+let early = {$probe}.tprobe_sync lt threshold
+let reference = middle
+let reference_first = {$probe}.tprobe_first
+let reference_last = {$probe}.tprobe_last
+destroy $probe
+let probe_phase_$count = middle * resolution
+print probe_phase_$count >> lo_align.params
+echo "probe_early_$count $&early" >> lo_align.params
+let probes = probes + 1
 
 * ends of the bracket
 * The probes start the receivers from another state than the steps do, which can move the
 * jump, so each end is probed first and moved out by a step until it lies on its own side.
-* A probe that gives lo_sync before threshold was captured on the early edge.
-repeat 6
-  set middle = "$low"
-  alterparam tphase = $middle
+let tries = 0
+let moved = 0
+while tries < 6
+  let middle = low
+  let phase_ps = floor(middle / 1e6)
+  let phase_as = middle - phase_ps * 1e6
+  alterparam phase_ps = $&phase_ps
+  alterparam phase_as = $&phase_as
   reset
-  let stop = tsearch + $middle + tprobe
+  let stop = tsearch + middle * resolution + tprobe
+  set count = "$&probes"
   tran 20p $&stop 0 20p
-  wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+  set probe = "$curplot"
+  wrdata lo_align_probe_$count lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
   meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
   meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
   rusage time
-  if tprobe_sync < $threshold
-    set early = 1
-    set worst_last = "$&tprobe_last"
+  setplot $state
+  let early = {$probe}.tprobe_sync lt threshold
+  if early
+    let worst_last = {$probe}.tprobe_last
   else
-    set early = 0
-    set high = "$low"
-    let low = $low - tshift
-    set low = "$&low"
+    let high = low
+    let low = low - step_as
+    let moved = 1
   end
-  echo "probe_phase_$probes $middle" >> lo_align.params
-  echo "probe_early_$probes $early" >> lo_align.params
-  let probes = $probes + 1
-  set probes = "$&probes"
-  if $early eq 1
+  destroy $probe
+  let probe_phase_$count = middle * resolution
+  print probe_phase_$count >> lo_align.params
+  echo "probe_early_$count $&early" >> lo_align.params
+  let probes = probes + 1
+  let tries = tries + 1
+  if early
     break
   end
 end
-repeat 6
-  set middle = "$high"
-  alterparam tphase = $middle
+
+* A low end that moved leaves a high end already probed on the late side.
+let tries = 6 * moved
+while tries < 6
+  let middle = high
+  let phase_ps = floor(middle / 1e6)
+  let phase_as = middle - phase_ps * 1e6
+  alterparam phase_ps = $&phase_ps
+  alterparam phase_as = $&phase_as
   reset
-  let stop = tsearch + $middle + tprobe
+  let stop = tsearch + middle * resolution + tprobe
+  set count = "$&probes"
   tran 20p $&stop 0 20p
-  wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+  set probe = "$curplot"
+  wrdata lo_align_probe_$count lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
   meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
   meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
   rusage time
-  if tprobe_sync < $threshold
-    set early = 1
-    set worst_last = "$&tprobe_last"
-    set low = "$high"
-    let high = $high + tshift
-    set high = "$&high"
-  else
-    set early = 0
+  setplot $state
+  let early = {$probe}.tprobe_sync lt threshold
+  if early
+    let worst_last = {$probe}.tprobe_last
+    let low = high
+    let high = high + step_as
   end
-  echo "probe_phase_$probes $middle" >> lo_align.params
-  echo "probe_early_$probes $early" >> lo_align.params
-  let probes = $probes + 1
-  set probes = "$&probes"
-  if $early eq 0
+  destroy $probe
+  let probe_phase_$count = middle * resolution
+  print probe_phase_$count >> lo_align.params
+  echo "probe_early_$count $&early" >> lo_align.params
+  let probes = probes + 1
+  let tries = tries + 1
+  if not early
     break
   end
 end
 
 * bisection on the capture edge of lo_sync
 * The last probe on the early side is the worst delay found.
-let width = $high - $low
-while width > resolution
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam tphase = $middle
+while high - low > 1
+  let middle = floor((low + high) / 2)
+  let phase_ps = floor(middle / 1e6)
+  let phase_as = middle - phase_ps * 1e6
+  alterparam phase_ps = $&phase_ps
+  alterparam phase_as = $&phase_as
   reset
-  let stop = tsearch + $middle + tprobe
+  let stop = tsearch + middle * resolution + tprobe
+  set count = "$&probes"
   tran 20p $&stop 0 20p
-  wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+  set probe = "$curplot"
+  wrdata lo_align_probe_$count lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
   meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
   meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
   rusage time
-  if tprobe_sync < $threshold
-    set low = "$middle"
-    set worst_last = "$&tprobe_last"
-    set early = 1
+  setplot $state
+  let early = {$probe}.tprobe_sync lt threshold
+  if early
+    let low = middle
+    let worst_last = {$probe}.tprobe_last
   else
-    set high = "$middle"
-    set early = 0
+    let high = middle
   end
-  echo "probe_phase_$probes $middle" >> lo_align.params
-  echo "probe_early_$probes $early" >> lo_align.params
-  let probes = $probes + 1
-  set probes = "$&probes"
-  let width = $high - $low
+  destroy $probe
+  let probe_phase_$count = middle * resolution
+  print probe_phase_$count >> lo_align.params
+  echo "probe_early_$count $&early" >> lo_align.params
+  let probes = probes + 1
 end
 
 * search for a split
@@ -258,42 +300,47 @@ end
 * passed a phase where the nearer elements still capture on time. When the worst probe shows
 * the move, we bisect between it and the reference on the farthest element until a probe
 * splits the four or the interval closes.
-set side = "$reference"
-set worst = "$low"
-let moved = $worst_last - $reference_last
-if moved > tbench / 2
-  let width = $worst - $side
-  while width > resolution
-    let middle = ($side + $worst) / 2
-    set middle = "$&middle"
-    alterparam tphase = $middle
+let side = reference
+let worst = low
+if worst_last - reference_last > tbench / 2
+  while worst - side > 1
+    let middle = floor((side + worst) / 2)
+    let phase_ps = floor(middle / 1e6)
+    let phase_as = middle - phase_ps * 1e6
+    alterparam phase_ps = $&phase_ps
+    alterparam phase_as = $&phase_as
     reset
-    let stop = tsearch + $middle + tprobe
+    let stop = tsearch + middle * resolution + tprobe
+    set count = "$&probes"
     tran 20p $&stop 0 20p
-    wrdata lo_align_probe_$probes lo_run clk_p xsync.ck lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+    set probe = "$curplot"
+    wrdata lo_align_probe_$count lo_run clk_p xsync.ck xsync.ckh lo_sync sync0 sync1 sync2 sync3 lo0_0 lo0_1 lo0_2 lo0_3
+    meas tran tprobe_sync when v(lo_sync)=$half rise=1 td=$&tsearch
     meas tran tprobe_first when v(lo0_0)=$half rise=1 td=$&tsearch
     meas tran tprobe_last when v(lo0_3)=$half rise=1 td=$&tsearch
-    echo "probe_phase_$probes $middle" >> lo_align.params
-    echo "probe_early_$probes 1" >> lo_align.params
-    let probes = $probes + 1
-    set probes = "$&probes"
     rusage time
-    let moved_last = tprobe_last - $reference_last
-    let moved_first = tprobe_first - $reference_first
+    setplot $state
+    let early = {$probe}.tprobe_sync lt threshold
+    let moved_first = {$probe}.tprobe_first - reference_first
+    let moved_last = {$probe}.tprobe_last - reference_last
+    destroy $probe
+    let probe_phase_$count = middle * resolution
+    print probe_phase_$count >> lo_align.params
+    echo "probe_early_$count $&early" >> lo_align.params
+    let probes = probes + 1
     if moved_last > tbench / 2
       if moved_first < tbench / 2
         break
       end
-      set worst = "$middle"
+      let worst = middle
     else
-      set side = "$middle"
+      let side = middle
     end
-    let width = $worst - $side
   end
 end
 
 echo "t_search $&tsearch" >> lo_align.params
 echo "t_probe $&tprobe" >> lo_align.params
-echo "n_probes $probes" >> lo_align.params
+echo "n_probes $&probes" >> lo_align.params
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Spread of the first lo0 rising edges of four elements that start on one lo_sync, over the
-stepped phases of lo_run and over the probes of the search for lo_sync's worst delay."""
+"""Spread of the first lo0 rising edges of four elements that start on one lo_sync, and lo_sync's
+distance from its normal edges, over the stepped phases of lo_run and the probes of the search."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ import numpy as np
 import measure
 
 INSTANCES = 4
-RESOLUTION = 0.05e-12
+RESOLUTION = 1e-18
 LO_COLUMNS = ["lo0_%d" % i for i in range(INSTANCES)]
 SYNC_COLUMNS = ["sync%d" % i for i in range(INSTANCES)]
 
@@ -54,26 +54,49 @@ def step_edges(record, columns, level, t0, t1, what):
     return np.array(edges)
 
 
-def clock_edges(record, level):
-    return rising_edges(record.scale, record.column("xsync.ck"), level)
+def clock_edges(record, level, column="xsync.ck"):
+    return rising_edges(record.scale, record.column(column), level)
 
 
 def start_timing(record, level, t0, t1):
-    """Rising lo_run, the edge of lo_sync's flop clock (xsync.ck) that first follows it, and the
-    rising lo_sync, all in (t0, t1), with the clock edges from that one on."""
+    """Rising lo_run, the rising edge of the half-rate clock xsync.ckh that samples it, the rising
+    edges of xsync.ck from the one that gave that sampling edge on, and the rising lo_sync, all in
+    (t0, t1)."""
     run = first_edge(record, "lo_run", level, t0, t1)
     sync = first_edge(record, "lo_sync", level, t0, t1)
-    clock = clock_edges(record, level)
-    clock = clock[clock > run]
-    if not clock.size or clock[0] > sync:
-        raise measure.MeasureError("%s: no rising edge of xsync.ck between lo_run at %.4g s and "
+    half = clock_edges(record, level, "xsync.ckh")
+    half = half[half > run]
+    if not half.size or half[0] > sync:
+        raise measure.MeasureError("%s: no rising edge of xsync.ckh between lo_run at %.4g s and "
                                    "lo_sync at %.4g s" % (record.path, run, sync))
-    return run, clock, sync
+    clock = clock_edges(record, level)
+    if not clock[clock < half[0]].size:
+        raise measure.MeasureError("%s: no rising edge of xsync.ck before the edge of xsync.ckh at %.4g s"
+                                   % (record.path, half[0]))
+    clock = clock[clock >= clock[clock < half[0]][-1]]
+    return run, half[0], clock, sync
+
+
+def half_clock_offset(record, level, start, t_bench):
+    """Where the rising edges of xsync.ckh lie within a sampling period, counted from start."""
+    half = clock_edges(record, level, "xsync.ckh")
+    half = half[half > start]
+    if not half.size:
+        raise measure.MeasureError("%s: xsync.ckh gives no rising edge after %.4g s" % (record.path, start))
+    return (half[0] - start) % (2 * t_bench)
+
+
+def sync_distance(sync, clock, normal):
+    """Distance of lo_sync from the nearer of its normal edges, each a rising edge of xsync.ck
+    plus the normal delay."""
+    return float(np.min(np.abs(sync - clock - normal)))
 
 
 def stepped(record, params, level):
-    """Worst spread and skew over the steps of lo_run, the number of whole clock periods from the
-    sampling edge to lo_sync's own clock edge, and lo_sync's delay from its own edge at each step."""
+    """Worst spread and skew over the steps of lo_run, the number of whole bench periods from the
+    edge of xsync.ck behind the sampling edge to lo_sync's own clock edge, lo_sync's normal delay
+    (the median over the steps of its delay from the last xsync.ck edge before it), its largest
+    distance from its normal edges, and the offset of xsync.ckh."""
     t_first = params.number("t_first", positive=True)
     t_period = params.number("t_period", positive=True)
     t_bench = params.number("t_bench", positive=True)
@@ -88,6 +111,7 @@ def stepped(record, params, level):
     spread = skew = 0.0
     latencies = []
     delays = []
+    syncs = []
     for step in range(steps):
         t0 = t_first + step * t_period
         t1 = t0 + t_period
@@ -95,18 +119,23 @@ def stepped(record, params, level):
         sync_edges = step_edges(record, SYNC_COLUMNS, level, t0, t1, "lo_sync")
         spread = max(spread, lo_edges.max() - lo_edges.min())
         skew = max(skew, sync_edges.max() - sync_edges.min())
-        _, clock, sync = start_timing(record, level, t0, t1)
+        _, _, clock, sync = start_timing(record, level, t0, t1)
         latencies.append(sync - clock[0])
         delays.append(sync - clock[clock < sync][-1])
+        syncs.append(sync)
 
     # The step captured on its sampling edge with the least delay sets the count.
     periods = int(np.floor(min(latencies) / t_bench))
-    return spread, skew, periods, np.array(delays)
+    normal = float(np.median(delays))
+    clock = clock_edges(record, level)
+    distance = max(sync_distance(sync, clock, normal) for sync in syncs)
+    offset = half_clock_offset(record, level, t_first, t_bench)
+    return spread, skew, periods, normal, distance, offset
 
 
 def probes(folder, params):
     """Phase and side of every probe of the search, checked for a bisection that closed."""
-    count = params.integer("n_probes", 1, 100)
+    count = params.integer("n_probes", 1, 200)
     found = []
     for n in range(count):
         phase = params.number("probe_phase_%d" % n)
@@ -119,20 +148,23 @@ def probes(folder, params):
                                    "was never confirmed" % (params.path, "early" if not early else "late"))
     low, high = max(early), min(late)
     if not high > low:
-        raise measure.MeasureError("%s: an early probe at %.6g s lies past a late one at %.6g s"
+        raise measure.MeasureError("%s: an early probe at %.13g s lies past a late one at %.13g s"
                                    % (params.path, low, high))
-    if high - low > RESOLUTION * (1 + 1e-6):
+    # ngspice prints the phases to 12 or 13 digits, which leaves a rounding far below the resolution
+    if high - low > RESOLUTION * (1 + 1e-3):
         raise measure.MeasureError("%s: the search stopped at an interval of %.4g ps, wider than %.4g ps"
                                    % (params.path, (high - low) * 1e12, RESOLUTION * 1e12))
     return found, low, high - low
 
 
-def searched(folder, params, level, periods):
-    """Worst spread over the probes, and spread, lo_sync delay and lo_run setup at the worst phase."""
+def searched(folder, params, level, periods, normal, offset):
+    """Worst spread and largest lo_sync distance over the probes, and spread, lo_sync delay and
+    lo_run setup at the worst phase."""
     found, low, interval = probes(folder, params)
     t_search = params.number("t_search", positive=True)
     t_probe = params.number("t_probe", positive=True)
-    spread = 0.0
+    t_bench = params.number("t_bench", positive=True)
+    spread = distance = 0.0
     for phase, _, path in found:
         record = measure.Record(path)
         t0 = t_search + phase
@@ -140,16 +172,24 @@ def searched(folder, params, level, periods):
         if record.scale[-1] < t1 - 1e-12:
             raise measure.MeasureError("%s: the record ends at %.4g s, before the probe ends at %.4g s"
                                        % (record.path, record.scale[-1], t1))
+
+        # The phases hold against the steps only when xsync.ckh runs on the same edges
+        shift = (half_clock_offset(record, level, t_search, t_bench) - offset + t_bench) % (2 * t_bench) - t_bench
+        if abs(shift) > t_bench / 2:
+            raise measure.MeasureError("%s: xsync.ckh runs %.4g ps off its phase in the steps, so the "
+                                       "probe's phase is not that of the steps" % (record.path, shift * 1e12))
+
         lo_edges = step_edges(record, LO_COLUMNS, level, t0, t1, "divider")
         spread = max(spread, lo_edges.max() - lo_edges.min())
+        run, sampling, clock, sync = start_timing(record, level, t0, t1)
+        distance = max(distance, sync_distance(sync, clock_edges(record, level), normal))
         if phase == low:
             worst_spread = lo_edges.max() - lo_edges.min()
-            run, clock, sync = start_timing(record, level, t0, t1)
             if clock.size <= periods:
                 raise measure.MeasureError("%s: lo_sync's own clock edge is past the record" % record.path)
             delay = sync - clock[periods]
-            setup = clock[0] - run
-    return spread, worst_spread, delay, setup, low, interval
+            setup = sampling - run
+    return spread, distance, worst_spread, delay, setup, low, interval
 
 
 def figures(folder):
@@ -158,15 +198,19 @@ def figures(folder):
     vdd = params.number("vdd", positive=True)
     level = vdd / 2
 
-    step_spread, skew, periods, step_delays = stepped(record, params, level)
-    search_spread, worst_spread, worst_delay, setup, phase, interval = searched(folder, params, level, periods)
+    step_spread, skew, periods, normal, step_distance, offset = stepped(record, params, level)
+    search_spread, search_distance, worst_spread, worst_delay, setup, phase, interval = searched(
+        folder, params, level, periods, normal, offset)
 
     return [("lo0_spread_ps", max(step_spread, search_spread) * 1e12),
             ("lo0_spread_steps_ps", step_spread * 1e12),
             ("lo0_spread_search_ps", search_spread * 1e12),
             ("lo0_spread_worst_phase_ps", worst_spread * 1e12),
+            ("sync_distance_ps", max(step_distance, search_distance) * 1e12),
+            ("sync_distance_steps_ps", step_distance * 1e12),
+            ("sync_distance_search_ps", search_distance * 1e12),
             ("sync_skew_ps", skew * 1e12),
-            ("sync_delay_steps_median_ps", float(np.median(step_delays)) * 1e12),
+            ("sync_delay_steps_median_ps", normal * 1e12),
             ("sync_delay_worst_ps", worst_delay * 1e12),
             ("worst_phase_ps", phase * 1e12),
             ("worst_run_setup_ps", setup * 1e12),
