@@ -2,15 +2,6 @@
 
 Piquad is one antenna's receive element for a four-antenna, sub-gigahertz beamforming radio on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a 4x4 baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Half of the baseband capacitance sits on each group's own lines, ahead of its crossbar and behind a resistor, so that the groups do not meet each other's LO-rate ripple on the bank. Every code keeps all fifteen transconductors on, so the input match and the baseband pole do not move with the code, and the 256 codes fill a 16x16 grid turned by 45 degrees. The LO band is 0.4 to 0.8 GHz, made by a divide-by-two from a differential bench clock at twice the LO.
 
-```
-make element    # set-up, build, then the element bench at typical (gain, rotation, S11 of the four maximum codes)
-make test       # measurement unit tests, sequencer bench and reset test, model tests, select schedules
-```
-
-## Sign-off status
-
-`signoff run` judges two configurations, and only a last line of SIGNOFF PASS is signed off. signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, its planted layout fault) and signoff/piquad.toml (the element) both end in SIGNOFF PASS. The locked limits of clock_gen and lna_bias are copied in, but those blocks are not drawn yet, so their configurations do not exist and they stand in the pending list, signoff/pending. The list also holds three faults of the latest design review that are not fixed yet (R35 to R37: too little speed in the LO generator at ss_cold, code changes that take the element out of band, and an IIP3-improvement row that sees only the array factor). Every row of the specification is met at every corner where it applies (Results below).
-
 The technique follows "A Beamformer with Constant-Gm Vector Modulators and its Spatial Intermodulation Distortion" (Soer, Klumperink, van den Broek, Nauta, van Vliet), sections II.B and III.
 
 ```
@@ -31,9 +22,13 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
  lo_sync (one per chip, with pd): lo_run retimed on the bench clock --> the four elements' clock_gen
 ```
 
+## Sign-off status
+
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias have locked limits but are not drawn, so they have no configuration yet. They stand in signoff/pending with three faults of the latest design review that are not fixed (R35 to R37). Every row of the specification is met at every corner where it applies.
+
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. The slice array is drawn, and every bench that holds it simulates its extraction (capacitance only, build/gds/slice_array.gds through Magic); the stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. The other blocks are schematic with junction areas and estimated wire loads. The model rows come from the real-number model against one element transient, and the logic rows from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` makes on a clean clone (of acea63c), which ended in SIGNOFF PASS for signoff/piquad.toml, with its three planted faults caught, and for signoff/slice_array.toml, with its layout fault caught. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic). The stability bench builds its own schematic slices around one probed LNA, lo_align holds no array, and the other blocks are schematic with junction areas and estimated wire loads. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of acea63c, which ended in SIGNOFF PASS for both configurations with every planted fault caught (three for the element, one for the array). Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
@@ -67,33 +62,13 @@ Every figure below is from transistors in ngspice with the kit's models. The sli
 | hold_slack | at least 0 ns | 0.109 ns | |  | 0.109 ns | flow |
 | route_violations | 0 | 0 | |  |  | flow |
 
-The phase bench prints its two agreement figures, S11 and its fit residue at every corner, and holds back the RMS phase and gain errors until the direct code agrees with superposition within 0.3 degree and 0.05 dB. The phase figures are small-signal figures, so both tones are at -40 dBm, where `make level-sweep` shows the readings flat against level (datasheet). Each group's mixers used to charge the shared bank directly, so every group met the other groups' LO-rate ripple, which depends on their rotations, and the agreement missed at tt by 0.007 degree (0.307 degree and 0.055 dB, CI run of 7b02b7d) with the outer ring at 0.99 degree RMS (design review R38). Half of the baseband capacitance now sits on each group's own lines, 0.51 pF a slice from each line to ground, with 1.94 kohm a slice in series towards the crossbar (circuits/group_filter.sp), and the bank keeps 7.4 pF a node (60.8 by 60.8 um of cap_mim_m3_1, 30,150 um2 of capacitor with the group lines against 29,580 um2 before). The agreement reads -0.024, 0.010 and -0.101 degree and 0.005, 0.002 and 0.006 dB at tt, ss_cold and ff_hot, and -0.031 to 0.046 degree and -0.012 to 0.011 dB over the ten samples, and the outer ring 0.143 to 0.258 degree RMS. The filters leave the baseband pole at 29.1 to 41.1 MHz (model bench). Their resistors cost 0.22 dB of conversion gain and 0.29 dB of the noise estimate at tt (CI run of 0836175, design note on the phase superposition gate), which the slice buys back with a longer LNA feedback resistor (2.82 against 2.65 kohm) and a lighter bank bias (105 against 21.9 kohm): 12.86 dB and 7.82 dB at tt against 12.47 and 7.84 dB before the filters, with the array S11 about 1 dB better and the stability row's least mu 0.002 lower (CI run of 147adf8, design note on the group filters' gain and noise). The follower's power-down switches and the LNA current trim then took the element to 12.53 dB and 7.94 dB (design notes on the follower gate kick and on the power margin). The bench steps its code every 80 ns (48 LO periods, 46 of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every 13.3 ns window sees every tone and product at the same phase, design review R25), with 64.7 ns of settling and the tone 25 MHz below the LO, in an order where each code moves the baseband vector by a small step, at reltol 5e-4 and with the element's lo_sync pin on the bench's lo_run inverter. With every window 10 or 30 ns earlier the tt agreement moves by 0.019 degree or less and the outer ring by 0.011 degree or less (tools/phase_readings.py on the record of the CI run of 147adf8). At ff_hot the record holds a small part that the segments do not repeat, already there before the filters, which moves the ff_hot agreement between -0.115 and 0.101 degree over the same shifts; its source is not placed (design note on the phase bench cost). The 600 MHz tone gives S11 at every segment; read at exactly the LO it carries the mixers' LO feedthrough (design review E1), 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm.
+The phase bench measures each group at each rotation in thirteen 80 ns code segments and builds every code by superposition. A fourteenth segment runs code 0x41 directly, and the RMS phase and gain errors are printed only when it agrees with its superposition within 0.3 degree and 0.05 dB. The two agreement figures, S11 and the fit residue are printed at every corner. Both tones are at -40 dBm, a small-signal level where the readings are flat against level (datasheet, Curves). Each segment settles for 64.7 ns before its 13.3 ns window (design note on the phase bench cost, The bench as built), and how the agreement was reached is in the design note on the phase superposition gate.
 
-lo_sync retimes lo_run through three flops. The first is built from sampling latches whose cross-coupled pairs share a clocked foot and head, so a lo_run edge close to the sampling edge resolves inside the flops and lo_sync leaves its own clock edge with its normal delay. The two-flop design held its latches with weak keepers that did not regenerate, and a lo_run phase within about a picosecond of its boundary started some elements a bench period late (design review R32). The lo_align bench steps lo_run over a bench period in 25 ps, bisects lo_run's phase to 0.05 ps or finer for the phase where lo_sync moves to the next clock edge, and then searches for a phase that splits the four elements, judging every probe, with each LO output loaded by 244.4 fF of extracted lo2 wire and fifteen switch gates (design note on lo_sync timing). In power-down each follower gate follows its LNA output through a transmission gate, so its coupling cap is no longer kicked below ground at release (design review R33). Start-up is held to 135 ns at every corner and to 150 ns in each of ten mismatch samples at ss_cold, no stored node goes more than 0.3 V beyond a supply, and the power row keeps 0.5 mW of margin, each by a row of the project's own (design notes on the follower gate kick and on the power margin).
+The datasheet adds what sign-off does not run, from make targets whose records are committed: power by block and over corners and LO, compression and intercept, the LO band and the mixer-node product.
 
-The array is drawn in two device rows a slice (the LNA row, and above the rf_in band the follower and mixer row), which holds the pitch at 47.60 um, with its long lines on upper metal and fed from the middle (rf_in on metal5, the supplies on metal3 to metal5 fed at both ends and the middle, the follower rows' rails from a lane in every column). `make layout` prints the long lines' resistances and fails when a budget of the plan's table is missed. A schematic run with those resistances as a ladder moves gain, S11, noise and group weights by at most 0.040 dB, 0.24 dB, 0.029 dB and 0.35% at tt and ff_hot (design note on the slice array layout). The follower loop, broken at each sink gate of the extracted array, keeps at least 45 degrees of phase margin with the mixer open and with one phase on (the project's follower_loop row); its group lines load into the element's own crossbars and bank, and 1 A into the one-slice group's mixer node reads under 0.4 ohm at rf_in at 600 MHz. The gate line vbp rests just below its operating level in power-down (design note on the gate line rest level). The four-element LO start (lo_align bench) keeps the four first lo0 edges together at every step and probe of lo_run's phase, with the lo_sync taps 20 ps apart. The farthest element may receive lo_sync 67.5 ps later at ss_cold before its capture slips, against 261.9 and 335.0 ps at tt and ff_hot (design note on lo_sync timing). The flow's slacks are the worst over its slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate (design note on the sequencer flow).
+### CI time
 
-Power by block at tt, LO 800 MHz, from one run of the power_breakdown bench (signoff sim, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level: slice_array 12.45 mW, clock_gen 5.78 mW, lna_bias 0.87 mW (with the follower current line and the replica), a quarter of lo_sync 0.30 mW, the crossbars and bb_bank under 0.01 mW, 19.40 mW in all (datasheet). Sign-off runs only the benches that its rows read, so this bench is run by hand. The datasheet also gives power at every corner and at LO 400 and 800 MHz, the element's compression and two-tone intercept at tt, the LO band at every corner and the mixer-node product, all of the built slice, from make targets whose records are committed.
-
-### Simulation time
-
-| Bench | Simulated | Runs in CI | CPU time of one run |
-|---|---|---|---|
-| element | 0.38 us | 3 | 7.1 min at tt (6.7 to 7.3) |
-| phase | 1.13 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 20.0 min at tt (18.1 to 21.3) |
-| wakeup | 0.44 us | 3 | 9.4 min at tt (8.3 to 9.7) |
-| power | 0.25 us at LO 800 MHz | 1 | 4.8 min |
-| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 2.4 min at tt (2.0 to 2.8) |
-| lo_align | 0.23 us of 25 steps and about a dozen probes of 20 ns, four clock_gen and lo_sync | 3 | 9.0 min at tt (8.7 to 9.5) |
-| array (slice_array) | 0.11 us | 3 | 3.0 to 3.3 min |
-| bias_startup | | 3 | 1.5 to 1.7 min |
-| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.5 min |
-| startup | both input cases | 13 (3 corners, 10 samples at ss_cold) | 0.3 to 0.6 min |
-| powerdown, stability, noise | | 5 | 0.5 min or less each |
-| flow | OpenROAD on 2 threads | 1 | not an ngspice run |
-| sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
-
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and which `.ci/run` tabulates for every run (tools/bench_times.py). The figures are from the CI run above, a clean clone of acea63c run as `bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine. It took 3498 s (58 minutes) and 377 core-minutes of simulation and ended green, with signoff/piquad.toml and signoff/slice_array.toml in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2985 s and its planted faults 327 s more, since they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 254 core-minutes. The previous clean clone, of 147adf8, took 3057 s and 339 core-minutes on the same machine with its phase bench at 20.4 CPU minutes at tt, so the host ran at about the same speed. The sign-off stage took 381 s more. The lo_align bench now runs at three corners at about twice its former cost (4.5 and 4.9 CPU minutes at two corners before), and its three runs were the last of the stage. The ten start-up samples add about 4 CPU minutes. CI sits 2 minutes inside its 60-minute bound on this machine, and a slower host would take it past. Against the 60 ns bench of 93529b2 the 80 ns phase bench costs 1.28 times the CPU time at tt side by side on the idle machine, 1.31 times in the afternoon with two runs at once, and 1.48 times with five runs at once (design note on the phase bench cost). The bench clock is a smooth source, since the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock), the element and phase benches start biased from the operating point, and every element deck uses KLU except the noise bench, where KLU breaks .noise.
+The clean-clone CI run of acea63c took 3498 s, and that of 147adf8 took 3057 s on the same otherwise idle 8-core machine. CI must end within 3600 s (60 minutes). How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of acea63c (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The benches and their conditions are in the README.
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of acea63c (`.ci/run`, 2026-12-21), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
 
 ## Pins of one element
 
@@ -84,6 +84,8 @@ Minimum and maximum are the least and the greatest of the three corners. At ss, 
 
 The phase rows are small-signal figures, read with both tones at -40 dBm (curve below). The baseband capacitance is split between the bank (7.4 pF a node, 60.8 by 60.8 um of cap_mim_m3_1) and the group lines (0.51 pF a slice on each line, 16 by 16 um, behind 1.94 kohm of res_high_po towards the crossbar), 30,150 um2 of capacitor in all against 29,580 um2 for the bank alone before. Each group's LO-rate ripple then stays on its own capacitors, so a group's gain no longer depends on the other groups' rotations, and the direct code agrees with superposition within 0.11 degree and 0.013 dB at every corner and in every sample (design note on the phase superposition gate). The bench steps its code every 80 ns with a 575 MHz phase tone, 25 MHz below the LO, at reltol 5e-4 (design note on the phase bench cost). At ff_hot the record holds a small part that the segments do not repeat, so the ff_hot agreement moves between -0.115 and 0.101 degree when the windows move 10 and 30 ns; its source is not placed.
 
+S11 is read from the 600 MHz match tone in every segment of the phase bench. At exactly the LO the reading carries the mixers' LO feedthrough, 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm (design review E1).
+
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
 
 ## Power by block
@@ -97,7 +99,7 @@ The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below t
 | crossbar and bb_bank | under 0.01 mW | |
 | element | 19.40 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level. The power row keeps 0.60 mW of margin, and the power_margin row holds 0.5 mW of it.
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. The power row keeps 0.60 mW of margin, and the power_margin row holds 0.5 mW of it.
 
 ## Power over corners and LO frequency
 

@@ -1,6 +1,6 @@
 # Follower gate kick at power-down release
 
-In power-down each follower gate is now tied to its LNA output by a small transmission gate (xclamp and xclampp in lna_buffer, switched by pd and a local inverse). The 0.25 pF coupling cap between them then holds almost no charge at rest, whatever level the LNA output and rf_in rest at. At release the gate moves with the LNA output and returns to vbf through its 5 kohm, so no node is pushed outside the supplies and vbf has little charge to put back. While the element runs, both switches are off and the operating point is unchanged.
+In power-down each follower gate is now tied to its LNA output by a small transmission gate (xclamp and xclampp in lna_buffer, switched by pd and a local inverse). The 0.25 pF coupling cap between them then holds almost no charge at rest, whatever level the LNA output and rf_in rest at. At release the gate moves with the LNA output and returns to vbf through its 5 kohm, so no node is pushed outside the supplies and vbf has little charge to put back. While the element runs, both switches are off and the operating point is unchanged. This is the fix of design review R33.
 
 The switches sit in the LNA row of the drawn slice, next to lna_out, and reach the gate through a second strap from the coupling cap's top plate down to the LNA channel. The slice pitch stays at 47.60 um and the array grows from 223.2 to 225.4 um in height, for two more tracks in the LNA channel (gate and the switches' own pd inverse). Moving the mixer switches left by one device put the lo0 label on a metal3 strip between a slice's two coupling-cap straps, which has no stitch to its metal2 track, and LVS then found lo0 open. The LO labels are now placed on the metal2 tracks.
 

@@ -44,6 +44,7 @@ The clean-clone CI run of 147adf8, against that of 0836175 (the filters, the sli
 
 | Row | 147adf8 | 0836175 | 7b02b7d |
 |---|---|---|---|
+| gain, tt | 12.86 dB | 12.24 dB | 12.47 dB |
 | gain, least corner (ff_hot) | 10.83 dB | 10.21 dB | 10.43 dB |
 | noise estimate, tt | 7.82 dB | 8.13 dB | 7.84 dB |
 | S11, worst corner (tt) | -17.4 dB | -16.6 dB | -16.6 dB |
@@ -58,3 +59,5 @@ The clean-clone CI run of 147adf8, against that of 0836175 (the filters, the sli
 | baseband pole, ss_cold to ff_hot | 29.2 to 41.2 MHz | 29.6 to 41.7 MHz | 30.3 to 41.1 MHz |
 
 Against the element before the filters every row keeps its margin or gains some, except the stability row, whose least mu falls by about 0.002 over the whole sweep at ss_cold (1.0518 against 1.0539 at 1 MHz, 1.0609 against 1.0631 from 0.1 to 3 GHz and 1.0574 against 1.0606 above 3 GHz, scratch runs), and bias_startup, which reads 221.0 against 220.9 ns at ss_cold of its 1000 ns row.
+
+The follower's power-down switches and the LNA current trim that came after took gain and noise at tt to 12.53 dB and 7.94 dB in the CI run of acea63c (design notes on the follower gate kick at power-down release and on the power margin of the element).

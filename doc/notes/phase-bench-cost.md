@@ -46,10 +46,36 @@ The 90 ns bench with the tone 11.1 MHz off read the ff_hot agreement 0.843 degre
 
 ## The bench as built
 
-The bench simulates 1131 ns: a 10 ns lead and fourteen 80 ns segments (2 ns open, 64.7 ns settling, a 13.3 ns window of 8 LO periods), at reltol 5e-4. The segment holds 48 LO periods, 46 periods of the 575 MHz phase tone and 48 of the match tone, so the windows stay coherent. The code order is the one of the 60 ns bench. Since echo writes six digits, the deck prints the phase tone and every window start with twelve.
+The bench simulates 1131 ns: a 10 ns lead and fourteen 80 ns segments (2 ns open, 64.7 ns settling, a 13.3 ns window of 8 LO periods), at reltol 5e-4, with the element's lo_sync pin on the bench's lo_run inverter. The segment holds 48 LO periods, 46 periods of the 575 MHz phase tone and 48 of the 600 MHz match tone, so every window sees every tone and product at the same phase (design review R25). The code order is the one of the 60 ns bench. Since echo writes six digits, the deck prints the phase tone and every window start with twelve.
 
-One run at tt takes 61,911 time points against 46,612 for the 60 ns bench of 93529b2, and 818.8 s of CPU time against 639.4 s for that bench, the two run side by side on this machine while it was also running other simulations (1.28). The CPU time of one run moves by a factor of two with the load and the host, so only such pairs compare. In the clean-clone CI run of 0836175 on the same otherwise idle 8-core machine the thirteen runs took 13.4 to 16.9 CPU minutes each (15.5 at tt), 199 core-minutes in all, and the whole run 2650 s against 2217 s for 93529b2.
+One run at tt takes 61,911 time points against 46,612 for the 60 ns bench of 93529b2, and 818.8 s of CPU time against 639.4 s for that bench, the two run side by side on this machine while it was also running other simulations (1.28). The same pair read 1.31 with two runs at once and 1.48 with five runs at once. The CPU time of one run moves by a factor of two with the load and the host, so only such pairs compare. In the clean-clone CI run of 0836175 on the same otherwise idle 8-core machine the thirteen runs took 13.4 to 16.9 CPU minutes each (15.5 at tt), 199 core-minutes in all, and the whole run 2650 s against 2217 s for 93529b2.
 
 ## Level
 
 `make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). On the built slice (LNA feedback resistor 2.82 kohm, run on 147adf8), from -50 to -36 dBm the agreement reads -0.012 to -0.006 degree and 0.001 to 0.010 dB and the outer ring 0.135 to 0.178 degree RMS, and from -40 to -46 dBm they move by 0.004 degree, 0.006 dB and 0.025 degree. At -30 dBm the agreement reads 0.002 degree and 0.019 dB and the outer ring 0.249 degree, and at -20 dBm 0.192 degree, 0.209 dB and 2.07 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.013 degree, so at the lowest level part of the residue no longer scales with the tone.
+
+## CPU time in CI
+
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and `.ci/run` tabulates for every run (tools/bench_times.py). The table is from the clean-clone CI run of acea63c (`bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine).
+
+| Bench | Simulated | Runs in CI | CPU time of one run |
+|---|---|---|---|
+| element | 0.38 us | 3 | 7.1 min at tt (6.7 to 7.3) |
+| phase | 1.13 us, at reltol 5e-4 | 13 (3 corners, 10 samples) | 20.0 min at tt (18.1 to 21.3) |
+| wakeup | 0.44 us | 3 | 9.4 min at tt (8.3 to 9.7) |
+| power | 0.25 us at LO 800 MHz | 1 | 4.8 min |
+| model | 0.11 us element, slice-array and block runs | 3, and 6 for the two planted circuit faults | 2.4 min at tt (2.0 to 2.8) |
+| lo_align | 0.23 us of 25 steps and about a dozen probes of 20 ns, four clock_gen and lo_sync | 3 | 9.0 min at tt (8.7 to 9.5) |
+| array (slice_array) | 0.11 us | 3 | 3.0 to 3.3 min |
+| bias_startup | | 3 | 1.5 to 1.7 min |
+| follower_loop | two .ac sweeps of 30 injections and one reverse-transfer run of the extracted array | 3 | 0.5 min |
+| startup | both input cases | 13 (3 corners, 10 samples at ss_cold) | 0.3 to 0.6 min |
+| powerdown, stability, noise | | 5 | 0.5 min or less each |
+| flow | OpenROAD on 2 threads | 1 | not an ngspice run |
+| sequencer | Icarus, four element models, then the reset test | 1, and 1 for the planted logic fault | not an ngspice run; under a minute |
+
+The run took 3498 s and 377 core-minutes of simulation, and ended with both configurations in SIGNOFF PASS and every planted fault caught. The sign-off stage of signoff/piquad.toml took 2985 s, and its planted faults 327 s more, because they rerun the model bench at every corner after the whole stage. The phase bench's thirteen runs took 254 core-minutes.
+
+The clean clone of 147adf8 took 3057 s and 339 core-minutes on the same machine, with the phase bench at 20.4 CPU minutes at tt, so the host ran at about the same speed. Its sign-off stage was 381 s shorter. Since then lo_align runs at three corners at about twice its former cost (4.5 and 4.9 CPU minutes at two corners in 147adf8), and its three runs were the last of the stage. The ten start-up samples add about 4 CPU minutes. The run of acea63c ended 2 minutes inside the 60-minute CI bound, so a slower host would take it past.
+
+Three settings keep the element decks cheap. The bench clock is a smooth source, because the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock and the time step). The element and phase benches start biased from the operating point. Every element deck uses KLU except the noise bench, where KLU breaks .noise.

@@ -51,7 +51,7 @@ The phase bench as built (80 ns segments, the tone 25 MHz below the LO, both ton
 | ff_hot | 0.045 deg, 0.008 dB | 0.138 deg | 0.032 deg |
 | ten samples at tt | -0.027 to 0.072 deg, 0.002 to 0.014 dB | 0.143 to 0.235 deg | 0.008 to 0.017 deg |
 
-The CI run of 0836175, with the filters and the slice before that, read -0.010, 0.013 and -0.079 degree and 0.007, 0.003 and 0.010 dB at tt, ss_cold and ff_hot, -0.039 to 0.020 degree and 0.002 to 0.013 dB over the samples, and the outer ring 0.106 to 0.256 degree. So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at about a fifteenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings of 147adf8 move by at most 0.019 degree in the agreement and 0.011 degree in the outer ring (tools/phase_readings.py on the CI's tt record). ss_cold, whose pole is lowest, moves 0.11 degree and 0.23 degree at 30 ns, and ff_hot swings 0.045, 0.101 and -0.115 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows with the filters are in the README; the filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter. The slice has since bought both back, with a longer LNA feedback resistor and a lighter bank bias (design note on the group filters' gain and noise).
+The CI run of 0836175, with the filters and the slice before that, read -0.010, 0.013 and -0.079 degree and 0.007, 0.003 and 0.010 dB at tt, ss_cold and ff_hot, -0.039 to 0.020 degree and 0.002 to 0.013 dB over the samples, and the outer ring 0.106 to 0.256 degree. So the agreement holds 0.2 degree and 0.035 dB with room at every corner and in every sample, and the outer ring sits at about a fifteenth of the 2.5 degree row. With every window 10 and 30 ns earlier the tt readings of 147adf8 move by at most 0.019 degree in the agreement and 0.011 degree in the outer ring (tools/phase_readings.py on the CI's tt record). ss_cold, whose pole is lowest, moves 0.11 degree and 0.23 degree at 30 ns, and ff_hot swings 0.045, 0.101 and -0.115 degree because of the part of its record that the segments do not repeat (design note on the phase bench cost), so only tt is settled by that measure. The other rows of 0836175 are in the design note on the group filters' gain and noise (Result). The filters cost 0.22 dB of conversion gain at tt (12.24 against 12.47 dB) and 0.29 dB of the noise estimate (8.13 against 7.84 dB), and the wake-up is 2 to 6 ns shorter. The slice has since bought both back, with a longer LNA feedback resistor and a lighter bank bias (design note on the group filters' gain and noise).
 
 ## Attempts before the change
 

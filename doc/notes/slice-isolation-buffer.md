@@ -26,7 +26,7 @@ The follower nfet carries a fixed current from a pfet, and its drain drives a si
 | xn4, xp4, xqoff | lna_bias | vbq branch at twice the core current | the follower current sources have a line of their own, away from vbp's start-up tail |
 | xrp, xrn, xrr | lna_bias | replica of two followers, 2.6 kohm | vbf is one follower gate-source voltage above the drop on xrr, so every follower output sits at 0.29 to 0.48 V over the corners, one shared replica for the fifteen gates |
 
-The stability of the follower loop is a row of the project's own (follower_loop, at least 45 degrees): benches/follower_loop.py breaks each of the fifteen loops at its sink gate in the extracted array by double injection, with the mixer open and with one phase on, and also prints the reverse transfer from the one-slice group's mixer node to rf_in. The start-up bench judges the follower output and its gate beside rf_in and the LNA output.
+The stability of the follower loop is a row of the project's own (follower_loop, at least 45 degrees): benches/follower_loop.py breaks each of the fifteen loops at its sink gate in the extracted array by double injection, with the mixer open and with one phase on. The group lines are loaded as in the element, by their filters, the crossbars and the bank. The bench also prints the reverse transfer from the one-slice group's mixer node to rf_in. The start-up bench judges the follower output and its gate beside rf_in and the LNA output.
 
 ## Figures that chose it
 
