@@ -559,3 +559,73 @@ Before lo_sync was changed, a fresh reviewer had the plan, R32 and the planned c
      - The built lo_sync reads 19.558 mW with the element at tt against 19.563 mW before, and the wake-up 173.5, 179.0 and 171.5 ns at tt, ss_cold and ff_hot (signoff sim runs). The plan's block table still says two flip-flops.
      - the power and power_margin rows at tt; the wakeup row at every corner
 
+
+Review of the group-line filters and the three-flop lo_sync
+-----------------------------------------------------------
+
+Main at 5ff8098 was read and run after its landing: a clean-clone CI, an independent reading of its thirteen phase records, the phase bench at LO 400 and 800 MHz, lo_sync alone bisected far below the lo_align search, and a fresh review. R43 belongs with the LO generator and is not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - lo_sync alone at ss_cold, lo_run's phase bisected to 1.9e-7 ps on which bench-clock edge lo_sync comes from: over about 0.22 ps of phase lo_sync leaves at every time between its two normal edges, and within about 0.012 ps it lands 67.5 to 127.5 ps late, where the four elements split (about 2e-5 of wakes). The first flop resolves, and the second flop's stacked hold inverters and the launching flop's keepers pass the delay on.
+     - high
+     - Every synchroniser flop is built from sampling latches whose writes and pairs are low-threshold, and the three of them run on a half-rate clock, so each has an LO period to resolve. The launching master opens only in alternate ck-low phases. lo_align steps lo_run over the sampling period, bisects its phase to 1e-6 ps and prints lo_sync's largest distance from the nearer of its normal edges.
+     - the project's row lo_sync_distance (at most 10 ps at tt, ss_cold and ff_hot) and the lo_alignment row; the stages' time constants and the rate of split wakes in the design note on lo_sync timing; tests/test_lo_align.py
+   * - R40
+     - The clean-clone CI of acea63c took 3498 s and 377 core-minutes on one 8-core host and that of 5ff8098 1644 s and 170 core-minutes on another, so a time from one host says little about another, and benches still to come add to it.
+     - medium
+     - Every change that adds to a bench gives the clean-clone wall time on its own host beside the same host's time of the commit before it, and planted faults stay on short benches.
+     - the CI time paragraph of the README
+   * - R41
+     - Read, not a fault: the stability bench's schematic slices lack the 2.4 fF from lna_out to rf_in and the 1.5 fF of the follower gate strap. With 3.9 fF from each slice's LNA output to its input the least mu reads 1.0626, 1.0517 and 1.0804 at tt, ss_cold and ff_hot, the same to four digits as without it.
+     - none
+     - No change.
+     - the run above
+   * - R42
+     - doc/data/mixer_product.csv was written on 8c34090, before the group-line filters and the 2.82 kohm feedback resistor.
+     - low
+     - make product was run again on the built element and the record replaced, with its misses. The target passes --schematic, since the bench reads the mixer nodes, which the extraction does not keep.
+     - doc/data/mixer_product.csv and the datasheet's mixer-node product
+
+Review of the half-rate lo_sync
+-------------------------------
+
+Before it landed, a fresh reviewer had the requirement of R39, the old and the new lo_sync and the scratch decks of lo_sync alone, and ran bisections of its own to 1e-6 ps at ss_cold (lo_run rising and falling) and ff_hot, a fine scan for a race at the falling ckh edge, the launching master's write and enable window, the delay from a source clock edge against the old design, and power at tt and in power-down at ff_hot. Every bisection put lo_sync within 0.47 ps of a normal edge. It did not run tt, ss at 85 C, LO 400 MHz, mismatch samples, pd released at other clock phases, a reduced or distorted bench clock, the kit's discrete models or lo_align with four clock_gen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss_cold, with lo_run 1e-3 to 1e-10 ps before its boundary, the first flop settles at 1086 to 1290 ps, about 425 ps after its slave closes, and the second flop crosses at 1795 to 2115 ps, 3.4 ps before its own slave closes at 1e-8 ps: the first flop's nodes first recover their common mode after a write near mid-supply and hand the second flop a partly written input. Only the third flop keeps the launching flop's input clean.
+     - medium
+     - Not changed. A pfet write at 2 um, standard nfet data devices, or both, left the first flop's delay pinned as before (266 to 335 ps late). The stages' own time constants (no tail for the first, 23.2 and 23.3 ps behind a sampling flop) and the third flop's 1.8 ps at 1e-11 ps are recorded, and the count of three stands on them.
+     - the table of time constants in the design note on lo_sync timing; the lo_sync_distance row
+   * - G2
+     - lo_sync in power-down at ff_hot draws 3.43 uA against 28 nA for the three-flop design, nearly all in the sampling flops, so the element's power-down current would rise to about 1.43 uA of the 2 uA row.
+     - medium
+     - Measured on the element: 1.43 uA at ff_hot. Cutting the latches' heads in power-down with qb held high gave 1.42 uA, so it was not kept; the leakage is in the low-threshold write stacks of the transparent masters.
+     - the powerdown_current row at ff_hot
+   * - G3
+     - The subcircuit's comments said tq rises within 120 ps of ck, ckh up to 270 ps after it and the synchroniser's output 0.3 to 0.5 ns after a ck edge; the run read 134 ps, 285 ps and 542 to 617 ps.
+     - low
+     - The comments give 140 ps, 290 ps and up to 0.62 ns.
+     - circuits/lo_sync.sp
+   * - G4
+     - The design note on lo_sync timing still described the three-flop design.
+     - low
+     - The note describes the half-rate design, its time constants, the split rate, the lo_align search and its failures.
+     - the design note on lo_sync timing

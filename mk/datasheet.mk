@@ -13,7 +13,7 @@ power-sweep: all
 	python3 tools/power_sweep.py
 
 product: all
-	python3 tools/product_sweep.py
+	python3 tools/product_sweep.py --schematic
 
 level-sweep: all
 	python3 tools/level_sweep.py

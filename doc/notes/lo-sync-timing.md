@@ -1,74 +1,91 @@
 # lo_sync timing
 
-One lo_sync a chip retimes lo_run onto the bench clock, and each of the four clock_gen blocks captures the result one bench period later (0.625 ns at LO 800 MHz) and releases its divider. The rising lo_sync edge must reach every element, skew included, a setup time before that capture edge. lo_run is asynchronous to the bench clock, so lo_sync passes it through three flops:
+One lo_sync a chip retimes lo_run onto the bench clock, and each of the four clock_gen blocks captures the result one bench period later (0.625 ns at LO 800 MHz) and releases its divider. The rising lo_sync edge must reach every element, skew included, a setup time before that capture edge. lo_run is asynchronous to the bench clock, so lo_sync must never leave at a time between two of its normal edges: such an edge can land inside the elements' capture margins and start some of them a bench period late, which turns their vectors by 180 degrees.
 
-| Flop | Latches | Job |
-|---|---|---|
-| first | sampling latches (quarter-size writes, cross-coupled nfet and pfet pairs on a clocked foot and head) | samples lo_run and may go metastable |
-| second | retiming latches (quarter-size writes, clocked hold inverters) | gives the first flop a whole bench period to resolve |
-| third | launching latches (twice the clock_gen flop size), fed by two 2/1 um inverters | launches lo_sync with its normal clock-to-output delay into the 8/4, 24/12, 72/36 um driver |
+| Stage | Built from | Clock | Job |
+|---|---|---|---|
+| receiver | self-biased inverters at three times the clock_gen size | clk_p, clk_n | ck and ckb, about 0.1 ns ahead of clock_gen's own clock |
+| half-rate clock | a true single-phase divide-by-two (tq), buffered to ckh and ckhb | ck | a clock at the LO rate for the synchroniser |
+| first, second and third flops | sampling latches with low-threshold writes and pairs | ckh | sample lo_run and resolve it, a whole LO period a flop |
+| launching flop | the two-flop design's latch at twice the clock_gen flop size, master opened by NOR(ck, tq) | ck | launches lo_sync with its normal clock-to-output delay |
+| driver | 8/4, 24/12, 72/36 um inverters | | about 0.3 pF of line to the four elements |
 
-All three slaves are reset in power-down, so lo_sync leaves it low, and lo_sync follows lo_run falling three bench periods later. The receiver, the output driver and the launching flop are those of the two-flop design, so lo_sync reaches the elements at the same time after its own clock edge as before, one bench period later after lo_run.
+Every slave and the divider are reset in power-down, so lo_sync leaves it low. lo_sync rises 4.1 to 5.3 ns after lo_run at ss_cold and LO 800 MHz, against about 2.5 ns for the three-flop design, because lo_run is sampled only on every other bench-clock edge and passes three flops of an LO period each. The launching flop and the driver are unchanged, so lo_sync still leaves its own clock edge with the same delay, 313.97 ps at ss_cold (median of the lo_align steps) against 305.16 ps before, and the farthest element's capture margin stands.
 
-## Why the first flop has its own latch
+## Why the latches are low-threshold
 
-The flop latch of the two-flop design holds its state with 0.42/0.3 um keepers, which have almost no gain near mid-supply at ss_cold. A lo_run edge close to the sampling edge leaves the first flop's output near mid-supply for the rest of the bench period, so it resolves only when the next clock edge opens its slave again, which is exactly when the second flop samples it. The metastable delay then reaches lo_sync, and with it the capture margin. Clocked hold inverters stacked on their clock devices (the retiming latch) are only a little better at ss_cold, where 1.62 V leaves little overdrive for two devices in series. The sampling latch puts each cross-coupled pair on one shared foot (or head) device, which is a virtual ground for the difference signal, so the pair regenerates with its full gain. It costs the same clock load as the retiming latch.
+At ss_cold (1.62 V, -20 C) the standard nfet and pfet thresholds add up to more than the supply (0.83 and 0.89 V for 1 um at L 0.15 and 0.18 um), so a cross-coupled pair of them near mid-supply is in weak inversion. A sampling latch of standard devices, held at its balance point with a 1 uA kick and a 2 fF load, regenerated with a time constant of 470 ps, and the retiming latch of the three-flop design with 780 ps. The launching latch's 0.42/0.3 um keepers never reached 100 mV in 3 ns. With low-threshold devices (0.71 V for the nfet, 0.50 V for the pfet at L 0.35 um) the same bench reads 37 to 60 ps, depending on the pair and the load.
 
-The first flop's resolution was measured on lo_sync alone (scratch decks from the lo_align run folders, without the elements, lo_run stepped towards the phase where the first flop's output moves to the next clock edge, found by bisection to 0.0001 ps). Each entry is the time from the sampling edge of lo_sync's flop clock (xsync.ck) to the first flop's output crossing mid-supply:
+A write from an input near mid-supply leaves both nodes of a latch low, because the nfet write is the stronger, and the always-on pfet pair must pull them back to about 0.75 V before the nfet pair has any gain. With a 0.6 um pfet pair that recovery took most of a hold phase. The built latch has a 1 um pair on a 4 um head.
 
-| Distance from the boundary | two-flop design, ss_cold | two-flop design, ff_hot | three-flop design, ss_cold | three-flop design, ff_hot |
-|---|---|---|---|---|
-| 30 ps | 104.6 ps | 47.4 ps | 243.5 ps | 107.8 ps |
-| 1 ps | 622.1 ps | 49.8 ps | 250.4 ps | 168.4 ps |
-| 0.3 ps | 624.1 ps | 623.3 ps | 616.3 ps | 198.0 ps |
-| 0.05 ps | 624.9 ps | 624.7 ps | 623.4 ps | 240.1 ps |
-| 0.01 ps | 625.0 ps | 625.0 ps | 624.7 ps | 266.6 ps |
+## Why the synchroniser runs at half rate
 
-At ff_hot the sampling latch regenerates with a time constant of about 20 ps, and at 0.05 ps from the boundary the first flop is 132 ps late, well inside the bench period that the second flop allows. At ss_cold it does not resolve inside the period within a fraction of a picosecond of its boundary, and neither does the two-flop design's first flop at either corner. Its output then crosses mid-supply as the next clock edge opens its slave again, which is when the second flop samples it, so at ss_cold the second flop gets a marginal input at the 0.05 ps interval of the search. The sampling latch narrows that region at ss_cold from between 3 and 10 ps to between 0.3 and 1 ps, but does not remove it. The third flop is what keeps lo_sync clean in the runs below, and more regeneration in the sampling latch is still open.
+At the bench-clock rate each write takes about 200 ps of a 312 ps half period at ss_cold, so a flop regenerates for only about 225 ps of each 625 ps period. A search of lo_run's phase on lo_sync alone (scratch decks, the bench clock from 50 ohm sources with 30 ps edges, lo_run and pd through kit inverters, 300 fF on lo_sync) put the phase window in which lo_sync left more than 10 ps from a normal edge at 1.2e-4 ps with three low-threshold flops, 8.3e-6 ps with four and 8.8e-8 ps with five, so each added flop narrowed it by only one or two decades. The same flops on the half-rate clock have 1250 ps each, of which the write takes the same 200 ps.
 
-## Capture margin
+The synchroniser's output then changes 0.5 to 0.62 ns after a rising ck edge at ss_cold, on top of the next one. The launching master is therefore opened by NOR(ck, tq), which is high only in the ck-low phases in which tq is low, and closes on the ck edge two bench periods after the change. tq is used in place of ckh because ckh rises up to 290 ps after ck at ss_cold, just before ck falls, where it would open the master for a moment in the other phase. The master's write ends 75 ps before it closes at ss_cold.
 
-The worst phase that lo_align finds is the phase where the first flop is closest to metastable. There lo_sync leaves its own clock edge (the rising edge of xsync.ck that launches it) within 0.7 ps of its normal delay at every corner, so the metastable part stays inside the flops. The margin column is how much later lo_sync may reach the farthest element (the 60 ps tap) before its capture slips a bench period. It was found on a scratch copy of each corner's lo_align run folder, where that element's lo_sync input is driven by its own recorded waveform shifted later, with the shift bisected to 1 ps at the reference phase of the search. The table gives the largest shift that still captured on time.
+## Regeneration time constants
 
-| Corner | Normal delay (median of the steps) | Worst delay found | Worst phase | lo_run ahead of its sampling edge | Final interval | Farthest element's margin |
-|---|---|---|---|---|---|---|
-| tt | 209.86 ps | 210.50 ps | 517.627 ps | 179.03 ps | 0.049 ps | 261.9 ps |
-| ss_cold | 305.16 ps | 305.48 ps | 511.915 ps | 288.05 ps | 0.049 ps | 67.5 ps |
-| ff_hot | 167.16 ps | 167.14 ps | 521.437 ps | 134.77 ps | 0.048 ps | 335.0 ps |
+Each stage's time constant at ss_cold was taken from lo_sync alone (the scratch deck above): lo_run's phase was bisected to 1e-21 s on which ckh edge the stage's output comes from, and the output was read at 1e-1 to 1e-11 ps before that phase.
 
-The delays and phases are from signoff sim runs of lo_align at each corner on the circuits and deck of commit dd8bf89. The worst phase is lo_run's start after a bench-clock edge at the source. The largest spread of the first lo0 edges was 0.0000684, 0.0116 and 0.0000321 ps at tt, ss_cold and ff_hot, over the 25 steps and the 12 probes of each search.
+| Stage | Delay against its normal edge at 1e-3, 1e-5, 1e-7 and 1e-9 ps | Growth | Time constant |
+|---|---|---|---|
+| first flop, fed from lo_run | 215.1, 217.1, 217.2, 217.2 ps | none below 1e-3 ps | no exponential tail |
+| second flop | 2.6, 146.6, 355.9, 422.5 ps | 53.3 ps a decade from 1e-3 to 1e-8 ps | 23.2 ps |
+| third flop, behind a sampling flop (scratch copy without the first) | 3.2, 158.6, 367.1, 432.2 ps | 53.5 ps a decade | 23.3 ps |
+| third flop, in the built chain | 0.02, 0.05, 0.08, 0.23 ps (1.8 ps at 1e-11 ps) | | resolved |
 
-On the two-flop design the same bench (a scratch copy of the ss_cold run folder with the two-flop lo_sync) found lo_sync 804.98 ps after its own clock edge against a normal 306.66 ps at a phase of 419.776 ps. The split search then found a phase where the farthest element captured a bench period after the nearest, so lo0_spread_ps read 625.218 ps and the row failed, as in R32.
+The first flop does not show a tail: as lo_run nears its boundary its output settles at a fixed 217 ps late, when its slave's nodes have recovered their common mode and the master's next write kicks them, and it hands the second flop a partly written input. The flops behind it regenerate with 23 ps, and the third flop in the chain stays within 1.8 ps of its normal edge down to 1e-11 ps from the boundary, so the launching flop never sees an unresolved input in these runs.
 
-## How lo_align finds the worst phase
+## Rate of split wakes
 
-The lo_align bench runs four clock_gen blocks on one lo_sync, with the lo_sync taps about 20 ps apart and each LO output loaded by fifteen 1 um mixer gates and 244.4 fF of wire, the extracted capacitance of lo2, the heaviest LO line of the drawn slice array. It first steps lo_run over one bench period in 25 steps of 25 ps. lo_sync's delay from the start of a step falls by 25 ps a step and jumps up by about a bench period where the capture moves to the next clock edge, and the two steps around that jump bracket the search.
+The elements split when lo_sync leaves about 67 ps or more late at ss_cold (the farthest element's capture margin, which the unchanged launching flop and driver keep), which needs the third flop's input to arrive inside its own aperture, about 850 ps after the second flop's normal output. At 53 ps a decade from 2.6 ps at 1e-3 ps, the second flop reaches that only within about 1e-19 ps of the boundary. With lo_run's phase uniform and one boundary every two bench periods (1250 ps), about 1e-22 of wakes would split the elements, against about 2e-5 for the three-flop design (design review R39). The figure is an extrapolation of the second flop's slope: the scratch runs resolve 1e-21 s and show no split.
 
-Each probe then starts lo_run once, 15 ns after time zero with pd released at 1 ns. The receivers are then in another state than in the steps, which can move the jump, so each end of the bracket is probed first and moved out by a step until it lies on its own side (none had to move in the runs below, where the probes put the jump 12 to 21 ps above the early step). The probes then bisect lo_run's phase on which clock edge lo_sync comes from, down to an interval of 0.05 ps or less, and the last probe on the early side is the worst delay found. One more probe half a bench period clear of the boundary serves as a reference. When the worst probe has moved the farthest element's capture to the next edge, we bisect between the two on that element until a probe splits the four, because a lo_sync that slips gradually passes such a phase on the way. Every probe is run on to the first LO edges and judged, and the row takes the largest spread of the first lo0 edges over the steps and the probes.
+## How lo_align searches lo_sync
 
-The bench prints:
+The lo_align bench runs four clock_gen blocks on one lo_sync, with the lo_sync taps about 20 ps apart and each LO output loaded by fifteen 1 um mixer gates and 244.4 fF of wire, the extracted capacitance of lo2, the heaviest LO line of the drawn slice array. It steps lo_run 25 times, 50 ps apart, over one sampling period (two bench periods), each step 16 bench periods and 50 ps long, so consecutive steps are adjacent in phase against ckh. lo_sync's delay from the start of a step falls by 50 ps a step and jumps up by about a sampling period where the capture moves to the next ckh edge, and the two steps around that jump bracket the search. pd is released at 1 ns in the steps and in the probes, so ckh starts on the same edge in both.
+
+Each probe starts lo_run once, 15 ns after time zero. Both ends of the bracket are probed first and moved out by a step until each lies on its own side. The probes then bisect lo_run's phase on which edge lo_sync comes from, down to 1e-6 ps, with the phase set in whole attoseconds and written with 13 significant digits, because ngspice's string variables keep only six. A reference probe one bench period clear of the boundary and, when the worst probe has moved the farthest element, a split search complete the set. Every probe's side is measured, every probe runs on to the first LO edges, and every step and probe is judged.
 
 | Figure | Meaning |
 |---|---|
-| lo0_spread_ps | largest spread over the steps and the probes (the lo_alignment row, at most 10 ps) |
-| lo0_spread_steps_ps, lo0_spread_search_ps, lo0_spread_worst_phase_ps | the same over the steps, over the probes, and at the worst phase alone |
+| lo0_spread_ps | largest spread of the first lo0 edges over the steps and the probes (the lo_alignment row, at most 10 ps) |
+| sync_distance_ps | largest distance of lo_sync from the nearer of its normal edges over the steps and the probes (the lo_sync_distance row, at most 10 ps) |
+| sync_distance_steps_ps, sync_distance_search_ps | the same over the steps and over the probes |
+| lo0_spread_steps_ps, lo0_spread_search_ps, lo0_spread_worst_phase_ps | the spread over the steps, over the probes, and at the worst phase alone |
 | sync_skew_ps | largest spread of the lo_sync taps over the steps |
-| sync_delay_steps_median_ps | lo_sync's delay from its own clock edge, median over the steps |
-| sync_delay_worst_ps | lo_sync's delay from its own clock edge at the worst phase |
-| worst_phase_ps | the worst phase, as lo_run's start after a bench-clock edge |
-| worst_run_setup_ps | how long lo_run's rise comes before the edge of xsync.ck that samples it, at the worst phase |
+| sync_delay_steps_median_ps, sync_delay_worst_ps | lo_sync's delay from its own ck edge, median over the steps and at the worst phase |
+| worst_phase_ps, worst_run_setup_ps | the worst phase, as lo_run's start after a bench-clock edge, and how long lo_run's rise comes before the ckh edge that samples it |
 | search_interval_ps | the final bisection interval |
 
-lo_sync's own clock edge is the edge of xsync.ck that launches it, found from the steps as a whole number of bench periods after the sampling edge. A search that does not close to 0.05 ps, a probe or step with a missing edge, and an unreadable record all fail the post-processing.
+A normal edge is a rising ck edge plus the normal delay, the median over the steps of lo_sync's delay from the last rising ck edge before it. A search that does not close to 1e-6 ps, a probe whose ckh runs a bench period off the steps' clock, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
+
+The bench costs about twice the three-flop bench: 801, 863 and 743 s of CPU time at ss_cold, tt and ff_hot against 390 s for the old bench on the old lo_sync beside it (scratch runs on one machine).
+
+## Results
+
+| Corner | lo0_spread_ps | sync_distance_ps | Normal delay | Worst phase | lo_run ahead of its sampling edge | Final interval |
+|---|---|---|---|---|---|---|
+| tt | 0.0000570 | 0.379 | 210.67 ps | 768.76 ps | 119.72 ps | 1e-6 ps |
+| ss_cold | 0.0116 | 0.837 | 313.97 ps | 283.32 ps | 161.20 ps | 1e-6 ps |
+| ff_hot | 0.0000420 | 0.164 | 166.16 ps | 84.51 ps | 97.61 ps | 1e-6 ps |
+
+These are signoff sim runs of lo_align on the circuit and deck that 82f9d01 commits. Most of the probes' distance comes from the probe itself: with 14 ns since pd release the receivers leave lo_sync 0.3 to 0.8 ps earlier than in the steps.
+
+## Power
+
+lo_sync alone draws 1.42 mW at tt and LO 800 MHz (scratch deck above), against 1.21 mW for the three-flop design: the receiver and ck drivers 1.04 mW, the divider 0.18 mW, the ckh buffers with the synchroniser's clock 0.11 mW, and the launching flop with its enable 0.10 mW. A divider of launching-size latches drew 0.36 mW with its buffers, and one of half-size latches 0.23 mW without them. The element's quarter share rises by 0.054 mW, and the element reads 19.45 mW at tt (power bench, signoff sim on 82f9d01's circuits). In power-down at ff_hot the low-threshold devices leak about 3.4 uA, so the element's power-down current rises from 0.582 to 1.43 uA of the 2 uA row. Cutting the latches' heads in power-down, with qb held high, left it at 1.42 uA and was not kept.
 
 ## Design failures
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| With clock_gen's supply cut and every pfet at L = 0.18 um, lo_sync came 0.2 ns later at ss_cold, and every clock_gen captured it one bench period late | The capture flop in clock_gen needs about 0.3 ns of setup at ss_cold, because its master raises m through a pfet stack after the syncb inverter. lo_sync took 430 ps from its own clock edge, so the edge arrived only 0.18 to 0.24 ns ahead of the capture edge | A faster lo_sync (below) |
-| With latches at twice the size and the output taken from secondb, the element on the 60 ps tap captured one bench period later than the other three, a spread of 625 ps | The nearest tap arrived 0.32 ns ahead of the capture edge and the farthest 0.26 ns, on either side of the capture flop's setup | The receiver at three times the clock_gen size, which puts lo_sync's clock about 0.1 ns ahead of clock_gen's, and a 8/4, 24/12, 72/36 um output chain |
+| With clock_gen's supply cut and every pfet at L = 0.18 um, lo_sync came 0.2 ns later at ss_cold, and every clock_gen captured it one bench period late | The capture flop in clock_gen needs about 0.3 ns of setup at ss_cold, and lo_sync took 430 ps from its own clock edge | The receiver at three times the clock_gen size and a 8/4, 24/12, 72/36 um output chain |
 | A receiver with 400 fF coupling caps and the 56 kohm feedback resistor of clock_gen would need about 20 ns to recover from power-down | The time constant grows with the coupling cap | 19 kohm (L = 20 um), which keeps the 7 ns of clock_gen |
-| R32 in the design review: with lo_run's phase near one edge, lo_sync came late and split the four elements, some of them a bench period late | The two-flop synchroniser's latches hold with weak keepers and do not regenerate, so a metastable first flop passed its delay through the second flop into lo_sync and the capture margin | Three flops, the first with regenerating sampling latches, and lo_align searching for that phase |
-| In the first three-flop cut lo_sync came a bench period late at ss_cold for some phases far from metastability | The second flop's quarter-size slave took about 280 ps to swing the launching flop's 9 um inputs | Two 2/1 um inverters between the second and the launching flop |
-| With both synchroniser flops built from retiming latches, lo_align still found lo_sync 349.23 ps after its own clock edge at ss_cold against a normal 304.76 ps | Stacked hold inverters have little gain near mid-supply at ss_cold, so a metastable first flop passed part of its delay through the second | Sampling latches with their pairs on a shared foot and head in the first flop |
-| Every probe of the search came out on the early side and the bracket was never confirmed | The probes first started with pd low from the operating point, which failed and left the flops at random levels, so lo_sync rose at 0.48 ns in every probe and the measure took that edge | pd held high to 1 ns in the probes, and every probe measure starting at the probe's own start |
+| R32 in the design review: lo_sync came late and split the four elements | The two-flop synchroniser's latches hold with weak keepers and do not regenerate | A third flop and a search of lo_run's phase |
+| R39 in the design review: with a bisection to 1e-7 ps, the three-flop lo_sync left at every time between its two normal edges over about 0.22 ps of lo_run phase, and split the elements within about 0.012 ps | The second flop's stacked hold inverters and the launching flop's keepers have almost no gain near mid-supply at 1.62 V and -20 C | Low-threshold sampling latches in every synchroniser flop, on a half-rate clock |
+| Three low-threshold flops at the bench-clock rate still left lo_sync up to 313 ps off its edges at ss_cold, and five up to 292 ps | The writes take most of each half period, so a flop regenerates for a third of its period | The synchroniser on a half-rate clock |
+| In the first half-rate cut the launching flop's output glitched at ss_cold and lo_sync left far from its edge | The synchroniser's output changes on top of the next ck edge, inside the launching master's write | The launching master opened only in alternate ck-low phases |
+| At ss, 1.62 V, 85 C the first divider never toggled | Its slave outputs sat both low with the master's both high, a state that the weak keepers hold | The master's second input taken through an inverter from the first; then the true single-phase divider |
+| A divider of small sampling latches put ckh 430 ps behind ck at ss_cold, and the launching master opened for a moment in the wrong phase | The master's enable changed inside a ck-low phase | The fast divider, and tq in place of ckh in the enable |
+| With the launching master at half size, or the sampling latches' writes at 0.5 um, lo_sync left 30 to 73 ps off its edge at ss_cold within 1e-8 ps of the boundary | The master's write ended only 50 ps before it closed, and weaker writes left less time to regenerate | The launching latch at full size and 1 um writes |
