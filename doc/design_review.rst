@@ -563,7 +563,7 @@ Before lo_sync was changed, a fresh reviewer had the plan, R32 and the planned c
 Review of the group-line filters and the three-flop lo_sync
 -----------------------------------------------------------
 
-Main at 5ff8098 was read and run after its landing: a clean-clone CI, an independent reading of its thirteen phase records, the phase bench at LO 400 and 800 MHz, lo_sync alone bisected far below the lo_align search, and a fresh review. R43 belongs with the LO generator and is not answered here.
+Main at 5ff8098 was read and run after its landing: a clean-clone CI, an independent reading of its thirteen phase records, the phase bench at LO 400 and 800 MHz, lo_sync alone bisected far below the lo_align search, and a fresh review. R43 belongs with the LO generator, is not answered here and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -19,16 +19,16 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
                                    bb_bank (I+ Q+ I- Q-) --> bb_ip bb_qp bb_in bb_qn
  clk_p/clk_n, lo_sync, pd --> clock_gen: receiver, capture flop, /2, gating --> lo0..lo3
  piquad_ctrl (SystemVerilog, 100 MHz, one per chip): wake, code0..code3, hold --> pd, lo_run, sel0..sel3, ready
- lo_sync (one per chip, with pd): lo_run retimed on the bench clock --> the four elements' clock_gen
+ lo_sync (one per chip, with pd): lo_run through three flops at the LO rate, launched on the bench clock --> the four elements' clock_gen
 ```
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias have locked limits but are not drawn, so they have no configuration yet. They stand in signoff/pending with three faults of the latest design review that are not fixed (R35 to R37). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias have locked limits but are not drawn, so they have no configuration yet. They stand in signoff/pending with four faults of the design review that are not fixed (R35 to R37 and R43, which belong to the LO generator and the beam changes). Every row of the specification is met at every corner where it applies.
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic). The stability bench builds its own schematic slices around one probed LNA, lo_align holds no array, and the other blocks are schematic with junction areas and estimated wire loads. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of acea63c, which ended in SIGNOFF PASS for both configurations with every planted fault caught (three for the element, one for the array). Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic). The stability bench builds its own schematic slices around one probed LNA, lo_align holds no array, and the other blocks are schematic with junction areas and estimated wire loads. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of fd06722, which ended in SIGNOFF PASS for both configurations with every planted fault caught (three for the element, one for the array). Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
@@ -41,10 +41,10 @@ Every figure below is from transistors in ngspice with the kit's models. Benches
 | superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.024 deg (samples -0.031 to 0.046) | 0.010 deg | -0.101 deg | 0.20 deg | phase |
 | superposition_gain (project's own) | within 0.05 dB | 0.005 dB (samples -0.012 to 0.011) | 0.002 dB | 0.006 dB | 0.038 dB | phase |
 | noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.94 dB | |  | 1.06 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 173.5 ns | 178.2 ns | 171.6 ns | 121.8 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 19.40 mW | |  | 0.60 mW | power |
-| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 19.40 mW | |  | 0.10 mW | power |
-| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 0.582 uA | 1.42 uA | powerdown |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 173.5 ns | 178.1 ns | 171.5 ns | 121.9 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 19.45 mW | |  | 0.55 mW | power |
+| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 19.45 mW | |  | 0.05 mW | power |
+| powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 1.43 uA | 0.57 uA | powerdown |
 | stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.063 | 1.052 | 1.080 | 0.052 | stability |
 | follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 53.4 deg | 51.4 deg | 56.5 deg | 6.4 deg | follower_loop |
 | startup: rf_in, LNA output, follower output and gate within 10 mV of pd release | at most 150 ns | 96.4 ns | 132.5 ns | 76.7 ns | 17.5 ns | startup |
@@ -52,8 +52,9 @@ Every figure below is from transistors in ngspice with the kit's models. Benches
 | startup_samples (project's own): each of ten mismatch samples at ss_cold | at most 150 ns | | 120.9 to 139.1 ns | | 10.9 ns | startup |
 | startup_excursion (project's own): furthest any stored node goes beyond vss or vdd after release | at most 0.3 V | 0.072 V | 0.010 V | 0.132 V | 0.17 V | startup |
 | bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.2 ns | 220.0 ns | 93.1 ns | 780 ns | bias_startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps and a search of lo_run's phase | at most 10 ps | 0.00007 ps | 0.0116 ps | 0.00003 ps | 9.99 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.302 dB | 0.038 dB | -0.332 dB | 0.67 dB | model |
+| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period and a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.00006 ps | 0.0116 ps | 0.00004 ps | 9.99 ps | lo_align |
+| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps and search | at most 10 ps | 0.379 ps | 0.837 ps | 0.164 ps | 9.16 ps | lo_align |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.304 dB | 0.042 dB | -0.331 dB | 0.67 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
 | array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -18.0 dB | -19.9 dB | -18.7 dB | 8.0 dB | array (slice_array) |
 | logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
@@ -68,7 +69,7 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of acea63c took 3498 s, and that of 147adf8 took 3057 s on the same otherwise idle 8-core machine. CI must end within 3600 s (60 minutes). How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
+The clean-clone CI run of fd06722 took 2654 s and 256 core-minutes, and that of 5ff8098, the commit before the half-rate lo_sync, took 2295 s and 244 core-minutes on the same otherwise idle 8-core machine. Most of the difference is lo_align, whose three runs take 11.9 to 12.6 CPU minutes against 6.1 to 6.9 and end the sign-off stage. CI must end within 3600 s (60 minutes). How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 
@@ -84,7 +85,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make lo-sweep` | Conversion gain, S11 and the LO phases' non-overlap at LO 400 to 800 MHz on the extracted array at tt, ss_cold and ff_hot, recorded with any failure in doc/data/lo_sweep_CORNER.csv (about 25 minutes on 4 cores) |
 | `make linearity` | Single-tone compression and two-tone intercept at tt on the extracted array, recorded in doc/data/linearity_tt.csv (about 10 minutes on 5 cores) |
 | `make power-sweep` | Element power at LO 400 and 800 MHz at every corner, recorded in doc/data/power.csv (about 15 minutes on 2 cores) |
-| `make product` | Third-order product of two tones at the mixer nodes at every corner and over the ten mismatch samples at tt, recorded in doc/data/mixer_product.csv |
+| `make product` | Third-order product of two tones at the mixer nodes at every corner and over the ten mismatch samples at tt, on the schematic slices, whose mixer nodes the extraction does not keep, recorded in doc/data/mixer_product.csv |
 | `make level-sweep` | The whole phase bench at tt with both tones at -50 to -20 dBm, agreement, outer ring, fit residue and worst S11 read without the gate, recorded with any failure in doc/data/phase_level_tt.csv (about 25 minutes on 6 cores) |
 | `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |

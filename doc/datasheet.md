@@ -34,7 +34,7 @@ One piquad_ctrl and one lo_sync serve the four elements of a chip. Both run from
 | lo_sync | clk_p, clk_n | input | the bench clock, 0.8 to 1.6 GHz, as at the elements | retiming clock |
 | | lo_run | input | from piquad_ctrl, asynchronous to the bench clock | LO start |
 | | pd | input | from piquad_ctrl, high cuts the receiver and holds lo_sync low | power-down |
-| | lo_sync | output | lo_run retimed on the bench clock, reaching each clock_gen 0.35 to 0.42 ns before its capture edge one bench period later at ss_cold, LO 800 MHz (design note on lo_sync timing) | to the four elements' clock_gen |
+| | lo_sync | output | lo_run retimed on the bench clock through three flops at the LO rate and a launching flop, 4.1 to 5.3 ns after lo_run at ss_cold and LO 800 MHz, leaving its launching edge with the delay of the three-flop design (design note on lo_sync timing) | to the four elements' clock_gen |
 
 ## Operating conditions
 
@@ -61,9 +61,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 | RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.143 deg | 0.160 deg | 0.177 deg | at most 2.5 deg | phase bench, CI run, extracted array |
 | RMS phase error over mismatch | ten samples at tt | 0.151 deg | sigma 0.032 deg | 0.258 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.94 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 173.5 ns | 178.2 ns | at most 300 ns | wakeup bench, CI run, extracted array |
-| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.40 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
-| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 0.582 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 171.5 ns | 173.5 ns | 178.1 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.45 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
+| Power-down current | ff_hot, with a quarter of lo_sync |  |  | 1.43 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.080 | at least 1 | stability bench, CI run, schematic slices |
 | Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 51.4 deg | 53.4 deg | 56.5 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
 | Reverse transfer | 1 A at 600 MHz into the one-slice group's mixer node, read at rf_in, mixer open | 0.24 ohm | 0.29 ohm | 0.38 ohm | | follower_loop bench, CI run, extracted array |
@@ -74,8 +74,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and
 | Supply current at release | peak, lna_bias and the array of one element | 8.2 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 93.1 ns | 142.2 ns | 220.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
 | Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.1 MHz | 35.5 MHz | 41.1 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run and a search of its phase to 0.05 ps | 0.00003 ps | 0.00007 ps | 0.0116 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.332 dB | -0.302 dB | 0.038 dB | within 1 dB | model bench, CI run, model and extracted array |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period and a search of its phase to 1e-6 ps | 0.00004 ps | 0.00006 ps | 0.0116 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| lo_sync against its normal edges | largest distance over the same steps and search | 0.164 ps | 0.379 ps | 0.837 ps | at most 10 ps (a row of the project's own) | lo_align bench, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.331 dB | -0.304 dB | 0.042 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
@@ -86,7 +87,9 @@ The phase rows are small-signal figures, read with both tones at -40 dBm (curve 
 
 S11 is read from the 600 MHz match tone in every segment of the phase bench. At exactly the LO the reading carries the mixers' LO feedthrough, 1.6 to 1.7% of the incident wave at -30 dBm and so about 5% at -40 dBm (design review E1).
 
-The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic, `make product`, doc/data/mixer_product.csv) is 0.050, 0.093 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.051 to 0.093% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold.
+The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic slices, `make product` run on 82f9d01, doc/data/mixer_product.csv) is 0.063, 0.113 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.064 to 0.090% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold, with the record's two rows missed at every corner and in every sample. The record before the group-line filters and the 2.82 kohm feedback resistor read 0.050, 0.093 and 0.070% and 0.051 to 0.093%. The bench reads the mixer nodes, which the extraction does not keep, so the target runs the schematic slices.
+
+lo_sync leaves within 0.84 ps of a normal edge at every corner over lo_align's steps and a search of lo_run's phase to 1e-6 ps (CI run). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 4.1 to 5.3 ns after lo_run at ss_cold and LO 800 MHz.
 
 ## Power by block
 
@@ -95,11 +98,11 @@ The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below t
 | slice_array (fifteen LNAs, followers and mixers, extracted) | 12.45 mW | 64% |
 | clock_gen (receiver, divider, gating, LO drivers) | 5.78 mW | 30% |
 | lna_bias (with the follower current line and replica) | 0.87 mW | 4% |
-| a quarter of lo_sync | 0.30 mW | 2% |
+| a quarter of lo_sync | 0.30 mW (0.36 mW for the half-rate lo_sync, see below) | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
 | element | 19.40 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. The power row keeps 0.60 mW of margin, and the power_margin row holds 0.5 mW of it.
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level. That run had the three-flop lo_sync; the half-rate lo_sync draws 1.42 mW alone at tt against 1.21 mW (scratch deck of the design note on lo_sync timing), and the element reads 19.45 mW in the CI run of fd06722. power_breakdown was not run again. Sign-off runs only the benches that its rows read, so this bench is run by hand. The power row keeps 0.55 mW of margin, and the power_margin row holds 0.5 mW of it.
 
 ## Power over corners and LO frequency
 

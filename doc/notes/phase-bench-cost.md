@@ -78,4 +78,6 @@ The run took 3498 s and 377 core-minutes of simulation, and ended with both conf
 
 The clean clone of 147adf8 took 3057 s and 339 core-minutes on the same machine, with the phase bench at 20.4 CPU minutes at tt, so the host ran at about the same speed. Its sign-off stage was 381 s shorter. Since then lo_align runs at three corners at about twice its former cost (4.5 and 4.9 CPU minutes at two corners in 147adf8), and its three runs were the last of the stage. The ten start-up samples add about 4 CPU minutes. The run of acea63c ended 2 minutes inside the 60-minute CI bound, so a slower host would take it past.
 
+On another 8-core host, the clean clone of fd06722 (the half-rate lo_sync and the 1e-6 ps lo_align search) took 2654 s and 256 core-minutes, with the sign-off stage of signoff/piquad.toml at 2277 s and its planted faults 241 s more. Its phase runs took 10.6 to 12.7 CPU minutes (12.3 at tt), the element 3.6 to 4.0 and the wake-up 6.1 to 7.4. lo_align took 11.9 to 12.6 CPU minutes at its three corners, its runs again the last of the stage. The same host's clean clone of 5ff8098 took 2295 s and 244 core-minutes, with lo_align at 6.1 to 6.9 CPU minutes.
+
 Three settings keep the element decks cheap. The bench clock is a smooth source, because the corners of a PULSE source are breakpoints that restart the time step at every clock edge (design note on the bench clock and the time step). The element and phase benches start biased from the operating point. Every element deck uses KLU except the noise bench, where KLU breaks .noise.
