@@ -594,6 +594,11 @@ Main at 5ff8098 was read and run after its landing: a clean-clone CI, an indepen
      - low
      - make product was run again on the built element and the record replaced, with its misses. The target passes --schematic, since the bench reads the mixer nodes, which the extraction does not keep.
      - doc/data/mixer_product.csv and the datasheet's mixer-node product
+   * - R43
+     - The phase bench with the LO and the match tone at 800 MHz reads the agreement 0.320 degree at ss_cold, with a fit residue of 0.057 to 0.095 degree, and the LO pulses in the element peak at 1.34 to 1.48 V of 1.62 V; with clock_gen alone on 1.8 V the same bench reads -0.119 degree.
+     - high
+     - Not built. It comes with R35's LO generator and a recorded phase bench at LO 400 and 800 MHz at every corner.
+     - none yet; signoff/pending (design_review_R43)
 
 Review of the half-rate lo_sync
 -------------------------------

@@ -69,7 +69,24 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of fd06722 took 2654 s and 256 core-minutes, and that of 5ff8098, the commit before the half-rate lo_sync, took 2295 s and 244 core-minutes on the same otherwise idle 8-core machine. Most of the difference is lo_align, whose three runs take 11.9 to 12.6 CPU minutes against 6.1 to 6.9 and end the sign-off stage. CI must end within 3600 s (60 minutes). How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
+The clean-clone CI run of fd06722 took 2654 s and 256 core-minutes, and that of 5ff8098, the commit before the half-rate lo_sync, took 2295 s and 244 core-minutes on the same otherwise idle 8-core machine. Most of the difference is lo_align, whose three runs take 11.9 to 12.6 CPU minutes against 6.1 to 6.9 and end the sign-off stage. CI must end within 3600 s (60 minutes).
+
+| Bench | Runs in CI | CPU minutes a run, fd06722 | CPU minutes a run, 5ff8098 |
+|---|---|---|---|
+| phase | 13 (3 corners, 10 samples at tt) | 10.6 to 12.7 (12.3 at tt) | 11.2 to 14.7 (13.6 at tt) |
+| lo_align | 3 | 11.9 to 12.6 (12.2 at tt) | 6.1 to 6.9 (6.1 at tt) |
+| wakeup | 3 | 6.1 to 7.4 (7.0 at tt) | 5.9 to 6.7 (6.4 at tt) |
+| element | 3 | 3.6 to 4.0 | 4.0 to 4.5 |
+| power | 1 | 4.0 | 3.4 |
+| model | 3, and 6 for the two planted circuit faults | 1.6 to 2.2 | 1.6 to 1.9 |
+| array (slice_array) | 3 | 1.3 to 1.8 | 1.9 to 2.1 |
+| bias_startup | 3 | 0.9 to 1.0 | 1.1 |
+| startup | 13 (3 corners, 10 samples at ss_cold) | 0.3 | 0.3 to 0.4 |
+| follower_loop, powerdown | 3 and 1 | 0.3 | 0.2 to 0.3 |
+| stability, noise | 3 and 1 | under 0.1 | under 0.1 |
+| flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run |
+
+CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). Both columns are from the two clean-clone runs above, one after the other on the same host; the runs of an unchanged bench differ by up to a third between the two. How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 

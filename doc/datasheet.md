@@ -34,7 +34,7 @@ One piquad_ctrl and one lo_sync serve the four elements of a chip. Both run from
 | lo_sync | clk_p, clk_n | input | the bench clock, 0.8 to 1.6 GHz, as at the elements | retiming clock |
 | | lo_run | input | from piquad_ctrl, asynchronous to the bench clock | LO start |
 | | pd | input | from piquad_ctrl, high cuts the receiver and holds lo_sync low | power-down |
-| | lo_sync | output | lo_run retimed on the bench clock through three flops at the LO rate and a launching flop, 4.1 to 5.3 ns after lo_run at ss_cold and LO 800 MHz, leaving its launching edge with the delay of the three-flop design (design note on lo_sync timing) | to the four elements' clock_gen |
+| | lo_sync | output | lo_run retimed on the bench clock through three flops at the LO rate and a launching flop, 3.98 to 5.17 ns after lo_run at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722), leaving its launching edge with the delay of the three-flop design (design note on lo_sync timing) | to the four elements' clock_gen |
 
 ## Operating conditions
 
@@ -89,7 +89,7 @@ S11 is read from the 600 MHz match tone in every segment of the phase bench. At 
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic slices, `make product` run on 82f9d01, doc/data/mixer_product.csv) is 0.063, 0.113 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.064 to 0.090% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold, with the record's two rows missed at every corner and in every sample. The record before the group-line filters and the 2.82 kohm feedback resistor read 0.050, 0.093 and 0.070% and 0.051 to 0.093%. The bench reads the mixer nodes, which the extraction does not keep, so the target runs the schematic slices.
 
-lo_sync leaves within 0.84 ps of a normal edge at every corner over lo_align's steps and a search of lo_run's phase to 1e-6 ps (CI run). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 4.1 to 5.3 ns after lo_run at ss_cold and LO 800 MHz.
+lo_sync leaves within 0.84 ps of a normal edge at every corner over lo_align's steps and a search of lo_run's phase to 1e-6 ps (CI run). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 3.98 to 5.17 ns after lo_run at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722).
 
 ## Power by block
 

@@ -10,11 +10,11 @@ One lo_sync a chip retimes lo_run onto the bench clock, and each of the four clo
 | launching flop | the two-flop design's latch at twice the clock_gen flop size, master opened by NOR(ck, tq) | ck | launches lo_sync with its normal clock-to-output delay |
 | driver | 8/4, 24/12, 72/36 um inverters | | about 0.3 pF of line to the four elements |
 
-Every slave and the divider are reset in power-down, so lo_sync leaves it low. lo_sync rises 4.1 to 5.3 ns after lo_run at ss_cold and LO 800 MHz, against about 2.5 ns for the three-flop design, because lo_run is sampled only on every other bench-clock edge and passes three flops of an LO period each. The launching flop and the driver are unchanged, so lo_sync still leaves its own clock edge with the same delay, 313.97 ps at ss_cold (median of the lo_align steps) against 305.16 ps before, and the farthest element's capture margin stands.
+Every slave and the divider are reset in power-down, so lo_sync leaves it low. lo_sync rises 3.98 to 5.17 ns after lo_run crosses mid-supply at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722), against about 2.5 ns for the three-flop design (scratch deck of lo_sync alone), because lo_run is sampled only on every other bench-clock edge and passes three flops of an LO period each. The launching flop and the driver are unchanged, so lo_sync still leaves its own clock edge with the same delay, 313.97 ps at ss_cold (median of the lo_align steps) against 305.16 ps before, and the farthest element's capture margin stands.
 
 ## Why the latches are low-threshold
 
-At ss_cold (1.62 V, -20 C) the standard nfet and pfet thresholds add up to more than the supply (0.83 and 0.89 V for 1 um at L 0.15 and 0.18 um), so a cross-coupled pair of them near mid-supply is in weak inversion. A sampling latch of standard devices, held at its balance point with a 1 uA kick and a 2 fF load, regenerated with a time constant of 470 ps, and the retiming latch of the three-flop design with 780 ps. The launching latch's 0.42/0.3 um keepers never reached 100 mV in 3 ns. With low-threshold devices (0.71 V for the nfet, 0.50 V for the pfet at L 0.35 um) the same bench reads 37 to 60 ps, depending on the pair and the load.
+At ss_cold (1.62 V, -20 C) the standard nfet and pfet thresholds add up to more than the supply (0.83 and 0.89 V for 1 um at L 0.15 and 0.18 um, from the operating point of a scratch deck), so a cross-coupled pair of them near mid-supply is in weak inversion. In a scratch deck, a sampling latch of standard devices, held at its balance point with a 1 uA kick and a 2 fF load, regenerated with a time constant of 470 ps, and the retiming latch of the three-flop design with 780 ps. The launching latch's 0.42/0.3 um keepers never reached 100 mV in 3 ns. With low-threshold devices (0.71 V for the nfet, 0.50 V for the pfet at L 0.35 um) the same bench reads 37 to 60 ps, depending on the pair and the load.
 
 A write from an input near mid-supply leaves both nodes of a latch low, because the nfet write is the stronger, and the always-on pfet pair must pull them back to about 0.75 V before the nfet pair has any gain. With a 0.6 um pfet pair that recovery took most of a hold phase. The built latch has a 1 um pair on a 4 um head.
 
