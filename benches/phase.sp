@@ -15,10 +15,13 @@ Piquad phase: fourteen code segments for superposition, S11 at every segment
 * tone, its image and DC. The match tone at 600 MHz comes out at DC. The phase figures are
 * small-signal figures, so both tones are at -40 dBm (make level-sweep).
 .param flo=600e6 fmatch=600e6 prf_dbm=-40
+* LO periods in a segment and in its window. make phase-band sets them at the ends of the band,
+* so that the segment and the window keep their length in time there.
+.param nseg=48 nwindow=8
 * pd stays low from the operating point on (tpd = 0), so segment 0, the baseline of every
 * superposed code, is not read while vbp is still settling.
 .param tpd=0 trun=2.76n tclk=0 tseg0=10n topen=2n tedge=100p
-.param tseg={48/flo} twindow={8/flo} tsettle={tseg-topen-twindow}
+.param tseg={nseg/flo} twindow={nwindow/flo} tsettle={tseg-topen-twindow}
 .param fphase={flo - 2/tseg}
 .func tsg(s) {tseg0 + s*tseg}
 .param tstop={tsg(14) + 1n}

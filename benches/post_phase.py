@@ -46,10 +46,11 @@ def residue_deg(record, f_lo, f_phase, starts, span):
     return max(math.degrees(measure.baseband_residue(record, f_lo, f_lo - f_phase, t0, span)) for t0 in starts)
 
 
-def segments(folder, shift=0.0):
+def segments(folder, shift=0.0, periods=None):
     """Gains and reflections of the fourteen segments, with the segment codes and the fit residue.
 
-    shift moves every window by the same time, to show how much the settling moves a reading."""
+    shift moves every window by the same time, to show how much the settling moves a reading.
+    periods gives the windows another length in LO periods, each ending where the bench's own ends."""
     params = measure.Params(os.path.join(folder, "phase.params"))
     record = measure.Record(os.path.join(folder, "phase.dat"))
     f_lo = params.number("f_lo", positive=True)
@@ -65,6 +66,11 @@ def segments(folder, shift=0.0):
     measure.check_whole_periods(span, [("the LO", f_lo)], params.path)
     tones = [("the LO", f_lo), ("the phase tone", f_phase), ("the match tone", f_match)]
     check_timing(params.path, tones, period, span, starts)
+    if periods is not None:
+        length = periods / f_lo
+        measure.check_whole_periods(length, [("the LO", f_lo)], params.path)
+        starts = [start + span - length for start in starts]
+        span = length
     if abs(shift) >= period - span:
         raise measure.MeasureError("%s: a shift of %g s moves the %g s windows out of their %g s segments"
                                    % (params.path, shift, span, period))
@@ -85,10 +91,10 @@ def agreement(codes, gains):
     return float(measure.wrap_deg(math.degrees(np.angle(ratio)))), measure.db20(ratio)
 
 
-def readings(folder, shift=0.0):
+def readings(folder, shift=0.0, periods=None):
     """Agreement and constellation errors of one record, read without the gate, for comparisons
-    of benches, levels and window positions."""
-    codes, gains, reflections, residue = segments(folder, shift)
+    of benches, levels, window positions and window lengths."""
+    codes, gains, reflections, residue = segments(folder, shift, periods)
     phase_deg, gain_db = agreement(codes, gains)
     rms_phase, rms_gain = measure.constellation_errors(range(256), constellation(codes, gains))
     return {"superposition_phase_deg": phase_deg, "superposition_gain_db": gain_db, "residue_deg": residue,

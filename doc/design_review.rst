@@ -466,8 +466,8 @@ Main at 93529b2 was read and run after its landing: a clean-clone CI, runs of th
    * - R35
      - clock_gen alone with 240 fF a phase at ss, 1.62 V, -20 C divides up to LO 900 MHz on the continuous models, with LO pulses of 1.50 V of 1.62 V at 800 MHz, and stops dividing above about 550 MHz on the kit's discrete ngspice models.
      - high
-     - Not built. The LO generator is to divide over the band at every corner on both model sets, with margin to 960 MHz at ss_cold.
-     - none yet; signoff/pending (design_review_R35)
+     - Not built. The LO generator is to divide over the band at every corner on both model sets, with margin to 960 MHz at ss_cold. A candidate with low-threshold receivers and NOR pull-ups, a 31.5 um driver and flop clocks that stop while the divider runs meets those targets on clock_gen's own bench at 0.1 mW less than today's block at tt, and holds the phase bench at 800 MHz, but in lo_align it starts one element a bench period late at ss_cold and its quadrature error is about 2 degrees, so it is not in the circuit (design note on LO generator speed at ss_cold). make clock-sweep records the highest dividing LO on both model sets: today's block divides to 850 MHz at ss_cold on the continuous models and to 550 MHz on the discrete ones.
+     - doc/data/clock_sweep.csv; signoff/pending (design_review_R35)
    * - R36
      - piquad_ctrl opens all sixteen selects for a whole control cycle at every code change, so the vector leaves the 1 dB band for 17 to 24 ns, and ready is high for the last 7 to 14 ns of it.
      - medium
@@ -597,8 +597,8 @@ Main at 5ff8098 was read and run after its landing: a clean-clone CI, an indepen
    * - R43
      - The phase bench with the LO and the match tone at 800 MHz reads the agreement 0.320 degree at ss_cold, with a fit residue of 0.057 to 0.095 degree, and the LO pulses in the element peak at 1.34 to 1.48 V of 1.62 V; with clock_gen alone on 1.8 V the same bench reads -0.119 degree.
      - high
-     - Not built. It comes with R35's LO generator and a recorded phase bench at LO 400 and 800 MHz at every corner.
-     - none yet; signoff/pending (design_review_R43)
+     - Not built. It comes with R35's LO generator. make phase-band runs the phase bench at LO 400 and 800 MHz at every corner with the windows 0, 10 and 30 ns earlier and records each run, failures too. On today's block the record misses at ss_cold and 800 MHz (0.773 degree 30 ns earlier), at ff_hot and 800 MHz (-0.261 degree at the bench's own windows) and at ff_hot and 400 MHz (0.044 dB 10 ns earlier, from the group-line filters' LO-rate ripple, design note on the phase bench at the ends of the band).
+     - doc/data/phase_band.csv; signoff/pending (design_review_R43)
 
 Review of the half-rate lo_sync
 -------------------------------
@@ -634,3 +634,28 @@ Before it landed, a fresh reviewer had the requirement of R39, the old and the n
      - low
      - The note describes the half-rate design, its time constants, the split rate, the lo_align search and its failures.
      - the design note on lo_sync timing
+
+Found while drawing clock_gen and lna_bias
+------------------------------------------
+
+Both blocks were drawn by the row scheme of layout/rows.py, matched by LVS and extracted. Their own benches (benches/clock.sp and benches/bias.sp) were run on the extracted netlists at tt, ss_cold and ff_hot. Neither drawing is a leaf of signoff/piquad.toml yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drawn lna_bias splits the nfet mirrors into 2 um units in common centroid. The DC operating point of the extracted block at tt puts vbp at 0.736 V against 0.588 V for the schematic, and the schematic with xn2, xn3 and xn4 written as 2 um units reads the same, so the schematic's single 8 and 16 um devices carried a width-dependent threshold shift that the design relied on. With the units, vbp reads 0.654 V against 0.424 V at ss_cold, and 0.732 V against 0.670 V at ff_hot.
+     - high
+     - Not built. lna_bias is to be resized on the unit devices that its drawing holds and the element checked on it. A shorter xrs (5 um) with nine xn3 units brings tt back within 11 mV but leaves ss_cold 122 mV high.
+     - signoff/pending (lna_bias)
+   * - L2
+     - The extracted first drawing of clock_gen carries 40 to 60 fF of wiring on the divider rails, the flop clocks and the release nets (89.5 fF on run). It does not divide at LO 800 MHz at tt and ss_cold, and at ff_hot its phases read 17 to 26% duty and 5.3 degrees of quadrature error.
+     - high
+     - Not built. Track sharing, multi-finger wide devices and straps over the guard rings took the block from 193 x 228 um to 122.8 x 167.0 um and the fast nets to 23 to 51 fF (run 66 fF), but the extracted block still does not divide at tt (800 MHz) and ss_cold (400 MHz) and reads 2.50 degrees at ff_hot. Each terminal costs 4.5 to 6 fF of strip and strap, so the devices of each group must share diffusion inside one ring to reach about 10 fF a net (design note on the clock generator layout).
+     - signoff/pending (clock_gen, clock_gen:spec:lo_nonoverlap, lo_iq_error and rail_gap_mv)

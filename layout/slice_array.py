@@ -3,23 +3,21 @@
 Prints the long lines' resistance against their budgets and writes no GDS when one is missed."""
 
 import os
-import subprocess
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import line_budget as budget  # noqa: E402
+from drawing import (MIM_STRAP, MOS, RES, ROOT, SPACE, STRAP, SUPPLIES, LANE, WELL_GAP, Device,  # noqa: E402
+                     Drawing, Strapping, channel, generate_devices, via_array)
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "slice_array.gds")
 DEVICE_DIR = os.path.join(ROOT, "build", "layout", "devices")
 
 # Placement order: 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8, with a dummy at each end
 GROUPS = [8, 4, 8, 2, 8, 4, 8, 1, 8, 4, 8, 2, 8, 4, 8]
 
-MOS = "nf 1 m 1 guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0"
-RES = "guard 1 viagb 100 viagt 0 viagl 0 viagr 0"
 DEVICES = {
     # LNA
     "xpdp": ("sky130_fd_pr__pfet_01v8", "w 1 l 0.18 " + MOS),
@@ -90,7 +88,6 @@ ROWS = {
         ],
     },
 }
-SUPPLIES = ("vdd", "vss")
 
 # Capacitor nets in the schematic's order, which LVS holds to: top plate (metal4), then bottom
 # plate (metal3). The schematic puts buf on the coupling capacitor's bottom plate. Both of its
@@ -121,20 +118,6 @@ GLOBAL = {"pd", "vbp", "vbq", "vbf", "lo0", "lo1", "lo2", "lo3", "rf_in", "vss",
 SHIELDS = ("shield_bias", "shield_out")
 BIAS_LINKS = {"pd": (-1.5, -1.0)}   # metal1 between the channels, left of the array
 
-LAYERS = {
-    "nwell": (64, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44),
-    "m1_label": (68, 5), "m2_label": (69, 5), "m3_label": (70, 5), "m4_label": (71, 5), "m5_label": (72, 5),
-}
-BOUNDARY = (235, 4)
-
-STRAP = 0.3      # metal1 strap width
-LANE = 0.35      # strap centre outside a device's box
-SPACE = 0.4      # between straps of neighbouring devices
-WELL_GAP = 1.2   # between the pfets' last strap and the first nfet's
-MIM_STRAP = 0.6
-GRID = 0.005
-
 # Upper metal: supply planes over the main rails and the LNA row, rf_in on a metal5 band between
 # the LNA channel and the small capacitors, metal3 or metal4 over each LO line
 RF_BAND = 12.0           # metal5 width of rf_in
@@ -147,95 +130,13 @@ LO_GAP = 2.0             # cut in a metal3 LO strip around a capacitor strap
 LO_METAL = ("m3", "m4", "m3", "m4")
 
 
-# Devices from the kit's generators
-
-def generate_devices():
-    os.makedirs(DEVICE_DIR, exist_ok=True)
-    lines = []
-    for name, (generator, params) in sorted(DEVICES.items()):
-        lines += ["load %s" % name, "box 0 0 0 0",
-                  "magic::gencell sky130::%s %s_0 %s" % (generator, name, params),
-                  "gds write %s.gds" % name]
-    lines.append("quit -noprompt")
-    script = os.path.join(DEVICE_DIR, "devices.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    log = os.path.join(DEVICE_DIR, "magic.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "devices.tcl"],
-                                cwd=DEVICE_DIR, stdout=handle, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    with open(log) as handle:
-        text = handle.read()
-    # The generators clip a size silently to their limits and say so only in the log
-    if result.returncode != 0 or "must be" in text or "rror" in text:
-        sys.exit("slice_array.py: Magic failed to generate the devices, see %s" % log)
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-
-    def box(self, cell, layer, x0, y0, x1, y1):
-        x0, y0, x1, y1 = [round(v / GRID) * GRID for v in (x0, y0, x1, y1)]
-        cell.shapes(self.index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(self, cell, layer, x, y, size):
-        self.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, cell, layer, text, x, y):
-        cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-class Device:
-    """One generated device as a cell, with its terminals found from its metal."""
-
-    def __init__(self, drawing, name):
-        source = db.Layout()
-        source.read(os.path.join(DEVICE_DIR, name + ".gds"))
-        self.cell = drawing.layout.create_cell("slice_" + name)
-        self.cell.copy_tree(source.cell(name))
-        self.cell.flatten(True)
-        boundary = drawing.layout.find_layer(*BOUNDARY)
-        if boundary is not None:
-            self.cell.clear(boundary)
-        self.box = self.cell.dbbox()
-        self.name = name
-
-        def shapes(layer):
-            region = db.Region(self.cell.begin_shapes_rec(drawing.index[layer])).merged()
-            return [polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in region.each()]
-
-        metal1 = sorted(shapes("m1"), key=lambda b: b.bottom)
-        if DEVICES[name][0].startswith("sky130_fd_pr__cap_mim"):
-            self.plate = shapes("m3")[0]
-            self.top = max(shapes("m4"), key=lambda b: b.area())
-            self.capm = shapes("capm")[0]
-        elif "res_" in DEVICES[name][0]:
-            if len(metal1) != 3:
-                raise SystemExit("slice_array.py: %s has %d metal1 shapes, expected 3" % (name, len(metal1)))
-            self.ring, self.bottom, self.top = metal1
-        else:
-            if len(metal1) != 4:
-                raise SystemExit("slice_array.py: %s has %d metal1 shapes, expected 4" % (name, len(metal1)))
-            self.ring = metal1[0]
-            self.gate = metal1[3]
-            self.left, self.right = sorted(metal1[1:3], key=lambda b: b.left)
-
-
-class Slice:
+class Slice(Strapping):
     """One slice cell, its outputs on its group's tracks. A dummy (no group) has every terminal
     on vss, so that LVS drops its devices."""
 
     def __init__(self, drawing, devices, name, group):
-        self.drawing = drawing
-        self.devices = devices
+        super().__init__(drawing, devices, drawing.layout.create_cell(name))
         self.group = group
-        self.cell = drawing.layout.create_cell(name)
-        self.ups = []       # (net, x, track y) of metal1 straps that end on a channel track
         self.mims = []      # (net, x, track y) of metal3 straps that end on a channel track
         self.link_cuts = {}
         self.crossings = []  # x of the coupling capacitor's metal3 straps through the LO lines
@@ -246,74 +147,6 @@ class Slice:
         if name.startswith("out"):
             return "grp%d_%s" % (self.group, name[3:])
         return name
-
-    def place(self, device, x, top):
-        box = self.devices[device].box
-        offset = db.DVector(x - box.left, top - box.top)
-        self.cell.insert(db.DCellInstArray(self.devices[device].cell.cell_index(), db.DTrans(offset)))
-        return offset
-
-    def strap_up(self, net, x, y, width=STRAP):
-        self.drawing.box(self.cell, "m1", x - width / 2, y, x + width / 2, self.track_y[net] + 0.3)
-        self.ups.append((net, x, self.track_y[net]))
-
-    def strap_down(self, net, x, y, width=STRAP):
-        bottom = self.rails["vss"][0] if net == "vss" else self.rails["vdd"][0] + 0.05
-        self.drawing.box(self.cell, "m1", x - width / 2, bottom, x + width / 2, y)
-        if net == "vdd":
-            self.drawing.via(self.cell, "via1", x, sum(self.rails["vdd"]) / 2, 0.15)
-
-    def terminal(self, net, x, y):
-        net = self.net(net)
-        if net in SUPPLIES:
-            self.strap_down(net, x, y)
-        else:
-            self.strap_up(net, x, y)
-
-    def ring(self, well, pad):
-        """Guard ring pad down to its rail: vdd for an n-well tap ring, vss for the substrate."""
-        net = "vdd" if well else "vss"
-        bottom = self.rails["vss"][0] if net == "vss" else self.rails["vdd"][0] + 0.05
-        self.drawing.box(self.cell, "m1", pad.left, bottom, pad.right, pad.bottom)
-        if net == "vdd":
-            y = sum(self.rails["vdd"]) / 2
-            x = pad.left + 0.3
-            while x + 0.3 <= pad.right:
-                self.drawing.via(self.cell, "via1", x, y, 0.15)
-                x += 0.4
-
-    def mos(self, device, x, nets):
-        part = self.devices[device]
-        offset = self.place(device, x, self.row_top)
-        left, gate, right = [b.moved(offset) for b in (part.left, part.gate, part.right)]
-        box = part.box.moved(offset)
-        lane_left, lane_right = box.left - LANE, box.right + LANE
-
-        # Strips jog out of the ring at their top, past the gate contact
-        self.drawing.box(self.cell, "m1", lane_left - STRAP / 2, left.top - 0.3, left.right, left.top)
-        self.drawing.box(self.cell, "m1", right.left, right.top - 0.3, lane_right + STRAP / 2, right.top)
-        self.terminal(nets[0], lane_left, left.top)
-        self.terminal(nets[2], lane_right, right.top)
-        self.strap_up(self.net(nets[1]), gate.center().x, gate.bottom, gate.width())
-        self.ring(DEVICES[device][0].startswith("sky130_fd_pr__pfet"), part.ring.moved(offset))
-        return box.right + LANE + STRAP / 2
-
-    def resistor(self, device, x, nets):
-        part = self.devices[device]
-        offset = self.place(device, x, self.row_top)
-        bottom, top = part.bottom.moved(offset), part.top.moved(offset)
-        box = part.box.moved(offset)
-        ring = part.ring.moved(offset)
-        self.ring(False, ring)
-        if self.net(nets[0]) == "vss":
-            self.drawing.box(self.cell, "m1", bottom.left, ring.top, bottom.right, bottom.bottom)
-        else:
-            lane = box.left - LANE
-            self.drawing.box(self.cell, "m1", lane - STRAP / 2, bottom.bottom + 0.4, bottom.right,
-                             bottom.bottom + 0.7)
-            self.strap_up(self.net(nets[0]), lane, bottom.bottom + 0.4)
-        self.strap_up(self.net(nets[1]), top.center().x, top.bottom, max(STRAP, top.width()))
-        return box.right
 
     def row(self, name, rails, row_top, track_y, shields=()):
         """One transistor row on its rails, straps up into its channel. Returns its right edge."""
@@ -476,19 +309,6 @@ def group_span(name, taps, feed, pitch):
     if name.startswith("grp1_"):
         return feed - 3.5 * pitch, feed + 3.5 * pitch
     return min(xs) - 1.0, max(xs) + 1.0
-
-
-def via_array(drawing, cell, layer, x0, y0, x1, y1, size, space):
-    """Cuts on a grid inside the box, centred in it. Returns how many."""
-    step = size + space
-    nx = max(1, int((x1 - x0 - size) // step) + 1)
-    ny = max(1, int((y1 - y0 - size) // step) + 1)
-    left = (x0 + x1) / 2 - (nx - 1) * step / 2
-    bottom = (y0 + y1) / 2 - (ny - 1) * step / 2
-    for i in range(nx):
-        for j in range(ny):
-            drawing.via(cell, layer, left + i * step, bottom + j * step, size)
-    return nx * ny
 
 
 def draw_supplies(drawing, top, rails, row_top, length):
@@ -690,16 +510,6 @@ def report(geometry):
     return not missed
 
 
-def channel(bottom, tracks):
-    """Track centres and widths from the channel's bottom edge. Returns them and the top edge."""
-    y, track_y, track_width = bottom, {}, {}
-    for name, width, space in tracks:
-        track_y[name] = y + width / 2
-        track_width[name] = width
-        y += width + space
-    return track_y, track_width, y
-
-
 def draw_output_rails(drawing, top, rails, length, pitch):
     """The output row's rails: vss on metal1 to metal3, vdd on metal2 and metal3. The rails' own
     via2 stay out of each column's supply lane, which has cuts of its own."""
@@ -749,9 +559,9 @@ def frame_of(devices):
 
 
 def main():
-    generate_devices()
+    generate_devices(DEVICES, DEVICE_DIR)
     drawing = Drawing()
-    devices = {name: Device(drawing, name) for name in DEVICES}
+    devices = {name: Device(drawing, name, DEVICES[name][0], DEVICE_DIR, "slice_") for name in DEVICES}
 
     # Bottom up: main rails, LNA row and channel, rf_in band, small capacitors, the output row's
     # rails, output row and channel, coupling capacitor, LO and group channel
@@ -880,10 +690,7 @@ def main():
             os.remove(OUTPUT)
         sys.exit(1)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    drawing.layout.write(OUTPUT, options)
+    drawing.write(OUTPUT)
     print("slice_array.py: wrote %s, %.1f x %.1f um, slice pitch %.2f um"
           % (os.path.relpath(OUTPUT, ROOT), top.dbbox().width(), top.dbbox().height(), pitch))
 

@@ -15,6 +15,9 @@ BENCHES = os.path.join(ROOT, "benches")
 # Parameter file, parameters that let the script reach its records, records, and the scale column
 INPUTS = {
     "post_array_s11.py": ("array_s11.params", "", ["array_s11.dat"], "frequency"),
+    "post_bias.py": ("bias.params", "", ["bias.dat"], "time"),
+    "post_clock.py": ("clock.params", "vdd 1.8\nt_window 2e-08\nruns 1\nf_lo_0 8e+08\nwindow_0 5e-09\n",
+                      ["clock_0.dat"], "time"),
     "post_compression.py": ("compression.params", "", ["compression.dat"], "time"),
     "post_element.py": ("element.params", "", ["element.dat"], "time"),
     "post_lo_align.py": ("lo_align.params", "", ["lo_align.dat"], "time"),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's curves from the committed records in doc/data into doc/plots."""
 
+import csv
 import os
 import sys
 
@@ -109,12 +110,42 @@ def phase_level():
     save(figure, "phase_level.png", "phase_level_tt.csv")
 
 
+def phase_band():
+    with open(os.path.join(DATA, "phase_band.csv")) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if not row["status"].startswith("failed")]
+    figure, axes = plt.subplots(figsize=(5, 3))
+    for corner, color, style in CORNERS:
+        runs = {}
+        for row in rows:
+            if row["corner"] == corner:
+                runs.setdefault(float(row["f_lo_mhz"]), {})[float(row["shift_ns"])] = float(row["rms_error_deg"])
+        frequencies = sorted(f for f in runs if 0.0 in runs[f])
+        if not frequencies:
+            continue
+        # The bar spans the readings with every window 10 and 30 ns earlier
+        own = np.array([runs[f][0.0] for f in frequencies])
+        low = own - np.array([min(runs[f].values()) for f in frequencies])
+        high = np.array([max(runs[f].values()) for f in frequencies]) - own
+        axes.errorbar(frequencies, own, yerr=[low, high], fmt=style, color=color, markersize=4, capsize=3,
+                      label=corner)
+    axes.set_xlim(350, 850)
+    axes.margins(y=0.15)
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("LO frequency (MHz)")
+    axes.set_ylabel("outer-ring phase error, RMS (deg)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    save(figure, "phase_band.png", "phase_band.csv")
+
+
 def main():
     os.makedirs(PLOTS, exist_ok=True)
     lo_sweep()
     constellation()
     wakeup()
     phase_level()
+    phase_band()
 
 
 if __name__ == "__main__":

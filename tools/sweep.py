@@ -8,15 +8,16 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def run(config, bench, corner, parameter, values, post, jobs=None, samples=None):
+def run(config, bench, corner, parameter, values, post, jobs=None, samples=None, options=()):
     """Figures of every run as dictionaries with the swept value, the failures met, and the rows that
-    signoff sim judged missed, each as text."""
+    signoff sim judged missed, each as text. options go to signoff sim as they are (--schematic)."""
     at = "%s=%s" % (parameter, ",".join("%g" % value for value in values))
     command = ["signoff", "sim", config, bench, "--corner", corner, "--at", at]
     if jobs:
         command += ["-j", str(jobs)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    command += list(options)
     print(" ".join(command), flush=True)
     failures, missed = [], []
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

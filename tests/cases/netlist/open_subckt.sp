@@ -1,0 +1,3 @@
+* A subcircuit with no .ends
+.subckt top d g s
+xn d g s s sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -24,7 +24,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias have locked limits but are not drawn, so they have no configuration yet. They stand in signoff/pending with four faults of the design review that are not fixed (R35 to R37 and R43, which belong to the LO generator and the beam changes). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its drawing does not divide at tt and ss_cold once extracted, and the LO generator's pulses stop short of the rail at ss_cold (design review R35, R43 and L2). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and four faults of the design review that are not fixed (R35 to R37 and R43, which belong to the LO generator and the beam changes). Every row of the specification is met at every corner where it applies.
 
 ## Results
 
@@ -96,7 +96,10 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 |---|---|
 | `make element` | Set-up and build, then the element bench at typical: conversion gain, rotation error and S11 of the four maximum-amplitude codes |
 | `make test` | Set-up, then the measurement unit tests, the sequencer testbench and reset test, the element model's three reproduced results in Icarus, and the check of the generated select schedules |
-| `make layout` | Draws the slice array into build/gds/slice_array.gds and prints its line-resistance budgets; fails and writes no GDS when a budget is missed (a few seconds) |
+| `make layout` | Draws the slice array, clock_gen and lna_bias into build/gds and prints their line-resistance budgets; fails and writes no GDS when a budget of the array is missed (a few seconds) |
+| `make clock-gen-wiring` | The extracted wiring capacitance of clock_gen's fast nets against their figures |
+| `make clock-sweep` | clock_gen alone from LO 400 to 1200 MHz at every corner on the kit's continuous and discrete models, the highest dividing LO and the pulses at 800 MHz, recorded with any failure in doc/data/clock_sweep.csv (extracted once drawn) |
+| `make phase-band` | The phase bench at LO 400 and 800 MHz at every corner with the match tone at the LO, read with every window 0, 10 and 30 ns earlier, recorded with any failure in doc/data/phase_band.csv; fails when a run misses 0.2 degree or 0.035 dB (about 15 minutes on 6 cores) |
 | `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
 | `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |
 | `make lo-sweep` | Conversion gain, S11 and the LO phases' non-overlap at LO 400 to 800 MHz on the extracted array at tt, ss_cold and ff_hot, recorded with any failure in doc/data/lo_sweep_CORNER.csv (about 25 minutes on 4 cores) |
@@ -115,14 +118,14 @@ The test command is `make test`.
 | Folder | Content |
 |---|---|
 | circuits/ | One SPICE subcircuit a block: lna, lna_buffer (the follower), lna_bias, mixer, slice, slice_array, group_filter, crossbar, bb_bank, clock_gen, lo_sync, element |
-| layout/ | The slice array's layout script, its line-resistance budget and the script of its plot |
+| layout/ | The layout scripts of the slice array, clock_gen and lna_bias, the row scheme and device drawing they share, the netlist reader, the line-resistance budget, the wiring table and the plot script |
 | rtl/ | piquad_ctrl, the chip's wake-up sequencer with the four elements' code registers, and in rtl/model/ the real-number model of one element and of four |
 | flow/ | The sequencer's OpenROAD flow: script, design settings, constraints and report reader |
 | benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, the model and sequencer benches, their post scripts and the measurement library |
 | signoff/ | The configurations, the locked limits and the pending list |
-| sweeps/ | The configurations of the LO, linearity and mixer-node product sweeps, which sign-off does not run |
+| sweeps/ | The configurations of the LO, LO generator, phase-band, linearity and mixer-node product sweeps, which sign-off does not run |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
-| tools/ | Set-up, the LO, linearity, power and level sweeps, readings of phase-bench run folders without the gate (phase_readings.py), the CPU-time table of a sign-off run, and the datasheet's records and plots |
+| tools/ | Set-up, the LO, LO generator, phase-band, linearity, power and level sweeps, readings of phase-bench run folders without the gate (phase_readings.py), the CPU-time table of a sign-off run, and the datasheet's records and plots |
 | doc/ | Datasheet, design review, design notes, records (doc/data) and plots |
 
 ## Open items

@@ -47,6 +47,8 @@ One piquad_ctrl and one lo_sync serve the four elements of a chip. Both run from
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 
+Every figure in this datasheet is simulated on the kit's continuous models (libs.tech/combined), which sign-off uses, except the rows of the LO generator's sweep marked discrete, which use the kit's ngspice library (sky130.lib.spice).
+
 ## Parameters
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
@@ -116,6 +118,21 @@ The element awake at code 0x00, with a quarter of lo_sync, on its extracted arra
 
 At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at ss_cold or ff_hot.
 
+## LO generator
+
+clock_gen alone, each LO output loaded by the heaviest extracted LO line of the drawn array (lo2, 244.4 fF) and its fifteen 1 um mixer gates, driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic of f1a6408's clock_gen, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
+
+| Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
+|---|---|---|---|---|---|
+| continuous | tt | 1200 MHz | 38.9 ps | 273 ps | 1.80 V |
+| continuous | ss_cold | 850 MHz | 71.6 ps | 240 ps | 1.42 V of 1.62 V |
+| continuous | ff_hot | 1200 MHz | 23.4 ps | 289 ps | 2.01 V |
+| discrete | tt | 1200 MHz | 27.5 ps | 284 ps | 1.82 V |
+| discrete | ss_cold | 550 MHz | does not divide | | |
+| discrete | ff_hot | 1200 MHz | 12.4 ps | 300 ps | 2.01 V |
+
+The LO generator misses its targets at ss_cold: its pulses stop 200 mV short of the rail at 800 MHz, it does not divide at 960 MHz, and on the discrete models it stops dividing inside the band (design review R35 and R43). Its own bench (benches/clock.sp, schematic, signoff sim at each corner) reads a non-overlap of 38.9, 71.6 and 23.4 ps, a quadrature error of 0.076, 0.124 and 0.027 degree and duties of 19.3 to 23.9% at tt, ss_cold and ff_hot. A faster candidate meets the LO targets on that bench at 0.1 mW less at tt, but starts one of four elements a bench period late in lo_align at ss_cold and has a quadrature error near 2 degrees (design note on LO generator speed at ss_cold).
+
 ## Linearity
 
 Single-tone compression and two-tone intercept of the built slice at tt, code 0x00, LO 600 MHz, on its extracted array (`make linearity` run on 1989ce8, doc/data/linearity_tt.csv, design note on the linearity benches). Powers are available power at the port.
@@ -140,6 +157,21 @@ The same runs give the LO phases' non-overlap, the least gap from one phase fall
 | 400 MHz | 40.7 ps | 65.7 ps | 24.0 ps |
 | 800 MHz | 35.6 ps | 65.0 ps | 20.4 ps |
 
+The phase bench at both ends of the band, with the match tone at the LO, 80 ns segments of whole LO periods (32 at 400 MHz and 64 at 800 MHz) and 12.5 ns windows, each run read with the bench's windows and with every window 10 and 30 ns earlier (`make phase-band` on f1a6408's circuits, doc/data/phase_band.csv, design note on the phase bench at the ends of the band). The points are the outer-ring RMS error at the bench's own windows, and the bars span the three window positions:
+
+![outer ring against LO](plots/phase_band.png)
+
+| LO | Corner | Agreement, phase (0, -10, -30 ns) | Agreement, gain (0, -10, -30 ns) | Fit residue at 0 ns | Worst S11 at 0 ns |
+|---|---|---|---|---|---|
+| 400 MHz | tt | 0.035, 0.026, 0.030 deg | 0.018, 0.019, 0.012 dB | 0.028 deg | -16.9 dB |
+| 400 MHz | ss_cold | -0.004, -0.001, 0.073 deg | 0.010, 0.009, -0.013 dB | 0.021 deg | -18.7 dB |
+| 400 MHz | ff_hot | -0.026, 0.129, -0.115 deg | 0.029, **0.044**, 0.021 dB | 0.039 deg | -18.3 dB |
+| 800 MHz | tt | -0.042, -0.086, -0.011 deg | 0.009, 0.025, -0.001 dB | 0.020 deg | -19.9 dB |
+| 800 MHz | ss_cold | 0.100, 0.025, **0.773** deg | -0.026, 0.019, **-0.044** dB | 0.088 deg | -23.0 dB |
+| 800 MHz | ff_hot | **-0.261**, 0.001, 0.026 deg | 0.010, 0.007, 0.026 dB | 0.030 deg | -20.2 dB |
+
+The record's bar is 0.2 degree and 0.035 dB at every window position, and the bold figures miss it. At ss_cold and 800 MHz the short LO pulses of today's LO generator make the readings move with the window (design review R43). At ff_hot and 400 MHz the group-line filters pass more of the LO-rate ripple than at 600 MHz. At ff_hot and 800 MHz the reading at the bench's own windows is 0.26 degree from the readings 10 and 30 ns earlier, which agree within 0.03 degree.
+
 The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep` run on 147adf8, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.02 degree and 0.01 dB and the outer ring within 0.13 to 0.18 degree RMS, and the bench reads its rows at -40 dBm:
 
 ![phase against level](plots/phase_level.png)
@@ -155,5 +187,11 @@ The wake-up trace at tt, the four-LO-period mean of the baseband vector after pd
 The drawn slice array, 809 by 223 um in two device rows, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
 
 ![slice array](slice_array.png)
+
+clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (`signoff run signoff/lna_bias.toml` on this drawing). Its matched nfet units move vbp from 0.588 to 0.736 V at tt, so the reference has to be resized on those units before the element runs on it (design review L1). The extracted clock_gen (123 by 167 um) does not divide at LO 800 MHz at tt and at 400 MHz at ss_cold, and reads 2.50 degrees of quadrature error at ff_hot, with 23 to 66 fF of wiring on its divider, clock and release nets (design review L2, design note on the clock generator layout).
+
+![clock_gen](clock_gen.png)
+
+![lna_bias](lna_bias.png)
 
 The plots are made by tools/datasheet_plots.py (`make datasheet-plots`) from the records in doc/data, and the records of the CI run by tools/datasheet_records.py.
