@@ -28,7 +28,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic). The stability bench builds its own schematic slices around one probed LNA, lo_align holds no array, and the other blocks are schematic with junction areas and estimated wire loads. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of fd06722, which ended in SIGNOFF PASS for both configurations with every planted fault caught (three for the element, one for the array). Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic). The stability bench builds its own schematic slices around one probed LNA, lo_align holds no array, and the other blocks are schematic with junction areas and estimated wire loads. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of 760c2f4, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). The element's circuits are those of fd06722, and every figure below is the same as in that commit's run. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
@@ -69,24 +69,25 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of fd06722 took 2654 s and 256 core-minutes, and that of 5ff8098, the commit before the half-rate lo_sync, took 2295 s and 244 core-minutes on the same otherwise idle 8-core machine. Most of the difference is lo_align, whose three runs take 11.9 to 12.6 CPU minutes against 6.1 to 6.9 and end the sign-off stage. CI must end within 3600 s (60 minutes).
+The clean-clone CI run of 760c2f4 took 2268 s and 210 core-minutes on an otherwise idle 8-core machine. On the same machine the landing check of f1a6408, the commit before the drawn clock_gen and lna_bias, took 2593 s, and a clean-clone run of fd06722, whose code f1a6408 shares, took 2654 s and 256 core-minutes. The two new configurations add about 2 core-minutes. The rest of the difference is the host's own spread between runs of unchanged benches, which reaches a third. CI must end within 3600 s (60 minutes).
 
-| Bench | Runs in CI | CPU minutes a run, fd06722 | CPU minutes a run, 5ff8098 |
+| Bench | Runs in CI | CPU minutes a run, 760c2f4 | CPU minutes a run, fd06722 |
 |---|---|---|---|
-| phase | 13 (3 corners, 10 samples at tt) | 10.6 to 12.7 (12.3 at tt) | 11.2 to 14.7 (13.6 at tt) |
-| lo_align | 3 | 11.9 to 12.6 (12.2 at tt) | 6.1 to 6.9 (6.1 at tt) |
-| wakeup | 3 | 6.1 to 7.4 (7.0 at tt) | 5.9 to 6.7 (6.4 at tt) |
-| element | 3 | 3.6 to 4.0 | 4.0 to 4.5 |
-| power | 1 | 4.0 | 3.4 |
-| model | 3, and 6 for the two planted circuit faults | 1.6 to 2.2 | 1.6 to 1.9 |
-| array (slice_array) | 3 | 1.3 to 1.8 | 1.9 to 2.1 |
-| bias_startup | 3 | 0.9 to 1.0 | 1.1 |
-| startup | 13 (3 corners, 10 samples at ss_cold) | 0.3 | 0.3 to 0.4 |
-| follower_loop, powerdown | 3 and 1 | 0.3 | 0.2 to 0.3 |
-| stability, noise | 3 and 1 | under 0.1 | under 0.1 |
+| phase | 13 (3 corners, 10 samples at tt) | 8.9 to 10.0 | 10.6 to 12.7 (12.3 at tt) |
+| lo_align | 3 | 9.1 to 11.1 | 11.9 to 12.6 (12.2 at tt) |
+| wakeup | 3 | 5.2 to 6.2 | 6.1 to 7.4 (7.0 at tt) |
+| element | 3 | 3.0 to 3.3 | 3.6 to 4.0 |
+| power | 1 | 2.6 | 4.0 |
+| model | 3, and 6 for the two planted circuit faults | 1.3 to 1.8 | 1.6 to 2.2 |
+| array (slice_array) | 3 | 1.4 to 1.5 | 1.3 to 1.8 |
+| bias_startup | 3 | 0.9 | 0.9 to 1.0 |
+| clock (clock_gen) | 3 | 0.4 to 0.5 | |
+| startup | 13 (3 corners, 10 samples at ss_cold) | 0.2 to 0.3 | 0.3 |
+| follower_loop, powerdown | 3 and 1 | 0.3 and 0.1 | 0.3 |
+| bias (lna_bias), stability, noise | 3, 3 and 1 | 0.1 or less | under 0.1 |
 | flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run |
 
-CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). Both columns are from the two clean-clone runs above, one after the other on the same host; the runs of an unchanged bench differ by up to a third between the two. How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
+CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). The planted layout faults rerun only LVS. How CI was run and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 
