@@ -650,12 +650,12 @@ Both blocks were drawn by the row scheme of layout/rows.py, matched by LVS and e
      - Fix
      - Covered by
    * - L1
-     - The drawn lna_bias splits the nfet mirrors into 2 um units in common centroid. The DC operating point of the extracted block at tt puts vbp at 0.736 V against 0.588 V for the schematic, and the schematic with xn2, xn3 and xn4 written as 2 um units reads the same, so the schematic's single 8 and 16 um devices carried a width-dependent threshold shift that the design relied on. With the units, vbp reads 0.654 V against 0.424 V at ss_cold, and 0.732 V against 0.670 V at ff_hot.
+     - The drawn lna_bias splits the nfet mirrors into 2 um units in common centroid. The DC operating point of the extracted block at tt (scratch deck of lna_bias alone with pd low, continuous models) puts vbp at 0.736 V against 0.588 V for the schematic, and the schematic with xn2, xn3 and xn4 written as 2 um units reads the same, so the schematic's single 8 and 16 um devices carried a width-dependent threshold shift that the design relied on. With the units, vbp reads 0.654 V against 0.424 V at ss_cold, and 0.732 V against 0.670 V at ff_hot.
      - high
      - Not built. lna_bias is to be resized on the unit devices that its drawing holds and the element checked on it. A shorter xrs (5 um) with nine xn3 units brings tt back within 11 mV but leaves ss_cold 122 mV high.
      - signoff/pending (lna_bias)
    * - L2
-     - The extracted first drawing of clock_gen carries 40 to 60 fF of wiring on the divider rails, the flop clocks and the release nets (89.5 fF on run). It does not divide at LO 800 MHz at tt and ss_cold, and at ff_hot its phases read 17 to 26% duty and 5.3 degrees of quadrature error.
+     - The extracted first drawing of clock_gen carries 40 to 60 fF of wiring on the divider rails, the flop clocks and the release nets (89.5 fF on run). It does not divide at LO 800 MHz at tt and ss_cold, and at ff_hot its phases read 17 to 26% duty and 5.3 degrees of quadrature error (signoff sim of the clock bench on that drawing).
      - high
-     - Not built. Track sharing, multi-finger wide devices and straps over the guard rings took the block from 193 x 228 um to 122.8 x 167.0 um and the fast nets to 23 to 51 fF (run 66 fF), but the extracted block still does not divide at tt (800 MHz) and ss_cold (400 MHz) and reads 2.50 degrees at ff_hot. Each terminal costs 4.5 to 6 fF of strip and strap, so the devices of each group must share diffusion inside one ring to reach about 10 fF a net (design note on the clock generator layout).
+     - Not built. Track sharing, multi-finger wide devices and straps over the guard rings took the block from 193 x 228 um to 122.8 x 167.0 um and the fast nets to 23 to 51 fF (run 66 fF), but the extracted block still does not divide at tt (800 MHz) and ss_cold (400 MHz) and reads 2.50 degrees at ff_hot (CI run of 760c2f4). Each terminal costs 4.5 to 6 fF of strip and strap, so the devices of each group must share diffusion inside one ring to reach about 10 fF a net (design note on the clock generator layout).
      - signoff/pending (clock_gen, clock_gen:spec:lo_nonoverlap, lo_iq_error and rail_gap_mv)

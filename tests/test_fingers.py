@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 import klayout.db as db
@@ -11,7 +13,6 @@ import drawing  # noqa: E402
 import rows  # noqa: E402
 from rows import finger_count  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases", "fingers")
 
 
 class Counts(unittest.TestCase):
@@ -69,11 +70,24 @@ class Junctions(unittest.TestCase):
 
 
 class Device(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        # Magic draws the two test devices, 2 um fingers at 0.18 um, with the kit's generator
+        cls.directory = tempfile.mkdtemp(prefix="fingers_")
+        shape = "w 2 l 0.18 " + drawing.MOS
+        drawing.generate_devices({"pfet_nf3": ("sky130_fd_pr__pfet_01v8", shape.replace("nf 1 ", "nf 3 ")),
+                                  "pfet_nf2": ("sky130_fd_pr__pfet_01v8", shape.replace("nf 1 ", "nf 2 "))},
+                                 cls.directory)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.directory)
+
     def setUp(self):
         self.drawing = drawing.Drawing()
 
     def test_three_fingers_joined(self):
-        part = drawing.Device(self.drawing, "pfet_nf3", "sky130_fd_pr__pfet_01v8", CASES, "t_")
+        part = drawing.Device(self.drawing, "pfet_nf3", "sky130_fd_pr__pfet_01v8", self.directory, "t_")
         layout = self.drawing.layout
         poly = db.Region(part.cell.begin_shapes_rec(layout.find_layer(66, 20))).merged()
         self.assertEqual(poly.count(), 1)
@@ -87,11 +101,11 @@ class Device(unittest.TestCase):
 
     def test_even_fingers_fail(self):
         with self.assertRaises(SystemExit):
-            drawing.Device(self.drawing, "pfet_nf2", "sky130_fd_pr__pfet_01v8", CASES, "t_")
+            drawing.Device(self.drawing, "pfet_nf2", "sky130_fd_pr__pfet_01v8", self.directory, "t_")
 
     def test_missing_device_fails(self):
         with self.assertRaises(Exception):
-            drawing.Device(self.drawing, "absent", "sky130_fd_pr__pfet_01v8", CASES, "t_")
+            drawing.Device(self.drawing, "absent", "sky130_fd_pr__pfet_01v8", self.directory, "t_")
 
 
 if __name__ == "__main__":

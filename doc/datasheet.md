@@ -131,7 +131,7 @@ clock_gen alone, each LO output loaded by the heaviest extracted LO line of the 
 | discrete | ss_cold | 550 MHz | does not divide | | |
 | discrete | ff_hot | 1200 MHz | 12.4 ps | 300 ps | 2.01 V |
 
-The LO generator misses its targets at ss_cold: its pulses stop 200 mV short of the rail at 800 MHz, it does not divide at 960 MHz, and on the discrete models it stops dividing inside the band (design review R35 and R43). Its own bench (benches/clock.sp, schematic, signoff sim at each corner) reads a non-overlap of 38.9, 71.6 and 23.4 ps, a quadrature error of 0.076, 0.124 and 0.027 degree and duties of 19.3 to 23.9% at tt, ss_cold and ff_hot. A faster candidate meets the LO targets on that bench at 0.1 mW less at tt, but starts one of four elements a bench period late in lo_align at ss_cold and has a quadrature error near 2 degrees (design note on LO generator speed at ss_cold).
+The LO generator misses its targets at ss_cold: its pulses stop 200 mV short of the rail at 800 MHz, it does not divide at 960 MHz, and on the discrete models it stops dividing inside the band (design review R35 and R43). Its own bench (benches/clock.sp, schematic, signoff sim at each corner on f1a6408's circuits) reads a non-overlap of 38.9, 71.6 and 23.4 ps, a quadrature error of 0.076, 0.124 and 0.027 degree and duties of 19.3 to 23.9% at tt, ss_cold and ff_hot. A faster candidate meets the LO targets on that bench at 0.1 mW less at tt, but starts one of four elements a bench period late in lo_align at ss_cold and has a quadrature error near 2 degrees (design note on LO generator speed at ss_cold).
 
 ## Linearity
 
@@ -188,7 +188,7 @@ The drawn slice array, 809 by 223 um in two device rows, fifteen slices in the o
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (`signoff run signoff/lna_bias.toml` on this drawing). Its matched nfet units move vbp from 0.588 to 0.736 V at tt, so the reference has to be resized on those units before the element runs on it (design review L1). The extracted clock_gen (123 by 167 um) does not divide at LO 800 MHz at tt and at 400 MHz at ss_cold, and reads 2.50 degrees of quadrature error at ff_hot, with 23 to 66 fF of wiring on its divider, clock and release nets (design review L2, design note on the clock generator layout).
+clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.736 V at tt (DC operating points of the schematic and of the extracted block), so the reference has to be resized on those units before the element runs on it (design review L1). The extracted clock_gen (123 by 167 um) does not divide at LO 800 MHz at tt and at 400 MHz at ss_cold, and reads 2.50 degrees of quadrature error at ff_hot (CI run of 760c2f4), with 23 to 66 fF of wiring on its divider, clock and release nets (design review L2, design note on the clock generator layout).
 
 ![clock_gen](clock_gen.png)
 
