@@ -6,12 +6,13 @@ Piquad LO start alignment: four clock_gen instances on the chip's lo_sync, worst
 * the one before, so the 25 steps move its edge once over a sampling period in phase order.
 * lo_run stays high for five bench periods at mid-supply, which puts its fall half a
 * sampling period off its rise, and long enough for every divider to leave reset and give
-* its first edges. The step is long enough for all of them to stop again. The search
+* its first edges. The step is long enough for all of them to stop again, up to an LO
+* period later than lo_sync's fall because clock_gen's flop clocks then restart. The search
 * probes start lo_run once, tsearch plus the phase after time zero, and bisect the phase
 * down to the resolution. A probe runs on a bench period past the first lo0 edges of the
 * latest phase at ss_cold, so an element that captures a period late is still measured.
 .param flo=800e6 tbench={0.5/flo} tshift=50p steps=25
-.param tpd=1n tfirst=30n tperiod={16*tbench + tshift} tedge=100p ton={5*tbench - tedge}
+.param tpd=1n tfirst=30n tperiod={18*tbench + tshift} tedge=100p ton={5*tbench - tedge}
 .param tstop={tfirst + steps*tperiod}
 .param tsearch=15n tprobe={13*tbench} resolution=1e-18
 

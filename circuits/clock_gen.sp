@@ -1,8 +1,11 @@
 * Four-phase 25% LO generator from the differential bench clock
 
-* Every pfet is drawn at 0.18 um or longer. At 0.15 um the kit's pfet leaks
-* about 44 nA/um at ff_hot against 0.15 nA/um at 0.18 um, which would put the
-* drivers alone at 4 uA in power-down.
+* Every pfet_01v8 is drawn at 0.18 um or longer. At 0.15 um the kit's pfet
+* leaks about 44 nA/um at ff_hot, which would put the drivers alone at 4 uA in
+* power-down. pfet_01v8_lvt carries 12 uA/um at ss_cold with its gate at
+* mid-supply, where pfet_01v8 carries 0.23 uA/um, so the receivers, the NOR
+* pull-ups and the flop clock use it. It leaks 0.42 uA/um at ff_hot, so every
+* lvt pfet sits behind a pfet_01v8 header that pd opens (hp, hp2, hn, hn2, vck, vnr).
 
 * Divider latch: one clocked inverter for each rail, so that q and qb switch
 * together. The keepers are long and weak so that the stacks win.
@@ -77,20 +80,24 @@ xslave ck ckb m mb q qb rsts vdd vss clock_gen_flop_latch
 * One phase: NOR of two divider nodes, enable, driver. The input that starts
 * the pulse sits next to the output, where its pfet finds the stack node
 * already charged. The pulse starts on the falling divider rail and ends on
-* the rising one, which is the later of the two. The slow NOR pull-up and the
-* NAND stack outweigh that, so the next phase rises after the previous one
-* has fallen. Resize these stages together and recheck the non-overlap.
-.subckt clock_gen_phase rise fall en lo vdd vss
-xpnor1 norm fall vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the start of the pulse
-xpnor2 nor rise norm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the rising one. Start and end each pass one pfet and one nfet edge of the
+* chain, so the gap between phases tracks the corner. The NOR pull-up sets the
+* start and the NAND pull-up the end: 0.1 um on the NOR moves the gap by about
+* 7 ps at ss_cold, and NAND pfets of 8 instead of 10 um close it by 50 ps,
+* most at LO 400 MHz. Resize these stages together and recheck the
+* non-overlap at 400 and 800 MHz at every corner (design note on LO generator
+* speed at ss_cold).
+.subckt clock_gen_phase rise fall en lo vdd vss vnr
+xpnor1 norm fall vnr vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ sets the start of the pulse; 0.1 um moves the gap by 5 to 7 ps at ss_cold
+xpnor2 nor rise norm vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xnnor1 nor rise vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnnor2 nor fall vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnand1 drive nor vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the end of the pulse
-xpnand2 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpnand1 drive nor vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.788 as=1.788 pd=5.79 ps=5.79 $ sets the end of the pulse; five fingers
+xpnand2 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.788 as=1.788 pd=5.79 ps=5.79
 xnnand1 drive nor nandm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnnand2 nandm en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xplo lo drive vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.18 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 0.2 pF rail to rail in a 25% pulse at ss_cold
-xnlo lo drive vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ faster fall than rise, for non-overlap
+xplo lo drive vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.19 ad=5.632 as=5.632 pd=14.39 ps=14.39 $ within 40 mV of vdd at ss_cold and LO 800 MHz into 0.3 pF; 0.19 um, because at 0.18 um the four phases leak 17 nA in power-down at ff_hot and at 0.19 um 3.3 nA; five fingers
+xnlo lo drive vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=2.716 as=2.716 pd=7.54 ps=7.54 $ lvt, so it takes the line sooner as its gate rises, which trims the kick above vdd at the end of each pulse; five fingers
 .ends clock_gen_phase
 
 .subckt clock_gen clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss
@@ -100,7 +107,7 @@ xppdb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 
 xnpdb pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Receiver, clk_p side
-* Each input is AC-coupled into a self-biased inverter, and both sides are
+* Each input is AC-coupled into a self-biased lvt inverter, and both sides are
 * built alike, so the two receiver edges that open the two divider latches
 * come from matched paths. In power-down ap is held high and an low, so the
 * flop clock rests low and every latch sits in a legal clock state, which
@@ -109,63 +116,114 @@ xnpdb pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * ss_cold before the clock is clean.
 xcp clk_p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF against a few fF of gate
 xrp gp ap vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 56 kohm, 7 ns with the coupling cap
-xphp hp pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the inverter it cuts
-xpap ap gp hp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ self-biased at its trip point, 0.3 V of overdrive each way
-xnap ap gp fp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphp hp pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the first stage
+xphp2 hp2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.788 as=1.788 pd=5.79 ps=5.79 $ second stage and its copy on a header of their own, or the held-high first stage leaks through its lvt pfet into them in power-down; five fingers
+xpap ap gp hp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ at 2/0.35 the kit's discrete models stop dividing at ss_cold
+xnap ap gp fp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnfp fp pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpoffp ap pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a static node only
 xnbalp ap vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xnoffn on the other side
-xpbp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives three gates of the clock tree
-xnbp bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbp bp ap hp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ full swing at 1.6 GHz at ss_cold; drives the clock gates
+xnbp bp ap vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpbpf bpf ap hp2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xpbp for the flop clocks, so that their gates load neither bp nor bn
+xnbpf bpf ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbalbp bp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xpoffbn on the other side
+xpbalbpf bpf vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Receiver, clk_n side
 xcn clk_n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF against a few fF of gate
 xrn gn an vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 56 kohm, 7 ns with the coupling cap
-xphn hn pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpan an gn hn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnan an gn fn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphn hn pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xphn2 hn2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.788 as=1.788 pd=5.79 ps=5.79
+xpan an gn hn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnan an gn fn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnfn fn pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnoffn an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbaln an vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xpoffp on the other side
-xpbn bn an vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbn bn an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbn bn an hn2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnbn bn an vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpbnf bnf an hn2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xpbn, the same size as xpbpf so that ap and an carry equal loads
+xnbnf bnf an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoffbn bn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bn and bnf fully high in power-down, or the divider clock gates on them leak
+xpoffbnf bnf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Divider clocks
 * The first latch is opaque while run is low. The second latch gets the same
 * gates with the enable tied on, so that both see equal delay and load.
-xpen1a en1m runb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked pair drives 6 um of latch clock gate
-xpen1b en1 bn en1m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpen1a en1m runb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair drives 6 um of latch clock gate
+xpen1b en1 bn en1m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnen1a en1 runb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnen1b en1 bn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpenb1a enb1 run vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 12 um of latch clock gate
-xpenb1b enb1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnenb1b enb1 bp enb1m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnenb1a enb1m run vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpen2a en2m vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpen2b en2 bp en2m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpenb1a enb1 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 12 um of latch clock gate from a full-swing bp
+xpenb1b enb1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnenb1b enb1 bp enb1m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnenb1a enb1m run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpen2a en2m vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpen2b en2 bp en2m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnen2a en2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnen2b en2 bp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpenb2a enb2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpenb2b enb2 bn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnenb2b enb2 bn enb2m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnenb2a enb2m vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpenb2a enb2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpenb2b enb2 bn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnenb2b enb2 bn enb2m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnenb2a enb2m vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Flop clocks
-xpck ck bn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ five flop latches, about 35 fF
-xnck ck bn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpckb ckb bp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnckb ckb bp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The five flop latches only capture lo_sync, so their clocks stop while late
+* and lo_sync are both high, once the divider runs, which saves 0.34 mW at tt.
+* They start again as lo_sync falls, so the flops follow lo_run down, and a
+* bench that starts from its operating point with late high is released by
+* lo_sync. Their gates hang on copies of the receiver's second stage (bpf,
+* bnf): on bp and bn themselves the NOR and the NAND loaded the two divider
+* clock edges unequally and put the I and Q latches 16 ps apart at tt, about
+* 2 degrees of quadrature error. The hold takes lo_sync from the local syncl,
+* so each element loads the shared lo_sync line with syncb's input alone.
+xpck1 ckm hold vck vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ck rises through two of these in series; at 4 um in a stack from bn, run came late and the divider missed its start at ss_cold
+xpck2 ck bnf ckm vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpvck vck pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=2.861 as=2.861 pd=8.19 ps=8.19 $ header of the ck stack
+xnck ck bnf vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ weak, so ck falls late and captured reaches the release latch before it opens
+xnckx vss bnf vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ dummy gate, so bnf carries what bpf does; without it the quadrature error read 0.24 degree
+xnck2 ck hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpckb ckb bpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpckb2 ckb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnckb ckb bpf ckbm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnckb2 ckbm holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Clock hold
+* ck and ckb take the hold through holdb and hold alone, so that lo_sync's rise,
+* while late is still low, moves no node of the clock gates. With syncl on the ck
+* stack, the elements on the longer lo_sync branches started 1 ps late at ss_cold.
+xphb1 holdb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphb2 holdb syncl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhb1 holdb late nhb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhb2 nhb syncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphold hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhold hold holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lo_sync capture and reset release
 * lo_sync is captured on rising edge k and passed to run by a latch that is
 * open while the clock is low, so the divider leaves reset on edge k+1. run
 * must reach the divider clock gates within half a bench period of the falling
 * edge, which is the tightest path here (about 150 ps of margin at ss_cold and
-* 1.6 GHz). The divider rests with i and q low, the lo3 quarter, so lo3 is
-* masked until half a period after edge k+1, when i has left that state.
+* 1.6 GHz, measured with pfet_01v8 receivers). The divider rests with i and q
+* low, the lo3 quarter, so lo3 is masked until half a period after edge k+1,
+* when i has left that state.
 xpsyncb syncb lo_sync vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ small load on the shared lo_sync line
 xnsyncb syncb lo_sync vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcapture ck ckb lo_sync syncb captured capturedb vss pd vdd vss clock_gen_flop
+xpsyncl syncl syncb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local lo_sync for the clock hold
+xnsyncl syncl syncb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcapture ckd ckbd lo_sync syncb captured capturedb vss pd vdd vss clock_gen_flop
+* Capture clocks
+* Two inverters put the capture edge about 80 ps after ck, where lo_sync has
+* settled at every element. Without them the lvt receivers brought the edge
+* about 70 ps earlier than pfet_01v8 receivers did, which left the farthest
+* element almost no setup at ss_cold.
+xpckd1 ckd1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnckd1 ckd1 ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpckd2 ckd ckd1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnckd2 ckd ckd1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpckbd1 ckbd1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnckbd1 ckbd1 ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpckbd2 ckbd ckbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnckbd2 ckbd ckbd1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrelease ckb ck captured capturedb run runb pd vdd vss clock_gen_release
 xenable ckb ck run runb late lateb pd pd vdd vss clock_gen_flop
 xprstd rstd run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driven levels for the divider reset
@@ -180,8 +238,10 @@ xdivi en1 enb1 qb q i ib rstd run vdd vss clock_gen_latch
 xdivq en2 enb2 i ib q qb vss vdd vdd vss clock_gen_latch
 
 * Phase gating and drivers
-xphase0 ib q vdd lo0 vdd vss clock_gen_phase
-xphase1 qb ib vdd lo1 vdd vss clock_gen_phase
-xphase2 i qb vdd lo2 vdd vss clock_gen_phase
-xphase3 q i en3 lo3 vdd vss clock_gen_phase
+xphase0 ib q vdd lo0 vdd vss vnr clock_gen_phase
+xphase1 qb ib vdd lo1 vdd vss vnr clock_gen_phase
+xphase2 i qb vdd lo2 vdd vss vnr clock_gen_phase
+xphase3 q i en3 lo3 vdd vss vnr clock_gen_phase
+* NOR pull-up header
+xpvnr vnr pd vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.18 ad=3.576 as=3.576 pd=13.19 ps=13.19 $ the four NOR stacks; 12 um widened the ss_cold gap by 24 ps
 .ends clock_gen

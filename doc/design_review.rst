@@ -466,8 +466,8 @@ Main at 93529b2 was read and run after its landing: a clean-clone CI, runs of th
    * - R35
      - clock_gen alone with 240 fF a phase at ss, 1.62 V, -20 C divides up to LO 900 MHz on the continuous models, with LO pulses of 1.50 V of 1.62 V at 800 MHz, and stops dividing above about 550 MHz on the kit's discrete ngspice models.
      - high
-     - Not built. The LO generator is to divide over the band at every corner on both model sets, with margin to 960 MHz at ss_cold. A candidate with low-threshold receivers and NOR pull-ups, a 31.5 um driver and flop clocks that stop while the divider runs meets those targets on clock_gen's own bench at 0.1 mW less than today's block at tt, and holds the phase bench at 800 MHz, but in lo_align it starts one element a bench period late at ss_cold and its quadrature error is about 2 degrees, so it is not in the circuit (design note on LO generator speed at ss_cold). make clock-sweep records the highest dividing LO on both model sets: today's block divides to 850 MHz at ss_cold on the continuous models and to 550 MHz on the discrete ones.
-     - doc/data/clock_sweep.csv; signoff/pending (design_review_R35)
+     - Built. clock_gen has low-threshold receivers behind split headers, low-threshold NOR pull-ups, a 31.5/0.19 um driver pfet with a low-threshold nfet, and flop clocks that stop while the divider runs, gated on copies of the receiver's second stage so that the divider clocks stay balanced (design note on LO generator speed at ss_cold). On its own bench (schematic) it reads 1.582 V of 1.62 V at ss_cold and 800 MHz, a non-overlap of 32.5 to 42.0 ps and a quadrature error of 0.04 to 0.07 degree, and it divides at 960 MHz at ss_cold. make clock-sweep records the highest dividing LO on both model sets. It divides to 1200, 960 and 1200 MHz at tt, ss_cold and ff_hot on the continuous models, and to 1200, 750 and 1200 MHz on the discrete ones, where at ss_cold and 800 MHz it starts about 5 ns after lo_sync rises and then divides. The first LO generator divided to 850 MHz at ss_cold and to 550 MHz on the discrete models.
+     - doc/data/clock_sweep.csv, benches/clock.sp; signoff/pending (design_review_R35, the discrete start)
    * - R36
      - piquad_ctrl opens all sixteen selects for a whole control cycle at every code change, so the vector leaves the 1 dB band for 17 to 24 ns, and ready is high for the last 7 to 14 ns of it.
      - medium
@@ -597,7 +597,7 @@ Main at 5ff8098 was read and run after its landing: a clean-clone CI, an indepen
    * - R43
      - The phase bench with the LO and the match tone at 800 MHz reads the agreement 0.320 degree at ss_cold, with a fit residue of 0.057 to 0.095 degree, and the LO pulses in the element peak at 1.34 to 1.48 V of 1.62 V; with clock_gen alone on 1.8 V the same bench reads -0.119 degree.
      - high
-     - Not built. It comes with R35's LO generator. make phase-band runs the phase bench at LO 400 and 800 MHz at every corner with the windows 0, 10 and 30 ns earlier and records each run, failures too. On today's block the record misses at ss_cold and 800 MHz (0.773 degree 30 ns earlier), at ff_hot and 800 MHz (-0.261 degree at the bench's own windows) and at ff_hot and 400 MHz (0.044 dB 10 ns earlier, from the group-line filters' LO-rate ripple, design note on the phase bench at the ends of the band).
+     - The LO generator of R35 is built. make phase-band runs the phase bench at LO 400 and 800 MHz at every corner with the windows 0, 10 and 30 ns earlier and records each run, failures too. With it the record misses in two places of eighteen: at ss_cold and 800 MHz 30 ns earlier (0.211 degree, against 0.773 degree with the first LO generator), where the fit residue at the bench's own windows fell from 0.088 to 0.004 degree, and at ff_hot and 400 MHz 30 ns earlier (0.037 dB, from the group-line filters' LO-rate ripple, design note on the phase bench at the ends of the band). The ripple fix, a doubled share resistor, costs 0.34 to 0.41 dB of gain and is not built.
      - doc/data/phase_band.csv; signoff/pending (design_review_R43)
 
 Review of the half-rate lo_sync
@@ -652,10 +652,55 @@ Both blocks were drawn by the row scheme of layout/rows.py, matched by LVS and e
    * - L1
      - The drawn lna_bias splits the nfet mirrors into 2 um units in common centroid. The DC operating point of the extracted block at tt (scratch deck of lna_bias alone with pd low, continuous models) puts vbp at 0.736 V against 0.588 V for the schematic, and the schematic with xn2, xn3 and xn4 written as 2 um units reads the same, so the schematic's single 8 and 16 um devices carried a width-dependent threshold shift that the design relied on. With the units, vbp reads 0.654 V against 0.424 V at ss_cold, and 0.732 V against 0.670 V at ff_hot.
      - high
-     - Not built. lna_bias is to be resized on the unit devices that its drawing holds and the element checked on it. A shorter xrs (5 um) with nine xn3 units brings tt back within 11 mV but leaves ss_cold 122 mV high.
+     - Not built. A resizing on 2/0.5 um nfet units (core 1 to 24, thirteen units for the vbp branch) and single copies of the array's pfets gives the schematic's levels within 5.6 mV at every corner, and with it lna_bias ends in SIGNOFF PASS and the element passes bias_startup, startup and wakeup with lna_bias as a leaf (scratch copy of the project). The vbp branch then needs 0.11 mA more at tt for the output conductance that the 16/0.15 um device had, and the element reads 19.656 mW against the power_margin row's 19.5 mW, so the resizing waits for power found elsewhere (design note on the bias reference on unit devices).
      - signoff/pending (lna_bias)
    * - L2
      - The extracted first drawing of clock_gen carries 40 to 60 fF of wiring on the divider rails, the flop clocks and the release nets (89.5 fF on run). It does not divide at LO 800 MHz at tt and ss_cold, and at ff_hot its phases read 17 to 26% duty and 5.3 degrees of quadrature error (signoff sim of the clock bench on that drawing).
      - high
-     - Not built. Track sharing, multi-finger wide devices and straps over the guard rings took the block from 193 x 228 um to 122.8 x 167.0 um and the fast nets to 23 to 51 fF (run 66 fF), but the extracted block still does not divide at tt (800 MHz) and ss_cold (400 MHz) and reads 2.50 degrees at ff_hot (CI run of 760c2f4). Each terminal costs 4.5 to 6 fF of strip and strap, so the devices of each group must share diffusion inside one ring to reach about 10 fF a net (design note on the clock generator layout).
+     - Not built. Track sharing, multi-finger wide devices and straps over the guard rings took the block from 193 x 228 um to 122.8 x 167.0 um and the fast nets to 23 to 51 fF (run 66 fF), but the extracted block still does not divide at tt (800 MHz) and ss_cold (400 MHz) and reads 2.50 degrees at ff_hot (CI run of 760c2f4). Each terminal costs 4.5 to 6 fF of strip and strap, so the devices of each group must share diffusion inside one ring to reach about 10 fF a net (design note on the clock generator layout). The drawing of the rebuilt LO generator (144.1 x 177.6 um) does not divide either, and M5 gives the wiring it would take.
      - signoff/pending (clock_gen, clock_gen:spec:lo_nonoverlap, lo_iq_error and rail_gap_mv)
+
+Found while rebuilding the LO generator
+---------------------------------------
+
+The LO generator was rebuilt for R35 and R43 in scratch copies of clock_gen.sp, simulated alone on the lo_line load and in scratch copies of the project with the element benches (design note on LO generator speed at ss_cold). These are the faults that the rebuild met beyond its own speed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With flop clocks that stop while the divider runs, the NOR that makes ck and the NAND that makes ckb loaded bn and bp unequally, which put bn 16 ps early against bp at tt and gave 1.8 to 2.1 degrees of quadrature error (clock bench, schematic). Gates of equal input sizes on bn and bp, or on ap and an, gave 30 to 50 ps and 10 ps.
+     - high
+     - The flop-clock gates hang on copies of the receiver's second stage (bpf, bnf), which load ap and an alike, and a dummy gate on bnf matches its load to bpf's. The clock bench reads 0.067, 0.068 and 0.043 degree at tt, ss_cold and ff_hot.
+     - row lo_iq_error of signoff/clock_gen.toml (schematic figures; the drawn block is pending)
+   * - M2
+     - The power-down current read 1.595 uA at ff_hot against 1.432 uA for the first cut. ap is held high in power-down, and its lvt pfet fed the header node it shared with the second stage, whose lvt pfets then conducted into bp. After the split, bn and bnf floated at 1.75 V and the divider clock gates on them drew 40 nA.
+     - medium
+     - Separate headers for the two receiver stages, 0.42 um pfets that hold bn and bnf at vdd in power-down with matching dummies on bp and bpf, and driver pfets at 0.19 um, which cut the four phases' leakage from 17 to 3.3 nA. powerdown reads 1.426 uA at ff_hot (scratch copy of the project, signoff sim).
+     - row powerdown_current
+   * - M3
+     - With the faster receivers every clock edge of the block came earlier against the bench clock, while lo_sync arrives as before. On a scratch bench that moves lo_sync's rise against the clock at ss_cold, the first LO edge moved by 3 ps within 40 ps and jumped a bench period 60 ps earlier than the first cut's, and in lo_align the elements on the longer lo_sync branches started 1 ps after the others. ck also rose slowly through its two-pfet stack and stayed high only 156 ps at ss_cold, so captured reached the release latch after it had opened, and lo_sync on ck's own stack kicked its edge as it rose.
+     - high
+     - The capture flop is clocked through two inverters from ck and ckb, a weak ck pull-down keeps ck high longer, and ck and ckb take the hold through holdb and hold alone. On the same bench the first LO edge now stays within 0.001 ps for 240 ps of lo_sync's arrival, against 0.016 ps over 200 ps for the first cut. lo_align reads lo_alignment 0.0027, 0.0022 and 0.00012 ps at tt, ss_cold and ff_hot (scratch copy of the project, signoff sim), against 0.000057, 0.0116 and 0.000042 ps for the first cut (CI run of 760c2f4).
+     - rows lo_alignment and lo_sync_distance
+   * - M4
+     - Once the flop clocks stop while the divider runs, the flops see lo_sync fall only after the hold releases, and the LO stops up to an LO period later than the first cut's. In lo_align at ss_cold the LO of one element was still running when the next step began, so the bench gave no value. The first cut had left 0.3 to 0.6 ns of that step free.
+     - medium
+     - Each lo_align step lasts 18 bench periods instead of 16, still a whole number of sampling periods, and the bench's comment says why. The LO stop has no row. With the steps lengthened, lo_align gives its figures at every corner.
+     - benches/lo_align.sp, whose post fails a step that starts with an LO still running
+   * - M5
+     - The drawn clock_gen does not divide on its extracted netlist. Scaling every wiring capacitor of the extracted netlist, the block passes its rows at a tenth of the wiring and does not divide at ss_cold at a fifth. A divider clock would have to carry 2.4 to 2.9 fF, where a net with two terminals already carries 3.8 fF in this drawing. A resizing of the fast path that takes the wiring figures of layout/clock_gen.py passes the three corners only between 0.75 and 1.0 of them, and that wiring alone costs 0.78 mW at tt, more than the element has free.
+     - high
+     - Not built. The block needs a drawing that shares diffusion inside each group, then a resizing on its extracted netlist, and the element needs power freed elsewhere to pay for it (design note on the clock generator layout).
+     - signoff/pending (clock_gen, clock_gen:spec:lo_nonoverlap, lo_iq_error and rail_gap_mv)
+   * - M6
+     - With the rebuilt LO generator, lo_align reads lo_sync_distance 0.444, 1.797 and 0.974 ps at tt, ss_cold and ff_hot against 0.379, 0.837 and 0.164 ps for the first cut (CI run of 760c2f4), although lo_sync itself is unchanged. The row's 10 ps still holds.
+     - low
+     - Not fixed and not run down. The four clock_gens load lo_sync's line and the shared bench clock, and the receivers' load on the clock line may differ between running and held flop clocks.
+     - rows lo_sync_distance; signoff/pending (design_review_M6)

@@ -14,10 +14,10 @@ import wiring  # noqa: E402
 # the "*" group.
 PLACEMENT = [
     [["xppdb", "xnpdb"],
-     ["xrp", "xphp", "xpap", "xnap", "xnfp", "xpoffp", "xnbalp", "xpbp", "xnbp"],
-     ["xrn", "xphn", "xpan", "xnan", "xnfn", "xnoffn", "xpbaln", "xpbn", "xnbn"]],
-    [["x?en1*", "x?enb1*"], ["x?en2*", "x?enb2*"], ["x?ck", "x?ckb"], ["x?syncb"]],
-    [["xcapture.xmaster.*"], ["xcapture.xslave.*"], ["xrelease.*"]],
+     ["xrp", "xphp", "xphp2", "xpap", "xnap", "xnfp", "xpoffp", "xnbalp", "xpbp", "xnbp", "xpbpf", "xnbpf", "xpbalbp", "xpbalbpf"],
+     ["xrn", "xphn", "xphn2", "xpan", "xnan", "xnfn", "xnoffn", "xpbaln", "xpbn", "xnbn", "xpbnf", "xnbnf", "xpoffbn", "xpoffbnf"]],
+    [["x?en1*", "x?enb1*"], ["x?en2*", "x?enb2*"], ["x?ck", "x?ck?", "x?vck"], ["x?ckb*", "x?hb*"], ["x?sync*"]],
+    [["x?ckd?", "x?ckbd?", "xcapture.xmaster.*"], ["xcapture.xslave.*"], ["xrelease.*"]],
     [["xenable.xmaster.*"], ["xenable.xslave.*"], ["x?rstd", "x?en3*", "*"]],
     [["xdivi.*"], ["xdivq.*"]],
     [["xphase%d.x?nor*" % k] for k in range(4)],
@@ -30,7 +30,7 @@ WIDE = {"lo0": 1.0, "lo1": 1.0, "lo2": 1.0, "lo3": 1.0}
 
 # Nets that switch at the clock or LO rate, with the wiring each may carry (fF)
 FAST = [
-    ("receivers and flop clocks", 10, ["gp", "gn", "ap", "an", "hp", "hn", "fp", "fn", "bp", "bn", "ck", "ckb"]),
+    ("receivers and flop clocks", 10, ["gp", "gn", "ap", "an", "hp", "hn", "hp2", "hn2", "fp", "fn", "bp", "bn", "bpf", "bnf", "ck", "ckb"]),
     ("divider clocks", 10, ["en1", "enb1", "en2", "enb2", "en1m", "enb1m", "en2m", "enb2m"]),
     ("divider", 10, ["i", "ib", "q", "qb", "xdiv?_*"]),
     ("NOR and NAND nodes", 10, ["xphase?_nor", "xphase?_norm", "xphase?_nandm"]),

@@ -2,6 +2,6 @@
 
 .PHONY: clock-sweep
 
-# The schematic clock_gen is swept until its layout is drawn
+# The schematic clock_gen is swept while the element simulates its schematic
 clock-sweep: all
-	python3 tools/clock_sweep.py $(if $(wildcard build/gds/clock_gen.gds),,--schematic) $(if $(JOBS),--jobs $(JOBS))
+	python3 tools/clock_sweep.py --schematic $(if $(JOBS),--jobs $(JOBS))

@@ -24,7 +24,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its drawing does not divide at tt and ss_cold once extracted, and the LO generator's pulses stop short of the rail at ss_cold (design review R35, R43 and L2). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and four faults of the design review that are not fixed (R35 to R37 and R43, which belong to the LO generator and the beam changes). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: the rebuilt LO generator divides over the band at every corner on the sign-off models, but its drawing does not divide once extracted (design review L2 and M5). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, M6 for lo_sync's distance). Every row of the specification is met at every corner where it applies.
 
 ## Results
 
@@ -99,7 +99,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make test` | Set-up, then the measurement unit tests, the sequencer testbench and reset test, the element model's three reproduced results in Icarus, and the check of the generated select schedules |
 | `make layout` | Draws the slice array, clock_gen and lna_bias into build/gds and prints their line-resistance budgets; fails and writes no GDS when a budget of the array is missed (a few seconds) |
 | `make clock-gen-wiring` | The extracted wiring capacitance of clock_gen's fast nets against their figures |
-| `make clock-sweep` | clock_gen alone from LO 400 to 1200 MHz at every corner on the kit's continuous and discrete models, the highest dividing LO and the pulses at 800 MHz, recorded with any failure in doc/data/clock_sweep.csv (extracted once drawn) |
+| `make clock-sweep` | clock_gen alone from LO 400 to 1200 MHz at every corner on the kit's continuous and discrete models, the highest dividing LO and the pulses at 800 MHz, recorded with any failure in doc/data/clock_sweep.csv (the schematic, which the element simulates) |
 | `make phase-band` | The phase bench at LO 400 and 800 MHz at every corner with the match tone at the LO, read with every window 0, 10 and 30 ns earlier, recorded with any failure in doc/data/phase_band.csv; fails when a run misses 0.2 degree or 0.035 dB (about 15 minutes on 6 cores) |
 | `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
 | `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |

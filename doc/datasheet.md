@@ -98,13 +98,13 @@ lo_sync leaves within 0.84 ps of a normal edge at every corner over lo_align's s
 | Block | Power at tt, LO 800 MHz | Share |
 |---|---|---|
 | slice_array (fifteen LNAs, followers and mixers, extracted) | 12.45 mW | 64% |
-| clock_gen (receiver, divider, gating, LO drivers) | 5.78 mW | 30% |
+| clock_gen (receivers, divider, flop clocks, LO drivers) | 5.74 mW | 30% |
 | lna_bias (with the follower current line and replica) | 0.87 mW | 4% |
-| a quarter of lo_sync | 0.30 mW (0.36 mW for the half-rate lo_sync, see below) | 2% |
+| a quarter of lo_sync | 0.36 mW | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
-| element | 19.40 mW | |
+| element | 19.41 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, scratch run of 542df53), which probes each block's supply pin with the element's blocks at the top level. That run had the three-flop lo_sync; the half-rate lo_sync draws 1.42 mW alone at tt against 1.21 mW (scratch deck of the design note on lo_sync timing), and the element reads 19.45 mW in the CI run of fd06722. power_breakdown was not run again. Sign-off runs only the benches that its rows read, so this bench is run by hand. The power row keeps 0.55 mW of margin, and the power_margin row holds 0.5 mW of it.
+From one run of the power_breakdown bench (signoff sim at tt, extracted array, on the circuits of this datasheet in a scratch copy of the project), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. The first LO generator drew 5.78 mW in the same bench (scratch run of 542df53). The power row keeps 0.59 mW of margin, and the power_margin row holds 0.5 mW of it.
 
 ## Power over corners and LO frequency
 
@@ -120,18 +120,20 @@ At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at s
 
 ## LO generator
 
-clock_gen alone, each LO output loaded by the heaviest extracted LO line of the drawn array (lo2, 244.4 fF) and its fifteen 1 um mixer gates, driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic of f1a6408's clock_gen, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
+clock_gen alone, each LO output loaded by the heaviest extracted LO line of the drawn array (lo2, 244.4 fF) and its fifteen 1 um mixer gates, driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of this datasheet, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
 
 | Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
 |---|---|---|---|---|---|
-| continuous | tt | 1200 MHz | 38.9 ps | 273 ps | 1.80 V |
-| continuous | ss_cold | 850 MHz | 71.6 ps | 240 ps | 1.42 V of 1.62 V |
-| continuous | ff_hot | 1200 MHz | 23.4 ps | 289 ps | 2.01 V |
-| discrete | tt | 1200 MHz | 27.5 ps | 284 ps | 1.82 V |
-| discrete | ss_cold | 550 MHz | does not divide | | |
-| discrete | ff_hot | 1200 MHz | 12.4 ps | 300 ps | 2.01 V |
+| continuous | tt | 1200 MHz | 32.5 ps | 280 ps | 1.83 V |
+| continuous | ss_cold | 960 MHz | 38.6 ps | 274 ps | 1.58 V of 1.62 V |
+| continuous | ff_hot | 1200 MHz | 42.0 ps | 270 ps | 2.00 V |
+| discrete | tt | 1200 MHz | 29.1 ps | 283 ps | 1.83 V |
+| discrete | ss_cold | 750 MHz | starts 5 ns after lo_sync | | |
+| discrete | ff_hot | 1200 MHz | 27.5 ps | 285 ps | 2.01 V |
 
-The LO generator misses its targets at ss_cold: its pulses stop 200 mV short of the rail at 800 MHz, it does not divide at 960 MHz, and on the discrete models it stops dividing inside the band (design review R35 and R43). Its own bench (benches/clock.sp, schematic, signoff sim at each corner on f1a6408's circuits) reads a non-overlap of 38.9, 71.6 and 23.4 ps, a quadrature error of 0.076, 0.124 and 0.027 degree and duties of 19.3 to 23.9% at tt, ss_cold and ff_hot. A faster candidate meets the LO targets on that bench at 0.1 mW less at tt, but starts one of four elements a bench period late in lo_align at ss_cold and has a quadrature error near 2 degrees (design note on LO generator speed at ss_cold).
+On the sign-off models the LO generator divides over the band at every corner, with pulses within 40 mV of the rail at ss_cold and 800 MHz, and up to 960 MHz at ss_cold. On the discrete models at ss_cold and 800 MHz the divider starts about 5 ns after lo_sync rises, later than the sweep allows, and then divides, so the record counts 750 MHz (design review R35). Its own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic`) reads a non-overlap of 32.5, 36.8 and 42.0 ps, a quadrature error of 0.067, 0.068 and 0.043 degree and a rail gap of 42.7, 49.2 and 33.2 mV at tt, ss_cold and ff_hot, the rail gap being the kick above vdd at the end of each 400 MHz pulse. The first LO generator divided only to 850 MHz at ss_cold with 1.42 V pulses at 800 MHz, and to 550 MHz on the discrete models (design note on LO generator speed at ss_cold).
+
+The flop clocks that capture lo_sync stop while the divider runs and restart when lo_sync falls, so the LO stops up to one LO period later than lo_sync's fall would otherwise allow. No row reads the stop.
 
 ## Linearity
 
@@ -157,20 +159,20 @@ The same runs give the LO phases' non-overlap, the least gap from one phase fall
 | 400 MHz | 40.7 ps | 65.7 ps | 24.0 ps |
 | 800 MHz | 35.6 ps | 65.0 ps | 20.4 ps |
 
-The phase bench at both ends of the band, with the match tone at the LO, 80 ns segments of whole LO periods (32 at 400 MHz and 64 at 800 MHz) and 12.5 ns windows, each run read with the bench's windows and with every window 10 and 30 ns earlier (`make phase-band` on f1a6408's circuits, doc/data/phase_band.csv, design note on the phase bench at the ends of the band). The points are the outer-ring RMS error at the bench's own windows, and the bars span the three window positions:
+The phase bench at both ends of the band, with the match tone at the LO, 80 ns segments of whole LO periods (32 at 400 MHz and 64 at 800 MHz) and 12.5 ns windows, each run read with the bench's windows and with every window 10 and 30 ns earlier (`make phase-band` on the circuits of this datasheet, doc/data/phase_band.csv, design note on the phase bench at the ends of the band). The points are the outer-ring RMS error at the bench's own windows, and the bars span the three window positions:
 
 ![outer ring against LO](plots/phase_band.png)
 
 | LO | Corner | Agreement, phase (0, -10, -30 ns) | Agreement, gain (0, -10, -30 ns) | Fit residue at 0 ns | Worst S11 at 0 ns |
 |---|---|---|---|---|---|
-| 400 MHz | tt | 0.035, 0.026, 0.030 deg | 0.018, 0.019, 0.012 dB | 0.028 deg | -16.9 dB |
-| 400 MHz | ss_cold | -0.004, -0.001, 0.073 deg | 0.010, 0.009, -0.013 dB | 0.021 deg | -18.7 dB |
-| 400 MHz | ff_hot | -0.026, 0.129, -0.115 deg | 0.029, **0.044**, 0.021 dB | 0.039 deg | -18.3 dB |
-| 800 MHz | tt | -0.042, -0.086, -0.011 deg | 0.009, 0.025, -0.001 dB | 0.020 deg | -19.9 dB |
-| 800 MHz | ss_cold | 0.100, 0.025, **0.773** deg | -0.026, 0.019, **-0.044** dB | 0.088 deg | -23.0 dB |
-| 800 MHz | ff_hot | **-0.261**, 0.001, 0.026 deg | 0.010, 0.007, 0.026 dB | 0.030 deg | -20.2 dB |
+| 400 MHz | tt | -0.018, -0.091, 0.008 deg | 0.006, 0.020, 0.011 dB | 0.028 deg | -16.9 dB |
+| 400 MHz | ss_cold | -0.035, 0.013, 0.033 deg | 0.004, 0.006, -0.002 dB | 0.022 deg | -18.6 dB |
+| 400 MHz | ff_hot | 0.182, -0.056, 0.055 deg | 0.032, 0.000, **0.037** dB | 0.038 deg | -18.5 dB |
+| 800 MHz | tt | -0.164, 0.032, -0.057 deg | 0.001, 0.003, 0.000 dB | 0.023 deg | -20.0 dB |
+| 800 MHz | ss_cold | 0.010, -0.014, **0.211** deg | 0.002, 0.005, -0.018 dB | 0.004 deg | -23.2 dB |
+| 800 MHz | ff_hot | 0.069, -0.064, -0.022 deg | -0.007, 0.017, 0.025 dB | 0.038 deg | -20.1 dB |
 
-The record's bar is 0.2 degree and 0.035 dB at every window position, and the bold figures miss it. At ss_cold and 800 MHz the short LO pulses of today's LO generator make the readings move with the window (design review R43). At ff_hot and 400 MHz the group-line filters pass more of the LO-rate ripple than at 600 MHz. At ff_hot and 800 MHz the reading at the bench's own windows is 0.26 degree from the readings 10 and 30 ns earlier, which agree within 0.03 degree.
+The record's bar is 0.2 degree and 0.035 dB at every window position, and the bold figures miss it. At ss_cold and 800 MHz the fit residue is 0.004 degree, against 0.088 degree with the first LO generator, whose short pulses made the readings move with the window (design review R43), and the one miss is 30 ns earlier, with 35.5 ns of settling left. At ff_hot and 400 MHz the group-line filters pass more of the LO-rate ripple than at 600 MHz.
 
 The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep` run on 147adf8, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.02 degree and 0.01 dB and the outer ring within 0.13 to 0.18 degree RMS, and the bench reads its rows at -40 dBm:
 
@@ -188,7 +190,7 @@ The drawn slice array, 809 by 223 um in two device rows, fifteen slices in the o
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.736 V at tt (DC operating points of the schematic and of the extracted block), so the reference has to be resized on those units before the element runs on it (design review L1). The extracted clock_gen (123 by 167 um) does not divide at LO 800 MHz at tt and at 400 MHz at ss_cold, and reads 2.50 degrees of quadrature error at ff_hot (CI run of 760c2f4), with 23 to 66 fF of wiring on its divider, clock and release nets (design review L2, design note on the clock generator layout).
+clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels costs 0.2 mW that the element does not have (design review L1, design note on the bias reference on unit devices). The extracted clock_gen (144 by 178 um) does not divide at any corner, because its circuit works only with about a tenth of the wiring that the drawing puts on its fast nets (design review L2 and M5, design note on the clock generator layout).
 
 ![clock_gen](clock_gen.png)
 
