@@ -704,3 +704,8 @@ The LO generator was rebuilt for R35 and R43 in scratch copies of clock_gen.sp, 
      - low
      - Not fixed and not run down. The four clock_gens load lo_sync's line and the shared bench clock, and the receivers' load on the clock line may differ between running and held flop clocks.
      - rows lo_sync_distance; signoff/pending (design_review_M6)
+   * - M7
+     - With the rebuilt LO generator the clean-clone CI run of 7bab156 reads the outer-ring RMS phase error 0.183, 0.217 and 0.198 degree at tt, ss_cold and ff_hot against 0.160, 0.143 and 0.177 degree in the run of 760c2f4, the ten tt samples 0.116 to 0.374 degree (sigma 0.073 degree) against 0.151 to 0.258 degree (0.032), and superposition gain 0.025 dB at ff_hot against 0.006 dB. Sample 8 reads a superposition phase of -0.267 degree, inside the bench's 0.3 degree gate. Every row still holds.
+     - medium
+     - Not run down. The LO pulses are about 7 ps wider at tt than with the first LO generator, and the flop-clock gates and the copies of the second stage may add mismatch to the receivers. Neither was tested.
+     - rows phase_error, phase_error_sigma, phase_error_samples and superposition_gain; signoff/pending (design_review_M7)
