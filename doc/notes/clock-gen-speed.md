@@ -1,6 +1,6 @@
 # LO generator speed at ss_cold
 
-The LO generator in circuits/clock_gen.sp was rebuilt for speed at ss, 1.62 V, -20 C. The first cut's LO pulses reached only about 1.42 V of 1.62 V at LO 800 MHz there, it stopped dividing between 850 and 960 MHz, and on the kit's discrete models it stopped dividing at LO 600 MHz (design review R35 and R43). The rebuilt block divides over the band at every corner on both model sets, reaches 1.582 V at ss_cold and 800 MHz, divides at 960 MHz, and draws less than the first cut at tt.
+The LO generator in circuits/clock_gen.sp was rebuilt for speed at ss, 1.62 V, -20 C. The first cut's LO pulses reached only about 1.42 V of 1.62 V at LO 800 MHz there, it stopped dividing between 850 and 960 MHz, and on the kit's discrete models it stopped dividing at LO 600 MHz (design review R35 and R43). The rebuilt block divides over the band at every corner on the sign-off models, reaches 1.582 V at ss_cold and 800 MHz, divides at 960 MHz, and draws less than the first cut at tt. On the discrete models it divides over the band at tt and ff_hot, and at ss_cold up to 750 MHz; at 800 MHz there its divider starts about 5 ns after lo_sync and then divides (make clock-sweep, doc/data/clock_sweep.csv).
 
 ## What changed
 
@@ -67,7 +67,7 @@ lo_align ran with its steps lengthened from 16 to 18 bench periods (below). lo_s
 
 ## How the attempts were run
 
-Each attempt is a scratch copy of clock_gen.sp, simulated alone. Each LO output carries the lo_line load of the LO alignment bench (fifteen 1 um mixer gates and the extracted 244.4 fF of lo2). The bench clock is the element's (50 ohm, 30 ps edges), pd is released at 1 ns and lo_sync rises at 20 ns. The figures are read over the last 16 LO periods of a run of 30 ns plus 24 periods. The sign-off models are the continuous ones of libs.tech/combined. The discrete set is sky130.lib.spice, sections tt, ss and ff, at each corner's supply and temperature. Power is the supply current at tt and LO 800 MHz over the same 16 periods (the first cut reads 5.68 mW). The power-down current is an operating point at ff_hot with pd high and the clock at rest, with each group of the block on its own supply.
+Each attempt is a scratch copy of clock_gen.sp, simulated alone. Each LO output carries the lo_line load of the LO alignment bench (fifteen 1 um mixer gates and the extracted 244.4 fF of lo2). The bench clock is the element's (50 ohm, 30 ps edges), pd is released at 1 ns and lo_sync rises at 20 ns. The figures are read over the last 16 LO periods of a run of 30 ns plus 24 periods. The sign-off models are the continuous ones of libs.tech/combined. The discrete set is sky130.lib.spice, sections tt, ss and ff, at each corner's supply and temperature. Power is the supply current at tt and LO 800 MHz over the same 16 periods (the first cut reads 5.68 mW). Division is judged over those last 16 periods, so a late start does not show there, while make clock-sweep judges a window that begins 5 ns after lo_sync rises. The power-down current is an operating point at ff_hot with pd high and the clock at rest, with each group of the block on its own supply.
 
 Two further scratch benches time the flops. One moves lo_sync's rise in 40 ps steps against the bench clock at ss_cold and prints the time of the first LO edge, which must stay put until lo_sync comes too late for the capture edge and then jump by a bench period. The first cut holds within 0.016 ps for 200 ps and then jumps. Without the capture-clock inverters the rebuilt block moved 3 ps within 40 ps and jumped 60 ps earlier than the first cut. With them it moves 0.02 ps over the first cut's 200 ps and jumps 80 ps later than the first cut. The other moves lo_sync's fall and prints the time from it to the last LO edge.
 
@@ -106,7 +106,7 @@ Two further scratch benches time the flops. One moves lo_sync's rise in 40 ps st
 | 20 | 19 with an lvt driver nfet of 14 um | 1.590 V, 269 ps, 43 ps | 33 to 41 ps; 48 mV above vdd | divides | 5.56 mW |
 | 21 | 20 with the receiver headers split, bn and bnf held high in power-down, NOR of 4.0 um | 1.596 V, 273 ps, 40 ps | 34 to 45 ps; divides at 960 MHz | divides | 5.60 mW |
 | 22 | 21 with driver pfets at 0.19 um and a NOR of 4.2 um | 1.584 V, 274 ps, 39 ps | 33 to 46 ps; divides at 960 MHz (peak 1.43 V) | divides | 5.62 mW |
-| 23 | 22 with the capture clocks through two inverters, a 1.25 um ck pull-down and a dummy gate on bnf (built) | 1.584 V, 274 ps, 39 ps | 33 to 46 ps; divides at 960 MHz | divides at 400, 600 and 800 MHz | 5.62 mW |
+| 23 | 22 with the capture clocks through two inverters, a 1.25 um ck pull-down, a dummy gate on bnf and the hold through holdb and hold (built) | 1.584 V, 274 ps, 39 ps | 33 to 46 ps; divides at 960 MHz | divides at 400, 600 and 800 MHz, starting about 5 ns late at 800 MHz | 5.62 mW |
 
 Attempts 16 to 18 tried other places for the flop-clock gates first: a NOR and a NAND with equal input sizes on bp and bn put bn 30 to 50 ps early, and the gates on ap and an put it 10 ps late (quadrature error near 3 degrees in both), so the copies stayed. A NAND or NOR followed by an inverter, on the copies, held quadrature but did not start the divider on the discrete models at 800 MHz, one gate delay being too many in the path from lo_sync's capture to run.
 
