@@ -82,9 +82,8 @@ xslave ck ckb m mb q qb rsts vdd vss clock_gen_flop_latch
 * already charged. The pulse starts on the falling divider rail and ends on
 * the rising one. Start and end each pass one pfet and one nfet edge of the
 * chain, so the gap between phases tracks the corner. The NOR pull-up sets the
-* start and the NAND pull-up the end: 0.1 um on the NOR moves the gap by about
-* 7 ps at ss_cold, and NAND pfets of 8 instead of 10 um close it by 50 ps,
-* most at LO 400 MHz. Resize these stages together and recheck the
+* start and the NAND pull-up the end, and NAND pfets of 8 instead of 10 um
+* close the gap by 50 ps, most at LO 400 MHz. Resize these stages together and recheck the
 * non-overlap at 400 and 800 MHz at every corner (design note on LO generator
 * speed at ss_cold).
 .subckt clock_gen_phase rise fall en lo vdd vss vnr

@@ -700,7 +700,7 @@ The LO generator was rebuilt for R35 and R43 in scratch copies of clock_gen.sp, 
      - Not built. The block needs a drawing that shares diffusion inside each group, then a resizing on its extracted netlist, and the element needs power freed elsewhere to pay for it (design note on the clock generator layout).
      - signoff/pending (clock_gen, clock_gen:spec:lo_nonoverlap, lo_iq_error and rail_gap_mv)
    * - M6
-     - With the rebuilt LO generator, lo_align reads lo_sync_distance 0.444, 1.797 and 0.974 ps at tt, ss_cold and ff_hot against 0.379, 0.837 and 0.164 ps for the first cut (CI run of 760c2f4), although lo_sync itself is unchanged. The row's 10 ps still holds.
+     - With the rebuilt LO generator, lo_align reads lo_sync_distance 0.444, 1.797 and 0.974 ps at tt, ss_cold and ff_hot (clean-clone CI run of 7bab156) against 0.379, 0.837 and 0.164 ps for the first cut (CI run of 760c2f4), although lo_sync itself is unchanged. The row's 10 ps still holds.
      - low
      - Not fixed and not run down. The four clock_gens load lo_sync's line and the shared bench clock, and the receivers' load on the clock line may differ between running and held flop clocks.
      - rows lo_sync_distance; signoff/pending (design_review_M6)

@@ -16,7 +16,7 @@ PLACEMENT = [
     [["xppdb", "xnpdb"],
      ["xrp", "xphp", "xphp2", "xpap", "xnap", "xnfp", "xpoffp", "xnbalp", "xpbp", "xnbp", "xpbpf", "xnbpf", "xpbalbp", "xpbalbpf"],
      ["xrn", "xphn", "xphn2", "xpan", "xnan", "xnfn", "xnoffn", "xpbaln", "xpbn", "xnbn", "xpbnf", "xnbnf", "xpoffbn", "xpoffbnf"]],
-    [["x?en1*", "x?enb1*"], ["x?en2*", "x?enb2*"], ["x?ck", "x?ck?", "x?vck"], ["x?ckb*", "x?hb*"], ["x?sync*"]],
+    [["x?en1*", "x?enb1*"], ["x?en2*", "x?enb2*"], ["x?ck", "x?ck?", "x?vck"], ["x?ckb*", "x?hb*", "x?hold"], ["x?sync*"]],
     [["x?ckd?", "x?ckbd?", "xcapture.xmaster.*"], ["xcapture.xslave.*"], ["xrelease.*"]],
     [["xenable.xmaster.*"], ["xenable.xslave.*"], ["x?rstd", "x?en3*", "*"]],
     [["xdivi.*"], ["xdivq.*"]],

@@ -120,7 +120,7 @@ At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at s
 
 ## LO generator
 
-clock_gen alone, each LO output loaded by the heaviest extracted LO line of the drawn array (lo2, 244.4 fF) and its fifteen 1 um mixer gates, driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of this datasheet, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
+clock_gen alone, each LO output loaded by the heaviest extracted LO line of the drawn array (lo2, 244.4 fF) and its fifteen 1 um mixer gates, driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of 7bab156, run in a scratch copy of the project, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
 
 | Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
 |---|---|---|---|---|---|
@@ -159,7 +159,7 @@ The same runs give the LO phases' non-overlap, the least gap from one phase fall
 | 400 MHz | 40.7 ps | 65.7 ps | 24.0 ps |
 | 800 MHz | 35.6 ps | 65.0 ps | 20.4 ps |
 
-The phase bench at both ends of the band, with the match tone at the LO, 80 ns segments of whole LO periods (32 at 400 MHz and 64 at 800 MHz) and 12.5 ns windows, each run read with the bench's windows and with every window 10 and 30 ns earlier (`make phase-band` on the circuits of this datasheet, doc/data/phase_band.csv, design note on the phase bench at the ends of the band). The points are the outer-ring RMS error at the bench's own windows, and the bars span the three window positions:
+The phase bench at both ends of the band, with the match tone at the LO, 80 ns segments of whole LO periods (32 at 400 MHz and 64 at 800 MHz) and 12.5 ns windows, each run read with the bench's windows and with every window 10 and 30 ns earlier (`make phase-band` on the circuits of 7bab156, run in a scratch copy of the project, doc/data/phase_band.csv, design note on the phase bench at the ends of the band). The points are the outer-ring RMS error at the bench's own windows, and the bars span the three window positions:
 
 ![outer ring against LO](plots/phase_band.png)
 

@@ -1,6 +1,6 @@
 # Clock generator layout
 
-clock_gen is drawn by layout/clock_gen.py (`make layout`, about two seconds) straight from circuits/clock_gen.sp. The script reads the subcircuits, flattens them to the kit's devices (layout/netlist.py) and hands them to the row scheme of layout/rows.py, which makes each device size once with Magic's generators (the parameters of the slice array), places and wires them with klayout.db and writes build/gds/clock_gen.gds with one top cell, clock_gen, over the device cells. On the present circuit `make layout` draws the 220 devices as 230 units in 7 rows, 144.1 x 177.6 um (25,579 um2 and 2950 fF of wiring in `signoff run signoff/clock_gen.toml`, where LVS matches 230 device instances). The wiring and tolerance figures below were taken on the drawing of the circuit one step earlier, 211 devices in 132.8 x 176.6 um, before the driver pfets went to 0.19 um, the NOR pull-ups to 4.2 um and the capture flop onto its own clock inverters (design note on LO generator speed at ss_cold). The drawing is matched by LVS but does not work once extracted, and the section on the wiring the circuit tolerates explains why no drawing in this scheme, or in any other we can see, will work with the circuit as sized. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
+clock_gen is drawn by layout/clock_gen.py (`make layout`, about two seconds) straight from circuits/clock_gen.sp. The script reads the subcircuits, flattens them to the kit's devices (layout/netlist.py) and hands them to the row scheme of layout/rows.py, which makes each device size once with Magic's generators (the parameters of the slice array), places and wires them with klayout.db and writes build/gds/clock_gen.gds with one top cell, clock_gen, over the device cells. On the present circuit `make layout` draws the 220 devices as 230 units in 7 rows, 144.1 x 177.6 um (25,579 um2 and 2933 fF of wiring in `signoff run signoff/clock_gen.toml`, where LVS matches 230 device instances). The wiring and tolerance figures below were taken on the drawing of the circuit one step earlier, 211 devices in 132.8 x 176.6 um, before the driver pfets went to 0.19 um, the NOR pull-ups to 4.2 um and the capture flop onto its own clock inverters (design note on LO generator speed at ss_cold). The drawing is matched by LVS but does not work once extracted, and the section on the wiring the circuit tolerates explains why no drawing in this scheme, or in any other we can see, will work with the circuit as sized. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
 
 ![clock_gen](../clock_gen.png)
 

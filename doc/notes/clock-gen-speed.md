@@ -31,7 +31,7 @@ clock_gen's own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_g
 
 The rail gap at tt and ss_cold is the kick above vdd at the end of each 400 MHz pulse, 49 mV at ss_cold against the row's 50 mV. The falling driver gate couples into the line through the driver's gate-drain capacitance while the pfet is turning off and the nfet is not yet on. The driver's width hardly changes it (1.673 V at 31.5 um and 1.669 V at 27 um), since the coupling and the pfet's hold on the line scale together. The lvt driver nfet, which takes the line sooner, trimmed it by 5 mV.
 
-Element benches with the rebuilt block, in a scratch copy of the project (signoff sim at one corner each, -j 1):
+Element benches with the rebuilt block, on the circuits of 7bab156 in a scratch copy of the project (signoff sim at one corner each, -j 1). The clean-clone CI run of 7bab156 reads the same figures:
 
 | Bench | Corner | Rebuilt | First cut (CI run of 760c2f4) |
 |---|---|---|---|

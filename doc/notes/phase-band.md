@@ -26,7 +26,7 @@ The run of the working tree on f1a6408 (`make phase-band PHASE_BAND_FLAGS="--cor
 | 10 ns earlier | -0.086 deg, 0.025 dB | 0.290 deg | 0.014 deg | -19.9 dB |
 | 30 ns earlier | -0.011 deg, -0.001 dB | 0.288 deg | 0.016 deg | -19.8 dB |
 
-The whole target was first run on f1a6408's circuits (`make phase-band PHASE_BAND_FLAGS="--jobs 3"`, both frequencies side by side on six cores, about 15 minutes), with the first LO generator. It missed its bar in three places: ff_hot at 400 MHz 10 ns earlier (0.044 dB), ss_cold at 800 MHz 30 ns earlier (0.773 degree and -0.044 dB, the LO drive of design review R43), and ff_hot at 800 MHz at the bench's own windows (-0.261 degree). With the rebuilt LO generator (the same target on the circuits of the commit that rebuilt it, in a scratch copy of the project, 13 minutes) it misses in two: ff_hot at 400 MHz 30 ns earlier (0.037 dB, below) and ss_cold at 800 MHz 30 ns earlier (0.211 degree, with a fit residue of 0.032 degree there and 0.004 degree at the bench's own windows). The datasheet gives every figure.
+The whole target was first run on f1a6408's circuits (`make phase-band PHASE_BAND_FLAGS="--jobs 3"`, both frequencies side by side on six cores, about 15 minutes), with the first LO generator. It missed its bar in three places: ff_hot at 400 MHz 10 ns earlier (0.044 dB), ss_cold at 800 MHz 30 ns earlier (0.773 degree and -0.044 dB, the LO drive of design review R43), and ff_hot at 800 MHz at the bench's own windows (-0.261 degree). With the rebuilt LO generator (the same target on the circuits of 7bab156, in a scratch copy of the project, 13 minutes) it misses in two: ff_hot at 400 MHz 30 ns earlier (0.037 dB, below) and ss_cold at 800 MHz 30 ns earlier (0.211 degree, with a fit residue of 0.032 degree there and 0.004 degree at the bench's own windows). The datasheet gives every figure.
 
 ## Gain agreement at ff_hot, 400 MHz
 
