@@ -15,7 +15,4 @@ vsync lo_sync 0 pwl(0 0 {tsync} 0 {tsync+tedge} {vdd})
 * LO generator and its loads
 .include $ROOT/benches/lo_line.inc
 xdut clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd 0 clock_gen
-xload0 lo0 lo_line
-xload1 lo1 lo_line
-xload2 lo2 lo_line
-xload3 lo3 lo_line
+xload lo0 lo1 lo2 lo3 lo_lines

@@ -62,7 +62,7 @@ cbranch1 sync1 0 60f
 cbranch2 sync2 0 60f
 cbranch3 sync3 0 60f
 
-* LO line of one phase
+* LO lines of the drawn array
 .include $ROOT/benches/lo_line.inc
 
 * four elements
@@ -70,22 +70,10 @@ xclk0 clk_p clk_n sync0 pd lo0_0 lo1_0 lo2_0 lo3_0 vdd 0 clock_gen
 xclk1 clk_p clk_n sync1 pd lo0_1 lo1_1 lo2_1 lo3_1 vdd 0 clock_gen
 xclk2 clk_p clk_n sync2 pd lo0_2 lo1_2 lo2_2 lo3_2 vdd 0 clock_gen
 xclk3 clk_p clk_n sync3 pd lo0_3 lo1_3 lo2_3 lo3_3 vdd 0 clock_gen
-xload00 lo0_0 lo_line
-xload10 lo1_0 lo_line
-xload20 lo2_0 lo_line
-xload30 lo3_0 lo_line
-xload01 lo0_1 lo_line
-xload11 lo1_1 lo_line
-xload21 lo2_1 lo_line
-xload31 lo3_1 lo_line
-xload02 lo0_2 lo_line
-xload12 lo1_2 lo_line
-xload22 lo2_2 lo_line
-xload32 lo3_2 lo_line
-xload03 lo0_3 lo_line
-xload13 lo1_3 lo_line
-xload23 lo2_3 lo_line
-xload33 lo3_3 lo_line
+xload0 lo0_0 lo1_0 lo2_0 lo3_0 lo_lines
+xload1 lo0_1 lo1_1 lo2_1 lo3_1 lo_lines
+xload2 lo0_2 lo1_2 lo2_2 lo3_2 lo_lines
+xload3 lo0_3 lo1_3 lo2_3 lo3_3 lo_lines
 
 .csparam vsupply = {vdd}
 .csparam tfirst = {tfirst}

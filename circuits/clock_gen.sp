@@ -82,21 +82,35 @@ xslave ck ckb m mb q qb rsts vdd vss clock_gen_flop_latch
 * already charged. The pulse starts on the falling divider rail and ends on
 * the rising one. Start and end each pass one pfet and one nfet edge of the
 * chain, so the gap between phases tracks the corner. The NOR pull-up sets the
-* start and the NAND pull-up the end, and NAND pfets of 8 instead of 10 um
-* close the gap by 50 ps, most at LO 400 MHz. Resize these stages together and recheck the
-* non-overlap at 400 and 800 MHz at every corner (design note on LO generator
-* speed at ss_cold).
+* start and the NAND pull-up the end. The kick pull-down ends each pulse earlier,
+* and NAND pfets of 8 instead of 10 um take back about 25 ps of gap at ss_cold.
+* Resize these stages together and recheck the non-overlap and the kick at 400
+* and 800 MHz at every corner (design note on LO generator speed at ss_cold).
 .subckt clock_gen_phase rise fall en lo vdd vss vnr
 xpnor1 norm fall vnr vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ sets the start of the pulse; 0.1 um moves the gap by 5 to 7 ps at ss_cold
 xpnor2 nor rise norm vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xnnor1 nor rise vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnnor2 nor fall vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnand1 drive nor vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.788 as=1.788 pd=5.79 ps=5.79 $ sets the end of the pulse; five fingers
-xpnand2 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.788 as=1.788 pd=5.79 ps=5.79
+xpnand1 drive nor vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=1.43 as=1.43 pd=4.99 ps=4.99 $ sets the end of the pulse; five fingers
+xpnand2 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=1.43 as=1.43 pd=4.99 ps=4.99
 xnnand1 drive nor nandm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnnand2 nandm en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xplo lo drive vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.19 ad=5.632 as=5.632 pd=14.39 ps=14.39 $ within 40 mV of vdd at ss_cold and LO 800 MHz into 0.3 pF; 0.19 um, because at 0.18 um the four phases leak 17 nA in power-down at ff_hot and at 0.19 um 3.3 nA; five fingers
-xnlo lo drive vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=2.716 as=2.716 pd=7.54 ps=7.54 $ lvt, so it takes the line sooner as its gate rises, which trims the kick above vdd at the end of each pulse; five fingers
+xplo lo drive vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.19 ad=3.129 as=3.129 pd=8.79 ps=8.79 $ within 25 mV of vdd at ss_cold and LO 800 MHz into the 0.16 pF line; 0.19 um, because at 0.18 um the kit's pfet leaks five times as much in power-down at ff_hot; five fingers
+xnlo lo drive vss vss sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.15 ad=1.494 as=1.494 pd=5.02 ps=5.02 $ lvt, so it takes the line sooner as its gate rises; five fingers
+
+* Kick pull-down
+* At the end of a pulse drive rises through the driver gates' overlap into lo, which
+* then floats between the pfet turning off and the nfet turning on, and lo kicked 54 mV
+* above vdd at ss_cold and LO 400 MHz. A small copy of the NAND drives only a 2 um
+* pull-down, so its output rises ahead of drive and the line is already falling when
+* the kick arrives. At the start of a pulse the copy falls ahead of drive too, so the
+* pull-down is off before the pfet turns on, and in power-down it holds lo low as
+* drive does.
+xpkick1 kick nor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the NAND's pfet for a tenth of its load
+xpkick2 kick en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnkick1 kick nor kickm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnkick2 kickm en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnkick lo kick vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 um narrowed the 800 MHz pulses by 40 ps at ss_cold
 .ends clock_gen_phase
 
 .subckt clock_gen clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss

@@ -3,6 +3,10 @@
 
 * LO generation
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss clock_gen
+clo0 lo0 vss 2f $ about 20 um of metal5 from clock_gen's outputs to the array's LO pins, which it sits over
+clo1 lo1 vss 2f
+clo2 lo2 vss 2f
+clo3 lo3 vss 2f
 
 * transconductors
 xbias pd vbp vbq vbf vdd vss lna_bias

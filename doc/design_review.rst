@@ -709,3 +709,48 @@ The LO generator was rebuilt for R35 and R43 in scratch copies of clock_gen.sp, 
      - medium
      - Not run down. The LO pulses are about 7 ps wider at tt than with the first LO generator, and the flop-clock gates and the copies of the second stage may add mismatch to the receivers. Neither was tested.
      - rows phase_error, phase_error_sigma, phase_error_samples and superposition_gain; signoff/pending (design_review_M7)
+
+Review of main at e628590
+-------------------------
+
+Main at e628590 was read and run after its landing: a clean-clone CI, a fresh review of the plan, the LO generator, the two drawings and the power budget, and the extraction of that run. R44 to R49 keep the review's numbering. The LO lines are redrawn for R46, R48 and R49, and clock_gen's LO drivers resized for them (design notes on the slice array layout and on LO generator speed at ss_cold). R45 and R47 belong with the drawn clock_gen and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The element read 19.41 mW at tt and LO 800 MHz with clock_gen's schematic, which carries no wiring, and no wire between clock_gen and the array. The clock bench draws 3.11 mA for the bare schematic, 3.54 mA with the wiring figures of layout/clock_gen.py lumped on it and 4.45 mA for the only resizing that divides with them, so a working drawn clock_gen would put the element near 21.8 mW.
+     - high
+     - The LO lines at about half their capacitance and the drivers resized for them take the element to 17.66 mW at tt (power bench, scratch run), which leaves the drawn clock_gen and lna_bias's units 1.84 mW inside the power_margin row. The element holds 2 fF a phase for the metal5 between clock_gen's outputs and the array's LO pins. clock_gen and lna_bias are still simulated as schematics without wiring, which the README and the datasheet say.
+     - rows power and power_margin; signoff/pending (clock_gen, lna_bias, design_review_R44)
+   * - R45
+     - layout/rows.py flattens any netlist, places its devices by name pattern, packs channel tracks and drops metal3 columns, with a guard ring round every device, so each terminal costs 2 to 3 fF, ck and ckb carry 53 to 58 fF, and the extracted clock_gen divides at no corner. That is the general placer and router that the plan excludes.
+     - high
+     - Not built. clock_gen and lna_bias each get a short script of their own, and layout/rows.py goes.
+     - signoff/pending (design_review_R45, clock_gen, lna_bias)
+   * - R46
+     - Each LO line of the extracted array carried 239 to 244 fF of wiring, eight times the fifteen switch gates, and the drivers' C V f on it took about 2.5 mW of the element's 19.41 mW.
+     - high
+     - 0.9 um metal4 lines over their taps only, with a metal4 vss shield between each two, read 105.7, 114.2, 121.8 and 128.0 fF for lo0 to lo3, feed included, with no more coupling to rf_in, the bias lines, the group lines or the slices' own nets than before. The driver is 17.5/0.19 um and 7.7 um with a kick pull-down, and the clock bench's load carries the drawn couplings between the lines.
+     - rows lo_wire, lo_to_rf_in, lo_to_bias, lo_to_groups, lo_to_slice_nets and lo_to_one_slice_net of signoff/slice_array.toml; rows lo_nonoverlap, lo_iq_error and rail_gap_mv (schematic figures); rows power and power_margin
+   * - R47
+     - On the kit's discrete models at ss, 1.62 V, -20 C and LO 800 MHz ck reaches only 1.28 V, ckb stays high for 150 ps and the capture master follows lo_sync several bench periods late, so the divider starts about 5 ns after lo_sync and two elements can leave reset a bench period apart.
+     - medium
+     - Not fixed. Capture clocks with full swing on the extracted block on both model sets, and lo_align run at ss_cold on the discrete models as a recorded run.
+     - signoff/pending (design_review_R47, design_review_R35)
+   * - R48
+     - The array's LO pins sat at the middle slice in the output channel, with rf_in's band below and the coupling capacitors and group lines above, so any feed from clock_gen crossed rf_in or the group lines for about 100 um in no netlist.
+     - medium
+     - The LO pins are metal5 at the array's top edge, the group-output side, and each feed runs on metal5 inside the array down a gap between coupling capacitors to its line, so the extraction holds it. The feeds lie right of the middle slice, where clock_gen sits beside the baseband core (design note on the slice array layout, Floorplan).
+     - row lo_to_rf_in (0 fF) and row lo_wire, on an extraction that holds the feeds
+   * - R49
+     - The extraction held 36 floating metal3 pieces over lo0 and lo2 (35.7 and 35.6 fF of their wiring), while the line budget counted the metal3 strip in parallel with the metal2 line. LVS does not see floating metal.
+     - medium
+     - The metal3 strips are gone and the lines are single metal4 strips, so the budget counts what is drawn.
+     - row floating_nets of signoff/slice_array.toml (0)

@@ -96,38 +96,52 @@ ROWS = {
 # and its top plate on gate, which goes up to the output channel and down to the LNA channel.
 CAPACITORS = {"xcout": ("mix", "buf"), "xcg": ("gp", "rf_in"), "buffer_xcg": ("gate", "lna_out")}
 
-# Channel tracks in metal2, bottom to top: name, width and space above, in um. The LNA row has
-# its channel above it. The output row has buf and mix right above it, then the follower's
-# nets and the LO lines, all under the coupling capacitor, and the group outputs above the
-# capacitor, so that the mixer node, the follower output and the LO gates have short straps.
-# pd runs in both channels. Grounded shields keep the LO lines off the bias lines and
-# the coupling capacitor's straps.
+# Channel tracks, bottom to top: name, width and space above, in um. Every track is metal2 but
+# the LO lines and their shields, which are metal4. The LNA row has its channel above it. The
+# output row has buf and mix right above it, then the follower's nets, the LO lines and the
+# bias lines, all under the coupling capacitor, and the group outputs above the capacitor, so
+# that the mixer node, the follower output and the LO gates have short straps. pd runs in both
+# channels.
 GROUP_WIDTH = {1: 0.4, 2: 2.0, 4: 3.0, 8: 5.5}
+# A vss shield runs between every two LO lines, because two lines side by side couple about
+# 20 fF. Unshielded neighbours put 1.35 degrees of quadrature error on the clock bench, since
+# lo3 and lo0 are not neighbours, and lines half a period apart kicked their partners 50 mV
+# below vss at ff_hot.
+LO_WIDTH = 0.9    # LO delay spread under 1 ps with the feeds 59 um off the middle
+LO_SPACE = 2.45   # between an LO line and a shield
+LO_BAND = [("lo0", LO_WIDTH, LO_SPACE), ("lo_shield0", 0.3, LO_SPACE), ("lo1", LO_WIDTH, LO_SPACE),
+           ("lo_shield1", 0.3, LO_SPACE), ("lo2", LO_WIDTH, LO_SPACE), ("lo_shield2", 0.3, LO_SPACE),
+           ("lo3", LO_WIDTH, 5.0)]
 CHANNELS = {
     "lna": [("pd", 0.6, 0.6), ("pdb", 0.5, 0.6), ("buffer_pdb", 0.5, 0.6), ("vdi", 0.5, 0.6), ("vsi", 0.5, 0.6),
             ("vbp", 0.6, 1.0), ("gate", 0.5, 0.6), ("lna_out", 0.5, 0.6), ("gp", 0.5, 0.6), ("rf_in", 2.0, 0.6), ("vss", 1.0, 0.6)],
-    "output": ([("buf", 0.5, 0.6), ("mix", 0.5, 1.0), ("pd", 0.6, 1.0), ("vbq", 0.6, 1.0), ("vbf", 0.6, 1.0),
-                ("vdf", 0.5, 0.6), ("gate", 0.5, 0.6), ("fold", 0.5, 1.0), ("shield_bias", 0.6, 1.0)]
-               + [("lo%d" % k, 1.5, 2.0) for k in range(4)]
-               + [("shield_out", 0.6, 1.0)]),
+    "output": ([("buf", 0.5, 0.6), ("mix", 0.5, 1.0), ("vdf", 0.5, 0.6), ("gate", 0.5, 0.6), ("fold", 0.5, 1.5)]
+               + LO_BAND
+               + [("pd", 0.6, 1.0), ("vbq", 0.6, 1.0), ("vbf", 0.6, 1.0)]),
     "mixer": ([("grp%d_%d" % (g, k), GROUP_WIDTH[g], 0.6) for g in (1, 2, 4, 8) for k in range(4)]
               + [("vss", 1.0, 0.6)]),
 }
 GROUP_LINES = {name for name, _, _ in CHANNELS["mixer"] if name.startswith("grp")}
-GLOBAL = {"pd", "vbp", "vbq", "vbf", "lo0", "lo1", "lo2", "lo3", "rf_in", "vss", "shield_bias", "shield_out"} | GROUP_LINES
-SHIELDS = ("shield_bias", "shield_out")
+LO_LINES = ("lo0", "lo1", "lo2", "lo3")
+SHIELDS = ("lo_shield0", "lo_shield1", "lo_shield2")
+GLOBAL = {"pd", "vbp", "vbq", "vbf", "rf_in", "vss"} | set(LO_LINES) | set(SHIELDS) | GROUP_LINES
 BIAS_LINKS = {"pd": (-1.5, -1.0)}   # metal1 between the channels, left of the array
 
 # Upper metal: supply planes over the main rails and the LNA row, rf_in on a metal5 band between
-# the LNA channel and the small capacitors, metal3 or metal4 over each LO line
+# the LNA channel and the small capacitors, the LO feeds on metal5 from the top edge
 RF_BAND = 12.0           # metal5 width of rf_in
 RF_RISER = (41.5, 43.5)  # metal3 riser from the rf_in track, clear of the MIM straps (x in a slice)
 SUPPLY_LANE = (43.9, 46.6)  # metal3 vss and metal4 vdd from the planes up to the output row's rails
 CAP_GAP = 3.0            # between the two small capacitors
 ISLAND_PITCH = 5.0       # vdd landings in the vss metal3 plane
 HOLE = 0.5               # vss plane clear of a vdd landing
-LO_GAP = 2.0             # cut in a metal3 LO strip around a capacitor strap
-LO_METAL = ("m3", "m4", "m3", "m4")
+FEED_WIDTH = 1.6         # metal5 LO feed
+FEED_OFFSET = 3.0        # feed centre from the middle of its gap between coupling capacitors
+# Gap and side of each feed. Gap 0 lies right of the middle slice's coupling capacitor and gap 1
+# a pitch further right, so that clock_gen sits over all four feeds beside the baseband core,
+# which takes the group outputs at the middle slice. Each gap holds two phases half a period
+# apart, so that the feeds couple no two consecutive phases.
+FEED_GAPS = {"lo0": (0, -1), "lo2": (0, 1), "lo1": (1, -1), "lo3": (1, 1)}
 
 
 class Slice(Strapping):
@@ -140,6 +154,7 @@ class Slice(Strapping):
         self.mims = []      # (net, x, track y) of metal3 straps that end on a channel track
         self.link_cuts = {}
         self.crossings = []  # x of the coupling capacitor's metal3 straps through the LO lines
+        self.capacitor_x = None  # left and right edges of the coupling capacitor
 
     def net(self, name):
         if self.group is None:
@@ -269,6 +284,8 @@ class Slice(Strapping):
         self.cell.insert(db.DCellInstArray(cout.cell.cell_index(), db.DTrans(offset_out)))
         capm = cout.capm.moved(offset_out)
         self.crossings = [capm.left + 0.25 * capm.width(), capm.left + 0.75 * capm.width()]
+        box = cout.box.moved(offset_out)
+        self.capacitor_x = (box.left, box.right)
         self.mim_strap_bottom(cout, offset_out, capm.left + 0.75 * capm.width(), self.net(bottom_net),
                               output_tracks)
         self.mim_strap_top(cout, offset_out, capm.left + 0.25 * capm.width(), top_net,
@@ -285,11 +302,26 @@ class Slice(Strapping):
             raise SystemExit("slice_array.py: %s has %d straps on %s, expected 1" % (self.cell.name, len(found), net))
         return found[0]
 
+    def stack(self, x, y, side):
+        """via1, via2 and via3 from a strap's top up to a metal4 line, stepping along the line to
+        one side (-1 left, +1 right)."""
+        self.drawing.via(self.cell, "via1", x, y, 0.15)
+        self.drawing.box(self.cell, "m2", x - side * 0.2, y - 0.2, x + side * 0.7, y + 0.2)
+        self.drawing.via(self.cell, "via2", x + side * 0.45, y, 0.2)
+        self.drawing.box(self.cell, "m3", x + side * 0.2, y - 0.2, x + side * 1.2, y + 0.2)
+        self.drawing.via(self.cell, "via3", x + side * 0.95, y, 0.2)
+        self.drawing.box(self.cell, "m4", x + side * 0.7, y - 0.2, x + side * 1.2, y + 0.2)
+
     def local_tracks(self, widths, vss_tracks):
         """Metal2 of the slice's own nets, from its first strap to its last, and every via. A vss
         strap off the global vss tracks lands on a segment of its own, as wide as that track."""
         for net, x, y in self.ups:
-            self.drawing.via(self.cell, "via1", x, y, 0.15)
+            if net in LO_LINES or net in SHIELDS:
+                # Each stack steps away from the nearer capacitor strap, whose metal3 it would meet
+                nearest = min(self.crossings, key=lambda c: abs(c - x))
+                self.stack(x, y, -1 if x < nearest else 1)
+            else:
+                self.drawing.via(self.cell, "via1", x, y, 0.15)
         for net, x, y in self.mims:
             self.drawing.via(self.cell, "via2", x, y, 0.2)
         local = {}
@@ -379,7 +411,7 @@ def draw_rf_band(drawing, top, track, width, band, risers):
 SLICE_LOAD = 15 * 50.0      # input resistance of one slice at 600 MHz, ohm
 SLICE_SUPPLY = 0.47e-3      # DC supply current of one slice at tt, A (operating point of the schematic)
 FOLLOWER_SUPPLY = 0.08e-3   # the follower's share of it, A
-LO_WIRE = 244e-15           # extracted capacitance of the heaviest LO line (lo2), F
+LO_WIRE = 128.0e-15         # extracted capacitance of the heaviest LO line (lo3), feed included, F
 LO_GATE = 2e-15             # one mixer switch gate, F
 MIXER_PATH = 666.0 + 150.0  # switch on-resistance at tt and the crossbar's 150 ohm for one slice
 
@@ -455,19 +487,15 @@ def report(geometry):
     for name in ("vdd_out", "vss_out"):
         rows.append(("%s largest transfer resistance of two followers" % name, mutual_output[name], 0.5, "ohm"))
 
-    # LO lines, fed from the middle
+    # LO lines, fed near the middle
     delays = {}
-    for k in range(4):
-        name = "lo%d" % k
-        doubled = budget.ohm_per_um([("m2", width[name]), (LO_METAL[k], width[name])])
-        if LO_METAL[k] == "m3":
-            bare = budget.ohm_per_um([("m2", width[name])])
-            doubled = budget.with_gaps(doubled, bare, geometry["lo_gaps"], length)
-        line = budget.Line(name, 0, length, doubled, [feeds[name]], taps[name])
-        delay = line.elmore(LO_WIRE, LO_GATE)
-        delays[name] = budget.spread(delay)
-        lines.append((name, "metal2 and metal%s %.1f, fed from the middle" % (LO_METAL[k][1], width[name]),
-                      line, None))
+    for name in ("lo0", "lo1", "lo2", "lo3"):
+        start, end = geometry["lo_span"][name]
+        line = budget.Line(name, start, end, budget.ohm_per_um([("m4", width[name])]), [feeds[name]], taps[name],
+                           feed_ohm=geometry["lo_feed_ohm"][name])
+        delays[name] = budget.spread(line.elmore(LO_WIRE, LO_GATE))
+        lines.append((name, "metal4 %.1f over %.0f um, fed %+.0f um off its middle" % (
+            width[name], end - start, feeds[name] - (start + end) / 2), line, None))
     worst = max(delays, key=delays.get)
     rows.append(("LO delay spread between slices (%s)" % worst, 1e12 * delays[worst], 1.0, "ps"))
 
@@ -564,7 +592,7 @@ def main():
     devices = {name: Device(drawing, name, DEVICES[name][0], DEVICE_DIR, "slice_") for name in DEVICES}
 
     # Bottom up: main rails, LNA row and channel, rf_in band, small capacitors, the output row's
-    # rails, output row and channel, coupling capacitor, LO and group channel
+    # rails, output row and its channel with the LO band, coupling capacitor, group channel
     frame = frame_of(devices)
     lna_tracks, widths = frame["tracks_lna"], frame["widths"]
     output_tracks = dict(frame["tracks_output"], **frame["tracks_mixer"])
@@ -604,6 +632,8 @@ def main():
         for name, width, _ in CHANNELS[row]:
             if name in GROUP_LINES:
                 start, end = group_span(name, taps[name], feeds[name], pitch)
+            elif name in LO_LINES or name in SHIELDS:
+                continue
             elif name in GLOBAL:
                 start, end = (BIAS_LINKS[name][0], length) if name in BIAS_LINKS else (0.0, length)
             else:
@@ -619,31 +649,30 @@ def main():
         for y in (low, high):
             drawing.via(top, "via1", (left + right) / 2, y, 0.15)
 
-    # Each LO line is doubled on upper metal, stitched at every column edge. Neighbouring lines
-    # alternate between metal3 and metal4 and sit 2 um apart, which holds their coupling to what
-    # metal2 alone had at 1 um. The metal3 strips are cut where the coupling capacitor's straps
-    # come down through them.
-    for k in range(4):
-        name = "lo%d" % k
+    # LO lines on metal4 over their taps, the shields over the same span, and each line fed on
+    # metal5 from the top edge through a gap between coupling capacitors, clear of their plates
+    top_edge = frame["tracks_mixer"]["vss"] + widths["vss"] / 2
+    capacitor = slices[order[middle]].capacitor_x
+    gaps = {k: ((middle + k) * pitch + capacitor[1] + (middle + k + 1) * pitch + capacitor[0]) / 2 for k in (0, 1)}
+    lo_span = {}
+    lo_feed_ohm = {}
+    for name in LO_LINES:
+        gap, side = FEED_GAPS[name]
+        x = gaps[gap] + side * FEED_OFFSET
         y, half = output_tracks[name], widths[name] / 2
-        if LO_METAL[k] == "m3":
-            edges = [0.0]
-            for position in range(len(order)):
-                for x in slices[order[position]].crossings:
-                    edges += [position * pitch + x - LO_GAP / 2, position * pitch + x + LO_GAP / 2]
-            edges.append(length)
-            for left, right in zip(edges[0::2], edges[1::2]):
-                drawing.box(top, "m3", left, y - half, right, y + half)
-        else:
-            drawing.box(top, "m4", 0, y - half, length, y + half)
-        for position in range(len(order)):
-            x = position * pitch
-            for dx in (0.3, 0.7):
-                drawing.via(top, "via2", x + dx, y, 0.2)
-            if LO_METAL[k] == "m4":
-                drawing.box(top, "m3", x + 0.1, y - half, x + 1.7, y + half)
-                for dx in (1.1, 1.5):
-                    drawing.via(top, "via3", x + dx, y, 0.2)
+        feeds[name] = x
+        lo_span[name] = (min(taps[name] + [x]) - 1.5, max(taps[name] + [x]) + 1.5)
+        drawing.box(top, "m4", lo_span[name][0], y - half, lo_span[name][1], y + half)
+        drawing.box(top, "m4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+        drawing.via(top, "via4", x, y, 0.8)
+        drawing.box(top, "m5", x - FEED_WIDTH / 2, y - 0.8, x + FEED_WIDTH / 2, top_edge)
+        lo_feed_ohm[name] = (budget.ohm_per_um([("m5", FEED_WIDTH)]) * (top_edge - y)
+                             + budget.via_stack({"via4": 1}))
+    for name in SHIELDS:
+        y = output_tracks[name]
+        left = min([span[0] for span in lo_span.values()] + [x - 1.5 for x in taps[name]])
+        right = max([span[1] for span in lo_span.values()] + [x + 1.5 for x in taps[name]])
+        drawing.box(top, "m4", left, y - widths[name] / 2, right, y + widths[name] / 2)
 
     # Supplies: vss on metal1 and metal2 under a metal3 plane, vdd on metal2 under metal4 and
     # metal5, and the output row's rails fed from the planes in every column
@@ -658,11 +687,8 @@ def main():
     # Port labels where each line is fed
     feeds["rf_in"] = risers[len(risers) // 2]
     drawing.label(top, "m5_label", "rf_in", feeds["rf_in"], sum(band) / 2)
-    # The LO labels go on the metal2 tracks. A metal3 strip between a slice's two capacitor
-    # straps has no stitch of its own, so a label there would name a floating island.
-    for k in range(4):
-        name = "lo%d" % k
-        drawing.label(top, "m2_label", name, feeds[name], output_tracks[name])
+    for name in LO_LINES:
+        drawing.label(top, "m5_label", name, feeds[name], top_edge - 0.8)
     for name in sorted(GROUP_LINES):
         drawing.label(top, "m2_label", name, feeds[name], output_tracks[name])
     for name, y in (("pd", lna_tracks["pd"]), ("vbp", lna_tracks["vbp"]), ("vbq", output_tracks["vbq"]),
@@ -683,7 +709,7 @@ def main():
     geometry = dict(length=length, pitch=pitch, columns=columns, order=order, taps=taps, drawn=drawn,
                     feeds=feeds, risers=risers, riser_cuts=riser_cuts, rise=band[1] - lna_tracks["rf_in"],
                     track_width=widths, supply=supply, supply_pins=supply_pins, link=link,
-                    lo_gaps=LO_GAP * sum(len(slices[group].crossings) for group in order))
+                    lo_span=lo_span, lo_feed_ohm=lo_feed_ohm)
     # A drawing that misses a budget is not written, so that make does not take it for built
     if not report(geometry):
         if os.path.exists(OUTPUT):

@@ -2,6 +2,7 @@
 
 import fnmatch
 import os
+import re
 import sys
 
 
@@ -35,6 +36,98 @@ def read(path):
     if not couplings:
         raise WiringError("%s: no capacitors" % path)
     return couplings
+
+
+# A resistor this large to ground is Magic's mark of a floating net, not a connection
+FLOAT_OHM = 1e12
+
+
+def subcircuit(path, name):
+    """Ports and body lines of one subcircuit of a SPICE file, continuation lines joined."""
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    ports, body, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = [w for w in words[2:] if "=" not in w], True
+        elif inside and words[0].lower().startswith(".ends"):
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise WiringError("%s: no complete subcircuit %s" % (path, name))
+
+
+def _ohms(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise WiringError("%s is not a resistance" % text)
+    scale = {None: 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def lo_lines(path, cell, lines, bias, groups):
+    """Wiring of each LO line of an extracted cell by counterpart, in fF, and the floating nets.
+
+    A slice's own net is any net inside the cell that is no port and meets a device terminal.
+    A floating net meets no device terminal and is no port."""
+    ports, body = subcircuit(path, cell)
+    couplings = {}
+    connected = set()
+    for number, line in enumerate(body, 1):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "c":
+            if len(words) < 4:
+                raise WiringError("%s: capacitor without two nets and a value: %s" % (path, line))
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise WiringError("%s: %s is not a capacitance" % (path, words[3])) from None
+            if value < 0:
+                raise WiringError("%s: negative capacitance in %s" % (path, line))
+            for a, b in ((words[1], words[2]), (words[2], words[1])):
+                row = couplings.setdefault(a, {})
+                row[b] = row.get(b, 0.0) + value
+        elif kind == "r":
+            if len(words) < 4:
+                raise WiringError("%s: resistor without two nets and a value: %s" % (path, line))
+            if _ohms(words[3]) < FLOAT_OHM:
+                connected.update(words[1:3])
+        elif kind in "xmdq":
+            plain = [w for w in words[1:] if "=" not in w]
+            if len(plain) < 2:
+                raise WiringError("%s: device without terminals: %s" % (path, line))
+            connected.update(plain[:-1])
+        else:
+            raise WiringError("%s: unread line %s" % (path, line))
+    if not couplings:
+        raise WiringError("%s: %s has no capacitors" % (path, cell))
+    floating = sorted(n for n in couplings if n not in connected and n not in ports and n != "0")
+    own = {n for n in connected | set(couplings) if n not in ports and n not in floating and n != "0"}
+
+    report = {}
+    for line in lines:
+        if line not in couplings:
+            raise WiringError("%s: %s has no wiring capacitance" % (path, line))
+        row = couplings[line]
+        slice_nets = [(v * 1e15, n) for n, v in row.items() if n in own]
+        report[line] = {
+            "total": sum(row.values()) * 1e15,
+            "rf_in": row.get("rf_in", 0.0) * 1e15,
+            "bias": sum(row.get(n, 0.0) for n in bias) * 1e15,
+            "groups": sum(v for n, v in row.items() if n in groups) * 1e15,
+            "lo": sum(v for n, v in row.items() if n in lines) * 1e15,
+            "slice": sum(v for v, _ in slice_nets),
+            "slice_one": max(slice_nets) if slice_nets else (0.0, ""),
+            "supplies": (row.get("vss", 0.0) + row.get("vdd", 0.0)) * 1e15,
+        }
+    return report, floating
 
 
 def summary(couplings, net, supplies=("vdd", "vss")):

@@ -1,12 +1,16 @@
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import lo_wiring  # noqa: E402
 import wiring  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "wiring")
@@ -52,3 +56,74 @@ class Refuses(unittest.TestCase):
             wiring.summary(couplings, "missing")
         with contextlib.redirect_stdout(io.StringIO()), self.assertRaises(wiring.WiringError):
             wiring.table(os.path.join(CASES, "extracted.spice"), [("signals", 5.0, ["a", "z*"])])
+
+
+class LoLines(unittest.TestCase):
+    """The LO-line figures of benches/lo_wiring.py on a small extraction with known values."""
+
+    BIAS = ("pd", "vbp", "vbq", "vbf")
+    GROUPS = ("grp1_0", "grp8_3")
+
+    def setUp(self):
+        self.tmp = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.tmp)
+
+    def read(self, name="lo_array.spice"):
+        return wiring.lo_lines(os.path.join(CASES, name), "slice_array", ("lo0", "lo1", "lo2", "lo3"),
+                               self.BIAS, self.GROUPS)
+
+    def test_counterparts_of_one_line(self):
+        report, _ = self.read()
+        lo0 = report["lo0"]
+        self.assertAlmostEqual(lo0["total"], 77.75, places=6)
+        self.assertAlmostEqual(lo0["supplies"], 60.0, places=6)
+        self.assertAlmostEqual(lo0["rf_in"], 0.5, places=6)
+        self.assertAlmostEqual(lo0["bias"], 1.25, places=6)
+        self.assertAlmostEqual(lo0["groups"], 7.0, places=6)
+        self.assertAlmostEqual(lo0["lo"], 2.0, places=6)
+        # mix_a meets devices and buf_a a resistor; the floating island is no slice net
+        self.assertAlmostEqual(lo0["slice"], 2.0, places=6)
+        self.assertEqual(lo0["slice_one"][1], "buf_a")
+        self.assertAlmostEqual(lo0["slice_one"][0], 1.25, places=6)
+
+    def test_coupling_counts_on_both_lines(self):
+        report, _ = self.read()
+        self.assertAlmostEqual(report["lo1"]["total"], 94.5, places=6)
+        self.assertAlmostEqual(report["lo1"]["supplies"], 90.0, places=6)
+        self.assertAlmostEqual(report["lo1"]["lo"], 2.0, places=6)
+
+    def test_floating_nets(self):
+        # island has capacitors only, high only Magic's 1e15 ohm mark
+        _, floating = self.read()
+        self.assertEqual(floating, ["high", "island"])
+
+    def test_worst_line_in_either_order(self):
+        path = os.path.join(CASES, "lo_array.spice")
+        with open(path) as handle:
+            text = handle.read()
+        swapped = text.replace("lo0", "lo_tmp").replace("lo1", "lo0").replace("lo_tmp", "lo1")
+        for body in (text, swapped):
+            with self.subTest(swapped=body is swapped):
+                copy = os.path.join(self.tmp, "case.spice")
+                with open(copy, "w") as handle:
+                    handle.write(body)
+                figures = dict(lo_wiring.figures(copy)[0])
+                self.assertAlmostEqual(figures["lo_wire_ff"], 94.5, places=6)
+                self.assertAlmostEqual(figures["lo_slice_ff"], 2.5, places=6)
+                self.assertAlmostEqual(figures["lo_slice_one_ff"], 2.5, places=6)
+                self.assertAlmostEqual(figures["lo_groups_ff"], 7.0, places=6)
+                self.assertEqual(figures["floating_nets"], 2.0)
+
+    def test_refuses(self):
+        with self.assertRaises(wiring.WiringError):
+            self.read("lo_garbled.spice")
+        with self.assertRaises(OSError):
+            self.read("no_such_file.spice")
+        with self.assertRaises(wiring.WiringError):
+            wiring.lo_lines(os.path.join(CASES, "lo_array.spice"), "slice_array", ("lo0", "lo9"), self.BIAS,
+                            self.GROUPS)
+        with self.assertRaises(wiring.WiringError):
+            wiring.lo_lines(os.path.join(CASES, "extracted.spice"), "slice_array", ("lo0",), self.BIAS,
+                            self.GROUPS)

@@ -110,6 +110,55 @@ Two further scratch benches time the flops. One moves lo_sync's rise in 40 ps st
 
 Attempts 16 to 18 tried other places for the flop-clock gates first: a NOR and a NAND with equal input sizes on bp and bn put bn 30 to 50 ps early, and the gates on ap and an put it 10 ps late (quadrature error near 3 degrees in both), so the copies stayed. A NAND or NOR followed by an inverter, on the copies, held quadrature but did not start the divider on the discrete models at 800 MHz, one gate delay being too many in the path from lo_sync's capture to run.
 
+## LO drivers for the redrawn LO lines
+
+The slice array's LO lines were redrawn at about half their capacitance (design note on the slice array layout, LO lines), from 239 to 244 fF of wire a line to 105.7 to 128.0 fF, and the LO drivers were resized for them. The rest of the block is as above.
+
+| Part | Before | Now |
+|---|---|---|
+| Driver pfet | 31.5/0.19 um | 17.5/0.19 um |
+| Driver nfet (lvt) | 14 um | 7.7 um |
+| NAND pfets | 10 um | 8 um |
+| Kick pull-down | none | a copy of the NAND (2 um pfets, 1 um nfets) driving a 2/0.15 um lvt nfet from the line to vss |
+
+A driver scaled with the load keeps the line's edges, but the kick above vdd at the end of each 400 MHz pulse does not scale away. The rising drive couples into the line through the driver gates' overlap while the pfet is turning off and the nfet is not yet on, and at ss_cold that window is wide, because pfet_01v8 stops conducting with its gate near 0.6 V and the lvt nfet starts near 0.55 V. With the driver alone at 17.5 and 7.7 um the kick read 54 mV at ss_cold. A smaller pfet barely moved it and left the 800 MHz pulses short of vdd. The kick pull-down answers it. Its NAND copy drives only a 2 um gate, so its output rises ahead of drive at the end of each pulse and the line is already falling when the kick arrives, and at the start of a pulse it falls ahead of drive, so the pull-down is off before the pfet turns on. It ends each pulse earlier, which the 8 um NAND pfets take back.
+
+The clock bench's load is now the four lines together (benches/lo_line.inc): each carries the 128.0 fF of lo3, the heaviest extracted line, with the drawn couplings between the lines and the rest to ground.
+
+| Corner | Non-overlap (400, 800 MHz) | Quadrature error (400, 800 MHz) | Rail gap | Peak at 400 and 800 MHz |
+|---|---|---|---|---|
+| tt | 41.9, 32.4 ps | 0.047, 0.069 deg | 26.9 mV | 1.827, 1.815 V |
+| ss_cold | 43.9, 40.5 ps | 0.057, 0.043 deg | 34.2 mV | 1.650, 1.596 V of 1.62 V |
+| ff_hot | 42.8, 38.8 ps | 0.028, 0.044 deg | 21.2 mV | 2.001, 1.995 V |
+
+From `signoff sim signoff/clock_gen.toml clock --schematic` at each corner on the circuits of this change. The rail gap is the kick above vdd at the end of the 400 MHz pulses at tt and ss_cold and the floor below vss at ff_hot. Before, on the 244 fF lines, the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
+
+The element reads 17.66 mW at tt and LO 800 MHz with these drivers on the redrawn lines (power bench, `signoff sim signoff/piquad.toml power --corner tt`), against 19.41 mW before.
+
+### Attempts
+
+Each attempt is a scratch copy of clock_gen.sp on the clock bench (schematic). The first two ran on a four-line load of 120 fF a line with the couplings of a first drawing that had no shields between the lines (18 to 22 fF between neighbours, 0.8 fF from lo3 to lo0), the rest on the shielded lines (126.2 fF a line, then the built 128.0 fF).
+
+| Attempt | Change | Corner | Non-overlap | Quadrature error | Rail gap, and peak at 800 MHz |
+|---|---|---|---|---|---|
+| 1 | drivers as before (31.5/14 um, NAND 10 um), unshielded lines | tt | 17.8 ps | 1.35 deg | 59 mV |
+| 2 | NAND and driver scaled by 0.55 (17.5/7.7 um, NAND 5.5/3.3 um), unshielded lines | tt | 5.0 ps | 1.51 deg | 45 mV |
+| 3 | drivers as before, shielded lines | tt | 18.4 ps | 0.062 deg | 58 mV |
+| 4 | driver 17.5/7.7 um, NAND as before | tt, ss_cold, ff_hot | 26.4, 32.7, 33.7 ps | 0.066, 0.063, 0.037 deg | 47.9, 54.4, 35.4 mV |
+| 5 | 4 with a 14 um pfet | ss_cold | 64.6 ps | 0.061 deg | 85.6 mV (1.534 V at 800 MHz), 46.8 mV at 400 MHz |
+| 6 | 4 with a 12 um pfet | ss_cold | 89.2 ps | 0.065 deg | 182 mV (1.440 V at 800 MHz) |
+| 7 | 4 with a 14 um pfet and a 10 um nfet | ss_cold | 77.5 ps | 0.067 deg | 100 mV (1.520 V at 800 MHz) |
+| 8 | 4 with NAND pfets of 7 um | ss_cold | -16.0 ps | 0.058 deg | 52.4 mV |
+| 9 | 4 with the kick pull-down (2 um, copy 2/1 um) | ss_cold | 66.3 ps | 0.061 deg | 38.1 mV |
+| 10 | 4 with a 3 um kick pull-down and a copy of 4/2 um | ss_cold | 87.2 ps | 0.065 deg | 83.3 mV (1.537 V at 800 MHz) |
+| 11 | 4 with a kick pull-down of 1, 1.5 or 2 um on a copy of 1/0.5 um | ss_cold | 49.8, 51.6, 52.7 ps | 0.065, 0.063, 0.062 deg | 45.1, 47.8, 51.0 mV |
+| 12 | 9 with NAND pfets of 8 um (built) | tt, ss_cold, ff_hot | 31.9, 39.4, 38.5 ps | 0.069, 0.057, 0.044 deg | 27.1, 34.5, 21.4 mV |
+| 13 | 12 with a 1.5 um kick pull-down | ss_cold | 36.2 ps | 0.060 deg | 36.0 mV |
+| 14 | 12 with NAND pfets of 9 um | ss_cold | 53.8 ps | 0.064 deg | 34.6 mV |
+| 15 | 12 on lines paired half a period apart (lo0 beside lo2, lo1 beside lo3, 21.8 fF within a pair, one shield between the pairs) | tt, ss_cold, ff_hot | 30.2, 35.5, 37.6 ps | 0.064, 0.057, 0.046 deg | 42.6, 35.7, 50.6 mV (floor below vss) |
+
+A copy too weak to lead drive (attempt 11) only added the pull-down's own overlap to the kick. The paired lines of attempt 15 were 8 fF lighter at lo3 but kicked each partner below vss as it fell, so the built lines have a shield between each two.
+
 ## What is left
 
-The drawn clock_gen does not divide on its extracted netlist (design note on the clock generator layout). With the wiring of the drawing scaled on the extracted netlist the block works at a tenth of it and fails at a fifth, so it has to be resized against a drawing that shares diffusion within each group, at a power cost that the element cannot carry today.
+The drawn clock_gen does not divide on its extracted netlist (design note on the clock generator layout). With the wiring of the drawing scaled on the extracted netlist the block works at a tenth of it and fails at a fifth, so it has to be resized against a drawing that shares diffusion within each group. With the redrawn LO lines the element has 1.84 mW of the power_margin row's 19.5 mW left for that drawing and for lna_bias's units.

@@ -1,6 +1,6 @@
 # Slice array layout
 
-slice_array is drawn by layout/slice_array.py (`make layout`, a few seconds). Magic's sky130 generators make each device once, and klayout.db places them, wires them with straight straps and writes build/gds/slice_array.gds. The columns span 809.2 um (seventeen at a pitch of 47.60 um) and the array is 225.4 um tall, with the fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 and a dummy slice at each end. Two short metal1 links left of the first column bring the bounding box to 810.7 um. layout/plot_slice_array.py draws doc/slice_array.png from the GDS.
+slice_array is drawn by layout/slice_array.py (`make layout`, a few seconds). Magic's sky130 generators make each device once, and klayout.db places them, wires them with straight straps and writes build/gds/slice_array.gds. The columns span 809.2 um (seventeen at a pitch of 47.60 um) and the array is 232.9 um tall, with the fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 and a dummy slice at each end. Two short metal1 links left of the first column bring the bounding box to 810.7 um. layout/plot_slice_array.py draws doc/slice_array.png from the GDS.
 
 ![slice_array](../slice_array.png)
 
@@ -21,15 +21,15 @@ A slice in one device row would be about 80 um wide, which would lengthen the fo
 | Small capacitors | 54.9 to 71.3 | the follower's xcg (11.4 x 11.4 um) on the left, the LNA's xcg (16 x 16 um) on the right |
 | Output rails | 73.3 to 76.8 | vss on metal1 to metal3, vdd on metal2 and metal3 |
 | Output row | 77.8 to 103.5 | the follower's xhead and xcs in one n-well, then xf, xsink, xrg, xrbias and the four mixer switches |
-| Output channel | 105.0 to 133.3 | buf, mix, the bias lines, the follower's nets and the LO lines |
-| Coupling capacitor | 136.8 to 169.2 | xcout, 32 x 32 um |
-| Group channel | 171.2 to 225.4 | the sixteen group outputs and a vss track |
+| Output channel | 105.0 to 140.8 | buf, mix and the follower's nets on metal2, the LO band on metal4 (111.8 to 131.0), the bias lines on metal2 |
+| Coupling capacitor | 144.3 to 176.7 | xcout, 32 x 32 um |
+| Group channel | 178.7 to 232.9 | the sixteen group outputs and a vss track |
 
 The LNA row is 17.7 um tall (xfoot) and about 43 um wide with the follower's power-down switches. The output row is 25.7 um tall, set by xrbias (0.35 x 20 um), and about 36 um wide. The supply planes (vss on metal3, vdd on metal4 and metal5) cover the main rails and the LNA row, as before. In each column a lane at x = 43.9 to 46.6 um carries vss on metal3 and vdd on metal4 over it from the planes up to the output rails. The vdd lane ends on a metal3 landing of the vdd rail through via3 and via2.
 
-Every transistor is drawn with one finger, because the generator leaves the fingers of a multi-finger device unwired. Each guard ring has metal1 on its bottom side only, strapped down to its row's rail (ntap rings to vdd, ptap rings to vss). Source and drain strips jog out of the ring at their top to a metal1 strap beside the device. A strap on vdd or vss runs down to the row's rail, and every other strap runs up into the row's channel and ends on its track with a via. The mixer switches' gate straps end on the LO lines in the output channel, and their output straps pass under xcout to the group channel. Magic names a transistor's right strip its drain, so xf and xsink have the schematic's drain on their right. The follower loop bench finds each loop by those drains and sources.
+Every transistor is drawn with one finger, because the generator leaves the fingers of a multi-finger device unwired. Each guard ring has metal1 on its bottom side only, strapped down to its row's rail (ntap rings to vdd, ptap rings to vss). Source and drain strips jog out of the ring at their top to a metal1 strap beside the device. A strap on vdd or vss runs down to the row's rail, and every other strap runs up into the row's channel and ends on its track with a via. The mixer switches' gate straps climb to the LO lines in the output channel, and their output straps pass under xcout to the group channel. Magic names a transistor's right strip its drain, so xf and xsink have the schematic's drain on their right. The follower loop bench finds each loop by those drains and sources.
 
-mix and buf are the lowest tracks of the output channel, so the five mix straps and the two buf straps are 2 to 3 um long. Both stay on the far side of the output rails from rf_in. The two straps of xcout come down on metal3 through the output channel to those tracks, and the metal3 strips of lo0 and lo2 are cut for 2 um around each strap. The follower's gate runs from the top plate of its xcg on metal4 over the output rails and the output row to the gate track, about 40 um. A second strap takes it down under the rf_in band to the LNA channel's gate track, where the power-down switches tie it to lna_out. That strap adds about 1.5 fF from each gate to rf_in, which costs the extracted array about 0.12 dB of noise figure (design note on the follower gate kick). fold stays inside the output row and its channel, with three straps of about 11 um and a 7 um track between xcs, xf and xsink.
+mix and buf are the lowest tracks of the output channel, so the five mix straps and the two buf straps are 2 to 3 um long. Both stay on the far side of the output rails from rf_in. The two straps of xcout come down on metal3 through the output channel to those tracks, under the metal4 LO band. The follower's gate runs from the top plate of its xcg on metal4 over the output rails and the output row to the gate track, about 40 um. A second strap takes it down under the rf_in band to the LNA channel's gate track, where the power-down switches tie it to lna_out. That strap adds about 1.5 fF from each gate to rf_in, which costs the extracted array about 0.12 dB of noise figure (design note on the follower gate kick). fold stays inside the output row and its channel, with three straps of about 11 um and a 7 um track between xcs, xf and xsink.
 
 Each slice type is its own cell (slice_g1, slice_g2, slice_g4, slice_g8), since the four mixer outputs of a slice go to its group's tracks. The dummy (slice_dummy) is the same drawing with every terminal on vss, so that LVS drops its devices. In the dummy, the output row and xcout land on a vss segment in the mix track's place, and the top plate of the follower's xcg comes down to the LNA channel's vss track.
 
@@ -41,7 +41,7 @@ The follower's xcg has its bottom plate on lna_out and its top plate on gate, as
 
 ## Channel tracks
 
-The tracks are listed from the bottom of each channel. The group outputs, like the LO lines and rf_in, are fed from the middle, so each group output runs only over its own taps.
+The tracks are listed from the bottom of each channel. The group outputs, like rf_in, are fed from the middle, so each group output runs only over its own taps, and the LO lines are fed near their middles from the top edge (LO lines, below).
 
 | Channel | Track | Width (um) | Span |
 |---|---|---|---|
@@ -52,22 +52,44 @@ The tracks are listed from the bottom of each channel. The group outputs, like t
 | LNA | rf_in | 2.0 | array |
 | LNA | vss | 1.0 | array |
 | output | buf, mix | 0.5 | slice |
-| output | pd, vbq, vbf | 0.6, spaced 1.0 | array |
 | output | vdf, gate, fold | 0.5 | slice |
-| output | vss shield | 0.6 | array |
-| output | lo0, lo1, lo2, lo3 | 1.5, spaced 2.0, with 1.5 um of metal3 (lo0, lo2) or metal4 (lo1, lo3) over each | array |
-| output | vss shield | 0.6 | array |
+| output | lo0, lo1, lo2, lo3 | metal4 0.9, 6.1 apart | the slices' gate taps (669 um) |
+| output | three vss shields, one midway between each two LO lines | metal4 0.3 | the same span |
+| output | pd, vbq, vbf | 0.6, spaced 1.0 | array |
 | group | grp1_0 to grp1_3 | 0.4 | the middle seven pitches (333 um) |
 | group | grp2_* | 2.0 | the group's outer taps (383 um) |
 | group | grp4_* | 3.0 | 573 um |
 | group | grp8_* | 5.5 | 668 um |
 | group | vss | 1.0 | array |
 
-pd runs in both the LNA and the output channel, joined by metal1 left of the first column. vbp (the LNA pfet gates) runs in the LNA channel only, and vbq (the follower current sources) and vbf (the follower gates) in the output channel only. Each row's vss link (metal1 at the right end of the row) ties its channel's vss track and shields to the row's vss rail.
+pd runs in both the LNA and the output channel, joined by metal1 left of the first column. vbp (the LNA pfet gates) runs in the LNA channel only, and vbq (the follower current sources) and vbf (the follower gates) in the output channel only. Each row's vss link (metal1 at the right end of the row) ties its channel's vss track to the row's vss rail, and in the output row also the LO shields and the group channel's vss track.
 
 A group output's resistance a slice is its mean tap voltage over one slice's current, with every slice of the group driving the line at once. Fed from the middle, the one-slice group has its tap next to its pin and sees only its via1 (4.5 ohm), while the others see 16.4 ohm with their via1 and the widths above. The grp1 lines are drawn over seven pitches so that their capacitance a slice comes near that of the other groups.
 
-Each LO line is stitched to its upper strip at every column edge. Neighbouring LO lines use different upper layers and sit 2 um apart, because metal3 strips at 1 um spacing raised each line to 283 to 310 fF on an earlier drawing.
+## LO lines
+
+Each LO line is a 0.9 um metal4 strip over its own taps only, from the first slice's gate strap to the last one's (669 um), and a 0.3 um metal4 vss shield runs between each two lines over the same span. The band sits in the output channel above the follower's nets, with 2.45 um from each line to the shields beside it, and the bias lines pd, vbq and vbf above it, so that no gate strap crosses a bias line. Each mixer gate strap climbs from its track's place to its line through via1, via2 and via3, stepping along the line away from the nearer capacitor strap, and each shield is tied to vss at every slice's vss link strap through the same kind of stack. The drawing holds no floating metal.
+
+Each line is fed by a 1.6 um metal5 strip from the array's top edge, down a gap between two slices' coupling capacitors and onto its line through via4. lo0 and lo2 come down the gap right of the middle slice, at x = 419.5 and 425.5 um, and lo1 and lo3 the gap one pitch further right, at 467.1 and 473.1 um. The LO pins are metal5 labels at the top edge over the feeds. The feeds cross the group channel, the coupling capacitors' band and the bias lines, and no part of the LO path comes within 60 um of rf_in.
+
+The shields are there for the clock generator's sake more than for the load. Two metal4 lines side by side couple about 20 fF over the array. With the four lines side by side in phase order, lo3 and lo0 were the one consecutive pair that did not couple, and the clock bench read 1.35 degrees of quadrature error with that coupling in its load. With the pairs half a period apart side by side (lo0 with lo2, lo1 with lo3) and one shield between the pairs, every consecutive pair coupled alike, but each line then kicked its partner 50 mV below vss at ff_hot as it fell. With a shield between each two lines, consecutive phases couple by under 1 fF and the partners by 4 fF, through the feeds that share a gap.
+
+The feeds lie 14 to 59 um right of their lines' middles. The plan puts the baseband core (group_filter, the four crossbars and bb_bank) at the array's group outputs, which have their pins at the middle slice's output straps (x = 403 to 413 um). clock_gen therefore sits on the same top edge just right of the baseband core, over x = 415 to 590 um, with its LO outputs on its bottom edge over the four feeds. Between its outputs and the pins there are only the few um between the two blocks, which the element holds as 2 fF a phase (circuits/element.sp). A feed from each side of the middle slice would have put the feeds nearer the middle, but then clock_gen would have sat over the group pins. The 0.9 um width holds the LO delay spread under 1 ps with the feeds off the middle, where 0.8 um read 1.009 ps.
+
+The table gives each line's extracted wiring by counterpart (benches/lo_wiring.py on the extraction of the CI run; the counterparts of the row of the same name). A slice's own net is any net inside the array that is no port and meets a device.
+
+| Line | Total (fF) | To vss and vdd | To the other LO lines | To the group lines | To the bias lines | To the slices' own nets (largest one) | To rf_in |
+|---|---|---|---|---|---|---|---|
+| lo0 | 105.7 | 70.6 | 5.7 | 12.3 | 2.27 | 14.9 (0.76) | 0.0 |
+| lo1 | 114.2 | 78.9 | 5.5 | 17.2 | 2.00 | 10.6 (0.65) | 0.0 |
+| lo2 | 121.8 | 82.0 | 5.7 | 22.3 | 2.02 | 9.8 (0.70) | 0.0 |
+| lo3 | 128.0 | 88.9 | 5.4 | 19.7 | 4.32 | 9.7 (0.70) | 0.0 |
+| lo0 (e628590) | 241.8 | 117.3 | 41.5 | 26.1 | 4.79 | 16.3 (0.58) | 0.0 |
+| lo1 (e628590) | 238.9 | 101.4 | 73.5 | 29.5 | 4.60 | 22.8 (0.86) | 0.0 |
+| lo2 (e628590) | 244.3 | 90.8 | 66.8 | 32.5 | 4.60 | 14.1 (0.59) | 0.0 |
+| lo3 (e628590) | 242.3 | 129.3 | 48.2 | 28.4 | 4.60 | 28.1 (1.23) | 0.0 |
+
+e628590's lo0 and lo2 also carried 35.8 and 35.6 fF to 36 floating metal3 pieces, which this table counts nowhere else. The lines now carry about half their old wire, so the four drivers charge about 0.5 pF less each LO period, and the element reads 1.75 mW less at tt (Results).
 
 ## Upper metal and ports
 
@@ -76,7 +98,7 @@ vdd runs on metal4 and metal5 over the main rails and the LNA row, joined by a g
 | Port | Layer of the label | Where |
 |---|---|---|
 | rf_in | metal5 | middle of the band, on the middle slice's riser |
-| lo0 to lo3 | metal3 (lo0, lo2), metal4 (lo1, lo3) | the middle slice's gate strap of that phase |
+| lo0 to lo3 | metal5 | top edge, over each line's feed (x = 419.5, 467.1, 425.5 and 473.1 um) |
 | grp1_0 to grp8_3 | metal2 | the middle slice's output strap of that phase |
 | vdd | metal5 | both ends and the middle |
 | vss | metal3 | both ends and the middle |
@@ -87,7 +109,7 @@ The element must connect every port where it is labelled, including all three su
 
 ## Line budgets
 
-The figures are printed by `make layout` from the sheet resistances of Magic's sky130A tech file (metal1 and metal2 0.125, metal3 and metal4 0.047, metal5 0.029 ohm per square) and its via resistances per cut (via1 4.5, via2 and via3 3.41, via4 0.38 ohm). A slice's branch is the resistance between the line and the slice (its riser on rf_in, its share of the via stacks on the supplies, its via1 on a group output). The output rails are fed from the planes through each column's lane, 1.65 ohm for vdd and 1.05 ohm for vss.
+The figures are printed by `make layout` (this drawing) from the sheet resistances of Magic's sky130A tech file (metal1 and metal2 0.125, metal3 and metal4 0.047, metal5 0.029 ohm per square) and its via resistances per cut (via1 4.5, via2 and via3 3.41, via4 0.38 ohm). A slice's branch is the resistance between the line and the slice (its riser on rf_in, its share of the via stacks on the supplies, its via1 on a group output). The output rails are fed from the planes through each column's lane, 1.65 ohm for vdd and 1.05 ohm for vss.
 
 | Line | Drawn | End to end (ohm) | A pitch (ohm) | Branch (ohm) |
 |---|---|---|---|---|
@@ -96,8 +118,7 @@ The figures are printed by `make layout` from the sheet resistances of Magic's s
 | vss | metal3 20.2 um, metal2 and metal1 1.5 um | 1.78 | 0.105 | 0.13 |
 | vdd, output rail | metal3 and metal2 1.5 um | 18.4 | 1.08 | |
 | vss, output rail | metal3, metal2 and metal1 1.5 um | 14.5 | 0.85 | |
-| lo0, lo2 | metal2 and metal3 1.5 um, the metal3 cut for 4 um a pitch | 22.5 | 1.33 | |
-| lo1, lo3 | metal2 and metal4 1.5 um | 18.4 | 1.08 | |
+| lo0 to lo3 | metal4 0.9 um over 669 um, fed 14 to 59 um right of the middle through 102 to 121 um of metal5 1.6 um | 35.0 | 2.49 | |
 | grp1_* | metal2 0.4 um over 333 um | 104 | 14.9 | 4.5 |
 | grp2_* | metal2 2.0 um over 383 um | 23.9 | 2.98 | 4.5 |
 | grp4_* | metal2 3.0 um over 573 um | 23.9 | 1.98 | 4.5 |
@@ -106,19 +127,19 @@ The figures are printed by `make layout` from the sheet resistances of Magic's s
 
 | Budget | Definition and inputs | Figure | Limit |
 |---|---|---|---|
-| rf_in effective series resistance | V_feed / I_total less the fifteen loads in parallel, each slice 750 ohm to AC ground | 0.273 ohm | 1 ohm |
+| rf_in effective series resistance | V_feed / I_total less the fifteen loads in parallel, each slice 750 ohm to AC ground | 0.244 ohm | 1 ohm |
 | rf_in slice to slice | (max - min) / mean of the fifteen slice voltages | 0.41% | 0.5% |
 | Supply drop to the farthest slice | vdd drop and vss rise of the worst slice on the planes, each slice drawing 0.47 mA | 0.71 mV | 10 mV |
-| Supply drop to the farthest follower | the figure above plus the worst follower's drop on the output rails, 0.08 mA each | 0.96 mV | 10 mV |
+| Supply drop to the farthest follower | the figure above plus the worst follower's drop on the output rails, 0.08 mA each | 0.97 mV | 10 mV |
 | Shared supply path | least transfer resistance between any two slices, vdd and vss | 0.000 ohm | 0.5 ohm |
 | Largest transfer resistance of two slices | vdd 0.061 ohm, vss 0.173 ohm | 0.173 ohm | 0.5 ohm |
-| Largest transfer resistance of two followers, output rails | vdd 0.389 ohm, vss 0.250 ohm, with the planes taken as ideal | 0.389 ohm | 0.5 ohm |
-| LO delay spread between slices | Elmore delay from the pin to each gate tap, with 244 fF spread along the line and 2 fF at each tap | 0.768 ps (lo2) | 1 ps |
+| Largest transfer resistance of two followers, output rails | vdd 0.398 ohm, vss 0.259 ohm, with the planes taken as ideal | 0.398 ohm | 0.5 ohm |
+| LO delay spread between slices | Elmore delay from the pin to each gate tap, with 128 fF spread along the line and 2 fF at each tap | 0.909 ps (lo1) | 1 ps |
 | Group resistance a slice across groups | max - min over the four groups, worst phase | 11.9 ohm | 16.3 ohm |
 
 The follower's current is counted twice, once with the whole slice on the planes and again on the output rails, and the two worst drops are added although they belong to different slices. The shared path is zero because the middle slice sits on the middle pin, so no resistance is common to every slice. The coupling that the row is about, kick-back from one slice into another through the strap, is the transfer resistance, and its largest value is gated with the same limit on every rail.
 
-The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.076 mA at tt, from an operating point of the schematic array with lna_bias (signoff sim of a scratch deck). The mixer path of the group row is 816 ohm, the switch's on-resistance at tt (666 ohm with the gate at 1.8 V, from an earlier scratch run) plus the crossbar's 150 ohm for one slice, so its 2% is 16.3 ohm. The LO capacitance is lo2's extracted total (the heaviest line, below), and the gate figure is an estimate for a 1 x 0.15 um switch.
+The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.076 mA at tt, from an operating point of the schematic array with lna_bias (signoff sim of a scratch deck). The mixer path of the group row is 816 ohm, the switch's on-resistance at tt (666 ohm with the gate at 1.8 V, from an earlier scratch run) plus the crossbar's 150 ohm for one slice, so its 2% is 16.3 ohm. The LO capacitance is lo3's extracted total (the heaviest line, LO lines below), and the gate figure is an estimate for a 1 x 0.15 um switch.
 
 ## Parasitics
 
@@ -199,5 +220,11 @@ The group weights come from a scratch .ac run of the array alone at 600 MHz with
 | In the first extraction, xf and xsink had drain and source the other way round from the schematic, so the follower loop bench would not have found its loops (LVS matched) | Magic names the right strip the drain | xf and xsink keep the schematic's drain on their right |
 | The follower loop read 41.5 degrees at ss_cold with the mixer open (61.3 on the schematic) | mix and buf at the top of the output channel, so their seven straps crossed the LO lines and group outputs (82 fF on mix and 54 fF on buf outside the 91 fF between them) | mix and buf moved to the bottom of the output channel, the group outputs above xcout, and xcout's straps through cuts in the metal3 LO strips (17 fF and 36 fF, 50.9 degrees) |
 | DRC and LVS failed on the dummies (lo0 shorted to lo2) when the group outputs moved above xcout | The dummy's xcout straps went to the vss track, now above the LO lines | The dummy's output row and xcout land on a vss segment in the mix track's place |
+| The extraction held 36 floating metal3 pieces over lo0 and lo2 (35.8 and 35.6 fF), which LVS does not see, while the line budget counted the metal3 strips in parallel with the metal2 lines | the metal3 strips were cut around xcout's straps, and the pieces between two straps had no stitch | single metal4 LO lines, which cross the straps without a cut, and a row of the project's own (floating_nets) on the extraction |
+| LO lines of 239 to 244 fF, 2.5 mW of the element at tt | 1.5 um metal2 and its upper strip over the whole 809 um, between metal2 shields, and each gate strap crossing the bias lines | 0.9 um metal4 over the taps only, the bias lines moved above the LO band, 105.7 to 128.0 fF |
+| 1.35 degrees of quadrature error on the clock bench with the drawn couplings in its load | four metal4 lines side by side in phase order coupled 18 to 22 fF to each neighbour, but lo3 and lo0 are not neighbours | a vss shield between each two lines, 0.8 fF between consecutive phases |
+| LO pulses 50 mV below vss at ff_hot with lo0 beside lo2 and lo1 beside lo3 and one shield between the pairs | 21.8 fF within a pair, and each line falls while its partner is held low | a shield between each two lines |
+| LO delay spread 1.009 ps with 0.8 um lines | the feeds of lo1 and lo3 come down 59 um right of their lines' middles, beside the baseband core's place | 0.9 um lines, 0.909 ps |
+| DRC failed metal4 enclosure of via3 on the shields | a 0.3 um shield leaves 0.05 um beside a 0.2 um via3 | a metal4 pad on every stack's via3, and the shields drawn past the last stack |
 
 The 0.35 um res_high_po (xrg, xrbias and the follower's xrg) extracts as sky130_fd_pr__res_high_po_0p35, the kit's fixed-width model, where the schematic has sky130_fd_pr__res_high_po w=0.35. LVS matches the two, and the extracted netlist simulates the fixed-width model.
