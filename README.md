@@ -24,7 +24,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: the rebuilt LO generator divides over the band at every corner on the sign-off models, but its drawing does not divide once extracted (design review L2 and M5). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, M6 and M7 for the margins that lo_sync_distance and the phase rows lost). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: the LO generator divides over the band at every corner on the sign-off models, but its drawing does not divide once extracted (design review L2, M5 and R45). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost). Every row of the specification is met at every corner where it applies.
 
 ## Results
 

@@ -97,41 +97,41 @@ lo_sync leaves within 1.80 ps of a normal edge at every corner over lo_align's s
 
 | Block | Power at tt, LO 800 MHz | Share |
 |---|---|---|
-| slice_array (fifteen LNAs, followers and mixers, extracted) | 12.45 mW | 64% |
-| clock_gen (receivers, divider, flop clocks, LO drivers) | 5.74 mW | 30% |
-| lna_bias (with the follower current line and replica) | 0.87 mW | 4% |
+| slice_array (fifteen LNAs, followers and mixers, extracted) | 12.45 mW | 70% |
+| clock_gen (receivers, divider, flop clocks, LO drivers; schematic without wiring) | 4.00 mW | 23% |
+| lna_bias (with the follower current line and replica; schematic without wiring) | 0.87 mW | 5% |
 | a quarter of lo_sync | 0.36 mW | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
-| element | 19.41 mW | |
+| element | 17.68 mW | |
 
-From one run of the power_breakdown bench (signoff sim at tt, extracted array, on the circuits of 7bab156 in a scratch copy of the project), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. The first LO generator drew 5.78 mW in the same bench (scratch run of 542df53). The power row keeps 0.59 mW of margin, and the power_margin row holds 0.5 mW of it.
+From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 5e4d740, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. The power row keeps 2.32 mW of margin and the power_margin row 1.82 mW, which is what the drawn clock_gen and lna_bias's units have to spend.
 
 ## Power over corners and LO frequency
 
-The element awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep` run on 542df53, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
+The element awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep` run on 5e4d740, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
 
 | Corner | LO 400 MHz | LO 800 MHz |
 |---|---|---|
-| tt | 16.46 mW | 19.40 mW |
-| ss_cold | 10.38 mW | 12.07 mW |
-| ff_hot | 25.84 mW | 29.63 mW |
+| tt | 15.60 mW | 17.68 mW |
+| ss_cold | 9.63 mW | 11.06 mW |
+| ff_hot | 24.98 mW | 27.66 mW |
 
 At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at ss_cold or ff_hot.
 
 ## LO generator
 
-clock_gen alone, each LO output loaded by the heaviest extracted LO line of the drawn array (lo2, 244.4 fF) and its fifteen 1 um mixer gates, driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of 7bab156, run in a scratch copy of the project, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
+clock_gen alone, its four outputs loaded by the four LO lines of benches/lo_line.inc (each line the wiring of lo3, the heaviest extracted LO line of the drawn array at 128.0 fF, with the drawn couplings between the lines, and fifteen 1 um mixer gates), driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of 5e4d740, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
 
 | Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
 |---|---|---|---|---|---|
-| continuous | tt | 1200 MHz | 32.5 ps | 280 ps | 1.83 V |
-| continuous | ss_cold | 960 MHz | 38.6 ps | 274 ps | 1.58 V of 1.62 V |
-| continuous | ff_hot | 1200 MHz | 42.0 ps | 270 ps | 2.00 V |
-| discrete | tt | 1200 MHz | 29.1 ps | 283 ps | 1.83 V |
+| continuous | tt | 1200 MHz | 32.4 ps | 280 ps | 1.82 V |
+| continuous | ss_cold | 960 MHz | 40.6 ps | 272 ps | 1.60 V of 1.62 V |
+| continuous | ff_hot | 1200 MHz | 38.8 ps | 274 ps | 2.00 V |
+| discrete | tt | 1200 MHz | 30.2 ps | 282 ps | 1.82 V |
 | discrete | ss_cold | 750 MHz | starts 5 ns after lo_sync | | |
-| discrete | ff_hot | 1200 MHz | 27.5 ps | 285 ps | 2.01 V |
+| discrete | ff_hot | 1200 MHz | 26.8 ps | 286 ps | 2.00 V |
 
-On the sign-off models the LO generator divides over the band at every corner, with pulses within 40 mV of the rail at ss_cold and 800 MHz, and up to 960 MHz at ss_cold. On the discrete models at ss_cold and 800 MHz the divider starts about 5 ns after lo_sync rises, later than the sweep allows, and then divides, so the record counts 750 MHz (design review R35). Its own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic`) reads a non-overlap of 32.5, 36.8 and 42.0 ps, a quadrature error of 0.067, 0.068 and 0.043 degree and a rail gap of 42.7, 49.2 and 33.2 mV at tt, ss_cold and ff_hot, the rail gap being the kick above vdd at the end of each 400 MHz pulse. The first LO generator divided only to 850 MHz at ss_cold with 1.42 V pulses at 800 MHz, and to 550 MHz on the discrete models (design note on LO generator speed at ss_cold).
+On the sign-off models the LO generator divides over the band at every corner, with pulses within 25 mV of the rail at ss_cold and 800 MHz, and up to 960 MHz at ss_cold. On the discrete models at ss_cold and 800 MHz the divider starts about 5 ns after lo_sync rises, later than the sweep allows, and then divides, so the record counts 750 MHz (design review R35 and R47). Its own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic` on 5e4d740) reads a non-overlap of 32.4, 40.5 and 38.8 ps, a quadrature error of 0.069, 0.057 and 0.044 degree and a rail gap of 26.9, 34.2 and 21.2 mV at tt, ss_cold and ff_hot. The LO drivers were resized with the redrawn LO lines and hold the line with a kick pull-down at the end of each pulse (design note on LO generator speed at ss_cold). On the 244 fF lines of 7bab156 the drivers were about twice as wide and the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
 
 The flop clocks that capture lo_sync stop while the divider runs and restart when lo_sync falls, so the LO stops up to one LO period later than lo_sync's fall would otherwise allow. No row reads the stop.
 

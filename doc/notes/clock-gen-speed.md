@@ -1,6 +1,6 @@
 # LO generator speed at ss_cold
 
-The LO generator in circuits/clock_gen.sp was rebuilt for speed at ss, 1.62 V, -20 C. The first cut's LO pulses reached only about 1.42 V of 1.62 V at LO 800 MHz there, it stopped dividing between 850 and 960 MHz, and on the kit's discrete models it stopped dividing at LO 600 MHz (design review R35 and R43). The rebuilt block divides over the band at every corner on the sign-off models, reaches 1.582 V at ss_cold and 800 MHz, divides at 960 MHz, and draws less than the first cut at tt. On the discrete models it divides over the band at tt and ff_hot, and at ss_cold up to 750 MHz; at 800 MHz there its divider starts about 5 ns after lo_sync and then divides (make clock-sweep, doc/data/clock_sweep.csv).
+The LO generator in circuits/clock_gen.sp was rebuilt for speed at ss, 1.62 V, -20 C. The first cut's LO pulses reached only about 1.42 V of 1.62 V at LO 800 MHz there, it stopped dividing between 850 and 960 MHz, and on the kit's discrete models it stopped dividing at LO 600 MHz (design review R35 and R43). The rebuilt block divides over the band at every corner on the sign-off models, reaches 1.596 V at ss_cold and 800 MHz with the LO drivers of the redrawn LO lines (below), divides at 960 MHz, and draws less than the first cut at tt. On the discrete models it divides over the band at tt and ff_hot, and at ss_cold up to 750 MHz; at 800 MHz there its divider starts about 5 ns after lo_sync and then divides (make clock-sweep on 5e4d740, doc/data/clock_sweep.csv).
 
 ## What changed
 
@@ -21,7 +21,7 @@ Every lvt pfet sits behind a pfet_01v8 header that pd opens, because pfet_01v8_l
 
 ## Figures
 
-clock_gen's own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic`):
+clock_gen's own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic`), with the drivers of 7bab156 on its 244 fF LO lines. The section on the redrawn LO lines below gives the figures of the block as it is now.
 
 | Corner | Non-overlap | Quadrature error | Rail gap | Peak at 800 MHz |
 |---|---|---|---|---|
