@@ -23,7 +23,9 @@ def figures(path):
                 ("%s_lo_ff" % line, entry["lo"]), ("%s_groups_ff" % line, entry["groups"]),
                 ("%s_slice_ff" % line, entry["slice"])]
     worst = {key: max(report[line][key] for line in LO_LINES) for key in ("total", "rf_in", "bias", "groups", "slice")}
-    out += [("lo_wire_ff", worst["total"]), ("lo_rf_in_ff", worst["rf_in"]), ("lo_bias_ff", worst["bias"]),
+    totals = [report[line]["total"] for line in LO_LINES]
+    out += [("lo_wire_ff", worst["total"]), ("lo_wire_spread_ff", max(totals) - min(totals)),
+            ("lo_rf_in_ff", worst["rf_in"]), ("lo_bias_ff", worst["bias"]),
             ("lo_groups_ff", worst["groups"]), ("lo_slice_ff", worst["slice"]),
             ("lo_slice_one_ff", max(report[line]["slice_one"][0] for line in LO_LINES)),
             ("floating_nets", float(len(floating)))]

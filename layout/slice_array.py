@@ -108,7 +108,12 @@ GROUP_WIDTH = {1: 0.4, 2: 2.0, 4: 3.0, 8: 5.5}
 # lo3 and lo0 are not neighbours, and lines half a period apart kicked their partners 50 mV
 # below vss at ff_hot.
 LO_WIDTH = 0.9    # LO delay spread under 1 ps with the feeds 59 um off the middle
-LO_SPACE = 2.45   # between an LO line and a shield
+# Each gate strap to a higher line is 6.1 um longer, which left lo0 to lo2 up to 22 fF lighter
+# than lo3 and gave 1.6 to 2.6 degrees of quadrature error on the clock bench with each line's
+# own load. The lower lines are widened on their upper edge, towards the shield above, until
+# each carries lo3's wiring within 0.02 fF.
+LO_WIDEN = {"lo0": 1.085, "lo1": 0.74, "lo2": 0.355, "lo3": 0.0}
+LO_SPACE = 2.45   # between the nominal edges of an LO line and a shield
 LO_BAND = [("lo0", LO_WIDTH, LO_SPACE), ("lo_shield0", 0.3, LO_SPACE), ("lo1", LO_WIDTH, LO_SPACE),
            ("lo_shield1", 0.3, LO_SPACE), ("lo2", LO_WIDTH, LO_SPACE), ("lo_shield2", 0.3, LO_SPACE),
            ("lo3", LO_WIDTH, 5.0)]
@@ -411,7 +416,7 @@ def draw_rf_band(drawing, top, track, width, band, risers):
 SLICE_LOAD = 15 * 50.0      # input resistance of one slice at 600 MHz, ohm
 SLICE_SUPPLY = 0.47e-3      # DC supply current of one slice at tt, A (operating point of the schematic)
 FOLLOWER_SUPPLY = 0.08e-3   # the follower's share of it, A
-LO_WIRE = 128.0e-15         # extracted capacitance of the heaviest LO line (lo3), feed included, F
+LO_WIRE = 128.3e-15         # extracted capacitance of the heaviest LO line, feed included, F
 LO_GATE = 2e-15             # one mixer switch gate, F
 MIXER_PATH = 666.0 + 150.0  # switch on-resistance at tt and the crossbar's 150 ohm for one slice
 
@@ -491,11 +496,12 @@ def report(geometry):
     delays = {}
     for name in ("lo0", "lo1", "lo2", "lo3"):
         start, end = geometry["lo_span"][name]
-        line = budget.Line(name, start, end, budget.ohm_per_um([("m4", width[name])]), [feeds[name]], taps[name],
+        line = budget.Line(name, start, end, budget.ohm_per_um([("m4", width[name] + LO_WIDEN[name])]), [feeds[name]],
+                           taps[name],
                            feed_ohm=geometry["lo_feed_ohm"][name])
         delays[name] = budget.spread(line.elmore(LO_WIRE, LO_GATE))
-        lines.append((name, "metal4 %.1f over %.0f um, fed %+.0f um off its middle" % (
-            width[name], end - start, feeds[name] - (start + end) / 2), line, None))
+        lines.append((name, "metal4 %.2f over %.0f um, fed %+.0f um off its middle" % (
+            width[name] + LO_WIDEN[name], end - start, feeds[name] - (start + end) / 2), line, None))
     worst = max(delays, key=delays.get)
     rows.append(("LO delay spread between slices (%s)" % worst, 1e12 * delays[worst], 1.0, "ps"))
 
@@ -662,7 +668,7 @@ def main():
         y, half = output_tracks[name], widths[name] / 2
         feeds[name] = x
         lo_span[name] = (min(taps[name] + [x]) - 1.5, max(taps[name] + [x]) + 1.5)
-        drawing.box(top, "m4", lo_span[name][0], y - half, lo_span[name][1], y + half)
+        drawing.box(top, "m4", lo_span[name][0], y - half, lo_span[name][1], y + half + LO_WIDEN[name])
         drawing.box(top, "m4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
         drawing.via(top, "via4", x, y, 0.8)
         drawing.box(top, "m5", x - FEED_WIDTH / 2, y - 0.8, x + FEED_WIDTH / 2, top_edge)

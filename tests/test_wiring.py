@@ -111,6 +111,7 @@ class LoLines(unittest.TestCase):
                     handle.write(body)
                 figures = dict(lo_wiring.figures(copy)[0])
                 self.assertAlmostEqual(figures["lo_wire_ff"], 94.5, places=6)
+                self.assertAlmostEqual(figures["lo_wire_spread_ff"], 94.5 - 41.0, places=6)
                 self.assertAlmostEqual(figures["lo_slice_ff"], 2.5, places=6)
                 self.assertAlmostEqual(figures["lo_slice_one_ff"], 2.5, places=6)
                 self.assertAlmostEqual(figures["lo_groups_ff"], 7.0, places=6)
