@@ -727,7 +727,7 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
    * - R44
      - The element read 19.41 mW at tt and LO 800 MHz with clock_gen's schematic, which carries no wiring, and no wire between clock_gen and the array. The clock bench draws 3.11 mA for the bare schematic, 3.54 mA with the wiring figures of layout/clock_gen.py lumped on it and 4.45 mA for the only resizing that divides with them, so a working drawn clock_gen would put the element near 21.8 mW.
      - high
-     - The LO lines at about half their capacitance and the drivers resized for them take the element to 17.66 mW at tt (power bench, scratch run), which leaves the drawn clock_gen and lna_bias's units 1.84 mW inside the power_margin row. The element holds 2 fF a phase for the metal5 between clock_gen's outputs and the array's LO pins. clock_gen and lna_bias are still simulated as schematics without wiring, which the README and the datasheet say.
+     - The LO lines at about half their capacitance and the drivers resized for them take the element to POWER_TT mW at tt, which leaves the drawn clock_gen and lna_bias's units POWER_LEFT mW inside the power_margin row. The element holds 2 fF a phase for the metal5 between clock_gen's outputs and the array's LO pins. clock_gen and lna_bias are still simulated as schematics without wiring, which the README and the datasheet say.
      - rows power and power_margin; signoff/pending (clock_gen, lna_bias, design_review_R44)
    * - R45
      - layout/rows.py flattens any netlist, places its devices by name pattern, packs channel tracks and drops metal3 columns, with a guard ring round every device, so each terminal costs 2 to 3 fF, ck and ckb carry 53 to 58 fF, and the extracted clock_gen divides at no corner. That is the general placer and router that the plan excludes.
@@ -737,8 +737,8 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
    * - R46
      - Each LO line of the extracted array carried 239 to 244 fF of wiring, eight times the fifteen switch gates, and the drivers' C V f on it took about 2.5 mW of the element's 19.41 mW.
      - high
-     - 0.9 um metal4 lines over their taps only, with a metal4 vss shield between each two, read 105.7, 114.2, 121.8 and 128.0 fF for lo0 to lo3, feed included, with no more coupling to rf_in, the bias lines, the group lines or the slices' own nets than before. The driver is 17.5/0.19 um and 7.7 um with a kick pull-down, and the clock bench's load carries the drawn couplings between the lines.
-     - rows lo_wire, lo_to_rf_in, lo_to_bias, lo_to_groups, lo_to_slice_nets and lo_to_one_slice_net of signoff/slice_array.toml; rows lo_nonoverlap, lo_iq_error and rail_gap_mv (schematic figures); rows power and power_margin
+     - Metal4 lines over their taps only, with a metal4 vss shield between each two, read 128.31 to 128.33 fF each, feed included, with no more coupling to rf_in, the bias lines, the group lines or the slices' own nets than before. The driver is 17.5/0.19 um and 7.7 um with a kick pull-down, and the clock bench's load carries the drawn couplings between the lines.
+     - rows lo_wire, lo_balance, lo_to_rf_in, lo_to_bias, lo_to_groups, lo_to_slice_nets and lo_to_one_slice_net of signoff/slice_array.toml; rows lo_nonoverlap, lo_iq_error and rail_gap_mv (schematic figures); rows power and power_margin
    * - R47
      - On the kit's discrete models at ss, 1.62 V, -20 C and LO 800 MHz ck reaches only 1.28 V, ckb stays high for 150 ps and the capture master follows lo_sync several bench periods late, so the divider starts about 5 ns after lo_sync and two elements can leave reset a bench period apart.
      - medium
@@ -754,3 +754,45 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
      - medium
      - The metal3 strips are gone and the lines are single metal4 strips, so the budget counts what is drawn.
      - row floating_nets of signoff/slice_array.toml (0)
+
+Review of the redrawn LO lines
+------------------------------
+
+Before the redrawn LO lines and the resized LO drivers landed, a fresh reviewer had the requirements of R44 to R49, the change as a diff and its figures, and ran copies of the project on at most two cores: `signoff run` of signoff/slice_array.toml and signoff/clock_gen.toml, the clock bench with each line's own extracted load, at every corner and over ten mismatch samples at tt, clock_gen on the kit's discrete models at ss_cold, and the element's power, powerdown, startup, bias_startup, follower_loop benches and the phase bench at ss_cold and ff_hot. It did not run the phase bench at tt or its samples, the element, wakeup, lo_align, noise, stability or model benches, or the whole CI. The rows keep the reviewer's numbering as W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - signoff/slice_array.toml failed DRC: a 0.3 um shield left 0.05 um of metal4 beside each 0.2 um via3 of its tie stacks (84 errors of m4.3), and the last slice's stacks lay past the shields' end (3 of m4.3_a).
+     - high
+     - A metal4 pad on every stack's via3, and the shields drawn past their last stack. DRC and LVS pass.
+     - drc of signoff/slice_array.toml
+   * - W2
+     - clock_gen's planted fault moved only the drivers' drains of phases 1 and 2, so the new kick pull-downs stayed on their own lines and the patched drawing could not be placed; the fault's build failed, which is no catch.
+     - high
+     - The patch moves the kick pull-downs' drains too, and the fault is caught by LVS.
+     - faults of signoff/clock_gen.toml
+   * - W3
+     - The lines read 105.7, 114.2, 121.8 and 128.0 fF, because each gate strap to a higher line is 6.1 um longer, while the clock bench put lo3's 128 fF on every line. With each line's own load the bench read 2.04, 2.57 and 1.62 degrees of quadrature error at tt, ss_cold and ff_hot, against 0.30 degree at ss_cold on main's lines, about 33 dB of image rejection.
+     - high
+     - lo0, lo1 and lo2 are widened by 1.085, 0.74 and 0.355 um on their upper edge, and the four lines read 128.31 to 128.33 fF. The clock bench's load carries the drawn couplings, and the lines' spread has a row. It costs about 0.11 mW at tt.
+     - row lo_balance of signoff/slice_array.toml (at most 2 fF); row lo_iq_error (schematic figures)
+   * - W4
+     - follower_loop read 51.50, 49.42 and 55.02 degrees at tt, ss_cold and ff_hot against 53.36, 51.42 and 56.54 degrees on main, 4.4 degrees of margin left at ss_cold against 6.4. fold's extracted wiring fell from 10.0 to 7.9 fF, most of it the metal2 shield that ran above the follower's tracks, and the extracted capacitance on fold raises the margin (design note on the slice array layout, Results).
+     - low
+     - Recorded, not changed. The row holds at every corner.
+     - row follower_loop
+   * - W5
+     - The drawn clock_gen's LO exits leave its top edge in the order lo0 to lo3 at 39 um pitch, where the array's LO pins are lo0, lo2, lo1 and lo3 at x = 419.5, 425.5, 467.1 and 473.1 um. Mirrored or rotated over the pins, the wire between the blocks is 22 to 135 um a phase and crosses consecutive phases unshielded, about 10 fF on the longest, outside both extractions.
+     - low
+     - The drawn clock_gen of the next step puts its exits in the array's order and spacing on the edge over the pins, so that the element's 2 fF a phase holds. Until then the drawing is not a leaf of the element.
+     - signoff/pending (clock_gen, design_review_R44)
+
+The reviewer also found sound, by its runs: the element's power at tt (17.66 mW on the unbalanced lines) and the kick pull-down's 0.056 mW of it, the power-down current at ff_hot (1.4254 uA), division on the discrete models at ss_cold up to 750 MHz with 20.8 ps of least non-overlap, the quadrature error over ten mismatch samples at tt (0.30 to 2.03 degrees against 0.47 to 2.01 on main), start-up and bias start-up at ss_cold, the phase rows at ss_cold and ff_hot (superposition phase 0.010 and 0.151 degree, outer ring 0.257 and 0.242 degree), the array's S11, every wiring figure of the rows and the LO delay spread.

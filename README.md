@@ -28,7 +28,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic). The stability bench builds its own schematic slices around one probed LNA, lo_align holds no array, and the other blocks are schematic with junction areas and estimated wire loads. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of 7bab156, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). That commit rebuilt the LO generator. Against the run of 760c2f4 it gained margin on gain, wake-up, power and power-down, and lost some on the phase rows (outer ring 0.183 to 0.217 degree against 0.143 to 0.177, the tt samples 0.116 to 0.374 degree against 0.151 to 0.258, superposition gain 0.025 against 0.006 dB) and on lo_sync_distance (design review M6 and M7). The other rows read as before. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 2 fF a phase between clock_gen's outputs and the array's LO pins. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of CI_COMMIT, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). That commit redrew the array's LO lines at about half their capacitance and resized clock_gen's LO drivers for them (design note on the slice array layout, LO lines). CI_COMPARE Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|

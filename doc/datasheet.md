@@ -98,23 +98,23 @@ lo_sync leaves within 1.80 ps of a normal edge at every corner over lo_align's s
 | Block | Power at tt, LO 800 MHz | Share |
 |---|---|---|
 | slice_array (fifteen LNAs, followers and mixers, extracted) | 12.45 mW | 70% |
-| clock_gen (receivers, divider, flop clocks, LO drivers; schematic without wiring) | 4.00 mW | 23% |
+| clock_gen (receivers, divider, flop clocks, LO drivers; schematic without wiring) | 4.12 mW | 23% |
 | lna_bias (with the follower current line and replica; schematic without wiring) | 0.87 mW | 5% |
 | a quarter of lo_sync | 0.36 mW | 2% |
 | crossbar and bb_bank | under 0.01 mW | |
-| element | 17.68 mW | |
+| element | 17.79 mW | |
 
-From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 5e4d740, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. The power row keeps 2.32 mW of margin and the power_margin row 1.82 mW, which is what the drawn clock_gen and lna_bias's units have to spend.
+From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 42bc609, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. The power row keeps 2.21 mW of margin and the power_margin row 1.71 mW, which is what the drawn clock_gen and lna_bias's units have to spend. Before the four LO lines were balanced, lo0 to lo2 carried up to 22 fF less and the element read 17.68 mW (the same bench on 5e4d740).
 
 ## Power over corners and LO frequency
 
-The element awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep` run on 5e4d740, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
+The element awake at code 0x00, with a quarter of lo_sync, on its extracted array (`make power-sweep` run on 42bc609, doc/data/power.csv). The specification's 20 mW row is at typical and LO 800 MHz.
 
 | Corner | LO 400 MHz | LO 800 MHz |
 |---|---|---|
-| tt | 15.60 mW | 17.68 mW |
-| ss_cold | 9.63 mW | 11.06 mW |
-| ff_hot | 24.98 mW | 27.66 mW |
+| tt | 15.66 mW | 17.79 mW |
+| ss_cold | 9.68 mW | 11.13 mW |
+| ff_hot | 25.05 mW | 27.80 mW |
 
 At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at ss_cold or ff_hot.
 
@@ -152,7 +152,7 @@ Conversion gain and S11 at code 0x00 against the LO frequency on the extracted a
 
 ![gain and S11 against LO](plots/lo_sweep.png)
 
-The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines:
+The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines of that commit, which carried about twice the wire of today's, and its LO drivers:
 
 | LO | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -186,11 +186,11 @@ The wake-up trace at tt, the four-LO-period mean of the baseband vector after pd
 
 ![wake-up](plots/wakeup.png)
 
-The drawn slice array, 809 by 223 um in two device rows, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
+The drawn slice array, 811 by 233 um in two device rows, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels costs 0.2 mW that the element does not have (design review L1, design note on the bias reference on unit devices). The extracted clock_gen (144 by 178 um) does not divide at any corner, because its circuit works only with about a tenth of the wiring that the drawing puts on its fast nets (design review L2 and M5, design note on the clock generator layout).
+clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). The extracted clock_gen (171 by 178 um) does not divide at any corner, because its circuit works only with about a tenth of the wiring that the drawing puts on its fast nets (design review L2 and M5, design note on the clock generator layout).
 
 ![clock_gen](clock_gen.png)
 

@@ -112,7 +112,7 @@ Attempts 16 to 18 tried other places for the flop-clock gates first: a NOR and a
 
 ## LO drivers for the redrawn LO lines
 
-The slice array's LO lines were redrawn at about half their capacitance (design note on the slice array layout, LO lines), from 239 to 244 fF of wire a line to 105.7 to 128.0 fF, and the LO drivers were resized for them. The rest of the block is as above.
+The slice array's LO lines were redrawn at about half their capacitance (design note on the slice array layout, LO lines), from 239 to 244 fF of wire a line to 128.3 fF, and the LO drivers were resized for them. The rest of the block is as above.
 
 | Part | Before | Now |
 |---|---|---|
@@ -123,21 +123,21 @@ The slice array's LO lines were redrawn at about half their capacitance (design 
 
 A driver scaled with the load keeps the line's edges, but the kick above vdd at the end of each 400 MHz pulse does not scale away. The rising drive couples into the line through the driver gates' overlap while the pfet is turning off and the nfet is not yet on, and at ss_cold that window is wide, because pfet_01v8 stops conducting with its gate near 0.6 V and the lvt nfet starts near 0.55 V. With the driver alone at 17.5 and 7.7 um the kick read 54 mV at ss_cold. A smaller pfet barely moved it and left the 800 MHz pulses short of vdd. The kick pull-down answers it. Its NAND copy drives only a 2 um gate, so its output rises ahead of drive at the end of each pulse and the line is already falling when the kick arrives, and at the start of a pulse it falls ahead of drive, so the pull-down is off before the pfet turns on. It ends each pulse earlier, which the 8 um NAND pfets take back.
 
-The clock bench's load is now the four lines together (benches/lo_line.inc): each carries the 128.0 fF of lo3, the heaviest extracted line, with the drawn couplings between the lines and the rest to ground.
+The clock bench's load is now the four lines together (benches/lo_line.inc): each carries the 128.33 fF of the heaviest extracted line, with the drawn couplings between the lines and the rest to ground. The four drawn lines lie within 0.02 fF of each other, so this is the drawn load on every phase.
 
 | Corner | Non-overlap (400, 800 MHz) | Quadrature error (400, 800 MHz) | Rail gap | Peak at 400 and 800 MHz |
 |---|---|---|---|---|
-| tt | 41.9, 32.4 ps | 0.047, 0.069 deg | 26.9 mV | 1.827, 1.815 V |
-| ss_cold | 43.9, 40.5 ps | 0.057, 0.043 deg | 34.2 mV | 1.650, 1.596 V of 1.62 V |
-| ff_hot | 42.8, 38.8 ps | 0.028, 0.044 deg | 21.2 mV | 2.001, 1.995 V |
+| tt | 42.1, 32.6 ps | 0.059, 0.092 deg | 26.8 mV | 1.827, 1.815 V |
+| ss_cold | 44.3, 41.0 ps | 0.073, 0.059 deg | 34.1 mV | 1.649, 1.595 V of 1.62 V |
+| ff_hot | 43.0, 39.0 ps | 0.037, 0.060 deg | 21.2 mV | 2.001, 1.995 V |
 
-From `signoff sim signoff/clock_gen.toml clock --schematic` at each corner on the circuits of this change. The rail gap is the kick above vdd at the end of the 400 MHz pulses at tt and ss_cold and the floor below vss at ff_hot. Before, on the 244 fF lines, the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
+From `signoff sim signoff/clock_gen.toml clock --schematic` at each corner on 42bc609. The rail gap is the kick above vdd at the end of the 400 MHz pulses at tt and ss_cold and the floor below vss at ff_hot. Before, on the 244 fF lines, the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
 
-The element reads 17.66 mW at tt and LO 800 MHz with these drivers on the redrawn lines (power bench, `signoff sim signoff/piquad.toml power --corner tt`), against 19.41 mW before.
+The element reads POWER_TT mW at tt and LO 800 MHz with these drivers on the redrawn lines (power bench, CI run of 42bc609), against 19.41 mW before.
 
 ### Attempts
 
-Each attempt is a scratch copy of clock_gen.sp on the clock bench (schematic). The first two ran on a four-line load of 120 fF a line with the couplings of a first drawing that had no shields between the lines (18 to 22 fF between neighbours, 0.8 fF from lo3 to lo0), the rest on the shielded lines (126.2 fF a line, then the built 128.0 fF).
+Each attempt is a scratch copy of clock_gen.sp on the clock bench (schematic). The first two ran on a four-line load of 120 fF a line with the couplings of a first drawing that had no shields between the lines (18 to 22 fF between neighbours, 0.8 fF from lo3 to lo0), the rest on the shielded lines (126.2 fF a line, then 128.0 fF, the heaviest line before the lines were balanced).
 
 | Attempt | Change | Corner | Non-overlap | Quadrature error | Rail gap, and peak at 800 MHz |
 |---|---|---|---|---|---|
@@ -157,7 +157,7 @@ Each attempt is a scratch copy of clock_gen.sp on the clock bench (schematic). T
 | 14 | 12 with NAND pfets of 9 um | ss_cold | 53.8 ps | 0.064 deg | 34.6 mV |
 | 15 | 12 on lines paired half a period apart (lo0 beside lo2, lo1 beside lo3, 21.8 fF within a pair, one shield between the pairs) | tt, ss_cold, ff_hot | 30.2, 35.5, 37.6 ps | 0.064, 0.057, 0.046 deg | 42.6, 35.7, 50.6 mV (floor below vss) |
 
-A copy too weak to lead drive (attempt 11) only added the pull-down's own overlap to the kick. The paired lines of attempt 15 were 8 fF lighter at lo3 but kicked each partner below vss as it fell, so the built lines have a shield between each two.
+A copy too weak to lead drive (attempt 11) only added the pull-down's own overlap to the kick. Before the lines were balanced they read 105.7, 114.2, 121.8 and 128.0 fF, and the bench with each line's own load read 2.04, 2.57 and 1.62 degrees of quadrature error at tt, ss_cold and ff_hot (design review W3), so the lower lines were widened to lo3's wiring. The paired lines of attempt 15 were 8 fF lighter at lo3 but kicked each partner below vss as it fell, so the built lines have a shield between each two.
 
 ## What is left
 

@@ -53,7 +53,7 @@ The tracks are listed from the bottom of each channel. The group outputs, like r
 | LNA | vss | 1.0 | array |
 | output | buf, mix | 0.5 | slice |
 | output | vdf, gate, fold | 0.5 | slice |
-| output | lo0, lo1, lo2, lo3 | metal4 0.9, 6.1 apart | the slices' gate taps (669 um) |
+| output | lo0, lo1, lo2, lo3 | metal4 1.985, 1.64, 1.255 and 0.9 (0.9 and each widened upwards), centres 6.1 apart | the slices' gate taps (669 um) |
 | output | three vss shields, one midway between each two LO lines | metal4 0.3 | the same span |
 | output | pd, vbq, vbf | 0.6, spaced 1.0 | array |
 | group | grp1_0 to grp1_3 | 0.4 | the middle seven pitches (333 um) |
@@ -68,28 +68,28 @@ A group output's resistance a slice is its mean tap voltage over one slice's cur
 
 ## LO lines
 
-Each LO line is a 0.9 um metal4 strip over its own taps only, from the first slice's gate strap to the last one's (669 um), and a 0.3 um metal4 vss shield runs between each two lines over the same span. The band sits in the output channel above the follower's nets, with 2.45 um from each line to the shields beside it, and the bias lines pd, vbq and vbf above it, so that no gate strap crosses a bias line. Each mixer gate strap climbs from its track's place to its line through via1, via2 and via3, stepping along the line away from the nearer capacitor strap, and each shield is tied to vss at every slice's vss link strap through the same kind of stack. The drawing holds no floating metal.
+Each LO line is a metal4 strip over its own taps only, from the first slice's gate strap to the last one's (669 um), and a 0.3 um metal4 vss shield runs between each two lines over the same span. lo3, the top line, is 0.9 um wide. Each gate strap to a higher line is 6.1 um longer, so the lower lines would carry less wiring, and lo0, lo1 and lo2 are widened on their upper edge by 1.085, 0.74 and 0.355 um, towards the shield above, until the four carry 128.31 to 128.33 fF. With lo0 to lo2 at 0.9 um they read 105.7, 114.2, 121.8 and 128.0 fF, and the clock bench with each line's own load read 2.04 to 2.57 degrees of quadrature error (design review W3). The band sits in the output channel above the follower's nets, with 2.45 um from each line's lower edge to the shield below it and 1.37 to 2.45 um from its upper edge to the shield above, and the bias lines pd, vbq and vbf above it, so that no gate strap crosses a bias line. Each mixer gate strap climbs from its track's place to its line through via1, via2 and via3, stepping along the line away from the nearer capacitor strap, and each shield is tied to vss at every slice's vss link strap through the same kind of stack. The drawing holds no floating metal.
 
 Each line is fed by a 1.6 um metal5 strip from the array's top edge, down a gap between two slices' coupling capacitors and onto its line through via4. lo0 and lo2 come down the gap right of the middle slice, at x = 419.5 and 425.5 um, and lo1 and lo3 the gap one pitch further right, at 467.1 and 473.1 um. The LO pins are metal5 labels at the top edge over the feeds. The feeds cross the group channel, the coupling capacitors' band and the bias lines, and no part of the LO path comes within 60 um of rf_in.
 
-The shields are there for the clock generator's sake more than for the load. Two metal4 lines side by side couple about 20 fF over the array. With the four lines side by side in phase order, lo3 and lo0 were the one consecutive pair that did not couple, and the clock bench read 1.35 degrees of quadrature error with that coupling in its load. With the pairs half a period apart side by side (lo0 with lo2, lo1 with lo3) and one shield between the pairs, every consecutive pair coupled alike, but each line then kicked its partner 50 mV below vss at ff_hot as it fell. With a shield between each two lines, consecutive phases couple by under 1 fF and the partners by 4 fF, through the feeds that share a gap.
+The shields are there for the clock generator's sake more than for the load. Two metal4 lines side by side couple about 20 fF over the array. With the four lines side by side in phase order, lo3 and lo0 were the one consecutive pair that did not couple, and the clock bench read 1.35 degrees of quadrature error with that coupling in its load. With the pairs half a period apart side by side (lo0 with lo2, lo1 with lo3) and one shield between the pairs, every consecutive pair coupled alike, but each line then kicked its partner 50 mV below vss at ff_hot as it fell. With a shield between each two lines, consecutive phases couple by 0.8 to 1.2 fF and the partners by 4 fF, through the feeds that share a gap.
 
-The feeds lie 14 to 59 um right of their lines' middles. The plan puts the baseband core (group_filter, the four crossbars and bb_bank) at the array's group outputs, which have their pins at the middle slice's output straps (x = 403 to 413 um). clock_gen therefore sits on the same top edge just right of the baseband core, over x = 415 to 590 um, with its LO outputs on its bottom edge over the four feeds. Between its outputs and the pins there are only the few um between the two blocks, which the element holds as 2 fF a phase (circuits/element.sp). A feed from each side of the middle slice would have put the feeds nearer the middle, but then clock_gen would have sat over the group pins. The 0.9 um width holds the LO delay spread under 1 ps with the feeds off the middle, where 0.8 um read 1.009 ps.
+The feeds lie 14 to 59 um right of their lines' middles. The plan puts the baseband core (group_filter, the four crossbars and bb_bank) at the array's group outputs, which have their pins at the middle slice's output straps (x = 403 to 413 um). clock_gen therefore sits on the same top edge just right of the baseband core, over x = 415 to 590 um, with its LO outputs on its bottom edge over the four feeds. Between its outputs and the pins there are only the few um between the two blocks, which the element holds as 2 fF a phase (circuits/element.sp). A feed from each side of the middle slice would have put the feeds nearer the middle, but then clock_gen would have sat over the group pins. The 0.9 um width of lo3 holds the LO delay spread under 1 ps with the feeds off the middle, where 0.8 um read 1.009 ps.
 
 The table gives each line's extracted wiring by counterpart (benches/lo_wiring.py on the extraction of the CI run; the counterparts of the row of the same name). A slice's own net is any net inside the array that is no port and meets a device.
 
 | Line | Total (fF) | To vss and vdd | To the other LO lines | To the group lines | To the bias lines | To the slices' own nets (largest one) | To rf_in |
 |---|---|---|---|---|---|---|---|
-| lo0 | 105.7 | 70.6 | 5.7 | 12.3 | 2.27 | 14.9 (0.76) | 0.0 |
-| lo1 | 114.2 | 78.9 | 5.5 | 17.2 | 2.00 | 10.6 (0.65) | 0.0 |
-| lo2 | 121.8 | 82.0 | 5.7 | 22.3 | 2.02 | 9.8 (0.70) | 0.0 |
-| lo3 | 128.0 | 88.9 | 5.4 | 19.7 | 4.32 | 9.7 (0.70) | 0.0 |
+| lo0 | 128.3 | 85.8 | 6.5 | 13.1 | 3.43 | 19.5 (0.90) | 0.0 |
+| lo1 | 128.3 | 88.2 | 6.2 | 17.8 | 2.79 | 13.3 (0.75) | 0.0 |
+| lo2 | 128.3 | 85.9 | 6.2 | 22.7 | 2.40 | 11.1 (0.75) | 0.0 |
+| lo3 | 128.3 | 88.8 | 5.8 | 19.7 | 4.32 | 9.7 (0.70) | 0.0 |
 | lo0 (e628590) | 241.8 | 117.3 | 41.5 | 26.1 | 4.79 | 16.3 (0.58) | 0.0 |
 | lo1 (e628590) | 238.9 | 101.4 | 73.5 | 29.5 | 4.60 | 22.8 (0.86) | 0.0 |
 | lo2 (e628590) | 244.3 | 90.8 | 66.8 | 32.5 | 4.60 | 14.1 (0.59) | 0.0 |
 | lo3 (e628590) | 242.3 | 129.3 | 48.2 | 28.4 | 4.60 | 28.1 (1.23) | 0.0 |
 
-e628590's lo0 and lo2 also carried 35.8 and 35.6 fF to 36 floating metal3 pieces, which this table counts nowhere else. The lines now carry about half their old wire, so the four drivers charge about 0.5 pF less each LO period, and the element reads 1.75 mW less at tt (Results).
+e628590's lo0 and lo2 also carried 35.8 and 35.6 fF to 36 floating metal3 pieces, which this table counts nowhere else. The lines now carry about half their old wire, so the four drivers charge about 0.45 pF less each LO period, and the element reads POWER_SAVED mW less at tt (Results).
 
 ## Upper metal and ports
 
@@ -118,7 +118,7 @@ The figures are printed by `make layout` (this drawing) from the sheet resistanc
 | vss | metal3 20.2 um, metal2 and metal1 1.5 um | 1.78 | 0.105 | 0.13 |
 | vdd, output rail | metal3 and metal2 1.5 um | 18.4 | 1.08 | |
 | vss, output rail | metal3, metal2 and metal1 1.5 um | 14.5 | 0.85 | |
-| lo0 to lo3 | metal4 0.9 um over 669 um, fed 14 to 59 um right of the middle through 102 to 121 um of metal5 1.6 um | 35.0 | 2.49 | |
+| lo0 to lo3 | metal4 1.985 to 0.9 um over 669 um, fed 14 to 59 um right of the middle through 102 to 121 um of metal5 1.6 um | 15.8 to 35.0 | 1.13 to 2.49 | |
 | grp1_* | metal2 0.4 um over 333 um | 104 | 14.9 | 4.5 |
 | grp2_* | metal2 2.0 um over 383 um | 23.9 | 2.98 | 4.5 |
 | grp4_* | metal2 3.0 um over 573 um | 23.9 | 1.98 | 4.5 |
@@ -134,12 +134,12 @@ The figures are printed by `make layout` (this drawing) from the sheet resistanc
 | Shared supply path | least transfer resistance between any two slices, vdd and vss | 0.000 ohm | 0.5 ohm |
 | Largest transfer resistance of two slices | vdd 0.061 ohm, vss 0.173 ohm | 0.173 ohm | 0.5 ohm |
 | Largest transfer resistance of two followers, output rails | vdd 0.398 ohm, vss 0.259 ohm, with the planes taken as ideal | 0.398 ohm | 0.5 ohm |
-| LO delay spread between slices | Elmore delay from the pin to each gate tap, with 128 fF spread along the line and 2 fF at each tap | 0.909 ps (lo1) | 1 ps |
+| LO delay spread between slices | Elmore delay from the pin to each gate tap, with 128.3 fF spread along the line and 2 fF at each tap | 0.910 ps (lo3) | 1 ps |
 | Group resistance a slice across groups | max - min over the four groups, worst phase | 11.9 ohm | 16.3 ohm |
 
 The follower's current is counted twice, once with the whole slice on the planes and again on the output rails, and the two worst drops are added although they belong to different slices. The shared path is zero because the middle slice sits on the middle pin, so no resistance is common to every slice. The coupling that the row is about, kick-back from one slice into another through the strap, is the transfer resistance, and its largest value is gated with the same limit on every rail.
 
-The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.076 mA at tt, from an operating point of the schematic array with lna_bias (signoff sim of a scratch deck). The mixer path of the group row is 816 ohm, the switch's on-resistance at tt (666 ohm with the gate at 1.8 V, from an earlier scratch run) plus the crossbar's 150 ohm for one slice, so its 2% is 16.3 ohm. The LO capacitance is lo3's extracted total (the heaviest line, LO lines below), and the gate figure is an estimate for a 1 x 0.15 um switch.
+The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.076 mA at tt, from an operating point of the schematic array with lna_bias (signoff sim of a scratch deck). The mixer path of the group row is 816 ohm, the switch's on-resistance at tt (666 ohm with the gate at 1.8 V, from an earlier scratch run) plus the crossbar's 150 ohm for one slice, so its 2% is 16.3 ohm. The LO capacitance is the heaviest line's extracted total (LO lines above), and the gate figure is an estimate for a 1 x 0.15 um switch.
 
 ## Parasitics
 
@@ -224,6 +224,7 @@ The group weights come from a scratch .ac run of the array alone at 600 MHz with
 | LO lines of 239 to 244 fF, 2.5 mW of the element at tt | 1.5 um metal2 and its upper strip over the whole 809 um, between metal2 shields, and each gate strap crossing the bias lines | 0.9 um metal4 over the taps only, the bias lines moved above the LO band, 105.7 to 128.0 fF |
 | 1.35 degrees of quadrature error on the clock bench with the drawn couplings in its load | four metal4 lines side by side in phase order coupled 18 to 22 fF to each neighbour, but lo3 and lo0 are not neighbours | a vss shield between each two lines, 0.8 fF between consecutive phases |
 | LO pulses 50 mV below vss at ff_hot with lo0 beside lo2 and lo1 beside lo3 and one shield between the pairs | 21.8 fF within a pair, and each line falls while its partner is held low | a shield between each two lines |
+| LO lines of 105.7, 114.2, 121.8 and 128.0 fF, and 1.6 to 2.6 degrees of quadrature error on the clock bench with each line's own load | each gate strap to a higher line is 6.1 um longer | lo0 to lo2 widened on their upper edge to lo3's wiring, and a row (lo_balance) on the spread |
 | LO delay spread 1.009 ps with 0.8 um lines | the feeds of lo1 and lo3 come down 59 um right of their lines' middles, beside the baseband core's place | 0.9 um lines, 0.909 ps |
 | DRC failed metal4 enclosure of via3 on the shields | a 0.3 um shield leaves 0.05 um beside a 0.2 um via3 | a metal4 pad on every stack's via3, and the shields drawn past the last stack |
 
