@@ -29,10 +29,12 @@ vsync vsync 0 {vdd}
 vddc vddc 0 {vdd}
 
 * bench clock at twice the LO, 50 ohm, 30 ps edges, one line to all five receivers
-vclkp clkp_src 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 30p 30p {0.5*tbench-30p} {tbench})
-vclkn clkn_src 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 30p 30p {0.5*tbench-30p} {tbench})
-rclkp clkp_src clk_p 50
-rclkn clkn_src clk_n 50
+* The smooth clock of the element benches, which crosses where the former PULSE source did
+* (15 ps into each bench period) with the same slope. PULSE corners are breakpoints, which
+* restart the time step at every edge: whole runs take 14 to 23% less CPU time on this clock
+* (design note on the bench clock and the time step, lo_align on the smooth clock).
+.param tclk=0
+.include $ROOT/benches/bench_clock.inc
 cclkp clk_p 0 60f $ bench-clock line to the four elements
 cclkn clk_n 0 60f
 

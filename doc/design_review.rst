@@ -727,7 +727,7 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
    * - R44
      - The element read 19.41 mW at tt and LO 800 MHz with clock_gen's schematic, which carries no wiring, and no wire between clock_gen and the array. The clock bench draws 3.11 mA for the bare schematic, 3.54 mA with the wiring figures of layout/clock_gen.py lumped on it and 4.45 mA for the only resizing that divides with them, so a working drawn clock_gen would put the element near 21.8 mW.
      - high
-     - The LO lines at about half their capacitance and the drivers resized for them take the element to POWER_TT mW at tt, which leaves the drawn clock_gen and lna_bias's units POWER_LEFT mW inside the power_margin row. The element holds 2 fF a phase for the metal5 between clock_gen's outputs and the array's LO pins. clock_gen and lna_bias are still simulated as schematics without wiring, which the README and the datasheet say.
+     - The LO lines at about half their capacitance and the drivers resized for them take the element to 17.79 mW at tt (power bench, make power-sweep on 42bc609), which leaves the drawn clock_gen and lna_bias's units 1.71 mW inside the power_margin row. The element holds 2 fF a phase for the metal5 between clock_gen's outputs and the array's LO pins. clock_gen and lna_bias are still simulated as schematics without wiring, which the README and the datasheet say.
      - rows power and power_margin; signoff/pending (clock_gen, lna_bias, design_review_R44)
    * - R45
      - layout/rows.py flattens any netlist, places its devices by name pattern, packs channel tracks and drops metal3 columns, with a guard ring round every device, so each terminal costs 2 to 3 fF, ck and ckb carry 53 to 58 fF, and the extracted clock_gen divides at no corner. That is the general placer and router that the plan excludes.

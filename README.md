@@ -110,7 +110,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make level-sweep` | The whole phase bench at tt with both tones at -50 to -20 dBm, agreement, outer ring, fit residue and worst S11 read without the gate, recorded with any failure in doc/data/phase_level_tt.csv (about 25 minutes on 6 cores) |
 | `make datasheet-plots` | The datasheet's curves in doc/plots from the records in doc/data |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `bash .ci/run` | What CI runs on a clean clone: set-up, build, `make test`, every configuration whole, the CPU time of each simulation (tools/bench_times.py) and the pending list |
+| `bash .ci/run` | What CI runs on a clean clone: set-up, build, every configuration whole with `make test` run beside them, the CPU time of each simulation (tools/bench_times.py) and the pending list |
 
 The test command is `make test`.
 

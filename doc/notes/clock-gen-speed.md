@@ -133,7 +133,7 @@ The clock bench's load is now the four lines together (benches/lo_line.inc): eac
 
 From `signoff sim signoff/clock_gen.toml clock --schematic` at each corner on 42bc609. The rail gap is the kick above vdd at the end of the 400 MHz pulses at tt and ss_cold and the floor below vss at ff_hot. Before, on the 244 fF lines, the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
 
-The element reads POWER_TT mW at tt and LO 800 MHz with these drivers on the redrawn lines (power bench, CI run of 42bc609), against 19.41 mW before.
+The element reads 17.79 mW at tt and LO 800 MHz with these drivers on the redrawn lines (power bench by signoff sim and make power-sweep, both on 42bc609), against 19.41 mW before.
 
 ### Attempts
 

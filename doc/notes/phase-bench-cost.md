@@ -50,6 +50,21 @@ The bench simulates 1131 ns: a 10 ns lead and fourteen 80 ns segments (2 ns open
 
 One run at tt takes 61,911 time points against 46,612 for the 60 ns bench of 93529b2, and 818.8 s of CPU time against 639.4 s for that bench, the two run side by side on this machine while it was also running other simulations (1.28). The same pair read 1.31 with two runs at once and 1.48 with five runs at once. The CPU time of one run moves by a factor of two with the load and the host, so only such pairs compare. In the clean-clone CI run of 0836175 on the same otherwise idle 8-core machine the thirteen runs took 13.4 to 16.9 CPU minutes each (15.5 at tt), 199 core-minutes in all, and the whole run 2650 s against 2217 s for 93529b2.
 
+## A 60 ns segment, tried and dropped
+
+On the redrawn LO lines a clean-clone CI of d8ea333 ran past the 120-minute landing limit on a host where the phase runs took 33 to 40 CPU minutes each, so a shorter segment was tried: 36 LO periods (60 ns) with the tone two segment rates (33.3 MHz) below the LO and a window of 6 periods (10 ns, a third of a baseband period), which leaves 48 ns of settling, the deck's own nseg and nwindow set by `signoff sim signoff/piquad.toml phase --at nseg=36 --at nwindow=6` on d8ea333 and, for samples 4 to 10, the same run decks with their seeds. It took 0.75 of the CPU time of the 80 ns bench in the same batch (1644 against 2187 s at tt). Against the 80 ns bench of the same commit (the CI folders of d8ea333, whose run stopped after sample 5, and a scratch run of sample 8):
+
+| Run | Agreement, 80 ns | Agreement, 60 ns | Outer ring, 80 / 60 ns |
+|---|---|---|---|
+| tt | -0.021 deg, 0.007 dB | 0.019 deg, 0.022 dB | 0.158 / 0.207 deg |
+| ss_cold | 0.007 deg, 0.005 dB | -0.033 deg, 0.014 dB | 0.185 / 0.245 deg |
+| ff_hot | -0.033 deg, 0.004 dB | 0.028 deg, 0.012 dB | 0.162 / 0.134 deg |
+| sample 1 | -0.060 deg, 0.018 dB | -0.120 deg, -0.004 dB | 0.271 / 0.220 deg |
+| sample 4 | 0.089 deg, 0.006 dB | 0.027 deg, 0.066 dB | 0.208 / not printed |
+| sample 8 | 0.168 deg, 0.017 dB | -0.046 deg, -0.007 dB | 0.262 / 0.204 deg |
+
+Sample 4 misses the 0.05 dB gate on the 60 ns bench, so the phase rows would have no value there. With every window moved 2, 5 and 10 ns earlier, its agreement read -0.057, -0.262 and -0.104 degree, and at ss_cold a 20 ns move (28 ns of settling) read 0.293 degree, against moves of 0.05 to 0.23 degree for the 80 ns bench over the same shifts. The window's cause and the settling's were not separated by a run; either way the shorter bench reads less steadily than the rows' 0.05 dB and 0.3 degree allow over mismatch. The bench keeps its 80 ns segment; the CI time is cut elsewhere (README, CI time).
+
 ## Level
 
 `make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). On the built slice (LNA feedback resistor 2.82 kohm, run on 147adf8), from -50 to -36 dBm the agreement reads -0.012 to -0.006 degree and 0.001 to 0.010 dB and the outer ring 0.135 to 0.178 degree RMS, and from -40 to -46 dBm they move by 0.004 degree, 0.006 dB and 0.025 degree. At -30 dBm the agreement reads 0.002 degree and 0.019 dB and the outer ring 0.249 degree, and at -20 dBm 0.192 degree, 0.209 dB and 2.07 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.013 degree, so at the lowest level part of the residue no longer scales with the tone.

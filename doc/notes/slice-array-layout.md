@@ -89,7 +89,7 @@ The table gives each line's extracted wiring by counterpart (benches/lo_wiring.p
 | lo2 (e628590) | 244.3 | 90.8 | 66.8 | 32.5 | 4.60 | 14.1 (0.59) | 0.0 |
 | lo3 (e628590) | 242.3 | 129.3 | 48.2 | 28.4 | 4.60 | 28.1 (1.23) | 0.0 |
 
-e628590's lo0 and lo2 also carried 35.8 and 35.6 fF to 36 floating metal3 pieces, which this table counts nowhere else. The lines now carry about half their old wire, so the four drivers charge about 0.45 pF less each LO period, and the element reads POWER_SAVED mW less at tt (Results).
+e628590's lo0 and lo2 also carried 35.8 and 35.6 fF to 36 floating metal3 pieces, which this table counts nowhere else. The lines now carry about half their old wire, so the four drivers charge about 0.45 pF less each LO period, and the element reads 1.62 mW less at tt (17.79 against 19.41 mW, power bench by signoff sim and make power-sweep, both on 42bc609).
 
 ## Upper metal and ports
 
