@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 7bab156 (`.ci/run`, 2026-12-22), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of c1e33db (`.ci/run`, 2026-12-23), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
 
 ## Pins of one element
 
@@ -53,32 +53,32 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.53 dB | 12.56 dB | 13.35 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.012 deg | 0.043 deg | 0.043 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -20.4 dB | -18.0 dB | -18.0 dB | at most -10 dB | phase bench, CI run, extracted array |
-| S11 of the array alone | 600 MHz, LO 600 MHz | -19.9 dB | -18.0 dB | -18.0 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.056 deg | -0.043 deg | -0.001 deg | within 0.3 deg | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | 0.015 dB | 0.015 dB | 0.025 dB | within 0.05 dB | phase bench, CI run, extracted array |
-| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.267 deg, -0.012 dB | | 0.015 deg, 0.030 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
-| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.183 deg | 0.183 deg | 0.217 deg | at most 2.5 deg | phase bench, CI run, extracted array |
-| RMS phase error over mismatch | ten samples at tt | 0.116 deg | sigma 0.073 deg | 0.374 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
-| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.94 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 171.8 ns | 173.2 ns | 176.3 ns | at most 300 ns | wakeup bench, CI run, extracted array |
-| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 19.41 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.50 dB | 12.52 dB | 13.34 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.013 deg | 0.077 deg | 0.077 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -20.5 dB | -17.9 dB | -17.9 dB | at most -10 dB | phase bench, CI run, extracted array |
+| S11 of the array alone | 600 MHz, LO 600 MHz | -20.0 dB | -18.1 dB | -18.1 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.033 deg | -0.021 deg | 0.007 deg | within 0.3 deg | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | 0.004 dB | 0.007 dB | 0.007 dB | within 0.05 dB | phase bench, CI run, extracted array |
+| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.068 deg, -0.020 dB | | 0.168 deg, 0.021 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
+| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.158 deg | 0.158 deg | 0.185 deg | at most 2.5 deg | phase bench, CI run, extracted array |
+| RMS phase error over mismatch | ten samples at tt | 0.159 deg | sigma 0.039 deg | 0.287 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
+| DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.96 dB |  | at most 9 dB | noise bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 173.0 ns | 175.8 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 17.79 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
 | Power-down current | ff_hot, with a quarter of lo_sync |  |  | 1.43 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.080 | at least 1 | stability bench, CI run, schematic slices |
-| Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 51.4 deg | 53.4 deg | 56.5 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
-| Reverse transfer | 1 A at 600 MHz into the one-slice group's mixer node, read at rf_in, mixer open | 0.24 ohm | 0.29 ohm | 0.38 ohm | | follower_loop bench, CI run, extracted array |
-| Start-up | pd release to within 10 mV: rf_in, LNA output, follower output and gate, inputs starting at 0 V and at vdd | 76.7 ns | 96.4 ns | 132.5 ns | at most 150 ns (135 ns held by a row of the project's own) | startup bench, CI run, extracted array |
-| Start-up over mismatch | ten samples at ss_cold | 120.9 ns | | 139.1 ns | at most 150 ns | startup bench, CI run, extracted array |
-| Excursion beyond the supplies at release | LNA input and output, follower gate and output, LNA pfet gate, vbp, vbq, vbf | 0.010 V | 0.072 V | 0.132 V | at most 0.3 V | startup bench, CI run, extracted array |
-| Gate line vbp start-up | pd release to within 10 mV | 89.3 ns | 120.3 ns | 172.8 ns | | startup bench, CI run, extracted array |
-| Supply current at release | peak, lna_bias and the array of one element | 8.2 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
+| Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 49.3 deg | 51.4 deg | 55.0 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
+| Reverse transfer | 1 A at 600 MHz into the one-slice group's mixer node, read at rf_in, mixer open | 0.21 ohm | 0.25 ohm | 0.32 ohm | | follower_loop bench, CI run, extracted array |
+| Start-up | pd release to within 10 mV: rf_in, LNA output, follower output and gate, inputs starting at 0 V and at vdd | 76.7 ns | 96.5 ns | 132.6 ns | at most 150 ns (135 ns held by a row of the project's own) | startup bench, CI run, extracted array |
+| Start-up over mismatch | ten samples at ss_cold | 121.0 ns | | 139.2 ns | at most 150 ns | startup bench, CI run, extracted array |
+| Excursion beyond the supplies at release | LNA input and output, follower gate and output, LNA pfet gate, vbp, vbq, vbf | 0.008 V | 0.058 V | 0.115 V | at most 0.3 V | startup bench, CI run, extracted array |
+| Gate line vbp start-up | pd release to within 10 mV | 89.3 ns | 120.4 ns | 172.9 ns | | startup bench, CI run, extracted array |
+| Supply current at release | peak, lna_bias and the array of one element | 7.9 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 93.1 ns | 142.2 ns | 220.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
-| Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.1 MHz | 35.5 MHz | 41.1 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period and a search of its phase to 1e-6 ps | 0.0001 ps | 0.0027 ps | 0.0027 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| lo_sync against its normal edges | largest distance over the same steps and search | 0.444 ps | 0.444 ps | 1.797 ps | at most 10 ps (a row of the project's own) | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.359 dB | -0.326 dB | -0.180 dB | within 1 dB | model bench, CI run, model and extracted array |
+| Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.4 MHz | 35.7 MHz | 41.3 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period and a search of its phase to 1e-6 ps | 0.0001 ps | 0.0031 ps | 0.0031 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| lo_sync against its normal edges | largest distance over the same steps and search | 0.796 ps | 0.796 ps | 0.956 ps | at most 10 ps (a row of the project's own) | lo_align bench, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.348 dB | -0.331 dB | -0.200 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
@@ -91,7 +91,7 @@ S11 is read from the 600 MHz match tone in every segment of the phase bench. At 
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic slices, `make product` run on 82f9d01, doc/data/mixer_product.csv) is 0.063, 0.113 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.064 to 0.090% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold, with the record's two rows missed at every corner and in every sample. The record before the group-line filters and the 2.82 kohm feedback resistor read 0.050, 0.093 and 0.070% and 0.051 to 0.093%. The bench reads the mixer nodes, which the extraction does not keep, so the target runs the schematic slices.
 
-lo_sync leaves within 1.80 ps of a normal edge at every corner over lo_align's steps and a search of lo_run's phase to 1e-6 ps (CI run). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 3.98 to 5.17 ns after lo_run at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722).
+lo_sync leaves within 0.96 ps of a normal edge at every corner over lo_align's steps and a search of lo_run's phase to 1e-6 ps, with the bench clock of the element benches (CI run; 1.80 ps on the former PULSE clock, design note on the bench clock and the time step). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 3.98 to 5.17 ns after lo_run at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722).
 
 ## Power by block
 
@@ -178,7 +178,7 @@ The phase bench's agreement, fit residue and outer-ring RMS error against the le
 
 ![phase against level](plots/phase_level.png)
 
-The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate holds at tt, so these are the points from which the bench's phase rows are read (outer ring 0.183 degree RMS). The followers take out the curvature in |C| that the first cut showed, and the group-line filters the ripple that each group met on the shared bank:
+The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate holds at tt, so these are the points from which the bench's phase rows are read (outer ring 0.158 degree RMS). The followers take out the curvature in |C| that the first cut showed, and the group-line filters the ripple that each group met on the shared bank:
 
 ![constellation](plots/constellation.png)
 
@@ -190,7 +190,7 @@ The drawn slice array, 811 by 233 um in two device rows, fifteen slices in the o
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). The extracted clock_gen (171 by 178 um) does not divide at any corner, because its circuit works only with about a tenth of the wiring that the drawing puts on its fast nets (design review L2 and M5, design note on the clock generator layout).
+clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). The extracted clock_gen (171 by 178 um) does not divide at any corner, because its circuit works only with about a tenth of the wiring that the drawing puts on its fast nets (design review L2 and M5, design note on the clock generator layout).
 
 ![clock_gen](clock_gen.png)
 

@@ -76,7 +76,7 @@ The shields are there for the clock generator's sake more than for the load. Two
 
 The feeds lie 14 to 59 um right of their lines' middles. The plan puts the baseband core (group_filter, the four crossbars and bb_bank) at the array's group outputs, which have their pins at the middle slice's output straps (x = 403 to 413 um). clock_gen therefore sits on the same top edge just right of the baseband core, over x = 415 to 590 um, with its LO outputs on its bottom edge over the four feeds. Between its outputs and the pins there are only the few um between the two blocks, which the element holds as 2 fF a phase (circuits/element.sp). A feed from each side of the middle slice would have put the feeds nearer the middle, but then clock_gen would have sat over the group pins. The 0.9 um width of lo3 holds the LO delay spread under 1 ps with the feeds off the middle, where 0.8 um read 1.009 ps.
 
-The table gives each line's extracted wiring by counterpart (benches/lo_wiring.py on the extraction of the CI run; the counterparts of the row of the same name). A slice's own net is any net inside the array that is no port and meets a device.
+The table gives each line's extracted wiring by counterpart (benches/lo_wiring.py on the extraction of the CI run of c1e33db, whose rows read the same 128.33, 0.017, 0, 4.32, 22.67 and 19.49 fF; the counterparts of the row of the same name). A slice's own net is any net inside the array that is no port and meets a device.
 
 | Line | Total (fF) | To vss and vdd | To the other LO lines | To the group lines | To the bias lines | To the slices' own nets (largest one) | To rf_in |
 |---|---|---|---|---|---|---|---|
@@ -143,48 +143,54 @@ The slice current of 0.47 mA is the LNA's 0.391 mA and the follower's 0.076 mA a
 
 ## Parasitics
 
-The nets below are summed from build/signoff/slice_array/netlists/slice_array.spice of the CI run of 474f42d. The slice nets are those of the middle slice (group 1).
+The nets below are summed from build/signoff/slice_array/netlists/slice_array.spice of the CI run of c1e33db (layout/wiring.py on that netlist). The slice nets are those of the middle slice (group 1).
 
 | Net | Total (fF) | To vss and vdd (fF) | Largest coupling (fF) |
 |---|---|---|---|
-| rf_in | 952 | 499 | 26 to each slice's gp |
-| lo0, lo1, lo2, lo3 | 240, 238, 244, 242 | 117, 101, 91, 129 | 29 to the next LO line |
-| pd | 313 | 165 | 35 to vbq |
-| vbp | 151 | 96 | 17 to rf_in, 8.5 to pd |
-| vbq | 152 | 36 | 35 to pd, 33 to vbf |
-| vbf | 152 | 63 | 33 to vbq |
-| grp1_0, grp2_0, grp4_0, grp8_0 | 50, 91, 164, 291 | 22, 32, 73, 147 | 19, 23, 37, 51 to the next output |
-| mix | 108 | 8 | 91 to buf |
-| buf | 127 | 24 | 91 to mix, 2.4 to grp1_0, 1.8 to fold |
-| gate | 27 | 9 | 12 to lna_out |
-| fold | 10.0 | 4.4 | 1.8 to buf, 1.4 to gate |
-| lna_out | 32 | 12 | 12 to gate, 2.4 to rf_in |
+| rf_in | 988 | 501 | 26.5 to each slice's gp |
+| lo0, lo1, lo2, lo3 | 128.3 each | 86, 88, 86, 89 | 4.4 to lo2 (lo0); 5.2, 6.8 and 8.4 to grp8_1, grp8_2 and grp8_3 |
+| pd | 364 | 222 | 40 to vbq |
+| vbp | 165 | 93 | 12 to rf_in, 4.2 to pd |
+| vbq | 194 | 79 | 40 to pd, 33 to vbf |
+| vbf | 179 | 110 | 33 to vbq |
+| grp1_0, grp2_0, grp4_0, grp8_0 | 50, 91, 163, 289 | 22, 33, 74, 148 | 19, 23, 37, 52 to the next output |
+| mix | 108 | 10 | 91 to buf |
+| buf | 129 | 26 | 91 to mix, 2.2 to grp1_0 and grp1_1 |
+| gate | 35 | 12 | 15 to lna_out |
+| fold | 8.0 | 3.5 | 1.8 to buf, 1.1 to gate |
+| lna_out | 40 | 14 | 15 to gate, 2.8 to rf_in |
 
-The 91 fF between mix and buf and the 12 fF between gate and lna_out lie across the MIMs and only add to those capacitors. buf's 24 fF to the supplies is mostly the bottom plate of xcout. pd, vbq and vbf run side by side in the output channel, which gives vbq 35 fF to pd and 33 fF to vbf.
+The 91 fF between mix and buf and the 15 fF between gate and lna_out lie across the MIMs and only add to those capacitors. buf's 26 fF to the supplies is mostly the bottom plate of xcout. pd, vbq and vbf run side by side above the LO band, which gives vbq 40 fF to pd and 33 fF to vbf. Against the CI run of 474f42d the bias lines carry 14 to 51 fF more, most of it to the supplies, and gate and lna_out about 8 fF more each; which change of the drawing since then added it was not traced.
 
 ## Results
 
-`signoff run signoff/slice_array.toml` in the CI run of 474f42d ends in SIGNOFF PASS, with the planted fault of crossed LO lines (tests/faults/crossed_lo_lines.patch) caught by LVS.
+`signoff run signoff/slice_array.toml` in the CI run of c1e33db ends in SIGNOFF PASS, with the planted fault of crossed LO lines (tests/faults/crossed_lo_lines.patch) caught by LVS.
 
 | Check | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | | |
-| LVS | 330 devices and 27 ports match | | |
-| array_s11, at most -10 dB | -16.5 dB | -18.1 dB | -17.2 dB |
+| LVS | 375 devices and 27 ports match | | |
+| array_s11, at most -10 dB | -18.07 dB | -20.04 dB | -18.75 dB |
+| lo_wire, at most 130 fF | 128.33 fF | | |
+| lo_balance, at most 2 fF | 0.017 fF | | |
+| lo_to_rf_in, lo_to_bias, lo_to_groups, lo_to_slice_nets (largest one) | 0, 4.32, 22.67, 19.49 (0.90) fF | | |
+| floating_nets | 0 | | |
+
+The wiring rows read one extraction, the same at every corner. The drawing of 474f42d read -16.5, -18.1 and -17.2 dB of array S11 with 330 devices.
 
 The one-row drawing of the slice without the follower gave -21.91, -21.29 and -20.06 dB.
 
-The follower loop bench (benches/follower_loop.py, the project's follower_loop row, at least 45 degrees) gives the least phase margin over the fifteen loops of the extracted array (signoff sim of signoff/piquad.toml at 474f42d, scratch runs, the same decks as CI).
+The follower loop bench (benches/follower_loop.py, the project's follower_loop row, at least 45 degrees) gives the least phase margin over the fifteen loops of the extracted array (CI run of c1e33db; 52.9, 51.0 and 56.1 degrees in scratch runs at 474f42d).
 
 | Follower loop margin (deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phase_margin_deg | 52.9 | 51.0 | 56.1 |
-| margin_open_deg, every LO phase low | 52.9 | 51.0 | 56.1 |
-| margin_on_deg, phase 0 held on | 83.0 | 81.6 | 86.0 |
+| phase_margin_deg | 51.4 | 49.3 | 55.0 |
+| margin_open_deg, every LO phase low | 51.4 | 49.3 | 55.0 |
+| margin_on_deg, phase 0 held on | 77.9 | 76.3 | 81.6 |
 
 The drawn array loses about 10 degrees against the schematic at ss_cold with the mixer open, and the capacitance on buf and mix does it. On an earlier drawing with xcs 6/1, removing every extracted capacitor on buf from the extracted netlist (scratch run of the bench's own functions) raised the margin from 50.9 to 62.1 degrees, on mix to 55.2 and on both to 72.5 degrees. With the mixer open, mix has no path to ground but its own capacitance, so it loads buf through the 2 pF in series, and the plate of xcout that faces the substrate counts the same on either node. The extracted capacitance on fold and gate raises the margin. The first drawing of the two rows had mix and buf at the top of the output channel, above the LO lines, and read 41.5 degrees at ss_cold with 82 fF on mix and 54 fF on buf outside the 91 fF between them.
 
-The element bench of the CI run reads 12.47, 13.02 and 10.43 dB of conversion gain at tt, ss_cold and ff_hot on this drawing, against 10.08, 10.20 and 8.57 dB for the one-row drawing of the slice without the follower, and the power bench 19.56 mW at tt against 18.95 mW.
+The element bench of the CI run of c1e33db reads 12.52, 13.34 and 10.50 dB of conversion gain at tt, ss_cold and ff_hot on this drawing, against 10.08, 10.20 and 8.57 dB for the one-row drawing of the slice without the follower, and the power bench 17.79 mW at tt against 18.95 mW for that drawing.
 
 ## Ladder run
 
