@@ -6,7 +6,7 @@ Symptom: after the move to KLU the landing CI still took 85 minutes on 8 cores, 
 
 Cause: the breakpoints, not the circuit. The same stretch with the clock made by a B source, a tanh of a sine with the same swing, period and slope at its crossings, took 7,577 points and 33,823 iterations.
 
-Fix: element_bench.inc makes the bench clock as 0.3 V tanh(sin(4 pi f_LO t) / (2 pi f_LO 30 ps)) about mid-supply, whose slope at the crossings equals the 0.6 V in 30 ps of the former ramp, and which crosses at the same instants (15 ps after each period starts). Its 10 to 90% edge is 33 ps. A clock that starts after the run (tclk, the power-down bench) holds the low level. The phase bench then runs about 15% faster per simulated nanosecond. At ss_cold with the extracted array, the CI run of 2026-12-19 with the old clock and a signoff sim run with the new one read the agreement as 0.617 and 0.628 degree and 0.0269 and 0.0252 dB. Every one of the fourteen segments turns by 0.83 to 0.89 degree and gains 0.010 to 0.015 dB, which is the clock's own timing and drive and drops out of the phase figures. The lo_align bench kept its PULSE clock at first, since it times the first LO edges against the clock itself, and moved to KLU instead.
+Fix: benches/bench_clock.inc, which element_bench.inc includes, makes the bench clock as 0.3 V tanh(sin(4 pi f_LO t) / (2 pi f_LO 30 ps)) about mid-supply, whose slope at the crossings equals the 0.6 V in 30 ps of the former ramp, and which crosses at the same instants (15 ps after each period starts). Its 10 to 90% edge is 33 ps. A clock that starts after the run (tclk, the power-down bench) holds the low level. The phase bench then runs about 15% faster per simulated nanosecond. At ss_cold with the extracted array, the CI run of 2026-12-19 with the old clock and a signoff sim run with the new one read the agreement as 0.617 and 0.628 degree and 0.0269 and 0.0252 dB. Every one of the fourteen segments turns by 0.83 to 0.89 degree and gains 0.010 to 0.015 dB, which is the clock's own timing and drive and drops out of the phase figures. The lo_align bench kept its PULSE clock at first, since it times the first LO edges against the clock itself, and moved to KLU instead.
 
 ## lo_align on the smooth clock
 

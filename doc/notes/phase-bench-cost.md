@@ -52,7 +52,7 @@ One run at tt takes 61,911 time points against 46,612 for the 60 ns bench of 935
 
 ## A 60 ns segment, tried and dropped
 
-On the redrawn LO lines a clean-clone CI of d8ea333 ran past the 120-minute landing limit on a host where the phase runs took 33 to 40 CPU minutes each, so a shorter segment was tried: 36 LO periods (60 ns) with the tone two segment rates (33.3 MHz) below the LO and a window of 6 periods (10 ns, a third of a baseband period), which leaves 48 ns of settling, the deck's own nseg and nwindow set by `signoff sim signoff/piquad.toml phase --at nseg=36 --at nwindow=6` on d8ea333 and, for samples 4 to 10, the same run decks with their seeds. It took 0.75 of the CPU time of the 80 ns bench in the same batch (1644 against 2187 s at tt). Against the 80 ns bench of the same commit (the CI folders of d8ea333, whose run stopped after sample 5, and a scratch run of sample 8):
+On the redrawn LO lines the landing CI of d8ea333 ran past the 120-minute limit, and on this machine the phase runs of e628590's clean clone took 33.6 to 40.5 CPU minutes each, so a shorter segment was tried: 36 LO periods (60 ns) with the tone two segment rates (33.3 MHz) below the LO and a window of 6 periods (10 ns, a third of a baseband period), which leaves 48 ns of settling, the deck's own nseg and nwindow set by `signoff sim signoff/piquad.toml phase --at nseg=36 --at nwindow=6` on d8ea333 and, for samples 4 to 10, the same run decks with their seeds. It took 0.75 of the CPU time of the 80 ns bench in the same batch (1644 against 2187 s at tt). Against the 80 ns bench of the same commit (the folders of a clean-clone CI run of d8ea333 on this machine, which was stopped after sample 5, and a scratch run of sample 8):
 
 | Run | Agreement, 80 ns | Agreement, 60 ns | Outer ring, 80 / 60 ns |
 |---|---|---|---|
