@@ -1,43 +1,900 @@
 #!/usr/bin/env python3
-"""Draws clock_gen from circuits/clock_gen.sp in the row scheme of rows.py. With --wiring it
-prints the extracted wiring capacitance of the fast nets instead."""
+"""Draws clock_gen in rows built like the kit's standard cells. With --wiring it prints the
+extracted wiring capacitance of the fast nets instead."""
 
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import rows  # noqa: E402
+import klayout.db as db  # noqa: E402
+import line_budget as budget  # noqa: E402
+import netlist  # noqa: E402
 import wiring  # noqa: E402
+from drawing import GRID, RES, ROOT, Drawing, generate_devices, via_array  # noqa: E402
 
-# Rows from the bottom, the receivers over the coupling caps and each phase's NAND and driver
-# along the top edge under its own output. A device that no pattern names more closely falls to
-# the "*" group.
-PLACEMENT = [
-    [["xppdb", "xnpdb"],
-     ["xrp", "xphp", "xphp2", "xpap", "xnap", "xnfp", "xpoffp", "xnbalp", "xpbp", "xnbp", "xpbpf", "xnbpf", "xpbalbp", "xpbalbpf"],
-     ["xrn", "xphn", "xphn2", "xpan", "xnan", "xnfn", "xnoffn", "xpbaln", "xpbn", "xnbn", "xpbnf", "xnbnf", "xpoffbn", "xpoffbnf"]],
-    [["x?en1*", "x?enb1*"], ["x?en2*", "x?enb2*"], ["x?ck", "x?ck?", "x?vck"], ["x?ckb*", "x?hb*", "x?hold"], ["x?sync*"]],
-    [["x?ckd?", "x?ckbd?", "xcapture.xmaster.*"], ["xcapture.xslave.*"], ["xrelease.*"]],
-    [["xenable.xmaster.*"], ["xenable.xslave.*"], ["x?rstd", "x?en3*", "*"]],
-    [["xdivi.*"], ["xdivq.*"]],
-    [["xphase%d.x?nor*" % k] for k in range(4)],
-    [["xphase%d.*" % k] for k in range(4)],
-]
+CELL = "clock_gen"
+CIRCUIT = os.path.join(ROOT, "circuits", "clock_gen.sp")
+GDS = os.path.join(ROOT, "build", "gds", "clock_gen.gds")
+PARTS = os.path.join(ROOT, "build", "gds", "clock_gen_parts")
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "clock_gen.spice")
 
-# The LO outputs leave on the top edge, the inputs on the left
-EXITS = {"lo0": "top", "lo1": "top", "lo2": "top", "lo3": "top", "pd": "left", "lo_sync": "left"}
-WIDE = {"lo0": 1.0, "lo1": 1.0, "lo2": 1.0, "lo3": 1.0}
+DEVICE_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+                 "mcon": (67, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20)}
 
 # Nets that switch at the clock or LO rate, with the wiring each may carry (fF)
 FAST = [
-    ("receivers and flop clocks", 10, ["gp", "gn", "ap", "an", "hp", "hn", "hp2", "hn2", "fp", "fn", "bp", "bn", "bpf", "bnf", "ck", "ckb"]),
+    ("receivers and flop clocks", 10, ["gp", "gn", "ap", "an", "hp", "hn", "hp2", "hn2", "fp", "fn", "bp", "bn",
+                                       "bpf", "bnf", "ck", "ckb"]),
     ("divider clocks", 10, ["en1", "enb1", "en2", "enb2", "en1m", "enb1m", "en2m", "enb2m"]),
     ("divider", 10, ["i", "ib", "q", "qb", "xdiv?_*"]),
     ("NOR and NAND nodes", 10, ["xphase?_nor", "xphase?_norm", "xphase?_nandm"]),
     ("driver inputs", 15, ["xphase?_drive"]),
     ("LO outputs", 15, ["lo0", "lo1", "lo2", "lo3"]),
 ]
-EXTRACTED = os.path.join(rows.ROOT, "build", "extracted", "clock_gen.spice")
+
+# Row cross-section in um from the vss rail centre
+RAIL = 0.40          # half width of a metal1 rail, shared by two rows
+EDGE = 0.55          # rail centre to the far edge of the tallest finger
+GAP = 1.20           # between the n and p diffusions, the gate contacts on its centre line
+WELL = 0.90          # n diffusion to the n-well edge
+STRIP_GATE = 0.42    # contact to gate centre, so that their metal1 clears
+CONTACT_PITCH = 0.58 # between contacts in one gap between gates
+UNCUT = 0.60         # gate pitch over an uncontacted stack node
+END = 0.145          # contact centre to the end of its diffusion
+STAGE_SPACE = 0.60
+TRACK_PITCH = 0.42
+TRACK = 0.28
+VERTICAL = 0.26      # metal1 from a contact to its track
+COLUMN = 0.34
+COLUMN_PITCH = 0.72
+
+# Rows from the bottom, each a list of stages from its outer edge to the centre, "|" between the
+# two halves; the second half is drawn mirrored about the block centre. A stage puts its pfets on
+# one diffusion and its nfets on another in the order given, so the order sets what they share.
+# Tracks name the metal2 heights from the vss rail up, a tuple for nets that share one height and
+# None for a height left empty; every other net that leaves its stage gets a height after them.
+
+
+def driver(k):
+    p = "xphase%d." % k
+    return [("driver%d" % k, [p + "xplo", p + "xnlo", p + "xnkick"]),
+            ("kick%d" % k, [p + "xpkick2", p + "xpkick1", p + "xnkick1", p + "xnkick2"])]
+
+
+def logic(k):
+    p = "xphase%d." % k
+    return [("nand%d" % k, [p + "xpnand2", p + "xpnand1", p + "xnnand1", p + "xnnand2"]),
+            ("nor%d" % k, [p + "xpnor2", p + "xpnor1", p + "xnnor1", p + "xnnor2"])]
+
+
+def latch(prefix, full=True):
+    x = prefix + "."
+    q = [x + "xpq2", x + "xpq3", x + "xpkq", x + "xnq2", x + "xnq3", x + "xnkq", x + "xnrst"]
+    qb = [x + "xpqb2", x + "xpqb3", x + "xpkqb", x + "xnqb2", x + "xnqb3", x + "xnkqb"]
+    if full:
+        q.insert(3, x + "xpbal")
+        qb.insert(3, x + "xprst")
+        qb.append(x + "xnbal")
+    return [(prefix + ".q", q), (prefix + ".qb", qb)]
+
+
+def flop(prefix):
+    return latch(prefix + ".xmaster", False) + latch(prefix + ".xslave", False)
+
+
+PHASE_NETS = [tuple("xphase%d.%s" % (k, net) for k in range(4)) for net in ("nor", "drive", "kick")]
+
+# Nets drawn as mirror images about the block centre, their columns placed alike
+MIRRORED = [("en1", "en2"), ("enb1", "enb2"), ("bp", "bn"), ("bpf", "bnf"), ("ap", "an"), ("i", "q"),
+            ("ib", "qb")]
+RAILS = ("i", "ib", "q", "qb")
+
+ROWS = [
+    {"name": "drivers", "p": 4.2, "n": 3.0,
+     "stages": driver(0) + driver(2) + ["|"] + driver(3) + driver(1),
+     "tracks": ["en3"] + PHASE_NETS, "lo": True},
+    {"name": "logic", "p": 4.2, "n": 3.0,
+     "stages": logic(0)[:1] + logic(2)[:1] + logic(0)[1:] + logic(2)[1:] + ["|"]
+     + logic(3)[:1] + logic(1)[:1] + logic(3)[1:] + logic(1)[1:],
+     "tracks": ["vnr", "en3", "i", None, "ib", None, "q", None, "qb", ("xphase0.nor", "xphase3.nor"),
+                ("xphase2.nor", "xphase1.nor"), PHASE_NETS[1]],
+     "equal": [RAILS]},
+    {"name": "divider", "p": 6.0, "n": 3.0,
+     "stages": [("en3", ["xpen3a", "xpen3b", "xnen3b", "xnen3a"]), ("rstd", ["xprstd", "xnrstd"])]
+     + latch("xdivi") + ["|", ("vnr", ["xpvnr"])] + latch("xdivq"),
+     # qb is the lightest rail, so it takes the height next to the vss rail; with the rails out of
+     # balance by 4 fF, lo2 came out 25 ps narrow at 800 MHz
+     "tracks": [None, "qb", None, "ib", None, "q", None, "i", None, ("en1", "en2"), None, ("enb1", "enb2")],
+     "equal": [RAILS]},
+    {"name": "flops", "p": 5.0, "n": 3.0,
+     "stages": flop("xcapture") + ["|"] + flop("xenable"),
+     "tracks": ["ck", None, "late", None, "ckb", None, "lateb"]},
+    {"name": "clocks", "p": 5.0, "n": 3.5,
+     "stages": [("hold", ["xphb1", "xphb2", "xnhb1", "xnhb2", "xphold", "xnhold"]),
+                ("delay", ["xpckd1", "xpckd2", "xnckd1", "xnckd2"]),
+                ("ck", ["xpvck", "xpck1", "xpck2", "xnck2", "xnck", "xnckx"])] + latch("xrelease", False)[:1]
+     + ["|", ("pd", ["xppdb", "xnpdb"]), ("sync", ["xpsyncb", "xpsyncl", "xnsyncb", "xnsyncl"]),
+        ("delayb", ["xpckbd1", "xpckbd2", "xnckbd1", "xnckbd2"]),
+        ("ckb", ["xpckb", "xpckb2", "xnckb", "xnckb2"])] + latch("xrelease", False)[1:],
+     "tracks": ["bpf", None, "ck", None, "bnf", None, "ckb", None, "run", "runb"]},
+    {"name": "receivers", "p": 4.0, "n": 2.5,
+     "stages": [("first_p", ["xpoffp", "xphp", "xpap", "xnfp", "xnap", "xnbalp"]),
+                ("second_p", ["xphp2", "xpbp", "xpbpf", "xpbalbp", "xpbalbpf", "xnbp", "xnbpf"]),
+                ("enb1", ["xpenb1a", "xpenb1b", "xnenb1a", "xnenb1b"]),
+                ("en1", ["xpen1a", "xpen1b", "xnen1b", "xnen1a"])]
+     + ["|"] + [("first_n", ["xpbaln", "xphn", "xpan", "xnfn", "xnan", "xnoffn"]),
+                ("second_n", ["xphn2", "xpbn", "xpbnf", "xpoffbn", "xpoffbnf", "xnbn", "xnbnf"]),
+                ("enb2", ["xpenb2a", "xpenb2b", "xnenb2a", "xnenb2b"]),
+                ("en2", ["xpen2a", "xpen2b", "xnen2b", "xnen2a"])],
+     "tracks": [None, ("gp", "gn"), None, "pd", "bp", None, "bn", "pdb", "run", "bpf", None, "bnf", "runb", ("ap", "an"),
+                ("en1", "en2"), ("enb1", "enb2")]},
+]
+
+# Each receiver's coupling cap and feedback resistor sit above its first stage
+RECEIVERS = [("xcp", "xrp", "gp", "ap", "first_p"), ("xcn", "xrn", "gn", "an", "first_n")]
+# LO pins on the bottom edge, from the block's left edge for lo0 and lo2 and from its right edge
+# for lo3 and lo1 (um)
+LO_PINS = {"lo0": 4.5, "lo2": 10.5, "lo1": 10.5, "lo3": 4.5}
+# The array's LO feeds put the mirror axis 31.3 um from the block's left edge
+BLOCK_WIDTH = 62.6
+LO_LINE = 1.5
+SIDE_PINS = ("pd", "lo_sync")
+MARGIN = 4.2         # left and right of the rows, for the supply straps
+STRAPS = {"vdd": (0.3, 1.6), "vss": (2.1, 3.4)}
+CHANNEL = 5.0        # below the first row, for the LO lines
+SEGMENTS = 6         # of each feedback resistor, in series
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def finger_count(width, limit):
+    count = max(1, math.ceil(width / limit - 1e-9))
+    while abs(snap(width / count) * count - width) > 1e-6:
+        count += 1
+    return count
+
+
+class Finger:
+    def __init__(self, element, left, right, width):
+        self.element = element
+        self.name = element.name
+        self.left, self.right = left, right
+        self.gate = element.nets["g"]
+        self.width = width
+        self.length = element.params["l"]
+        self.lvt = element.model.endswith("_lvt")
+
+
+def chain(elements, limit):
+    """Fingers of the devices in order, each turned to share its left strip with the one before."""
+    fingers, right = [], None
+    for index, element in enumerate(elements):
+        width = element.params["w"]
+        count = finger_count(width, limit)
+        following = elements[index + 1] if index + 1 < len(elements) else None
+        ends = [element.nets["s"], element.nets["d"]]
+        options = []
+        for start in (ends, ends[::-1]):
+            strips = [start[k % 2] for k in range(count + 1)]
+            score = (2 if strips[0] == right else 0) + \
+                (1 if following and strips[-1] in (following.nets["s"], following.nets["d"]) else 0)
+            options.append((score, strips))
+        strips = max(options, key=lambda option: option[0])[1]
+        for k in range(count):
+            fingers.append(Finger(element, strips[k], strips[k + 1], snap(width / count)))
+        right = strips[-1]
+    return fingers
+
+
+def align(p, n):
+    """Columns of one gate net each: the p and n gates matched by longest common subsequence."""
+    a, b = [f.gate for f in p], [f.gate for f in n]
+    table = [[0] * (len(b) + 1) for _ in range(len(a) + 1)]
+    for i in range(len(a) - 1, -1, -1):
+        for j in range(len(b) - 1, -1, -1):
+            table[i][j] = table[i + 1][j + 1] + 1 if a[i] == b[j] else max(table[i + 1][j], table[i][j + 1])
+    columns, i, j = [], 0, 0
+    while i < len(a) or j < len(b):
+        if i < len(a) and j < len(b) and a[i] == b[j]:
+            columns.append((p[i], n[j]))
+            i, j = i + 1, j + 1
+        elif j >= len(b) or (i < len(a) and table[i + 1][j] >= table[i][j + 1]):
+            columns.append((p[i], None))
+            i += 1
+        else:
+            columns.append((None, n[j]))
+            j += 1
+    return columns
+
+
+class Stage:
+    def __init__(self, name, elements, spec):
+        self.name = name
+        self.elements = elements
+        pfets = [e for e in elements if "pfet" in e.model]
+        nfets = [e for e in elements if "nfet" in e.model]
+        self.columns = align(chain(pfets, spec["p"]), chain(nfets, spec["n"]))
+        self.strips = {}
+        for side in (0, 1):
+            placed = [(k, c[side]) for k, c in enumerate(self.columns) if c[side] is not None]
+            strips = []
+            if placed:
+                strips.append((placed[0][1].left, placed[0][0], placed[0][0], None, placed[0][1]))
+            for (i, a), (j, b) in zip(placed, placed[1:]):
+                if a.right == b.left:
+                    strips.append((a.right, i + 1, j, a, b))
+                else:
+                    strips.append((a.right, i + 1, i + 1, a, None))
+                    strips.append((b.left, j, j, None, b))
+            if placed:
+                k, last = placed[-1]
+                strips.append((last.right, k + 1, k + 1, last, None))
+            self.strips[side] = strips
+
+    def nets(self):
+        found = set()
+        for element in self.elements:
+            found.update(element.nets[t] for t in ("d", "g", "s"))
+        return found
+
+    def lay(self, inner):
+        """x of every column and contact, from 0 at the stage's left diffusion edge."""
+        slots = len(self.columns) + 1
+        needs = [[] for _ in range(slots)]
+        for side, strips in self.strips.items():
+            for net, first, last, a, b in strips:
+                if net in inner:
+                    continue
+                order = 2 if a is None else 0 if b is None else 1
+                needs[first].append((order, net))
+        x, columns, contacts = None, [], {}
+        for slot in range(slots):
+            positions = []
+            for order, net in sorted(needs[slot]):
+                if net not in positions:
+                    positions.append(net)
+            if positions:
+                start = END if x is None else x + STRIP_GATE
+                for k, net in enumerate(positions):
+                    contacts[(slot, net)] = start + k * CONTACT_PITCH
+                x = start + (len(positions) - 1) * CONTACT_PITCH + STRIP_GATE
+            else:
+                left, right = self.columns[slot - 1], self.columns[slot]
+                pitch = UNCUT
+                lvt = {f.lvt for f in left + right if f is not None}
+                widths = [{f.width for f in (left[s], right[s]) if f is not None} for s in (0, 1)]
+                if len(lvt) > 1 or any(len(w) > 1 for w in widths):
+                    pitch = 2 * STRIP_GATE
+                x += pitch
+            if slot < len(self.columns):
+                columns.append(x)
+        self.column_x = columns
+        self.contact_x = contacts
+        self.width = x - STRIP_GATE + END
+
+
+class Block:
+    def __init__(self):
+        elements, ports = netlist.flatten(netlist.read([CIRCUIT]), CELL)
+        self.elements = {e.name: e for e in elements}
+        self.ports = ports
+        self.drawing = Drawing()
+        self.layout = self.drawing.layout
+        for key, value in DEVICE_LAYERS.items():
+            self.drawing.index[key] = self.layout.layer(*value)
+        self.top = self.layout.create_cell(CELL)
+        self.vias = {}          # net: [(row index, x, local y)] on its tracks
+        self.spans = {}         # (row index, net, local y): [x0, x1]
+        self.columns_placed = []
+        self.keepout = []       # metal3 boxes other than columns
+        self.junctions = {}     # device: [(strip net, length, mean height, fingers on it, finger)]
+        self.lo_plates = {}
+        self.pins = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.drawing.box(self.top, layer, x0, y0, x1, y1)
+
+    def via(self, layer, x, y, size):
+        self.drawing.via(self.top, layer, snap(x), snap(y), size)
+
+    # Rows and stages
+
+    def build(self):
+        used = set()
+        self.rows = []
+        for index, spec in enumerate(ROWS):
+            halves, side = [[], []], 0
+            for item in spec["stages"]:
+                if item == "|":
+                    side = 1
+                    continue
+                name, devices = item
+                for device in devices:
+                    if device not in self.elements:
+                        sys.exit("clock_gen.py: %s of stage %s is not in the circuit" % (device, name))
+                    if device in used:
+                        sys.exit("clock_gen.py: %s is placed twice" % device)
+                    used.add(device)
+                halves[side].append(Stage(name, [self.elements[d] for d in devices], spec))
+            # The top row keeps vss on its upper rail, under the resistors
+            flipped = (len(ROWS) - 1 - index) % 2 == 0
+            self.rows.append({"spec": spec, "halves": halves, "index": index, "flipped": flipped,
+                              "stages": halves[0] + halves[1]})
+        missing = [n for n, e in self.elements.items() if e.kind == "mos" and n not in used]
+        if missing:
+            sys.exit("clock_gen.py: no stage holds %s" % ", ".join(sorted(missing)))
+
+        strip_count, gate_nets = {}, set()
+        for row in self.rows:
+            for stage in row["stages"]:
+                for strips in stage.strips.values():
+                    for strip in strips:
+                        strip_count[strip[0]] = strip_count.get(strip[0], 0) + 1
+                for p, n in stage.columns:
+                    gate_nets.add((p or n).gate)
+        self.inner = {net for net, count in strip_count.items()
+                      if count == 1 and net not in gate_nets and net not in self.ports}
+        for row in self.rows:
+            for stage in row["stages"]:
+                stage.lay(self.inner)
+
+        # Nets on more than one row, or leaving the block, get a row track in every row they touch
+        rows_of = {}
+        for row in self.rows:
+            for stage in row["stages"]:
+                for net in stage.nets() - self.inner - {"vdd", "vss"}:
+                    rows_of.setdefault(net, set()).add(row["index"])
+        self.rows_of = rows_of
+        outside = set(SIDE_PINS) | {r[2] for r in RECEIVERS} | {r[3] for r in RECEIVERS}
+        for row in self.rows:
+            stage_count = {}
+            for stage in row["stages"]:
+                for net in stage.nets() - self.inner - {"vdd", "vss"}:
+                    stage_count[net] = stage_count.get(net, 0) + 1
+            named = []
+            for entry in row["spec"]["tracks"]:
+                named.append(() if entry is None else entry if isinstance(entry, tuple) else (entry,))
+            taken = {net for entry in named for net in entry}
+            for net in sorted(stage_count):
+                if net in taken or net in LO_PINS:
+                    continue
+                if len(rows_of[net]) > 1 or stage_count[net] > 1 or net in outside:
+                    named.append((net,))
+            row["named"] = named
+
+    def geometry(self, spec):
+        n_in = EDGE + spec["n"]
+        p_in = n_in + GAP
+        height = p_in + spec["p"] + EDGE
+        return {"n_in": n_in, "lane": n_in + GAP / 2, "p_in": p_in, "height": height, "well": n_in + WELL}
+
+    def place(self):
+        widths = []
+        for row in self.rows:
+            widths.append(max(sum(s.width + STAGE_SPACE for s in half) for half in row["halves"]))
+        half_width = max(max(widths), BLOCK_WIDTH / 2 - MARGIN)
+        self.width = 2 * MARGIN + 2 * half_width
+        self.centre = MARGIN + half_width
+        y = CHANNEL
+        for row in self.rows:
+            row["geometry"] = g = self.geometry(row["spec"])
+            row["base"] = y
+            y += g["height"]
+            left, right = row["halves"]
+            x = self.centre - sum(s.width + STAGE_SPACE for s in left)
+            for stage in left:
+                stage.x0, stage.mirrored = x + STAGE_SPACE / 2, False
+                x += stage.width + STAGE_SPACE
+            x = self.centre + sum(s.width + STAGE_SPACE for s in right)
+            for stage in right:
+                stage.x0, stage.mirrored = x - STAGE_SPACE / 2, True
+                x -= stage.width + STAGE_SPACE
+
+            # Track heights
+            heights = []
+            t = 0.75
+            while t <= g["height"] - 0.75 + 1e-9:
+                heights.append(t)
+                t += TRACK_PITCH
+            spare = []
+            if row["spec"].get("lo"):
+                # The p half is under the LO plates, so only stage tracks go there
+                spare = [h for h in heights if h >= g["p_in"] - 0.3]
+                heights = [h for h in heights if h < g["p_in"] - 0.3]
+            if len(row["named"]) > len(heights):
+                sys.exit("clock_gen.py: row %s needs %d track heights and has %d"
+                         % (row["spec"]["name"], len(row["named"]), len(heights)))
+            row["track_y"] = {}
+            for k, entry in enumerate(row["named"]):
+                for net in entry:
+                    row["track_y"][net] = heights[k]
+            row["free"] = heights[len(row["named"]):] + spare
+        self.rows_top = y
+
+    def y(self, row, local):
+        g = row["geometry"]
+        return row["base"] + (g["height"] - local if row["flipped"] else local)
+
+    def rbox(self, row, layer, x0, y0, x1, y1):
+        self.box(layer, x0, self.y(row, y0), x1, self.y(row, y1))
+
+    @staticmethod
+    def sx(stage, x):
+        return stage.x0 - x if stage.mirrored else stage.x0 + x
+
+    def draw_row(self, row):
+        g = row["geometry"]
+        for local in (0.0, g["height"]):
+            self.rbox(row, "m1", 0.0, local - RAIL, self.width, local + RAIL)
+            self.rbox(row, "m2", 0.0, local - RAIL, self.width, local + RAIL)
+            for k in range(1, int(self.width / 0.5)):
+                for offset in (-0.16, 0.16):
+                    self.via("via1", k * 0.5, self.y(row, local) + offset, 0.15)
+
+        # Taps, wells and implants run the row's whole length; cuts on one grid for all rows, so
+        # that the two rows on a shared rail draw the same cuts
+        edges = [x for stage in row["stages"] for x in (self.sx(stage, -0.4), self.sx(stage, stage.width + 0.4))]
+        a, b = min(edges), max(edges)
+        outer = 0.6 if row["index"] in (0, len(self.rows) - 1) else 0.5
+        self.rbox(row, "psdm", a, -0.36, b, 0.36)
+        self.rbox(row, "nsdm", a, g["height"] - 0.36, b, g["height"] + 0.36)
+        self.rbox(row, "nsdm", a, 0.36, b, g["well"])
+        self.rbox(row, "psdm", a, g["well"], b, g["height"] - 0.36)
+        self.rbox(row, "nwell", a, g["well"], b, g["height"] + outer)
+        self.rbox(row, "npc", a + 0.2, g["lane"] - 0.185, b - 0.2, g["lane"] + 0.185)
+        for local in (0.0, g["height"]):
+            self.rbox(row, "tap", a + 0.3, local - 0.17, b - 0.3, local + 0.17)
+            self.rbox(row, "li", a + 0.35, local - 0.165, b - 0.35, local + 0.165)
+            for k in range(math.ceil((a + 0.6) / 0.36), math.floor((b - 0.6) / 0.36) + 1):
+                self.via("licon", k * 0.36, self.y(row, local), 0.17)
+                self.via("mcon", k * 0.36, self.y(row, local), 0.17)
+        for stage in row["stages"]:
+            self.draw_stage(row, stage)
+
+    def draw_stage(self, row, stage):
+        g = row["geometry"]
+        local_tracks = {}
+        lo_row = row["spec"].get("lo")
+
+        def fingers_y(side, width):
+            if side == 0:
+                return g["p_in"], g["p_in"] + width
+            return g["n_in"] - width, g["n_in"]
+
+        def track_of(net):
+            if net in row["track_y"]:
+                return row["track_y"][net]
+            if net not in local_tracks:
+                if len(local_tracks) >= len(row["free"]):
+                    sys.exit("clock_gen.py: stage %s of row %s runs out of track heights"
+                             % (stage.name, row["spec"]["name"]))
+                local_tracks[net] = row["free"][len(local_tracks)]
+            return local_tracks[net]
+
+        def mcons(x, lo, hi):
+            count = max(1, int((hi - lo - 0.17) / 0.37 + 1e-9) + 1)
+            first = snap((lo + hi) / 2 - (count - 1) * 0.185)
+            for k in range(count):
+                self.via("mcon", x, self.y(row, first + k * 0.37), 0.17)
+
+        def connect(net, x, lo, hi):
+            """metal1 from a contact (its li from lo to hi) to the net's track or rail."""
+            if net in ("vss", "vdd"):
+                rail = 0.0 if net == "vss" else g["height"]
+                self.rbox(row, "m1", x - VERTICAL / 2, min(lo - 0.06, rail), x + VERTICAL / 2,
+                          max(hi + 0.06, rail))
+                mcons(x, lo, hi)
+                return
+            if lo_row and net in LO_PINS:
+                plate = (g["p_in"] + 0.1, g["p_in"] + row["spec"]["p"] - 0.25)
+                mcons(x, lo, hi)
+                self.rbox(row, "m1", x - VERTICAL / 2, min(lo - 0.06, plate[0]), x + VERTICAL / 2,
+                          max(hi + 0.06, plate[1]))
+                count = int((plate[1] - plate[0] - 0.3) / 0.32)
+                for k in range(count):
+                    self.via("via1", x, self.y(row, plate[0] + 0.25 + k * 0.32), 0.15)
+                self.lo_plates.setdefault(net, []).append((row, x))
+                return
+            ty = track_of(net)
+            cy = min(max(ty, lo + 0.085), hi - 0.085)
+            self.via("mcon", x, self.y(row, cy), 0.17)
+            self.rbox(row, "m1", x - VERTICAL / 2, min(cy, ty) - 0.18, x + VERTICAL / 2, max(cy, ty) + 0.18)
+            self.via("via1", x, self.y(row, ty), 0.15)
+            key = (row["index"], net, ty) if net in row["track_y"] else (row["index"], net, ty, stage.name)
+            span = self.spans.setdefault(key, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+            self.vias.setdefault(net, []).append((row["index"], x, ty))
+
+        # Gates: one poly line a column, contacted on the gap's centre line
+        lane = g["lane"]
+        lvt_boxes = {0: [], 1: []}
+        for k, (p, n) in enumerate(stage.columns):
+            x = self.sx(stage, stage.column_x[k])
+            pad = 0.27
+            for side, finger in ((0, p), (1, n)):
+                if finger is None:
+                    continue
+                lo, hi = fingers_y(side, finger.width)
+                half = finger.length / 2
+                if side == 0:
+                    self.rbox(row, "poly", x - half, lane, x + half, hi + 0.13)
+                else:
+                    self.rbox(row, "poly", x - half, lo - 0.13, x + half, lane)
+                self.rbox(row, "diff", x - half, lo, x + half, hi)
+                pad = max(pad, finger.length)
+                lvt_boxes[side].append((k, finger.lvt, x - half - 0.18, lo - 0.18, x + half + 0.18, hi + 0.18))
+            self.rbox(row, "poly", x - pad / 2, lane - 0.165, x + pad / 2, lane + 0.165)
+            self.via("licon", x, self.y(row, lane), 0.17)
+            self.rbox(row, "li", x - 0.165, lane - 0.165, x + 0.165, lane + 0.165)
+            connect((p or n).gate, x, lane - 0.085, lane + 0.085)
+
+        # lvtn over the lvt gates, bridged between lvt neighbours on one diffusion
+        for side, boxes in lvt_boxes.items():
+            for index, (k, lvt, x0, y0, x1, y1) in enumerate(boxes):
+                if not lvt:
+                    continue
+                self.rbox(row, "lvtn", x0, y0, x1, y1)
+                if index + 1 < len(boxes) and boxes[index + 1][1]:
+                    nxt = boxes[index + 1]
+                    self.rbox(row, "lvtn", min(x0, nxt[2]), max(y0, nxt[3]), max(x1, nxt[4]), min(y1, nxt[5]))
+
+        # Strips between the gates
+        for side, strips in stage.strips.items():
+            for net, first, last, a, b in strips:
+                position = stage.contact_x.get((first, net))
+                left = stage.column_x[first - 1] + a.length / 2 if a is not None else position - END
+                right = stage.column_x[last] - b.length / 2 if b is not None else position + END
+                widths = [f.width for f in (a, b) if f is not None]
+                lo, hi = fingers_y(side, min(widths))
+                xa, xb = sorted((self.sx(stage, left), self.sx(stage, right)))
+                self.rbox(row, "diff", xa, lo, xb, hi)
+                # Between fingers of unequal width the wider one's diffusion runs on to 0.1 um
+                # short of the narrower gate, so that its contacts take its whole width
+                area = (right - left) * min(widths)
+                for finger, edge, toward in ((a, left, 1), (b, right, -1)):
+                    if finger is not None and finger.width > min(widths):
+                        flo, fhi = fingers_y(side, finger.width)
+                        reach = right - left - 0.1
+                        ea, eb = sorted((self.sx(stage, edge), self.sx(stage, edge + toward * reach)))
+                        self.rbox(row, "diff", ea, flo, eb, fhi)
+                        area += reach * (finger.width - min(widths))
+                        lo, hi = min(lo, flo), max(hi, fhi)
+                sharing = [f for f in (a, b) if f is not None]
+                for finger in sharing:
+                    self.junctions.setdefault(finger.name, []).append(
+                        (net, right - left, area / (right - left), len(sharing), finger))
+                if position is None:
+                    continue
+                x = self.sx(stage, position)
+                count = max(1, int((hi - lo - 0.29) / 0.35 + 1e-9) + 1)
+                first_y = snap((lo + hi) / 2 - (count - 1) * 0.175)
+                for k in range(count):
+                    self.via("licon", x, self.y(row, first_y + k * 0.35), 0.17)
+                li_lo, li_hi = first_y - 0.165, first_y + (count - 1) * 0.35 + 0.165
+                self.rbox(row, "li", x - 0.165, li_lo, x + 0.165, li_hi)
+                connect(net, x, li_lo + 0.08, li_hi - 0.08)
+
+    def tracks(self):
+        # Matched nets get equal track lengths in the rows that name them
+        for row in self.rows:
+            for group in row["spec"].get("equal", []):
+                keys = [k for k in self.spans if k[0] == row["index"] and k[1] in group]
+                low = min(self.spans[k][0] for k in keys)
+                high = max(self.spans[k][1] for k in keys)
+                for k in keys:
+                    self.spans[k] = [low, high]
+        by_height = {}
+        for key, (x0, x1) in self.spans.items():
+            by_height.setdefault((key[0], key[2]), []).append((x0, x1, key[1]))
+        for (row, height), spans in by_height.items():
+            spans.sort()
+            reach, owner = spans[0][1], spans[0][2]
+            for x0, x1, net in spans[1:]:
+                if x0 - reach < 0.8 and net != owner:
+                    sys.exit("clock_gen.py: %s and %s overlap on one track of row %s"
+                             % (owner, net, self.rows[row]["spec"]["name"]))
+                if x1 > reach:
+                    reach, owner = x1, net
+        for key, (x0, x1) in self.spans.items():
+            row = self.rows[key[0]]
+            ty = key[2]
+            self.rbox(row, "m2", x0 - 0.2, ty - TRACK / 2, x1 + 0.2, ty + TRACK / 2)
+
+    # Metal3 columns between rows
+
+    def free(self, x, y0, y1, width=COLUMN):
+        for cx, cy0, cy1, cw in self.columns_placed:
+            if abs(cx - x) < (cw + width) / 2 + 0.36 and y0 < cy1 + 0.5 and cy0 < y1 + 0.5:
+                return False
+        for kx0, ky0, kx1, ky1 in self.keepout:
+            if x + width / 2 + 0.45 > kx0 and x - width / 2 - 0.45 < kx1 and y0 < ky1 + 0.45 and ky0 < y1 + 0.45:
+                return False
+        return True
+
+    def column(self, net, x, y0, y1, width=COLUMN):
+        self.box("m3", x - width / 2, y0 - 0.17, x + width / 2, y1 + 0.17)
+        self.columns_placed.append((x, y0 - 0.17, y1 + 0.17, width))
+
+    def tap_column(self, net, row, x):
+        """via2 from the net's track in row to a column at x, the track stretched to it."""
+        ty = row["track_y"][net]
+        key = (row["index"], net, ty)
+        span = self.spans.setdefault(key, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+        self.via("via2", x, self.y(row, ty), 0.2)
+        return self.y(row, ty)
+
+    def columns(self):
+        nets = sorted((n for n, rows in self.rows_of.items() if len(rows) > 1 and n not in LO_PINS),
+                      key=lambda n: (-len(self.vias.get(n, [])), n))
+        partner = {}
+        for a, b in MIRRORED:
+            partner[a], partner[b] = b, a
+        ordered = []
+        for net in nets:
+            if net in ordered:
+                continue
+            ordered.append(net)
+            if net in partner and partner[net] in nets:
+                ordered.append(partner[net])
+        placed = {}
+
+        def extent(net):
+            rows = sorted(self.rows_of[net])
+            ys = [self.y(self.rows[r], self.rows[r]["track_y"][net]) for r in rows]
+            return rows, min(ys), max(ys)
+
+        for net in ordered:
+            if net in placed:
+                continue
+            rows, y0, y1 = extent(net)
+            xs = sorted(x for _, x, _ in self.vias[net])
+            middle = xs[len(xs) // 2]
+            near = set(xs) | {snap(middle + k * 0.36) for k in range(-40, 41)}
+            mate = partner.get(net) if partner.get(net) in nets else None
+            for x in sorted(near, key=lambda v: (abs(v - middle), v)):
+                if not self.free(x, y0, y1):
+                    continue
+                if mate:
+                    mirror = snap(2 * self.centre - x)
+                    _, m0, m1 = extent(mate)
+                    if abs(mirror - x) < COLUMN_PITCH or not self.free(mirror, m0, m1):
+                        continue
+                break
+            else:
+                sys.exit("clock_gen.py: no free place for the column of %s" % net)
+            group = [(net, x)] + ([(mate, snap(2 * self.centre - x))] if mate else [])
+            for name, place in group:
+                placed[name] = place
+                rows, y0, y1 = extent(name)
+                for r in rows:
+                    self.tap_column(name, self.rows[r], place)
+                self.column(name, place, y0, y1)
+
+    # Coupling caps and feedback resistors over the receivers
+
+    def receivers(self):
+        generated = {}
+        for cap, resistor, gate, out, stage in RECEIVERS:
+            c, r = self.elements[cap], self.elements[resistor]
+            generated[cap] = ("sky130_fd_pr__cap_mim_m3_1", "w %g l %g" % (c.params["w"], c.params["l"]))
+            if r.nets["b"] != "vss":
+                sys.exit("clock_gen.py: %s has its body on %s, not vss" % (resistor, r.nets["b"]))
+            generated[resistor] = ("sky130_fd_pr__res_high_po_0p35", "w %g l %g %s"
+                                   % (r.params["w"], snap(r.params["l"] / SEGMENTS), RES))
+        generate_devices(generated, PARTS)
+        top = self.rows[-1]
+        rail_y = max(self.y(top, 0.0), self.y(top, top["geometry"]["height"]))
+        base = rail_y + 1.0
+        height = 0.0
+        for cap, resistor, gate, out, stage_name in RECEIVERS:
+            stage = next(s for s in top["stages"] if s.name == stage_name)
+            gate_x = [x for r, x, _ in self.vias[gate] if r == top["index"]][0]
+            mirrored = stage.mirrored
+            step = -1 if mirrored else 1
+
+            # Segments in series from the cap inwards, each with its own ring, the ring's metal
+            # on its bottom side strapped down to the vss rail
+            segment = self.load(resistor)
+            metal = sorted(self.shapes(segment, "m1"), key=lambda b: b.bottom)
+            ring, bottom, top_end = metal
+            box = segment.dbbox()
+            pitch = box.width() + 0.5
+            first = gate_x - bottom.center().x - step * (SEGMENTS - 1) / 2 * pitch
+            mim = self.load(cap)
+            plate = max(self.shapes(mim, "m3"), key=lambda b: b.area())
+            # Keep the cap clear of the supply straps
+            outer = first + box.left - 0.8 - plate.width() if not mirrored else \
+                first + box.right + 0.8 + plate.width()
+            if not mirrored and outer < MARGIN + 0.5:
+                first += MARGIN + 0.5 - outer
+            if mirrored and outer > self.width - MARGIN - 0.5:
+                first -= outer - (self.width - MARGIN - 0.5)
+            ends, extent = [], []
+            for k in range(SEGMENTS):
+                offset = db.DVector(first + step * k * pitch, base - box.bottom)
+                self.top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(offset)))
+                r = ring.moved(offset)
+                self.box("m1", r.left + 0.2, rail_y, r.right - 0.2, r.bottom + 0.1)
+                ends.append((bottom.moved(offset), top_end.moved(offset)))
+                extent.append(box.moved(offset))
+            for k in range(SEGMENTS - 1):
+                side = 1 if k % 2 == 0 else 0
+                a, b = ends[k][side], ends[k + 1][side]
+                self.box("m1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
+            joins = {}
+            for net, terminal in ((gate, ends[0][0]), (out, ends[-1][0])):
+                cx = terminal.center().x
+                cy = terminal.center().y
+                self.box("m1", cx - 0.16, cy - 0.2, cx + 0.16, cy + 0.2)
+                self.via("via1", cx, cy, 0.15)
+                self.box("m2", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
+                self.via("via2", cx, cy, 0.2)
+                joins[net] = (cx, cy)
+                ty = self.tap_column(net, top, cx)
+                self.column(net, cx, ty, cy)
+            left = min(b.left for b in extent)
+            right = max(b.right for b in extent)
+            height = max(height, max(b.top for b in extent) - base)
+
+            # Cap beside the resistor, its bottom plate joined to the gate's end on metal3
+            mx = (right + 0.8 - plate.left) if mirrored else (left - 0.8 - plate.right)
+            my = base - plate.bottom
+            self.top.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(db.DVector(mx, my))))
+            plate = plate.moved(db.DVector(mx, my))
+            cx, cy = joins[gate]
+            edge = plate.left if mirrored else plate.right
+            self.box("m3", min(cx, edge) - 0.17, cy - 0.3, max(cx, edge) + 0.17, cy + 0.3)
+            top_plate = max(self.shapes(mim, "m4"), key=lambda b: b.area()).moved(db.DVector(mx, my))
+            pin = {"xcp": "clk_p", "xcn": "clk_n"}[cap]
+            self.drawing.label(self.top, "m4_label", pin, top_plate.center().x, top_plate.center().y)
+            self.keepout.append((min(plate.left, left), plate.bottom, max(plate.right, right),
+                                 max(plate.top, base + height)))
+            height = max(height, plate.height())
+        self.top_edge = base + height + 1.0
+
+    def load(self, name):
+        source = db.Layout()
+        source.read(os.path.join(PARTS, name + ".gds"))
+        cell = self.layout.create_cell("clock_gen_" + name)
+        cell.copy_tree(source.top_cell())
+        cell.flatten(True)
+        boundary = self.layout.find_layer(235, 4)
+        if boundary is not None:
+            cell.clear(boundary)
+        return cell
+
+    def shapes(self, cell, layer):
+        region = db.Region(cell.begin_shapes_rec(self.drawing.index[layer])).merged()
+        return [p.bbox().to_dtype(self.layout.dbu) for p in region.each()]
+
+    # LO outputs: plates over the drivers, lines in the channel below the first row, pins
+
+    def lo_outputs(self):
+        row = self.rows[0]
+        g = row["geometry"]
+        y0, y1 = sorted((self.y(row, g["p_in"] + 0.1), self.y(row, g["p_in"] + row["spec"]["p"] - 0.25)))
+        lines = {}
+        order = ["lo0", "lo2", "lo1", "lo3"]
+        for net in order:
+            xs = [x for _, x in self.lo_plates[net]]
+            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            self.box("m2", x0, y0, x1, y1)
+            self.box("m3", x0, y0, x1, y1)
+            cuts = via_array(self.drawing, self.top, "via2", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.2, 0.2)
+            lines[net] = (x0, x1, xs, cuts)
+        # lo0 and lo3 run on the upper line, lo2 and lo1 under them
+        rows_bottom = min(self.y(row, 0.0), self.y(row, g["height"])) - RAIL
+        upper, lower = rows_bottom - 1.3, rows_bottom - 3.3
+        self.lo_resistance = {}
+        for net in order:
+            x0, x1, xs, cuts = lines[net]
+            pin = LO_PINS[net] if net in ("lo0", "lo2") else self.width - LO_PINS[net]
+            self.pins[net] = pin
+            line_y = upper if net in ("lo0", "lo3") else lower
+            drop = (x0 + x1) / 2
+            width = min(x1 - x0, 2.0)
+            self.box("m3", drop - width / 2, line_y - LO_LINE / 2, drop + width / 2, y0)
+            self.box("m3", min(pin, drop) - LO_LINE / 2, line_y - LO_LINE / 2, max(pin, drop) + LO_LINE / 2,
+                     line_y + LO_LINE / 2)
+            self.box("m3", pin - LO_LINE / 2, 0.0, pin + LO_LINE / 2, line_y)
+            self.keepout.append((x0, line_y - LO_LINE / 2, x1, y1))
+            self.drawing.label(self.top, "m3_label", net, pin, 0.3)
+            square = budget.SHEET["m3"]
+            plate = (budget.ohm_per_um([("m2", y1 - y0), ("m3", y1 - y0)])
+                     * max(abs(x - drop) for x in xs))
+            strap = budget.CUT["via1"] / int((y1 - y0 - 0.3) / 0.32) + budget.CUT["via2"] / cuts
+            parts = {"plate": plate, "drop": square * (y0 - line_y) / width,
+                     "line": square * abs(pin - drop) / LO_LINE, "stub": square * line_y / LO_LINE,
+                     "strap": strap}
+            self.lo_resistance[net] = parts
+
+    # Supplies: metal4 straps at both sides, joined to every rail
+
+    def supplies(self):
+        height = self.top_edge
+        for net, (a, b) in STRAPS.items():
+            for x0, x1 in ((a, b), (self.width - b, self.width - a)):
+                self.box("m4", x0, 0.0, x1, height)
+                self.drawing.label(self.top, "m4_label", net, (x0 + x1) / 2, height - 1.0)
+                for row in self.rows:
+                    g = row["geometry"]
+                    for local, rail in ((0.0, "vss"), (g["height"], "vdd")):
+                        if rail != net:
+                            continue
+                        y = self.y(row, local)
+                        self.box("m3", x0, y - RAIL, x1, y + RAIL)
+                        via_array(self.drawing, self.top, "via2", x0 + 0.1, y - RAIL + 0.1, x1 - 0.1,
+                                  y + RAIL - 0.1, 0.2, 0.2)
+                        via_array(self.drawing, self.top, "via3", x0 + 0.1, y - RAIL + 0.1, x1 - 0.1,
+                                  y + RAIL - 0.1, 0.2, 0.2)
+
+    def side_pins(self):
+        for net in SIDE_PINS:
+            row = self.rows[min(self.rows_of[net])]
+            ty = row["track_y"][net]
+            key = (row["index"], net, ty)
+            self.spans[key][0] = 0.2
+            self.drawing.label(self.top, "m2_label", net, 0.3, self.y(row, ty))
+
+    def draw(self):
+        self.build()
+        self.place()
+        for row in self.rows:
+            self.draw_row(row)
+        self.receivers()
+        self.lo_outputs()
+        self.columns()
+        self.side_pins()
+        self.tracks()
+        self.supplies()
+
+    def report(self):
+        print("%s: %d devices in %d rows, %.1f x %.1f um" % (CELL, len(self.elements), len(self.rows),
+                                                            self.width, self.top_edge))
+        for row in self.rows:
+            print("  row %-10s %5.1f um high, %2d tracks, stages %s" % (
+                row["spec"]["name"], row["geometry"]["height"], len(row["named"]),
+                " ".join("%s %.1f" % (s.name, s.width) for s in row["stages"])))
+        print("\n  %-6s %8s %8s %8s %8s %8s %8s  (ohm)" % ("output", "plate", "strap", "drop", "line", "stub",
+                                                         "total"))
+        for net in sorted(self.lo_resistance):
+            parts = self.lo_resistance[net]
+            print("  %-6s %8.3f %8.3f %8.3f %8.3f %8.3f %8.3f" % (
+                net, parts["plate"], parts["strap"], parts["drop"], parts["line"], parts["stub"],
+                sum(parts.values())))
+        print("  pins on the bottom edge: " + ", ".join("%s at %.1f um" % (n, self.pins[n]) for n in sorted(self.pins)))
+
+
+    def drawn_junctions(self):
+        """ad, as, pd and ps (um2, um) of every transistor as drawn. A strip shared by two
+        fingers goes half to each, and a perimeter counts the field edges and one gate edge."""
+        found = {}
+        for name, strips in sorted(self.junctions.items()):
+            element = self.elements[name]
+            drain, source = element.nets["d"], element.nets["s"]
+            width = element.params["w"]
+            area = {"d": 0.0, "s": 0.0}
+            edge = {"d": width, "s": width}
+            for net, length, height, sharing, finger in strips:
+                share = [t for t, n in (("d", drain), ("s", source)) if n == net]
+                for terminal in share:
+                    area[terminal] += length * height / sharing / len(share)
+                    edge[terminal] += (2 * length / sharing + (height if sharing == 1 else 0)) / len(share)
+            found[name] = (area["d"], area["s"], edge["d"], edge["s"])
+        return found
+
+
+def main():
+    block = Block()
+    block.draw()
+    block.drawing.write(GDS)
+    block.report()
+    return block
+
 
 if __name__ == "__main__" and sys.argv[1:] == ["--wiring"]:
     try:
@@ -45,6 +902,10 @@ if __name__ == "__main__" and sys.argv[1:] == ["--wiring"]:
     except (OSError, wiring.WiringError) as error:
         sys.exit("clock_gen.py: %s (run signoff extract signoff/clock_gen.toml clock_gen)" % error)
     print("  %d nets over their figure" % len(over))
+elif __name__ == "__main__" and sys.argv[1:] == ["--junctions"]:
+    drawn = Block()
+    drawn.draw()
+    for device, values in drawn.drawn_junctions().items():
+        print("%-28s ad=%.4g as=%.4g pd=%.4g ps=%.4g" % ((device,) + values))
 elif __name__ == "__main__":
-    rows.main(rows.Block("clock_gen", ["circuits/clock_gen.sp"], PLACEMENT, EXITS, WIDE, finger=14.0, packed=True,
-                         fingers=6.5, track=(0.28, 0.52), over_ring=True))
+    main()

@@ -13,7 +13,7 @@ layout: $(LAYOUT_GDS)
 build/gds/slice_array.gds: layout/slice_array.py layout/drawing.py layout/line_budget.py
 	$(PYTHON_EXE) layout/slice_array.py
 
-build/gds/clock_gen.gds: layout/clock_gen.py $(ROW_SCHEME) circuits/clock_gen.sp
+build/gds/clock_gen.gds: layout/clock_gen.py layout/drawing.py layout/netlist.py layout/line_budget.py layout/wiring.py circuits/clock_gen.sp
 	$(PYTHON_EXE) layout/clock_gen.py
 
 build/gds/lna_bias.gds: layout/lna_bias.py $(ROW_SCHEME) circuits/lna_bias.sp
