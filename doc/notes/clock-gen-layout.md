@@ -1,198 +1,124 @@
 # Clock generator layout
 
-clock_gen is drawn by layout/clock_gen.py (`make layout`, about two seconds) straight from circuits/clock_gen.sp. The script reads the subcircuits, flattens them to the kit's devices (layout/netlist.py) and hands them to the row scheme of layout/rows.py, which makes each device size once with Magic's generators (the parameters of the slice array), places and wires them with klayout.db and writes build/gds/clock_gen.gds with one top cell, clock_gen, over the device cells. On the present circuit `make layout` draws the 220 devices as 230 units in 7 rows, 144.1 x 177.6 um (25,579 um2 and 2933 fF of wiring in `signoff run signoff/clock_gen.toml`, where LVS matches 230 device instances). The wiring and tolerance figures below were taken on the drawing of the circuit one step earlier, 211 devices in 132.8 x 176.6 um, before the driver pfets went to 0.19 um, the NOR pull-ups to 4.2 um and the capture flop onto its own clock inverters (design note on LO generator speed at ss_cold). The drawing is matched by LVS but does not work once extracted, and the section on the wiring the circuit tolerates explains why no drawing in this scheme, or in any other we can see, will work with the circuit as sized. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
+clock_gen is drawn by layout/clock_gen.py (`make build/gds/clock_gen.gds`, about two seconds) in rows built the way the kit's standard cells are. The script lists the rows, the stages of each row in order and the devices of each stage by their schematic names (xdivi.xpq2). Sizes and models come from circuits/clock_gen.sp, so a resized device needs no edit of the script as long as its fingers still fit the row. The drawing is one top cell, clock_gen, 62.6 x 82.9 um (5190 um2, a fifth of the 25,579 um2 of the guard-ring drawing it replaces), with 692 fF of wiring in all. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
 
 ![clock_gen](../clock_gen.png)
 
 ## Row scheme
 
-Every device hangs from the top of its row, above the row's rails (vss on metal1 and metal2, vdd on metal2), and every terminal is strapped on metal1 as in the slice array: a supply terminal down to its rail, any other net up to its own metal2 track in the channel above the row. A net that has tracks in more than one row gets one vertical metal3 column near the middle of its straps, with a via2 on each of its tracks. The tracks of a channel are packed: nets whose spans do not overlap share a track height, 0.6 um apart, with the left-edge rule. The spans are known only once the straps are placed, so every row is first drawn into a scratch cell to find them, and the columns are placed by row number before any height is fixed. The nets that leave on a side (pd, lo_sync) keep a height of their own. lna_bias is drawn without packing. A row is a list of groups, and each group has its pfets in one n-well on the left and its nfets and resistors on the right.
+Each row has its nfets on one diffusion strip and its pfets on another in an n-well, with the vss and vdd rails along its edges. Neighbouring rows are flipped, so every inner rail is shared by two rows, and a tap strip under every rail (p-tap under vss, n-tap under vdd, contacted every 0.36 um) takes the place of the guard rings. Inside a stage the pfets and the nfets are each chained in the order listed, every device turned so that it shares its left strip with the device before it. The gate nets of the two chains are then matched by their longest common subsequence, so a pfet and an nfet on the same gate net sit on one poly line through both strips (an inverter is one poly line), and any other gate is a poly line through its own strip only.
 
 | Item | Drawn |
 |---|---|
-| Transistor | one finger up to 6.5 um, and a wider device one multi-finger unit with an odd number of equal fingers on the 5 nm grid (see Junctions) |
-| Transistor at l = 0.35 um | single fingers only (the lvt pfets of the receivers, the flop clock and the NOR gates) |
-| Multi-finger gate | a poly bar 0.1 um above the diffusion joins the fingers, a metal1 bar joins the top contacts |
-| Multi-finger source and drain | via1 on every strip, one metal2 bar for the sources near the bottom and one for the drains near the top, inside the ring |
-| Terminal strap | metal1 over the side of the device's own guard ring |
-| res_high_po | segments of at most 10 um in series (xrp and xrn, 60 um, as six of 10 um) |
-| MIM | in a strip under the first row, each plate strapped up on metal3 |
-| Signal track | metal2 0.28 um, spaced 0.52 um, from the net's first tap to its last |
-| Column | metal3 0.4 um on a 0.8 um pitch, kept 0.35 um from other metal3 |
-| Supply strap | metal1 1.0 um, with a via1 array on vdd |
-| Supply band | metal4 (vdd) and metal5 (vss) over the device area of every row, tied to the rails by via stacks every 4 um where no column passes |
-| Trunk | metal4 and metal5, 6 um wide, at both sides over the whole height |
+| Finger | a device wider than its row's finger width (a p and an n width for each row) is split into equal fingers on the 5 nm grid, which share their source and drain strips |
+| Stack node | a node with one strip and no other terminal (the inner nodes of the NOR, NAND and clocked-inverter stacks) has no contact, at a gate pitch of 0.6 um |
+| Contacted strip | gate pitch 0.84 um, so that the metal1 of a strip contact clears that of the gates beside it; two contacts in one gap sit 0.58 um apart |
+| Gate contact | on the centre line of the 1.2 um gap between the strips, under one npc strip for the row |
+| lvt devices | lvtn over each lvt gate, bridged between lvt neighbours on one strip, and 0.84 um from any other gate |
+| Local wiring | metal1 from every contact, 0.26 um wide, straight up or down to the net's track or rail |
+| Track | metal2 0.28 um at a 0.42 um pitch along the row; the script names the heights of the nets shared between stages or rows, a tuple of nets sharing one height, and the empty heights kept beside the fast nets |
+| Column | metal3 0.34 um from a net's track in one row to its track in the others, at a terminal near the middle of the net's terminals |
+| Rail | metal1 and metal2, 0.8 um, with two via1 every 0.5 um |
+| Supply strap | metal4 1.3 um, vdd and vss at each side of the block, with via stacks on every rail |
 
-LVS merges the parallel units and the series segments, so the drawing matches the schematic's 211 devices. The extracted netlist keeps the units, segments and fingers apart.
+Matched pairs (en1 and en2, enb1 and enb2, bp and bn, bpf and bnf, ap and an, i and q, ib and qb) get their columns at mirror places, and a pair that lives in the two halves shares one track height. The four divider rails get tracks of one length in the divider and logic rows. A track shared by two nets, a device missing from the list or a stage that runs out of track heights stops the script.
 
-The kit's generator contacts the fingers of a multi-finger device alternately at the bottom and the top at l = 0.15 and 0.18 um and leaves the poly of each finger apart, so layout/drawing.py adds the poly bar and the metal1 bars to the device cell when it loads it. At 0.35 um it puts every gate contact on one side, which these bars do not handle, so longer devices stay single fingers (MULTI_FINGER_LENGTH in rows.py). With an odd finger count the outer strips are a source at the left and a drain at the right, and the row strapping treats the device like a single finger. A strap over the ring crosses only local interconnect, so a transistor must never have a source or drain on the supply of the other ring type (rows.py refuses it). Neighbouring rings keep 0.4 um between their boxes for the implant spacing.
+## Floor plan
 
-### Junctions
+The rows run from the LO outputs at the bottom edge to the clock inputs at the top, and every row is mirrored about the block centre, 31.3 um from the left edge. In each row the left half is listed from the outer edge inwards and the right half is its mirror image.
 
-The schematic's ad, as, pd and ps describe single fingers with 0.29 um end strips, which is what is drawn for every device up to 6.5 um. The multi-finger devices need the figures of their drawn diffusion, which `drawing.junctions()` gives (perimeter counting the field edges and one gate edge of width w).
+| Row, from the bottom | Height (um) | Left half | Right half |
+|---|---|---|---|
+| channel | 5.0 | LO lines of lo0 and lo2 | LO lines of lo3 and lo1 |
+| drivers | 9.5 | phase 0 and phase 2 drivers with their kick gates | phase 3 and phase 1 |
+| logic | 9.5 | NAND of phase 0 and 2, then their NOR gates at the centre | NOR of phase 1 and 3 at the centre, then their NAND |
+| divider | 11.3 | lo3 enable gate, reset driver, xdivi | xpvnr, xdivq |
+| flops | 10.3 | xcapture | xenable |
+| clocks | 10.8 | clock hold, capture clock, ck stage, release latch (q half) | power-down inverter, lo_sync inverters, capture clock, ckb stage, release latch (qb half) |
+| receivers | 8.8 | clk_p receiver, enb1 and en1 gates | clk_n receiver, enb2 and en2 gates |
+| caps | 17.7 | xcp, xrp | xrn, xcn |
 
-| Device | Drawn | Drawn ad = as (um2) | Drawn pd = ps (um) | Schematic ad, pd |
-|---|---|---|---|---|
-| xphp2, xphn2, NAND pfets | 10 um as 5 x 2 | 1.790 | 5.79 | 1.788, 5.79 |
-| xpvck | 16 um as 5 x 3.2 | 2.864 | 8.19 | 2.861, 8.19 |
-| xpvnr | 18 um as 3 x 6 | 3.570 | 13.19 | 3.576, 13.19 |
-| xplo | 31.5 um as 5 x 6.3, l = 0.19 um | 5.639 | 14.39 | 5.632, 14.39 |
-| xnlo | 14 um as 5 x 2.8 | 2.716 | 7.54 | 2.716, 7.54 |
+The NOR gates sit together at the centre of the logic row, phase 0, 2, 1 and 3 from the left, so that every divider rail reaches its two NOR gates over at most three gate widths. The divider clock gates sit beside the receivers, so bp and bn stay in their row and the divider clocks take a column of about 30 um each to the latches.
 
-xnlo is drawn with five fingers because 14/3 um is off the 5 nm grid, and the schematic gives it the junctions of those five.
-
-## Floorplan
-
-The rows, from the bottom, follow the signal from the clock inputs to the LO outputs.
-
-| Row | Content |
-|---|---|
-| strip | xcp and xcn (8 x 8 um) with clk_p and clk_n on their top plates |
-| 0 | power-down inverter, the clk_p receiver, the clk_n receiver, each with its headers and balance devices |
-| 1 | divider clock gates (en1 and enb1, en2 and enb2), flop clock ck, ckb and its hold, the lo_sync inverters |
-| 2 | the capture clock inverters, xcapture (master, slave) and xrelease |
-| 3 | xenable (master, slave), the divider reset driver, the lo3 enable gate and the NOR header xpvnr |
-| 4 | divider latches xdivi and xdivq |
-| 5 | the four phases' NOR gates, phase 0 on the left |
-| 6 | each phase's NAND and LO driver (xplo, xnlo) under its own output |
-
-The placement list in layout/clock_gen.py names the devices of each group by pattern (`xphase0.*`, `x?ck`), and the most specific pattern wins, so `xphase0.x?nor*` takes the NOR gates out of `xphase0.*`. A device that no pattern names lands in the `*` group at the end of row 3, which is where xpvnr goes.
+xcp and xcn come from Magic's generator (8 x 8 um), each with its bottom plate joined to its resistor on metal3. xrp and xrn are six 10 um res_high_po segments in series from the generator, each in its own guard ring strapped to the receivers' vss rail. The gp end of a resistor is its segment next to the cap, and the ap end is the segment nearest the centre. LVS merges the segments into one resistor, but the extracted netlist keeps them as res_high_po_0p35 segments, whose model adds an end resistance of about 590 ohm a segment (about 4% over one 60 um resistor).
 
 ## Ports
 
-| Port | Layer | Where |
+| Port | Layer | Where (from the block's lower left corner, um) |
 |---|---|---|
-| lo0, lo1, lo2, lo3 | metal3 | top edge, over each driver pair, left to right |
-| clk_p, clk_n | metal4 | top plates of xcp and xcn, bottom edge |
-| pd, lo_sync | metal2 | left edge, on their tracks |
-| vdd | metal4 | top of both trunks |
-| vss | metal5 | top of both trunks |
+| lo0, lo2, lo1, lo3 | metal3, 1.5 um | bottom edge at x = 4.5, 10.5, 52.1 and 58.1 |
+| clk_p, clk_n | metal4 | top plates of xcp and xcn, near the left and right edges at the top |
+| pd, lo_sync | metal2 | left edge, on their tracks in the divider row (y = 30.6) and the flops row (y = 40.2) |
+| vdd | metal4 | straps at x = 0.3 to 1.6 and 61.0 to 62.3, over the whole height |
+| vss | metal4 | straps at x = 2.1 to 3.4 and 59.2 to 60.5, over the whole height |
 
-The LO outputs leave on the top edge, which faces the array's LO feed with clock_gen placed under the middle of the slice array. The four drivers share one track height right above the top row, each on its own span, so that their drain straps are 1.0 um wide and short. The track is metal2 1 um wide with metal3 over it wherever no column crosses, and each output leaves straight up on 2 um of metal3.
+clock_gen sits on the slice array's top edge with its left edge at the array's x = 415 um, so the LO pins meet the array's LO feeds at 419.5, 425.5, 467.1 and 473.1 um.
 
-## Line resistance
+## LO output lines
 
-`make layout` prints these figures from the drawn widths and lengths, at Magic's sky130A sheet resistances (metal1 and metal2 0.125, metal3 and metal4 0.047, metal5 0.029 ohm per square) and via resistances (via1 4.5, via2 and via3 3.41, via4 0.38 ohm a cut) of layout/line_budget.py.
+Each driver's drain strips are strapped on metal1 over their whole length and tied, with a via1 every 0.32 um, to a plate of metal2 and metal3 over the driver's pfets. A metal3 drop of 2 um falls from the plate into the channel under the first row, where a 1.5 um metal3 line runs to the pin. The script prints the resistance from the pin to the farthest drain strap at the sheet and via resistances of layout/line_budget.py.
 
-| Output | Track (ohm) | Exit (ohm) | One drain strap (ohm) | Total (ohm) |
-|---|---|---|---|---|
-| lo0 | 0.269 | 0.130 | 0.250 | 0.649 |
-| lo1 | 0.228 | 0.130 | 0.250 | 0.608 |
-| lo2, lo3 | 0.182 | 0.130 | 0.250 | 0.562 |
+| Output | Plate (ohm) | Vias of one strap (ohm) | Drop (ohm) | Line (ohm) | Stub (ohm) | Total (ohm) |
+|---|---|---|---|---|---|---|
+| lo0, lo3 | 0.024 | 0.436 | 0.154 | 0.288 | 0.103 | 1.005 |
+| lo2, lo1 | 0.024 | 0.436 | 0.201 | 0.447 | 0.041 | 1.149 |
 
-The total runs from the pin to the farthest drain strap through one strap, and xplo has two straps in parallel with the one of xnlo, so the real figure is lower. With the 0.3 pF load, 0.65 ohm is a time constant of 0.2 ps.
+With the 0.3 pF load of the array, 1.15 ohm is a time constant of 0.35 ps.
 
-For the supplies, the script follows the widest device on each supply of each row through the two trunks in parallel, the band, the stacks under the device with the rail to them, and the device's own straps in parallel. The worst is 4.44 ohm of vdd to xphp2 and 4.95 ohm of vss to xnfp in row 0, and every other row reads 3.0 to 3.9 ohm. Against on-resistances of several hundred ohm that is a few percent.
+## Junctions
+
+The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layout/clock_gen.py --junctions` prints it. A strip between two fingers counts half to each, and a perimeter counts the field edges and one gate edge. Where two different nets meet in one gap, the first chain's end strip reaches past the other chain's contact, so some end strips on a supply are longer than the kit's 0.29 um. Between fingers of unequal width the wider finger's diffusion runs on to 0.1 um short of the narrower gate, so that its contact column takes its whole width.
 
 ## Parasitics
 
-`signoff run signoff/clock_gen.toml` extracts 2764 fF of wiring capacitance for the whole drawing (clock_gen.wiring_fF). `make clock-gen-wiring` prints the wiring of every net that switches at the clock or LO rate from build/extracted/clock_gen.spice (copy it from build/signoff/clock_gen/netlists after the run) and flags the nets over their figure in layout/clock_gen.py (10 fF, 15 fF for the driver inputs and the LO outputs). The parser is layout/wiring.py. These figures are from that run on this drawing.
+`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from that extraction of this drawing (the same drawing passes `signoff run signoff/clock_gen.toml --only drc,lvs,pex`).
 
-| Net | Wiring (fF) | Figure (fF) |
+| Nets | Wiring (fF) | Figure (fF) |
 |---|---|---|
-| gp, gn | 28.1, 33.3 | 10 |
-| ap, an | 18.2, 16.7 | 10 |
-| bp, bn | 25.4, 27.4 | 10 |
-| bpf, bnf | 20.5, 22.5 | 10 |
-| ck, ckb | 53.2, 57.8 | 10 |
-| en1, enb1 | 25.0, 23.8 | 10 |
-| en2, enb2 | 29.2, 27.7 | 10 |
-| i, ib | 34.4, 35.3 | 10 |
-| q, qb | 39.3, 39.9 | 10 |
-| xphase0_nor to xphase3_nor | 15.9, 16.9, 19.4, 20.6 | 10 |
-| xphase0_drive to xphase3_drive | 19.2 to 19.7 | 15 |
-| lo0 to lo3 | 16.5 to 16.8 | 15 |
-| run, runb | 72.4, 55.1 | |
+| gp, gn | 12.7, 12.9 | 10 |
+| ap, an | 8.2, 8.4 | 10 |
+| hp, hn, hp2, hn2, fp, fn | 1.6, 1.9, 3.0, 3.0, 3.1, 2.7 | 10 |
+| bp, bn | 6.1, 5.6 | 10 |
+| bpf, bnf | 10.1, 9.0 | 10 |
+| ck, ckb | 17.2, 12.9 | 10 |
+| en1, enb1, en2, enb2 | 8.9, 9.5, 9.2, 9.8 | 10 |
+| en1m, enb1m, en2m, enb2m | 0.3, 0.1, 0.3, 0.1 | 10 |
+| i, ib, q, qb | 13.3, 14.6, 13.8, 14.5 | 10 |
+| xdivi and xdivq stack nodes (pq2, pqb2, nq2, nqb2) | 0.2 to 0.4 | 10 |
+| xphase0_nor to xphase3_nor | 7.4, 7.2, 7.2, 7.9 | 10 |
+| xphase0_norm to xphase3_norm | 0.2 each | 10 |
+| xphase0_nandm to xphase3_nandm | 3.4, 3.7, 3.7, 3.4 | 10 |
+| xphase0_drive to xphase3_drive | 9.8, 10.2, 10.2, 9.5 | 15 |
+| lo0 to lo3 | 12.3, 12.4, 12.5, 12.5 | 15 |
 
-The Q half carries 3.9 to 4.9 fF more than the I half on every divider rail and clock (q against i, en2 against en1), gn 5.2 fF more than gp and bn 2.0 fF more than bp, and the NOR node grows from 15.9 fF in phase 0 to 20.6 fF in phase 3. The quadrature error of the scaled extractions below grows with these differences. A net with two terminals and a short track (en1m, xdivi_pq2) already carries 3.8 to 6 fF, mostly its strips and straps over the n-well and the substrate, so each terminal costs about 2 to 3 fF in this scheme and a divider rail with fourteen terminals in two latches and two phases cannot come near 10 fF.
+Of the 12.7 fF on gp, 6.2 fF is to clk_p, between the two plates of the generator's cap outside the device itself, and it lies in parallel with the coupling cap. Another 5.5 fF is to vss, much of it under the 83 um2 bottom plate, so gp and gn stay above their 10 fF figure as long as the cap is the generator's. ck carries three latches and the capture clock across both halves of the clocks row and the right half of the flops row. The divider rails each reach three latch stages across the divider row and two NOR gates, and their tracks are stretched to one length for the balance described below.
 
 ## Extracted clock testbench
 
-`signoff run signoff/clock_gen.toml` on this drawing gives no value for lo_nonoverlap, lo_iq_error or rail_gap_mv at any corner, because the block does not divide.
+`signoff sim signoff/clock_gen.toml clock --corner tt` on this drawing divides at both LO frequencies and meets every row at tt: lo_nonoverlap 33.7 ps, lo_iq_error 0.82 degree and rail_gap_mv 34.3 mV. ss_cold and ff_hot have not been run on it.
 
-| Corner | Extracted | Schematic (nonoverlap, quadrature error, rail gap) |
-|---|---|---|
-| tt | does not divide at LO 800 MHz (3 pulses of lo0 in 16 periods) | 33.8 ps, 0.066 degree, 40.7 mV |
-| ss_cold | does not divide at LO 400 MHz (2 pulses in 8 periods) | 37.2 ps, 0.062 degree, 46.8 mV |
-| ff_hot | does not divide at LO 800 MHz (no pulse) | 42.0 ps, 0.046 degree, 31.3 mV |
-
-The schematic figures are from `signoff sim signoff/clock_gen.toml clock --schematic --corner tt,ss_cold,ff_hot`.
-
-## Wiring the circuit tolerates
-
-To find out how much wiring the circuit can take, we ran the clock bench in scratch copies of its run folders (those of `signoff sim signoff/clock_gen.toml clock --schematic` and of `signoff run signoff/clock_gen.toml`), with the deck unchanged and only cells.spice edited. In the first set, lumped capacitors to vss were added to nets of the schematic (the NOR, NAND and drive nodes in the phase subcircuit, so all four phases alike). In the second, every wiring capacitor of the extracted netlist of this drawing was scaled by one factor. The limiting corner is ss_cold, and the row that goes first is rail_gap_mv at LO 800 MHz, where the LO pulse no longer reaches vdd. At 400 MHz the rail gap at ss_cold is the kick above vdd at the end of the pulse, 46.8 mV on the bare schematic, which wiring hardly moves.
-
-| Schematic at ss_cold, wiring added | lo_nonoverlap (ps) | lo_iq_error (degree) | rail gap 400, 800 MHz (mV) |
-|---|---|---|---|
-| none | 37.2 | 0.06 | 46.8, 29.6 |
-| 3 fF on each of en1, enb1, en2, enb2 | 46.8 | 0.07 | 47.0, 56.2 |
-| 5 fF on each of en1, enb1, en2, enb2 | 53.3 | 0.06 | 47.0, 87.8 |
-| 5 fF on each of i, ib, q, qb | 15.9 | 0.06 | 47.0, 29.4 |
-| 10 fF on each of i, ib, q, qb | -15.7 | 0.08 | 47.0, 29.2 |
-| 3 to 5 fF on every fast net, 8 fF on ck, ckb, run, runb and the LO outputs | 41.8 | 0.08 | 44.9, 87.8 |
-| the figures of layout/clock_gen.py on every fast net | does not divide at 800 MHz | | |
-
-The last row puts 10 fF on the receiver, clock, divider and NOR nets, 15 fF on the drive nodes, the LO outputs, run and runb, and 4 fF on each stack node. With it, at ss_cold and 1.6 GHz, bp swings only from 0.33 to 1.51 V and the divider clocks rise no higher than 0.42 V once run is high, so the latches miss their edges. The divider clocks set the edge rate of i and q, and a slower edge shortens the time during which both inputs of a NOR are low, which is the LO pulse. The wiring on the divider rails works the other way and closes the gap between phases.
-
-| Extracted netlist, wiring scaled by | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0 | 30.3 ps, 0.07 degree, 41.1 mV | 28.4 ps, 0.07 degree, 47.5 mV | 41.2 ps, 0.05 degree, 30.9 mV |
-| 0.1 | 29.0 ps, 0.42 degree, 40.7 mV | 23.6 ps, 0.90 degree, 48.5 mV | 42.2 ps, 0.36 degree, 30.7 mV |
-| 0.2 | 29.4 ps, 0.71 degree, 39.3 mV | does not divide at 800 MHz | 43.7 ps, 0.64 degree, 30.3 mV |
-| 0.5 | 28.1 ps, 2.44 degree, 39.2 mV | does not divide at 800 MHz | 47.6 ps, 1.18 degree, 28.1 mV |
-
-So the circuit as sized passes only with a tenth of the present wiring, 2.4 to 2.9 fF on a divider clock and 3.4 to 4.0 fF on a divider rail. en1 joins five terminals in two groups, and the two-terminal en1m already carries 3.8 fF, so no drawing reaches that. The circuit has to be resized for the wiring of its drawing.
-
-### A resizing that takes the figures
-
-One resizing that passes every row at the three corners with the figures of layout/clock_gen.py lumped on the schematic scales the fast path and leaves the flops, the flop clocks and the LO drivers alone.
-
-| Stage | Devices | Width |
-|---|---|---|
-| Receivers | xphp, xphp2, xpap, xnap, xnfp, xpbp, xnbp, xpbpf, xnbpf and the clk_n side alike | 1.5 times |
-| Divider clock gates | every device of en1, enb1, en2, enb2 | 2 times |
-| Divider latches | every device of clock_gen_latch | 2 times |
-| NOR gates | xpnor1, xpnor2 8 um, xnnor1, xnnor2 4 um, xpvnr 36 um | 2 times |
-| NAND gates | xpnand1, xpnand2 17.5 um, xnnand1, xnnand2 10.5 um | 1.75 times |
-
-| Wiring on the resized schematic | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| the figures | 23.5 ps, 0.03 degree, 42.2 mV | 32.1 ps, 0.06 degree, 48.2 mV | 41.2 ps, 0.01 degree, 31.6 mV |
-| 0.75 of the figures | 21.2 ps, 0.03 degree, 43.0 mV | 30.4 ps, 0.05 degree, 49.2 mV | 38.7 ps, 0.02 degree, 32.3 mV |
-| 1.25 of the figures | 26.1 ps, 0.04 degree, 41.3 mV | does not divide at 800 MHz | |
-| none | 16.7 ps, 0.05 degree, 45.8 mV | 13.7 ps, 0.06 degree, 52.5 mV | 32.5 ps, 0.02 degree, 34.6 mV |
-
-It holds only from about 0.75 to 1.0 of the figures. Without wiring the kick above vdd at 400 MHz reaches 52.5 mV at ss_cold and the gap falls to 13.7 ps, because the NAND is tuned against the wiring. It is also expensive. Averaged over 30 to 45 ns of the LO 800 MHz run at tt, the clock bench draws 4.45 mA from vdd, against 3.54 mA for the present sizes with the same wiring and 3.11 mA for the bare schematic (both into the four 0.3 pF loads). Note that the wiring of the figures alone costs 0.43 mA (0.78 mW) on these loads, which is more than the element's free power in the design note on the power margin. We therefore expect the resizing to be done on the extracted netlist of a drawing that shares diffusion inside each group first, rather than on lumped figures.
+The quadrature error follows the balance of the four divider rails closely, because each LO pulse runs from an edge of one rail to an edge of another. With the rails at 12.9, 11.7, 12.8 and 8.6 fF (i, ib, q, qb), lo2, which runs from the fall of i to the rise of qb, came out 25 ps narrower than the others at 800 MHz, and lo_iq_error read 2.7 degrees. Moving every rail off the vss rail, putting the lightest rail next to it and stretching the four tracks to one length brought them within 1.3 fF of each other and the error to 0.82 degree.
 
 ## Redrawing after a circuit change
 
-A change of device sizes, flavours or nets in circuits/clock_gen.sp needs only `make layout`, since the units, tracks, columns and ports all follow the circuit. A new device goes to its subcircuit's group through the patterns or to the `*` group, and only a new top-level stage needs an entry in the placement list to land in a sensible row. The packed drawing finds its tracks from the straps of each run, so a resized device only moves them.
+A change of sizes in circuits/clock_gen.sp needs only `make build/gds/clock_gen.gds`, then `python3 layout/clock_gen.py --junctions` for the new ad, as, pd and ps. A device wider than its row's finger width is split into more fingers, which is fine for a device in parallel but puts a contact on the node of a series stack. A new device needs a place in a stage, and the script stops until it has one. Resizing changes the rail and clock balance above, so check lo_iq_error on the extracted block after it.
 
 ## Results
-
-`signoff run signoff/clock_gen.toml` on this drawing:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | clean |
-| LVS | 211 devices and 10 ports match (230 instances on the present circuit) |
-| pex | 2764 fF of wiring |
-| spec | lo_nonoverlap, lo_iq_error and rail_gap_mv without a value (the block does not divide) |
-| faults | crossed_lo_outputs caught by LVS |
-
-The planted fault tests/faults/crossed_lo_outputs.patch straps the drains of the phase 1 and phase 2 drivers to each other's track, so lo1 and lo2 leave crossed.
+| LVS | 250 devices (netgen's count on both sides) and 10 ports match |
+| pex | 692 fF of wiring |
+| extracted clock testbench at tt | divides, every row met |
+| crossed_lo_outputs | the pins of lo1 and lo2 swap names, and LVS fails |
 
 ## Problems met
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| DRC failed via2.1a and via2.2 at the LO exits | the exit's via2 array and the track's overlapped on two grids | the track's via2 stop 0.3 um short of the exit |
-| The LO drain straps were 2 to 13 um long | the four outputs had a track each, stacked above the drive nets | the outputs share one track height right above the devices, each on its own span, and the metal3 over it is cut where a column crosses |
-| Every fast net carried 30 to 55 fF of wiring | one track a net over the whole row, four units a driver, the NAND gates a row away from their drivers | tracks packed by span, multi-finger drivers, each phase's NAND and driver together |
-| DRC failed nsdm.1 and psdm.1 with the straps over the rings | neighbouring rings came within 0.28 um, under the 0.38 um implant spacing | boxes of neighbouring rings kept 0.4 um apart |
-| DRC failed m1.6 on multi-finger devices | the generator's bottom gate contacts are 0.067 um2 of metal1 each | a metal1 bar joins the bottom contacts too |
-| DRC failed via.2 at the vdd rail | the via1 of an n-well ring's pad fell next to those of a vdd strap that crosses the pad | the pad's vias skip the places of crossing vdd straps |
-| Magic's generator put every gate contact of a multi-finger pfet_01v8_lvt at l = 0.35 um on one side, and the script stopped | only the alternating pattern of the shorter gates is strapped | devices of 0.3 um and longer are drawn as units |
-| The extracted block does not divide at any corner | the wiring of the fast nets, three to four times the figures, against a circuit that takes about a tenth of it | open, see the wiring the circuit tolerates |
-
-The segments of xrp and xrn are drawn at 0.35 x 10 um and extract as sky130_fd_pr__res_high_po_0p35, whose model adds an end resistance of about 590 ohm a segment. Six segments in series therefore simulate about 3 kohm (4%) above one 60 um resistor of the same model.
+| DRC failed ct.1_b and mcon.2 on contacts 0.175 um long | a cut centred on 2.5 nm was rounded edge by edge | every cut centre is snapped to the grid first |
+| DRC failed licon.2, mcon.2 and li.3 on shared rails | the two rows on a rail cut their taps on different grids | one grid of tap cuts for the whole block |
+| Magic failed P+poly.1a and rpm.3 on the resistors | the generator's serpentine (snake 1) has bends under 0.35 um | six separate segments in series |
+| LVS found no resistors, gp and ap shorted | the metal3 from the cap's plate crossed the resistor's far end | the cap sits at the gp end of its resistor |
+| lo_iq_error 2.7 degrees at tt | the divider rails differed by up to 4 fF | rails matched, see above |
