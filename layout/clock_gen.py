@@ -48,6 +48,7 @@ TRACK = 0.28
 VERTICAL = 0.26      # metal1 from a contact to its track
 COLUMN = 0.34
 COLUMN_PITCH = 0.72
+COLUMN_SPACE = 0.8   # between columns side by side, to keep their coupling down
 
 # Rows from the bottom, each a list of stages from its outer edge to the centre, "|" between the
 # two halves; the second half is drawn mirrored about the block centre. A stage puts its pfets on
@@ -144,6 +145,8 @@ MARGIN = 4.2         # left and right of the rows, for the supply straps
 STRAPS = {"vdd": (0.3, 1.6), "vss": (2.1, 3.4)}
 CHANNEL = 5.0        # below the first row, for the LO lines
 SEGMENTS = 6         # of each feedback resistor, in series
+MIM_ENCLOSURE = 0.2  # metal3 beyond the cap's top plate
+MIM_STRAP = 1.0      # metal4 strap on the top plate
 
 
 def snap(value):
@@ -607,7 +610,7 @@ class Block:
 
     def free(self, x, y0, y1, width=COLUMN):
         for cx, cy0, cy1, cw in self.columns_placed:
-            if abs(cx - x) < (cw + width) / 2 + 0.36 and y0 < cy1 + 0.5 and cy0 < y1 + 0.5:
+            if abs(cx - x) < (cw + width) / 2 + COLUMN_SPACE and y0 < cy1 + 0.5 and cy0 < y1 + 0.5:
                 return False
         for kx0, ky0, kx1, ky1 in self.keepout:
             if x + width / 2 + 0.45 > kx0 and x - width / 2 - 0.45 < kx1 and y0 < ky1 + 0.45 and ky0 < y1 + 0.45:
@@ -679,8 +682,7 @@ class Block:
     def receivers(self):
         generated = {}
         for cap, resistor, gate, out, stage in RECEIVERS:
-            c, r = self.elements[cap], self.elements[resistor]
-            generated[cap] = ("sky130_fd_pr__cap_mim_m3_1", "w %g l %g" % (c.params["w"], c.params["l"]))
+            r = self.elements[resistor]
             if r.nets["b"] != "vss":
                 sys.exit("clock_gen.py: %s has its body on %s, not vss" % (resistor, r.nets["b"]))
             generated[resistor] = ("sky130_fd_pr__res_high_po_0p35", "w %g l %g %s"
@@ -704,8 +706,8 @@ class Block:
             box = segment.dbbox()
             pitch = box.width() + 0.5
             first = gate_x - bottom.center().x - step * (SEGMENTS - 1) / 2 * pitch
-            mim = self.load(cap)
-            plate = max(self.shapes(mim, "m3"), key=lambda b: b.area())
+            c = self.elements[cap]
+            plate = db.DBox(0, 0, c.params["w"] + 2 * MIM_ENCLOSURE, c.params["l"] + 2 * MIM_ENCLOSURE)
             # Keep the cap clear of the supply straps
             outer = first + box.left - 0.8 - plate.width() if not mirrored else \
                 first + box.right + 0.8 + plate.width()
@@ -740,17 +742,23 @@ class Block:
             right = max(b.right for b in extent)
             height = max(height, max(b.top for b in extent) - base)
 
-            # Cap beside the resistor, its bottom plate joined to the gate's end on metal3
-            mx = (right + 0.8 - plate.left) if mirrored else (left - 0.8 - plate.right)
-            my = base - plate.bottom
-            self.top.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(db.DVector(mx, my))))
-            plate = plate.moved(db.DVector(mx, my))
+            # Cap beside the resistor, its bottom plate joined to the gate's end on metal3. The
+            # generator's cap covers its whole top plate with metal4, which extracted as 6.2 fF
+            # from clk_p to gp, so the top plate is tapped by one metal4 strip down its middle
+            mx = (right + 0.8) if mirrored else (left - 0.8 - plate.width())
+            plate = plate.moved(db.DVector(mx, base))
+            self.box("m3", plate.left, plate.bottom, plate.right, plate.top)
+            self.box("capm", plate.left + MIM_ENCLOSURE, plate.bottom + MIM_ENCLOSURE,
+                     plate.right - MIM_ENCLOSURE, plate.top - MIM_ENCLOSURE)
+            centre = plate.center().x
+            self.box("m4", centre - MIM_STRAP / 2, plate.bottom + 0.4, centre + MIM_STRAP / 2, plate.top - 0.4)
+            via_array(self.drawing, self.top, "via3", centre - MIM_STRAP / 2 + 0.1, plate.bottom + 0.5,
+                      centre + MIM_STRAP / 2 - 0.1, plate.top - 0.5, 0.2, 0.2)
             cx, cy = joins[gate]
             edge = plate.left if mirrored else plate.right
             self.box("m3", min(cx, edge) - 0.17, cy - 0.3, max(cx, edge) + 0.17, cy + 0.3)
-            top_plate = max(self.shapes(mim, "m4"), key=lambda b: b.area()).moved(db.DVector(mx, my))
             pin = {"xcp": "clk_p", "xcn": "clk_n"}[cap]
-            self.drawing.label(self.top, "m4_label", pin, top_plate.center().x, top_plate.center().y)
+            self.drawing.label(self.top, "m4_label", pin, centre, plate.center().y)
             self.keepout.append((min(plate.left, left), plate.bottom, max(plate.right, right),
                                  max(plate.top, base + height)))
             height = max(height, plate.height())
