@@ -1,6 +1,6 @@
 # Clock generator layout
 
-clock_gen is drawn by layout/clock_gen.py (`make build/gds/clock_gen.gds`, about two seconds) in rows built the way the kit's standard cells are. The script lists the rows, the stages of each row in order and the devices of each stage by their schematic names (xdivi.xpq2). Sizes and models come from circuits/clock_gen.sp, so a resized device needs no edit of the script as long as its fingers still fit the row. The drawing is one top cell, clock_gen, 62.6 x 82.9 um (5190 um2, a fifth of the 25,579 um2 of the guard-ring drawing it replaces), with 692 fF of wiring in all. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
+clock_gen is drawn by layout/clock_gen.py (`make build/gds/clock_gen.gds`, about two seconds) in rows built the way the kit's standard cells are. The script lists the rows, the stages of each row in order and the devices of each stage by their schematic names (xdivi.xpq2). Sizes and models come from circuits/clock_gen.sp, so a resized device needs no edit of the script as long as its fingers still fit the row. The drawing is one top cell, clock_gen, 62.6 x 82.9 um (5190 um2, a fifth of the 25,579 um2 of the guard-ring drawing it replaces), with 682 fF of wiring in all. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
 
 ![clock_gen](../clock_gen.png)
 
@@ -25,7 +25,7 @@ Matched pairs (en1 and en2, enb1 and enb2, bp and bn, bpf and bnf, ap and an, i 
 
 ## Floor plan
 
-The rows run from the LO outputs at the bottom edge to the clock inputs at the top, and every row is mirrored about the block centre, 31.3 um from the left edge. In each row the left half is listed from the outer edge inwards and the right half is its mirror image.
+The rows run from the LO outputs at the bottom edge to the clock inputs at the top. Every row is split at the block centre, 31.3 um from the left edge, with the left half listed from the outer edge inwards and the right half drawn mirrored. In the receivers, divider, logic and drivers rows and for the two flops, the halves are mirror images of each other.
 
 | Row, from the bottom | Height (um) | Left half | Right half |
 |---|---|---|---|
@@ -40,14 +40,14 @@ The rows run from the LO outputs at the bottom edge to the clock inputs at the t
 
 The NOR gates sit together at the centre of the logic row, phase 0, 2, 1 and 3 from the left, so that every divider rail reaches its two NOR gates over at most three gate widths. The divider clock gates sit beside the receivers, so bp and bn stay in their row and the divider clocks take a column of about 30 um each to the latches.
 
-xcp and xcn come from Magic's generator (8 x 8 um), each with its bottom plate joined to its resistor on metal3. xrp and xrn are six 10 um res_high_po segments in series from the generator, each in its own guard ring strapped to the receivers' vss rail. The gp end of a resistor is its segment next to the cap, and the ap end is the segment nearest the centre. LVS merges the segments into one resistor, but the extracted netlist keeps them as res_high_po_0p35 segments, whose model adds an end resistance of about 590 ohm a segment (about 4% over one 60 um resistor).
+xcp and xcn are drawn by the script: an 8 x 8 um capm on a metal3 bottom plate 0.2 um larger all round, tapped by a 1 um metal4 strap with a column of via3 down the middle of the top plate, and the bottom plate joined to its resistor on metal3. The generator's cap covers its whole top plate with metal4, which extracted as 6.2 fF from clk_p to gp, and the strap leaves 1.7 fF. xrp and xrn are six 10 um res_high_po segments in series from Magic's generator, each in its own guard ring strapped to the receivers' vss rail. The gp end of a resistor is its segment next to the cap, and the ap end is the segment nearest the centre. LVS merges the segments into one resistor, but the extracted netlist keeps them as res_high_po_0p35 segments, whose model adds an end resistance of about 590 ohm a segment (about 4% over one 60 um resistor).
 
 ## Ports
 
 | Port | Layer | Where (from the block's lower left corner, um) |
 |---|---|---|
 | lo0, lo2, lo1, lo3 | metal3, 1.5 um | bottom edge at x = 4.5, 10.5, 52.1 and 58.1 |
-| clk_p, clk_n | metal4 | top plates of xcp and xcn, near the left and right edges at the top |
+| clk_p, clk_n | metal4 | straps on the top plates of xcp and xcn, near the left and right edges at the top |
 | pd, lo_sync | metal2 | left edge, on their tracks in the divider row (y = 30.6) and the flops row (y = 40.2) |
 | vdd | metal4 | straps at x = 0.3 to 1.6 and 61.0 to 62.3, over the whole height |
 | vss | metal4 | straps at x = 2.1 to 3.4 and 59.2 to 60.5, over the whole height |
@@ -75,15 +75,15 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 
 | Nets | Wiring (fF) | Figure (fF) |
 |---|---|---|
-| gp, gn | 12.7, 12.9 | 10 |
-| ap, an | 8.2, 8.4 | 10 |
-| hp, hn, hp2, hn2, fp, fn | 1.6, 1.9, 3.0, 3.0, 3.1, 2.7 | 10 |
+| gp, gn | 7.3, 7.3 | 10 |
+| ap, an | 8.1, 8.5 | 10 |
+| hp, hn, hp2, hn2, fp, fn | 1.6, 1.9, 3.3, 3.3, 3.1, 2.7 | 10 |
 | bp, bn | 6.1, 5.6 | 10 |
-| bpf, bnf | 10.1, 9.0 | 10 |
-| ck, ckb | 17.2, 12.9 | 10 |
-| en1, enb1, en2, enb2 | 8.9, 9.5, 9.2, 9.8 | 10 |
-| en1m, enb1m, en2m, enb2m | 0.3, 0.1, 0.3, 0.1 | 10 |
-| i, ib, q, qb | 13.3, 14.6, 13.8, 14.5 | 10 |
+| bpf, bnf | 9.9, 8.8 | 10 |
+| ck, ckb | 17.1, 13.1 | 10 |
+| en1, enb1, en2, enb2 | 9.8, 10.3, 9.9, 10.6 | 10 |
+| en1m, enb1m, en2m, enb2m | 0.3, 0.1, 0.3, 0.2 | 10 |
+| i, ib, q, qb | 13.4, 14.6, 13.9, 14.5 | 10 |
 | xdivi and xdivq stack nodes (pq2, pqb2, nq2, nqb2) | 0.2 to 0.4 | 10 |
 | xphase0_nor to xphase3_nor | 7.4, 7.2, 7.2, 7.9 | 10 |
 | xphase0_norm to xphase3_norm | 0.2 each | 10 |
@@ -91,11 +91,11 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 | xphase0_drive to xphase3_drive | 9.8, 10.2, 10.2, 9.5 | 15 |
 | lo0 to lo3 | 12.3, 12.4, 12.5, 12.5 | 15 |
 
-Of the 12.7 fF on gp, 6.2 fF is to clk_p, between the two plates of the generator's cap outside the device itself, and it lies in parallel with the coupling cap. Another 5.5 fF is to vss, much of it under the 83 um2 bottom plate, so gp and gn stay above their 10 fF figure as long as the cap is the generator's. ck carries three latches and the capture clock across both halves of the clocks row and the right half of the flops row. The divider rails each reach three latch stages across the divider row and two NOR gates, and their tracks are stretched to one length for the balance described below.
+Of the 7.3 fF on gp, 4.6 fF is to vss, much of it under the 71 um2 bottom plate, and 1.7 fF is to clk_p, in parallel with the coupling cap. ck carries three latches and the capture clock across both halves of the clocks row and the right half of the flops row. The divider rails each reach three latch stages across the divider row and two NOR gates, and their tracks are stretched to one length for the balance described below.
 
 ## Extracted clock testbench
 
-`signoff sim signoff/clock_gen.toml clock --corner tt` on this drawing divides at both LO frequencies and meets every row at tt: lo_nonoverlap 33.7 ps, lo_iq_error 0.82 degree and rail_gap_mv 34.3 mV. ss_cold and ff_hot have not been run on it.
+`signoff sim signoff/clock_gen.toml clock --corner tt` on this drawing divides at both LO frequencies and meets every row at tt: lo_nonoverlap 39.0 ps, lo_iq_error 0.82 degree and rail_gap_mv 34.5 mV. ss_cold and ff_hot have not been run on it.
 
 The quadrature error follows the balance of the four divider rails closely, because each LO pulse runs from an edge of one rail to an edge of another. With the rails at 12.9, 11.7, 12.8 and 8.6 fF (i, ib, q, qb), lo2, which runs from the fall of i to the rise of qb, came out 25 ps narrower than the others at 800 MHz, and lo_iq_error read 2.7 degrees. Moving every rail off the vss rail, putting the lightest rail next to it and stretching the four tracks to one length brought them within 1.3 fF of each other and the error to 0.82 degree.
 
@@ -109,7 +109,7 @@ A change of sizes in circuits/clock_gen.sp needs only `make build/gds/clock_gen.
 |---|---|
 | DRC, KLayout deck and Magic full rules | clean |
 | LVS | 250 devices (netgen's count on both sides) and 10 ports match |
-| pex | 692 fF of wiring |
+| pex | 682 fF of wiring |
 | extracted clock testbench at tt | divides, every row met |
 | crossed_lo_outputs | the pins of lo1 and lo2 swap names, and LVS fails |
 
@@ -122,3 +122,5 @@ A change of sizes in circuits/clock_gen.sp needs only `make build/gds/clock_gen.
 | Magic failed P+poly.1a and rpm.3 on the resistors | the generator's serpentine (snake 1) has bends under 0.35 um | six separate segments in series |
 | LVS found no resistors, gp and ap shorted | the metal3 from the cap's plate crossed the resistor's far end | the cap sits at the gp end of its resistor |
 | lo_iq_error 2.7 degrees at tt | the divider rails differed by up to 4 fF | rails matched, see above |
+| gp and gn at 13 fF, 6.2 fF of it to clk_p | the generator's metal4 over the whole top plate | cap drawn with a 1 um metal4 strap |
+| en1 and enb1 coupled 3.2 fF | their columns ran side by side for 30 um | columns kept 0.8 um apart where they overlap |
