@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws clock_gen in rows built like the kit's standard cells. With --wiring it prints the
-extracted wiring capacitance of the fast nets instead."""
+extracted wiring capacitance of the fast nets instead, with --junctions the drawn junctions."""
 
 import math
 import os

@@ -65,6 +65,8 @@ Each driver's drain strips are strapped on metal1 over their whole length and ti
 
 With the 0.3 pF load of the array, 1.15 ohm is a time constant of 0.35 ps.
 
+The supplies reach every rail from the metal4 straps at both sides. A rail (metal1 and metal2, 0.8 um) measures 2.2 ohm from a strap to the block centre at these sheet resistances, so a device at the centre sees about 1.1 ohm of rail with both straps in parallel, and the farthest drain strip of a driver 0.6 ohm (phase 0 and 3) or 1.0 ohm (phase 2 and 1).
+
 ## Junctions
 
 The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layout/clock_gen.py --junctions` prints it. A strip between two fingers counts half to each, and a perimeter counts the field edges and one gate edge. Where two different nets meet in one gap, the first chain's end strip reaches past the other chain's contact, so some end strips on a supply are longer than the kit's 0.29 um. Between fingers of unequal width the wider finger's diffusion runs on to 0.1 um short of the narrower gate, so that its contact column takes its whole width.
