@@ -110,7 +110,7 @@ ROWS = [
      "equal": [RAILS]},
     {"name": "flops", "p": 5.0, "n": 3.0,
      "stages": flop("xcapture") + ["|"] + flop("xenable"),
-     "tracks": ["ck", None, "late", None, "ckb", None, "lateb"]},
+     "tracks": [None, "ck", None, "late", None, "ckb", None, "lateb"]},
     {"name": "clocks", "p": 5.0, "n": 3.5,
      "stages": [("hold", ["xphb1", "xphb2", "xnhb1", "xnhb2", "xphold", "xnhold"]),
                 ("delay", ["xpckd1", "xpckd2", "xnckd1", "xnckd2"]),

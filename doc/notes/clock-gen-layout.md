@@ -1,6 +1,6 @@
 # Clock generator layout
 
-clock_gen is drawn by layout/clock_gen.py (`make build/gds/clock_gen.gds`, about two seconds) in rows built the way the kit's standard cells are. The script lists the rows, the stages of each row in order and the devices of each stage by their schematic names (xdivi.xpq2). Sizes and models come from circuits/clock_gen.sp, so a resized device needs no edit of the script as long as its fingers still fit the row. The drawing is one top cell, clock_gen, 62.6 x 82.9 um (5190 um2, a fifth of the 25,579 um2 of the guard-ring drawing it replaces), with 682 fF of wiring in all. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
+clock_gen is drawn by layout/clock_gen.py (`make build/gds/clock_gen.gds`, about two seconds) in rows built the way the kit's standard cells are. The script lists the rows, the stages of each row in order and the devices of each stage by their schematic names (xdivi.xpq2). Sizes and models come from circuits/clock_gen.sp, so a resized device needs no edit of the script as long as its fingers still fit the row. The drawing is one top cell, clock_gen, 62.6 x 82.9 um (5190 um2, a fifth of the 25,579 um2 of the guard-ring drawing it replaces), with 683 fF of wiring in all. layout/plot_layout.py draws doc/clock_gen.png from the GDS.
 
 ![clock_gen](../clock_gen.png)
 
@@ -82,8 +82,8 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 | hp, hn, hp2, hn2, fp, fn | 1.6, 1.9, 3.3, 3.3, 3.1, 2.7 | 10 |
 | bp, bn | 6.1, 5.6 | 10 |
 | bpf, bnf | 9.9, 8.8 | 10 |
-| ck, ckb | 17.1, 13.1 | 10 |
-| en1, enb1, en2, enb2 | 9.8, 10.3, 9.9, 10.6 | 10 |
+| ck, ckb | 16.1, 12.9 | 10 |
+| en1, enb1, en2, enb2 | 9.8, 10.4, 9.9, 10.6 | 10 |
 | en1m, enb1m, en2m, enb2m | 0.3, 0.1, 0.3, 0.2 | 10 |
 | i, ib, q, qb | 13.4, 14.6, 13.9, 14.5 | 10 |
 | xdivi and xdivq stack nodes (pq2, pqb2, nq2, nqb2) | 0.2 to 0.4 | 10 |
@@ -97,9 +97,9 @@ Of the 7.3 fF on gp, 4.6 fF is to vss, much of it under the 71 um2 bottom plate,
 
 ## Extracted clock testbench
 
-`signoff sim signoff/clock_gen.toml clock --corner tt` on this drawing divides at both LO frequencies and meets every row at tt: lo_nonoverlap 39.0 ps, lo_iq_error 0.82 degree and rail_gap_mv 34.5 mV. ss_cold and ff_hot have not been run on it.
+`signoff sim signoff/clock_gen.toml clock --corner tt` on this drawing divides at both LO frequencies and meets every row at tt: lo_nonoverlap 39.0 ps, lo_iq_error 0.81 degree and rail_gap_mv 34.5 mV. ss_cold and ff_hot have not been run on it.
 
-The quadrature error follows the balance of the four divider rails closely, because each LO pulse runs from an edge of one rail to an edge of another. With the rails at 12.9, 11.7, 12.8 and 8.6 fF (i, ib, q, qb), lo2, which runs from the fall of i to the rise of qb, came out 25 ps narrower than the others at 800 MHz, and lo_iq_error read 2.7 degrees. Moving every rail off the vss rail, putting the lightest rail next to it and stretching the four tracks to one length brought them within 1.3 fF of each other and the error to 0.82 degree.
+The quadrature error follows the balance of the four divider rails closely, because each LO pulse runs from an edge of one rail to an edge of another. With the rails at 12.9, 11.7, 12.8 and 8.6 fF (i, ib, q, qb), lo2, which runs from the fall of i to the rise of qb, came out 25 ps narrower than the others at 800 MHz, and lo_iq_error read 2.7 degrees. Moving every rail off the vss rail, putting the lightest rail next to it and stretching the four tracks to one length brought them within 1.3 fF of each other and the error to 0.81 degree.
 
 ## Redrawing after a circuit change
 
@@ -111,7 +111,7 @@ A change of sizes in circuits/clock_gen.sp needs only `make build/gds/clock_gen.
 |---|---|
 | DRC, KLayout deck and Magic full rules | clean |
 | LVS | 250 devices (netgen's count on both sides) and 10 ports match |
-| pex | 682 fF of wiring |
+| pex | 683 fF of wiring |
 | extracted clock testbench at tt | divides, every row met |
 | crossed_lo_outputs | the pins of lo1 and lo2 swap names, and LVS fails |
 
