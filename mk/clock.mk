@@ -1,7 +1,11 @@
 # LO generator's frequency sweep, on both of the kit's model sets, run from the project root
 
-.PHONY: clock-sweep
+.PHONY: clock-sweep clock-wiring
 
-# The schematic clock_gen is swept while the element simulates its schematic
+# The drawn clock_gen, extracted
 clock-sweep: all
-	python3 tools/clock_sweep.py --schematic $(if $(JOBS),--jobs $(JOBS))
+	python3 tools/clock_sweep.py $(if $(JOBS),--jobs $(JOBS))
+
+# The extracted clock_gen at LO 800 MHz with its wiring scaled, the margin that a redrawing may take
+clock-wiring: all
+	python3 tools/clock_sweep.py --wiring 1,1.5,2 --corners tt,ss_cold $(if $(JOBS),--jobs $(JOBS))

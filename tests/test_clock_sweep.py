@@ -77,5 +77,41 @@ class Records(unittest.TestCase):
         self.assertEqual(clock_sweep.format_row(row).split(",")[:6], ["discrete", "ss_cold", "500", "550", "15.0", ""])
 
 
+class Wiring(unittest.TestCase):
+    NETLIST = "\n".join([".subckt clock_gen a b c vdd vss", "X0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                          "Cw0 a b 1e-15", "CW1 c vss 2.5e-15 $ to ground", "C7 a vss 1e-12", ".ends clock_gen"])
+
+    def test_every_wiring_capacitor_scales_and_nothing_else(self):
+        text, count = clock_sweep.scale_wiring(self.NETLIST, 1.5)
+        lines = text.splitlines()
+        self.assertEqual(count, 2)
+        self.assertEqual(lines[2].split()[:3], ["Cw0", "a", "b"])
+        self.assertAlmostEqual(float(lines[2].split()[3]), 1.5e-15, delta=1e-21)
+        self.assertAlmostEqual(float(lines[3].split()[3]), 3.75e-15, delta=1e-21)
+        self.assertTrue(lines[3].endswith("$ to ground"))
+        self.assertEqual(lines[4], "C7 a vss 1e-12")
+        self.assertEqual(lines[1], self.NETLIST.splitlines()[1])
+
+    def test_netlist_without_wiring_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            clock_sweep.scale_wiring(".subckt x a\nC7 a 0 1e-12\n.ends x", 1.5)
+
+    def test_garbled_capacitor_or_factor_fails(self):
+        for text in ("Cw0 a b 1e-15x", "Cw0 a b", "Cw0 a"):
+            with self.assertRaises(measure.MeasureError):
+                clock_sweep.scale_wiring(text, 1.5)
+        for factor in (0, -1.5):
+            with self.assertRaises(measure.MeasureError):
+                clock_sweep.scale_wiring(self.NETLIST, factor)
+
+    def test_rows_keep_the_factor_order_and_mark_missing_runs(self):
+        results = [{"wiring": 1.5, "nonoverlap_ps": 12.0, "iq_error_deg": 0.4, "rail_gap_mv": 48.0},
+                   {"wiring": 1.0, "nonoverlap_ps": 30.0, "iq_error_deg": 0.1, "rail_gap_mv": 20.0}]
+        rows = clock_sweep.wiring_rows("ss_cold", [1.0, 1.5, 2.0], results)
+        self.assertEqual(rows[0], ["ss_cold", "1", "30.000", "0.100", "20.000"])
+        self.assertEqual(rows[1], ["ss_cold", "1.5", "12.000", "0.400", "48.000"])
+        self.assertEqual(rows[2], ["ss_cold", "2", "", "", ""])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -84,22 +84,72 @@ def simulate():
     library = os.path.join(os.environ["PDK_ROOT"], LIBRARY)
     models = discrete_models(library, os.environ["SIGNOFF_PROCESS"], rescap)
 
-    with open(os.path.join(sweep.ROOT, DECK)) as handle:
-        body = handle.read().splitlines()[1:]
-    deck = (["Piquad LO generator alone at one LO frequency, on the kit's discrete ngspice models",
+    head = (["Piquad LO generator alone at one LO frequency, on the kit's discrete ngspice models",
              "* %s, %s" % (os.environ["SIGNOFF_PROCESS"], rescap)] + models
             + [".temp %s" % os.environ["SIGNOFF_TEMP"], ".param vdd=%s" % os.environ["SIGNOFF_VDD"],
-               ".param flo=%s" % os.environ["SIGNOFF_FLO"], '.include "%s"' % os.environ["SIGNOFF_NETLIST"]] + body)
-    path = os.path.join(folder, "clock_discrete.sp")
+               ".param flo=%s" % os.environ["SIGNOFF_FLO"], '.include "%s"' % os.environ["SIGNOFF_NETLIST"]])
+    return run_deck(folder, "clock_discrete", head)
+
+
+def run_deck(folder, name, head):
+    """clock_sweep.sp's body under the given head lines, run in folder as NAME.sp, then its figures."""
+    with open(os.path.join(sweep.ROOT, DECK)) as handle:
+        body = handle.read().splitlines()[1:]
+    path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
-        handle.write("\n".join(deck) + "\n")
+        handle.write("\n".join(head + body) + "\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(SPICEINIT) + "\n")
 
-    log = os.path.join(folder, "clock_discrete.log")
+    log = os.path.join(folder, name + ".log")
     run_logged(["ngspice", "-b", path], log, folder, dict(os.environ, ROOT=sweep.ROOT, SPICE_USERINIT_DIR=folder))
     check_log(log)
     return subprocess.call([sys.executable, os.path.join(sweep.ROOT, "benches", "post_clock.py"), folder])
+
+
+# Wiring margin
+
+WIRING_LINE = re.compile(r"^(cw\S*\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
+
+
+def scale_wiring(text, factor):
+    """The extracted netlist with each of its wiring capacitors (Cw...) scaled by factor, and their count."""
+    if not factor > 0:
+        raise measure.MeasureError("wiring factor %r is not positive" % factor)
+    lines, count = [], 0
+    for line in text.splitlines():
+        if line[:2].lower() == "cw":
+            match = WIRING_LINE.match(line)
+            if not match:
+                raise measure.MeasureError("unreadable wiring capacitor: %r" % line)
+            value = measure.parse_number(match.group(2), "wiring capacitor %s" % line.split()[0])
+            line = "%s%.6e%s" % (match.group(1), value * factor, match.group(3))
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise measure.MeasureError("the netlist holds no wiring capacitor (Cw...)")
+    return "\n".join(lines) + "\n", count
+
+
+def simulate_wiring():
+    """Command bench: clock_sweep.sp at LO 800 MHz on the sign-off models, with the extraction's
+    wiring scaled by SIGNOFF_WIRING, then its figures."""
+    folder = measure.run_folder([sys.argv[0]])
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_WIRING")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError("%s not set" % ", ".join(missing))
+    factor = measure.parse_number(os.environ["SIGNOFF_WIRING"], "SIGNOFF_WIRING")
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        scaled, count = scale_wiring(handle.read(), factor)
+    netlist = os.path.join(folder, "cells_scaled.spice")
+    with open(netlist, "w") as handle:
+        handle.write(scaled)
+
+    head = ["Piquad LO generator alone at LO %d MHz, its %d wiring capacitors scaled by %g" % (RECORD_MHZ, count, factor),
+            '.include "%s"' % os.environ["SIGNOFF_HEADER"], ".param flo=%g" % (RECORD_MHZ * 1e6),
+            '.include "%s"' % netlist]
+    return run_deck(folder, "clock_wiring", head)
 
 
 # Records
@@ -145,9 +195,45 @@ def format_row(row):
     return ",".join(cells)
 
 
+WIRING_FIELDS = ["corner", "wiring", "nonoverlap_ps", "iq_error_deg", "rail_gap_mv"]
+
+
+def wiring_rows(corner, factors, results):
+    """One row a factor, in the given order, with empty figures where the run gave none."""
+    found = {round(r["wiring"], 6): r for r in results}
+    rows = []
+    for factor in factors:
+        result = found.get(round(factor, 6), {})
+        rows.append([corner, "%g" % factor] + ["%.3f" % result[field] if field in result else ""
+                                               for field in WIRING_FIELDS[2:]])
+    return rows
+
+
+def record_wiring(args):
+    factors = [float(f) for f in args.wiring.split(",")]
+    rows, failures, judged = [], [], []
+    for corner in args.corners.split(","):
+        results, failed, missed = sweep.run(CONFIG, "clock_wiring", corner, "wiring", factors, "post_clock.py",
+                                            args.jobs)
+        rows += wiring_rows(corner, factors, results)
+        failures += failed
+        judged += missed
+    output = "doc/data/clock_wiring.csv" if args.output == "doc/data/clock_sweep.csv" else args.output
+    with open(os.path.join(sweep.ROOT, output), "w") as handle:
+        sweep.header(handle, "make clock-wiring (tools/clock_sweep.py --wiring %s): signoff sim %s clock_wiring, "
+                     "LO %d MHz, every wiring capacitor of the extracted clock_gen scaled by the factor; a run that "
+                     "does not divide is listed as failed" % (args.wiring, CONFIG, RECORD_MHZ), failures, judged)
+        handle.write(",".join(WIRING_FIELDS) + "\n")
+        for row in rows:
+            handle.write(",".join(row) + "\n")
+    print("clock_sweep: wrote %s" % output)
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", nargs="?", choices=["simulate"], help="run as the discrete-model command bench")
+    parser.add_argument("command", nargs="?", choices=["simulate", "wiring"],
+                        help="run as the discrete-model command bench, or as the scaled-wiring one")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
     parser.add_argument("--models", default="continuous,discrete")
     # 50 MHz steps, and 960 MHz, the LO generator's margin above the band at ss_cold
@@ -155,13 +241,18 @@ def main():
     parser.add_argument("--schematic", action="store_true", help="the schematic clock_gen, before it is drawn")
     parser.add_argument("--output", default="doc/data/clock_sweep.csv")
     parser.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
+    parser.add_argument("--wiring", help="wiring factors, for the record of LO 800 MHz with the extraction's "
+                        "wiring capacitors scaled (doc/data/clock_wiring.csv)")
     args = parser.parse_args()
-    if args.command == "simulate":
+    if args.command:
         try:
-            return simulate()
+            return simulate() if args.command == "simulate" else simulate_wiring()
         except measure.MeasureError as error:
             print("clock_sweep: %s" % error, file=sys.stderr)
             return 1
+
+    if args.wiring:
+        return record_wiring(args)
 
     frequencies = [float(f) * 1e6 for f in args.lo_mhz.split(",")]
     options = ["--schematic"] if args.schematic else []
