@@ -732,7 +732,7 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
    * - R45
      - layout/rows.py flattens any netlist, places its devices by name pattern, packs channel tracks and drops metal3 columns, with a guard ring round every device, so each terminal costs 2 to 3 fF, ck and ckb carry 53 to 58 fF, and the extracted clock_gen divides at no corner. That is the general placer and router that the plan excludes.
      - high
-     - Not built. clock_gen and lna_bias each get a short script of their own, and layout/rows.py goes.
+     - Built for clock_gen: layout/clock_gen.py draws it in rows like the kit's standard cells, with shared diffusion, poly through both strips, tap strips under shared rails and named tracks, in 62.6 x 82.9 um, and its fast nets carry 0.2 to 16.1 fF (design note on the clock generator layout). The extraction divides and meets the block's rows at tt and ff_hot but not at ss_cold and LO 800 MHz (design note on the drawn clock generator at ss_cold). lna_bias still uses layout/rows.py.
      - signoff/pending (design_review_R45, clock_gen, lna_bias)
    * - R46
      - Each LO line of the extracted array carried 239 to 244 fF of wiring, eight times the fifteen switch gates, and the drivers' C V f on it took about 2.5 mW of the element's 19.41 mW.

@@ -120,7 +120,7 @@ At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at s
 
 ## LO generator
 
-clock_gen alone, its four outputs loaded by the four LO lines of benches/lo_line.inc (each line the wiring of lo3, the heaviest extracted LO line of the drawn array at 128.0 fF, with the drawn couplings between the lines, and fifteen 1 um mixer gates), driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of 5e4d740, doc/data/clock_sweep.csv). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
+clock_gen alone, its four outputs loaded by the four LO lines of benches/lo_line.inc (each line the wiring of lo3, the heaviest extracted LO line of the drawn array at 128.0 fF, with the drawn couplings between the lines, and fifteen 1 um mixer gates), driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of 5e4d740, which the element simulates). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
 
 | Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
 |---|---|---|---|---|---|
@@ -132,6 +132,17 @@ clock_gen alone, its four outputs loaded by the four LO lines of benches/lo_line
 | discrete | ff_hot | 1200 MHz | 26.8 ps | 286 ps | 2.00 V |
 
 On the sign-off models the LO generator divides over the band at every corner, with pulses within 25 mV of the rail at ss_cold and 800 MHz, and up to 960 MHz at ss_cold. On the discrete models at ss_cold and 800 MHz the divider starts about 5 ns after lo_sync rises, later than the sweep allows, and then divides, so the record counts 750 MHz (design review R35 and R47). Its own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic` on 5e4d740) reads a non-overlap of 32.4, 40.5 and 38.8 ps, a quadrature error of 0.069, 0.057 and 0.044 degree and a rail gap of 26.9, 34.2 and 21.2 mV at tt, ss_cold and ff_hot. The LO drivers were resized with the redrawn LO lines and hold the line with a kick pull-down at the end of each pulse (design note on LO generator speed at ss_cold). On the 244 fF lines of 7bab156 the drivers were about twice as wide and the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
+
+The drawn clock_gen, extracted, in the same sweep (`make clock-sweep` on f0e28ec, doc/data/clock_sweep.csv) divides short of the band at ss_cold, so it is not yet a leaf of the element (design note on the drawn clock generator at ss_cold):
+
+| Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
+|---|---|---|---|---|---|
+| continuous | tt | 900 MHz | 39.0 ps | 263 to 278 ps | 1.80 V |
+| continuous | ss_cold | 550 MHz | | | |
+| continuous | ff_hot | 1200 MHz | 46.3 ps | 259 to 269 ps | 1.99 V |
+| discrete | tt | 960 MHz | 32.7 ps | 271 to 285 ps | 1.82 V |
+| discrete | ss_cold | below 400 MHz | | | |
+| discrete | ff_hot | 1200 MHz | 30.3 ps | 278 to 284 ps | 2.00 V |
 
 The flop clocks that capture lo_sync stop while the divider runs and restart when lo_sync falls, so the LO stops up to one LO period later than lo_sync's fall would otherwise allow. No row reads the stop.
 
@@ -190,7 +201,7 @@ The drawn slice array, 811 by 233 um in two device rows, fifteen slices in the o
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn by the row scheme of layout/rows.py and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). The extracted clock_gen (171 by 178 um) does not divide at any corner, because its circuit works only with about a tenth of the wiring that the drawing puts on its fast nets (design review L2 and M5, design note on the clock generator layout).
+clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um, drawn by the row scheme of layout/rows.py) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). clock_gen (63 by 83 um) is drawn by a script of its own in rows like the kit's standard cells, and its fast nets carry 16 fF at most. Extracted, it divides and meets its rows at tt and ff_hot but stops dividing at ss_cold and LO 800 MHz (design notes on the clock generator layout and on the drawn clock generator at ss_cold).
 
 ![clock_gen](clock_gen.png)
 

@@ -97,7 +97,7 @@ Of the 7.3 fF on gp, 4.6 fF is to vss, much of it under the 71 um2 bottom plate,
 
 ## Extracted clock testbench
 
-`signoff sim signoff/clock_gen.toml clock --corner tt` on this drawing divides at both LO frequencies and meets every row at tt: lo_nonoverlap 39.0 ps, lo_iq_error 0.81 degree and rail_gap_mv 34.5 mV. ss_cold and ff_hot have not been run on it.
+`signoff run signoff/clock_gen.toml` on this drawing (f0e28ec) divides at both LO frequencies and meets every row at tt (lo_nonoverlap 39.0 ps, lo_iq_error 0.81 degree, rail_gap_mv 34.5 mV) and at ff_hot (46.3 ps, 0.48 degree, 24.0 mV). At ss_cold it stops dividing at LO 800 MHz, where ck no longer swings past 0.24 V (design note on the drawn clock generator at ss_cold). `make clock-sweep` on the same commit has it dividing to 900, 550 and 1200 MHz at tt, ss_cold and ff_hot on the sign-off models, and to 960 and 1200 MHz at tt and ff_hot on the kit's discrete models, where it does not divide at 400 MHz at ss_cold (doc/data/clock_sweep.csv).
 
 The quadrature error follows the balance of the four divider rails closely, because each LO pulse runs from an edge of one rail to an edge of another. With the rails at 12.9, 11.7, 12.8 and 8.6 fF (i, ib, q, qb), lo2, which runs from the fall of i to the rise of qb, came out 25 ps narrower than the others at 800 MHz, and lo_iq_error read 2.7 degrees. Moving every rail off the vss rail, putting the lightest rail next to it and stretching the four tracks to one length brought them within 1.3 fF of each other and the error to 0.81 degree.
 
@@ -112,7 +112,7 @@ A change of sizes in circuits/clock_gen.sp needs only `make build/gds/clock_gen.
 | DRC, KLayout deck and Magic full rules | clean |
 | LVS | 250 devices (netgen's count on both sides) and 10 ports match |
 | pex | 683 fF of wiring |
-| extracted clock testbench at tt | divides, every row met |
+| extracted clock testbench | divides, every row met at tt and ff_hot; does not divide at ss_cold and LO 800 MHz |
 | crossed_lo_outputs | the pins of lo1 and lo2 swap names, and LVS fails |
 
 ## Problems met

@@ -1,6 +1,6 @@
 # LO generator speed at ss_cold
 
-The LO generator in circuits/clock_gen.sp was rebuilt for speed at ss, 1.62 V, -20 C. The first cut's LO pulses reached only about 1.42 V of 1.62 V at LO 800 MHz there, it stopped dividing between 850 and 960 MHz, and on the kit's discrete models it stopped dividing at LO 600 MHz (design review R35 and R43). The rebuilt block divides over the band at every corner on the sign-off models, reaches 1.596 V at ss_cold and 800 MHz with the LO drivers of the redrawn LO lines (below), divides at 960 MHz, and draws less than the first cut at tt. On the discrete models it divides over the band at tt and ff_hot, and at ss_cold up to 750 MHz; at 800 MHz there its divider starts about 5 ns after lo_sync and then divides (make clock-sweep on 5e4d740, doc/data/clock_sweep.csv).
+The LO generator in circuits/clock_gen.sp was rebuilt for speed at ss, 1.62 V, -20 C. The first cut's LO pulses reached only about 1.42 V of 1.62 V at LO 800 MHz there, it stopped dividing between 850 and 960 MHz, and on the kit's discrete models it stopped dividing at LO 600 MHz (design review R35 and R43). The rebuilt block divides over the band at every corner on the sign-off models, reaches 1.596 V at ss_cold and 800 MHz with the LO drivers of the redrawn LO lines (below), divides at 960 MHz, and draws less than the first cut at tt. On the discrete models it divides over the band at tt and ff_hot, and at ss_cold up to 750 MHz; at 800 MHz there its divider starts about 5 ns after lo_sync and then divides (make clock-sweep on the schematic of 5e4d740, the record of doc/data/clock_sweep.csv at that commit). The record now holds the drawn block, extracted (design note on the drawn clock generator at ss_cold).
 
 ## What changed
 

@@ -1,8 +1,22 @@
 # LNA bias layout
 
-lna_bias is drawn by layout/lna_bias.py (`make layout`) from circuits/lna_bias.sp in the same row scheme as clock_gen (design note on the clock generator layout, Row scheme): one top cell, lna_bias, 162.2 x 121.3 um, with the 32 devices of the schematic as 68 drawn units and four dummies. layout/plot_layout.py draws doc/lna_bias.png from the GDS.
+lna_bias is drawn by layout/lna_bias.py (`make layout`) from circuits/lna_bias.sp in the row scheme of layout/rows.py (below): one top cell, lna_bias, 162.2 x 121.3 um, with the 32 devices of the schematic as 68 drawn units and four dummies. layout/plot_layout.py draws doc/lna_bias.png from the GDS.
 
 ![lna_bias](../lna_bias.png)
+
+## Row scheme
+
+layout/rows.py flattens the schematic to the kit's devices (layout/netlist.py), makes each device size once with Magic's generators and places and wires them with klayout.db. Every device hangs from the top of its row, above the row's rails (vss on metal1 and metal2, vdd on metal2), inside a guard ring of its own. Every terminal is strapped on metal1, a supply terminal down to its rail and any other net up to its own metal2 track in the channel above the row. A net with tracks in more than one row gets one vertical metal3 column near the middle of its straps. lna_bias is drawn without track packing. A row is a list of groups, and each group has its pfets in one n-well on the left and its nfets and resistors on the right.
+
+| Item | Drawn |
+|---|---|
+| Transistor | one finger up to 6.5 um, a wider device one multi-finger unit with an odd number of equal fingers |
+| Terminal strap | metal1 over the side of the device's own guard ring |
+| Signal track | metal2 0.28 um, spaced 0.52 um, from the net's first tap to its last |
+| Column | metal3 0.4 um on a 0.8 um pitch |
+| Supply band | metal4 (vdd) and metal5 (vss) over the device area of every row, tied to the rails by via stacks |
+
+LVS merges the parallel units and the series segments, while the extracted netlist keeps them apart. A strap over a ring crosses only local interconnect, so a transistor must never have a source or drain on the supply of the other ring type (rows.py refuses it).
 
 ## Floorplan
 
@@ -42,7 +56,7 @@ vbp leaves on the first row's track, where the bypass cap lands, and reaches xp3
 
 ## Line resistance
 
-`make layout` prints the supply figures for the widest device on each supply of each row, as for clock_gen.
+`make layout` prints the supply figures for the widest device on each supply of each row.
 
 | Row | Device | vdd (ohm) | Device | vss (ohm) |
 |---|---|---|---|---|

@@ -65,6 +65,10 @@ On the redrawn LO lines the landing CI of d8ea333 ran past the 120-minute limit,
 
 Sample 4 misses the 0.05 dB gate on the 60 ns bench, so the phase rows would have no value there. With every window moved 2, 5 and 10 ns earlier, its agreement read -0.057, -0.262 and -0.104 degree, and at ss_cold a 20 ns move (28 ns of settling) read 0.293 degree, against moves of 0.05 to 0.23 degree for the 80 ns bench over the same shifts. The window's cause and the settling's were not separated by a run; either way the shorter bench reads less steadily than the rows' 0.05 dB and 0.3 degree allow over mismatch. The bench keeps its 80 ns segment; the CI time is cut elsewhere (README, CI time).
 
+## reltol 1e-3, tried and dropped
+
+reltol 1e-3 takes about 30% of the CPU time out of the first 130 ns of the deck (Levers, measured), so the whole bench was run at it on the circuits of c1e33db (`signoff sim signoff/piquad.toml phase --corner tt,ss_cold,ff_hot --samples 0` on a scratch copy with that one edit, three runs side by side). At tt the superposition agreement read -0.482 degree and -0.095 dB, outside the 0.3 degree and 0.05 dB of the gate, so the phase rows would have no value there. ss_cold and ff_hot read 0.041 and 0.013 degree and -0.003 and 0.010 dB, with their outer rings at 0.130 and 0.140 degree. The bench stays at reltol 5e-4.
+
 ## Level
 
 `make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). On the built slice (LNA feedback resistor 2.82 kohm, run on 147adf8), from -50 to -36 dBm the agreement reads -0.012 to -0.006 degree and 0.001 to 0.010 dB and the outer ring 0.135 to 0.178 degree RMS, and from -40 to -46 dBm they move by 0.004 degree, 0.006 dB and 0.025 degree. At -30 dBm the agreement reads 0.002 degree and 0.019 dB and the outer ring 0.249 degree, and at -20 dBm 0.192 degree, 0.209 dB and 2.07 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.013 degree, so at the lowest level part of the residue no longer scales with the tone.
