@@ -28,22 +28,22 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 2 fF a phase between clock_gen's outputs and the array's LO pins. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of c1e33db, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). That commit redrew the array's LO lines at about half their capacitance and resized clock_gen's LO drivers for them (design note on the slice array layout, LO lines); against the clean clone of e628590 the element's power fell from 19.41 to 17.79 mW, the follower loops' least margin from 51.4 to 49.3 degrees (ss_cold), the conversion gain by 0.01 to 0.04 dB and the outer ring's RMS error by 0.025 to 0.036 degree, and lo_sync_distance reads 0.796, 0.956 and 0.869 ps on the smooth bench clock that lo_align now takes (design note on the bench clock and the time step). Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 2 fF a phase between clock_gen's outputs and the array's LO pins. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of ad7ffd5, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). That commit drew clock_gen in rows of its own and gave its schematic the drawn junction areas (design note on the clock generator layout). The element still simulates that schematic, whose LO pulses now leave 16.5 ps of non-overlap at ss_cold against 41.0 ps before, and against the clean clone of c1e33db the rotation error at ff_hot rose from 0.013 to 0.101 degree, the phase samples' worst RMS error from 0.287 to 0.361 degree and their sigma from 0.039 to 0.075 degree, the superposition gain in the samples reaches 0.032 dB against 0.021 dB, and the element's power rose from 17.79 to 17.91 mW. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.077 deg | 0.044 deg | 0.013 deg | 4.92 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.52 dB | 13.34 dB | 10.50 dB | 4.50 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -17.9 dB | -20.5 dB | -18.5 dB | 7.9 dB | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.158 deg | 0.185 deg | 0.162 deg | 2.32 deg | phase |
-| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.039 deg | |  | 1.46 deg | phase |
-| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.159 to 0.287 deg | |  | 2.21 deg | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.021 deg (samples -0.068 to 0.168) | 0.007 deg | -0.033 deg | 0.13 deg | phase |
-| superposition_gain (project's own) | within 0.05 dB | 0.007 dB (samples -0.020 to 0.021) | 0.005 dB | 0.004 dB | 0.029 dB | phase |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.018 deg | 0.029 deg | 0.101 deg | 4.90 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.53 dB | 13.37 dB | 10.49 dB | 4.49 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -17.9 dB | -19.8 dB | -18.5 dB | 7.9 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.136 deg | 0.204 deg | 0.139 deg | 2.30 deg | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.075 deg | |  | 1.42 deg | phase |
+| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.120 to 0.361 deg | |  | 2.14 deg | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.005 deg (samples -0.084 to 0.121) | -0.006 deg | 0.013 deg | 0.18 deg | phase |
+| superposition_gain (project's own) | within 0.05 dB | 0.003 dB (samples -0.003 to 0.032) | 0.007 dB | 0.010 dB | 0.018 dB | phase |
 | noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.96 dB | |  | 1.04 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 173.0 ns | 175.8 ns | 171.6 ns | 124.2 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 17.79 mW | |  | 2.21 mW | power |
-| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 17.79 mW | |  | 1.71 mW | power |
+| wakeup: power-down release to within 1 dB | at most 300 ns | 172.9 ns | 175.3 ns | 171.6 ns | 124.7 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 17.91 mW | |  | 2.09 mW | power |
+| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 17.91 mW | |  | 1.59 mW | power |
 | powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 1.43 uA | 0.57 uA | powerdown |
 | stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.063 | 1.052 | 1.080 | 0.052 | stability |
 | follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 51.4 deg | 49.3 deg | 55.0 deg | 4.3 deg | follower_loop |
@@ -52,9 +52,9 @@ Every figure below is from transistors in ngspice with the kit's models. Benches
 | startup_samples (project's own): each of ten mismatch samples at ss_cold | at most 150 ns | | 121.0 to 139.2 ns | | 10.8 ns | startup |
 | startup_excursion (project's own): furthest any stored node goes beyond vss or vdd after release | at most 0.3 V | 0.058 V | 0.008 V | 0.115 V | 0.19 V | startup |
 | bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.2 ns | 220.0 ns | 93.1 ns | 780 ns | bias_startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period and a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.0031 ps | 0.0023 ps | 0.0001 ps | 9.997 ps | lo_align |
-| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps and search | at most 10 ps | 0.796 ps | 0.956 ps | 0.869 ps | 9.04 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.331 dB | -0.200 dB | -0.348 dB | 0.65 dB | model |
+| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period and a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.0031 ps | 0.0195 ps | 0.0001 ps | 9.98 ps | lo_align |
+| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps and search | at most 10 ps | 0.783 ps | 0.638 ps | 0.628 ps | 9.22 ps | lo_align |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.332 dB | -0.237 dB | -0.348 dB | 0.65 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
 | array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -18.1 dB | -20.0 dB | -18.8 dB | 8.1 dB | array (slice_array) |
 | lo_wire (slice_array, project's own): extracted wiring of the heaviest LO line, feed included | at most 130 fF | 128.33 fF | | | 1.67 fF | lo_wiring (slice_array) |
@@ -73,27 +73,27 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of c1e33db took 6364 s and 682 core-minutes on an otherwise idle 8-core machine, with an empty HOME. On the same machine the clean clone of e628590, the commit before the redrawn LO lines, took 7573 s and 764 core-minutes. CI must end within 120 minutes to land, and the 60 minutes that the plan aims at are out of reach on this machine: it runs a bench about three times slower than the machine of 7bab156 (the phase run at tt took 34.8 CPU minutes against 11.4), and the phase bench's thirteen runs alone, whose ten mismatch samples are locked, take 440 core-minutes here.
+The clean-clone CI run of ad7ffd5 took 6334 s and 696 core-minutes on an otherwise idle 8-core machine, with an empty HOME. On the same machine the clean clone of c1e33db, the commit before clock_gen's row drawing, took 6364 s and 682 core-minutes, and that of e628590 7573 s and 764. CI must end within 120 minutes to land, and the 60 minutes that the plan aims at are out of reach on this machine: it runs a bench about three times slower than the machine of 7bab156 (the phase run at tt took 36.1 CPU minutes against 11.4), and the phase bench's thirteen runs alone, whose ten mismatch samples are locked, take 454 core-minutes here.
 
-Two changes cut the run: lo_align runs on the smooth bench clock of the element benches (14 to 23% less CPU time a run in one batch, design note on the bench clock and the time step), and `make test` runs beside the configurations. The phase, element, wakeup and power decks, which did not change, ran 4 to 12% faster than in e628590's run, which shared the machine with other simulations for part of its time, so part of the cut is the machine's own spread between runs. lo_align's three runs still end the sign-off stage: signoff runs the rows in order with the specification's first, so the project's own rows start only once every bench of the specification's rows has started (68 minutes into the stage here), whatever the order of the benches in the configuration. A 60 ns phase segment, which would have cut the phase runs by a quarter, missed the superposition gate in one mismatch sample and was dropped (design note on the phase bench cost).
+Two changes cut the run of c1e33db against e628590: lo_align runs on the smooth bench clock of the element benches (14 to 23% less CPU time a run in one batch, design note on the bench clock and the time step), and `make test` runs beside the configurations. lo_align's three runs still end the sign-off stage: signoff runs the rows in order with the specification's first, so the project's own rows start only once every bench of the specification's rows has started, whatever the order of the benches in the configuration. A 60 ns phase segment, which would have cut the phase runs by a quarter, missed the superposition gate in one mismatch sample, and reltol 1e-3, about 30% cheaper, missed it at tt, so both were dropped (design note on the phase bench cost). clock_gen is not yet a leaf of the element. With its extraction in the element, a scratch run of the power and element benches at tt took 12% and 9% more CPU time than with the schematic (design note on the drawn clock generator at ss_cold).
 
-| Bench | Runs in CI | CPU minutes a run, c1e33db | CPU minutes a run, e628590, same machine |
+| Bench | Runs in CI | CPU minutes a run, ad7ffd5 | CPU minutes a run, c1e33db, same machine |
 |---|---|---|---|
-| phase | 13 (3 corners, 10 samples at tt) | 30.9 to 36.8 (34.8 at tt) | 33.6 to 40.5 (37.4 at tt) |
-| lo_align | 3 | 23.5 to 28.2 (26.6 at tt) | 32.6 to 36.2 (32.7 at tt) |
-| wakeup | 3 | 13.4 to 15.5 | 15.6 to 16.8 |
-| element | 3 | 10.4 to 11.0 | 10.6 to 11.9 |
-| power | 1 | 10.0 | 11.3 |
-| model | 3, and 6 for the two planted circuit faults | 5.2 to 5.4, and 3.3 to 3.9 | 5.7 to 7.5, and 3.5 to 4.0 |
-| array (slice_array) | 3 | 4.4 to 4.6 | 4.5 to 4.9 |
-| bias_startup | 3 | 2.4 to 2.8 | 3.8 to 3.9 |
-| clock (clock_gen) | 3 | 1.9 to 2.0 | 1.5 to 1.6 |
-| startup | 13 (3 corners, 10 samples at ss_cold) | 0.6 to 0.9 | 0.7 to 1.3 |
-| follower_loop, powerdown | 3 and 1 | 0.7 and 0.6 | 1.0 and 0.6 |
-| bias (lna_bias), stability, noise | 3, 3 and 1 | 0.2 or less | 0.1 or less |
+| phase | 13 (3 corners, 10 samples at tt) | 30.4 to 37.8 (36.1 at tt) | 30.9 to 36.8 (34.8 at tt) |
+| lo_align | 3 | 21.4 to 25.3 (23.7 at tt) | 23.5 to 28.2 (26.6 at tt) |
+| wakeup | 3 | 13.9 to 16.9 | 13.4 to 15.5 |
+| element | 3 | 11.9 to 12.5 | 10.4 to 11.0 |
+| power | 1 | 8.5 | 10.0 |
+| model | 3, and 6 for the two planted circuit faults | 4.5 to 5.7, and 3.2 to 3.9 | 5.2 to 5.4, and 3.3 to 3.9 |
+| array (slice_array) | 3 | 5.1 to 6.0 | 4.4 to 4.6 |
+| bias_startup | 3 | 2.5 | 2.4 to 2.8 |
+| clock (clock_gen) | 3 | 2.1 to 2.3 | 1.9 to 2.0 |
+| startup | 13 (3 corners, 10 samples at ss_cold) | 0.5 to 1.1 | 0.6 to 0.9 |
+| follower_loop, powerdown | 3 and 1 | 0.6 to 0.7 and 0.5 | 0.7 and 0.6 |
+| bias (lna_bias), stability, noise | 3, 3 and 1 | 0.3 or less | 0.2 or less |
 | lo_wiring (slice_array), flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run |
 
-CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). The planted layout faults rerun only LVS. The sign-off stage of signoff/piquad.toml took 5872 s and its planted faults 482 s more. Earlier runs on other machines and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
+CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). The planted layout faults rerun only LVS. The sign-off stage of signoff/piquad.toml took 5859 s and its planted faults 463 s more. Earlier runs on other machines and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of c1e33db (`.ci/run`, 2026-12-23), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of ad7ffd5 (`.ci/run`, 2026-12-23), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
 
 ## Pins of one element
 
@@ -53,18 +53,18 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.50 dB | 12.52 dB | 13.34 dB | at least 6 dB | element bench, CI run, extracted array |
-| Rotation error | four quadrant codes | 0.013 deg | 0.077 deg | 0.077 deg | at most 5 deg | element bench, CI run, extracted array |
-| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -20.5 dB | -17.9 dB | -17.9 dB | at most -10 dB | phase bench, CI run, extracted array |
+| Conversion gain | maximum-amplitude codes, LO 600 MHz, tone 595 MHz, port reference | 10.49 dB | 12.53 dB | 13.37 dB | at least 6 dB | element bench, CI run, extracted array |
+| Rotation error | four quadrant codes | 0.018 deg | 0.018 deg | 0.101 deg | at most 5 deg | element bench, CI run, extracted array |
+| S11 at 600 MHz | worst of fourteen codes, tones at -40 dBm | -19.8 dB | -17.9 dB | -17.9 dB | at most -10 dB | phase bench, CI run, extracted array |
 | S11 of the array alone | 600 MHz, LO 600 MHz | -20.0 dB | -18.1 dB | -18.1 dB | at most -10 dB | array bench, CI run of signoff/slice_array.toml, extracted |
-| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.033 deg | -0.021 deg | 0.007 deg | within 0.3 deg | phase bench, CI run, extracted array |
-| Superposition agreement, gain | the same | 0.004 dB | 0.007 dB | 0.007 dB | within 0.05 dB | phase bench, CI run, extracted array |
-| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.068 deg, -0.020 dB | | 0.168 deg, 0.021 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
-| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.158 deg | 0.158 deg | 0.185 deg | at most 2.5 deg | phase bench, CI run, extracted array |
-| RMS phase error over mismatch | ten samples at tt | 0.159 deg | sigma 0.039 deg | 0.287 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
+| Superposition agreement, phase | code 0x41 direct against superposition, tone 575 MHz, both tones at -40 dBm | -0.006 deg | -0.005 deg | 0.013 deg | within 0.3 deg | phase bench, CI run, extracted array |
+| Superposition agreement, gain | the same | 0.003 dB | 0.003 dB | 0.010 dB | within 0.05 dB | phase bench, CI run, extracted array |
+| Superposition agreement over mismatch | ten samples at tt, phase and gain | -0.084 deg, -0.003 dB | | 0.121 deg, 0.032 dB | within 0.3 deg and 0.05 dB | phase bench, CI run, extracted array |
+| RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.136 deg | 0.136 deg | 0.204 deg | at most 2.5 deg | phase bench, CI run, extracted array |
+| RMS phase error over mismatch | ten samples at tt | 0.120 deg | sigma 0.075 deg | 0.361 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.96 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 173.0 ns | 175.8 ns | at most 300 ns | wakeup bench, CI run, extracted array |
-| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 17.79 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 172.9 ns | 175.3 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 17.91 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
 | Power-down current | ff_hot, with a quarter of lo_sync |  |  | 1.43 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.080 | at least 1 | stability bench, CI run, schematic slices |
 | Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 49.3 deg | 51.4 deg | 55.0 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
@@ -76,9 +76,9 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 | Supply current at release | peak, lna_bias and the array of one element | 7.9 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 93.1 ns | 142.2 ns | 220.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
 | Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.4 MHz | 35.7 MHz | 41.3 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period and a search of its phase to 1e-6 ps | 0.0001 ps | 0.0031 ps | 0.0031 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| lo_sync against its normal edges | largest distance over the same steps and search | 0.796 ps | 0.796 ps | 0.956 ps | at most 10 ps (a row of the project's own) | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.348 dB | -0.331 dB | -0.200 dB | within 1 dB | model bench, CI run, model and extracted array |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period and a search of its phase to 1e-6 ps | 0.0001 ps | 0.0031 ps | 0.0195 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| lo_sync against its normal edges | largest distance over the same steps and search | 0.628 ps | 0.783 ps | 0.783 ps | at most 10 ps (a row of the project's own) | lo_align bench, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.348 dB | -0.332 dB | -0.237 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
@@ -104,7 +104,7 @@ lo_sync leaves within 0.96 ps of a normal edge at every corner over lo_align's s
 | crossbar and bb_bank | under 0.01 mW | |
 | element | 17.79 mW | |
 
-From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 42bc609, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. The power row keeps 2.21 mW of margin and the power_margin row 1.71 mW, which is what the drawn clock_gen and lna_bias's units have to spend. Before the four LO lines were balanced, lo0 to lo2 carried up to 22 fF less and the element read 17.68 mW (the same bench on 5e4d740).
+From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 42bc609, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. In the CI run the element reads 17.91 mW with clock_gen's schematic on the drawn junctions, so the power row keeps 2.09 mW of margin and the power_margin row 1.59 mW, which is what the drawn clock_gen and lna_bias's units have to spend. With the drawn clock_gen extracted in the element the power bench reads 18.70 mW (design note on the drawn clock generator at ss_cold). Before the four LO lines were balanced, lo0 to lo2 carried up to 22 fF less and the element read 17.68 mW (the same bench on 5e4d740).
 
 ## Power over corners and LO frequency
 
