@@ -26,7 +26,7 @@ The schematic was run with the same capacitance lumped on every fast net (ss_col
 | 10 fF on the NOR and NAND nodes only | divides, rail gap 93.7 mV |
 | 10 fF on the driver inputs and LO outputs only | divides, rail gap 73.9 mV |
 
-The drawing puts 6 to 16 fF on these nets, so every stage of the fast path is short of drive, not one of them. `make clock-wiring` runs the extracted block at LO 800 MHz with every wiring capacitor of its extraction scaled (doc/data/clock_wiring.csv). On f0e28ec it divides at tt at the drawn wiring (39.0 ps, 0.81 degree, 27.5 mV at 800 MHz) and stops at 1.5 times it, and it divides at no factor at ss_cold.
+The drawing puts 5.6 to 16.1 fF on the stage outputs among these nets, so every stage of the fast path is short of drive, not one of them. `make clock-wiring` runs the extracted block at LO 800 MHz with every wiring capacitor of its extraction scaled (doc/data/clock_wiring.csv). On f0e28ec it divides at tt at the drawn wiring (39.0 ps, 0.81 degree, 27.5 mV at 800 MHz) and stops at 1.5 times it, and it divides at no factor at ss_cold.
 
 ## Resizing tried
 
