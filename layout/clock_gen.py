@@ -896,9 +896,25 @@ class Block:
         return found
 
 
+def junction_mismatches(block):
+    """Devices whose ad, as, pd or ps in the schematic differ from the drawing by more than the
+    four digits that the schematic carries."""
+    wrong = []
+    for name, drawn in sorted(block.drawn_junctions().items()):
+        given = block.elements[name].junctions
+        for key, value in zip(("ad", "as", "pd", "ps"), drawn):
+            if key not in given or abs(given[key] - value) > 1e-3 + 1e-3 * abs(value):
+                wrong.append("%s %s=%s, drawn %.4g" % (name, key, given.get(key, "missing"), value))
+    return wrong
+
+
 def main():
     block = Block()
     block.draw()
+    wrong = junction_mismatches(block)
+    if wrong:
+        sys.exit("clock_gen.py: the schematic's junctions differ from the drawing (python3 layout/clock_gen.py "
+                 "--junctions prints them):\n  " + "\n  ".join(wrong))
     block.drawing.write(GDS)
     block.report()
     return block

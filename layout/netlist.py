@@ -21,6 +21,7 @@ class Element:
         self.model = model
         self.nets = nets
         self.params = params
+        self.junctions = {}
 
     @property
     def kind(self):
@@ -139,8 +140,10 @@ def flatten(subckts, top):
                         raise NetlistError("%s: %s has no %s" % (where, instance, key))
                 if values.get("m", 1) != 1:
                     raise NetlistError("%s: %s has m, draw separate instances" % (where, instance))
-                elements.append(Element(prefix + instance, target,
-                                        dict(zip(terminals, [net(n) for n in nodes])), values))
+                element = Element(prefix + instance, target, dict(zip(terminals, [net(n) for n in nodes])), values)
+                element.junctions = {key: number(value, where) for key, value in params.items()
+                                     if key in ("ad", "as", "pd", "ps")}
+                elements.append(element)
             elif target in subckts:
                 inner_ports = subckts[target][0]
                 if len(nodes) != len(inner_ports):

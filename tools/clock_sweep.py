@@ -218,7 +218,7 @@ def record_wiring(args):
         rows += wiring_rows(corner, factors, results)
         failures += failed
         judged += missed
-    output = "doc/data/clock_wiring.csv" if args.output == "doc/data/clock_sweep.csv" else args.output
+    output = args.output or "doc/data/clock_wiring.csv"
     with open(os.path.join(sweep.ROOT, output), "w") as handle:
         sweep.header(handle, "make clock-wiring (tools/clock_sweep.py --wiring %s): signoff sim %s clock_wiring, "
                      "LO %d MHz, every wiring capacitor of the extracted clock_gen scaled by the factor; a run that "
@@ -239,7 +239,8 @@ def main():
     # 50 MHz steps, and 960 MHz, the LO generator's margin above the band at ss_cold
     parser.add_argument("--lo-mhz", default=",".join(str(f) for f in sorted(list(range(400, 1201, 50)) + [960])))
     parser.add_argument("--schematic", action="store_true", help="the schematic clock_gen, before it is drawn")
-    parser.add_argument("--output", default="doc/data/clock_sweep.csv")
+    parser.add_argument("--output", help="record (default: doc/data/clock_sweep.csv, or doc/data/clock_wiring.csv "
+                        "with --wiring)")
     parser.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
     parser.add_argument("--wiring", help="wiring factors, for the record of LO 800 MHz with the extraction's "
                         "wiring capacitors scaled (doc/data/clock_wiring.csv)")
@@ -265,7 +266,8 @@ def main():
             failures += ["%s models: %s" % (models, text) for text in failed]
             judged += missed
 
-    with open(os.path.join(sweep.ROOT, args.output), "w") as handle:
+    output = args.output or "doc/data/clock_sweep.csv"
+    with open(os.path.join(sweep.ROOT, output), "w") as handle:
         sweep.header(handle, "make clock-sweep (tools/clock_sweep.py): signoff sim %s clock_sweep and "
                      "clock_sweep_discrete%s, LO %s MHz; a run that does not divide is listed as failed"
                      % (CONFIG, " --schematic" if args.schematic else "", args.lo_mhz), failures, judged)
@@ -275,7 +277,7 @@ def main():
         handle.write(",".join(FIELDS) + "\n")
         for row in rows:
             handle.write(format_row(row) + "\n")
-    print("clock_sweep: wrote %s" % args.output)
+    print("clock_sweep: wrote %s" % output)
     return 0
 
 

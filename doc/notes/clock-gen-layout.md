@@ -103,7 +103,7 @@ The quadrature error follows the balance of the four divider rails closely, beca
 
 ## Redrawing after a circuit change
 
-A change of sizes in circuits/clock_gen.sp needs only `make build/gds/clock_gen.gds`, then `python3 layout/clock_gen.py --junctions` for the new ad, as, pd and ps. A device wider than its row's finger width is split into more fingers, which is fine for a device in parallel but puts a contact on the node of a series stack. A new device needs a place in a stage, and the script stops until it has one. Resizing changes the rail and clock balance above, so check lo_iq_error on the extracted block after it.
+A change of sizes in circuits/clock_gen.sp needs `make build/gds/clock_gen.gds`, which stops without writing the GDS while any ad, as, pd or ps of the schematic differs from the drawing, and `python3 layout/clock_gen.py --junctions` prints the drawn values to copy in. A device wider than its row's finger width is split into more fingers, which is fine for a device in parallel but puts a contact on the node of a series stack. A new device needs a place in a stage, and the script stops until it has one. Resizing changes the rail and clock balance above, so check lo_iq_error on the extracted block after it.
 
 ## Results
 
