@@ -466,8 +466,8 @@ Main at 93529b2 was read and run after its landing: a clean-clone CI, runs of th
    * - R35
      - clock_gen alone with 240 fF a phase at ss, 1.62 V, -20 C divides up to LO 900 MHz on the continuous models, with LO pulses of 1.50 V of 1.62 V at 800 MHz, and stops dividing above about 550 MHz on the kit's discrete ngspice models.
      - high
-     - Built. clock_gen has low-threshold receivers behind split headers, low-threshold NOR pull-ups, a 31.5/0.19 um driver pfet with a low-threshold nfet, and flop clocks that stop while the divider runs, gated on copies of the receiver's second stage so that the divider clocks stay balanced (design note on LO generator speed at ss_cold). On its own bench (schematic) it reads 1.582 V of 1.62 V at ss_cold and 800 MHz, a non-overlap of 32.5 to 42.0 ps and a quadrature error of 0.04 to 0.07 degree, and it divides at 960 MHz at ss_cold. make clock-sweep records the highest dividing LO on both model sets. It divides to 1200, 960 and 1200 MHz at tt, ss_cold and ff_hot on the continuous models, and to 1200, 750 and 1200 MHz on the discrete ones, where at ss_cold and 800 MHz it starts about 5 ns after lo_sync rises and then divides. The first LO generator divided to 850 MHz at ss_cold and to 550 MHz on the discrete models.
-     - doc/data/clock_sweep.csv, benches/clock.sp; signoff/pending (design_review_R35, the discrete start)
+     - Built. clock_gen has low-threshold receivers behind split headers, low-threshold NOR pull-ups, a 31.5/0.19 um driver pfet with a low-threshold nfet, and flop clocks that stop while the divider runs, gated on copies of the receiver's second stage so that the divider clocks stay balanced (design note on LO generator speed at ss_cold). On its own bench (schematic) it reads 1.582 V of 1.62 V at ss_cold and 800 MHz, a non-overlap of 32.5 to 42.0 ps and a quadrature error of 0.04 to 0.07 degree, and it divides at 960 MHz at ss_cold. make clock-sweep records the highest dividing LO on both model sets. It divides to 1200, 960 and 1200 MHz at tt, ss_cold and ff_hot on the continuous models, and to 1200, 750 and 1200 MHz on the discrete ones, where at ss_cold and 800 MHz it starts about 5 ns after lo_sync rises and then divides (make clock-sweep on the schematic of 5e4d740). The first LO generator divided to 850 MHz at ss_cold and to 550 MHz on the discrete models. The drawn block, extracted, divides at ss_cold only to 550 MHz on the continuous models and not at 400 MHz on the discrete ones (make clock-sweep on f0e28ec, design note on the drawn clock generator at ss_cold).
+     - doc/data/clock_sweep.csv (the drawn block, extracted), benches/clock.sp (schematic figures); signoff/pending (design_review_R35, clock_gen)
    * - R36
      - piquad_ctrl opens all sixteen selects for a whole control cycle at every code change, so the vector leaves the 1 dB band for 17 to 24 ns, and ready is high for the last 7 to 14 ns of it.
      - medium

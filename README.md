@@ -103,7 +103,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 |---|---|
 | `make element` | Set-up and build, then the element bench at typical: conversion gain, rotation error and S11 of the four maximum-amplitude codes |
 | `make test` | Set-up, then the measurement unit tests, the sequencer testbench and reset test, the element model's three reproduced results in Icarus, and the check of the generated select schedules |
-| `make layout` | Draws the slice array, clock_gen and lna_bias into build/gds and prints their line-resistance budgets; fails and writes no GDS when a budget of the array is missed (a few seconds) |
+| `make layout` | Draws the slice array, clock_gen and lna_bias into build/gds and prints their line-resistance budgets; fails and writes no GDS when a budget of the array is missed or clock_gen's schematic junctions differ from its drawing (a few seconds) |
 | `make clock-gen-wiring` | The extracted wiring capacitance of clock_gen's fast nets against their figures |
 | `make clock-sweep` | The extracted clock_gen alone from LO 400 to 1200 MHz at every corner on the kit's continuous and discrete models, the highest dividing LO and the pulses at 800 MHz, recorded with any failure in doc/data/clock_sweep.csv |
 | `make clock-wiring` | The extracted clock_gen at LO 800 MHz at tt and ss_cold with every wiring capacitor of its extraction scaled by 1, 1.5 and 2, recorded with any failure in doc/data/clock_wiring.csv |

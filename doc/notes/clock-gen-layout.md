@@ -73,7 +73,7 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 
 ## Parasitics
 
-`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from that extraction of this drawing (the same drawing passes `signoff run signoff/clock_gen.toml --only drc,lvs,pex`).
+`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from the extraction of the clean-clone CI run of ad7ffd5 (build/signoff/clock_gen/netlists/clock_gen.spice), in which the drawing passes DRC and LVS.
 
 | Nets | Wiring (fF) | Figure (fF) |
 |---|---|---|
@@ -106,6 +106,8 @@ The quadrature error follows the balance of the four divider rails closely, beca
 A change of sizes in circuits/clock_gen.sp needs `make build/gds/clock_gen.gds`, which stops without writing the GDS while any ad, as, pd or ps of the schematic differs from the drawing, and `python3 layout/clock_gen.py --junctions` prints the drawn values to copy in. A device wider than its row's finger width is split into more fingers, which is fine for a device in parallel but puts a contact on the node of a series stack. A new device needs a place in a stage, and the script stops until it has one. Resizing changes the rail and clock balance above, so check lo_iq_error on the extracted block after it.
 
 ## Results
+
+From `signoff run signoff/clock_gen.toml` in the clean-clone CI run of ad7ffd5, which ends in SIGNOFF OPEN on the three rows at ss_cold.
 
 | Check | Result |
 |---|---|
