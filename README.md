@@ -24,7 +24,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its schematic divides over the band at every corner on the sign-off models, and its drawing, in rows like the kit's standard cells by a script of its own, divides once extracted at tt and ff_hot but not at ss_cold and LO 800 MHz (design note on the drawn clock generator at ss_cold). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its schematic divides over the band at every corner on the sign-off models, and its drawing, in rows like the kit's standard cells by a script of its own, divides once extracted at tt and ff_hot but not at ss_cold and LO 800 MHz. A divider with nfet-clocked latches and three-input phase gates meets the block's rows at every corner in scratch runs on the drawing's wiring, and its start logic, drawing and review are next (design note on the drawn clock generator at ss_cold). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost, D6 for the quadrature error under mismatch). Every row of the specification is met at every corner where it applies.
 
 ## Results
 
@@ -107,6 +107,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make clock-gen-wiring` | The extracted wiring capacitance of clock_gen's fast nets against their figures |
 | `make clock-sweep` | The extracted clock_gen alone from LO 400 to 1200 MHz at every corner on the kit's continuous and discrete models, the highest dividing LO and the pulses at 800 MHz, recorded with any failure in doc/data/clock_sweep.csv |
 | `make clock-wiring` | The extracted clock_gen at LO 800 MHz at tt and ss_cold with every wiring capacitor of its extraction scaled by 1, 1.5 and 2, recorded with any failure in doc/data/clock_wiring.csv |
+| `make lo-align-sweep` | lo_align at ss_cold on the kit's discrete models and on the nominal run and two mismatch samples of the sign-off models, with clock_gen as the element simulates it, recorded with any failure in doc/data/lo_align_sweep.csv (about 40 minutes on 4 cores) |
 | `make phase-band` | The phase bench at LO 400 and 800 MHz at every corner with the match tone at the LO, read with every window 0, 10 and 30 ns earlier, recorded with any failure in doc/data/phase_band.csv; fails when a run misses 0.2 degree or 0.035 dB (about 15 minutes on 6 cores) |
 | `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
 | `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |

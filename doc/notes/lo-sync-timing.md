@@ -72,6 +72,19 @@ The bench costs about twice the three-flop bench: 801, 863 and 743 s of CPU time
 
 These are signoff sim runs of lo_align on the circuit and deck that 82f9d01 commits. Most of the probes' distance comes from the probe itself: with 14 ns since pd release the receivers leave lo_sync 0.3 to 0.8 ps earlier than in the steps.
 
+## Discrete models and mismatch
+
+`make lo-align-sweep` runs the same bench at ss_cold on the kit's discrete models and on two fixed-seed mismatch samples of the sign-off models, with the element's clock_gen schematic, and records each run in doc/data/lo_align_sweep.csv. The figures below are its run on the circuits of 43d90d6.
+
+| Run | lo0_spread_ps | sync_distance_ps | lo_run ahead of its sampling edge |
+|---|---|---|---|
+| sign-off models, nominal | 0.019 | 0.638 | 161.18 ps |
+| sign-off models, sample 1 | 6.63 | 1.053 | 155.63 ps |
+| sign-off models, sample 2 | 11.27 | 0.759 | 162.52 ps |
+| discrete models | no figure, one element gives no lo0 edge within the first 11.3 ns step | | |
+
+lo_sync itself stays within about 1 ps of its edges in every run, so the mismatch spread is each element's own delay from its capture to its first lo0 edge, and with it the elements still start on the same bench edge. That delay is set by clock_gen, whose divider on the discrete models at ss_cold starts about 5 ns after lo_sync (design review R35 and R47). The lo_alignment row holds the spread at the nominal parameters, and one sample misses its 10 ps.
+
 ## Power
 
 lo_sync alone draws 1.42 mW at tt and LO 800 MHz (scratch deck above), against 1.21 mW for the three-flop design: the receiver and ck drivers 1.04 mW, the divider 0.18 mW, the ckh buffers with the synchroniser's clock 0.11 mW, and the launching flop with its enable 0.10 mW. A divider of launching-size latches drew 0.36 mW with its buffers, and one of half-size latches 0.23 mW without them. The element's quarter share rises by 0.054 mW, and the element reads 19.45 mW at tt (power bench, signoff sim on 82f9d01's circuits). In power-down at ff_hot the low-threshold devices leak about 3.4 uA, so the element's power-down current rises from 0.582 to 1.43 uA of the 2 uA row. Cutting the latches' heads in power-down, with qb held high, left it at 1.42 uA and was not kept.
