@@ -742,8 +742,8 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
    * - R47
      - On the kit's discrete models at ss, 1.62 V, -20 C and LO 800 MHz ck reaches only 1.28 V, ckb stays high for 150 ps and the capture master follows lo_sync several bench periods late, so the divider starts about 5 ns after lo_sync and two elements can leave reset a bench period apart.
      - medium
-     - Not fixed. Capture clocks with full swing on the extracted block on both model sets, and lo_align run at ss_cold on the discrete models as a recorded run.
-     - signoff/pending (design_review_R47, design_review_R35)
+     - Not fixed. make lo-align-sweep runs lo_align at ss_cold on the discrete models and on two mismatch samples of the sign-off models, with the element's clock_gen schematic (doc/data/lo_align_sweep.csv). On the discrete models one element gives no lo0 edge within the first 11.3 ns step, so the run has no figure, and the samples read 6.63 and 11.27 ps of spread against 0.019 ps at the nominal parameters. Capture clocks with full swing on the extracted block are not built.
+     - signoff/pending (design_review_R47, design_review_R35, lo_alignment_samples)
    * - R48
      - The array's LO pins sat at the middle slice in the output channel, with rf_in's band below and the coupling capacitors and group lines above, so any feed from clock_gen crossed rf_in or the group lines for about 100 um in no netlist.
      - medium
@@ -796,3 +796,80 @@ Before the redrawn LO lines and the resized LO drivers landed, a fresh reviewer 
      - signoff/pending (clock_gen, design_review_R44)
 
 The reviewer also found sound, by its runs: the element's power at tt (17.66 mW on the unbalanced lines) and the kick pull-down's 0.056 mW of it, the power-down current at ff_hot (1.4254 uA), division on the discrete models at ss_cold up to 750 MHz with 20.8 ps of least non-overlap, the quadrature error over ten mismatch samples at tt (0.30 to 2.03 degrees against 0.47 to 2.01 on main), start-up and bias start-up at ss_cold, the phase rows at ss_cold and ff_hot (superposition phase 0.010 and 0.151 degree, outer ring 0.257 and 0.242 degree), the array's S11, every wiring figure of the rows and the LO delay spread.
+
+Review of the current-mode divider
+----------------------------------
+
+Before a current-mode divider replaced clock_gen's CMOS one, a fresh reviewer had the block's requirements (its three rows at LO 400 and 800 MHz at every corner, division over the band on both model sets and to 960 MHz at ss_cold on the drawn wiring and at 1.5 times it, the start on the bench edge after lo_sync for four elements on one lo_sync, the element's 19.3 mW, power-down and wake-up), the first cut as a netlist with its notes (design note on the drawn clock generator at ss_cold, Current-mode divider) and copies of the clock, lo_align and power benches, on at most two cores. It ran the cut on the clock bench with today's drawn wiring lumped on the nets the two blocks share, with 16 fixed-seed mismatch samples at ss_cold and three or four at tt and ff_hot, on the kit's discrete models, the steps of lo_align at ss_cold from LO 620 to 800 MHz, the power bench at tt, and operating points for the static and power-down currents. It did not draw or extract the cut, run lo_align's phase search, mismatch or discrete models, a lo_sync fall and restart, or the element, wake-up and phase benches with it. The rows keep the reviewer's numbering as D1 to D12. The cut is not built, so its findings stand here as what the next divider must answer, and D5 and D6 hold for the present block too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Four elements on one lo_sync split by a bench period at ss_cold inside the band: the steps of lo_align read a lo0 spread of 758, 735 and 714 ps at LO 660, 680 and 700 MHz (0.002 ps for the present block at 700 MHz). The cut takes lo_sync about 100 to 115 ps before a rising clk_p at its pins, while the lo_sync block is timed for the present block's later capture clock, and at ss_cold lo_sync reaches the four taps 600 to 658 ps after a rising clk_p.
+     - high
+     - Not built. Any divider that captures lo_sync must carry the same delay from the bench clock as the lo_sync block's launch, as the present capture clocks do.
+     - the lo_align steps over the band at ss_cold on both model sets, when a new divider is built
+   * - D2
+     - The start state is decided by a race at ss_cold: at 800 MHz run rises 122 ps after the clock edge with about 30 ps of margin, and 4 of 16 mismatch samples start in the opposite state (three at 800 MHz, one at 400 MHz, where the 60/40 reset split fell to 63 mV). On the discrete models the divider starts a bench edge later than on the continuous ones. The present block flips in none of ten samples.
+     - high
+     - Not built. The release must be timed by a clock edge at the tail rather than by run's CMOS delay.
+     - a start run over mismatch samples at every corner on both model sets, when a new divider is built
+   * - D3
+     - With today's drawn wiring lumped on the shared nets the cut reads -4.9 ps of non-overlap at ss_cold and 400 MHz, and -13.9 ps at 1.5 times it, because its receivers' weak pull-up moves the pulse width by about 3.7 ps per fF at ss_cold. It still divides in every case.
+     - high
+     - Not built.
+     - the extracted block on the clock bench and make clock-wiring, when a new divider is built
+   * - D4
+     - The element reads 19.47 mW at tt with the cut's schematic and 19.77 mW with the lumps, against the 19.3 mW of the drawn-block budget, and 1.66 mA of the cut's 3.2 mA is static (0.31 mA for the present schematic).
+     - high
+     - Not built.
+     - row power_margin, when a new divider is built
+   * - D5
+     - The phase gates and drivers leave about 2 ps of duty window once they carry their drawn wiring: fed by ideal rails with a set delay on every rise, they hold the non-overlap at 400 MHz and the rail gap at 800 MHz at ss_cold only for a delay of 91 to 93 ps, and 5 fF more on the rails moves that window by about 10 ps.
+     - high
+     - Open. The phase gates and drivers are resized for their drawn wiring before any divider is trimmed against it (design note on the drawn clock generator at ss_cold, Phase gates on their own wiring).
+     - signoff/pending (clock_gen:spec:lo_nonoverlap, clock_gen:spec:rail_gap_mv)
+   * - D6
+     - With mismatch on, the quadrature error exceeds 1 degree at ss_cold in 9 of 10 samples of the present block (0.81 to 4.87 degrees) and in 16 of 16 of the cut, and in 2 of 3 samples at tt. The phase gates and drivers fed by ideal rails take up to 1.42 degrees alone. The lo_iq_error row is held at the nominal parameters only.
+     - medium
+     - Open. The phase gates are sized for their mismatch as well as for their wiring.
+     - signoff/pending (design_review_D6)
+   * - D7
+     - On the discrete models the cut divides at every corner and to 960 MHz at ss_cold, where the present schematic stops at 800 MHz, but its duty trim moves by 34 ps between the model sets (16.3 to -17.7 ps of non-overlap at ss_cold and 400 MHz).
+     - low
+     - Not built.
+     - make clock-sweep on both model sets, when a new divider is built
+   * - D8
+     - Wake-up is not at risk: the cut needs about 10 ns from pd release to lo_sync, and the sequencer leaves about 44 ns.
+     - note
+     - None needed.
+     - row wakeup
+   * - D9
+     - The cut's power-down current at ff_hot is 14 to 40 nA (24 to 70 nA for the present block).
+     - note
+     - None needed.
+     - row powerdown
+   * - D10
+     - Above 800 MHz the cut's rail gap fails at ss_cold (66.0 and 121.7 mV at 880 and 960 MHz with the lumps), where only division is required.
+     - note
+     - None needed.
+     - make clock-sweep
+   * - D11
+     - By calculation only, the cut's 200 fF clock coupling caps see a few tens of fF of clock-pair gate and wiring, so 20 fF of wiring on the coupled nodes costs about 9% of the clock swing, and the MIM bottom plate is not in the kit's model.
+     - note
+     - Not run.
+     - none
+   * - D12
+     - The cut adds six MIM caps and long res_high_po bodies (40 um for each receiver feedback) and symmetric CML pairs to a block that is drawn in rows by a short script, so every wiring figure above rests on lumps.
+     - note
+     - Not built.
+     - none
+
+The reviewer also found sound, by its runs: division at ss_cold with 1.5 times the lumps and to 960 MHz with them, the start at tt and ff_hot on both model sets, and lo_align's steps at 800 MHz at every corner (0.0007 to 0.017 ps).

@@ -42,6 +42,16 @@ Each trial scaled the widths of groups of devices in a scratch copy of the schem
 
 The last trial draws 0.5 mA more than the drawn block at tt and 0.9 mA more than the schematic, and it still misses ss_cold. Each stage that is widened loads the one before it, back to the receivers, whose first stage is fed through the 130 fF coupling caps.
 
+A second round moved the 1.6 GHz path to low-threshold pfets instead of widening it, the same way on the wiring of f0e28ec. At ss, 1.62 V, -20 C a pfet_01v8 carries almost nothing until its gate is below about 0.6 V, and none of the bench-rate nodes gets there for long.
+
+| Trial | ss_cold, LO 800 MHz | Supply current at tt, LO 800 MHz |
+|---|---|---|
+| divider clock gates and ckb on lvt pfets behind a pd header, flop-clock copies 1.5 times | stops dividing; en2 and enb2 reach 1.1 and 0.75 V, ck and ckb 0.6 and 0.7 V | 2.84 mA |
+| the same with the latch stacks on lvt pfets behind the header and the receivers' second stages 5/0.35 and 2.5/0.15 um | stops dividing; enb2 reaches 0.86 V, ck and ckb 0.33 and 0.35 V | 2.92 mA |
+| the same with the flop-clock copies as wide as the second stages and wider gate pfets | stops dividing; the copies swing only 0.3 to 1.6 V | |
+
+The lvt pfets are 0.35 um long, so each one doubles the gate load of the stage before it, and the receivers lose swing as the clock gates gain it. Any latch whose clock reaches a pfet has this problem at ss_cold, which leads to the divider below.
+
 ## Power and cost with the drawn block
 
 With the extracted block as a leaf of the element (a scratch copy of signoff/piquad.toml with clock_gen's layout key, `signoff sim signoff/piquad.toml power --corner tt` and `element --corner tt` on f0e28ec), the element reads 18.70 mW at tt and LO 800 MHz against 17.91 mW with the schematic in the same batch. The element bench reads a rotation error of 0.037 degree, a gain of 12.52 dB and S11 of -18.2 dB, against 0.018 degree, 12.53 dB and -18.2 dB. A resizing therefore has 0.6 mW left inside the 19.3 mW that the element may read with clock_gen drawn, which is less than the last trial above costs. The CPU time rose from 404 to 453 s for the power bench and from 429 to 469 s for the element bench, the runs side by side with two others.
@@ -58,8 +68,52 @@ A first cut of the other route was run on the clock bench as a scratch netlist w
 
 Without wiring it divides at ss_cold up to LO 1.45 GHz, and with 10 fF lumped on every fast net still at 960 MHz, where the present circuit stops at 5 fF. The rows fail with the wiring all the same. Each fF on a receiver output moves the pulse width by about 5 ps at ss_cold, and with 5 fF on the divider and receivers the non-overlap reads -11.6 ps there. The phase gates and drivers miss the rail gap on their own once their nodes carry wiring (58.5 mV at ss_cold with 5 fF on the NOR and NAND nodes and 8 fF on the drivers' inputs, fed by the present divider). At 3.21 mA against 2.34 mA the cut costs 1.6 mW more at tt, of which about 0.7 mW is the capture latches and their converter, which only matter at the start. It starts the divider on the bench edge after the capture edge at every corner and at six positions of lo_sync over one bench period at tt. Mismatch, four elements on one lo_sync and the load on the bench clock line were not run.
 
-Neither route fits the 0.6 mW left as it stands, and both need phase gates and drivers sized for their drawn wiring. The power row may then take the difference from the slice, whose LNA current may fall while the gain stays at 9.5 dB or more, the noise figure at 8.5 dB or less and S11 at -15 dB or better at every corner.
+A fresh review ran this cut against the block's requirements (design review D1 to D12). It found four faults that block it: four elements on one lo_sync split by a bench period at ss_cold between LO 650 and 715 MHz, because the cut captures lo_sync on the bench clock at its pins while the lo_sync block is timed for the present block's later capture clock; a start state decided by a race of about 30 ps that four of sixteen mismatch samples and the discrete models lose; a non-overlap of -4.9 ps at ss_cold with the drawn wiring lumped on it; and 19.47 mW for the element with its schematic, half of its current static. It is not built.
+
+## Divider with nfet-clocked latches
+
+The divider below takes the bench-rate clock on nfet gates alone. Each latch is clocked straight from the receivers' second stages (bp for the I latch, bn for the Q latch), so the divider clock gates and their wiring are gone. A write stack per side (clock nfet over data nfet, 6/0.15 um each, with a shared 6 um nfet below that run drives on the I latch and vdd on the Q latch) pulls one node down, and a cross-coupled pair of lvt inverters (pfets 3/0.35, nfets 1/0.15 um) regenerates the other and holds the state. Each latch node is buffered onto i, ib, q and qb by an lvt inverter (2.79/0.35 and 2.05/0.15 um), so the phase gates load the buffers and not the latch.
+
+The latch's write edge is fast and its regenerated edge slower, so the buffered rails rise early and fall late, the opposite of the present latch. Into the present NOR gates that gives no LO pulses at all (the NOR output reaches 0.56 V at tt), so each phase is a three-input NAND of the two rails that the NOR took inverted and its enable (nfets 6, pfets 11 um), straight into the driver. Each pulse then starts on a write edge and ends on a regenerated one, and the NOR stage and its vnr header are gone. The driver pfet is split between a pfet_01v8 of 8.75/0.19 um and an lvt pfet of 8.75/0.35 um, because the lvt half widens the pulses at ss_cold against tt and the plain half does the opposite. The driver nfet is an 11/0.15 um lvt device, and a NAND copy drives a 2.5 um kick pull-down. The latches, the buffers and the lvt driver halves sit behind pd headers of 33.75, 50 and 120 um, and the enables of lo0 to lo2 are pdb, so in power-down every drive node is high.
+
+A first cut with pfet_01v8 cross pairs (1 um) divided at tt but not at ss_cold, where the latch node took about 500 ps to regenerate. The sizes were then searched on the clock bench with the extraction's wiring of f0e28ec hung on the nets that the two circuits share (scratch copies of circuits/clock_gen.sp on the sign-off models, as for the trials above).
+
+| Corner | Non-overlap (ps) | Quadrature error (degree) | Rail gap (mV) | Supply current at LO 800 MHz |
+|---|---|---|---|---|
+| tt | 13.0 | 0.595 | 45.9 | 2.94 mA (2.79 mA for the present sizes on the same loads) |
+| ss_cold | 12.5 | 0.857 | 49.7 | 2.33 mA |
+| ff_hot | 26.6 | 0.628 | 36.2 | 3.59 mA |
+
+Every row holds at every corner, with little margin. The rail gap at tt and ss_cold is the kick above vdd at 400 MHz (45 and 49 mV), and at ss_cold and 800 MHz the pulses stop 40 mV short of vdd. At tt the block draws 0.15 mA more than the present sizes on the same loads, about 0.28 mW, which fits the 0.6 mW left. The same netlist in the other runs:
+
+| Run | Result |
+|---|---|
+| ss_cold with every wiring capacitor scaled by 1.5 | divides; 27.3 ps, 1.23 degrees, 114.5 mV |
+| ss_cold on the kit's discrete models (devices over 90 um split in two, since the discrete bins stop at 100 um) | divides; -7.2 ps at 400 MHz, where the pulses are about 20 ps wider than on the sign-off models, 0.86 degree, 48.2 mV |
+| ss_cold at LO 880 and 960 MHz | divides at 880 MHz; at 960 MHz the pulses repeat every 1.5 ns instead of 1.04 ns |
+| ff_hot in power-down with the bench clock running | 0.64 uA (0.49 uA for the present sizes in the same deck) |
+
+It is not built yet, for four reasons. The start logic was only tried: with the capture and release latches built the same way and clocked by the flop-clock copies, run came 26 ps before the I latch's clock edge at tt and about 800 ps late at ss_cold, and the capture carries none of the delay that the lo_sync block's launch expects (design review D1). The trials hang only the present drawing's wiring on the nets that both circuits share, so the latch nodes, the headers and the NAND stacks carry none of their own. It misses 960 MHz at ss_cold and the duty moves by about 20 ps between the model sets. And it is a change of architecture, which gets a fresh review before it is built.
+
+## Phase gates on their own wiring
+
+The present phase gates were also resized with only their own drawn wiring on them (the extraction's capacitors that touch a phase net, with the divider and receivers bare), in scratch copies on the sign-off models. Even so the divider stops at ss_cold and 800 MHz, because the 1.4 to 2.1 fF that couple each divider rail to vnr and the NOR outputs decide whether the two clocked inverters of a latch come apart. It locks with i and ib low and q and qb high. With those couplings left off, the present gates fall 131 mV short of vdd at ss_cold and 800 MHz. Wider gates (NAND pull-up on the NOR 11.5 um, NAND nfets 9 um, driver 30/0.19 and 13.2/0.15 um, kick pull-down 3 um, vnr header 48 um) hold every row at every corner at the drawn wiring, 22 to 50 ps, 0.29 to 0.73 degree and 26 to 39 mV, for 2.85 mA at tt against 2.53 mA on the same loads, but not at ss_cold and 800 MHz with the wiring scaled by 1.5. The quadrature error stays near 0.63 degree at tt with any sizing, because lo3 carries the heaviest NOR node and the lightest driver input and rises 4 to 10 ps early. The four phases' wiring has to match in the drawing whatever divider feeds them.
+
+Neither the CMOS resizings nor the current-mode cut fits the 0.6 mW left as they stand, and both need phase gates and drivers sized for their drawn wiring. The nfet-clocked divider fits it on the shared wiring, but its own wiring is still to be drawn. The power row may then take the difference from the slice, whose LNA current may fall while the gain stays at 9.5 dB or more, the noise figure at 8.5 dB or less and S11 at -15 dB or better at every corner.
+
+## Power from the slice
+
+The LNA pfets copy the gate line vbp, whose diode is xp3 in lna_bias, so a wider xp3 lowers the current of every LNA. The saving falls off with width, because the self-biased inverter also lowers its output and input level as the pfet weakens, which takes drive from the nfet too. These runs widened xp3 in scratch worktrees of 43d90d6 on the schematic lna_bias (`signoff sim signoff/piquad.toml power`, `element` and `noise` at each corner). Gain is the least of the element bench's four codes and S11 the worst of its windows.
+
+| xp3 (um) | Power at tt (mW) | Gain, tt / ss_cold / ff_hot (dB) | Worst S11 (dB) | Noise figure, tt / ss_cold / ff_hot (dB) |
+|---|---|---|---|---|
+| 6.25 | 17.910 | 12.53 / 13.37 / 10.49 | -18.15 | 7.96 / 7.16 / 9.61 |
+| 7.5 | 17.326 | 12.54 / 13.35 / 10.55 | -18.17 | 8.00 / 7.21 / 9.60 |
+| 8.75 | 16.875 | 12.53 / 13.32 / 10.58 | -18.24 | 8.03 / 7.25 / 9.60 |
+| 10.5 | 16.376 | 12.51 / 13.28 / 10.59 | -18.38 | 8.08 / 7.31 / 9.61 |
+
+From 6.25 to 10.5 um each milliwatt costs 0.014 dB of gain and 0.073 dB of noise figure at tt, and 0.062 and 0.10 dB at ss_cold. At ff_hot the gain rises a little and the noise figure does not move. The rotation error stays between 0.01 and 0.10 degree, and stability, start-up, the follower loop and the phase bench at tt hold at 8.75 and 10.5 um. So 1.0 mW costs almost nothing against the gain and match limits of the trade, but the noise figure at ff_hot reads 9.6 dB at every width, today's included, against the 8.5 dB at every corner that the trade allows. The specification's noise row is held at tt only (9 dB). The trim cannot lift ff_hot, where the follower nfets (21%) and the LNA nfets (17%) make most of the noise, so taking power from the slice needs the limit at ff_hot settled first. The noise bench's figures at ss_cold and ff_hot above are corrected for the source resistor, which ngspice runs at the corner temperature while the bench refers its noise to 300 K. Uncorrected, the bench reads 0.14 dB low at ss_cold and 0.10 dB high at ff_hot. Its tt figure, which the row reads, is exact. The trim is set on lna_bias's schematic, and its drawing already puts vbp at 0.716 V, beyond every step here, so it has to be set again on the drawn lna_bias.
 
 ## Status
 
-Open. clock_gen stays a schematic in signoff/piquad.toml. None of the CMOS resizings above holds ss_cold on the drawn wiring, and the current-mode cut divides there but misses the rows once its wiring is on. Both need the phase gates and drivers resized for the drawn block.
+Open. clock_gen stays a schematic in signoff/piquad.toml. None of the CMOS resizings of the present circuit holds ss_cold on the drawn wiring, and the current-mode cut divides there but fails its review. The divider with nfet-clocked latches and three-input phase gates meets the three rows at every corner on the shared wiring for about 0.28 mW more at tt, and is next to be reviewed, given its start logic and drawn. The slice can give 1.0 to 1.5 mW back at little cost in gain and match, but not inside the trade's noise limit at ff_hot, which today's design already misses.
