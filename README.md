@@ -73,27 +73,27 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of ad7ffd5 took 6334 s and 696 core-minutes on an otherwise idle 8-core machine, with an empty HOME. On the same machine the clean clone of c1e33db, the commit before clock_gen's row drawing, took 6364 s and 682 core-minutes, and that of e628590 7573 s and 764. CI must end within 120 minutes to land, and the 60 minutes that the plan aims at are out of reach on this machine: it runs a bench about three times slower than the machine of 7bab156 (the phase run at tt took 36.1 CPU minutes against 11.4), and the phase bench's thirteen runs alone, whose ten mismatch samples are locked, take 454 core-minutes here.
+The clean-clone CI run of 3e5861f took 6782 s and 715 core-minutes on an otherwise idle 8-core machine, with an empty HOME. On the same machine the clean clone of ad7ffd5, whose circuits and benches 3e5861f leaves unchanged, took 6334 s and 696 core-minutes, so the machine itself moves by several percent from one run to the next. The clean clone of c1e33db, the commit before clock_gen's row drawing, took 6364 s and 682 core-minutes there, and that of e628590 7573 s and 764. CI must end within 120 minutes to land, and the 60 minutes that the plan aims at are out of reach on this machine: it runs a bench about three times slower than the machine of 7bab156 (the phase run at tt took 36.1 CPU minutes against 11.4), and the phase bench's thirteen runs alone, whose ten mismatch samples are locked, take 463 core-minutes here.
 
 Two changes cut the run of c1e33db against e628590: lo_align runs on the smooth bench clock of the element benches (14 to 23% less CPU time a run in one batch, design note on the bench clock and the time step), and `make test` runs beside the configurations. lo_align's three runs still end the sign-off stage: signoff runs the rows in order with the specification's first, so the project's own rows start only once every bench of the specification's rows has started, whatever the order of the benches in the configuration. A 60 ns phase segment, which would have cut the phase runs by a quarter, missed the superposition gate in one mismatch sample, and reltol 1e-3, about 30% cheaper, missed it at tt, so both were dropped (design note on the phase bench cost). clock_gen is not yet a leaf of the element. With its extraction in the element, a scratch run of the power and element benches at tt took 12% and 9% more CPU time than with the schematic (design note on the drawn clock generator at ss_cold).
 
-| Bench | Runs in CI | CPU minutes a run, ad7ffd5 | CPU minutes a run, c1e33db, same machine |
+| Bench | Runs in CI | CPU minutes a run, 3e5861f | CPU minutes a run, ad7ffd5, same machine |
 |---|---|---|---|
-| phase | 13 (3 corners, 10 samples at tt) | 30.4 to 37.8 (36.1 at tt) | 30.9 to 36.8 (34.8 at tt) |
-| lo_align | 3 | 21.4 to 25.3 (23.7 at tt) | 23.5 to 28.2 (26.6 at tt) |
-| wakeup | 3 | 13.9 to 16.9 | 13.4 to 15.5 |
-| element | 3 | 11.9 to 12.5 | 10.4 to 11.0 |
-| power | 1 | 8.5 | 10.0 |
-| model | 3, and 6 for the two planted circuit faults | 4.5 to 5.7, and 3.2 to 3.9 | 5.2 to 5.4, and 3.3 to 3.9 |
-| array (slice_array) | 3 | 5.1 to 6.0 | 4.4 to 4.6 |
-| bias_startup | 3 | 2.5 | 2.4 to 2.8 |
-| clock (clock_gen) | 3 | 2.1 to 2.3 | 1.9 to 2.0 |
-| startup | 13 (3 corners, 10 samples at ss_cold) | 0.5 to 1.1 | 0.6 to 0.9 |
-| follower_loop, powerdown | 3 and 1 | 0.6 to 0.7 and 0.5 | 0.7 and 0.6 |
-| bias (lna_bias), stability, noise | 3, 3 and 1 | 0.3 or less | 0.2 or less |
+| phase | 13 (3 corners, 10 samples at tt) | 30.5 to 41.2 (33.2 at tt) | 30.4 to 37.8 (36.1 at tt) |
+| lo_align | 3 | 23.1 to 30.2 (28.9 at tt) | 21.4 to 25.3 (23.7 at tt) |
+| wakeup | 3 | 14.5 to 16.2 | 13.9 to 16.9 |
+| element | 3 | 9.7 to 10.7 | 11.9 to 12.5 |
+| power | 1 | 8.8 | 8.5 |
+| model | 3, and 6 for the two planted circuit faults | 4.4 to 5.2, and 4.4 to 4.9 | 4.5 to 5.7, and 3.2 to 3.9 |
+| array (slice_array) | 3 | 4.5 to 4.8 | 5.1 to 6.0 |
+| bias_startup | 3 | 2.6 to 3.3 | 2.5 |
+| clock (clock_gen) | 3 | 1.9 to 2.0 | 2.1 to 2.3 |
+| startup | 13 (3 corners, 10 samples at ss_cold) | 0.6 to 1.1 | 0.5 to 1.1 |
+| follower_loop, powerdown | 3 and 1 | 0.8 and 0.7 | 0.6 to 0.7 and 0.5 |
+| bias (lna_bias), stability, noise | 3, 3 and 1 | 0.2 or less | 0.3 or less |
 | lo_wiring (slice_array), flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run |
 
-CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). The planted layout faults rerun only LVS. The sign-off stage of signoff/piquad.toml took 5859 s and its planted faults 463 s more. Earlier runs on other machines and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
+CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). The planted layout faults rerun only LVS. The sign-off stage of signoff/piquad.toml took 6151 s and its planted faults 603 s more (5859 and 463 s for ad7ffd5). Earlier runs on other machines and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 
