@@ -72,10 +72,10 @@ def discrete_models(library_path, process, rescap):
     return lines
 
 
-def simulate():
-    """Command bench: clock_sweep.sp on the discrete library at one corner and LO, then its figures."""
-    folder = measure.run_folder([sys.argv[0]])
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_FLO")
+def discrete_head(title, extra=()):
+    """Title, model lines of the kit's discrete library and the corner's temperature and supply, for a
+    command bench that signoff runs at one corner."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") + tuple(extra)
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise measure.MeasureError("%s not set" % ", ".join(missing))
@@ -83,17 +83,22 @@ def simulate():
         rescap = rescap_corner(handle.read())
     library = os.path.join(os.environ["PDK_ROOT"], LIBRARY)
     models = discrete_models(library, os.environ["SIGNOFF_PROCESS"], rescap)
+    return ([title, "* %s, %s" % (os.environ["SIGNOFF_PROCESS"], rescap)] + models
+            + [".temp %s" % os.environ["SIGNOFF_TEMP"], ".param vdd=%s" % os.environ["SIGNOFF_VDD"]])
 
-    head = (["Piquad LO generator alone at one LO frequency, on the kit's discrete ngspice models",
-             "* %s, %s" % (os.environ["SIGNOFF_PROCESS"], rescap)] + models
-            + [".temp %s" % os.environ["SIGNOFF_TEMP"], ".param vdd=%s" % os.environ["SIGNOFF_VDD"],
-               ".param flo=%s" % os.environ["SIGNOFF_FLO"], '.include "%s"' % os.environ["SIGNOFF_NETLIST"]])
+
+def simulate():
+    """Command bench: clock_sweep.sp on the discrete library at one corner and LO, then its figures."""
+    folder = measure.run_folder([sys.argv[0]])
+    head = discrete_head("Piquad LO generator alone at one LO frequency, on the kit's discrete ngspice models",
+                         ["SIGNOFF_FLO"])
+    head += [".param flo=%s" % os.environ["SIGNOFF_FLO"], '.include "%s"' % os.environ["SIGNOFF_NETLIST"]]
     return run_deck(folder, "clock_discrete", head)
 
 
-def run_deck(folder, name, head):
-    """clock_sweep.sp's body under the given head lines, run in folder as NAME.sp, then its figures."""
-    with open(os.path.join(sweep.ROOT, DECK)) as handle:
+def run_deck(folder, name, head, deck=DECK, post="post_clock.py"):
+    """A bench deck's body under the given head lines, run in folder as NAME.sp, then its figures."""
+    with open(os.path.join(sweep.ROOT, deck)) as handle:
         body = handle.read().splitlines()[1:]
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -104,7 +109,7 @@ def run_deck(folder, name, head):
     log = os.path.join(folder, name + ".log")
     run_logged(["ngspice", "-b", path], log, folder, dict(os.environ, ROOT=sweep.ROOT, SPICE_USERINIT_DIR=folder))
     check_log(log)
-    return subprocess.call([sys.executable, os.path.join(sweep.ROOT, "benches", "post_clock.py"), folder])
+    return subprocess.call([sys.executable, os.path.join(sweep.ROOT, "benches", post), folder])
 
 
 # Wiring margin

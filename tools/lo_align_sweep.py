@@ -13,7 +13,6 @@ import clock_sweep
 
 sys.path.insert(0, os.path.join(sweep.ROOT, "benches"))
 import measure  # noqa: E402
-from model_bench import check_log, run as run_logged  # noqa: E402
 
 CONFIG = "sweeps/lo_align.toml"
 DECK = "benches/lo_align.sp"
@@ -25,31 +24,9 @@ FIELDS = ("models", "run") + FIGURES
 def simulate():
     """Command bench: lo_align.sp on the discrete library at one corner, then its figures."""
     folder = measure.run_folder([sys.argv[0]])
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise measure.MeasureError("%s not set" % ", ".join(missing))
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        rescap = clock_sweep.rescap_corner(handle.read())
-    library = os.path.join(os.environ["PDK_ROOT"], clock_sweep.LIBRARY)
-    models = clock_sweep.discrete_models(library, os.environ["SIGNOFF_PROCESS"], rescap)
-
-    with open(os.path.join(sweep.ROOT, DECK)) as handle:
-        body = handle.read().splitlines()[1:]
-    head = (["Piquad LO start alignment, on the kit's discrete ngspice models",
-             "* %s, %s" % (os.environ["SIGNOFF_PROCESS"], rescap)] + models
-            + [".temp %s" % os.environ["SIGNOFF_TEMP"], ".param vdd=%s" % os.environ["SIGNOFF_VDD"],
-               '.include "%s"' % os.environ["SIGNOFF_NETLIST"]])
-    path = os.path.join(folder, "lo_align_discrete.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(head + body) + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(clock_sweep.SPICEINIT) + "\n")
-
-    log = os.path.join(folder, "lo_align_discrete.log")
-    run_logged(["ngspice", "-b", path], log, folder, dict(os.environ, ROOT=sweep.ROOT, SPICE_USERINIT_DIR=folder))
-    check_log(log)
-    return subprocess.call([sys.executable, os.path.join(sweep.ROOT, "benches", "post_lo_align.py"), folder])
+    head = clock_sweep.discrete_head("Piquad LO start alignment, on the kit's discrete ngspice models")
+    head.append('.include "%s"' % os.environ["SIGNOFF_NETLIST"])
+    return clock_sweep.run_deck(folder, "lo_align_discrete", head, deck=DECK, post="post_lo_align.py")
 
 
 def read_figures(models, name, text):

@@ -42,7 +42,7 @@ Each trial scaled the widths of groups of devices in a scratch copy of the schem
 
 The last trial draws 0.5 mA more than the drawn block at tt and 0.9 mA more than the schematic, and it still misses ss_cold. Each stage that is widened loads the one before it, back to the receivers, whose first stage is fed through the 130 fF coupling caps.
 
-A second round moved the 1.6 GHz path to low-threshold pfets instead of widening it, the same way on the wiring of f0e28ec. At ss, 1.62 V, -20 C a pfet_01v8 carries almost nothing until its gate is below about 0.6 V, and none of the bench-rate nodes gets there for long.
+A second round moved the 1.6 GHz path to low-threshold pfets instead of widening it, the same way on the wiring of f0e28ec, in scratch copies of the circuits of 43d90d6 on the clock bench. At ss, 1.62 V, -20 C a pfet_01v8 carries almost nothing until its gate is below about 0.6 V, and none of the bench-rate nodes gets there for long.
 
 | Trial | ss_cold, LO 800 MHz | Supply current at tt, LO 800 MHz |
 |---|---|---|
@@ -76,7 +76,7 @@ The divider below takes the bench-rate clock on nfet gates alone. Each latch is 
 
 The latch's write edge is fast and its regenerated edge slower, so the buffered rails rise early and fall late, the opposite of the present latch. Into the present NOR gates that gives no LO pulses at all (the NOR output reaches 0.56 V at tt), so each phase is a three-input NAND of the two rails that the NOR took inverted and its enable (nfets 6, pfets 11 um), straight into the driver. Each pulse then starts on a write edge and ends on a regenerated one, and the NOR stage and its vnr header are gone. The driver pfet is split between a pfet_01v8 of 8.75/0.19 um and an lvt pfet of 8.75/0.35 um, because the lvt half widens the pulses at ss_cold against tt and the plain half does the opposite. The driver nfet is an 11/0.15 um lvt device, and a NAND copy drives a 2.5 um kick pull-down. The latches, the buffers and the lvt driver halves sit behind pd headers of 33.75, 50 and 120 um, and the enables of lo0 to lo2 are pdb, so in power-down every drive node is high.
 
-A first cut with pfet_01v8 cross pairs (1 um) divided at tt but not at ss_cold, where the latch node took about 500 ps to regenerate. The sizes were then searched on the clock bench with the extraction's wiring of f0e28ec hung on the nets that the two circuits share (scratch copies of circuits/clock_gen.sp on the sign-off models, as for the trials above).
+A first cut with pfet_01v8 cross pairs (1 um) divided at tt but not at ss_cold, where the latch node took about 500 ps to regenerate. The sizes were then searched on the clock bench with the extraction's wiring of f0e28ec hung on the nets that the two circuits share (scratch copies of circuits/clock_gen.sp of 43d90d6 on the sign-off models, as for the trials above).
 
 | Corner | Non-overlap (ps) | Quadrature error (degree) | Rail gap (mV) | Supply current at LO 800 MHz |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ It is not built yet, for four reasons. The start logic was only tried: with the 
 
 ## Phase gates on their own wiring
 
-The present phase gates were also resized with only their own drawn wiring on them (the extraction's capacitors that touch a phase net, with the divider and receivers bare), in scratch copies on the sign-off models. Even so the divider stops at ss_cold and 800 MHz, because the 1.4 to 2.1 fF that couple each divider rail to vnr and the NOR outputs decide whether the two clocked inverters of a latch come apart. It locks with i and ib low and q and qb high. With those couplings left off, the present gates fall 131 mV short of vdd at ss_cold and 800 MHz. Wider gates (NAND pull-up on the NOR 11.5 um, NAND nfets 9 um, driver 30/0.19 and 13.2/0.15 um, kick pull-down 3 um, vnr header 48 um) hold every row at every corner at the drawn wiring, 22 to 50 ps, 0.29 to 0.73 degree and 26 to 39 mV, for 2.85 mA at tt against 2.53 mA on the same loads, but not at ss_cold and 800 MHz with the wiring scaled by 1.5. The quadrature error stays near 0.63 degree at tt with any sizing, because lo3 carries the heaviest NOR node and the lightest driver input and rises 4 to 10 ps early. The four phases' wiring has to match in the drawing whatever divider feeds them.
+The present phase gates were also resized with only their own drawn wiring on them (the extraction's capacitors that touch a phase net, with the divider and receivers bare), in scratch copies of circuits/clock_gen.sp of 43d90d6 on the clock bench and the sign-off models. Even so the divider stops at ss_cold and 800 MHz, because the 1.4 to 2.1 fF that couple each divider rail to vnr and the NOR outputs decide whether the two clocked inverters of a latch come apart. It locks with i and ib low and q and qb high. With those couplings left off, the present gates fall 131 mV short of vdd at ss_cold and 800 MHz. Wider gates (NAND pull-up on the NOR 11.5 um, NAND nfets 9 um, driver 30/0.19 and 13.2/0.15 um, kick pull-down 3 um, vnr header 48 um) hold every row at every corner at the drawn wiring, 22 to 50 ps, 0.29 to 0.73 degree and 26 to 39 mV, for 2.85 mA at tt against 2.53 mA on the same loads, but not at ss_cold and 800 MHz with the wiring scaled by 1.5. The quadrature error stays near 0.63 degree at tt with any sizing, because lo3 carries the heaviest NOR node and the lightest driver input and rises 4 to 10 ps early. The four phases' wiring has to match in the drawing whatever divider feeds them.
 
 Neither the CMOS resizings nor the current-mode cut fits the 0.6 mW left as they stand, and both need phase gates and drivers sized for their drawn wiring. The nfet-clocked divider fits it on the shared wiring, but its own wiring is still to be drawn. The power row may then take the difference from the slice, whose LNA current may fall while the gain stays at 9.5 dB or more, the noise figure at 8.5 dB or less and S11 at -15 dB or better at every corner.
 
