@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import NUMBER  # noqa: E402
 
 LINE = "Total analysis time (seconds) ="
+PHASE = "phase"
 
 
 class TimeError(Exception):
@@ -84,10 +85,51 @@ def table(root):
     return rows
 
 
+def figures(everything, wall_seconds, cores):
+    """The cost and the packing of one CI run, from its tables, its wall time and its cores."""
+    phase = other = 0.0
+    phase_runs = 0
+    for root, rows in everything:
+        for stage, bench, run, seconds in rows:
+            if bench != PHASE:
+                other += seconds or 0.0
+                continue
+            if seconds is None:
+                raise TimeError("%s: %s run %s %s has no analysis time" % (root, PHASE, stage, run))
+            phase += seconds
+            phase_runs += 1
+    if phase_runs == 0:
+        raise TimeError("no runs of the %s bench, so the cost has no reference" % PHASE)
+    if phase <= 0:
+        raise TimeError("the %s bench's runs add up to zero core-minutes" % PHASE)
+    if other <= 0:
+        raise TimeError("zero core-minutes outside the %s bench" % PHASE)
+    if not 0 < wall_seconds < float("inf"):
+        raise TimeError("wall time %r s is not a positive number" % wall_seconds)
+    if cores < 1:
+        raise TimeError("%d cores" % cores)
+
+    # Packing is 1 when every core is busy from start to end
+    busy = (phase + other) / cores
+    return [
+        ("phase_core_minutes", "%.1f" % (phase / 60)),
+        ("other_core_minutes", "%.1f" % (other / 60)),
+        ("cost", "%.3f" % (other / phase)),
+        ("wall_seconds", "%.0f" % wall_seconds),
+        ("cores", "%d" % cores),
+        ("packing", "%.3f" % (wall_seconds / busy)),
+    ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="sign-off run folders such as build/signoff/piquad")
+    parser.add_argument("--wall-seconds", type=float,
+                        help="the CI run's wall time; with --cores, prints its cost and packing")
+    parser.add_argument("--cores", type=int, help="the machine's cores (nproc)")
     args = parser.parse_args(argv)
+    if (args.wall_seconds is None) != (args.cores is None):
+        parser.error("--wall-seconds and --cores go together")
     try:
         everything = [(root, table(root)) for root in args.folders]
     except (TimeError, OSError) as error:
@@ -106,6 +148,17 @@ def main(argv=None):
             print("| %s | %s | %s | %s | %s |" % (os.path.basename(root.rstrip("/")), stage, bench, run, shown))
             total += seconds or 0.0
     print("\nngspice analysis time in all: %.0f core-minutes" % (total / 60))
+
+    if args.wall_seconds is None:
+        return 0
+    try:
+        lines = figures(everything, args.wall_seconds, args.cores)
+    except TimeError as error:
+        print("bench_times.py: %s" % error, file=sys.stderr)
+        return 1
+    print()
+    for name, value in lines:
+        print("%s = %s" % (name, value))
     return 0
 
 
