@@ -82,15 +82,15 @@ def main():
     for models in args.models.split(","):
         command = commands[models]
         print(" ".join(command), flush=True)
-        log = os.path.join(sweep.ROOT, "build", "lo_align_sweep_%s.log" % models)
-        os.makedirs(os.path.dirname(log), exist_ok=True)
-        processes[models] = (subprocess.Popen(command, cwd=sweep.ROOT, stdout=open(log, "w"),
-                                              stderr=subprocess.STDOUT), log)
+        log = os.path.join("build", "lo_align_sweep_%s.log" % models)
+        os.makedirs(os.path.join(sweep.ROOT, "build"), exist_ok=True)
+        with open(os.path.join(sweep.ROOT, log), "w") as output:
+            processes[models] = (subprocess.Popen(command, cwd=sweep.ROOT, stdout=output, stderr=subprocess.STDOUT), log)
 
     rows, failures, judged = [], [], []
     for models, (process, log) in processes.items():
         status = process.wait()
-        with open(log) as handle:
+        with open(os.path.join(sweep.ROOT, log)) as handle:
             lines = handle.read().splitlines()
         missed = [line.strip() for line in lines if line.startswith("row ") and " missed " in line]
         judged += missed
