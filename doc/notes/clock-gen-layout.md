@@ -48,11 +48,11 @@ xcp and xcn are drawn by the script: an 8 x 8 um capm on a metal3 bottom plate 0
 |---|---|---|
 | lo0, lo2, lo1, lo3 | metal3, 1.5 um | bottom edge at x = 4.5, 10.5, 52.1 and 58.1 |
 | clk_p, clk_n | metal4 | straps on the top plates of xcp and xcn, near the left and right edges at the top |
-| pd, lo_sync | metal2 | left edge, on their tracks in the divider row (y = 30.6) and the flops row (y = 40.2) |
+| pd, lo_sync | metal2 | left edge, on their tracks in the divider row (y = 30.6) and the flops row (y = 39.8) |
 | vdd | metal4 | straps at x = 0.3 to 1.6 and 61.0 to 62.3, over the whole height |
 | vss | metal4 | straps at x = 2.1 to 3.4 and 59.2 to 60.5, over the whole height |
 
-clock_gen sits on the slice array's top edge with its left edge at the array's x = 415 um, so the LO pins meet the array's LO feeds at 419.5, 425.5, 467.1 and 473.1 um.
+clock_gen sits on the slice array's top edge over x = 415.0 to 477.6 um, so the LO pins meet the array's LO feeds at 419.5, 425.5, 467.1 and 473.1 um, and the baseband core takes the group outputs just left of it (design note on the slice array layout, LO lines).
 
 ## LO output lines
 
@@ -63,7 +63,7 @@ Each driver's drain strips are strapped on metal1 over their whole length and ti
 | lo0, lo3 | 0.024 | 0.436 | 0.154 | 0.288 | 0.103 | 1.005 |
 | lo2, lo1 | 0.024 | 0.436 | 0.201 | 0.447 | 0.041 | 1.149 |
 
-With the 0.3 pF load of the array, 1.15 ohm is a time constant of 0.35 ps.
+Each LO line of the drawn array carries 128.33 fF of extracted wiring, feed included, and fifteen 1 um mixer gates, as benches/lo_line.inc models it. That load reads 141 fF with the gates at 0 V and 151 fF at 1.8 V (scratch .ac run of benches/lo_line.inc at 800 MHz and tt on 49272bc), so 1.15 ohm is a time constant of 0.17 ps.
 
 The supplies reach every rail from the metal4 straps at both sides. A rail (metal1 and metal2, 0.8 um) measures 2.2 ohm from a strap to the block centre at these sheet resistances, so a device at the centre sees about 1.1 ohm of rail with both straps in parallel, and the farthest drain strip of a driver 0.6 ohm (phase 0 and 3) or 1.0 ohm (phase 2 and 1).
 
