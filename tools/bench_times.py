@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU time of every simulation in a sign-off run, from ngspice's own analysis-time lines."""
+"""CPU time of every simulation in a sign-off run, from ngspice's own analysis-time lines, and the CI run's cost and packing."""
 
 import argparse
 import os
