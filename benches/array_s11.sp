@@ -12,8 +12,11 @@ Piquad array S11: extracted slice array at 600 MHz, mixers clocked, groups loade
 * the window before it from the window after. Each window holds whole LO periods, and the
 * later one starts once the port and the baseband have settled to within 0.02 dB.
 .param flo=600e6 ftone=600e6 prf_dbm=-30 tedge=30p
-.param toff=20n ttone=50n ton=80n twindow=30n
+.param toff=10n ttone=40n ton=60n twindow=30n
 .param tstop={ton+twindow}
+
+* solver
+.option klu
 
 * supplies and bias
 vdd vdd 0 {vdd}
