@@ -19,7 +19,7 @@ BASEBAND_NODES = ("bb_ip", "bb_qp", "bb_in", "bb_qn")
 F_LO = 600e6
 F_RF = 595e6
 TONE_DBM = -30.0
-WINDOW_START = 70e-9
+WINDOW_START = 65e-9
 WINDOW = 40e-9
 
 # Slice array two-tone run: the fit needs whole periods of the 10 MHz spacing
@@ -336,6 +336,7 @@ class Bench:
     def cubic_run(self, gain):
         amplitude = emf_amplitude(TONES_DBM)
         body = [
+            ".option klu",
             "vtone1 emf mid dc 0 sin(0 %.9g %.9g)" % (amplitude, TONES[0]),
             "vtone2 mid 0 dc 0 sin(0 %.9g %.9g)" % (amplitude, TONES[1]),
         ] + self.array_stage()
