@@ -3,7 +3,12 @@ Piquad bias start-up: lna_bias and the slice array from the zero-current state a
 .include $ROOT/circuits/slice_array.sp
 
 * stimulus
-.param tramp=1u tafter=500n tedge=100p settle_min=100n
+* Each record runs 1.5 us past its release, so a settle time well past the row's 1 us still
+* reads as a figure. No tone runs, so the step ceiling only has to follow the settling.
+.param tramp=1u tafter=1.5u tedge=100p settle_min=100n tmax=500p
+
+* solver
+.option klu
 
 * supplies, stepped for the zero-current case and ramped for the power-up case
 .param ramp=0
@@ -30,6 +35,7 @@ xarray rf_in lo lo lo lo pd vbp vbq vbf 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sl
 .csparam tramp = {tramp}
 .csparam tafter = {tafter}
 .csparam settle_min = {settle_min}
+.csparam tmax = {tmax}
 
 .control
 set wr_singlescale
@@ -52,7 +58,7 @@ echo "final_vbp $&op_vbp" >> startup.params
 echo "final_vbn $&op_vbn" >> startup.params
 
 * zero-current state at full supply
-tran 50p $&tafter
+tran 50p $&tafter 0 $&tmax
 let in = v(rf_in)
 let out = v(xarray.xs7.lna_out)
 let vbp = v(vbp)
@@ -64,7 +70,7 @@ echo "t_release_zero 0" >> startup.params
 alterparam ramp = 1
 reset
 let tstop = tramp + tafter
-tran 50p $&tstop uic
+tran 50p $&tstop 0 $&tmax uic
 let in = v(rf_in)
 let out = v(xarray.xs7.lna_out)
 let vbp = v(vbp)
