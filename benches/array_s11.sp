@@ -30,10 +30,16 @@ xdcblock port rf_pad sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 vport rf_pad rf_in dc 0
 
 * four 25% LO phases: each source is low for its quarter, and a kit inverter drives the line
-vph0 nlo0 0 pulse({vdd} 0 {0.00/flo} {tedge} {tedge} {0.25/flo-tedge} {1/flo})
-vph1 nlo1 0 pulse({vdd} 0 {0.25/flo} {tedge} {tedge} {0.25/flo-tedge} {1/flo})
-vph2 nlo2 0 pulse({vdd} 0 {0.50/flo} {tedge} {tedge} {0.25/flo-tedge} {1/flo})
-vph3 nlo3 0 pulse({vdd} 0 {0.75/flo} {tedge} {tedge} {0.25/flo-tedge} {1/flo})
+* Each is a tanh of a cosine with the slope of a tedge ramp at its crossings, which fall where
+* the midpoints of PULSE ramps would. A PULSE corner is a breakpoint, which restarts the time
+* step at every edge. Phase 3 holds vdd for its first quarter period, where the cosine would
+* give it the end of a pulse before 0.
+.func lo_phase(k) {vdd/2 - vdd/2*tanh((cos(2*pi*flo*(time - (k/4 + 1/8)/flo - tedge/2)) - cos(pi/4))
++ / (pi*flo*tedge*sin(pi/4)))}
+bph0 nlo0 0 v = lo_phase(0)
+bph1 nlo1 0 v = lo_phase(1)
+bph2 nlo2 0 v = lo_phase(2)
+bph3 nlo3 0 v = time < 0.25/flo ? vdd : lo_phase(3)
 xinv0 nlo0 0 0 vdd vdd lo0 sky130_fd_sc_hd__inv_16
 xinv1 nlo1 0 0 vdd vdd lo1 sky130_fd_sc_hd__inv_16
 xinv2 nlo2 0 0 vdd vdd lo2 sky130_fd_sc_hd__inv_16
