@@ -4,8 +4,10 @@ Piquad wake-up: element with the chip sequencer in d_cosim, tone at the LO frequ
 .include $ROOT/circuits/element.sp
 
 * stimulus
+* pd falls at 50 ns, on the first control edge that the reset and wake synchronisers allow,
+* and the record ends 100 ns after the vector has settled, the span that the post checks.
 .param flo=600e6 frf=600e6 prf_dbm=-30
-.param tclk=0 treset=22n twake=61n tstop=440n settle_min=150n
+.param tclk=0 treset=2n twake=21n tstop=360n settle_min=150n
 
 * tone at the LO, -30 dBm available from the port
 vrf emf 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} {frf})
