@@ -4,8 +4,10 @@ Piquad power: element awake at LO 800 MHz, maximum-amplitude code
 .include $ROOT/circuits/element.sp
 
 * stimulus
+* The element starts biased from the operating point, so the window waits only for the LO
+* and the crossbar.
 .param flo=800e6 frf={flo-5e6} prf_dbm=-30
-.param tpd=5n trun=25n tclk=0 tclose=60n tstart=150n periods=80 tedge=100p
+.param tpd=0 trun=5n tclk=0 tclose=20n tstart=40n periods=80 tedge=100p
 .param tstop={tstart + periods/flo + 1n}
 
 * tone, -30 dBm available from the port
