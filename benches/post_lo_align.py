@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Spread of the first lo0 rising edges of four elements that start on one lo_sync, and lo_sync's
-distance from its normal edges, over the stepped phases of lo_run and the probes of the search."""
+distance from its normal edges, over the stepped phases of lo_run."""
 
 import os
 import sys
@@ -10,7 +10,6 @@ import numpy as np
 import measure
 
 INSTANCES = 4
-RESOLUTION = 1e-18
 LO_COLUMNS = ["lo0_%d" % i for i in range(INSTANCES)]
 SYNC_COLUMNS = ["sync%d" % i for i in range(INSTANCES)]
 
@@ -133,88 +132,15 @@ def stepped(record, params, level):
     return spread, skew, periods, normal, distance, offset
 
 
-def probes(folder, params):
-    """Phase and side of every probe of the search, checked for a bisection that closed."""
-    count = params.integer("n_probes", 1, 200)
-    found = []
-    for n in range(count):
-        phase = params.number("probe_phase_%d" % n)
-        early = params.integer("probe_early_%d" % n, 0, 1)
-        found.append((phase, early == 1, os.path.join(folder, "lo_align_probe_%d" % n)))
-    early = [phase for phase, side, _ in found if side]
-    late = [phase for phase, side, _ in found if not side]
-    if not early or not late:
-        raise measure.MeasureError("%s: no probe of the search landed on the %s side, so the bracket "
-                                   "was never confirmed" % (params.path, "early" if not early else "late"))
-    low, high = max(early), min(late)
-    if not high > low:
-        raise measure.MeasureError("%s: an early probe at %.13g s lies past a late one at %.13g s"
-                                   % (params.path, low, high))
-    # ngspice prints the phases to 12 or 13 digits, which leaves a rounding far below the resolution
-    if high - low > RESOLUTION * (1 + 1e-3):
-        raise measure.MeasureError("%s: the search stopped at an interval of %.4g ps, wider than %.4g ps"
-                                   % (params.path, (high - low) * 1e12, RESOLUTION * 1e12))
-    return found, low, high - low
-
-
-def searched(folder, params, level, periods, normal, offset):
-    """Worst spread and largest lo_sync distance over the probes, and spread, lo_sync delay and
-    lo_run setup at the worst phase."""
-    found, low, interval = probes(folder, params)
-    t_search = params.number("t_search", positive=True)
-    t_probe = params.number("t_probe", positive=True)
-    t_bench = params.number("t_bench", positive=True)
-    spread = distance = 0.0
-    for phase, _, path in found:
-        record = measure.Record(path)
-        t0 = t_search + phase
-        t1 = t0 + t_probe
-        if record.scale[-1] < t1 - 1e-12:
-            raise measure.MeasureError("%s: the record ends at %.4g s, before the probe ends at %.4g s"
-                                       % (record.path, record.scale[-1], t1))
-
-        # The phases hold against the steps only when xsync.ckh runs on the same edges
-        shift = (half_clock_offset(record, level, t_search, t_bench) - offset + t_bench) % (2 * t_bench) - t_bench
-        if abs(shift) > t_bench / 2:
-            raise measure.MeasureError("%s: xsync.ckh runs %.4g ps off its phase in the steps, so the "
-                                       "probe's phase is not that of the steps" % (record.path, shift * 1e12))
-
-        lo_edges = step_edges(record, LO_COLUMNS, level, t0, t1, "divider")
-        spread = max(spread, lo_edges.max() - lo_edges.min())
-        run, sampling, clock, sync = start_timing(record, level, t0, t1)
-        distance = max(distance, sync_distance(sync, clock_edges(record, level), normal))
-        if phase == low:
-            worst_spread = lo_edges.max() - lo_edges.min()
-            if clock.size <= periods:
-                raise measure.MeasureError("%s: lo_sync's own clock edge is past the record" % record.path)
-            delay = sync - clock[periods]
-            setup = sampling - run
-    return spread, distance, worst_spread, delay, setup, low, interval
-
-
 def figures(folder):
     params = measure.Params(os.path.join(folder, "lo_align.params"))
     record = measure.Record(os.path.join(folder, "lo_align.dat"))
-    vdd = params.number("vdd", positive=True)
-    level = vdd / 2
-
-    step_spread, skew, periods, normal, step_distance, offset = stepped(record, params, level)
-    search_spread, search_distance, worst_spread, worst_delay, setup, phase, interval = searched(
-        folder, params, level, periods, normal, offset)
-
-    return [("lo0_spread_ps", max(step_spread, search_spread) * 1e12),
-            ("lo0_spread_steps_ps", step_spread * 1e12),
-            ("lo0_spread_search_ps", search_spread * 1e12),
-            ("lo0_spread_worst_phase_ps", worst_spread * 1e12),
-            ("sync_distance_ps", max(step_distance, search_distance) * 1e12),
-            ("sync_distance_steps_ps", step_distance * 1e12),
-            ("sync_distance_search_ps", search_distance * 1e12),
+    level = params.number("vdd", positive=True) / 2
+    spread, skew, _, normal, distance, _ = stepped(record, params, level)
+    return [("lo0_spread_ps", spread * 1e12),
+            ("sync_distance_ps", distance * 1e12),
             ("sync_skew_ps", skew * 1e12),
-            ("sync_delay_steps_median_ps", normal * 1e12),
-            ("sync_delay_worst_ps", worst_delay * 1e12),
-            ("worst_phase_ps", phase * 1e12),
-            ("worst_run_setup_ps", setup * 1e12),
-            ("search_interval_ps", interval * 1e12)]
+            ("sync_delay_steps_median_ps", normal * 1e12)]
 
 
 if __name__ == "__main__":

@@ -21,6 +21,10 @@ INPUTS = {
     "post_compression.py": ("compression.params", "", ["compression.dat"], "time"),
     "post_element.py": ("element.params", "", ["element.dat"], "time"),
     "post_lo_align.py": ("lo_align.params", "", ["lo_align.dat"], "time"),
+    "post_lo_align_search.py": ("lo_align_search.params",
+                                "vdd 1.8\nt_bench 6.25e-10\nt_search 1.5e-08\nt_probe 8.125e-09\nt_restart 1.4e-08\n"
+                                "probe_phase_as_0 0\nprobe_early_0 1\nprobe_phase_as_1 1\nprobe_early_1 0\nn_probes 2\n",
+                                ["lo_align_probe_0"], "time"),
     "post_lo_sweep.py": ("lo_sweep.params", "", ["lo_sweep.dat"], "time"),
     "post_mixer_product.py": ("mixer_product.params", "", ["mixer_product.dat"], "time"),
     "post_noise.py": ("noise.params", "", ["noise.dat"], "frequency"),

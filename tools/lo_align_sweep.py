@@ -6,62 +6,82 @@ import glob
 import os
 import subprocess
 import sys
-import tomllib
 
 import sweep
 import clock_sweep
 
 sys.path.insert(0, os.path.join(sweep.ROOT, "benches"))
+import lo_align_search  # noqa: E402
 import measure  # noqa: E402
 
 CONFIG = "sweeps/lo_align.toml"
 DECK = "benches/lo_align.sp"
-BENCHES = {"discrete": "lo_align_discrete", "continuous": "lo_align"}
+# The steps and the search of each run, with the post script that reads its folder
+BENCHES = {"discrete": (("lo_align_discrete", "post_lo_align.py"), ("lo_align_search_discrete", "post_lo_align_search.py")),
+           "continuous": (("lo_align", "post_lo_align.py"), ("lo_align_search", "post_lo_align_search.py"))}
 FIGURES = ("lo0_spread_ps", "sync_distance_ps", "worst_run_setup_ps")
 FIELDS = ("models", "run") + FIGURES
 
 
-def simulate():
-    """Command bench: lo_align.sp on the discrete library at one corner, then its figures."""
-    folder = measure.run_folder([sys.argv[0]])
+def discrete_head():
     head = clock_sweep.discrete_head("Piquad LO start alignment, on the kit's discrete ngspice models")
-    head.append('.include "%s"' % os.environ["SIGNOFF_NETLIST"])
-    return clock_sweep.run_deck(folder, "lo_align_discrete", head, deck=DECK, post="post_lo_align.py")
+    return head + ['.include "%s"' % os.environ["SIGNOFF_NETLIST"]]
 
 
-def read_figures(models, name, text):
-    """One record row from post_lo_align.py's output; a missing or garbled figure fails."""
+def simulate():
+    """Command bench: the steps of lo_align.sp on the discrete library at one corner, then their figures."""
+    folder = measure.run_folder([sys.argv[0]])
+    return clock_sweep.run_deck(folder, "lo_align_discrete", discrete_head(), deck=DECK, post="post_lo_align.py")
+
+
+def simulate_search():
+    """Command bench: the search of lo_align_search.py on the discrete library at one corner."""
+    folder = measure.run_folder([sys.argv[0]])
+    for key, value in lo_align_search.simulate(folder, discrete_head(), sweep.ROOT):
+        print("%s = %.6g" % (key, value))
+    return 0
+
+
+def combined(models, name, steps, search):
+    """One record row from the figures of the steps and of the search of one run."""
+    return [models, name, "%.3f" % max(steps["lo0_spread_ps"], search["lo0_spread_ps"]),
+            "%.3f" % max(steps["sync_distance_ps"], search["sync_distance_ps"]), "%.3f" % search["worst_run_setup_ps"]]
+
+
+def read_figures(name, text, wanted):
+    """The figures of a post script's output; a missing or garbled figure fails."""
     figures = {}
     for line in text.splitlines():
         key, separator, value = line.partition(" = ")
         if not separator:
             raise measure.MeasureError("%s: unreadable line %r" % (name, line))
         figures[key] = measure.parse_number(value, "%s of %s" % (key, name))
-    missing = [key for key in FIGURES if key not in figures]
+    missing = [key for key in wanted if key not in figures]
     if missing:
         raise measure.MeasureError("%s: no %s" % (name, ", ".join(missing)))
-    return [models, name] + ["%.3f" % figures[key] for key in FIGURES]
+    return figures
 
 
-def config_name(path):
-    """The configuration's own name, which signoff sim puts in its run folders' path."""
-    with open(path, "rb") as handle:
-        name = tomllib.load(handle).get("name")
-    if not name:
-        raise measure.MeasureError("%s sets no name" % path)
-    return name
-
-
-def run_folders(bench, corner):
+def run_folders(out, bench, corner):
     """Run folders of one bench at one corner, the nominal run and its samples, in name order."""
-    name = config_name(os.path.join(sweep.ROOT, CONFIG))
-    runs = os.path.join(sweep.ROOT, "build", "signoff", "%s.sim.%s" % (name, bench), "spec", bench)
+    runs = os.path.join(out, "spec", bench)
     return sorted(folder for folder in glob.glob(os.path.join(runs, corner + "*")) if os.path.isdir(folder))
+
+
+def post_figures(bench, post, folder, wanted):
+    """A finished run's figures from its post script; one that fails or leaves a figure out fails."""
+    name = "%s %s" % (bench, os.path.basename(folder))
+    result = subprocess.run([sys.executable, os.path.join(sweep.ROOT, "benches", post), folder],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise measure.MeasureError("%s: %s" % (name, result.stderr.strip().replace("\n", " ")))
+    return read_figures(name, result.stdout, wanted)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", nargs="?", choices=["simulate"], help="run as the discrete-model command bench")
+    parser.add_argument("command", nargs="?", choices=["simulate", "simulate-search"],
+                        help="run as a discrete-model command bench")
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--samples", type=int, default=2, help="mismatch samples of the sign-off models (signoff sim takes 2 or more)")
     parser.add_argument("--models", default="discrete,continuous")
@@ -69,50 +89,57 @@ def main():
     args = parser.parse_args()
     if args.command:
         try:
-            return simulate()
+            return simulate() if args.command == "simulate" else simulate_search()
         except measure.MeasureError as error:
             print("lo_align_sweep: %s" % error, file=sys.stderr)
             return 1
 
-    # Both benches at once, one core each: each run is one ngspice thread.
-    commands = {"discrete": ["signoff", "sim", CONFIG, BENCHES["discrete"], "--corner", args.corner, "-j", "1"],
-                "continuous": ["signoff", "sim", CONFIG, BENCHES["continuous"], "--corner", args.corner,
-                               "--samples", str(args.samples), "-j", str(1 + args.samples)]}
+    # Every run at once, one core each: each run is one ngspice thread.
+    counts = {"discrete": 1, "continuous": 1 + args.samples}
     processes = {}
     for models in args.models.split(","):
-        command = commands[models]
+        out = os.path.join(sweep.ROOT, "build", "lo_align_sweep", models)
+        command = (["signoff", "sim", CONFIG] + [bench for bench, _ in BENCHES[models]]
+                   + ["--corner", args.corner, "-j", str(2 * counts[models]), "--out", out])
+        if models == "continuous":
+            command[-4:-4] = ["--samples", str(args.samples)]
         print(" ".join(command), flush=True)
-        log = os.path.join("build", "lo_align_sweep_%s.log" % models)
-        os.makedirs(os.path.join(sweep.ROOT, "build"), exist_ok=True)
+        log = os.path.join("build", "lo_align_sweep", models + ".log")
+        os.makedirs(os.path.dirname(out), exist_ok=True)
         with open(os.path.join(sweep.ROOT, log), "w") as output:
-            processes[models] = (subprocess.Popen(command, cwd=sweep.ROOT, stdout=output, stderr=subprocess.STDOUT), log)
+            processes[models] = (subprocess.Popen(command, cwd=sweep.ROOT, stdout=output, stderr=subprocess.STDOUT),
+                                 log, out)
 
     rows, failures, judged = [], [], []
-    for models, (process, log) in processes.items():
+    for models, (process, log, out) in processes.items():
         status = process.wait()
         with open(os.path.join(sweep.ROOT, log)) as handle:
             lines = handle.read().splitlines()
         missed = [line.strip() for line in lines if line.startswith("row ") and " missed " in line]
         judged += missed
-        folders = run_folders(BENCHES[models], args.corner)
-        if not folders:
-            failures.append("%s models: no run folder of %s at %s" % (models, BENCHES[models], args.corner))
-        for folder in folders:
-            name = os.path.basename(folder)
-            result = subprocess.run([sys.executable, os.path.join(sweep.ROOT, "benches", "post_lo_align.py"), folder],
-                                    capture_output=True, text=True)
+        (steps_bench, steps_post), (search_bench, search_post) = BENCHES[models]
+        folders = {bench: {os.path.basename(folder): folder for folder in run_folders(out, bench, args.corner)}
+                   for bench in (steps_bench, search_bench)}
+        names = sorted(set(folders[steps_bench]) | set(folders[search_bench]))
+        if not names:
+            failures.append("%s models: no run folder at %s" % (models, args.corner))
+        for name in names:
             try:
-                if result.returncode != 0:
-                    raise measure.MeasureError("%s: %s" % (name, result.stderr.strip().replace("\n", " ")))
-                rows.append(read_figures(models, name, result.stdout))
+                for bench in (steps_bench, search_bench):
+                    if name not in folders[bench]:
+                        raise measure.MeasureError("%s %s: no run folder" % (bench, name))
+                steps = post_figures(steps_bench, steps_post, folders[steps_bench][name], FIGURES[:2])
+                search = post_figures(search_bench, search_post, folders[search_bench][name], FIGURES)
+                rows.append(combined(models, name, steps, search))
             except measure.MeasureError as error:
                 failures.append("%s models: %s" % (models, error))
         if status != 0 and not missed:
             failures.append("%s models: signoff sim exited with status %d, see %s" % (models, status, log))
 
     with open(os.path.join(sweep.ROOT, args.output), "w") as handle:
-        sweep.header(handle, "make lo-align-sweep (tools/lo_align_sweep.py): signoff sim %s lo_align_discrete and "
-                     "lo_align --samples %d at %s, models %s; a run without figures is listed as failed"
+        sweep.header(handle, "make lo-align-sweep (tools/lo_align_sweep.py): signoff sim %s, the steps and the search "
+                     "of lo_align on the discrete models and lo_align --samples %d, at %s, models %s; each figure is "
+                     "the larger of the steps' and the search's; a run without figures is listed as failed"
                      % (CONFIG, args.samples, args.corner, args.models), failures, judged)
         handle.write("# discrete models: the section of %s for the corner's process with the corner's own r+c "
                      "files; continuous: the sign-off models, the nominal run and its mismatch samples\n"

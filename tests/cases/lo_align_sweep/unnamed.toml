@@ -1,1 +1,0 @@
-include = "signoff/piquad.toml"
