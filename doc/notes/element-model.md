@@ -42,7 +42,7 @@ The block runs only use the ports of slice_array, so they work unchanged when th
 
 ## Model bench
 
-benches/model_bench.py runs the block runs above, then the model in Icarus (benches/model_bench_tb.sv), then one element transient of its own, all in sequence. The transient holds code 0x00 with a -30 dBm tone at 595 MHz and LO 600 MHz. pd is low from the operating point on, so the LNA starts biased and the run does not wait for wake-up, and lo_run rises at 5 ns. The conversion gain is fitted over 40 ns (24 LO periods) from 70 ns, with the tone, its image and DC, as the element bench does. The model is run with the same tone and its gain is read over a whole 5 MHz period.
+benches/model_bench.py runs the block runs above, then the model in Icarus (benches/model_bench_tb.sv), then one element transient of its own, all in sequence. The transient holds code 0x00 with a -30 dBm tone at 595 MHz and LO 600 MHz. pd is low from the operating point on, so the LNA starts biased and the run does not wait for wake-up, and lo_run rises at 5 ns. The conversion gain is fitted over 40 ns (24 LO periods) from 65 ns, with the tone, its image and DC, as the element bench does. The model is run with the same tone and its gain is read over a whole 5 MHz period.
 
 The IIP3 figure is for four elements steered to u0 = 0.2 with the outer-ring codes nearest in phase (0x00, 0x14, 0x45, 0x65), and two -30 dBm tones 4 and 6 MHz below the LO arriving from u = 0.7, the first null of the ideal beam. The product 2 f1 - f2 of the array is referred to the input through the in-beam gain of the four elements, and compared with one element at code 0x00. The improvement is then 10 log of (beam / product of the array) over (fundamental / product of one element). With identical elements it is set by the code quantisation alone, so it does not move with the block figures.
 
@@ -82,7 +82,9 @@ The measured null depth over the 400 trials was 28.29 dB. tests/test_model_bench
 
 ## Planted fault
 
-tests/faults/crossbar_phase2_node.patch makes the crossbar's rotation-0 switch of phase 2 drain into bb0 in place of bb2. The block runs drive the crossbar from in0 and read the bank between the closed crossbars' outputs, so they do not see it. In the element at code 0x00 every group then feeds I+ in both phase 0 and phase 2, and the transistor gain falls while the model still predicts the nominal gain, so model_gain fails. Applied to a copy of the tree, the model bench at tt read 5.04 dB on the transistors against 11.01 dB from the model, a gain error of 5.97 dB (signoff sim, one run). The fault is in the crossbar because the slice's mixer is taken from the drawn array, where a patch to the mixer's schematic would not reach it; the same slip in the mixer, tried on the schematic array, read 6.00, 5.90 and 5.97 dB at tt, ss_cold and ff_hot.
+tests/faults/swapped_rotation_select.patch swaps the rotation 0 and rotation 1 select lines of the 8-slice group where the element wires its crossbar. The block runs drive each crossbar on its own select, so the model still predicts the nominal gain, while in the element at code 0x00 the 8-slice group turns by 90 degrees and the transistor gain falls, so model_gain fails at every corner. In the clean-clone CI run of 49272bc the planted copy read 9.54, 10.38 and 7.51 dB on the transistors against 12.20, 13.14 and 10.15 dB from the model at tt, ss_cold and ff_hot, gain errors of 2.67, 2.76 and 2.65 dB.
+
+The crossbar slip that was planted beside it (the rotation-0 switch of phase 2 draining into bb0) also failed model_gain, and so reran the model bench at three more corners after the sign-off stage. The second planted circuit fault is now a slip in lna_bias that the noise row at tt catches (design note on the phase bench cost, Planted faults).
 
 ## Problems met
 

@@ -43,24 +43,25 @@ The elements split when lo_sync leaves about 67 ps or more late at ss_cold (the 
 
 ## How lo_align searches lo_sync
 
-The lo_align bench runs four clock_gen blocks on one lo_sync, with the lo_sync taps about 20 ps apart and each LO output loaded by fifteen 1 um mixer gates and 244.4 fF of wire, the extracted capacitance of lo2, the heaviest LO line of the drawn slice array. It steps lo_run 25 times, 50 ps apart, over one sampling period (two bench periods), each step 16 bench periods and 50 ps long, so consecutive steps are adjacent in phase against ckh. lo_sync's delay from the start of a step falls by 50 ps a step and jumps up by about a sampling period where the capture moves to the next ckh edge, and the two steps around that jump bracket the search. pd is released at 1 ns in the steps and in the probes, so ckh starts on the same edge in both.
+Two benches hold the four clock_gen blocks on one lo_sync, with the lo_sync taps about 20 ps apart and each LO output loaded by fifteen 1 um mixer gates and the wiring of the heaviest extracted LO line (benches/lo_align_bench.inc, the circuit both share). pd is released at 1 ns in both.
 
-Each probe starts lo_run once, 15 ns after time zero. Both ends of the bracket are probed first and moved out by a step until each lies on its own side. The probes then bisect lo_run's phase on which edge lo_sync comes from, down to 1e-6 ps, with the phase set in whole attoseconds and written with 13 significant digits, because ngspice's string variables keep only six. A reference probe one bench period clear of the boundary and, when the worst probe has moved the farthest element, a split search complete the set. Every probe's side is measured, every probe runs on to the first LO edges, and every step and probe is judged.
+The lo_align bench steps lo_run 25 times in one run, 50 ps apart, over one sampling period (two bench periods), each step 18 bench periods and 50 ps long, so consecutive steps are adjacent in phase against ckh. Its rows are lo_alignment and lo_sync_distance.
+
+The lo_align_search bench bisects lo_run's phase on the capture edge of lo_sync. Each probe starts lo_run 15 ns after time zero plus its phase, as the probes always have. Every probe is the same circuit in the same state until lo_run moves, so the bench simulates pd release once, to 14 ns, saves every node voltage there, and starts each probe from that state with `.ic` on every node and the bench clock and sources shifted by 14 ns. A probe then costs its last 7 to 9 ns instead of 23 ns. Phase zero sets the early side, since one sampling period holds exactly one boundary, and the bisection runs from there to a sampling period later, down to one attosecond. A reference probe a bench period before the boundary and, when the worst probe has moved the farthest element, a bisection between the two on that element complete the set, as before. The phases are kept as whole attoseconds in the bench's own arithmetic, so no six-digit rounding of ngspice's variables enters. Its rows are lo_alignment_search and lo_sync_distance_search.
+
+A probe stops once the first lo0 pulses of all four elements are high together, which a detector (the smallest of the four lo0 voltages) tells ngspice with `stop when`. An element that starts a bench period late puts its pulses half an LO period off the others', so they are never high together and that probe runs to its full 13 bench periods. The post-processing accepts a record that ends early only when every lo0 is high at its end.
 
 | Figure | Meaning |
 |---|---|
-| lo0_spread_ps | largest spread of the first lo0 edges over the steps and the probes (the lo_alignment row, at most 10 ps) |
-| sync_distance_ps | largest distance of lo_sync from the nearer of its normal edges over the steps and the probes (the lo_sync_distance row, at most 10 ps) |
-| sync_distance_steps_ps, sync_distance_search_ps | the same over the steps and over the probes |
-| lo0_spread_steps_ps, lo0_spread_search_ps, lo0_spread_worst_phase_ps | the spread over the steps, over the probes, and at the worst phase alone |
-| sync_skew_ps | largest spread of the lo_sync taps over the steps |
-| sync_delay_steps_median_ps, sync_delay_worst_ps | lo_sync's delay from its own ck edge, median over the steps and at the worst phase |
-| worst_phase_ps, worst_run_setup_ps | the worst phase, as lo_run's start after a bench-clock edge, and how long lo_run's rise comes before the ckh edge that samples it |
-| search_interval_ps | the final bisection interval |
+| lo0_spread_ps | largest spread of the first lo0 edges, over the steps (lo_align) or over the probes (lo_align_search) |
+| sync_distance_ps | largest distance of lo_sync from the nearer of its normal edges, over the same |
+| sync_skew_ps | largest spread of the lo_sync taps |
+| sync_delay_steps_median_ps, sync_delay_normal_ps | the normal delay of each bench |
+| lo0_spread_worst_phase_ps, sync_delay_worst_ps | the spread and lo_sync's delay from its own ck edge at the worst phase (lo_align_search) |
+| worst_phase_ps, worst_run_setup_ps | the worst phase, and how long lo_run's rise comes before the ckh edge that samples it |
+| search_interval_ps, probes, clean_probes | the final bisection interval, the probes in all, and those more than 10 ps from the boundary |
 
-A normal edge is a rising ck edge plus the normal delay, the median over the steps of lo_sync's delay from the last rising ck edge before it. A search that does not close to 1e-6 ps, a probe whose ckh runs a bench period off the steps' clock, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
-
-The bench costs about twice the three-flop bench: 801, 863 and 743 s of CPU time at ss_cold, tt and ff_hot against 390 s for the old bench on the old lo_sync beside it (scratch runs on one machine).
+A normal edge is a rising ck edge plus the normal delay. In the steps the normal delay is the median over the steps of lo_sync's delay from the last rising ck edge before it. In the search it is the same median over the probes more than 10 ps from the boundary, which capture lo_run cleanly in the same state as the probes near it. lo_sync's delay from its edge moves by up to 0.5 ps with lo_run's phase against the clock (211.14 to 212.11 ps over the steps at tt), and the receivers leave lo_sync a few tenths of a picosecond earlier 20 ns after pd release than in the later steps, so the search needs a normal of its own. A search that does not close to 1e-6 ps, a probe whose ckh runs a bench period off the first probe's, fewer than three clean probes, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
 
 ## Results
 
@@ -71,6 +72,14 @@ The bench costs about twice the three-flop bench: 801, 863 and 743 s of CPU time
 | ff_hot | 0.0000420 | 0.164 | 166.16 ps | 84.51 ps | 97.61 ps | 1e-6 ps |
 
 These are signoff sim runs of lo_align on the circuit and deck that 82f9d01 commits. Most of the probes' distance comes from the probe itself: with 14 ns since pd release the receivers leave lo_sync 0.3 to 0.8 ps earlier than in the steps.
+
+With the search as a bench of its own, the steps and the search read as below (paired scratch runs of the single bench of 49272bc and the two benches beside it, signoff sim at the three corners). The steps are the same deck and read the same to every digit. The search's probes land within 0.3 ps of the old ones' phases, and its distance is taken against a normal delay of its own.
+
+| Corner | lo0_spread_ps, single bench / steps / search | sync_distance_ps, single bench / steps / search | Worst phase, single bench / search |
+|---|---|---|---|
+| tt | 0.0030886 / 0.0030886 / 0.0000249 | 0.783 / 0.783 / 0.355 | 144.64 / 144.94 ps |
+| ss_cold | 0.019452 / 0.0093038 / 0.019464 | 0.638 / 0.586 / 0.608 | 289.10 / 289.22 ps |
+| ff_hot | 0.00011819 / 0.00011819 / 0.0000048 | 0.628 / 0.556 / 0.690 | 87.88 / 88.01 ps |
 
 ## Discrete models and mismatch
 

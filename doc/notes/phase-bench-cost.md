@@ -73,6 +73,97 @@ reltol 1e-3 takes about 30% of the CPU time out of the first 130 ns of the deck 
 
 `make level-sweep` runs the bench as built at tt with both tones at -50, -46, -40, -36, -30 and -20 dBm and records the figures without the gate (doc/data/phase_level_tt.csv). On the built slice (LNA feedback resistor 2.82 kohm, run on 147adf8), from -50 to -36 dBm the agreement reads -0.012 to -0.006 degree and 0.001 to 0.010 dB and the outer ring 0.135 to 0.178 degree RMS, and from -40 to -46 dBm they move by 0.004 degree, 0.006 dB and 0.025 degree. At -30 dBm the agreement reads 0.002 degree and 0.019 dB and the outer ring 0.249 degree, and at -20 dBm 0.192 degree, 0.209 dB and 2.07 degree. The bench reads its rows at -40 dBm, where the fit residue is 0.008 degree; at -50 dBm it is 0.013 degree, so at the lowest level part of the residue no longer scales with the tone.
 
+## lo_align as two benches
+
+In the clean-clone CI run of 49272bc lo_align's three runs took 17.2, 15.8 and 18.3 CPU minutes, and being own rows they started only once every bench of the specification's rows had, so they ended the sign-off stage. A run held the 25 steps (313 ns in one run, 16,565 time points at tt) and 28 or 29 probes of the search, each simulated from time zero (23 ns, about 1,215 points). The 20 ps step ceiling holds the step on 50 points a nanosecond nearly everywhere in both, so a run's cost is its simulated time and how much of it the elements spend starting.
+
+The steps are now the bench lo_align, unchanged, and the search the bench lo_align_search, which runs beside it (design note on lo_sync timing, How lo_align searches lo_sync). Each probe restarts from the state at 14 ns of one run from pd release and stops once the four first lo0 pulses are high together, so a probe takes 370 to 430 points. The search finds its own bracket over a whole sampling period, so it takes 32 or 33 probes against 28 or 29.
+
+| Corner | CPU time, single bench (steps and search) | lo_align, steps | lo_align_search | Both against the single bench | Longer run against the single bench |
+|---|---|---|---|---|---|
+| tt | 911.3 s (448.3 and 463.0 s) | 450.9 s | 369.0 s | 0.90 | 0.495 |
+| ss_cold | 848.5 s (419.9 and 428.6 s) | 424.7 s | 361.2 s | 0.93 | 0.500 |
+| ff_hot | 988.2 s (484.5 and 503.6 s) | 493.5 s | 397.3 s | 0.90 | 0.499 |
+
+These are paired scratch runs of 49272bc's single bench and the two benches, nine runs started together (signoff sim at the three corners). The longer run, the steps, is half of the single bench, but the CPU time is 0.90 to 0.93 of it, against the two thirds aimed at. The lead before lo_run costs little in the old probes (elements idle, about one Newton iteration a point), so skipping it takes only a third of a probe's CPU time, while the steps, which must stay as they are, are already half of the old cost. Two thirds would leave the search a third of its old cost, about 150 s at tt, for at least 21 probes within a picosecond of the boundary, where the four elements must run into their first edges.
+
+| Attempt | Change | CPU time | Figures |
+|---|---|---|---|
+| 1 | the two benches above | 0.90 to 0.93 of the single bench | lo_alignment and lo_sync_distance over both benches within 0.00002 ps and 0.062 ps of the single bench (design note on lo_sync timing, Results) |
+| 2 | device bypass (`.option bypass=1`) on both | 0.83 of attempt 1 at tt | the search's spread 0.0188 ps against 0.0000249 ps, the steps' distance 0.765 against 0.783 ps; dropped |
+| 3 | step ceiling 40 ps on the steps | 1.03, 0.98 and 1.01 of 20 ps | sync_distance 1.645, 4.189 and 1.321 ps against 0.783, 0.586 and 0.556 ps; dropped |
+| 3 | step ceiling 100 ps on the search | 1.04 of 20 ps at tt | sync_distance 1.544 against 0.440 ps; dropped |
+
+Attempts 2 and 3 are paired scratch runs at tt (and for the steps' ceiling at all three corners) on the two benches. A larger ceiling takes out a quarter of the points but not the Newton iterations, which set the cost, and it moves lo_sync's edges by a picosecond. A lo_sync-alone probe with the elements' input capacitance in their place (5.5 fF on each clock input, from an .ac run of clock_gen at tt) took 1.4 s against 12.5 s for the same probe of the four elements, but only the first ten probes of the search lie far enough from the boundary to use it, which would leave the search at about 0.75 of its cost, so it was not built.
+
+## Planted faults
+
+The planted faults rerun their rows after the whole sign-off stage, side by side. Both planted circuit faults used to fail model_gain, so they reran the model bench at three corners each: in the clean-clone CI run of 49272bc the two took 287 s after the stage and 13.2 core-minutes. swapped_rotation_select stays on model_gain. The other is now narrow_gate_line_sink, a digit lost from the width of lna_bias's gate-line sink (w=1.6 in place of 16), which starves the fifteen LNA pfets and which the noise row at tt catches. The noise bench simulates lna_bias and the crossbars as schematics and the slice array from its drawing, so only a slip in those two blocks reaches it without remaking the drawing.
+
+| Slip, noise bench at tt on a patched copy | noise.nf_dsb_db |
+|---|---|
+| none | 7.96 dB |
+| the crossbar's rotation-0 phase-2 switch into bb0 (the former fault) | 7.82 dB |
+| lna_bias's bypass capacitor on vbn in place of vbp | 7.92 dB |
+| the crossbar's select buffers with their ports swapped | 55.6 dB |
+| lna_bias's gate-line sink at w=1.6 in place of 16 (kept) | 12.38 dB |
+
+The noise rerun takes about 13 s and one CPU second, so the reruns take half their core-minutes. Their wall time is still that of one model run, 287 s in that CI run, because the model reruns of the remaining fault run side by side as the two faults' did.
+
+## Element, wake-up and power benches
+
+In the clean-clone CI run of 49272bc the element bench took 19,558, 19,295 and 19,778 time points and 7.0, 6.3 and 7.1 CPU minutes at tt, ss_cold and ff_hot, the wake-up bench 23,469, 22,881 and 23,900 points and 9.8, 9.0 and 10.4 minutes, and the power bench 13,247 points and 5.4 minutes at tt. In all three, 76 to 89% of the time steps sit on the 20 ps step ceiling.
+
+The element bench is unchanged. It simulates a 10 ns lead and four 92 ns segments of 2 ns open, 50 ns of settling and a 40 ns window of 24 LO periods. The gains would survive less settling (windows 10 ns earlier in the CI record shift them by 0.005 dB at tt and 0.016 dB at ff_hot), but the rotation error at ff_hot holds the bench: moving the windows of that record by one LO period changes it from 0.101 to 0.097 degree, and every candidate moved it further than the 0.01 degree allowed.
+
+| Element candidate, ff_hot | Time points | CPU time, same batch | Rotation error |
+|---|---|---|---|
+| as built | 19,778 | 238.8 s | 0.101 deg |
+| 45 ns settling | 18,735 | 227.5 s | 0.073 deg |
+| 30 ps step ceiling | 14,752 | 218.9 s | 0.379 deg |
+| as built, second batch | 19,778 | 196.8 s | 0.101 deg |
+| 5 ns lead | 19,527 | 201.9 s | 0.051 deg |
+| 5 ns lead, tone phase kept at each window | 19,514 | 202.4 s | 0.034 deg |
+
+These are paired scratch runs at ff_hot of 49272bc against copies with the one edit. The 30 ps ceiling also moved one gain by 0.047 dB.
+
+The wake-up bench now has the sequencer release pd at 50 ns, on the first control edge that its reset and wake synchronisers allow, and its record ends at 360 ns, against 90 and 440 ns before. The 40 ns shift is 24 LO periods and four control periods, so the tone and both clocks meet the release as before, and the element waits 50 ns in power-down from its biased operating point in place of 90 ns. The vector is within 0.02 dB of final from 247, 257 and 241 ns at tt, ss_cold and ff_hot, and the post's check of the last 100 ns reads 0.003, 0.013 and 0.001 dB against its 0.1 dB. A 40 ps step ceiling would have taken another 11 to 19% of the CPU time and moved the figure by at most 0.025 ns, but the tone at the LO sets the step there: the ceiling turned the final vector by 0.56 degree and brought the post's check to 0.29 of its 0.5 degree, so the bench keeps 20 ps.
+
+The power bench now starts biased from the operating point, like the element and phase benches: lo_run rises at 5 ns, the crossbar closes at 20 ns and the 80 LO periods run from 40 ns, so the record is 141 ns long in place of 251 ns. Released from power-down at 5 ns, the old bench was still settling in its window from 150 to 250 ns: the four-period mean rose from 17.876 to 17.923 mW across it, and it read 17.910 mW. From the operating point the mean is within 0.001 mW of 17.926 mW from 25 ns on. A 40 ps step ceiling took fewer points but 6% more CPU time (410.1 against 387.2 s with the same start and the window still at 150 ns), so the ceiling stays at 20 ps.
+
+| Bench, corner | Figure, 49272bc / now | Time points | CPU time |
+|---|---|---|---|
+| wakeup, tt | wakeup_ns 172.862 / 172.860 ns | 23,469 / 19,258 | 419.4 / 366.1 s |
+| wakeup, ss_cold | 175.293 / 175.287 ns | 22,881 / 18,743 | 359.4 / 285.2 s |
+| wakeup, ff_hot | 171.577 / 171.579 ns | 23,900 / 19,646 | 549.9 / 486.7 s |
+| power, tt | power_mw 17.910 / 17.926 mW | 13,247 / 7,473 | 272.7 / 157.6 s |
+
+Each pair is a paired scratch run of 49272bc against the cut (signoff sim of signoff/piquad.toml, both sides started together), so the wake-up bench takes 0.79 to 0.89 of its CPU time and the power bench 0.58.
+
+## Model, array, bias start-up and start-up benches
+
+Most of the model bench's time is its one element transient, 126 of 151 s of CPU at tt in the clean-clone CI run of 49272bc. The bench-clock edges set its step, at 264 points every 5 ns from the start of the run, so every nanosecond costs the same. Read from that run's record, the ss_cold gain (pole at 29.4 MHz) is 13.3573, 13.3691, 13.3783 and 13.3800 dB with the window from 55, 60, 65 and 70 ns, and the fit residue stops falling at 65 ns. The window now starts at 65 ns, still more than ten time constants after the LO starts at 5 ns, and the slice-array two-tone run factors with KLU on the same 7,008 points. A window from 60 ns moves the ss_cold gain by 0.011 dB, too near the 0.013 dB that a fiftieth of model_gain's margin allows. A 50 ps step ceiling in the element took 907 points against 1,318 over the first 25 ns at tt but 27.2 against 28.4 s, so the 20 ps ceiling stays.
+
+The array bench runs 90 ns in place of 110: the window without the tone starts at 10 ns, the tone at 40 ns and the window with it at 60 ns. Read from the record of that CI run, the earlier first window moves S11 by 0.0005 dB and 20 ns of settling in place of 30 moves it by 0.0034 dB at ss_cold. The deck factors with KLU, and the four LO phases come from smooth sources (a tanh of a cosine with a 30 ps ramp's slope at each crossing), because a PULSE corner is a breakpoint that restarts the time step at every edge.
+
+The bias start-up runs no tone, but `tran 50p` held every step at 50 ps, 40,026 points and 72 s at tt in that CI run. Its records also ended 500 ns after release, so with the 100 ns hold that the post script asks for no settle time past 400 ns could be read, and a node that never settled read 500 ns and passed the 1000 ns row. The bench now runs 1.5 us past each release at a 500 ps step ceiling, with KLU, reads settle times up to 1.4 us, and a node that does not settle reads 1.5 us and fails. A 1 ns ceiling read 142.195, 219.927 and 93.085 ns, and 500 ps was kept because it halves the ramp record's largest difference from the 50 ps record (1.6 against 3.0 mV on vbn at ss_cold).
+
+The start-up bench is unchanged: two 400 ns records at the 50 ps ceiling, 16,028 points and 15 to 28 s a run in that CI run. Each node's final value is the end of its record, and at ss_cold rf_in still drifts 0.04 mV in the last 50 ns, so records cut at 350 ns read 132.39 against 132.55 ns, more than the 0.048 ns that a fiftieth of startup_margin's 2.4 ns allows. The excursion peak just after release needs the fine step: at tt a 100 ps ceiling read 0.0605 against 0.0575 V and 200 ps read 0.0500 V. KLU took the same points at 0.96 of the CPU time over the thirteen runs of a paired batch, with single runs from 0.65 to 1.17, so it brings nothing.
+
+| Bench, corner | Figure, 49272bc / now | Time points | CPU time |
+|---|---|---|---|
+| model, tt | gain_error_db -0.3321 / -0.3290 dB | 12,820 / 12,556 | 82.9 / 79.6 s |
+| model, ss_cold | -0.2372 / -0.2355 dB | 12,632 / 12,377 | 88.8 / 80.8 s |
+| model, ff_hot | -0.3482 / -0.3480 dB | 12,943 / 12,673 | 109.8 / 104.2 s |
+| array, tt | s11 -18.0712 / -18.0728 dB | 7,397 / 4,570 | 78.4 / 38.9 s |
+| array, ss_cold | -20.0417 / -20.0454 dB | 7,397 / 4,555 | 72.3 / 30.7 s |
+| array, ff_hot | -18.7525 / -18.7527 dB | 7,660 / 4,707 | 100.2 / 35.1 s |
+| bias_startup, tt | settle_ns 142.204 / 142.199 ns | 40,026 / 8,037 | 58.5 / 7.4 s |
+| bias_startup, ss_cold | 219.982 / 219.966 ns | 40,026 / 8,036 | 51.4 / 7.4 s |
+| bias_startup, ff_hot | 93.114 / 93.105 ns | 40,026 / 8,037 | 51.4 / 7.9 s |
+
+Each pair is a paired scratch run of 49272bc against the cut (signoff sim of signoff/piquad.toml or signoff/slice_array.toml at the three corners, both sides started together). The model's iip3_gain_db and cubic coefficient read the same on both sides. In all, the model bench takes 0.94 of its CPU time, the array bench 0.42 and the bias start-up 0.14.
+
 ## CPU time in CI
 
 CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and `.ci/run` tabulates for every run (tools/bench_times.py). The table is from the clean-clone CI run of acea63c (`bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine).
