@@ -124,15 +124,16 @@ def main():
         if not names:
             failures.append("%s models: no run folder at %s" % (models, args.corner))
         for name in names:
-            try:
-                for bench in (steps_bench, search_bench):
+            found = {}
+            for bench, post, wanted in ((steps_bench, steps_post, FIGURES[:2]), (search_bench, search_post, FIGURES)):
+                try:
                     if name not in folders[bench]:
                         raise measure.MeasureError("%s %s: no run folder" % (bench, name))
-                steps = post_figures(steps_bench, steps_post, folders[steps_bench][name], FIGURES[:2])
-                search = post_figures(search_bench, search_post, folders[search_bench][name], FIGURES)
-                rows.append(combined(models, name, steps, search))
-            except measure.MeasureError as error:
-                failures.append("%s models: %s" % (models, error))
+                    found[bench] = post_figures(bench, post, folders[bench][name], wanted)
+                except measure.MeasureError as error:
+                    failures.append("%s models: %s" % (models, error))
+            if len(found) == 2:
+                rows.append(combined(models, name, found[steps_bench], found[search_bench]))
         if status != 0 and not missed:
             failures.append("%s models: signoff sim exited with status %d, see %s" % (models, status, log))
 
