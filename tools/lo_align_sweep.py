@@ -74,7 +74,15 @@ def post_figures(bench, post, folder, wanted):
     result = subprocess.run([sys.executable, os.path.join(sweep.ROOT, "benches", post), folder],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise measure.MeasureError("%s: %s" % (name, result.stderr.strip().replace("\n", " ")))
+        reason = result.stderr.strip().replace("\n", " ")
+        # A command bench that stopped before its figures says why in its own log.
+        log = os.path.join(folder, "command.log")
+        if os.path.exists(log):
+            with open(log, errors="replace") as handle:
+                said = [line.strip() for line in handle if line.strip()]
+            if said:
+                reason += "; the bench's log ends: %s" % said[-1]
+        raise measure.MeasureError("%s: %s" % (name, reason))
     return read_figures(name, result.stdout, wanted)
 
 
