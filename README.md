@@ -24,11 +24,11 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its schematic divides over the band at every corner on the sign-off models, and its drawing, in rows like the kit's standard cells by a script of its own, divides once extracted at tt and ff_hot but not at ss_cold and LO 800 MHz. A divider with nfet-clocked latches and three-input phase gates meets the block's rows at every corner in scratch runs on the drawing's wiring, and its start logic, drawing and review are next (design note on the drawn clock generator at ss_cold). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost, D6 for the quadrature error under mismatch). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its schematic divides over the band at every corner on the sign-off models, and its drawing, in rows like the kit's standard cells by a script of its own, divides once extracted at tt and ff_hot but not at ss_cold and LO 800 MHz. A divider with nfet-clocked latches and three-input phase gates meets the block's rows at every corner in scratch runs on the drawing's wiring, and its start logic, drawing and review are next (design note on the drawn clock generator at ss_cold). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost, D6 for the quadrature error under mismatch), and the CI's cost and packing, lo_align's CPU time and the planted faults' wall time after the sign-off stage, which the work on the sign-off's cost left short (ci_wall_time, lo_align_cost, fault_reruns). Every row of the specification is met at every corner where it applies.
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align holds no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 2 fF a phase between clock_gen's outputs and the array's LO pins. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of ad7ffd5, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). That commit drew clock_gen in rows of its own and gave its schematic the drawn junction areas (design note on the clock generator layout). The element still simulates that schematic, whose LO pulses now leave 16.5 ps of non-overlap at ss_cold against 41.0 ps before, and against the clean clone of c1e33db the rotation error at ff_hot rose from 0.013 to 0.101 degree, the phase samples' worst RMS error from 0.287 to 0.361 degree and their sigma from 0.039 to 0.075 degree, the superposition gain in the samples reaches 0.032 dB against 0.021 dB, and the element's power rose from 17.79 to 17.91 mW. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align and lo_align_search hold no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 2 fF a phase between clock_gen's outputs and the array's LO pins. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of 3cd0540, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). Its circuits are those of ad7ffd5, and every figure of the phase, element, noise, stability, start-up and follower benches reads as in that commit's clean clone to its printed digit. Against it the power bench starts biased from the operating point and reads 17.93 mW, the settled value that its start from power-down was still creeping towards when it read 17.91 mW, the model bench reads its window from 65 ns (model_gain -0.329 against -0.332 dB at tt), the shorter array, bias start-up and wake-up benches read within 0.004 dB, 0.016 ns and 0.006 ns of their former figures, and lo_align's two rows are held over two benches, the steps as they were and a search of its own, each with a row (design note on the phase bench cost). Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,8 @@ Every figure below is from transistors in ngspice with the kit's models. Benches
 | superposition_gain (project's own) | within 0.05 dB | 0.003 dB (samples -0.003 to 0.032) | 0.007 dB | 0.010 dB | 0.018 dB | phase |
 | noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.96 dB | |  | 1.04 dB | noise |
 | wakeup: power-down release to within 1 dB | at most 300 ns | 172.9 ns | 175.3 ns | 171.6 ns | 124.7 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 17.91 mW | |  | 2.09 mW | power |
-| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 17.91 mW | |  | 1.59 mW | power |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 17.93 mW | |  | 2.07 mW | power |
+| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 17.93 mW | |  | 1.57 mW | power |
 | powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 1.43 uA | 0.57 uA | powerdown |
 | stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.063 | 1.052 | 1.080 | 0.052 | stability |
 | follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 51.4 deg | 49.3 deg | 55.0 deg | 4.3 deg | follower_loop |
@@ -52,9 +52,11 @@ Every figure below is from transistors in ngspice with the kit's models. Benches
 | startup_samples (project's own): each of ten mismatch samples at ss_cold | at most 150 ns | | 121.0 to 139.2 ns | | 10.8 ns | startup |
 | startup_excursion (project's own): furthest any stored node goes beyond vss or vdd after release | at most 0.3 V | 0.058 V | 0.008 V | 0.115 V | 0.19 V | startup |
 | bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.2 ns | 220.0 ns | 93.1 ns | 780 ns | bias_startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period and a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.0031 ps | 0.0195 ps | 0.0001 ps | 9.98 ps | lo_align |
-| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps and search | at most 10 ps | 0.783 ps | 0.638 ps | 0.628 ps | 9.22 ps | lo_align |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.332 dB | -0.237 dB | -0.348 dB | 0.65 dB | model |
+| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period | at most 10 ps | 0.0031 ps | 0.0093 ps | 0.0001 ps | 9.99 ps | lo_align |
+| lo_alignment_search (project's own): the same over a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.00002 ps | 0.0195 ps | 0.000005 ps | 9.98 ps | lo_align_search |
+| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps | at most 10 ps | 0.783 ps | 0.586 ps | 0.556 ps | 9.22 ps | lo_align |
+| lo_sync_distance_search (project's own): the same over the search | at most 10 ps | 0.355 ps | 0.608 ps | 0.690 ps | 9.31 ps | lo_align_search |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.329 dB | -0.235 dB | -0.348 dB | 0.65 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
 | array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -18.1 dB | -20.0 dB | -18.8 dB | 8.1 dB | array (slice_array) |
 | lo_wire (slice_array, project's own): extracted wiring of the heaviest LO line, feed included | at most 130 fF | 128.33 fF | | | 1.67 fF | lo_wiring (slice_array) |
@@ -73,27 +75,28 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of 3e5861f took 6782 s and 715 core-minutes on an otherwise idle 8-core machine, with an empty HOME. On the same machine the clean clone of ad7ffd5, whose circuits and benches 3e5861f leaves unchanged, took 6334 s and 696 core-minutes, so the machine itself moves by several percent from one run to the next. The clean clone of c1e33db, the commit before clock_gen's row drawing, took 6364 s and 682 core-minutes there, and that of e628590 7573 s and 764. CI must end within 120 minutes to land, and the 60 minutes that the plan aims at are out of reach on this machine: it runs a bench about three times slower than the machine of 7bab156 (the phase run at tt took 36.1 CPU minutes against 11.4), and the phase bench's thirteen runs alone, whose ten mismatch samples are locked, take 463 core-minutes here.
+The clean-clone CI run of 3cd0540 took 3337 s and 374 core-minutes on an otherwise idle 8-core machine with an empty HOME, and `.ci/run` printed a cost of 0.457 (117.3 core-minutes of simulation outside the phase bench against the phase bench's 257.0) and a packing of 1.19 (its wall time against the 374 core-minutes over eight cores). On the same machine the clean clone of 49272bc, whose circuits, benches and configurations are those of 3e5861f, took 3839 s and 404 core-minutes, with a cost of 0.60 and a packing of 1.27, but for much of its time one to four scratch simulations ran beside it, so its CPU times read high: clock_gen's clock bench and the element bench, which the two commits share, took 1.5 and 1.2 times the CPU time that they took in the later run. The clean clone of 3e5861f ran on another machine, about 1.8 times slower (the phase run at tt took 33.2 CPU minutes there against 18.8 here), in 6782 s, with a cost of 0.54 and a packing of 1.26. CI must end within 120 minutes to land.
 
-Two changes cut the run of c1e33db against e628590: lo_align runs on the smooth bench clock of the element benches (14 to 23% less CPU time a run in one batch, design note on the bench clock and the time step), and `make test` runs beside the configurations. lo_align's three runs still end the sign-off stage: signoff runs the rows in order with the specification's first, so the project's own rows start only once every bench of the specification's rows has started, whatever the order of the benches in the configuration. A 60 ns phase segment, which would have cut the phase runs by a quarter, missed the superposition gate in one mismatch sample, and reltol 1e-3, about 30% cheaper, missed it at tt, so both were dropped (design note on the phase bench cost). clock_gen is not yet a leaf of the element. With its extraction in the element, a scratch run of the power and element benches at tt took 12% and 9% more CPU time than with the schematic (design note on the drawn clock generator at ss_cold).
+The aim was a cost of 0.45 or less and a packing of 1.12 or less, and both are short (signoff/pending, ci_wall_time). The cost missed by 0.007 after three cuts: lo_align's steps and search as two benches (40.4 against 51.3 core-minutes), the second planted circuit fault on the noise row (8.2 against 13.1 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost). The packing is lost at the end of the run. In the run of 3cd0540 the phase bench's second wave ended at minute 42, lo_align's six runs, whose rows are the project's own and so start only once every bench of the specification's rows has, ran from minute 38 to 49 in place of 40 to 59, and the planted faults then took six minutes on two cores: signoff reran the model bench's three corners for the fault that stays on model_gain two at a time, beside the noise and sequencer faults, which end within a minute.
 
-| Bench | Runs in CI | CPU minutes a run, 3e5861f | CPU minutes a run, ad7ffd5, same machine |
-|---|---|---|---|
-| phase | 13 (3 corners, 10 samples at tt) | 30.5 to 41.2 (33.2 at tt) | 30.4 to 37.8 (36.1 at tt) |
-| lo_align | 3 | 23.1 to 30.2 (28.9 at tt) | 21.4 to 25.3 (23.7 at tt) |
-| wakeup | 3 | 14.5 to 16.2 | 13.9 to 16.9 |
-| element | 3 | 9.7 to 10.7 | 11.9 to 12.5 |
-| power | 1 | 8.8 | 8.5 |
-| model | 3, and 6 for the two planted circuit faults | 4.4 to 5.2, and 4.4 to 4.9 | 4.5 to 5.7, and 3.2 to 3.9 |
-| array (slice_array) | 3 | 4.5 to 4.8 | 5.1 to 6.0 |
-| bias_startup | 3 | 2.6 to 3.3 | 2.5 |
-| clock (clock_gen) | 3 | 1.9 to 2.0 | 2.1 to 2.3 |
-| startup | 13 (3 corners, 10 samples at ss_cold) | 0.6 to 1.1 | 0.5 to 1.1 |
-| follower_loop, powerdown | 3 and 1 | 0.8 and 0.7 | 0.6 to 0.7 and 0.5 |
-| bias (lna_bias), stability, noise | 3, 3 and 1 | 0.2 or less | 0.3 or less |
-| lo_wiring (slice_array), flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run |
+| Bench | Runs in CI | CPU minutes a run, 3cd0540 | CPU minutes a run, 49272bc, same machine | CPU minutes a run, 3e5861f, another machine |
+|---|---|---|---|---|
+| phase | 13 (3 corners, 10 samples at tt) | 17.1 to 22.5 (18.8 at tt) | 18.4 to 21.0 (20.6 at tt) | 30.5 to 41.2 (33.2 at tt) |
+| lo_align, the steps | 3 | 6.6 to 7.9 | 15.8 to 18.3, steps and search in one run | 23.1 to 30.2, steps and search in one run |
+| lo_align_search | 3 | 5.3 to 6.9 | | |
+| wakeup | 3 | 8.3 to 9.2 | 9.0 to 10.4 | 14.5 to 16.2 |
+| element | 3 | 5.4 to 5.8 | 6.3 to 7.1 | 9.7 to 10.7 |
+| power | 1 | 3.4 | 5.4 | 8.8 |
+| model | 3, and 3 for the planted circuit fault on model_gain | 2.5 to 3.3, and 2.7 to 2.8 | 2.5 to 3.2, and 6 of 2.0 to 2.3 for two faults | 4.4 to 5.2, and 6 of 4.4 to 4.9 |
+| array (slice_array) | 3 | 1.3 to 1.4 | 3.2 to 3.5 | 4.5 to 4.8 |
+| bias_startup | 3 | 0.2 | 1.1 to 1.4 | 2.6 to 3.3 |
+| clock (clock_gen) | 3 | 0.8 to 0.9 | 1.3 to 1.4 | 1.9 to 2.0 |
+| startup | 13 (3 corners, 10 samples at ss_cold) | 0.3 to 0.5 | 0.3 to 0.5 | 0.6 to 1.1 |
+| follower_loop, powerdown | 3 and 1 | 0.3 to 0.4 and 0.4 | 0.3 to 0.4 and 0.3 | 0.8 and 0.7 |
+| bias (lna_bias), stability, noise | 3, 3 and 1, and 1 for the planted fault on the noise row | 0.1 or less | 0.2 or less | 0.2 or less |
+| lo_wiring (slice_array), flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run | not an ngspice run |
 
-CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py). The planted layout faults rerun only LVS. The sign-off stage of signoff/piquad.toml took 6151 s and its planted faults 603 s more (5859 and 463 s for ad7ffd5). Earlier runs on other machines and the CPU time of each bench are in the design note on the phase bench cost (CPU time in CI).
+CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py) before it prints the cost and the packing. The planted layout faults rerun only LVS. Earlier runs on other machines are in the design note on the phase bench cost (CPU time in CI).
 
 ## Using it
 
@@ -107,7 +110,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make clock-gen-wiring` | The extracted wiring capacitance of clock_gen's fast nets against their figures |
 | `make clock-sweep` | The extracted clock_gen alone from LO 400 to 1200 MHz at every corner on the kit's continuous and discrete models, the highest dividing LO and the pulses at 800 MHz, recorded with any failure in doc/data/clock_sweep.csv |
 | `make clock-wiring` | The extracted clock_gen at LO 800 MHz at tt and ss_cold with every wiring capacitor of its extraction scaled by 1, 1.5 and 2, recorded with any failure in doc/data/clock_wiring.csv |
-| `make lo-align-sweep` | lo_align at ss_cold on the kit's discrete models and on the nominal run and two mismatch samples of the sign-off models, with clock_gen as the element simulates it, recorded with any failure in doc/data/lo_align_sweep.csv (about 40 minutes on 4 cores) |
+| `make lo-align-sweep` | lo_align's steps and search at ss_cold on the kit's discrete models and on the nominal run and two mismatch samples of the sign-off models, with clock_gen as the element simulates it, recorded with any failure in doc/data/lo_align_sweep.csv (about 8 minutes on 8 cores) |
 | `make phase-band` | The phase bench at LO 400 and 800 MHz at every corner with the match tone at the LO, read with every window 0, 10 and 30 ns earlier, recorded with any failure in doc/data/phase_band.csv; fails when a run misses 0.2 degree or 0.035 dB (about 15 minutes on 6 cores) |
 | `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
 | `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |

@@ -2,7 +2,7 @@
 
 Piquad is one antenna's receive element for a four-antenna beamforming radio at 0.4 to 0.8 GHz on SKY130. It is a constant-Gm vector modulator: fifteen identical inverter-LNA slices, each with its own four-phase 25% passive mixer, are grouped 1, 2, 4 and 8, and a baseband crossbar turns each group's output by 0, 90, 180 or 270 degrees onto a shared capacitor bank. Every code keeps all fifteen transconductors on, so the 256 codes fill a 16x16 grid turned by 45 degrees at one transconductance. A chip holds four elements, one lo_sync at the root of the bench-clock tree and one piquad_ctrl sequencer.
 
-Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of ad7ffd5 (`.ci/run`, 2026-12-23), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
+Each figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. "CI run" is the sign-off run of a clean clone of 3cd0540 (`.ci/run`, 2026-12-23), in which every bench that holds the slice array simulates its extraction (capacitance only). Each slice drives its mixer through a flipped voltage follower (design note on the slice isolation buffer), and every record below was made on the built slice. The sign-off rows and the benches that read them are in the README (Results).
 
 ## Pins of one element
 
@@ -64,7 +64,7 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 | RMS phase error over mismatch | ten samples at tt | 0.120 deg | sigma 0.075 deg | 0.361 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.96 dB |  | at most 9 dB | noise bench, CI run, extracted array |
 | Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 172.9 ns | 175.3 ns | at most 300 ns | wakeup bench, CI run, extracted array |
-| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 17.91 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
+| Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 17.93 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
 | Power-down current | ff_hot, with a quarter of lo_sync |  |  | 1.43 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.080 | at least 1 | stability bench, CI run, schematic slices |
 | Follower loop phase margin | least of fifteen loops, mixer open and one phase on | 49.3 deg | 51.4 deg | 55.0 deg | at least 45 deg | follower_loop bench, CI run, extracted array |
@@ -76,9 +76,10 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 | Supply current at release | peak, lna_bias and the array of one element | 7.9 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 93.1 ns | 142.2 ns | 220.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
 | Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.4 MHz | 35.7 MHz | 41.3 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period and a search of its phase to 1e-6 ps | 0.0001 ps | 0.0031 ps | 0.0195 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| lo_sync against its normal edges | largest distance over the same steps and search | 0.628 ps | 0.783 ps | 0.783 ps | at most 10 ps (a row of the project's own) | lo_align bench, CI run, schematic |
-| Model against transistors | conversion gain at code 0x00 | -0.348 dB | -0.332 dB | -0.237 dB | within 1 dB | model bench, CI run, model and extracted array |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period | 0.0001 ps | 0.0031 ps | 0.0093 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| LO alignment over a search | the same over a search of lo_run's phase to 1e-6 ps | 0.000005 ps | 0.00002 ps | 0.0195 ps | at most 10 ps | lo_align_search bench, CI run, schematic |
+| lo_sync against its normal edges | largest distance over the steps, and over the search | 0.556 ps, 0.355 ps | 0.783 ps, 0.355 ps | 0.783 ps, 0.690 ps | at most 10 ps (rows of the project's own) | lo_align and lo_align_search benches, CI run, schematic |
+| Model against transistors | conversion gain at code 0x00 | -0.348 dB | -0.329 dB | -0.235 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
 | Sequencer setup slack | slow and fast corners, 5% derate, routed |  | 0.446 ns |  | at least 0 | flow bench, CI run, routed |
 | Sequencer hold slack | the same |  | 0.109 ns |  | at least 0 | flow bench, CI run, routed |
@@ -91,7 +92,7 @@ S11 is read from the 600 MHz match tone in every segment of the phase bench. At 
 
 The two-tone product at the mixer nodes (two -30 dBm tones 10 and 15 MHz below the LO, code 0x00, schematic slices, `make product` run on 82f9d01, doc/data/mixer_product.csv) is 0.063, 0.113 and 0.070% of the tone at tt, ss_cold and ff_hot and 0.064 to 0.090% over the ten mismatch samples at tt, above the 0.05% that the follower was to hold, with the record's two rows missed at every corner and in every sample. The record before the group-line filters and the 2.82 kohm feedback resistor read 0.050, 0.093 and 0.070% and 0.051 to 0.093%. The bench reads the mixer nodes, which the extraction does not keep, so the target runs the schematic slices.
 
-lo_sync leaves within 0.96 ps of a normal edge at every corner over lo_align's steps and a search of lo_run's phase to 1e-6 ps, with the bench clock of the element benches (CI run; 1.80 ps on the former PULSE clock, design note on the bench clock and the time step). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 3.98 to 5.17 ns after lo_run at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722).
+lo_sync leaves within 0.79 ps of a normal edge at every corner over lo_align's steps and within 0.69 ps over a search of lo_run's phase to 1e-6 ps, with the bench clock of the element benches (CI run; 1.80 ps on the former PULSE clock, design note on the bench clock and the time step). Its three synchroniser flops run at the LO rate, and the two behind the first resolve with a time constant of 23 ps at ss_cold. Extrapolated to the third flop's margin, about 1e-22 of wakes would start the four elements on different edges, with lo_run's phase uniform (design note on lo_sync timing, Rate of split wakes). lo_sync rises 3.98 to 5.17 ns after lo_run at ss_cold and LO 800 MHz (lo_align steps, CI run of fd06722).
 
 ## Power by block
 

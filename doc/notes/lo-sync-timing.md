@@ -83,14 +83,14 @@ With the search as a bench of its own, the steps and the search read as below (p
 
 ## Discrete models and mismatch
 
-`make lo-align-sweep` runs the same bench at ss_cold on the kit's discrete models and on two fixed-seed mismatch samples of the sign-off models, with the element's clock_gen schematic, and records each run in doc/data/lo_align_sweep.csv. The figures below are its run on the circuits of 43d90d6.
+`make lo-align-sweep` runs the steps and the search at ss_cold on the kit's discrete models and on two fixed-seed mismatch samples of the sign-off models, with the element's clock_gen schematic, and records each run in doc/data/lo_align_sweep.csv with the larger figure of the two benches. The figures below are its run on the circuits of 3cd0540 (eight minutes on eight cores). On the circuits of 43d90d6 the single bench read 0.019, 6.63 and 11.27 ps of spread and 0.638, 1.053 and 0.759 ps of distance for the three runs.
 
-| Run | lo0_spread_ps | sync_distance_ps | lo_run ahead of its sampling edge |
+| Run | lo0_spread_ps, steps / search | sync_distance_ps, steps / search | lo_run ahead of its sampling edge |
 |---|---|---|---|
-| sign-off models, nominal | 0.019 | 0.638 | 161.18 ps |
-| sign-off models, sample 1 | 6.63 | 1.053 | 155.63 ps |
-| sign-off models, sample 2 | 11.27 | 0.759 | 162.52 ps |
-| discrete models | no figure, one element gives no lo0 edge within the first 11.3 ns step | | |
+| sign-off models, nominal | 0.009 / 0.019 | 0.586 / 0.608 | 161.18 ps |
+| sign-off models, sample 1 | 4.63 / 6.80 | 0.606 / 1.018 | 155.63 ps |
+| sign-off models, sample 2 | 10.95 / 11.35 | 0.796 / 0.847 | 162.52 ps |
+| discrete models | no figure: in the steps one element gives no lo0 edge within the first 11.3 ns step, and in the search none within the reference probe | | |
 
 lo_sync itself stays within about 1 ps of its edges in every run, so the mismatch spread is each element's own delay from its capture to its first lo0 edge, and with it the elements still start on the same bench edge. That delay is set by clock_gen, whose divider on the discrete models at ss_cold starts about 5 ns after lo_sync (design review R35 and R47). The lo_alignment row holds the spread at the nominal parameters, and one sample misses its 10 ps.
 

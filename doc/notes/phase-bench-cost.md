@@ -85,7 +85,7 @@ The steps are now the bench lo_align, unchanged, and the search the bench lo_ali
 | ss_cold | 848.5 s (419.9 and 428.6 s) | 424.7 s | 361.2 s | 0.93 | 0.500 |
 | ff_hot | 988.2 s (484.5 and 503.6 s) | 493.5 s | 397.3 s | 0.90 | 0.499 |
 
-These are paired scratch runs of 49272bc's single bench and the two benches, nine runs started together (signoff sim at the three corners). The longer run, the steps, is half of the single bench, but the CPU time is 0.90 to 0.93 of it, against the two thirds aimed at. The lead before lo_run costs little in the old probes (elements idle, about one Newton iteration a point), so skipping it takes only a third of a probe's CPU time, while the steps, which must stay as they are, are already half of the old cost. Two thirds would leave the search a third of its old cost, about 150 s at tt, for at least 21 probes within a picosecond of the boundary, where the four elements must run into their first edges.
+These are paired scratch runs of 49272bc's single bench and the two benches, nine runs started together (signoff sim at the three corners). In the clean-clone CI runs of 3cd0540 and 49272bc on one machine the two benches took 40.4 core-minutes against 51.3 (0.79), and their longer run 7.9 against 18.3 CPU minutes. The longer run, the steps, is half of the single bench in the paired runs, but the CPU time is 0.90 to 0.93 of it, against the two thirds aimed at. The lead before lo_run costs little in the old probes (elements idle, about one Newton iteration a point), so skipping it takes only a third of a probe's CPU time, while the steps, which must stay as they are, are already half of the old cost. Two thirds would leave the search a third of its old cost, about 150 s at tt, for at least 21 probes within a picosecond of the boundary, where the four elements must run into their first edges.
 
 | Attempt | Change | CPU time | Figures |
 |---|---|---|---|
@@ -93,8 +93,9 @@ These are paired scratch runs of 49272bc's single bench and the two benches, nin
 | 2 | device bypass (`.option bypass=1`) on both | 0.83 of attempt 1 at tt | the search's spread 0.0188 ps against 0.0000249 ps, the steps' distance 0.765 against 0.783 ps; dropped |
 | 3 | step ceiling 40 ps on the steps | 1.03, 0.98 and 1.01 of 20 ps | sync_distance 1.645, 4.189 and 1.321 ps against 0.783, 0.586 and 0.556 ps; dropped |
 | 3 | step ceiling 100 ps on the search | 1.04 of 20 ps at tt | sync_distance 1.544 against 0.440 ps; dropped |
+| 4 | each probe restarted from the lead's last point 150 ps before its lo_run, not from 14 ns | the search at 0.75, 0.79 and 0.74 of the steps beside it (479, 446 and 503 s against 638, 568 and 678 s), against 0.82, 0.85 and 0.80 in attempt 1 | the search's distance 0.464, 0.529 and 0.878 ps against 0.355, 0.608 and 0.690 ps; dropped |
 
-Attempts 2 and 3 are paired scratch runs at tt (and for the steps' ceiling at all three corners) on the two benches. A larger ceiling takes out a quarter of the points but not the Newton iterations, which set the cost, and it moves lo_sync's edges by a picosecond. A lo_sync-alone probe with the elements' input capacitance in their place (5.5 fF on each clock input, from an .ac run of clock_gen at tt) took 1.4 s against 12.5 s for the same probe of the four elements, but only the first ten probes of the search lie far enough from the boundary to use it, which would leave the search at about 0.75 of its cost, so it was not built.
+Attempts 2 and 3 are paired scratch runs at tt (and for the steps' ceiling at all three corners) on the two benches, attempt 4 a paired run at the three corners beside the single bench. A restart point anywhere in the clock's cycle lands some probes on a bench-clock edge, where the receivers' state does not restart cleanly, while 14 ns lies between edges. A larger ceiling takes out a quarter of the points but not the Newton iterations, which set the cost, and it moves lo_sync's edges by a picosecond. A lo_sync-alone probe with the elements' input capacitance in their place (5.5 fF on each clock input, from an .ac run of clock_gen at tt) took 1.4 s against 12.5 s for the same probe of the four elements, but only the first ten probes of the search lie far enough from the boundary to use it, which would leave the search at about 0.75 of its cost, so it was not built.
 
 ## Planted faults
 
@@ -108,7 +109,7 @@ The planted faults rerun their rows after the whole sign-off stage, side by side
 | the crossbar's select buffers with their ports swapped | 55.6 dB |
 | lna_bias's gate-line sink at w=1.6 in place of 16 (kept) | 12.38 dB |
 
-The noise rerun takes about 13 s and one CPU second, so the reruns take half their core-minutes. Their wall time is still that of one model run, 287 s in that CI run, because the model reruns of the remaining fault run side by side as the two faults' did.
+The noise rerun takes about 13 s and one CPU second. In the clean-clone CI run of 3cd0540 the reruns took 8.2 core-minutes against 13.1 for 49272bc on the same machine, but six minutes of wall time against five, because signoff reran the model bench's three corners two at a time beside the noise and sequencer faults, as it did for each of the two model faults before, and each model run took about three minutes there.
 
 ## Element, wake-up and power benches
 
@@ -166,7 +167,9 @@ Each pair is a paired scratch run of 49272bc against the cut (signoff sim of sig
 
 ## CPU time in CI
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and `.ci/run` tabulates for every run (tools/bench_times.py). The table is from the clean-clone CI run of acea63c (`bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine).
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and `.ci/run` tabulates for every run (tools/bench_times.py). The clean-clone CI run of 3cd0540 on an otherwise idle 8-core machine took 3337 s and 374 core-minutes, with the phase bench's thirteen runs at 257.0 core-minutes and everything else at 117.3, a cost of 0.457 and a packing of 1.19 (README, CI time, which tabulates every bench against the clean clone of 49272bc on the same machine and that of 3e5861f on another). The figures below are from earlier runs.
+
+The table is from the clean-clone CI run of acea63c (`bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine).
 
 | Bench | Simulated | Runs in CI | CPU time of one run |
 |---|---|---|---|
