@@ -23,9 +23,11 @@ T_ON = 5 * T_BENCH - T_EDGE
 # A probe starts lo_run T_SEARCH plus its phase after time zero and runs a bench period past the
 # first lo0 edges of the latest phase at ss_cold, or until all four first lo0 pulses are high
 # together. Until lo_run moves every probe is the same circuit from the same start, so each one
-# restarts from the lead run's state at T_RESTART.
+# restarts from the lead run's state at T_RESTART, which lies between two bench-clock edges. The
+# lead keeps its record from T_LEAD, a whole number of sampling periods, for the post's clock checks.
 T_SEARCH = 15e-9
 T_RESTART = 14e-9
+T_LEAD = 12.5e-9
 T_PROBE = 13 * T_BENCH
 ALIGNED = 0.95
 
@@ -131,7 +133,8 @@ class Simulator:
         body = [".param flo=%.12g tclk=0" % F_LO,
                 "vpd npd 0 pwl(0 0 %.12g 0 %.12g {vdd})" % (T_PD, T_PD + T_EDGE),
                 "vrun nrun 0 {vdd}"]
-        control = ["save all", "tran 20p %.12g %.12g 20p" % (T_RESTART, T_RESTART - T_EDGE), "write lead.raw"]
+        control = ["save all", "tran 20p %.12g %.12g 20p" % (T_RESTART, T_LEAD), "write lead.raw",
+                   "wrdata lo_align_lead.dat " + " ".join(SAVED)]
         self.run("lead", body, control)
         names, values = read_raw(os.path.join(self.folder, "lead.raw"))
         self.restart = float(values[-1, 0])
@@ -141,21 +144,35 @@ class Simulator:
         os.remove(os.path.join(self.folder, "lead.raw"))
         return self.restart
 
-    def probe(self, count, phase):
-        """One probe from the restart state, its record named after its count. It stops once the four
-        first lo0 pulses are all high, which they never are together when one element starts late."""
-        start = T_SEARCH + phase * ATTOSECOND - self.restart
-        body = [".param flo=%.12g tclk=%.17g" % (F_LO, -self.restart),
-                "vpd npd 0 {vdd}",
-                "vrun nrun 0 pulse({vdd} 0 %.17g %.12g %.12g %.12g 1)" % (start, T_EDGE, T_EDGE, T_ON),
-                "bdetect lo0_all 0 v = min(min(v(lo0_0), v(lo0_1)), min(v(lo0_2), v(lo0_3)))"] + self.state
-        name = "lo_align_probe_%d" % count
+    def probe_deck(self, name, phase, restart=None):
+        """Body and control of one probe, restarted from the lead's state, or run from time zero
+        when restart is None. It stops once the four first lo0 pulses are all high, which they
+        never are together when one element starts late."""
+        if restart is None:
+            start = T_SEARCH + phase * ATTOSECOND
+            body = [".param flo=%.12g tclk=0" % F_LO, "vpd npd 0 pwl(0 0 %.12g 0 %.12g {vdd})" % (T_PD, T_PD + T_EDGE)]
+        else:
+            start = T_SEARCH + phase * ATTOSECOND - restart
+            body = [".param flo=%.12g tclk=%.17g" % (F_LO, -restart), "vpd npd 0 {vdd}"]
+        body += ["vrun nrun 0 pulse({vdd} 0 %.17g %.12g %.12g %.12g 1)" % (start, T_EDGE, T_EDGE, T_ON),
+                 "bdetect lo0_all 0 v = min(min(v(lo0_0), v(lo0_1)), min(v(lo0_2), v(lo0_3)))"]
+        if restart is not None:
+            body += self.state
         control = ["save lo0_all " + " ".join(SAVED),
                    "stop when v(lo0_all) > %.6g" % (ALIGNED * self.vdd),
                    "tran 20p %.17g 0 20p" % (start + T_PROBE),
                    "wrdata %s %s" % (name, " ".join(SAVED))]
-        self.run("probe_%d" % count, body, control)
+        return body, control
+
+    def probe(self, count, phase):
+        """One probe from the restart state, its record named after its count."""
+        name = "lo_align_probe_%d" % count
+        self.run("probe_%d" % count, *self.probe_deck(name, phase, self.restart))
         return probe_record(self.folder, count, self.restart)
+
+    def fresh(self, phase):
+        """The probe at phase run from time zero, against which the post checks the restart."""
+        self.run("fresh", *self.probe_deck("lo_align_fresh", phase))
 
 
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -183,11 +200,11 @@ def lo0_rises(record, level, phase):
 
 
 def search(probe, level):
-    """Phases and sides of every probe, in the order they ran: a bisection of one sampling period
-    on the capture edge of lo_sync, from phase zero, which sets the early side, to a sampling period
-    later, down to one attosecond; then a reference probe a bench period on the early side of the
-    boundary and, when the worst probe has moved the farthest element, a bisection between the two
-    on that element until a probe splits the four or the interval closes."""
+    """Phases and sides of every probe, in the order they ran, and the reference phase: a bisection
+    of one sampling period on the capture edge of lo_sync, from phase zero, which sets the early
+    side, to a sampling period later, down to one attosecond; then a reference probe a bench period
+    on the early side of the boundary and, when the worst probe has moved the farthest element, a
+    bisection between the two on that element until a probe splits the four or the interval closes."""
     records, order, sides = {}, [], {}
 
     def run(phase):
@@ -230,15 +247,16 @@ def search(probe, level):
                 worst = middle
             else:
                 side = middle
-    return [(phase, sides[phase]) for phase in order]
+    return [(phase, sides[phase]) for phase in order], reference
 
 
 # Figures
 
-def write_params(folder, vdd, restart, probes):
+def write_params(folder, vdd, restart, probes, fresh):
     with open(os.path.join(folder, "lo_align_search.params"), "w") as handle:
-        handle.write("vdd %.12g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\n"
-                     % (vdd, T_BENCH, T_SEARCH, T_PROBE, restart))
+        handle.write("vdd %.12g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\nt_lead %.12g\n"
+                     % (vdd, T_BENCH, T_SEARCH, T_PROBE, restart, T_LEAD))
+        handle.write("fresh_phase_as %d\n" % fresh)
         for count, (phase, early) in enumerate(probes):
             handle.write("probe_phase_as_%d %d\nprobe_early_%d %d\n" % (count, phase, count, int(early)))
         handle.write("n_probes %d\n" % len(probes))
@@ -252,7 +270,11 @@ def simulate(folder, head, root):
     simulator = Simulator(folder, head, root, vdd)
     restart = simulator.lead()
     probes = search(simulator.probe, vdd / 2)
-    write_params(folder, vdd, restart, probes)
+
+    # The reference probe again from time zero, a clean capture on both sides of the comparison
+    probes, reference = probes
+    simulator.fresh(reference)
+    write_params(folder, vdd, restart, probes, reference)
     return figures(folder)
 
 

@@ -17,6 +17,16 @@ RESOLUTION = 1
 CLEAN = 10e-12
 CLEAN_PROBES = 3
 
+# A restarted probe must start lo_run through its inverter within LO_RUN_DELAY of its phase, run the
+# bench clock within CLOCK_SHIFT of the lead run's, and give the edges of the same probe run from
+# time zero within RESTART_ERROR. An edge read by linear interpolation off the 20 ps step grid
+# moves by up to half a picosecond with where the steps fall, and the two runs' steps part after
+# the restart (the reference probe's lo_sync 0.69 ps apart at ff_hot and 0.005 ps at tt), so the
+# restart is held to a tenth of the rows' 10 ps.
+LO_RUN_DELAY = 300e-12
+CLOCK_SHIFT = 2e-12
+RESTART_ERROR = 1e-12
+
 
 def probe_record(folder, count, restart):
     """A probe's record on the lead run's time axis."""
@@ -46,11 +56,22 @@ def read_probes(params):
     return found, low, high - low
 
 
+def rising_clock(record, level, after):
+    """First rising crossing of the bench clock after a time."""
+    return align.first_edge(record, "clk_p", level, after, record.scale[-1])
+
+
+def cycle_shift(t, reference, period):
+    """How far t lies from reference, modulo period, in the range of half a period either way."""
+    return (t - reference + period / 2) % period - period / 2
+
+
 class Probe:
     """The edges of one probe, from lo_run's start to the end of its record."""
 
     def __init__(self, record, level, t0, t1, t_search, t_bench):
         self.record = record
+        self.t0 = t0
         if record.scale[-1] < t1 - 1e-12:
             # The bench stops a probe once the four first lo0 pulses are high together.
             ends = [record.column(name)[-1] for name in align.LO_COLUMNS]
@@ -64,6 +85,10 @@ class Probe:
         self.edges = align.clock_edges(record, level)
         self.delay = self.sync - self.edges[self.edges < self.sync][-1]
         self.offset = align.half_clock_offset(record, level, t_search, t_bench)
+        self.clock_edge = rising_clock(record, level, t_search)
+        if not 0 < self.run - t0 < LO_RUN_DELAY:
+            raise measure.MeasureError("%s: lo_run rises %.4g ps after the probe's phase puts it, not within %.4g ps"
+                                       % (record.path, (self.run - t0) * 1e12, LO_RUN_DELAY * 1e12))
 
 
 def figures(folder):
@@ -80,12 +105,42 @@ def figures(folder):
         t0 = t_search + phase * ATTOSECOND
         probes.append(Probe(probe_record(folder, count, restart), level, t0, t0 + t_probe, t_search, t_bench))
 
-    # Every probe restarts from one state, so xsync.ckh runs on the same edges in all of them.
-    for probe in probes[1:]:
-        shift = (probe.offset - probes[0].offset + t_bench) % (2 * t_bench) - t_bench
+    # Every probe restarts from the lead run's state, so its bench clock and xsync.ckh run on the lead's edges.
+    lead = measure.Record(os.path.join(folder, "lo_align_lead.dat"))
+    t_lead = params.number("t_lead", positive=True)
+    lead_offset = align.half_clock_offset(lead, level, t_lead, t_bench)
+    lead_clock = rising_clock(lead, level, t_lead)
+    for probe in probes:
+        shift = cycle_shift(probe.clock_edge, lead_clock, t_bench)
+        if abs(shift) > CLOCK_SHIFT:
+            raise measure.MeasureError("%s: the bench clock runs %.4g ps off its phase in the lead run"
+                                       % (probe.record.path, shift * 1e12))
+        shift = cycle_shift(probe.offset, lead_offset, 2 * t_bench)
         if abs(shift) > t_bench / 2:
-            raise measure.MeasureError("%s: xsync.ckh runs %.4g ps off its phase in the first probe, so the "
-                                       "restart lost its state" % (probe.record.path, shift * 1e12))
+            raise measure.MeasureError("%s: xsync.ckh runs %.4g ps off its phase in the lead run, so the "
+                                       "restart lost the divider's state" % (probe.record.path, shift * 1e12))
+
+    # The sides again from the records: phase zero sets the early capture edge.
+    if found[0] != (0, True):
+        raise measure.MeasureError("%s: the search does not start from an early probe at phase zero" % params.path)
+    for (phase, early), probe in zip(found, probes):
+        if (probe.sync < probes[0].sync + t_bench) != early:
+            raise measure.MeasureError("%s: the probe is listed on the %s side, but lo_sync leaves %.4g ps after "
+                                       "phase zero's" % (probe.record.path, "early" if early else "late",
+                                                         (probe.sync - probes[0].sync) * 1e12))
+
+    # The reference probe run from time zero gives the restarted one's edges.
+    sampling = int(round(2 * t_bench / ATTOSECOND))
+    fresh_phase = params.integer("fresh_phase_as", -sampling, 2 * sampling)
+    if fresh_phase not in [phase for phase, _ in found]:
+        raise measure.MeasureError("%s: no probe of the search at the phase run from time zero, %d as" % (params.path, fresh_phase))
+    t0 = t_search + fresh_phase * ATTOSECOND
+    fresh = Probe(measure.Record(os.path.join(folder, "lo_align_fresh")), level, t0, t0 + t_probe, t_search, t_bench)
+    twin = probes[[phase for phase, _ in found].index(fresh_phase)]
+    restart_error = max(abs(fresh.sync - twin.sync), float(np.max(np.abs(fresh.lo0 - twin.lo0))))
+    if restart_error > RESTART_ERROR:
+        raise measure.MeasureError("%s: the restarted probe's edges lie %.4g ps from the same probe run from time "
+                                   "zero, more than %.4g ps" % (twin.record.path, restart_error * 1e12, RESTART_ERROR * 1e12))
 
     clean = [probe for (phase, _), probe in zip(found, probes) if abs(phase - low) * ATTOSECOND > CLEAN]
     if len(clean) < CLEAN_PROBES:
@@ -111,7 +166,8 @@ def figures(folder):
             ("worst_run_setup_ps", (worst.sampling - worst.run) * 1e12),
             ("search_interval_ps", interval * ATTOSECOND * 1e12),
             ("probes", float(len(found))),
-            ("clean_probes", float(len(clean)))]
+            ("clean_probes", float(len(clean))),
+            ("restart_error_ps", restart_error * 1e12)]
 
 
 if __name__ == "__main__":

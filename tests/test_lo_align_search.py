@@ -7,7 +7,7 @@ import unittest
 import numpy as np
 
 from test_lo_align import (HALF_DELAY, LAUNCH, LO_DELAY, NAMES, RUN_DELAY, SYNC_DELAY, T_BENCH, T_EDGE, T_LO, VDD,
-                           half_edge, save, signals, time_axis)
+                           half_edge, pulse, save, signals, square, time_axis)
 from test_measure import Folder, run_script
 
 import lo_align_search  # noqa: E402
@@ -17,63 +17,96 @@ ATTOSECOND = 1e-18
 T_SEARCH = lo_align_search.T_SEARCH
 T_PROBE = lo_align_search.T_PROBE
 RESTART = 14.0123e-9
+T_LEAD = 12.5e-9
 SAMPLING = lo_align_search.SAMPLING
 BENCH = lo_align_search.BENCH
 
-# lo_run sampled on the first xsync.ckh edge after it: the capture moves to the next edge at 330 ps.
-BOUNDARY = 330000000
+# lo_run sampled on the first xsync.ckh edge after it, with xsync.ckh half an attosecond late so
+# that the boundary falls between two whole attoseconds: the capture moves to the next edge just
+# after 330 ps.
+HALF_SHIFT = 0.5e-18
+BOUNDARY = 330000001
 
 
-def bisection(low, high, boundary):
+def captured_early(phase):
+    """Whether the synthetic lo_sync captures lo_run at phase on the edge that it does at phase zero,
+    as the records give it, rounding included."""
+    return half_edge(T_SEARCH + phase * ATTOSECOND + RUN_DELAY, HALF_SHIFT) == half_edge(T_SEARCH + RUN_DELAY, HALF_SHIFT)
+
+
+def bisection(low, high, early=captured_early):
     """Phases and sides of a bisection on whole attoseconds with low early and high late."""
     probes = []
     while high - low > 1:
         middle = (low + high) // 2
-        early = middle < boundary
-        probes.append((middle, int(early)))
-        low, high = (middle, high) if early else (low, middle)
-    return probes
+        side = early(middle)
+        probes.append((middle, int(side)))
+        low, high = (middle, high) if side else (low, middle)
+    return probes, low
 
 
-SEARCH = [(0, 1)] + bisection(0, SAMPLING, BOUNDARY) + [(BOUNDARY - 1 - BENCH, 1)]
-WORST = [n for n, (phase, _) in enumerate(SEARCH) if phase == BOUNDARY - 1][0]
+_BISECTION, _LOW = bisection(0, SAMPLING)
+SEARCH = [(0, 1)] + _BISECTION + [(_LOW - BENCH, 1)]
+WORST = [n for n, (phase, _) in enumerate(SEARCH) if phase == _LOW][0]
 
 
-def probe_signals(phase, offsets=(0, 0, 0, 0), delay=SYNC_DELAY, half_shift=0.0, drop=None, seed=5):
+def probe_signals(phase, offsets=(0, 0, 0, 0), delay=SYNC_DELAY, half_shift=HALF_SHIFT, drop=None, seed=5):
     start = T_SEARCH + phase * ATTOSECOND
     t = time_axis(start + T_PROBE - RESTART, seed, T_SEARCH - 1e-9 - RESTART) + RESTART
     return signals(t, [start], [offsets], [delay], drop, half_shift=half_shift)
 
 
 def write_search_case(folder, search=SEARCH, probe_offsets=None, probe_shifts=None, half_shifts=None,
-                      worst_delay=SYNC_DELAY, probe_drop=None, cut=None):
-    """Every probe of search, each record on its own time axis from the restart. probe_offsets,
-    probe_shifts and half_shifts move the lo0 edges, lo_sync and xsync.ckh of the probes they list;
-    the worst early probe gives lo_sync worst_delay after its edge; cut = (probe, time) ends one
-    record at that time after its lo_run starts."""
+                      worst_delay=SYNC_DELAY, probe_drop=None, cut=None, clock_shifts=None, run_delays=None,
+                      fresh=None, fresh_shift=0.0):
+    """Every probe of search, each record on its own time axis from the restart, the lead run's record
+    and the reference probe from time zero. probe_offsets, probe_shifts, half_shifts, clock_shifts and
+    run_delays move the lo0 edges, lo_sync, xsync.ckh, the bench clock and lo_run of the probes they
+    list; the worst early probe gives lo_sync worst_delay after its edge; cut = (probe, time) ends one
+    record at that time after its lo_run starts; fresh is the phase run from time zero (the last
+    probe's by default), whose lo_sync fresh_shift moves."""
     probe_offsets = probe_offsets or {}
     probe_shifts = probe_shifts or {}
     half_shifts = half_shifts or {}
+    clock_shifts = clock_shifts or {}
+    run_delays = run_delays or {}
     worst = max([phase for phase, early in search if early], default=None)
+    tables = []
     for n, (phase, early) in enumerate(search):
         delay = (worst_delay if phase == worst else SYNC_DELAY) + probe_shifts.get(n, 0.0)
         drop = None if probe_drop is None or probe_drop[0] != n else (0, probe_drop[1])
-        table = probe_signals(phase, probe_offsets.get(n, (0, 0, 0, 0)), delay, half_shifts.get(n, 0.0), drop, 5 + n)
+        table = probe_signals(phase, probe_offsets.get(n, (0, 0, 0, 0)), delay, HALF_SHIFT + half_shifts.get(n, 0.0), drop, 5 + n)
+        start = T_SEARCH + phase * ATTOSECOND
+        if n in clock_shifts:
+            table[:, NAMES.index("clk_p")] = VDD * square(table[:, 0], 15e-12 + clock_shifts[n])
+        if n in run_delays:
+            table[:, NAMES.index("lo_run")] = VDD * pulse(table[:, 0], start + RUN_DELAY + run_delays[n], start + 5 * T_BENCH)
         if cut is not None and cut[0] == n:
-            table = table[table[:, 0] <= T_SEARCH + phase * ATTOSECOND + cut[1]]
+            table = table[table[:, 0] <= start + cut[1]]
+        tables.append(table.copy())
         table[:, 0] -= RESTART
         save(folder, "lo_align_probe_%d" % n, table)
 
+    # The lead run idles with lo_run low, and the probe from time zero repeats one probe.
+    t = time_axis(RESTART - T_LEAD, 2) + T_LEAD
+    save(folder, "lo_align_lead.dat", signals(t, [], [], [], half_shift=HALF_SHIFT))
+    fresh = search[-1][0] if fresh is None else fresh
+    n = [phase for phase, _ in search].index(fresh) if fresh in [phase for phase, _ in search] else len(search) - 1
+    table = probe_signals(fresh, probe_offsets.get(n, (0, 0, 0, 0)),
+                          (worst_delay if fresh == worst else SYNC_DELAY) + probe_shifts.get(n, 0.0) + fresh_shift, seed=99)
+    save(folder, "lo_align_fresh", table)
+
     with open(os.path.join(folder, "lo_align_search.params"), "w") as handle:
-        handle.write("vdd %g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\n"
-                     % (VDD, T_BENCH, T_SEARCH, T_PROBE, RESTART))
+        handle.write("vdd %g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\nt_lead %.12g\n"
+                     % (VDD, T_BENCH, T_SEARCH, T_PROBE, RESTART, T_LEAD))
+        handle.write("fresh_phase_as %d\n" % fresh)
         for n, (phase, early) in enumerate(search):
             handle.write("probe_phase_as_%d %d\nprobe_early_%d %d\n" % (n, phase, n, early))
         handle.write("n_probes %d\n" % len(search))
 
 
 # The probes more than 10 ps from the boundary, which set the normal delay
-CLEAN = [n for n, (phase, _) in enumerate(SEARCH) if abs(phase - (BOUNDARY - 1)) * ATTOSECOND > 10e-12]
+CLEAN = [n for n, (phase, _) in enumerate(SEARCH) if abs(phase - _LOW) * ATTOSECOND > 10e-12]
 NEAR = [n for n in range(len(SEARCH)) if n not in CLEAN]
 
 
@@ -92,7 +125,7 @@ class TestFigures(Folder):
         self.assertAlmostEqual(values["sync_skew_ps"], 60.0, delta=0.01)
         self.assertEqual(values["probes"], len(SEARCH))
         self.assertEqual(values["clean_probes"], len(CLEAN))
-        self.assertAlmostEqual(values["worst_phase_ps"], (BOUNDARY - 1) * ATTOSECOND * 1e12, delta=5e-4)
+        self.assertAlmostEqual(values["worst_phase_ps"], _LOW * ATTOSECOND * 1e12, delta=5e-4)
         self.assertAlmostEqual(values["search_interval_ps"], 1e-6, delta=1e-9)
 
     def test_known_spread_in_a_probe(self):
@@ -146,8 +179,8 @@ class TestFigures(Folder):
 
     def test_setup_of_the_worst_phase(self):
         write_search_case(self.folder)
-        run = T_SEARCH + (BOUNDARY - 1) * ATTOSECOND + RUN_DELAY
-        self.assertAlmostEqual(self.figures()["worst_run_setup_ps"], (half_edge(run) - run) * 1e12, delta=0.01)
+        run = T_SEARCH + _LOW * ATTOSECOND + RUN_DELAY
+        self.assertAlmostEqual(self.figures()["worst_run_setup_ps"], (half_edge(run, HALF_SHIFT) - run) * 1e12, delta=0.01)
 
     def test_probe_stopped_with_every_lo0_high(self):
         write_search_case(self.folder, cut=(3, LO_DELAY + T_EDGE))
@@ -164,8 +197,8 @@ class TestFigures(Folder):
         self.expectFailure("lo_align_probe_6: xsync.ckh runs")
 
     def test_too_few_clean_probes(self):
-        search = [(phase, early) for phase, early in SEARCH if abs(phase - BOUNDARY) < 20000000]
-        write_search_case(self.folder, search=search[:1] + [(BOUNDARY - 40000000, 1)] + search[1:])
+        near = [(phase, early) for phase, early in SEARCH if abs(phase - BOUNDARY) < 10000000]
+        write_search_case(self.folder, search=[SEARCH[0], (BOUNDARY - 40000000, 1)] + near)
         self.expectFailure("too few for a normal delay")
 
     def test_search_too_coarse(self):
@@ -216,27 +249,81 @@ class TestFigures(Folder):
                 self.replace_text("lo_align_search.params", old, new)
                 self.expectFailure(words)
 
+    def test_worst_delay_past_a_clock_period(self):
+        # 805 ps after its edge is 180 ps after the next one, so 120 ps from that normal edge
+        write_search_case(self.folder, worst_delay=T_BENCH + 180e-12)
+        values = self.figures()
+        self.assertAlmostEqual(values["sync_delay_worst_ps"], 805.0, delta=0.01)
+        self.assertAlmostEqual(values["sync_distance_ps"], 120.0, delta=0.01)
+
+    def test_restart_error_of_a_known_shift(self):
+        write_search_case(self.folder, fresh_shift=0.02e-12)
+        self.assertAlmostEqual(self.figures()["restart_error_ps"], 0.02, delta=0.002)
+
+    # the restart's own checks
+
+    def test_restart_that_moves_the_edges(self):
+        for shift in (2e-12, -2e-12):
+            with self.subTest(shift=shift):
+                write_search_case(self.folder, fresh_shift=shift)
+                self.expectFailure("from the same probe run from time zero")
+
+    def test_sides_that_the_records_contradict(self):
+        # the flags of a bisection whose boundary lies at 900 ps, over records whose capture moves at 330 ps
+        flags, low = bisection(0, SAMPLING, lambda phase: phase < 900000000)
+        write_search_case(self.folder, search=[(0, 1)] + flags + [(low - BENCH, 1)])
+        self.expectFailure("is listed on the early side")
+
+    def test_lo_run_that_starts_late(self):
+        write_search_case(self.folder, run_delays={7: 400e-12})
+        self.expectFailure("lo_align_probe_7: lo_run rises")
+
+    def test_bench_clock_off_its_phase(self):
+        for shift in (T_BENCH / 2, 10e-12):
+            with self.subTest(shift=shift):
+                write_search_case(self.folder, clock_shifts={4: shift})
+                self.expectFailure("lo_align_probe_4: the bench clock runs")
+
+    def test_half_rate_clock_off_in_every_probe(self):
+        write_search_case(self.folder, half_shifts={n: T_BENCH for n in range(len(SEARCH))})
+        self.expectFailure("lo_align_probe_0: xsync.ckh runs")
+
+    def test_phase_run_from_time_zero_that_the_search_lacks(self):
+        write_search_case(self.folder)
+        self.replace_text("lo_align_search.params", "fresh_phase_as %d" % SEARCH[-1][0], "fresh_phase_as 12345")
+        self.expectFailure("no probe of the search at the phase run from time zero")
+
+    def test_missing_lead_or_fresh_record(self):
+        for name in ("lo_align_lead.dat", "lo_align_fresh"):
+            with self.subTest(name=name):
+                write_search_case(self.folder)
+                os.remove(os.path.join(self.folder, name))
+                self.expectFailure(name)
+
     def test_no_run_folder(self):
         self.assertFails(run_script("post_lo_align_search.py"), "no run folder")
 
 
-def captured_offsets(phase, moved):
+def captured_offsets(phase, moved, half_shift=0.0):
     """lo0 offsets from lo_run's start that put each element's first edge 0.5 ns after lo_sync,
     as an element that starts on its capture edge gives it, each moved as the list says."""
     start = T_SEARCH + phase * ATTOSECOND
-    sync = half_edge(start + RUN_DELAY) - HALF_DELAY + LAUNCH * T_BENCH + SYNC_DELAY
+    sync = half_edge(start + RUN_DELAY, HALF_SHIFT + half_shift) - HALF_DELAY + LAUNCH * T_BENCH + SYNC_DELAY
     return tuple(sync + 0.5e-9 - start - LO_DELAY + shift for shift in moved)
 
 
 class SyntheticProbes:
-    """Probe records of the synthetic lo_sync, with each element's lo0 moved by offsets(phase)."""
+    """Probe records of the synthetic lo_sync, with each element's lo0 moved by offsets(phase) and
+    xsync.ckh by half_shift on top of the tests' own."""
 
-    def __init__(self, folder, offsets=None):
+    def __init__(self, folder, offsets=None, half_shift=0.0):
         self.folder = folder
         self.offsets = offsets or (lambda phase: (0, 0, 0, 0))
+        self.half_shift = half_shift
 
     def __call__(self, count, phase):
-        table = probe_signals(phase, captured_offsets(phase, self.offsets(phase)), seed=5 + count)
+        table = probe_signals(phase, captured_offsets(phase, self.offsets(phase), self.half_shift),
+                              half_shift=HALF_SHIFT + self.half_shift, seed=5 + count)
         name = "lo_align_probe_%d" % count
         save(self.folder, name, table)
         return measure.Record(os.path.join(self.folder, name))
@@ -245,7 +332,7 @@ class SyntheticProbes:
 class TestSearch(Folder):
     def test_closes_on_the_boundary(self):
         probes = SyntheticProbes(self.folder)
-        found = lo_align_search.search(probes, VDD / 2)
+        found, reference = lo_align_search.search(probes, VDD / 2)
         early = max(phase for phase, side in found if side)
         late = min(phase for phase, side in found if not side)
         self.assertEqual(late - early, 1)
@@ -265,7 +352,7 @@ class TestSearch(Folder):
                 return (0, 0, 0, T_LO / 2)
             return (0, 0, 0, 0)
         probes = SyntheticProbes(self.folder, offsets)
-        found = lo_align_search.search(probes, VDD / 2)
+        found, reference = lo_align_search.search(probes, VDD / 2)
         split = [phase for phase, _ in found if BOUNDARY - 20000000 <= phase < BOUNDARY - 1000000]
         self.assertTrue(split, "no probe split the four elements")
         self.assertEqual(found[-1][0], split[-1])
@@ -273,7 +360,17 @@ class TestSearch(Folder):
 
     def test_no_split_search_without_a_moved_element(self):
         probes = SyntheticProbes(self.folder, lambda phase: (0, 0, 0, 2e-12))
-        self.assertEqual(len(lo_align_search.search(probes, VDD / 2)), len(SEARCH))
+        self.assertEqual(len(lo_align_search.search(probes, VDD / 2)[0]), len(SEARCH))
+
+    def test_boundary_in_the_second_half_of_the_period(self):
+        # xsync.ckh a bench period later puts the boundary near 955 ps, past a search of half the period
+        probes = SyntheticProbes(self.folder, half_shift=T_BENCH)
+        found, reference = lo_align_search.search(probes, VDD / 2)
+        early = max(phase for phase, side in found if side)
+        late = min(phase for phase, side in found if not side)
+        self.assertEqual(late - early, 1)
+        self.assertLessEqual(abs(late - (BOUNDARY + BENCH)), 1)
+        self.assertEqual(reference, early - BENCH)
 
     def test_probe_without_lo_sync_fails(self):
         def broken(count, phase):
@@ -283,6 +380,37 @@ class TestSearch(Folder):
             return measure.Record(os.path.join(self.folder, "lo_align_probe_%d" % count))
         with self.assertRaisesRegex(measure.MeasureError, "lo_sync gives no rising edge"):
             lo_align_search.search(broken, VDD / 2)
+
+
+class TestDecks(Folder):
+    def simulator(self):
+        simulator = lo_align_search.Simulator(self.folder, ["title"], "/root", 1.62)
+        simulator.state = [".ic v(a)=0.5"]
+        simulator.restart = 14e-9
+        return simulator
+
+    def lines(self, body, control, prefix):
+        return [line for line in body + control if line.startswith(prefix)]
+
+    def test_restarted_probe_shifts_its_sources_by_the_restart(self):
+        body, control = self.simulator().probe_deck("lo_align_probe_3", 330000000, 14e-9)
+        self.assertEqual(self.lines(body, control, ".param"), [".param flo=800000000 tclk=-1.4e-08"])
+        self.assertEqual(self.lines(body, control, "vpd"), ["vpd npd 0 {vdd}"])
+        (vrun,) = self.lines(body, control, "vrun")
+        self.assertAlmostEqual(float(vrun.split("(")[1].split()[2]), 1.33e-9, delta=1e-23)
+        self.assertIn(".ic v(a)=0.5", body)
+        self.assertEqual(self.lines(body, control, "stop"), ["stop when v(lo0_all) > 1.539"])
+        (tran,) = self.lines(body, control, "tran")
+        self.assertAlmostEqual(float(tran.split()[2]), 1.33e-9 + T_PROBE, delta=1e-23)
+        self.assertTrue(control[-1].startswith("wrdata lo_align_probe_3 lo_run "))
+
+    def test_probe_from_time_zero_releases_pd_itself(self):
+        body, control = self.simulator().probe_deck("lo_align_fresh", -295000000)
+        self.assertEqual(self.lines(body, control, ".param"), [".param flo=800000000 tclk=0"])
+        self.assertEqual(self.lines(body, control, "vpd"), ["vpd npd 0 pwl(0 0 1e-09 0 1.1e-09 {vdd})"])
+        (vrun,) = self.lines(body, control, "vrun")
+        self.assertAlmostEqual(float(vrun.split("(")[1].split()[2]), 14.705e-9, delta=1e-23)
+        self.assertEqual(self.lines(body, control, ".ic"), [])
 
 
 class TestRaw(Folder):

@@ -147,8 +147,9 @@ def main():
 
     with open(os.path.join(sweep.ROOT, args.output), "w") as handle:
         sweep.header(handle, "make lo-align-sweep (tools/lo_align_sweep.py): signoff sim %s, the steps and the search "
-                     "of lo_align on the discrete models and lo_align --samples %d, at %s, models %s; each figure is "
-                     "the larger of the steps' and the search's; a run without figures is listed as failed"
+                     "of lo_align on the discrete models and lo_align --samples %d, at %s, models %s; the spread and the "
+                     "distance are the larger of the steps' and the search's, and lo_run's setup is the search's; a run "
+                     "without figures is listed as failed"
                      % (CONFIG, args.samples, args.corner, args.models), failures, judged)
         handle.write("# discrete models: the section of %s for the corner's process with the corner's own r+c "
                      "files; continuous: the sign-off models, the nominal run and its mismatch samples\n"
