@@ -537,12 +537,12 @@ Before lo_sync was changed, a fresh reviewer had the plan, R32 and the planned c
      - With a third flop of the same kind, a lo_align copy at ss_cold with 240 fF and fifteen gates a phase and lo_run stepped by 0.1 ps still splits the four elements: at a phase of 432.9 ps the third flop is 99 ps late and elements 1 to 3 start a bench period after element 0 (622 ps). The latches regenerate only through their 0.42/0.3 um keepers, with a time constant of about 300 to 460 ps at ss_cold, so one more bench period buys about e^1.5.
      - high
      - The first flop is built from sampling latches whose cross-coupled pairs share a clocked foot and head, and the second from latches with clocked hold inverters. At ff_hot the sampling latch regenerates with about 20 ps; at ss_cold it still resolves only as the next clock edge opens its slave when lo_run comes within 0.3 to 1 ps of its boundary, against 3 to 10 ps before, and the second flop then takes up the rest. More regeneration in the sampling latch is not built.
-     - the lo_alignment row's bisection at every corner; the resolution table in the design note on lo_sync timing
+     - the lo_alignment_search row's bisection at every corner (lo_align_search, since the search became a bench of its own); the resolution table in the design note on lo_sync timing
    * - F2
      - lo_sync alone at ss_cold: over 24 ps of lo_run phase the first flop's output moves by 8 to 12 ps a ps, and single runs find lo_sync delays anywhere from 1358 to 1906 ps, because m rises through the pfet stack from a 0.84/0.42 um inverter and the keeper completes it after the master has closed.
      - high
      - The search bisects on which clock edge lo_sync comes from, runs every probe on to the first LO edges, and bisects again for a phase that splits the four elements once a probe has moved the farthest element's capture, so a soft capture is judged where it matters. The launching flop is fed by two 2/1 um inverters. The first flop's lo_run inverter was not resized.
-     - the lo_alignment row (every probe and step judged)
+     - the lo_alignment row (every step judged) and the lo_alignment_search row (every probe judged)
    * - F3
      - The third flop delays the normal edge by 22 ps at ss_cold, and the farthest tap leads its capture boundary by 64 to 149 ps.
      - medium
@@ -551,8 +551,8 @@ Before lo_sync was changed, a fresh reviewer had the plan, R32 and the planned c
    * - F4
      - lo_align stepped 25 ps with 120 fF a phase, and both scratch sweeps of lo_sync alone stopped with a time step too small in the soft region.
      - medium
-     - lo_align searches and loads every LO output with 244.4 fF and fifteen gates. Its probes hold pd high to 1 ns and converged at every corner, and the post-processing fails on a short or missing record and has tests with a split step.
-     - the lo_alignment row; tests/test_lo_align.py
+     - lo_align searches and loads every LO output with 244.4 fF and fifteen gates. Its probes hold pd high to 1 ns and converged at every corner, and the post-processing fails on a short or missing record and has tests with a split step. The search is now the bench lo_align_search, whose probes restart from one run's state at 14 ns, 13 ns after pd release.
+     - the lo_alignment and lo_alignment_search rows; tests/test_lo_align.py and tests/test_lo_align_search.py
    * - F5
      - One more flop raises lo_sync's clock power at ss_cold from 1.18 to 1.36 mW, 0.044 mW of the element's quarter share, and adds a bench period to the wake-up.
      - low
@@ -577,8 +577,8 @@ Main at 5ff8098 was read and run after its landing: a clean-clone CI, an indepen
    * - R39
      - lo_sync alone at ss_cold, lo_run's phase bisected to 1.9e-7 ps on which bench-clock edge lo_sync comes from: over about 0.22 ps of phase lo_sync leaves at every time between its two normal edges, and within about 0.012 ps it lands 67.5 to 127.5 ps late, where the four elements split (about 2e-5 of wakes). The first flop resolves, and the second flop's stacked hold inverters and the launching flop's keepers pass the delay on.
      - high
-     - Every synchroniser flop is built from sampling latches whose writes and pairs are low-threshold, and the three of them run on a half-rate clock, so each has an LO period to resolve. The launching master opens only in alternate ck-low phases. lo_align steps lo_run over the sampling period, bisects its phase to 1e-6 ps and prints lo_sync's largest distance from the nearer of its normal edges.
-     - the project's row lo_sync_distance (at most 10 ps at tt, ss_cold and ff_hot) and the lo_alignment row; the stages' time constants and the rate of split wakes in the design note on lo_sync timing; tests/test_lo_align.py
+     - Every synchroniser flop is built from sampling latches whose writes and pairs are low-threshold, and the three of them run on a half-rate clock, so each has an LO period to resolve. The launching master opens only in alternate ck-low phases. lo_align steps lo_run over the sampling period and lo_align_search bisects its phase to 1e-6 ps, and each prints lo_sync's largest distance from the nearer of its normal edges.
+     - the project's rows lo_sync_distance and lo_sync_distance_search (at most 10 ps at tt, ss_cold and ff_hot) and the lo_alignment and lo_alignment_search rows; the stages' time constants and the rate of split wakes in the design note on lo_sync timing; tests/test_lo_align.py and tests/test_lo_align_search.py
    * - R40
      - The clean-clone CI of acea63c took 3498 s and 377 core-minutes on one 8-core host and that of 5ff8098 1644 s and 170 core-minutes on another, so a time from one host says little about another, and benches still to come add to it.
      - medium

@@ -77,7 +77,7 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 The clean-clone CI run of 3cd0540 took 3337 s and 374 core-minutes on an otherwise idle 8-core machine with an empty HOME, and `.ci/run` printed a cost of 0.457 (117.3 core-minutes of simulation outside the phase bench against the phase bench's 257.0) and a packing of 1.19 (its wall time against the 374 core-minutes over eight cores). On the same machine the clean clone of 49272bc, whose circuits, benches and configurations are those of 3e5861f, took 3839 s and 404 core-minutes, with a cost of 0.60 and a packing of 1.27, but for much of its time one to four scratch simulations ran beside it, so its CPU times read high: clock_gen's clock bench and the element bench, which the two commits share, took 1.5 and 1.2 times the CPU time that they took in the later run. The clean clone of 3e5861f ran on another machine, about 1.8 times slower (the phase run at tt took 33.2 CPU minutes there against 18.8 here), in 6782 s, with a cost of 0.54 and a packing of 1.26. CI must end within 120 minutes to land.
 
-The aim was a cost of 0.45 or less and a packing of 1.12 or less, and both are short (signoff/pending, ci_wall_time). The cost missed by 0.007 after three cuts: lo_align's steps and search as two benches (40.4 against 51.3 core-minutes), the second planted circuit fault on the noise row (8.2 against 13.1 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost). The packing is lost at the end of the run. In the run of 3cd0540 the phase bench's second wave ended at minute 42, lo_align's six runs, whose rows are the project's own and so start only once every bench of the specification's rows has, ran from minute 38 to 49 in place of 40 to 59, and the planted faults then took six minutes on two cores: signoff reran the model bench's three corners for the fault that stays on model_gain two at a time, beside the noise and sequencer faults, which end within a minute.
+The aim was a cost of 0.45 or less and a packing of 1.12 or less, and both are short (signoff/pending, ci_wall_time). The cost missed by 0.007 after three cuts: lo_align's steps and search as two benches (40.4 against 51.3 core-minutes, the latter beside scratch simulations, and 0.90 to 0.93 in paired runs), the second planted circuit fault on the noise row (8.2 against 13.0 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost). The packing is lost at the end of the run. In the run of 3cd0540 the phase bench's second wave ended at minute 42, lo_align's six runs, whose rows are the project's own and so start only once every bench of the specification's rows has, ran from minute 38 to 49 in place of 40 to 59, and the planted faults then took six minutes on two cores: signoff reran the model bench's three corners for the fault that stays on model_gain two at a time, beside the noise and sequencer faults, which end within a minute.
 
 | Bench | Runs in CI | CPU minutes a run, 3cd0540 | CPU minutes a run, 49272bc, same machine | CPU minutes a run, 3e5861f, another machine |
 |---|---|---|---|---|

@@ -105,7 +105,7 @@ lo_sync leaves within 0.79 ps of a normal edge at every corner over lo_align's s
 | crossbar and bb_bank | under 0.01 mW | |
 | element | 17.79 mW | |
 
-From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 42bc609, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. In the CI run the element reads 17.91 mW with clock_gen's schematic on the drawn junctions, so the power row keeps 2.09 mW of margin and the power_margin row 1.59 mW, which is what the drawn clock_gen and lna_bias's units have to spend. With the drawn clock_gen extracted in the element the power bench reads 18.70 mW (design note on the drawn clock generator at ss_cold). Before the four LO lines were balanced, lo0 to lo2 carried up to 22 fF less and the element read 17.68 mW (the same bench on 5e4d740).
+From one run of the power_breakdown bench (`signoff sim signoff/piquad.toml power_breakdown --corner tt` on 42bc609, extracted array), which probes each block's supply pin with the element's blocks at the top level. Sign-off runs only the benches that its rows read, so this bench is run by hand. clock_gen drew 5.74 mW in the same bench on the LO lines of 7bab156, whose wire was about twice as heavy, with drivers to match. In the CI run the element reads 17.93 mW with clock_gen's schematic on the drawn junctions, so the power row keeps 2.07 mW of margin and the power_margin row 1.57 mW, which is what the drawn clock_gen and lna_bias's units have to spend. With the drawn clock_gen extracted in the element the power bench reads 18.70 mW (design note on the drawn clock generator at ss_cold). Before the four LO lines were balanced, lo0 to lo2 carried up to 22 fF less and the element read 17.68 mW (the same bench on 5e4d740).
 
 ## Power over corners and LO frequency
 

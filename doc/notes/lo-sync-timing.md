@@ -47,7 +47,7 @@ Two benches hold the four clock_gen blocks on one lo_sync, with the lo_sync taps
 
 The lo_align bench steps lo_run 25 times in one run, 50 ps apart, over one sampling period (two bench periods), each step 18 bench periods and 50 ps long, so consecutive steps are adjacent in phase against ckh. Its rows are lo_alignment and lo_sync_distance.
 
-The lo_align_search bench bisects lo_run's phase on the capture edge of lo_sync. Each probe starts lo_run 15 ns after time zero plus its phase, as the probes always have. Every probe is the same circuit in the same state until lo_run moves, so the bench simulates pd release once, to 14 ns, saves every node voltage there, and starts each probe from that state with `.ic` on every node and the bench clock and sources shifted by 14 ns. A probe then costs its last 7 to 9 ns instead of 23 ns. Phase zero sets the early side, since one sampling period holds exactly one boundary, and the bisection runs from there to a sampling period later, down to one attosecond. A reference probe a bench period before the boundary and, when the worst probe has moved the farthest element, a bisection between the two on that element complete the set, as before. The phases are kept as whole attoseconds in the bench's own arithmetic, so no six-digit rounding of ngspice's variables enters. Its rows are lo_alignment_search and lo_sync_distance_search.
+The lo_align_search bench bisects lo_run's phase on the capture edge of lo_sync. Each probe starts lo_run 15 ns after time zero plus its phase, as the probes always have. Every probe is the same circuit in the same state until lo_run moves, so the bench simulates pd release once, to 14 ns, saves every node voltage there, and starts each probe from that state with `.ic` on every node and the bench clock and sources shifted by 14 ns. A probe then costs its last 6.6 to 8.3 ns instead of 23 ns. 14 ns lies between two bench-clock edges, where the receivers' state restarts cleanly. To check the restart, the bench runs the reference probe once more from time zero, and the post-processing fails when the two give lo_sync or any first lo0 edge more than 1 ps apart (they read 0.005, 0.003 and 0.69 ps apart at tt, ss_cold and ff_hot in signoff sim runs of the bench as built; an edge read by linear interpolation off the 20 ps step grid moves by up to half a picosecond with where the steps fall, since linear and cubic interpolation of one record put lo_sync's edge 0.16 to 0.50 ps apart, and the two runs' steps part after the restart); it also checks every probe's lo_run, bench clock and ckh against their phase in the lead run's record from 12.5 ns. Phase zero sets the early side, since one sampling period holds exactly one boundary, and the bisection runs from there to a sampling period later, down to one attosecond. A reference probe a bench period before the boundary and, when the worst probe has moved the farthest element, a bisection between the two on that element complete the set, as before. The phases are kept as whole attoseconds in the bench's own arithmetic, so no six-digit rounding of ngspice's variables enters. Its rows are lo_alignment_search and lo_sync_distance_search.
 
 A probe stops once the first lo0 pulses of all four elements are high together, which a detector (the smallest of the four lo0 voltages) tells ngspice with `stop when`. An element that starts a bench period late puts its pulses half an LO period off the others', so they are never high together and that probe runs to its full 13 bench periods. The post-processing accepts a record that ends early only when every lo0 is high at its end.
 
@@ -61,7 +61,7 @@ A probe stops once the first lo0 pulses of all four elements are high together, 
 | worst_phase_ps, worst_run_setup_ps | the worst phase, and how long lo_run's rise comes before the ckh edge that samples it |
 | search_interval_ps, probes, clean_probes | the final bisection interval, the probes in all, and those more than 10 ps from the boundary |
 
-A normal edge is a rising ck edge plus the normal delay. In the steps the normal delay is the median over the steps of lo_sync's delay from the last rising ck edge before it. In the search it is the same median over the probes more than 10 ps from the boundary, which capture lo_run cleanly in the same state as the probes near it. lo_sync's delay from its edge moves by up to 0.5 ps with lo_run's phase against the clock (211.14 to 212.11 ps over the steps at tt), and the receivers leave lo_sync a few tenths of a picosecond earlier 20 ns after pd release than in the later steps, so the search needs a normal of its own. A search that does not close to 1e-6 ps, a probe whose ckh runs a bench period off the first probe's, fewer than three clean probes, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
+A normal edge is a rising ck edge plus the normal delay. In the steps the normal delay is the median over the steps of lo_sync's delay from the last rising ck edge before it. In the search it is the same median over the probes more than 10 ps from the boundary, which capture lo_run cleanly in the same state as the probes near it. lo_sync's delay from its edge moves by up to a picosecond with lo_run's phase against the clock (211.14 to 212.11 ps over the steps at tt), and 20 ns after pd release the receivers leave it 0.06 to 0.57 ps off its delay in the later steps (earlier at tt, later at ss_cold and ff_hot, in the paired runs below), so the search needs a normal of its own. A search that does not close to 1e-6 ps, a probe whose side its own lo_sync contradicts, a probe whose lo_run, bench clock or ckh runs off its phase against the lead run, a restarted reference probe whose edges lie more than 1 ps from the same probe run from time zero, fewer than three clean probes, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
 
 ## Results
 
@@ -73,7 +73,7 @@ A normal edge is a rising ck edge plus the normal delay. In the steps the normal
 
 These are signoff sim runs of lo_align on the circuit and deck that 82f9d01 commits. Most of the probes' distance comes from the probe itself: with 14 ns since pd release the receivers leave lo_sync 0.3 to 0.8 ps earlier than in the steps.
 
-With the search as a bench of its own, the steps and the search read as below (paired scratch runs of the single bench of 49272bc and the two benches beside it, signoff sim at the three corners). The steps are the same deck and read the same to every digit. The search's probes land within 0.3 ps of the old ones' phases, and its distance is taken against a normal delay of its own.
+With the search as a bench of its own, the steps and the search read as below (paired scratch runs of the single bench of 49272bc and the two benches beside it, signoff sim at the three corners). The steps are the same deck and read the same to every digit. The search's worst phase lands within 0.31 ps of the old one's, and its distance is taken against a normal delay of its own.
 
 | Corner | lo0_spread_ps, single bench / steps / search | sync_distance_ps, single bench / steps / search | Worst phase, single bench / search |
 |---|---|---|---|
@@ -83,7 +83,7 @@ With the search as a bench of its own, the steps and the search read as below (p
 
 ## Discrete models and mismatch
 
-`make lo-align-sweep` runs the steps and the search at ss_cold on the kit's discrete models and on two fixed-seed mismatch samples of the sign-off models, with the element's clock_gen schematic, and records each run in doc/data/lo_align_sweep.csv with the larger figure of the two benches. The figures below are its run on the circuits of 3cd0540 (eight minutes on eight cores). On the circuits of 43d90d6 the single bench read 0.019, 6.63 and 11.27 ps of spread and 0.638, 1.053 and 0.759 ps of distance for the three runs.
+`make lo-align-sweep` runs the steps and the search at ss_cold on the kit's discrete models and on two fixed-seed mismatch samples of the sign-off models, with the element's clock_gen schematic, and records each run in doc/data/lo_align_sweep.csv with the larger figure of the two benches. The figures below are its run on the circuits of 3cd0540 (eight minutes on eight cores), the larger of each pair in the record and both in its signoff sim output. On the circuits of 43d90d6 the single bench read 0.019, 6.63 and 11.27 ps of spread and 0.638, 1.053 and 0.759 ps of distance for the three runs.
 
 | Run | lo0_spread_ps, steps / search | sync_distance_ps, steps / search | lo_run ahead of its sampling edge |
 |---|---|---|---|

@@ -77,7 +77,7 @@ reltol 1e-3 takes about 30% of the CPU time out of the first 130 ns of the deck 
 
 In the clean-clone CI run of 49272bc lo_align's three runs took 17.2, 15.8 and 18.3 CPU minutes, and being own rows they started only once every bench of the specification's rows had, so they ended the sign-off stage. A run held the 25 steps (313 ns in one run, 16,565 time points at tt) and 28 or 29 probes of the search, each simulated from time zero (23 ns, about 1,215 points). The 20 ps step ceiling holds the step on 50 points a nanosecond nearly everywhere in both, so a run's cost is its simulated time and how much of it the elements spend starting.
 
-The steps are now the bench lo_align, unchanged, and the search the bench lo_align_search, which runs beside it (design note on lo_sync timing, How lo_align searches lo_sync). Each probe restarts from the state at 14 ns of one run from pd release and stops once the four first lo0 pulses are high together, so a probe takes 370 to 430 points. The search finds its own bracket over a whole sampling period, so it takes 32 or 33 probes against 28 or 29.
+The steps are now the bench lo_align, unchanged, and the search the bench lo_align_search, which runs beside it (design note on lo_sync timing, How lo_align searches lo_sync). Each probe restarts from the state at 14 ns of one run from pd release and stops once the four first lo0 pulses are high together, so a probe takes 364 to 441 points. The search finds its own bracket over a whole sampling period, so it takes 32 or 33 probes against 28 or 29.
 
 | Corner | CPU time, single bench (steps and search) | lo_align, steps | lo_align_search | Both against the single bench | Longer run against the single bench |
 |---|---|---|---|---|---|
@@ -92,16 +92,16 @@ These are paired scratch runs of 49272bc's single bench and the two benches, nin
 | 1 | the two benches above | 0.90 to 0.93 of the single bench | lo_alignment and lo_sync_distance over both benches within 0.00002 ps and 0.062 ps of the single bench (design note on lo_sync timing, Results) |
 | 2 | device bypass (`.option bypass=1`) on both | 0.83 of attempt 1 at tt | the search's spread 0.0188 ps against 0.0000249 ps, the steps' distance 0.765 against 0.783 ps; dropped |
 | 3 | step ceiling 40 ps on the steps | 1.03, 0.98 and 1.01 of 20 ps | sync_distance 1.645, 4.189 and 1.321 ps against 0.783, 0.586 and 0.556 ps; dropped |
-| 3 | step ceiling 100 ps on the search | 1.04 of 20 ps at tt | sync_distance 1.544 against 0.440 ps; dropped |
-| 4 | each probe restarted from the lead's last point 150 ps before its lo_run, not from 14 ns | the search at 0.75, 0.79 and 0.74 of the steps beside it (479, 446 and 503 s against 638, 568 and 678 s), against 0.82, 0.85 and 0.80 in attempt 1 | the search's distance 0.464, 0.529 and 0.878 ps against 0.355, 0.608 and 0.690 ps; dropped |
+| 4 | step ceiling 100 ps on the search | 1.04 of 20 ps at tt | sync_distance 1.544 against 0.440 ps; dropped |
+| 5 | each probe restarted from the lead's last point 150 ps before its lo_run, not from 14 ns | the search at 0.75, 0.79 and 0.74 of the steps beside it (479, 446 and 503 s against 638, 568 and 678 s), against 0.82, 0.85 and 0.80 in attempt 1 | the search's distance 0.464, 0.529 and 0.878 ps against 0.355, 0.608 and 0.690 ps; dropped |
 
-Attempts 2 and 3 are paired scratch runs at tt (and for the steps' ceiling at all three corners) on the two benches, attempt 4 a paired run at the three corners beside the single bench. A restart point anywhere in the clock's cycle lands some probes on a bench-clock edge, where the receivers' state does not restart cleanly, while 14 ns lies between edges. A larger ceiling takes out a quarter of the points but not the Newton iterations, which set the cost, and it moves lo_sync's edges by a picosecond. A lo_sync-alone probe with the elements' input capacitance in their place (5.5 fF on each clock input, from an .ac run of clock_gen at tt) took 1.4 s against 12.5 s for the same probe of the four elements, but only the first ten probes of the search lie far enough from the boundary to use it, which would leave the search at about 0.75 of its cost, so it was not built.
+Attempts 2 and 3 are paired scratch runs at tt (and for the steps' ceiling at all three corners) on the two benches as f0a8575 commits them, attempt 4 one on an earlier cut of the search that took its normal delay from five captures after 30 ns, and attempt 5 a paired run at the three corners beside the single bench of 49272bc. A restart point anywhere in the clock's cycle lands some probes on a bench-clock edge, where the receivers' state does not restart cleanly, while 14 ns lies between edges. A larger ceiling takes out a quarter of the points but not the Newton iterations, which set the cost, and it moves lo_sync's edges by a picosecond. A lo_sync-alone probe with the elements' input capacitance in their place (5.5 fF on each clock input, from an .ac run of clock_gen at tt) took 1.4 s against 12.5 s for the same probe of the four elements (scratch decks made from probe 5 of the paired run at tt), but only the first ten probes of the search lie far enough from the boundary to use it, which would leave the search at about 0.75 of its cost, so it was not built.
 
 ## Planted faults
 
-The planted faults rerun their rows after the whole sign-off stage, side by side. Both planted circuit faults used to fail model_gain, so they reran the model bench at three corners each: in the clean-clone CI run of 49272bc the two took 287 s after the stage and 13.2 core-minutes. swapped_rotation_select stays on model_gain. The other is now narrow_gate_line_sink, a digit lost from the width of lna_bias's gate-line sink (w=1.6 in place of 16), which starves the fifteen LNA pfets and which the noise row at tt catches. The noise bench simulates lna_bias and the crossbars as schematics and the slice array from its drawing, so only a slip in those two blocks reaches it without remaking the drawing.
+The planted faults rerun their rows after the whole sign-off stage, side by side. Both planted circuit faults used to fail model_gain, so they reran the model bench at three corners each: in the clean-clone CI run of 49272bc the two took 287 s after the stage and 13.0 core-minutes. swapped_rotation_select stays on model_gain. The other is now narrow_gate_line_sink, a digit lost from the width of lna_bias's gate-line sink (w=1.6 in place of 16), which starves the fifteen LNA pfets and which the noise row at tt catches. The noise bench simulates lna_bias and the crossbars as schematics and the slice array from its drawing, so only a slip in those two blocks reaches it without remaking the drawing.
 
-| Slip, noise bench at tt on a patched copy | noise.nf_dsb_db |
+| Slip, noise bench at tt on a patched copy of 49272bc | noise.nf_dsb_db |
 |---|---|
 | none | 7.96 dB |
 | the crossbar's rotation-0 phase-2 switch into bb0 (the former fault) | 7.82 dB |
@@ -109,7 +109,7 @@ The planted faults rerun their rows after the whole sign-off stage, side by side
 | the crossbar's select buffers with their ports swapped | 55.6 dB |
 | lna_bias's gate-line sink at w=1.6 in place of 16 (kept) | 12.38 dB |
 
-The noise rerun takes about 13 s and one CPU second. In the clean-clone CI run of 3cd0540 the reruns took 8.2 core-minutes against 13.1 for 49272bc on the same machine, but six minutes of wall time against five, because signoff reran the model bench's three corners two at a time beside the noise and sequencer faults, as it did for each of the two model faults before, and each model run took about three minutes there.
+The noise rerun takes about 13 s and one CPU second. In the clean-clone CI run of 3cd0540 the reruns took 8.2 core-minutes against 13.0 for 49272bc on the same machine (which ran beside scratch simulations), but six minutes of wall time against five, because signoff reran the model bench's three corners two at a time beside the noise and sequencer faults, as it did for each of the two model faults before, and each model run took about three minutes there.
 
 ## Element, wake-up and power benches
 
@@ -143,13 +143,13 @@ Each pair is a paired scratch run of 49272bc against the cut (signoff sim of sig
 
 ## Model, array, bias start-up and start-up benches
 
-Most of the model bench's time is its one element transient, 126 of 151 s of CPU at tt in the clean-clone CI run of 49272bc. The bench-clock edges set its step, at 264 points every 5 ns from the start of the run, so every nanosecond costs the same. Read from that run's record, the ss_cold gain (pole at 29.4 MHz) is 13.3573, 13.3691, 13.3783 and 13.3800 dB with the window from 55, 60, 65 and 70 ns, and the fit residue stops falling at 65 ns. The window now starts at 65 ns, still more than ten time constants after the LO starts at 5 ns, and the slice-array two-tone run factors with KLU on the same 7,008 points. A window from 60 ns moves the ss_cold gain by 0.011 dB, too near the 0.013 dB that a fiftieth of model_gain's margin allows. A 50 ps step ceiling in the element took 907 points against 1,318 over the first 25 ns at tt but 27.2 against 28.4 s, so the 20 ps ceiling stays.
+Most of the model bench's time is its one element transient, 126 of 151 s of CPU at tt in the clean-clone CI run of 49272bc. The bench-clock edges set its step, at 264 points every 5 ns from the start of the run, so every nanosecond costs the same. Read from that run's record, the ss_cold gain (pole at 29.4 MHz) is 13.3573, 13.3691, 13.3783 and 13.3800 dB with the window from 55, 60, 65 and 70 ns, and the fit residue stops falling at 65 ns. The window now starts at 65 ns, still more than ten time constants after the LO starts at 5 ns, and the slice-array two-tone run factors with KLU on the same 7,008 points. A window from 60 ns moves the ss_cold gain by 0.011 dB, too near the 0.013 dB that a fiftieth of model_gain's margin allows. A 50 ps step ceiling in the element took 907 points against 1,318 over the first 25 ns at tt but 27.2 against 28.4 s (paired scratch runs on 49272bc), so the 20 ps ceiling stays.
 
 The array bench runs 90 ns in place of 110: the window without the tone starts at 10 ns, the tone at 40 ns and the window with it at 60 ns. Read from the record of that CI run, the earlier first window moves S11 by 0.0005 dB and 20 ns of settling in place of 30 moves it by 0.0034 dB at ss_cold. The deck factors with KLU, and the four LO phases come from smooth sources (a tanh of a cosine with a 30 ps ramp's slope at each crossing), because a PULSE corner is a breakpoint that restarts the time step at every edge.
 
-The bias start-up runs no tone, but `tran 50p` held every step at 50 ps, 40,026 points and 72 s at tt in that CI run. Its records also ended 500 ns after release, so with the 100 ns hold that the post script asks for no settle time past 400 ns could be read, and a node that never settled read 500 ns and passed the 1000 ns row. The bench now runs 1.5 us past each release at a 500 ps step ceiling, with KLU, reads settle times up to 1.4 us, and a node that does not settle reads 1.5 us and fails. A 1 ns ceiling read 142.195, 219.927 and 93.085 ns, and 500 ps was kept because it halves the ramp record's largest difference from the 50 ps record (1.6 against 3.0 mV on vbn at ss_cold).
+The bias start-up runs no tone, but `tran 50p` held every step at 50 ps, 40,026 points and 72 s at tt in that CI run. Its records also ended 500 ns after release, so with the 100 ns hold that the post script asks for no settle time past 400 ns could be read, and a node that never settled read 500 ns and passed the 1000 ns row. The bench now runs 1.5 us past each release at a 500 ps step ceiling, with KLU, reads settle times up to 1.4 us, and a node that does not settle reads 1.5 us and fails. A 1 ns ceiling read 142.195, 219.927 and 93.085 ns (scratch runs on copies of that CI run's folders), and 500 ps was kept because it halves the ramp record's largest difference from the 50 ps record (1.6 against 3.0 mV on vbn at ss_cold).
 
-The start-up bench is unchanged: two 400 ns records at the 50 ps ceiling, 16,028 points and 15 to 28 s a run in that CI run. Each node's final value is the end of its record, and at ss_cold rf_in still drifts 0.04 mV in the last 50 ns, so records cut at 350 ns read 132.39 against 132.55 ns, more than the 0.048 ns that a fiftieth of startup_margin's 2.4 ns allows. The excursion peak just after release needs the fine step: at tt a 100 ps ceiling read 0.0605 against 0.0575 V and 200 ps read 0.0500 V. KLU took the same points at 0.96 of the CPU time over the thirteen runs of a paired batch, with single runs from 0.65 to 1.17, so it brings nothing.
+The start-up bench is unchanged: two 400 ns records at the 50 ps ceiling, 16,028 points and 15 to 28 s a run in that CI run. Each node's final value is the end of its record, and at ss_cold rf_in still drifts 0.04 mV in the last 50 ns, so records cut at 350 ns read 132.39 against 132.55 ns, more than the 0.048 ns that a fiftieth of startup_margin's 2.4 ns allows. The excursion peak just after release needs the fine step: at tt a 100 ps ceiling read 0.0605 against 0.0575 V and 200 ps read 0.0500 V (scratch runs on copies of that CI run's folders). KLU took the same points at 0.96 of the CPU time over the thirteen runs of a paired batch on 49272bc, with single runs from 0.65 to 1.17, so it brings nothing.
 
 | Bench, corner | Figure, 49272bc / now | Time points | CPU time |
 |---|---|---|---|
