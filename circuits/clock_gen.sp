@@ -195,7 +195,8 @@ xdivq bn fbi fbbi fbq fbbq vdd vss hl hb q qb vdd vss clock_gen_latch
 * The lvt pfets leak 0.42 uA/um at ff_hot, so each group sits behind a header that pd opens.
 xphl hl pd vdd vdd sky130_fd_pr__pfet_01v8 w=33.75 l=0.18 ad=4.9 as=4.9 pd=36 ps=36 $ the four cross pairs
 xphb hb pd vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.18 ad=7.3 as=7.3 pd=53 ps=53 $ the four rail buffers
-xphd hd pd vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 ad=17.4 as=17.4 pd=125 ps=125 $ the lvt driver halves
+xphd1 hd pd vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=8.7 as=8.7 pd=62.6 ps=62.6 $ the lvt driver halves, in two because the kit's discrete models stop at 100 um
+xphd2 hd pd vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 ad=8.7 as=8.7 pd=62.6 ps=62.6
 
 * Phase gating and drivers
 * In power-down every enable is low, so every drive node is high and every LO line low.
