@@ -6,8 +6,8 @@
 * mid-supply, where pfet_01v8 carries 0.23 uA/um, so the receivers, the divider
 * latches and their buffers use it. It leaks 0.42 uA/um at ff_hot, so every lvt
 * pfet sits behind a pfet_01v8 header that pd opens (hp, hp2, hn, hn2, hl, hb, hd).
-* No bench-rate clock reaches a pfet gate: at ss, 1.62 V, -20 C a clocked pfet
-* starved once the drawn wiring hung on it.
+* Every latch is clocked on nfet gates alone: at ss, 1.62 V, -20 C the clocked
+* pfets of the former latches starved once the drawn wiring hung on them.
 
 * Divider latch
 * The clock reaches nfet gates only. A write stack pulls one node down and the
