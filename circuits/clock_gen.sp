@@ -68,9 +68,13 @@ xnoutb outb t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 .ends clock_gen_start_latch
 
 * Capture clock delay
-.subckt clock_gen_delay in out vdd vss
+* The first stage is a NAND with holdb, so that the chain stops once the
+* divider runs.
+.subckt clock_gen_delay in holdb out vdd vss
 xp1 d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph d1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 d1 in nh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the inverters' nfet, for the stack
+xnh nh holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp3 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -171,8 +175,19 @@ xpoffbnf bnf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1995 as=0.13
 * masked until half a bench period after that edge, when i has left that state.
 xpsyncb syncb lo_sync vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.798 as=1.008 pd=4.31 ps=2.92 $ small load on the shared lo_sync line
 xnsyncb syncb lo_sync vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.5164 pd=2.66 ps=2.11
-xdelayp bpf cdp vdd vss clock_gen_delay
-xdelayn bnf cdn vdd vss clock_gen_delay
+xdelayp bpf holdb cdp vdd vss clock_gen_delay
+xdelayn bnf holdb cdn vdd vss clock_gen_delay
+
+* Capture clock hold
+* The capture latches only take lo_sync, so their clocks stop while late and
+* lo_sync are both high. They start again as lo_sync falls, so the capture
+* follows lo_run down.
+xpsyncl syncl syncb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsyncl syncl syncb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xphb1 holdb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphb2 holdb syncl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhb1 holdb late nhb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhb2 nhb syncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcapm cdn lo_sync syncb m mb vss vdd vss clock_gen_start_latch
 xcaps cdp m mb captured capturedb pd vdd vss clock_gen_start_latch
 xrelease bnf captured capturedb run runb pd vdd vss clock_gen_start_latch
