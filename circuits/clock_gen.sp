@@ -67,26 +67,6 @@ xpoutb outb t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58
 xnoutb outb t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends clock_gen_start_latch
 
-* Capture clock delay
-* The first stage is a NAND with holdb, so that the chain stops once the
-* divider runs.
-.subckt clock_gen_delay in holdb out vdd vss
-xp1 d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xph d1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 d1 in nh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the inverters' nfet, for the stack
-xnh nh holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp4 d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp5 d5 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn5 d5 d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp6 out d5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn6 out d5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends clock_gen_delay
-
 * One phase
 * A three-input NAND of the rail that starts the pulse, the rail that ends it and
 * the enable, straight into the driver. The pulse starts on a write edge through
@@ -168,32 +148,21 @@ xpoffbn bn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1995 as=0.1386
 xpoffbnf bnf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1995 as=0.1386 pd=1.79 ps=1.08
 
 * Start
-* lo_sync is captured on the rising edge of cdp, which carries the delay from the
-* bench clock that the lo_sync block's launch is timed for, and passed to run by a
-* latch that is open while clk_p is low, so the I latch leaves reset on the next
-* rising edge. The divider rests with i and q low, the lo3 quarter, so lo3 is
-* masked until half a bench period after that edge, when i has left that state.
+* The capture's master closes as bnf falls, about 150 ps after the rising clk_p
+* at tt, 100 to 160 ps ahead of lo_sync's arrival from the lo_sync block at
+* every corner and within 250 ps of it after. The release latch, open while clk_p
+* is low, passes captured to run half a bench period later, so the I latch leaves
+* reset on the next rising bp. The divider rests with i and q low, the lo3
+* quarter, so lo3 is masked until half a bench period after that edge, when i has
+* left that state.
 xpsyncb syncb lo_sync vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.798 as=1.008 pd=4.31 ps=2.92 $ small load on the shared lo_sync line
 xnsyncb syncb lo_sync vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.5164 pd=2.66 ps=2.11
-xdelayp bpf holdb cdp vdd vss clock_gen_delay
-xdelayn bnf holdb cdn vdd vss clock_gen_delay
-
-* Capture clock hold
-* The capture latches only take lo_sync, so their clocks stop while late and
-* lo_sync are both high. They start again as lo_sync falls, so the capture
-* follows lo_run down.
-xpsyncl syncl syncb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsyncl syncl syncb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xphb1 holdb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xphb2 holdb syncl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnhb1 holdb late nhb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnhb2 nhb syncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcapm cdn lo_sync syncb m mb vss vdd vss clock_gen_start_latch
-xcaps cdp m mb captured capturedb pd vdd vss clock_gen_start_latch
+xcapm bnf lo_sync syncb m mb vss vdd vss clock_gen_start_latch
+xcaps bpf m mb captured capturedb pd vdd vss clock_gen_start_latch
 xrelease bnf captured capturedb run runb pd vdd vss clock_gen_start_latch
 xenm bpf run runb e eb pd vdd vss clock_gen_start_latch
 xens bnf e eb late lateb pd vdd vss clock_gen_start_latch
-xnbalf vss bpf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy gate, so that bpf carries what bnf does
+xnbalf vss bpf vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy gate, so that bpf carries the clock gates of the third latch on bnf
 xprstd rstd run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.95 as=2.11 pd=4.95 ps=6.11 $ driven levels for the divider reset
 xnrstd rstd run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98
 xpen3a en3m rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.33 as=0.475 pd=1.66 ps=2.95
