@@ -100,11 +100,10 @@ xnk3 km2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xnkick lo kick vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends clock_gen_phase
 
-.subckt clock_gen clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss
-
-* Power-down control
-xppdb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.95 as=2.11 pd=4.95 ps=6.11
-xnpdb pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98
+* Bench-clock receivers
+* Its own subcircuit, so that a bench can hang the other elements' receivers on
+* the bench-clock line.
+.subckt clock_gen_receiver clk_p clk_n pd pdb bp bn bpf bnf vdd vss
 
 * Receiver, clk_p side
 * Each input is AC-coupled into a self-biased lvt inverter, and both sides are
@@ -146,6 +145,16 @@ xpbnf bnf an hn2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.78 as=0.78 pd=4
 xnbnf bnf an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=1.362 pd=2.98 ps=2.85
 xpoffbn bn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1995 as=0.1386 pd=1.79 ps=1.08 $ bn and bnf fully high in power-down, or the divider clock gates on them leak
 xpoffbnf bnf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1995 as=0.1386 pd=1.79 ps=1.08
+.ends clock_gen_receiver
+
+.subckt clock_gen clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss
+
+* Power-down control
+xppdb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.95 as=2.11 pd=4.95 ps=6.11
+xnpdb pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98
+
+* Receivers
+xrx clk_p clk_n pd pdb bp bn bpf bnf vdd vss clock_gen_receiver
 
 * Start
 * The capture's master closes as bnf falls, about 150 ps after the rising clk_p
