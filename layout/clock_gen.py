@@ -24,11 +24,9 @@ DEVICE_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (
 
 # Nets that switch at the clock or LO rate, with the wiring each may carry (fF)
 FAST = [
-    ("receivers and flop clocks", 10, ["gp", "gn", "ap", "an", "hp", "hn", "hp2", "hn2", "fp", "fn", "bp", "bn",
-                                       "bpf", "bnf", "ck", "ckb"]),
-    ("divider clocks", 10, ["en1", "enb1", "en2", "enb2", "en1m", "enb1m", "en2m", "enb2m"]),
-    ("divider", 10, ["i", "ib", "q", "qb", "xdiv?_*"]),
-    ("NOR and NAND nodes", 10, ["xphase?_nor", "xphase?_norm", "xphase?_nandm"]),
+    ("receivers", 10, ["gp", "gn", "ap", "an", "hp", "hn", "hp2", "hn2", "fp", "fn", "bp", "bn", "bpf", "bnf"]),
+    ("divider", 10, ["i", "ib", "q", "qb", "fbi", "fbbi", "fbq", "fbbq", "xdiv?_*"]),
+    ("NAND nodes", 10, ["xphase?_nm?", "xphase?_km?", "xphase?_kick"]),
     ("driver inputs", 15, ["xphase?_drive"]),
     ("LO outputs", 15, ["lo0", "lo1", "lo2", "lo3"]),
 ]
@@ -51,88 +49,100 @@ COLUMN_PITCH = 0.72
 COLUMN_SPACE = 0.8   # between columns side by side, to keep their coupling down
 
 # Rows from the bottom, each a list of stages from its outer edge to the centre, "|" between the
-# two halves; the second half is drawn mirrored about the block centre. A stage puts its pfets on
-# one diffusion and its nfets on another in the order given, so the order sets what they share.
+# two halves; the second half is drawn mirrored about the block centre, and "centre" holds stages
+# drawn across the axis. A stage puts its pfets on one diffusion and its nfets on another in the
+# order given, so the order sets what they share; a third item overrides the row's finger widths.
 # Tracks name the metal2 heights from the vss rail up, a tuple for nets that share one height and
-# None for a height left empty; every other net that leaves its stage gets a height after them.
+# None for a height left empty, and those after "^" from the top down; every other net that leaves
+# its stage gets a height after them. "wide" nets take several heights as one track, and "plate"
+# is the height of the LO plates over the drivers.
+
+
+def phase_logic(k):
+    # The kick copy shares the NAND's inputs, so the two share their poly lines
+    p = "xphase%d." % k
+    return [("phase%d" % k, [p + "xpk3", p + "xpk2", p + "xpk1", p + "xpn1", p + "xpn2", p + "xpn3",
+                             p + "xnk3", p + "xnk2", p + "xnk1", p + "xnn1", p + "xnn2", p + "xnn3"])]
 
 
 def driver(k):
+    # Two fingers a pfet, so that no gate contact feeds 8.75 um of poly
     p = "xphase%d." % k
-    return [("driver%d" % k, [p + "xplo", p + "xnlo", p + "xnkick"]),
-            ("kick%d" % k, [p + "xpkick2", p + "xpkick1", p + "xnkick1", p + "xnkick2"])]
+    return [("driver%d" % k, [p + "xplo", p + "xplol", p + "xnlo", p + "xnkick"], {"p": 4.4})]
 
 
-def logic(k):
-    p = "xphase%d." % k
-    return [("nand%d" % k, [p + "xpnand2", p + "xpnand1", p + "xnnand1", p + "xnnand2"]),
-            ("nor%d" % k, [p + "xpnor2", p + "xpnor1", p + "xnnor1", p + "xnnor2"])]
-
-
-def latch(prefix, full=True):
+def latch(prefix):
     x = prefix + "."
-    q = [x + "xpq2", x + "xpq3", x + "xpkq", x + "xnq2", x + "xnq3", x + "xnkq", x + "xnrst"]
-    qb = [x + "xpqb2", x + "xpqb3", x + "xpkqb", x + "xnqb2", x + "xnqb3", x + "xnkqb"]
-    if full:
-        q.insert(3, x + "xpbal")
-        qb.insert(3, x + "xprst")
-        qb.append(x + "xnbal")
-    return [(prefix + ".q", q), (prefix + ".qb", qb)]
+    return [(prefix + ".out", [x + "xpout", x + "xpoutb", x + "xnout", x + "xnoutb"]),
+            (prefix + ".cross", [x + "xpfb", x + "xpt", x + "xptb", x + "xpfbb",
+                                 x + "xnfb", x + "xnt", x + "xntb", x + "xnfbb"]),
+            (prefix + ".write", [x + "xnbal", x + "xnwt", x + "xndt", x + "xndb", x + "xnwb", x + "xnrst",
+                                 x + "xntail"])]
 
 
-def flop(prefix):
-    return latch(prefix + ".xmaster", False) + latch(prefix + ".xslave", False)
+def start_latch(prefix):
+    x = prefix + "."
+    return [(prefix, [x + "xpout", x + "xpt", x + "xptb", x + "xpoutb",
+                      x + "xnout", x + "xnt", x + "xnrst", x + "xnwb", x + "xndb", x + "xndt", x + "xnwt",
+                      x + "xnbal", x + "xntb", x + "xnoutb"])]
 
 
-PHASE_NETS = [tuple("xphase%d.%s" % (k, net) for k in range(4)) for net in ("nor", "drive", "kick")]
+def delay(prefix):
+    x = prefix + "."
+    return [(prefix, [x + "xp%d" % k for k in range(1, 7)] + [x + "xn%d" % k for k in range(1, 7)])]
+
+
+# Mirrored phases share a height, one pair beside the other
+PHASE_NETS = [("xphase%d.%s" % (a, net), "xphase%d.%s" % (b, net))
+              for net in ("drive", "kick") for a, b in ((0, 3), (2, 1))]
 
 # Nets drawn as mirror images about the block centre, their columns placed alike
-MIRRORED = [("en1", "en2"), ("enb1", "enb2"), ("bp", "bn"), ("bpf", "bnf"), ("ap", "an"), ("i", "q"),
-            ("ib", "qb")]
+MIRRORED = [("bp", "bn"), ("bpf", "bnf"), ("ap", "an"), ("i", "q"), ("ib", "qb"), ("fbi", "fbq"),
+            ("fbbi", "fbbq")]
 RAILS = ("i", "ib", "q", "qb")
+FEEDBACK = ("fbi", "fbbi", "fbq", "fbbq")
+HEADERS = ("xphl", "xphd", "xphb")
+# Header nets that both latches share take their columns at the block centre, so that the two see one
+# length of track
+CENTRED = ("hl", "hb")
 
 ROWS = [
-    {"name": "drivers", "p": 4.2, "n": 3.0,
+    {"name": "drivers", "p": 10.0, "n": 3.5, "plate": 4.6,
      "stages": driver(0) + driver(2) + ["|"] + driver(3) + driver(1),
-     "tracks": ["en3"] + PHASE_NETS, "lo": True},
-    {"name": "logic", "p": 4.2, "n": 3.0,
-     "stages": logic(0)[:1] + logic(2)[:1] + logic(0)[1:] + logic(2)[1:] + ["|"]
-     + logic(3)[:1] + logic(1)[:1] + logic(3)[1:] + logic(1)[1:],
-     "tracks": ["vnr", "en3", "i", None, "ib", None, "q", None, "qb", ("xphase0.nor", "xphase3.nor"),
-                ("xphase2.nor", "xphase1.nor"), PHASE_NETS[1]],
+     "centre": [("headers", list(HEADERS))],
+     "tracks": PHASE_NETS + ["hd", "hl", "hb", "pd"], "wide": {"hd": 3}, "lo": True},
+    {"name": "logic", "p": 11.0, "n": 6.0,
+     "stages": [("pd", ["xppdb", "xnpdb"])] + phase_logic(0) + phase_logic(2) + ["|"]
+     + [("en3", ["xpen3a", "xpen3b", "xnen3b", "xnen3a"])] + phase_logic(3) + phase_logic(1),
+     # The divider steps i, q, ib, qb in turn, so a rail must couple no more to the next one in turn
+     # than to the one before it. Each complementary pair shares a spacer and the two pairs keep
+     # apart, on either side of the gate contacts.
+     "tracks": ["pdb", "en3", "lateb", "pd", "rstd"] + PHASE_NETS
+     + [None, None, "i", None, "ib", None, None, None, "q", None, "qb"],
      "equal": [RAILS]},
-    {"name": "divider", "p": 6.0, "n": 3.0,
-     "stages": [("en3", ["xpen3a", "xpen3b", "xnen3b", "xnen3a"]), ("rstd", ["xprstd", "xnrstd"])]
-     + latch("xdivi") + ["|", ("vnr", ["xpvnr"])] + latch("xdivq"),
-     # qb is the lightest rail, so it takes the height next to the vss rail; with the rails out of
-     # balance by 4 fF, lo2 came out 25 ps narrow at 800 MHz
-     "tracks": [None, "qb", None, "ib", None, "q", None, "i", None, ("en1", "en2"), None, ("enb1", "enb2")],
-     "equal": [RAILS]},
-    {"name": "flops", "p": 5.0, "n": 3.0,
-     "stages": flop("xcapture") + ["|"] + flop("xenable"),
-     "tracks": [None, "ck", None, "late", None, "ckb", None, "lateb"]},
-    {"name": "clocks", "p": 5.0, "n": 3.5,
-     "stages": [("hold", ["xphb1", "xphb2", "xnhb1", "xnhb2", "xphold", "xnhold"]),
-                ("delay", ["xpckd1", "xpckd2", "xnckd1", "xnckd2"]),
-                ("ck", ["xpvck", "xpck1", "xpck2", "xnck2", "xnck", "xnckx"])] + latch("xrelease", False)[:1]
-     + ["|", ("pd", ["xppdb", "xnpdb"]), ("sync", ["xpsyncb", "xpsyncl", "xnsyncb", "xnsyncl"]),
-        ("delayb", ["xpckbd1", "xpckbd2", "xnckbd1", "xnckbd2"]),
-        ("ckb", ["xpckb", "xpckb2", "xnckb", "xnckb2"])] + latch("xrelease", False)[1:],
-     "tracks": ["bpf", None, "ck", None, "bnf", None, "ckb", None, "run", "runb"]},
+    {"name": "divider", "p": 4.0, "n": 9.1,
+     "stages": start_latch("xenm") + latch("xdivi") + ["|", ("rstd", ["xprstd", "xnrstd"])] + latch("xdivq"),
+     # The feedback nets as two complementary pairs for the same reason as the rails
+     "tracks": ["pd", None, "bpf", None, "run", "runb", "e", "eb", "rstd", None, "fbi", None, "fbbi", None, None,
+                None, "fbq", None, "fbbq", None, ("xdivi.t", "xdivq.t"), None, ("xdivi.tb", "xdivq.tb"), None,
+                ("bp", "bn"), "^", "hb", "hl", None, ("i", "q"), None, ("ib", "qb"), None],
+     "equal": [FEEDBACK]},
     {"name": "receivers", "p": 4.0, "n": 2.5,
-     "stages": [("first_p", ["xpoffp", "xphp", "xpap", "xnfp", "xnap", "xnbalp"]),
-                ("second_p", ["xphp2", "xpbp", "xpbpf", "xpbalbp", "xpbalbpf", "xnbp", "xnbpf"]),
-                ("enb1", ["xpenb1a", "xpenb1b", "xnenb1a", "xnenb1b"]),
-                ("en1", ["xpen1a", "xpen1b", "xnen1b", "xnen1a"])]
-     + ["|"] + [("first_n", ["xpbaln", "xphn", "xpan", "xnfn", "xnan", "xnoffn"]),
-                ("second_n", ["xphn2", "xpbn", "xpbnf", "xpoffbn", "xpoffbnf", "xnbn", "xnbnf"]),
-                ("enb2", ["xpenb2a", "xpenb2b", "xnenb2a", "xnenb2b"]),
-                ("en2", ["xpen2a", "xpen2b", "xnen2b", "xnen2a"])],
-     "tracks": [None, ("gp", "gn"), None, "pd", "bp", None, "bn", "pdb", "run", "bpf", None, "bnf", "runb", ("ap", "an"),
-                ("en1", "en2"), ("enb1", "enb2")]},
+     "stages": [("balf", ["xnbalf"])] + delay("xdelayp")
+     + [("first_p", ["xpoffp", "xphp", "xpap", "xnfp", "xnap", "xnbalp"]),
+        ("second_p", ["xphp2", "xpbp", "xpbpf", "xpbalbp", "xpbalbpf", "xnbp", "xnbpf"])]
+     + ["|"] + delay("xdelayn")
+     + [("first_n", ["xpbaln", "xphn", "xpan", "xnfn", "xnan", "xnoffn"]),
+        ("second_n", ["xphn2", "xpbn", "xpbnf", "xpoffbn", "xpoffbnf", "xnbn", "xnbnf"])],
+     "tracks": [None, ("bp", "bn"), None, ("bpf", "bnf"), None, "pd", "pdb", ("cdp", "cdn"), "^", ("gp", "gn"), None,
+                ("ap", "an")]},
+    {"name": "start", "p": 4.0, "n": 3.0,
+     "stages": start_latch("xcapm") + start_latch("xcaps") + [("sync", ["xpsyncb", "xnsyncb"])] + ["|"]
+     + start_latch("xrelease") + start_latch("xens"),
+     "tracks": ["lo_sync", "bnf", None]},
 ]
 
-# Each receiver's coupling cap and feedback resistor sit above its first stage
+# Each receiver's coupling cap and feedback resistor sit above the top row, over its first stage
 RECEIVERS = [("xcp", "xrp", "gp", "ap", "first_p"), ("xcn", "xrn", "gn", "an", "first_n")]
 # LO pins on the bottom edge, from the block's left edge for lo0 and lo2 and from its right edge
 # for lo3 and lo1 (um)
@@ -252,17 +262,21 @@ class Stage:
                 if net in inner:
                     continue
                 order = 2 if a is None else 0 if b is None else 1
-                needs[first].append((order, net))
+                needs[first].append((order, net, side))
         x, columns, contacts = None, [], {}
         for slot in range(slots):
-            positions = []
-            for order, net in sorted(needs[slot]):
-                if net not in positions:
-                    positions.append(net)
+            # A pfet's vdd contact and an nfet's vss contact run to opposite rails, so they share an x
+            positions, members = [], {}
+            for order, net, side in sorted(needs[slot]):
+                key = "supplies" if (net, side) in (("vdd", 0), ("vss", 1)) else net
+                if key not in positions:
+                    positions.append(key)
+                members.setdefault(key, set()).add(net)
             if positions:
                 start = END if x is None else x + STRIP_GATE
-                for k, net in enumerate(positions):
-                    contacts[(slot, net)] = start + k * CONTACT_PITCH
+                for k, key in enumerate(positions):
+                    for net in members[key]:
+                        contacts[(slot, net)] = start + k * CONTACT_PITCH
                 x = start + (len(positions) - 1) * CONTACT_PITCH + STRIP_GATE
             else:
                 left, right = self.columns[slot - 1], self.columns[slot]
@@ -293,6 +307,7 @@ class Block:
         self.spans = {}         # (row index, net, local y): [x0, x1]
         self.columns_placed = []
         self.keepout = []       # metal3 boxes other than columns
+        self.column_spans = {}  # net: (y0, y1, width) of its column
         self.junctions = {}     # device: [(strip net, length, mean height, fingers on it, finger)]
         self.lo_plates = {}
         self.pins = {}
@@ -309,23 +324,24 @@ class Block:
         used = set()
         self.rows = []
         for index, spec in enumerate(ROWS):
-            halves, side = [[], []], 0
-            for item in spec["stages"]:
-                if item == "|":
-                    side = 1
+            halves, side = [[], [], []], 0
+            for item in spec["stages"] + ["centre"] + spec.get("centre", []):
+                if item in ("|", "centre"):
+                    side = {"|": 1, "centre": 2}[item]
                     continue
-                name, devices = item
+                name, devices = item[:2]
+                limits = dict(spec, **(item[2] if len(item) > 2 else {}))
                 for device in devices:
                     if device not in self.elements:
                         sys.exit("clock_gen.py: %s of stage %s is not in the circuit" % (device, name))
                     if device in used:
                         sys.exit("clock_gen.py: %s is placed twice" % device)
                     used.add(device)
-                halves[side].append(Stage(name, [self.elements[d] for d in devices], spec))
+                halves[side].append(Stage(name, [self.elements[d] for d in devices], limits))
             # The top row keeps vss on its upper rail, under the resistors
             flipped = (len(ROWS) - 1 - index) % 2 == 0
-            self.rows.append({"spec": spec, "halves": halves, "index": index, "flipped": flipped,
-                              "stages": halves[0] + halves[1]})
+            self.rows.append({"spec": spec, "halves": halves[:2], "centre": halves[2], "index": index,
+                              "flipped": flipped, "stages": halves[0] + halves[2] + halves[1]})
         missing = [n for n, e in self.elements.items() if e.kind == "mos" and n not in used]
         if missing:
             sys.exit("clock_gen.py: no stage holds %s" % ", ".join(sorted(missing)))
@@ -357,16 +373,20 @@ class Block:
             for stage in row["stages"]:
                 for net in stage.nets() - self.inner - {"vdd", "vss"}:
                     stage_count[net] = stage_count.get(net, 0) + 1
-            named = []
+            named, upper, target = [], [], None
+            target = named
             for entry in row["spec"]["tracks"]:
-                named.append(() if entry is None else entry if isinstance(entry, tuple) else (entry,))
-            taken = {net for entry in named for net in entry}
+                if entry == "^":
+                    target = upper
+                    continue
+                target.append(() if entry is None else entry if isinstance(entry, tuple) else (entry,))
+            taken = {net for entry in named + upper for net in entry}
             for net in sorted(stage_count):
                 if net in taken or net in LO_PINS:
                     continue
                 if len(rows_of[net]) > 1 or stage_count[net] > 1 or net in outside:
                     named.append((net,))
-            row["named"] = named
+            row["named"], row["upper"] = named, upper
 
     def geometry(self, spec):
         n_in = EDGE + spec["n"]
@@ -377,7 +397,8 @@ class Block:
     def place(self):
         widths = []
         for row in self.rows:
-            widths.append(max(sum(s.width + STAGE_SPACE for s in half) for half in row["halves"]))
+            row["middle"] = sum(s.width + STAGE_SPACE for s in row["centre"]) / 2
+            widths.append(row["middle"] + max(sum(s.width + STAGE_SPACE for s in half) for half in row["halves"]))
         half_width = max(max(widths), BLOCK_WIDTH / 2 - MARGIN)
         self.width = 2 * MARGIN + 2 * half_width
         self.centre = MARGIN + half_width
@@ -387,11 +408,11 @@ class Block:
             row["base"] = y
             y += g["height"]
             left, right = row["halves"]
-            x = self.centre - sum(s.width + STAGE_SPACE for s in left)
-            for stage in left:
+            x = self.centre - row["middle"] - sum(s.width + STAGE_SPACE for s in left)
+            for stage in left + row["centre"]:
                 stage.x0, stage.mirrored = x + STAGE_SPACE / 2, False
                 x += stage.width + STAGE_SPACE
-            x = self.centre + sum(s.width + STAGE_SPACE for s in right)
+            x = self.centre + row["middle"] + sum(s.width + STAGE_SPACE for s in right)
             for stage in right:
                 stage.x0, stage.mirrored = x - STAGE_SPACE / 2, True
                 x -= stage.width + STAGE_SPACE
@@ -407,14 +428,25 @@ class Block:
                 # The p half is under the LO plates, so only stage tracks go there
                 spare = [h for h in heights if h >= g["p_in"] - 0.3]
                 heights = [h for h in heights if h < g["p_in"] - 0.3]
-            if len(row["named"]) > len(heights):
-                sys.exit("clock_gen.py: row %s needs %d track heights and has %d"
-                         % (row["spec"]["name"], len(row["named"]), len(heights)))
-            row["track_y"] = {}
-            for k, entry in enumerate(row["named"]):
+            row["track_y"], row["track_width"] = {}, {}
+            # Heights after "^" are taken from the top of the row down
+            top = len(heights)
+            for entry in row["upper"]:
+                top -= 1
                 for net in entry:
-                    row["track_y"][net] = heights[k]
-            row["free"] = heights[len(row["named"]):] + spare
+                    row["track_y"][net] = heights[top]
+                    row["track_width"][net] = TRACK
+            heights = heights[:top]
+            k = 0
+            for entry in row["named"]:
+                count = max([row["spec"].get("wide", {}).get(net, 1) for net in entry] + [1])
+                if k + count > len(heights):
+                    sys.exit("clock_gen.py: row %s runs out of track heights" % row["spec"]["name"])
+                for net in entry:
+                    row["track_y"][net] = heights[k + (count - 1) // 2]
+                    row["track_width"][net] = TRACK + (count - 1) * TRACK_PITCH
+                k += count
+            row["free"] = heights[k:] + spare
         self.rows_top = y
 
     def y(self, row, local):
@@ -492,7 +524,7 @@ class Block:
                 mcons(x, lo, hi)
                 return
             if lo_row and net in LO_PINS:
-                plate = (g["p_in"] + 0.1, g["p_in"] + row["spec"]["p"] - 0.25)
+                plate = (g["p_in"] + 0.1, g["p_in"] + row["spec"].get("plate", row["spec"]["p"]) - 0.25)
                 mcons(x, lo, hi)
                 self.rbox(row, "m1", x - VERTICAL / 2, min(lo - 0.06, plate[0]), x + VERTICAL / 2,
                           max(hi + 0.06, plate[1]))
@@ -502,6 +534,19 @@ class Block:
                 self.lo_plates.setdefault(net, []).append((row, x))
                 return
             ty = track_of(net)
+            wide = row["spec"].get("wide", {}).get(net)
+            if wide and net in row["track_y"]:
+                # Supply-like nets: contacts over the whole strip and a via1 on every height of the track
+                heights = [ty + (k - (wide - 1) / 2) * TRACK_PITCH for k in range(wide)]
+                mcons(x, lo, hi)
+                self.rbox(row, "m1", x - VERTICAL / 2, min(lo - 0.06, heights[0] - 0.18), x + VERTICAL / 2,
+                          max(hi + 0.06, heights[-1] + 0.18))
+                for height in heights:
+                    self.via("via1", x, self.y(row, height), 0.15)
+                span = self.spans.setdefault((row["index"], net, ty), [x, x])
+                span[0], span[1] = min(span[0], x), max(span[1], x)
+                self.vias.setdefault(net, []).append((row["index"], x, ty))
+                return
             cy = min(max(ty, lo + 0.085), hi - 0.085)
             self.via("mcon", x, self.y(row, cy), 0.17)
             self.rbox(row, "m1", x - VERTICAL / 2, min(cy, ty) - 0.18, x + VERTICAL / 2, max(cy, ty) + 0.18)
@@ -604,7 +649,8 @@ class Block:
         for key, (x0, x1) in self.spans.items():
             row = self.rows[key[0]]
             ty = key[2]
-            self.rbox(row, "m2", x0 - 0.2, ty - TRACK / 2, x1 + 0.2, ty + TRACK / 2)
+            width = row["track_width"].get(key[1], TRACK) if len(key) == 3 else TRACK
+            self.rbox(row, "m2", x0 - 0.2, ty - width / 2, x1 + 0.2, ty + width / 2)
 
     # Metal3 columns between rows
 
@@ -619,6 +665,7 @@ class Block:
 
     def column(self, net, x, y0, y1, width=COLUMN):
         self.box("m3", x - width / 2, y0 - 0.17, x + width / 2, y1 + 0.17)
+        self.column_spans[net] = (y0 - 0.17, y1 + 0.17, width)
         self.columns_placed.append((x, y0 - 0.17, y1 + 0.17, width))
 
     def tap_column(self, net, row, x):
@@ -632,7 +679,7 @@ class Block:
 
     def columns(self):
         nets = sorted((n for n, rows in self.rows_of.items() if len(rows) > 1 and n not in LO_PINS),
-                      key=lambda n: (-len(self.vias.get(n, [])), n))
+                      key=lambda n: (n not in CENTRED, -len(self.vias.get(n, [])), n))
         partner = {}
         for a, b in MIRRORED:
             partner[a], partner[b] = b, a
@@ -655,7 +702,7 @@ class Block:
                 continue
             rows, y0, y1 = extent(net)
             xs = sorted(x for _, x, _ in self.vias[net])
-            middle = xs[len(xs) // 2]
+            middle = self.centre if net in CENTRED else xs[len(xs) // 2]
             near = set(xs) | {snap(middle + k * 0.36) for k in range(-40, 41)}
             mate = partner.get(net) if partner.get(net) in nets else None
             for x in sorted(near, key=lambda v: (abs(v - middle), v)):
@@ -693,8 +740,9 @@ class Block:
         base = rail_y + 1.0
         height = 0.0
         for cap, resistor, gate, out, stage_name in RECEIVERS:
-            stage = next(s for s in top["stages"] if s.name == stage_name)
-            gate_x = [x for r, x, _ in self.vias[gate] if r == top["index"]][0]
+            home = next(r for r in self.rows if any(s.name == stage_name for s in r["stages"]))
+            stage = next(s for s in home["stages"] if s.name == stage_name)
+            gate_x = [x for r, x, _ in self.vias[gate] if r == home["index"]][0]
             mirrored = stage.mirrored
             step = -1 if mirrored else 1
 
@@ -736,7 +784,7 @@ class Block:
                 self.box("m2", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
                 self.via("via2", cx, cy, 0.2)
                 joins[net] = (cx, cy)
-                ty = self.tap_column(net, top, cx)
+                ty = self.tap_column(net, home, cx)
                 self.column(net, cx, ty, cy)
             left = min(b.left for b in extent)
             right = max(b.right for b in extent)
@@ -784,12 +832,13 @@ class Block:
     def lo_outputs(self):
         row = self.rows[0]
         g = row["geometry"]
-        y0, y1 = sorted((self.y(row, g["p_in"] + 0.1), self.y(row, g["p_in"] + row["spec"]["p"] - 0.25)))
+        y0, y1 = sorted((self.y(row, g["p_in"] + 0.1),
+                         self.y(row, g["p_in"] + row["spec"].get("plate", row["spec"]["p"]) - 0.25)))
         lines = {}
         order = ["lo0", "lo2", "lo1", "lo3"]
         for net in order:
             xs = [x for _, x in self.lo_plates[net]]
-            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            x0, x1 = min(xs) - 0.2, max(xs) + 0.2
             self.box("m2", x0, y0, x1, y1)
             self.box("m3", x0, y0, x1, y1)
             cuts = via_array(self.drawing, self.top, "via2", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.2, 0.2)
@@ -875,6 +924,20 @@ class Block:
                 net, parts["plate"], parts["strap"], parts["drop"], parts["line"], parts["stub"],
                 sum(parts.values())))
         print("  pins on the bottom edge: " + ", ".join("%s at %.1f um" % (n, self.pins[n]) for n in sorted(self.pins)))
+
+        # Header outputs, each piece end to end
+        print("\n  %-6s %-10s %8s %8s %8s" % ("header", "piece", "um", "wide", "ohm"))
+        for net in ("hd", "hl", "hb"):
+            for key, (x0, x1) in sorted(self.spans.items(), key=str):
+                if key[1] == net and len(key) == 3:
+                    row = self.rows[key[0]]
+                    width = row["track_width"].get(net, TRACK)
+                    print("  %-6s %-10s %8.1f %8.2f %8.2f" % (net, row["spec"]["name"], x1 - x0 + 0.4, width,
+                                                             budget.SHEET["m2"] * (x1 - x0 + 0.4) / width))
+            if net in self.column_spans:
+                y0, y1, width = self.column_spans[net]
+                print("  %-6s %-10s %8.1f %8.2f %8.2f" % (net, "column", y1 - y0, width,
+                                                         budget.SHEET["m3"] * (y1 - y0) / width))
 
 
     def drawn_junctions(self):
