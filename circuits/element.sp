@@ -3,10 +3,10 @@
 
 * LO generation
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd vss clock_gen
-clo0 lo0 vss 2f $ about 20 um of metal5 from clock_gen's outputs to the array's LO pins, which it sits over
-clo1 lo1 vss 2f
-clo2 lo2 vss 2f
-clo3 lo3 vss 2f
+clo0 lo0 vss 0.5f $ clock_gen's LO pins meet the array's feeds at its top edge, a few um of metal4 between the two blocks
+clo1 lo1 vss 0.5f
+clo2 lo2 vss 0.5f
+clo3 lo3 vss 0.5f
 
 * transconductors
 xbias pd vbp vbq vbf vdd vss lna_bias

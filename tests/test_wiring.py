@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lo_wiring  # noqa: E402
+import netlist  # noqa: E402
 import wiring  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "wiring")
@@ -109,13 +110,44 @@ class LoLines(unittest.TestCase):
                 copy = os.path.join(self.tmp, "case.spice")
                 with open(copy, "w") as handle:
                     handle.write(body)
-                figures = dict(lo_wiring.figures(copy)[0])
+                figures = dict(lo_wiring.figures(copy, {"lo0": 1.0, "lo1": 0.25, "lo2": 0.0, "lo3": 0.0})[0])
                 self.assertAlmostEqual(figures["lo_wire_ff"], 94.5, places=6)
+                # the feed rides on its own line, so the heavier line takes 0.25 fF one way and 1 fF the other
+                self.assertAlmostEqual(figures["lo_line_ff"], 94.75 if body is text else 95.5, places=6)
                 self.assertAlmostEqual(figures["lo_wire_spread_ff"], 94.5 - 41.0, places=6)
                 self.assertAlmostEqual(figures["lo_slice_ff"], 2.5, places=6)
                 self.assertAlmostEqual(figures["lo_slice_one_ff"], 2.5, places=6)
                 self.assertAlmostEqual(figures["lo_groups_ff"], 7.0, places=6)
                 self.assertEqual(figures["floating_nets"], 2.0)
+
+    def element(self, body):
+        path = os.path.join(self.tmp, "element.sp")
+        with open(path, "w") as handle:
+            handle.write(body)
+        return lo_wiring.element_feeds(path)
+
+    def test_element_feeds(self):
+        feeds = self.element(".subckt element lo0 lo1 lo2 lo3 vdd vss\nclo0 lo0 vss 2f\nclo1 vss lo1 0.5f\n"
+                             "clo2 lo2 vss 1.5f $ note\nclo2b lo2 vss 0.25f\nclo3 lo3 vss 3e-15\ncbb bb vss 30f\n"
+                             ".ends element\n.subckt other lo0 vss\nclo0 lo0 vss 9f\n.ends other\n")
+        self.assertEqual(sorted(feeds), ["lo0", "lo1", "lo2", "lo3"])
+        for line, value in (("lo0", 2.0), ("lo1", 0.5), ("lo2", 1.75), ("lo3", 3.0)):
+            self.assertAlmostEqual(feeds[line], value, places=9)
+
+    def test_element_feeds_refuse(self):
+        with self.assertRaises(wiring.WiringError):
+            self.element(".subckt element lo0 lo1 lo2 lo3 vss\nclo0 lo0 vss 2f\nclo1 lo1 vss 2f\nclo2 lo2 vss 2f\n.ends\n")
+        with self.assertRaises(wiring.WiringError):
+            self.element(".subckt element lo0 lo1 lo2 lo3 vss\nclo0 lo0 vss 2f m=2\n.ends\n")
+        with self.assertRaises(netlist.NetlistError):
+            self.element(".subckt element lo0 lo1 lo2 lo3 vss\nclo0 lo0 vss two\nclo1 lo1 vss 2f\n"
+                         "clo2 lo2 vss 2f\nclo3 lo3 vss 2f\n.ends\n")
+        with self.assertRaises(OSError):
+            lo_wiring.element_feeds(os.path.join(self.tmp, "missing.sp"))
+
+    def test_the_element_holds_feeds(self):
+        feeds = lo_wiring.element_feeds()
+        self.assertEqual(sorted(feeds), ["lo0", "lo1", "lo2", "lo3"])
 
     def test_refuses(self):
         with self.assertRaises(wiring.WiringError):
