@@ -9,13 +9,13 @@ vdd vdd 0 {vdd}
 
 * rest of the bench-clock line
 * The line to the four elements as the LO start benches have it, with the other three elements'
-* receivers and the lo_sync block on it. lo_run stays low.
+* clock_gen and the lo_sync block on it. Their LO outputs carry no line, and lo_run stays low.
+.include $ROOT/circuits/lo_sync.sp
 cclkp clk_p 0 60f
 cclkn clk_n 0 60f
-vpdb pdb 0 pwl(0 0 {tpd} 0 {tpd+tedge} {vdd})
-xrx1 clk_p clk_n pd pdb bp1 bn1 bpf1 bnf1 vdd 0 clock_gen_receiver
-xrx2 clk_p clk_n pd pdb bp2 bn2 bpf2 bnf2 vdd 0 clock_gen_receiver
-xrx3 clk_p clk_n pd pdb bp3 bn3 bpf3 bnf3 vdd 0 clock_gen_receiver
+xother1 clk_p clk_n lo_sync pd other1_0 other1_1 other1_2 other1_3 vdd 0 clock_gen
+xother2 clk_p clk_n lo_sync pd other2_0 other2_1 other2_2 other2_3 vdd 0 clock_gen
+xother3 clk_p clk_n lo_sync pd other3_0 other3_1 other3_2 other3_3 vdd 0 clock_gen
 xsync clk_p clk_n 0 pd sync_chip vdd 0 lo_sync
 csync sync_chip 0 60f
 

@@ -24,7 +24,8 @@ DEVICE_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (
 
 # Nets that switch at the clock or LO rate, with the wiring each may carry (fF)
 FAST = [
-    ("receivers", 10, ["gp", "gn", "ap", "an", "hp", "hn", "hp2", "hn2", "fp", "fn", "bp", "bn", "bpf", "bnf"]),
+    ("receivers", 10, ["xrx_gp", "xrx_gn", "xrx_ap", "xrx_an", "xrx_hp", "xrx_hn", "xrx_hp2", "xrx_hn2", "xrx_fp", "xrx_fn",
+                       "bp", "bn", "bpf", "bnf"]),
     ("divider", 10, ["i", "ib", "q", "qb", "fbi", "fbbi", "fbq", "fbbq", "xdiv?_*"]),
     ("NAND nodes", 10, ["xphase?_nm?", "xphase?_km?", "xphase?_kick"]),
     ("driver inputs", 15, ["xphase?_drive"]),
@@ -87,21 +88,16 @@ def start_latch(prefix):
                       x + "xnbal", x + "xntb", x + "xnoutb"])]
 
 
-def delay(prefix):
-    x = prefix + "."
-    return [(prefix, [x + "xp%d" % k for k in range(1, 7)] + [x + "xn%d" % k for k in range(1, 7)])]
-
-
 # Mirrored phases share a height, one pair beside the other
 PHASE_NETS = [("xphase%d.%s" % (a, net), "xphase%d.%s" % (b, net))
               for net in ("drive", "kick") for a, b in ((0, 3), (2, 1))]
 
 # Nets drawn as mirror images about the block centre, their columns placed alike
-MIRRORED = [("bp", "bn"), ("bpf", "bnf"), ("ap", "an"), ("i", "q"), ("ib", "qb"), ("fbi", "fbq"),
+MIRRORED = [("bp", "bn"), ("bpf", "bnf"), ("xrx.ap", "xrx.an"), ("i", "q"), ("ib", "qb"), ("fbi", "fbq"),
             ("fbbi", "fbbq")]
 RAILS = ("i", "ib", "q", "qb")
 FEEDBACK = ("fbi", "fbbi", "fbq", "fbbq")
-HEADERS = ("xphl", "xphd", "xphb")
+HEADERS = ("xphl", "xphd1", "xphd2", "xphb")
 # Header nets that both latches share take their columns at the block centre, so that the two see one
 # length of track
 CENTRED = ("hl", "hb")
@@ -128,22 +124,22 @@ ROWS = [
                 ("bp", "bn"), "^", "hb", "hl", None, ("i", "q"), None, ("ib", "qb"), None],
      "equal": [FEEDBACK]},
     {"name": "receivers", "p": 4.0, "n": 2.5,
-     "stages": [("balf", ["xnbalf"])] + delay("xdelayp")
-     + [("first_p", ["xpoffp", "xphp", "xpap", "xnfp", "xnap", "xnbalp"]),
-        ("second_p", ["xphp2", "xpbp", "xpbpf", "xpbalbp", "xpbalbpf", "xnbp", "xnbpf"])]
-     + ["|"] + delay("xdelayn")
-     + [("first_n", ["xpbaln", "xphn", "xpan", "xnfn", "xnan", "xnoffn"]),
-        ("second_n", ["xphn2", "xpbn", "xpbnf", "xpoffbn", "xpoffbnf", "xnbn", "xnbnf"])],
-     "tracks": [None, ("bp", "bn"), None, ("bpf", "bnf"), None, "pd", "pdb", ("cdp", "cdn"), "^", ("gp", "gn"), None,
-                ("ap", "an")]},
+     "stages": [("balf", ["xnbalf"])]
+     + [("first_p", ["xrx.xpoffp", "xrx.xphp", "xrx.xpap", "xrx.xnfp", "xrx.xnap", "xrx.xnbalp"]),
+        ("second_p", ["xrx.xphp2", "xrx.xpbp", "xrx.xpbpf", "xrx.xpbalbp", "xrx.xpbalbpf", "xrx.xnbp", "xrx.xnbpf"])]
+     + ["|"]
+     + [("first_n", ["xrx.xpbaln", "xrx.xphn", "xrx.xpan", "xrx.xnfn", "xrx.xnan", "xrx.xnoffn"]),
+        ("second_n", ["xrx.xphn2", "xrx.xpbn", "xrx.xpbnf", "xrx.xpoffbn", "xrx.xpoffbnf", "xrx.xnbn", "xrx.xnbnf"])],
+     "tracks": [None, ("bp", "bn"), None, ("bpf", "bnf"), None, "pd", "pdb", "^", ("xrx.gp", "xrx.gn"), None,
+                ("xrx.ap", "xrx.an")]},
     {"name": "start", "p": 4.0, "n": 3.0,
      "stages": start_latch("xcapm") + start_latch("xcaps") + [("sync", ["xpsyncb", "xnsyncb"])] + ["|"]
      + start_latch("xrelease") + start_latch("xens"),
-     "tracks": ["lo_sync", "bnf", None]},
+     "tracks": ["lo_sync", "bnf", "bpf", None]},
 ]
 
 # Each receiver's coupling cap and feedback resistor sit above the top row, over its first stage
-RECEIVERS = [("xcp", "xrp", "gp", "ap", "first_p"), ("xcn", "xrn", "gn", "an", "first_n")]
+RECEIVERS = [("xrx.xcp", "xrx.xrp", "xrx.gp", "xrx.ap", "first_p"), ("xrx.xcn", "xrx.xrn", "xrx.gn", "xrx.an", "first_n")]
 # LO pins on the bottom edge, from the block's left edge for lo0 and lo2 and from its right edge
 # for lo3 and lo1 (um)
 LO_PINS = {"lo0": 4.5, "lo2": 10.5, "lo1": 10.5, "lo3": 4.5}
@@ -157,6 +153,11 @@ CHANNEL = 5.0        # below the first row, for the LO lines
 SEGMENTS = 6         # of each feedback resistor, in series
 MIM_ENCLOSURE = 0.2  # metal3 beyond the cap's top plate
 MIM_STRAP = 1.0      # metal4 strap on the top plate
+
+
+def part_name(device):
+    """Magic's cell name for a generated device, which takes no hierarchy dots."""
+    return device.replace(".", "_")
 
 
 def snap(value):
@@ -732,7 +733,7 @@ class Block:
             r = self.elements[resistor]
             if r.nets["b"] != "vss":
                 sys.exit("clock_gen.py: %s has its body on %s, not vss" % (resistor, r.nets["b"]))
-            generated[resistor] = ("sky130_fd_pr__res_high_po_0p35", "w %g l %g %s"
+            generated[part_name(resistor)] = ("sky130_fd_pr__res_high_po_0p35", "w %g l %g %s"
                                    % (r.params["w"], snap(r.params["l"] / SEGMENTS), RES))
         generate_devices(generated, PARTS)
         top = self.rows[-1]
@@ -748,7 +749,7 @@ class Block:
 
             # Segments in series from the cap inwards, each with its own ring, the ring's metal
             # on its bottom side strapped down to the vss rail
-            segment = self.load(resistor)
+            segment = self.load(part_name(resistor))
             metal = sorted(self.shapes(segment, "m1"), key=lambda b: b.bottom)
             ring, bottom, top_end = metal
             box = segment.dbbox()
@@ -805,7 +806,7 @@ class Block:
             cx, cy = joins[gate]
             edge = plate.left if mirrored else plate.right
             self.box("m3", min(cx, edge) - 0.17, cy - 0.3, max(cx, edge) + 0.17, cy + 0.3)
-            pin = {"xcp": "clk_p", "xcn": "clk_n"}[cap]
+            pin = {"xrx.xcp": "clk_p", "xrx.xcn": "clk_n"}[cap]
             self.drawing.label(self.top, "m4_label", pin, centre, plate.center().y)
             self.keepout.append((min(plate.left, left), plate.bottom, max(plate.right, right),
                                  max(plate.top, base + height)))
