@@ -174,9 +174,11 @@ xens bnf e eb late lateb pd vdd vss clock_gen_start_latch
 xnbalf vss bpf vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=2.36 as=2.36 pd=10.36 ps=10.36 $ dummy gate, so that bpf carries the clock gates of the third latch on bnf
 xprstd rstd run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.95 as=0.95 pd=4.95 ps=4.95 $ driven levels for the divider reset
 xnrstd rstd run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98
-xpen3a en3m rstd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.32 as=1.9 pd=4.66 ps=8.95
+xprstm rstm run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.95 as=0.95 pd=4.95 ps=4.95 $ a copy for the lo3 mask, so that rstd drives the I latch's reset alone and falls well ahead of the first write
+xnrstm rstm run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98
+xpen3a en3m rstm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.32 as=1.9 pd=4.66 ps=8.95
 xpen3b en3 lateb en3m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.9 as=1.32 pd=8.95 ps=4.66
-xnen3a en3 rstd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.345 as=0.49 pd=1.69 ps=2.98
+xnen3a en3 rstm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.345 as=0.49 pd=1.69 ps=2.98
 xnen3b en3 lateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.345 as=0.49 pd=1.69 ps=2.98
 
 * Divide-by-two

@@ -109,11 +109,12 @@ ROWS = [
      "tracks": PHASE_NETS + ["hd", "hl", "hb", "pd"], "wide": {"hd": 3}, "lo": True},
     {"name": "logic", "p": 11.0, "n": 6.0,
      "stages": [("pd", ["xppdb", "xnpdb"])] + phase_logic(0) + phase_logic(2) + ["|"]
-     + [("en3", ["xpen3a", "xpen3b", "xnen3b", "xnen3a"])] + phase_logic(3) + phase_logic(1),
+     + [("rstm", ["xprstm", "xnrstm"]), ("en3", ["xpen3a", "xpen3b", "xnen3b", "xnen3a"])] + phase_logic(3)
+     + phase_logic(1),
      # The divider steps i, q, ib, qb in turn, so a rail must couple no more to the next one in turn
      # than to the one before it. Each complementary pair shares a spacer and the two pairs keep
      # apart, on either side of the gate contacts.
-     "tracks": ["pdb", "en3", "lateb", "pd", "rstd"] + PHASE_NETS
+     "tracks": ["pdb", "en3", "lateb", "pd", "rstm"] + PHASE_NETS
      + [None, None, "i", None, "ib", None, None, None, "q", None, "qb"],
      "equal": [RAILS]},
     {"name": "divider", "p": 4.0, "n": 9.1,
