@@ -18,10 +18,10 @@ xsync clk_p clk_n lo_run pd lo_sync vsync 0 lo_sync
 
 * element, block by block as in the element subcircuit, so each supply pin can be probed
 xclk clk_p clk_n lo_sync pd lo0 lo1 lo2 lo3 vdd 0 clock_gen
-clow0 lo0 0 2f
-clow1 lo1 0 2f
-clow2 lo2 0 2f
-clow3 lo3 0 2f
+clow0 lo0 0 0.5f
+clow1 lo1 0 0.5f
+clow2 lo2 0 0.5f
+clow3 lo3 0 0.5f
 xbias pd vbp vbq vbf vdd 0 lna_bias
 xarray rf_in lo0 lo1 lo2 lo3 pd vbp vbq vbf grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 vdd 0 slice_array
 xfilter grp1_0 grp1_1 grp1_2 grp1_3 grp2_0 grp2_1 grp2_2 grp2_3 grp4_0 grp4_1 grp4_2 grp4_3 grp8_0 grp8_1 grp8_2 grp8_3 flt1_0 flt1_1 flt1_2 flt1_3 flt2_0 flt2_1 flt2_2 flt2_3 flt4_0 flt4_1 flt4_2 flt4_3 flt8_0 flt8_1 flt8_2 flt8_3 0 group_filter

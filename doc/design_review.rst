@@ -732,7 +732,7 @@ Main at e628590 was read and run after its landing: a clean-clone CI, a fresh re
    * - R45
      - layout/rows.py flattens any netlist, places its devices by name pattern, packs channel tracks and drops metal3 columns, with a guard ring round every device, so each terminal costs 2 to 3 fF, ck and ckb carry 53 to 58 fF, and the extracted clock_gen divides at no corner. That is the general placer and router that the plan excludes.
      - high
-     - Built for clock_gen: layout/clock_gen.py draws it in rows like the kit's standard cells, with shared diffusion, poly through both strips, tap strips under shared rails and named tracks, in 62.6 x 82.9 um, and its fast nets carry 0.2 to 16.1 fF (design note on the clock generator layout). The extraction divides and meets the block's rows at tt and ff_hot but not at ss_cold and LO 800 MHz (design note on the drawn clock generator at ss_cold). lna_bias still uses layout/rows.py.
+     - Built for clock_gen: layout/clock_gen.py draws it in rows like the kit's standard cells, with shared diffusion, poly through both strips, tap strips under shared rails and named tracks, now for the nfet-clocked divider in 62.6 x 91.3 um, and its fast nets carry 0.1 to 14.7 fF (design note on the clock generator layout). The extraction divides at every corner and meets lo_nonoverlap, but misses lo_iq_error at tt and ss_cold and rail_gap_mv at ss_cold and LO 800 MHz (design note on the drawn clock generator at ss_cold). lna_bias still uses layout/rows.py.
      - signoff/pending (design_review_R45, clock_gen, lna_bias)
    * - R46
      - Each LO line of the extracted array carried 239 to 244 fF of wiring, eight times the fifteen switch gates, and the drivers' C V f on it took about 2.5 mW of the element's 19.41 mW.
@@ -873,3 +873,65 @@ Before a current-mode divider replaced clock_gen's CMOS one, a fresh reviewer ha
      - none
 
 The reviewer also found sound, by its runs: division at ss_cold with 1.5 times the lumps and to 960 MHz with them, the start at tt and ff_hot on both model sets, and lo_align's steps at 800 MHz at every corner (0.0007 to 0.017 ps).
+
+Review of the nfet-clocked divider
+----------------------------------
+
+Before the nfet-clocked divider replaced clock_gen's divider and start logic, a fresh reviewer had the block's requirements (its three rows at LO 400 and 800 MHz at every corner on both model sets, division at ss_cold with 1.5 times the wiring and to 960 MHz, the start for four elements on one lo_sync with the delay that the lo_sync block's launch expects, quadrature under mismatch, the element's 19.3 mW, power-down and wake-up) and the first cut as a schematic (d43485a), on at most three cores. It ran the clock bench with ten fixed-seed mismatch samples at tt and ss_cold, wiring lumps of its own, the discrete models, the start over lo_sync's phase, lo_align at every corner on both model sets, the power bench at tt, power-down at ff_hot and the block with the bench clock stopped. It did not draw or extract the cut, or run lo_align_search, the element, phase, wake-up and power-down benches. The first cut's capture ran on two six-inverter delay chains, which the block as built no longer has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - On the discrete models four elements on one lo_sync split by a bench period: lo_alignment_discrete reads 625.1 ps at ff_hot and 606.9 ps at tt (0.0002 and 0.001 ps for the former block). The capture aperture sat at about 347, 510 and 265 ps after the rising clk_p at tt, ss_cold and ff_hot, against 235, 272 and 185 ps for the former block, with lo_sync at the earliest tap 370, 593 and 272 ps after it, because the delay chains were matched to the rise of ckd and the former capture samples well before it.
+     - high
+     - Built. The chains are gone, the capture's master closes as bnf falls (212, 264 and 178 ps after the rising clk_p), and lo_alignment_discrete reads 0.0002 and 0.00006 ps at tt and ff_hot (design note on the drawn clock generator at ss_cold, The divider as built). At ss_cold on the discrete models it reads 48.1 ps, one element starting late in the first step only.
+     - lo_align and make lo-align-sweep; signoff/pending (design_review_R47)
+   * - E2
+     - Quadrature under mismatch (D6) is not answered: ten samples at ss_cold read 0.71 to 2.19 degrees, 9 over 1 degree, and at tt 0.31 to 1.25 degrees, 5 over. In one sample at ss_cold the bp-to-bn rising spacing is 6.4 ps short and the regenerated fall of i 8.7 ps late.
+     - high
+     - Open. The latches, rail buffers, phase gates and drivers are to be sized for matching, or the pulses ended on write edges, or a quadrature trim added.
+     - signoff/pending (design_review_D6)
+   * - E3
+     - The element reads 18.93 mW at tt with the first cut against 17.93 mW with the former block in the same deck, and the delay chains and start latches draw 0.24 mA while the divider runs.
+     - high
+     - Partly built. The chains are gone. With the drawing extracted as a leaf the element reads 19.71 mW, over the power_margin row, so clock_gen stays a schematic in the element.
+     - row power_margin; signoff/pending (design_review_R44)
+   * - E4
+     - A metastable capture reaches run unfiltered: at tt captured went up, down and up again and run pulsed high for 330 ps, with a 60 ps runt on lo0 before the start, and at ff_hot a 25 ps band of lo_sync phase made run rise twice.
+     - medium
+     - Open. A resolving stage between the capture and the release.
+     - signoff/pending (design_review_E4)
+   * - E5
+     - With the bench clock stopped while the divider runs, all four LO lines sit at 1.8 V at tt and draw 1.55 mA, and on the discrete models at ss_cold and 960 MHz bp and bn swing only 0.62 to 1.51 V and the lines stick at vdd, because both write stacks of a latch conduct while its clock stays above threshold.
+     - medium
+     - Open. The state with both latch nodes low must be made impossible, or each phase gated by its neighbours' rails.
+     - signoff/pending (design_review_E5)
+   * - E6
+     - The lo3 mask races lo3's first pulse: at ss_cold it cuts that pulse to 110 to 120 ps for some lo_sync phases and drops it for one LO period in a mismatch sample.
+     - low
+     - Open. en3 has a stronger stack and a reset inverter of its own, which the reviewer's runs did not see. en3 is to change only in a quarter where qb or ib is low.
+     - signoff/pending (design_review_E6)
+   * - E7
+     - On the discrete models at ss_cold the block divides at 800 MHz but not at 960 MHz, where it falls into the state of E5.
+     - low
+     - As E5.
+     - make clock-sweep
+   * - E8
+     - Lumps of 5 fF on every fast node take the non-overlap at ss_cold and 400 MHz from 51.2 to 25.8 ps, and 1.5 times them to 13.0 ps.
+     - note
+     - Checked on the drawing: the extracted block reads 45.1 to 58.6 ps at 400 MHz.
+     - row lo_nonoverlap; make clock-wiring
+   * - E9
+     - The circuit's claim that no bench-rate clock reaches a pfet gate was wrong, since the delay chains drove pfet gates from bpf and bnf.
+     - note
+     - Built. The comment says that every latch is clocked on nfet gates alone.
+     - none
+
+The reviewer also found sound, by its runs: all three rows at every corner on both model sets without wiring, division at ss_cold with 1.5 times its lumps and to 960 MHz with them, lo_align at every corner on the continuous models (0.147, 0.0094 and 0.0507 ps), the start edge the same in all ten samples at tt and ss_cold, and the power-down current at ff_hot (60 nA with the clock stopped, 79 nA with it running, against 24 and 54 nA).

@@ -95,6 +95,33 @@ Every row holds at every corner, with little margin. The rail gap at tt and ss_c
 
 It is not built yet, for four reasons. The start logic was only tried: with the capture and release latches built the same way and clocked by the flop-clock copies, run came 26 ps before the I latch's clock edge at tt and about 800 ps late at ss_cold, and the capture carries none of the delay that the lo_sync block's launch expects (design review D1). The trials hang only the present drawing's wiring on the nets that both circuits share, so the latch nodes, the headers and the NAND stacks carry none of their own. It misses 960 MHz at ss_cold and the duty moves by about 20 ps between the model sets. And it is a change of architecture, which gets a fresh review before it is built.
 
+## The divider as built
+
+The divider with nfet-clocked latches is now circuits/clock_gen.sp, drawn by layout/clock_gen.py. It differs from the trial above in four ways. Each latch's data comes from two small feedback inverters on the other latch's nodes, so the data rises on a write edge and the rail buffers only load the phase gates. With the data taken from the buffered rails the latch could not finish its regeneration within a bench half period at ss_cold with 5 fF on each node. Every latch of the start logic is an nfet-clocked start latch on standard devices straight from vdd, so it holds its state through power-down. The capture's master is clocked by bnf and its slave by bpf, so the capture closes as bnf falls, and the release latch on bnf passes captured to run half a bench period later. The receivers are a subcircuit of their own, so that the clock bench can hang the other elements on the bench-clock line.
+
+The capture's aperture came from the lo_align steps. With cdp and cdn from six-inverter chains, matched to the rise of the former capture clock ckd (390, 552 and 304 ps after the rising clk_p at tt, ss_cold and ff_hot), lo_alignment read 615.8 and 624.7 ps at tt and ff_hot, because the former capture samples well before ckd rises (design review E1). lo_sync reaches the four taps 370 to 428 ps after a rising clk_p at tt, about 593 ps at ss_cold and 272 to 329 ps at ff_hot. bnf falls 212, 264 and 178 ps after it, which leaves 158, 329 and 94 ps of hold against 135, 320 and 87 ps for the former block (scratch runs of the clock bench and of lo_align on the schematic). A delay chain also cost 0.24 mA at tt, so there is none.
+
+| Run on the schematic | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| lo_align, lo_alignment and lo_sync_distance (ps) | 0.0004, 0.72 | 1.54, 1.13 | 0.0003, 0.69 |
+| lo_align_discrete, the same (ps) | 0.0002, 0.89 | 48.1, 2.12 | 0.00006, 1.55 |
+
+The lo_align runs are `signoff sim signoff/piquad.toml lo_align` on e57f1f7 (the capture on the receivers' copies, before the drawing's sizes and the lo3 mask's own reset inverter) and the discrete ones `signoff sim sweeps/lo_align.toml lo_align_discrete --schematic` on 52a8312 (tt and ff_hot) and 7f6a05e (ss_cold). At ss_cold on the discrete models element 3, whose lo_sync comes 63 ps after element 0's, starts 48 ps late in the first step only, and every later step lies within 0.6 ps.
+
+The block as drawn is 62.6 x 91.3 um (design note on the clock generator layout). Extracted, it divides at every corner, but two rows miss (`signoff run signoff/clock_gen.toml` on 7f6a05e).
+
+| Corner | Non-overlap, 400 / 800 MHz (ps) | Quadrature error, 400 / 800 MHz (degree) | Rail gap, 400 / 800 MHz (mV) |
+|---|---|---|---|
+| tt | 45.1 / 49.4 | 0.54 / 1.11 | 36.6 / 17.4 |
+| ss_cold | 46.9 / 77.4 | 0.72 / 1.25 | 36.7 / 234.8 |
+| ff_hot | 58.6 / 62.7 | 0.42 / 0.84 | 30.8 / 11.9 |
+
+The quadrature error is a fixed time error of about 4 ps. lo0's pulse is 6 ps wider than the other three at tt, and lo0 to lo1 is 3.9 ps short. At ss_cold and 800 MHz the pulses are only 223 to 233 ps wide and peak at 1.36 to 1.45 V. They narrow with frequency (47 ps of non-overlap at 400 MHz, 77 ps at 800 MHz), which points at the rails' slow rise into the NAND gates rather than at the NAND stack. Stronger rail buffers and 8 um NAND nfets were tried on the drawing and did worse (signoff/pending, clock_gen:spec:rail_gap_mv).
+
+With the drawing extracted as a leaf of the element (a scratch copy of signoff/piquad.toml, the power bench at tt on 52a8312), the element reads 19.71 mW at tt and LO 800 MHz. That is over the 19.3 mW the drawn block may take and over the 19.5 mW of the power_margin row, so clock_gen stays a schematic in the element for now. The budget's two sources of power (lo_sync stopped once it has launched, and the LNA current trim through lna_bias's xp3, below) are not taken yet.
+
+Under mismatch the quadrature error is far over 1 degree, as for the former block (design review D6). Ten fixed-seed samples of the schematic at ss_cold read 1.21 to 2.68 degrees, all ten over 1 degree, and at tt 0.61 to 1.46 degrees, five over (`signoff sim` of a scratch configuration with sample rows on the clock bench, on 7f6a05e). With ideal receivers in their place the samples at ss_cold still read 1.32 to 2.50 degrees, so the latches, rail buffers, phase gates and drivers take most of it, not the receivers.
+
 ## Phase gates on their own wiring
 
 The present phase gates were also resized with only their own drawn wiring on them (the extraction's capacitors that touch a phase net, with the divider and receivers bare), in scratch copies of circuits/clock_gen.sp of 43d90d6 on the clock bench and the sign-off models. Even so the divider stops at ss_cold and 800 MHz, because the 1.4 to 2.1 fF that couple each divider rail to vnr and the NOR outputs decide whether the two clocked inverters of a latch come apart. It locks with i and ib low and q and qb high. With those couplings left off, the present gates fall 131 mV short of vdd at ss_cold and 800 MHz. Wider gates (NAND pull-up on the NOR 11.5 um, NAND nfets 9 um, driver 30/0.19 and 13.2/0.15 um, kick pull-down 3 um, vnr header 48 um) hold every row at every corner at the drawn wiring, 22 to 50 ps, 0.29 to 0.73 degree and 26 to 39 mV, for 2.85 mA at tt against 2.53 mA on the same loads, but not at ss_cold and 800 MHz with the wiring scaled by 1.5. The quadrature error stays near 0.63 degree at tt with any sizing, because lo3 carries the heaviest NOR node and the lightest driver input and rises 4 to 10 ps early. The four phases' wiring has to match in the drawing whatever divider feeds them.
@@ -116,4 +143,4 @@ From 6.25 to 10.5 um each milliwatt costs 0.014 dB of gain and 0.073 dB of noise
 
 ## Status
 
-Open. clock_gen stays a schematic in signoff/piquad.toml. None of the CMOS resizings of the present circuit holds ss_cold on the drawn wiring, and the current-mode cut divides there but fails its review. The divider with nfet-clocked latches and three-input phase gates meets the three rows at every corner on the shared wiring for about 0.28 mW more at tt, and is next to be reviewed, given its start logic and drawn. The slice can give 1.0 to 1.5 mW back at little cost in gain and match, but not inside the trade's noise limit at ff_hot, which today's design already misses.
+Open. The divider with nfet-clocked latches is built and drawn, and divides extracted at every corner. Its quadrature error (1.1 to 1.3 degrees at tt and ss_cold) and the rail gap at ss_cold and 800 MHz still miss on the drawing, the element with the drawing extracted reads 19.71 mW, and the quadrature error under mismatch is not sized for. clock_gen stays a schematic in signoff/piquad.toml until these hold.
