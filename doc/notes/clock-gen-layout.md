@@ -34,9 +34,9 @@ The rows run from the LO outputs at the bottom edge to the clock inputs at the t
 |---|---|---|---|---|
 | channel | 5.0 | LO lines of lo0 and lo2 | | LO lines of lo3 and lo1 |
 | drivers | 15.8 | phase 0 and phase 2 drivers | xphl, xphd, xphb | phase 3 and phase 1 drivers |
-| logic | 19.3 | power-down inverter, phase 0 and phase 2 gates | | lo3 enable gate, phase 3 and phase 1 gates |
+| logic | 19.3 | power-down inverter, phase 0 and phase 2 gates | | lo3 enable's reset inverter and gate, phase 3 and phase 1 gates |
 | divider | 15.4 | xenm, then xdivi's output buffers, cross pair with feedback inverters and write stacks | | reset driver, then xdivq's |
-| receivers | 8.8 | bpf's dummy gate, xdelayp, clk_p receiver | | xdelayn, clk_n receiver |
+| receivers | 8.8 | bpf's dummy gate, clk_p receiver (xrx) | | clk_n receiver (xrx) |
 | start | 9.3 | xcapm, xcaps, lo_sync inverter | | xrelease, xens |
 | caps | 17.7 | xcp, xrp | | xrn, xcn |
 
@@ -87,7 +87,7 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 
 ## Parasitics
 
-`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from the extraction of signoff run signoff/clock_gen.toml on 6089a57, in which the drawing passes DRC and LVS.
+`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from the extraction of signoff run signoff/clock_gen.toml on 6089a57, in which the drawing passes DRC and LVS. The extraction of 7f6a05e, with the receivers as a subcircuit, the capture on bpf and bnf and no delay chains, reads the same to 0.1 fF on every net listed.
 
 | Nets | Wiring (fF) | Figure (fF) |
 |---|---|---|
@@ -106,17 +106,17 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 | xphase0.drive to xphase3.drive | 14.3, 14.4, 14.7, 14.1 | 15 |
 | lo0 to lo3 | 13.5, 13.3, 13.7, 13.1 | 15 |
 
-Between mirrored nets the largest difference is 0.9 fF (fbi and fbq). Of the 9.7 fF on gp, 5.6 fF is to the supplies, much of it under the 71 um2 bottom plate, and 1.7 fF is to clk_p, in parallel with the coupling cap. bpf and bnf are over their figure because each clocks start latches in a second row (xenm in the divider row, xrelease and xens in the start row) besides its delay chain. The rails reach two phase gates in each half of the logic row and are stretched to one length there.
+Between mirrored nets the largest difference is 0.9 fF (fbi and fbq). Of the 9.7 fF on gp, 5.6 fF is to the supplies, much of it under the 71 um2 bottom plate, and 1.7 fF is to clk_p, in parallel with the coupling cap. bpf and bnf are over their figure because each clocks start latches in two rows (xenm in the divider row, the capture latches, xrelease and xens in the start row). The rails reach two phase gates in each half of the logic row and are stretched to one length there.
 
 ## Extracted clock testbench
 
-`signoff run signoff/clock_gen.toml` on 6089a57 passes DRC, LVS and pex, catches the planted fault, and divides at both LO frequencies at every corner.
+`signoff run signoff/clock_gen.toml` on 6089a57 passes DRC, LVS and pex, catches the planted fault, and divides at both LO frequencies at every corner. On 7f6a05e, with the clock bench's line carrying the other three elements' clock_gen and the lo_sync block, it reads as below (both LO frequencies, worst of the two).
 
-| Corner | lo_nonoverlap (ps) | lo_iq_error (degree) | rail_gap_mv (mV) |
+| Corner | lo_nonoverlap (ps), 6089a57 / 7f6a05e | lo_iq_error (degree) | rail_gap_mv (mV) |
 |---|---|---|---|
-| tt | 45.0 | 0.99 | 36.6 |
-| ss_cold | 46.6 | 1.35 | 224.3 |
-| ff_hot | 58.5 | 0.82 | 30.8 |
+| tt | 45.0 / 45.1 | 0.99 / 1.11 | 36.6 / 36.6 |
+| ss_cold | 46.6 / 46.9 | 1.35 / 1.25 | 224.3 / 234.8 |
+| ff_hot | 58.5 / 58.6 | 0.82 / 0.84 | 30.8 / 30.8 |
 
 The schematic with the drawn junctions reads 40.5, 44.6 and 50.2 ps, 0.052, 0.168 and 0.035 degree and 27.9, 49.5 and 23.7 mV (`signoff sim signoff/clock_gen.toml clock --schematic` on 6089a57). At ss_cold and LO 800 MHz the drawn pulses are 223 to 232 ps wide against 264 to 267 ps for the schematic, and they peak at 1.40 to 1.45 V against 1.57 V, so the rail gap is the speed of the drivers and phase gates against the drawn wiring as a whole rather than one net, and it needs the resizing that follows the first extraction. The quadrature error that is left is in the divider: at tt and 800 MHz the write edges of i, q, ib and qb follow each other at 311.4, 313.7, 314.5 and 310.4 ps, and the pulse centres at 309.0, 313.5, 315.2 and 312.2 ps (a scratch copy of the clock bench's tt deck on this extraction with the rails saved).
 
