@@ -87,7 +87,7 @@ The schematic's ad, as, pd and ps describe the drawn diffusion, as `python3 layo
 
 ## Parasitics
 
-`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from the extraction of signoff run signoff/clock_gen.toml on 6089a57, in which the drawing passes DRC and LVS. The extraction of 7f6a05e, with the receivers as a subcircuit, the capture on bpf and bnf and no delay chains, reads the same to 0.1 fF on every net listed.
+`signoff extract signoff/clock_gen.toml clock_gen` writes build/extracted/clock_gen.spice, and `python3 layout/clock_gen.py --wiring` prints the wiring of every fast net against its figure in layout/clock_gen.py. These figures are from the extraction of signoff run signoff/clock_gen.toml on 6089a57, in which the drawing passes DRC and LVS. The extraction of 7f6a05e, with the receivers as a subcircuit, the capture on bpf and bnf and no delay chains, reads the same to 0.1 fF on the divider, phase and LO nets, and 9.7 and 9.4 fF on gp and gn, 8.0 and 8.4 fF on ap and an, 3.4 and 3.5 fF on hp2 and hn2, and 16.5 and 17.4 fF on bpf and bnf, which now clock the capture latches as well.
 
 | Nets | Wiring (fF) | Figure (fF) |
 |---|---|---|
