@@ -121,88 +121,24 @@ At ff_hot the supply is 1.98 V against 1.8 V. No breakdown by block was run at s
 
 ## LO generator
 
-clock_gen alone, its four outputs loaded by the four LO lines of benches/lo_line.inc (each line the wiring of lo3, the heaviest extracted LO line of the drawn array at 128.0 fF, with the drawn couplings between the lines, and fifteen 1 um mixer gates), driven by the element's bench clock, swept from LO 400 to 1200 MHz in 50 MHz steps and at 960 MHz (`make clock-sweep` on the schematic clock_gen of 5e4d740, which the element simulates). A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The discrete rows use the tt, ss and ff sections of sky130.lib.spice with the corner's own resistor and capacitor files.
+clock_gen divides the bench clock by two in two nfet-clocked latches (the I latch writes while clk_p is high, the Q latch while clk_n is high) and gates the four 25% phases with three-input NANDs into split pfet drivers. Its own bench (benches/clock.sp) loads each output with the LO line of benches/lo_line.inc (the wiring of lo3, the heaviest extracted LO line of the drawn array, with the drawn couplings between the lines, and fifteen 1 um mixer gates) and puts the other three elements' clock_gen, the lo_sync block and 60 fF of line on the bench clock, as on the chip. A run counts as dividing when all four pulses keep the LO period and their order within a window that starts 5 ns after lo_sync rises. The figures are the worse of LO 400 and 800 MHz.
 
-| Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
-|---|---|---|---|---|---|
-| continuous | tt | 1200 MHz | 32.4 ps | 280 ps | 1.82 V |
-| continuous | ss_cold | 960 MHz | 40.6 ps | 272 ps | 1.60 V of 1.62 V |
-| continuous | ff_hot | 1200 MHz | 38.8 ps | 274 ps | 2.00 V |
-| discrete | tt | 1200 MHz | 30.2 ps | 282 ps | 1.82 V |
-| discrete | ss_cold | 750 MHz | starts 5 ns after lo_sync | | |
-| discrete | ff_hot | 1200 MHz | 26.8 ps | 286 ps | 2.00 V |
+| Run | Corner | Non-overlap | Quadrature error | Rail gap |
+|---|---|---|---|---|
+| schematic with the drawn junctions (`signoff sim signoff/clock_gen.toml clock --schematic` on 7f6a05e) | tt | 40.5 ps | 0.057 degree | 27.9 mV |
+| | ss_cold | 44.7 ps | 0.194 degree | 50.1 mV |
+| | ff_hot | 50.3 ps | 0.050 degree | 23.7 mV |
+| extracted (clean-clone CI run of 606ce98) | tt | 45.1 ps | 1.107 degree | 36.6 mV |
+| | ss_cold | 46.9 ps | 1.251 degree | 234.8 mV |
+| | ff_hot | 58.6 ps | 0.837 degree | 30.8 mV |
 
-On the sign-off models the LO generator divides over the band at every corner, with pulses within 25 mV of the rail at ss_cold and 800 MHz, and up to 960 MHz at ss_cold. On the discrete models at ss_cold and 800 MHz the divider starts about 5 ns after lo_sync rises, later than the sweep allows, and then divides, so the record counts 750 MHz (design review R35 and R47). Its own bench (benches/clock.sp, schematic, `signoff sim signoff/clock_gen.toml clock --schematic` on 5e4d740) reads a non-overlap of 32.4, 40.5 and 38.8 ps, a quadrature error of 0.069, 0.057 and 0.044 degree and a rail gap of 26.9, 34.2 and 21.2 mV at tt, ss_cold and ff_hot. The LO drivers were resized with the redrawn LO lines and hold the line with a kick pull-down at the end of each pulse (design note on LO generator speed at ss_cold). On the 244 fF lines of 7bab156 the drivers were about twice as wide and the bench read 32.5, 36.8 and 42.0 ps, 0.067, 0.068 and 0.043 degree and 42.7, 49.2 and 33.2 mV.
-
-The drawn clock_gen, extracted, in the same sweep (`make clock-sweep` on f0e28ec, doc/data/clock_sweep.csv) divides short of the band at ss_cold, so it is not yet a leaf of the element (design note on the drawn clock generator at ss_cold):
-
-| Models | Corner | Divides up to | Non-overlap at 800 MHz | Pulse width at 800 MHz | Peak at 800 MHz |
-|---|---|---|---|---|---|
-| continuous | tt | 900 MHz | 39.0 ps | 263 to 278 ps | 1.80 V |
-| continuous | ss_cold | 550 MHz | | | |
-| continuous | ff_hot | 1200 MHz | 46.3 ps | 259 to 269 ps | 1.99 V |
-| discrete | tt | 960 MHz | 32.7 ps | 271 to 285 ps | 1.82 V |
-| discrete | ss_cold | below 400 MHz | | | |
-| discrete | ff_hot | 1200 MHz | 30.3 ps | 278 to 284 ps | 2.00 V |
-
-The flop clocks that capture lo_sync stop while the divider runs and restart when lo_sync falls, so the LO stops up to one LO period later than lo_sync's fall would otherwise allow. No row reads the stop.
-
-## Linearity
-
-Single-tone compression and two-tone intercept of the built slice at tt, code 0x00, LO 600 MHz, on its extracted array (`make linearity` run on 1989ce8, doc/data/linearity_tt.csv, design note on the linearity benches). Powers are available power at the port.
-
-| Parameter | Condition | Value |
-|---|---|---|
-| Input 1 dB compression | one tone 5 MHz below the LO | -8.2 dBm |
-| Input IP3 | tones 7.5 and 10 MHz below the LO, product 2 f1 - f2 at 5 MHz, from -25 and -20 dBm a tone | 4.4 to 5.0 dBm |
-
-At -35 and -30 dBm a tone the product grows by 1.6 and 3.4 dB a dB, and the intercept reads 2.6 dBm at -35 dBm, because a part near 5 MHz that does not follow the cube of the input sits under the product there.
-
-## Curves
-
-Conversion gain and S11 at code 0x00 against the LO frequency on the extracted array of the built slice (`make lo-sweep` run on 1989ce8, doc/data/lo_sweep_tt.csv, lo_sweep_ss_cold.csv and lo_sweep_ff_hot.csv). From 400 to 800 MHz the gain reads 12.43 to 12.57 dB at tt, 12.40 to 13.39 dB at ss_cold and 10.46 to 10.52 dB at ff_hot, and S11 stays at -17.0 dB or below. The run's lo_sync is the two-flop design, which only starts the divider before the windows.
-
-![gain and S11 against LO](plots/lo_sweep.png)
-
-The same runs give the LO phases' non-overlap, the least gap from one phase falling through mid-supply to the next rising, on the extracted LO lines of that commit, which carried about twice the wire of today's, and its LO drivers:
-
-| LO | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 400 MHz | 40.7 ps | 65.7 ps | 24.0 ps |
-| 800 MHz | 35.6 ps | 65.0 ps | 20.4 ps |
-
-The phase bench at both ends of the band, with the match tone at the LO, 80 ns segments of whole LO periods (32 at 400 MHz and 64 at 800 MHz) and 12.5 ns windows, each run read with the bench's windows and with every window 10 and 30 ns earlier (`make phase-band` on the circuits of 7bab156, run in a scratch copy of the project, doc/data/phase_band.csv, design note on the phase bench at the ends of the band). The points are the outer-ring RMS error at the bench's own windows, and the bars span the three window positions:
-
-![outer ring against LO](plots/phase_band.png)
-
-| LO | Corner | Agreement, phase (0, -10, -30 ns) | Agreement, gain (0, -10, -30 ns) | Fit residue at 0 ns | Worst S11 at 0 ns |
-|---|---|---|---|---|---|
-| 400 MHz | tt | -0.018, -0.091, 0.008 deg | 0.006, 0.020, 0.011 dB | 0.028 deg | -16.9 dB |
-| 400 MHz | ss_cold | -0.035, 0.013, 0.033 deg | 0.004, 0.006, -0.002 dB | 0.022 deg | -18.6 dB |
-| 400 MHz | ff_hot | 0.182, -0.056, 0.055 deg | 0.032, 0.000, **0.037** dB | 0.038 deg | -18.5 dB |
-| 800 MHz | tt | -0.164, 0.032, -0.057 deg | 0.001, 0.003, 0.000 dB | 0.023 deg | -20.0 dB |
-| 800 MHz | ss_cold | 0.010, -0.014, **0.211** deg | 0.002, 0.005, -0.018 dB | 0.004 deg | -23.2 dB |
-| 800 MHz | ff_hot | 0.069, -0.064, -0.022 deg | -0.007, 0.017, 0.025 dB | 0.038 deg | -20.1 dB |
-
-The record's bar is 0.2 degree and 0.035 dB at every window position, and the bold figures miss it. At ss_cold and 800 MHz the fit residue is 0.004 degree, against 0.088 degree with the first LO generator, whose short pulses made the readings move with the window (design review R43), and the one miss is 30 ns earlier, with 35.5 ns of settling left. At ff_hot and 400 MHz the group-line filters pass more of the LO-rate ripple than at 600 MHz.
-
-The phase bench's agreement, fit residue and outer-ring RMS error against the level of both tones at tt, read without the gate (`make level-sweep` run on 147adf8, doc/data/phase_level_tt.csv, extracted array). From -50 to -36 dBm the agreement stays within 0.02 degree and 0.01 dB and the outer ring within 0.13 to 0.18 degree RMS, and the bench reads its rows at -40 dBm:
-
-![phase against level](plots/phase_level.png)
-
-The constellation of all 256 codes at tt by superposition of the phase bench's thirteen group segments, with the ideal grid scaled onto it (CI run, doc/data/constellation_tt.csv). The gate holds at tt, so these are the points from which the bench's phase rows are read (outer ring 0.158 degree RMS). The followers take out the curvature in |C| that the first cut showed, and the group-line filters the ripple that each group met on the shared bank:
-
-![constellation](plots/constellation.png)
-
-The wake-up trace at tt, the four-LO-period mean of the baseband vector after pd falls, with the 1 dB band around its final value and the 300 ns limit (CI run, doc/data/wakeup_tt.csv):
-
-![wake-up](plots/wakeup.png)
+The extracted block misses lo_iq_error at tt and ss_cold and rail_gap_mv at ss_cold, where its 800 MHz pulses peak at 1.36 to 1.45 V, and even the schematic stops 50.1 mV short of vdd there, so the phase gates and drivers are short of speed at ss_cold and 800 MHz. The element still simulates the schematic (design note on the drawn clock generator at ss_cold). On the schematic the divider starts four elements on one lo_sync together at every corner on the sign-off models and at tt and ff_hot on the kit's discrete models, and one element starts 48 ps late in the first step at ss_cold on the discrete models (design review R47). With mismatch the schematic's quadrature error reads 1.21 to 2.68 degrees at ss_cold and 0.61 to 1.46 degrees at tt in ten fixed-seed samples (design review D6). The frequency sweep (`make clock-sweep`, doc/data/clock_sweep.csv) and the wiring sweep (`make clock-wiring`) are not rerun on this block, so their records still hold the former drawing's runs.
 
 The drawn slice array, 811 by 233 um in two device rows, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um, drawn by the row scheme of layout/rows.py) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). clock_gen (63 by 83 um) is drawn by a script of its own in rows like the kit's standard cells, and its fast nets carry 16 fF at most. Extracted, it divides and meets its rows at tt and ff_hot but stops dividing at ss_cold and LO 800 MHz (design notes on the clock generator layout and on the drawn clock generator at ss_cold).
+clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um, drawn by the row scheme of layout/rows.py) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). clock_gen (63 by 91 um) is drawn by a script of its own in rows like the kit's standard cells, and its fast nets carry 17.4 fF at most. Extracted, it divides at every corner, but misses lo_iq_error and rail_gap_mv (design notes on the clock generator layout and on the drawn clock generator at ss_cold).
 
 ![clock_gen](clock_gen.png)
 

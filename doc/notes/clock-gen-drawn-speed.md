@@ -104,6 +104,7 @@ The capture's aperture came from the lo_align steps. With cdp and cdn from six-i
 | Run on the schematic | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | lo_align, lo_alignment and lo_sync_distance (ps) | 0.0004, 0.72 | 1.54, 1.13 | 0.0003, 0.69 |
+| lo_align in the clean-clone CI run of 606ce98, the same (ps) | 0.0005, 0.72 | 3.33, 1.14 | 0.0002, 0.69 |
 | lo_align_discrete, the same (ps) | 0.0002, 0.89 | 48.1, 2.12 | 0.00006, 1.55 |
 
 The lo_align runs are `signoff sim signoff/piquad.toml lo_align` on e57f1f7 (the capture on the receivers' copies, before the drawing's sizes and the lo3 mask's own reset inverter) and the discrete ones `signoff sim sweeps/lo_align.toml lo_align_discrete --schematic` on 52a8312 (tt and ff_hot) and 7f6a05e (ss_cold). At ss_cold on the discrete models element 3, whose lo_sync comes 63 ps after element 0's, starts 48 ps late in the first step only, and every later step lies within 0.6 ps.
@@ -116,7 +117,7 @@ The block as drawn is 62.6 x 91.3 um (design note on the clock generator layout)
 | ss_cold | 46.9 / 77.4 | 0.72 / 1.25 | 36.7 / 234.8 |
 | ff_hot | 58.6 / 62.7 | 0.42 / 0.84 | 30.8 / 11.9 |
 
-The quadrature error is a fixed time error of about 4 ps. lo0's pulse is 6 ps wider than the other three at tt, and lo0 to lo1 is 3.9 ps short. At ss_cold and 800 MHz the pulses are only 223 to 233 ps wide and peak at 1.36 to 1.45 V. They narrow with frequency (47 ps of non-overlap at 400 MHz, 77 ps at 800 MHz), which points at the rails' slow rise into the NAND gates rather than at the NAND stack. Stronger rail buffers and 8 um NAND nfets were tried on the drawing and did worse (signoff/pending, clock_gen:spec:rail_gap_mv).
+The schematic with the drawn junctions reads 40.5, 44.7 and 50.3 ps, 0.057, 0.194 and 0.050 degree and 27.9, 50.1 and 23.7 mV at tt, ss_cold and ff_hot (`signoff sim signoff/clock_gen.toml clock --schematic` on 7f6a05e), so at ss_cold and 800 MHz its pulses already stop 50 mV short of vdd. The quadrature error of the drawing is a fixed time error of about 4 ps. lo0's pulse is 6 ps wider than the other three at tt, and lo0 to lo1 is 3.9 ps short. At ss_cold and 800 MHz the pulses are only 223 to 233 ps wide and peak at 1.36 to 1.45 V. They narrow with frequency (47 ps of non-overlap at 400 MHz, 77 ps at 800 MHz), which points at the rails' slow rise into the NAND gates rather than at the NAND stack. Stronger rail buffers and 8 um NAND nfets were tried on the drawing and did worse (signoff/pending, clock_gen:spec:rail_gap_mv).
 
 With the drawing extracted as a leaf of the element (a scratch copy of signoff/piquad.toml, the power bench at tt on 52a8312), the element reads 19.71 mW at tt and LO 800 MHz. That is over the 19.3 mW the drawn block may take and over the 19.5 mW of the power_margin row, so clock_gen stays a schematic in the element for now. The budget's two sources of power (lo_sync stopped once it has launched, and the LNA current trim through lna_bias's xp3, below) are not taken yet.
 
