@@ -74,7 +74,7 @@ Each line is fed by a 1.6 um metal5 strip from the array's top edge, down a gap 
 
 The shields are there for the clock generator's sake more than for the load. Two metal4 lines side by side couple about 20 fF over the array. With the four lines side by side in phase order, lo3 and lo0 were the one consecutive pair that did not couple, and the clock bench read 1.35 degrees of quadrature error with that coupling in its load. With the pairs half a period apart side by side (lo0 with lo2, lo1 with lo3) and one shield between the pairs, every consecutive pair coupled alike, but each line then kicked its partner 50 mV below vss at ff_hot as it fell. With a shield between each two lines, consecutive phases couple by 0.8 to 1.2 fF and the partners by 4 fF, through the feeds that share a gap.
 
-The feeds lie 14 to 59 um right of their lines' middles. The plan puts the baseband core (group_filter, the four crossbars and bb_bank) at the array's group outputs, which have their pins at the middle slice's output straps (x = 403 to 413 um). clock_gen therefore sits on the same top edge just right of the baseband core, over x = 415.0 to 477.6 um (its drawing is 62.6 um wide, design note on the clock generator layout), with its LO outputs on its bottom edge over the four feeds. Between its outputs and the pins there are only the few um between the two blocks, which the element holds as 2 fF a phase (circuits/element.sp). A feed from each side of the middle slice would have put the feeds nearer the middle, but then clock_gen would have sat over the group pins. The 0.9 um width of lo3 holds the LO delay spread under 1 ps with the feeds off the middle, where 0.8 um read 1.009 ps.
+The feeds lie 14 to 59 um right of their lines' middles. The plan puts the baseband core (group_filter, the four crossbars and bb_bank) at the array's group outputs, which have their pins at the middle slice's output straps (x = 403 to 413 um). clock_gen therefore sits on the same top edge just right of the baseband core, over x = 415.0 to 477.6 um (its drawing is 62.6 um wide, design note on the clock generator layout), with its LO outputs on its bottom edge over the four feeds. Between its outputs and the pins there are only the few um between the two blocks, which the element holds as 0.5 fF a phase (circuits/element.sp), and the lo_wire row counts with the array's own wiring (128.83 fF for the heaviest line in the clean-clone CI run of 606ce98). A feed from each side of the middle slice would have put the feeds nearer the middle, but then clock_gen would have sat over the group pins. The 0.9 um width of lo3 holds the LO delay spread under 1 ps with the feeds off the middle, where 0.8 um read 1.009 ps.
 
 The table gives each line's extracted wiring by counterpart (benches/lo_wiring.py on the extraction of the CI run of c1e33db, whose rows read the same 128.33, 0.017, 0, 4.32, 22.67 and 19.49 fF; the counterparts of the row of the same name). A slice's own net is any net inside the array that is no port and meets a device.
 
