@@ -117,7 +117,7 @@ The block as drawn is 62.6 x 91.3 um (design note on the clock generator layout)
 | ss_cold | 46.9 / 77.4 | 0.72 / 1.25 | 36.7 / 234.8 |
 | ff_hot | 58.6 / 62.7 | 0.42 / 0.84 | 30.8 / 11.9 |
 
-The schematic with the drawn junctions reads 40.5, 44.7 and 50.3 ps, 0.057, 0.194 and 0.050 degree and 27.9, 50.1 and 23.7 mV at tt, ss_cold and ff_hot (`signoff sim signoff/clock_gen.toml clock --schematic` on 7f6a05e), so at ss_cold and 800 MHz its pulses already stop 50 mV short of vdd. The quadrature error of the drawing is a fixed time error of about 4 ps. lo0's pulse is 6 ps wider than the other three at tt, and lo0 to lo1 is 3.9 ps short. At ss_cold and 800 MHz the pulses are only 223 to 233 ps wide and peak at 1.36 to 1.45 V. They narrow with frequency (47 ps of non-overlap at 400 MHz, 77 ps at 800 MHz), which points at the rails' slow rise into the NAND gates rather than at the NAND stack. Stronger rail buffers and 8 um NAND nfets were tried on the drawing and did worse (signoff/pending, clock_gen:spec:rail_gap_mv). In the extracted run at ss_cold and 800 MHz (a scratch copy of that CI run's deck with the inner nodes saved) bp swings only from 0.30 to 1.45 V, and the rails rise from 20 to 80% in 310 ps and fall in 95 ps, with 276 ps from the latch node's write edge to the rail's mid-supply crossing. Each rail carries two NAND inputs (11 um pfets and 6 um nfets) and a kick copy on 12 fF of wiring behind a 2.79/0.35 um lvt pfet. A stronger pfet moves every pulse start earlier while the pulse end still waits for the latch's regeneration, which is why the pulses then overlap at tt. A way out is to end each pulse on the other latch's write edge as well, through an inverter from the complementary rail (lo0 ending as q rises rather than as qb falls), so that both edges of a pulse follow write edges and each rail drives one phase. That also takes the regenerated edges out of the quadrature under mismatch (design review E2).
+The schematic with the drawn junctions reads 40.5, 44.7 and 50.3 ps, 0.057, 0.194 and 0.050 degree and 27.9, 50.1 and 23.7 mV at tt, ss_cold and ff_hot (`signoff sim signoff/clock_gen.toml clock --schematic` on 7f6a05e), so at ss_cold and 800 MHz its pulses already stop 50 mV short of vdd. The quadrature error of the drawing is a fixed time error of about 4 ps. lo0's pulse is 6 ps wider than the other three at tt, and lo0 to lo1 is 3.9 ps short. At ss_cold and 800 MHz the pulses are only 223 to 233 ps wide and peak at 1.36 to 1.45 V. They narrow with frequency (47 ps of non-overlap at 400 MHz, 77 ps at 800 MHz), which points at the rails' slow rise into the NAND gates rather than at the NAND stack. Stronger rail buffers and 8 um NAND nfets were tried on the drawing and did worse (signoff/pending, clock_gen:spec:rail_gap_mv). In the extracted run at ss_cold and 800 MHz (a scratch copy of the ss_cold clock deck of the clean-clone CI run of 606ce98 with the inner nodes saved) bp swings only from 0.30 to 1.45 V, and the rails rise from 20 to 80% in 310 ps and fall in 95 ps, with 276 ps from the latch node's write edge to the rail's mid-supply crossing. Each rail carries two NAND inputs (11 um pfets and 6 um nfets) and a kick copy on 12 fF of wiring behind a 2.79/0.35 um lvt pfet. A stronger pfet moves every pulse start earlier while the pulse end still waits for the latch's regeneration, which is why the pulses then overlap at tt. A way out is to end each pulse on the other latch's write edge as well, through an inverter from the complementary rail (lo0 ending as q rises rather than as qb falls), so that both edges of a pulse follow write edges and each rail drives one phase. That also takes the regenerated edges out of the quadrature under mismatch (design review E2).
 
 With the drawing extracted as a leaf of the element (a scratch copy of signoff/piquad.toml, the power bench at tt on 52a8312), the element reads 19.71 mW at tt and LO 800 MHz. That is over the 19.3 mW the drawn block may take and over the 19.5 mW of the power_margin row, so clock_gen stays a schematic in the element for now. The budget's two sources of power (lo_sync stopped once it has launched, and the LNA current trim through lna_bias's xp3, below) are not taken yet.
 
