@@ -75,11 +75,11 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI run of 606ce98 took 2756 s and 330 core-minutes on an otherwise idle 8-core machine with an empty HOME, and `.ci/run` printed a cost of 0.567 (119.6 core-minutes of simulation outside the phase bench against the phase bench's 210.8) and a packing of 1.11 (its wall time against the 330 core-minutes over eight cores). On the same machine the clean clone of 3cd0540, with the former divider, took 3337 s and 374 core-minutes, with a cost of 0.457 and a packing of 1.19, and that of 49272bc, whose circuits, benches and configurations are those of 3e5861f, took 3839 s and 404 core-minutes, with a cost of 0.60 and a packing of 1.27, but for much of its time one to four scratch simulations ran beside it, so its CPU times read high: clock_gen's clock bench and the element bench, which the two commits share, took 1.5 and 1.2 times the CPU time that they took in the later run. The clean clone of 3e5861f ran on another machine, about 1.8 times slower (the phase run at tt took 33.2 CPU minutes there against 18.8 here), in 6782 s, with a cost of 0.54 and a packing of 1.26. CI must end within 120 minutes to land.
+The clean-clone CI runs of 606ce98 and 89efcba, with the same circuits, benches and configurations, took 2756 and 3304 s and 330 and 399 core-minutes on an otherwise idle 8-core machine with an empty HOME, and `.ci/run` printed costs of 0.567 and 0.509 (119.6 and 134.6 core-minutes of simulation outside the phase bench against the phase bench's 210.8 and 264.6) and packings of 1.11 and 1.10 (the wall time against the core-minutes over eight cores). Every figure read the same in both, but every bench took 4 to 38% more CPU time in the later run, so the machine's own speed moved between them and only the ratios within one run compare. On the same machine the clean clone of 3cd0540, with the former divider, took 3337 s and 374 core-minutes, with a cost of 0.457 and a packing of 1.19, and that of 49272bc, whose circuits, benches and configurations are those of 3e5861f, took 3839 s and 404 core-minutes, with a cost of 0.60 and a packing of 1.27, but for much of its time one to four scratch simulations ran beside it, so its CPU times read high: clock_gen's clock bench and the element bench, which the two commits share, took 1.5 and 1.2 times the CPU time that they took in the later run. The clean clone of 3e5861f ran on another machine, about 1.8 times slower (the phase run at tt took 33.2 CPU minutes there against 18.8 here), in 6782 s, with a cost of 0.54 and a packing of 1.26. CI must end within 120 minutes to land.
 
-The packing now meets the 1.12 aimed at, and the cost, aimed at 0.45 or less, is short (signoff/pending, ci_wall_time). The nfet-clocked divider's schematic makes the phase bench about 15% cheaper (15.9 against 18.8 CPU minutes at tt), which lowers the cost's denominator, and the clock bench now carries the other three elements' clock_gen and the lo_sync block on its bench-clock line, at 5.1 to 5.4 CPU minutes a run against 0.8 to 0.9. In the run of 3cd0540 the cost missed by 0.007 after three cuts: lo_align's steps and search as two benches (40.4 against 51.3 core-minutes, the latter beside scratch simulations, and 0.90 to 0.93 in paired runs), the second planted circuit fault on the noise row (8.2 against 13.0 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost). That run's packing was lost at its end, where the phase bench's second wave ended at minute 42, lo_align's six runs, whose rows are the project's own and so start only once every bench of the specification's rows has, ran from minute 38 to 49 in place of 40 to 59, and the planted faults then took six minutes on two cores: signoff reran the model bench's three corners for the fault that stays on model_gain two at a time, beside the noise and sequencer faults, which end within a minute.
+The packing now meets the 1.12 aimed at, and the cost, aimed at 0.45 or less, is short (signoff/pending, ci_wall_time). The clock bench now carries the other three elements' clock_gen and the lo_sync block on its bench-clock line, at 5.1 to 5.4 CPU minutes a run against 0.8 to 0.9, which adds about 13 core-minutes outside the phase bench. In the run of 3cd0540 the cost missed by 0.007 after three cuts: lo_align's steps and search as two benches (40.4 against 51.3 core-minutes, the latter beside scratch simulations, and 0.90 to 0.93 in paired runs), the second planted circuit fault on the noise row (8.2 against 13.0 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost). That run's packing was lost at its end, where the phase bench's second wave ended at minute 42, lo_align's six runs, whose rows are the project's own and so start only once every bench of the specification's rows has, ran from minute 38 to 49 in place of 40 to 59, and the planted faults then took six minutes on two cores: signoff reran the model bench's three corners for the fault that stays on model_gain two at a time, beside the noise and sequencer faults, which end within a minute.
 
-| Bench | Runs in CI | CPU minutes a run, 606ce98 | CPU minutes a run, 3cd0540, same machine | CPU minutes a run, 49272bc, same machine | CPU minutes a run, 3e5861f, another machine |
+| Bench | Runs in CI | CPU minutes a run, 606ce98 (89efcba read 4 to 38% more) | CPU minutes a run, 3cd0540, same machine | CPU minutes a run, 49272bc, same machine | CPU minutes a run, 3e5861f, another machine |
 |---|---|---|---|---|---|
 | phase | 13 (3 corners, 10 samples at tt) | 14.2 to 18.3 (15.9 at tt) | 17.1 to 22.5 (18.8 at tt) | 18.4 to 21.0 (20.6 at tt) | 30.5 to 41.2 (33.2 at tt) |
 | lo_align, the steps | 3 | 6.2 to 7.0 | 6.6 to 7.9 | 15.8 to 18.3, steps and search in one run | 23.1 to 30.2, steps and search in one run |
