@@ -23,11 +23,11 @@ T_ON = 5 * T_BENCH - T_EDGE
 # A probe starts lo_run T_SEARCH plus its phase after time zero and runs a bench period past the
 # first lo0 edges of the latest phase at ss_cold, or until all four first lo0 pulses are high
 # together. Until lo_run moves every probe is the same circuit from the same start, so each one
-# restarts from the lead run's state at T_RESTART, which lies between two bench-clock edges. The
-# lead keeps its record from T_LEAD, a whole number of sampling periods, for the post's clock checks.
+# restarts from the opening run's state at T_RESTART, which lies between two bench-clock edges. The
+# opening run keeps its record from T_OPENING, a whole number of sampling periods, for the post's clock checks.
 T_SEARCH = 15e-9
 T_RESTART = 14e-9
-T_LEAD = 12.5e-9
+T_OPENING = 12.5e-9
 T_PROBE = 13 * T_BENCH
 ALIGNED = 0.95
 
@@ -43,7 +43,7 @@ SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 CIRCUIT = os.path.join("benches", "lo_align_bench.inc")
 
 
-# Raw file of the lead run
+# Raw file of the opening run
 
 def read_raw(path):
     """Names and values of an ngspice binary raw file of real vectors, one row a time point."""
@@ -93,14 +93,14 @@ def restart_state(names, row):
         if name.startswith("v(") and "#" not in name and not name.startswith("v(m."):
             lines.append(".ic %s=%.15g" % (name, value))
     if not lines:
-        raise measure.MeasureError("the lead run saved no node voltage")
+        raise measure.MeasureError("the opening run saved no node voltage")
     return lines
 
 
 # Runs
 
 class Simulator:
-    """The lead run and the probes of one corner, each a deck of its own in the run folder."""
+    """The opening run and the probes of one corner, each a deck of its own in the run folder."""
 
     def __init__(self, folder, head, root, vdd):
         self.folder = folder
@@ -128,24 +128,24 @@ class Simulator:
             raise measure.MeasureError("ngspice failed with exit status %d, see %s" % (status, log))
         check_log(log)
 
-    def lead(self):
+    def opening(self):
         """pd release up to the probes' restart state, which is its last time point."""
         body = [".param flo=%.12g tclk=0" % F_LO,
                 "vpd npd 0 pwl(0 0 %.12g 0 %.12g {vdd})" % (T_PD, T_PD + T_EDGE),
                 "vrun nrun 0 {vdd}"]
-        control = ["save all", "tran 20p %.12g %.12g 20p" % (T_RESTART, T_LEAD), "write lead.raw",
-                   "wrdata lo_align_lead.dat " + " ".join(SAVED)]
-        self.run("lead", body, control)
-        names, values = read_raw(os.path.join(self.folder, "lead.raw"))
+        control = ["save all", "tran 20p %.12g %.12g 20p" % (T_RESTART, T_OPENING), "write opening.raw",
+                   "wrdata lo_align_opening.dat " + " ".join(SAVED)]
+        self.run("opening", body, control)
+        names, values = read_raw(os.path.join(self.folder, "opening.raw"))
         self.restart = float(values[-1, 0])
         if abs(self.restart - T_RESTART) > 1e-15:
-            raise measure.MeasureError("the lead run ends at %.9g s, not at %.9g s" % (self.restart, T_RESTART))
+            raise measure.MeasureError("the opening run ends at %.9g s, not at %.9g s" % (self.restart, T_RESTART))
         self.state = restart_state(names, values[-1])
-        os.remove(os.path.join(self.folder, "lead.raw"))
+        os.remove(os.path.join(self.folder, "opening.raw"))
         return self.restart
 
     def probe_deck(self, name, phase, restart=None):
-        """Body and control of one probe, restarted from the lead's state, or run from time zero
+        """Body and control of one probe, restarted from the opening run's state, or run from time zero
         when restart is None. It stops once the four first lo0 pulses are all high, which they
         never are together when one element starts late."""
         if restart is None:
@@ -254,8 +254,8 @@ def search(probe, level):
 
 def write_params(folder, vdd, restart, probes, fresh):
     with open(os.path.join(folder, "lo_align_search.params"), "w") as handle:
-        handle.write("vdd %.12g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\nt_lead %.12g\n"
-                     % (vdd, T_BENCH, T_SEARCH, T_PROBE, restart, T_LEAD))
+        handle.write("vdd %.12g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\nt_opening %.12g\n"
+                     % (vdd, T_BENCH, T_SEARCH, T_PROBE, restart, T_OPENING))
         handle.write("fresh_phase_as %d\n" % fresh)
         for count, (phase, early) in enumerate(probes):
             handle.write("probe_phase_as_%d %d\nprobe_early_%d %d\n" % (count, phase, count, int(early)))
@@ -265,10 +265,10 @@ def write_params(folder, vdd, restart, probes, fresh):
 # Bench
 
 def simulate(folder, head, root):
-    """Lead run, search and figures of one corner under the given model and netlist lines."""
+    """Opening run, search and figures of one corner under the given model and netlist lines."""
     vdd = measure.parse_number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
     simulator = Simulator(folder, head, root, vdd)
-    restart = simulator.lead()
+    restart = simulator.opening()
     probes = search(simulator.probe, vdd / 2)
 
     # The reference probe again from time zero, a clean capture on both sides of the comparison

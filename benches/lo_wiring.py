@@ -46,16 +46,17 @@ def figures(path, feeds):
     """Printed figures: each line's own, then the worst of the four for the rows. feeds are the
     element's capacitors between clock_gen and the array, which the line budget counts."""
     report, floating = wiring.lo_lines(path, CELL, LO_LINES, BIAS, GROUPS)
+    with_feed = {line: report[line]["total"] + feeds[line] for line in LO_LINES}
     out = []
     for line in LO_LINES:
         entry = report[line]
-        out += [("%s_wire_ff" % line, entry["total"]), ("%s_line_ff" % line, entry["total"] + feeds[line]),
+        out += [("%s_wire_ff" % line, entry["total"]), ("%s_line_ff" % line, with_feed[line]),
                 ("%s_supplies_ff" % line, entry["supplies"]),
                 ("%s_lo_ff" % line, entry["lo"]), ("%s_groups_ff" % line, entry["groups"]),
                 ("%s_slice_ff" % line, entry["slice"])]
     worst = {key: max(report[line][key] for line in LO_LINES) for key in ("total", "rf_in", "bias", "groups", "slice")}
     totals = [report[line]["total"] for line in LO_LINES]
-    out += [("lo_wire_ff", worst["total"]), ("lo_line_ff", max(report[line]["total"] + feeds[line] for line in LO_LINES)),
+    out += [("lo_wire_ff", worst["total"]), ("lo_line_ff", max(with_feed.values())),
             ("lo_wire_spread_ff", max(totals) - min(totals)),
             ("lo_rf_in_ff", worst["rf_in"]), ("lo_bias_ff", worst["bias"]),
             ("lo_groups_ff", worst["groups"]), ("lo_slice_ff", worst["slice"]),

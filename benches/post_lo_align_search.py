@@ -18,7 +18,7 @@ CLEAN = 10e-12
 CLEAN_PROBES = 3
 
 # A restarted probe must start lo_run through its inverter within LO_RUN_DELAY of its phase, run the
-# bench clock within CLOCK_SHIFT of the lead run's, and give the edges of the same probe run from
+# bench clock within CLOCK_SHIFT of the opening run's, and give the edges of the same probe run from
 # time zero within RESTART_ERROR. An edge read by linear interpolation off the 20 ps step grid
 # moves by up to half a picosecond with where the steps fall, and the two runs' steps part after
 # the restart (the reference probe's lo_sync 0.69 ps apart at ff_hot and 0.005 ps at tt), so the
@@ -29,7 +29,7 @@ RESTART_ERROR = 1e-12
 
 
 def probe_record(folder, count, restart):
-    """A probe's record on the lead run's time axis."""
+    """A probe's record on the opening run's time axis."""
     record = measure.Record(os.path.join(folder, "lo_align_probe_%d" % count))
     record.scale = record.scale + restart
     return record
@@ -105,19 +105,19 @@ def figures(folder):
         t0 = t_search + phase * ATTOSECOND
         probes.append(Probe(probe_record(folder, count, restart), level, t0, t0 + t_probe, t_search, t_bench))
 
-    # Every probe restarts from the lead run's state, so its bench clock and xsync.ckh run on the lead's edges.
-    lead = measure.Record(os.path.join(folder, "lo_align_lead.dat"))
-    t_lead = params.number("t_lead", positive=True)
-    lead_offset = align.half_clock_offset(lead, level, t_lead, t_bench)
-    lead_clock = rising_clock(lead, level, t_lead)
+    # Every probe restarts from the opening run's state, so its bench clock and xsync.ckh run on the opening run's edges.
+    opening = measure.Record(os.path.join(folder, "lo_align_opening.dat"))
+    t_opening = params.number("t_opening", positive=True)
+    opening_offset = align.half_clock_offset(opening, level, t_opening, t_bench)
+    opening_clock = rising_clock(opening, level, t_opening)
     for probe in probes:
-        shift = cycle_shift(probe.clock_edge, lead_clock, t_bench)
+        shift = cycle_shift(probe.clock_edge, opening_clock, t_bench)
         if abs(shift) > CLOCK_SHIFT:
-            raise measure.MeasureError("%s: the bench clock runs %.4g ps off its phase in the lead run"
+            raise measure.MeasureError("%s: the bench clock runs %.4g ps off its phase in the opening run"
                                        % (probe.record.path, shift * 1e12))
-        shift = cycle_shift(probe.offset, lead_offset, 2 * t_bench)
+        shift = cycle_shift(probe.offset, opening_offset, 2 * t_bench)
         if abs(shift) > t_bench / 2:
-            raise measure.MeasureError("%s: xsync.ckh runs %.4g ps off its phase in the lead run, so the "
+            raise measure.MeasureError("%s: xsync.ckh runs %.4g ps off its phase in the opening run, so the "
                                        "restart lost the divider's state" % (probe.record.path, shift * 1e12))
 
     # The sides again from the records: phase zero sets the early capture edge.

@@ -17,7 +17,7 @@ ATTOSECOND = 1e-18
 T_SEARCH = lo_align_search.T_SEARCH
 T_PROBE = lo_align_search.T_PROBE
 RESTART = 14.0123e-9
-T_LEAD = 12.5e-9
+T_OPENING = 12.5e-9
 SAMPLING = lo_align_search.SAMPLING
 BENCH = lo_align_search.BENCH
 
@@ -59,7 +59,7 @@ def probe_signals(phase, offsets=(0, 0, 0, 0), delay=SYNC_DELAY, half_shift=HALF
 def write_search_case(folder, search=SEARCH, probe_offsets=None, probe_shifts=None, half_shifts=None,
                       worst_delay=SYNC_DELAY, probe_drop=None, cut=None, clock_shifts=None, run_delays=None,
                       fresh=None, fresh_shift=0.0):
-    """Every probe of search, each record on its own time axis from the restart, the lead run's record
+    """Every probe of search, each record on its own time axis from the restart, the opening run's record
     and the reference probe from time zero. probe_offsets, probe_shifts, half_shifts, clock_shifts and
     run_delays move the lo0 edges, lo_sync, xsync.ckh, the bench clock and lo_run of the probes they
     list; the worst early probe gives lo_sync worst_delay after its edge; cut = (probe, time) ends one
@@ -87,9 +87,9 @@ def write_search_case(folder, search=SEARCH, probe_offsets=None, probe_shifts=No
         table[:, 0] -= RESTART
         save(folder, "lo_align_probe_%d" % n, table)
 
-    # The lead run idles with lo_run low, and the probe from time zero repeats one probe.
-    t = time_axis(RESTART - T_LEAD, 2) + T_LEAD
-    save(folder, "lo_align_lead.dat", signals(t, [], [], [], half_shift=HALF_SHIFT))
+    # The opening run idles with lo_run low, and the probe from time zero repeats one probe.
+    t = time_axis(RESTART - T_OPENING, 2) + T_OPENING
+    save(folder, "lo_align_opening.dat", signals(t, [], [], [], half_shift=HALF_SHIFT))
     fresh = search[-1][0] if fresh is None else fresh
     n = [phase for phase, _ in search].index(fresh) if fresh in [phase for phase, _ in search] else len(search) - 1
     table = probe_signals(fresh, probe_offsets.get(n, (0, 0, 0, 0)),
@@ -97,8 +97,8 @@ def write_search_case(folder, search=SEARCH, probe_offsets=None, probe_shifts=No
     save(folder, "lo_align_fresh", table)
 
     with open(os.path.join(folder, "lo_align_search.params"), "w") as handle:
-        handle.write("vdd %g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\nt_lead %.12g\n"
-                     % (VDD, T_BENCH, T_SEARCH, T_PROBE, RESTART, T_LEAD))
+        handle.write("vdd %g\nt_bench %.12g\nt_search %.12g\nt_probe %.12g\nt_restart %.17g\nt_opening %.12g\n"
+                     % (VDD, T_BENCH, T_SEARCH, T_PROBE, RESTART, T_OPENING))
         handle.write("fresh_phase_as %d\n" % fresh)
         for n, (phase, early) in enumerate(search):
             handle.write("probe_phase_as_%d %d\nprobe_early_%d %d\n" % (n, phase, n, early))
@@ -293,8 +293,8 @@ class TestFigures(Folder):
         self.replace_text("lo_align_search.params", "fresh_phase_as %d" % SEARCH[-1][0], "fresh_phase_as 12345")
         self.expectFailure("no probe of the search at the phase run from time zero")
 
-    def test_missing_lead_or_fresh_record(self):
-        for name in ("lo_align_lead.dat", "lo_align_fresh"):
+    def test_missing_opening_or_fresh_record(self):
+        for name in ("lo_align_opening.dat", "lo_align_fresh"):
             with self.subTest(name=name):
                 write_search_case(self.folder)
                 os.remove(os.path.join(self.folder, name))
@@ -419,7 +419,7 @@ class TestRaw(Folder):
                   "No. Variables: %d" % (len(names) if count is None else count),
                   "No. Points: %d" % (len(rows) if points is None else points), "Variables:"]
         header += ["\t%d\t%s\t%s" % (n, name, "time" if n == 0 else "voltage") for n, name in enumerate(names)]
-        path = os.path.join(self.folder, "lead.raw")
+        path = os.path.join(self.folder, "opening.raw")
         with open(path, "wb") as handle:
             handle.write(("\n".join(header) + "\nBinary:\n").encode())
             for row in rows:
@@ -453,7 +453,7 @@ class TestRaw(Folder):
 
     def test_missing_raw_file(self):
         with self.assertRaisesRegex(measure.MeasureError, "cannot read"):
-            lo_align_search.read_raw(os.path.join(self.folder, "lead.raw"))
+            lo_align_search.read_raw(os.path.join(self.folder, "opening.raw"))
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ Two benches hold the four clock_gen blocks on one lo_sync, with the lo_sync taps
 
 The lo_align bench steps lo_run 25 times in one run, 50 ps apart, over one sampling period (two bench periods), each step 18 bench periods and 50 ps long, so consecutive steps are adjacent in phase against ckh. Its rows are lo_alignment and lo_sync_distance.
 
-The lo_align_search bench bisects lo_run's phase on the capture edge of lo_sync. Each probe starts lo_run 15 ns after time zero plus its phase, as the probes always have. Every probe is the same circuit in the same state until lo_run moves, so the bench simulates pd release once, to 14 ns, saves every node voltage there, and starts each probe from that state with `.ic` on every node and the bench clock and sources shifted by 14 ns. A probe then costs its last 6.6 to 8.3 ns instead of 23 ns. 14 ns lies between two bench-clock edges, where the receivers' state restarts cleanly. To check the restart, the bench runs the reference probe once more from time zero, and the post-processing fails when the two give lo_sync or any first lo0 edge more than 1 ps apart (they read 0.005, 0.003 and 0.69 ps apart at tt, ss_cold and ff_hot in signoff sim runs of the bench as built; an edge read by linear interpolation off the 20 ps step grid moves by up to half a picosecond with where the steps fall, since linear and cubic interpolation of one record put lo_sync's edge 0.16 to 0.50 ps apart, and the two runs' steps part after the restart); it also checks every probe's lo_run, bench clock and ckh against their phase in the lead run's record from 12.5 ns. Phase zero sets the early side, since one sampling period holds exactly one boundary, and the bisection runs from there to a sampling period later, down to one attosecond. A reference probe a bench period before the boundary and, when the worst probe has moved the farthest element, a bisection between the two on that element complete the set, as before. The phases are kept as whole attoseconds in the bench's own arithmetic, so no six-digit rounding of ngspice's variables enters. Its rows are lo_alignment_search and lo_sync_distance_search.
+The lo_align_search bench bisects lo_run's phase on the capture edge of lo_sync. Each probe starts lo_run 15 ns after time zero plus its phase, as the probes always have. Every probe is the same circuit in the same state until lo_run moves, so the bench simulates pd release once, to 14 ns, saves every node voltage there, and starts each probe from that state with `.ic` on every node and the bench clock and sources shifted by 14 ns. A probe then costs its last 6.6 to 8.3 ns instead of 23 ns. 14 ns lies between two bench-clock edges, where the receivers' state restarts cleanly. To check the restart, the bench runs the reference probe once more from time zero, and the post-processing fails when the two give lo_sync or any first lo0 edge more than 1 ps apart (they read 0.005, 0.003 and 0.69 ps apart at tt, ss_cold and ff_hot in signoff sim runs of the bench as built; an edge read by linear interpolation off the 20 ps step grid moves by up to half a picosecond with where the steps fall, since linear and cubic interpolation of one record put lo_sync's edge 0.16 to 0.50 ps apart, and the two runs' steps part after the restart); it also checks every probe's lo_run, bench clock and ckh against their phase in the opening run's record from 12.5 ns. Phase zero sets the early side, since one sampling period holds exactly one boundary, and the bisection runs from there to a sampling period later, down to one attosecond. A reference probe a bench period before the boundary and, when the worst probe has moved the farthest element, a bisection between the two on that element complete the set, as before. The phases are kept as whole attoseconds in the bench's own arithmetic, so no six-digit rounding of ngspice's variables enters. Its rows are lo_alignment_search and lo_sync_distance_search.
 
 A probe stops once the first lo0 pulses of all four elements are high together, which a detector (the smallest of the four lo0 voltages) tells ngspice with `stop when`. An element that starts a bench period late puts its pulses half an LO period off the others', so they are never high together and that probe runs to its full 13 bench periods. The post-processing accepts a record that ends early only when every lo0 is high at its end.
 
@@ -61,7 +61,7 @@ A probe stops once the first lo0 pulses of all four elements are high together, 
 | worst_phase_ps, worst_run_setup_ps | the worst phase, and how long lo_run's rise comes before the ckh edge that samples it |
 | search_interval_ps, probes, clean_probes | the final bisection interval, the probes in all, and those more than 10 ps from the boundary |
 
-A normal edge is a rising ck edge plus the normal delay. In the steps the normal delay is the median over the steps of lo_sync's delay from the last rising ck edge before it. In the search it is the same median over the probes more than 10 ps from the boundary, which capture lo_run cleanly in the same state as the probes near it. lo_sync's delay from its edge moves by up to a picosecond with lo_run's phase against the clock (211.14 to 212.11 ps over the steps at tt), and 20 ns after pd release the receivers leave it 0.06 to 0.57 ps off its delay in the later steps (earlier at tt, later at ss_cold and ff_hot, in the paired runs below), so the search needs a normal of its own. A search that does not close to 1e-6 ps, a probe whose side its own lo_sync contradicts, a probe whose lo_run, bench clock or ckh runs off its phase against the lead run, a restarted reference probe whose edges lie more than 1 ps from the same probe run from time zero, fewer than three clean probes, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
+A normal edge is a rising ck edge plus the normal delay. In the steps the normal delay is the median over the steps of lo_sync's delay from the last rising ck edge before it. In the search it is the same median over the probes more than 10 ps from the boundary, which capture lo_run cleanly in the same state as the probes near it. lo_sync's delay from its edge moves by up to a picosecond with lo_run's phase against the clock (211.14 to 212.11 ps over the steps at tt), and 20 ns after pd release the receivers leave it 0.06 to 0.57 ps off its delay in the later steps (earlier at tt, later at ss_cold and ff_hot, in the paired runs below), so the search needs a normal of its own. A search that does not close to 1e-6 ps, a probe whose side its own lo_sync contradicts, a probe whose lo_run, bench clock or ckh runs off its phase against the opening run, a restarted reference probe whose edges lie more than 1 ps from the same probe run from time zero, fewer than three clean probes, a step or probe with a missing edge, and an unreadable record all fail the post-processing.
 
 ## Results
 

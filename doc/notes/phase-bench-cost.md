@@ -93,7 +93,7 @@ These are paired scratch runs of 49272bc's single bench and the two benches, nin
 | 2 | device bypass (`.option bypass=1`) on both | 0.83 of attempt 1 at tt | the search's spread 0.0188 ps against 0.0000249 ps, the steps' distance 0.765 against 0.783 ps; dropped |
 | 3 | step ceiling 40 ps on the steps | 1.03, 0.98 and 1.01 of 20 ps | sync_distance 1.645, 4.189 and 1.321 ps against 0.783, 0.586 and 0.556 ps; dropped |
 | 4 | step ceiling 100 ps on the search | 1.04 of 20 ps at tt | sync_distance 1.544 against 0.440 ps; dropped |
-| 5 | each probe restarted from the lead's last point 150 ps before its lo_run, not from 14 ns | the search at 0.75, 0.79 and 0.74 of the steps beside it (479, 446 and 503 s against 638, 568 and 678 s), against 0.82, 0.85 and 0.80 in attempt 1 | the search's distance 0.464, 0.529 and 0.878 ps against 0.355, 0.608 and 0.690 ps; dropped |
+| 5 | each probe restarted from the opening run's last point 150 ps before its lo_run, not from 14 ns | the search at 0.75, 0.79 and 0.74 of the steps beside it (479, 446 and 503 s against 638, 568 and 678 s), against 0.82, 0.85 and 0.80 in attempt 1 | the search's distance 0.464, 0.529 and 0.878 ps against 0.355, 0.608 and 0.690 ps; dropped |
 
 Attempts 2 and 3 are paired scratch runs at tt (and for the steps' ceiling at all three corners) on the two benches as f0a8575 commits them, attempt 4 one on an earlier cut of the search that took its normal delay from five captures after 30 ns, and attempt 5 a paired run at the three corners beside the single bench of 49272bc. A restart point anywhere in the clock's cycle lands some probes on a bench-clock edge, where the receivers' state does not restart cleanly, while 14 ns lies between edges. A larger ceiling takes out a quarter of the points but not the Newton iterations, which set the cost, and it moves lo_sync's edges by a picosecond. A lo_sync-alone probe with the elements' input capacitance in their place (5.5 fF on each clock input, from an .ac run of clock_gen at tt) took 1.4 s against 12.5 s for the same probe of the four elements (scratch decks made from probe 5 of the paired run at tt), but only the first ten probes of the search lie far enough from the boundary to use it, which would leave the search at about 0.75 of its cost, so it was not built.
 
