@@ -1,6 +1,6 @@
 # LO generator's frequency sweep, on both of the kit's model sets, run from the project root
 
-.PHONY: clock-sweep clock-wiring lo-align-sweep
+.PHONY: clock-sweep clock-wiring lo-align-sweep element-drawn
 
 # The drawn clock_gen, extracted
 clock-sweep: all
@@ -13,3 +13,8 @@ clock-wiring: all
 # LO start alignment at ss_cold on the discrete models and on mismatch samples of the sign-off models
 lo-align-sweep: all
 	python3 tools/lo_align_sweep.py
+
+# The element with clock_gen drawn and extracted, at ss, 1.62 V, 85 C and LO 800 MHz
+element-drawn: all
+	python3 tools/lo_sweep.py --config sweeps/element_drawn.toml --target "make element-drawn" --corners ss_hot \
+		--lo-mhz 800 --output doc/data/element_drawn_ss_hot.csv $(if $(JOBS),--jobs $(JOBS))
