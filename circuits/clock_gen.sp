@@ -19,25 +19,28 @@ xnwt tb ck wt vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.82 as=1.35 pd=6.69 ps=
 xndt wt d s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.35 as=2.07 pd=6.45 ps=6.69
 xnwb t ck wb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.82 as=1.35 pd=6.69 ps=6.45
 xndb wb db s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.35 as=2.07 pd=6.45 ps=6.69
-xntail s tail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=2.94 as=1.82 pd=12.98 ps=6.69 $ run on the I latch, so it holds while the divider is in reset
+xntail s tail vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=4.41 as=2.705 pd=18.98 ps=9.69 $ run on the I latch, so it holds while the divider is in reset; 9 um for the write of three in series at ss, 1.62 V, 85 C
 
 * Cross pair
 xpt t tb hl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=1.17 as=1.555 pd=6.78 ps=4.07 $ regenerates within a bench half period at ss_cold; pfet_01v8 took 500 ps there
-xnt t tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.635 pd=2.98 ps=2.27
+xnt t tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=1.22 pd=2.98 ps=2.27
 xptb tb t hl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=1.17 as=1.555 pd=6.78 ps=4.07
-xntb tb t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.635 pd=2.98 ps=2.27
+xntb tb t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=1.22 pd=2.98 ps=2.27
 
 * Reset, on both latches so that all four nodes carry the same load
-xnrst t rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1.82 as=1.82 pd=1.69 ps=1.69
+xnrst t rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1.82 as=2.705 pd=1.69 ps=1.69
 xnbal tb vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1.82 as=0.49 pd=1.69 ps=2.98
 
 * Feedback buffers
 * The other latch's data rises on this latch's write edge, so each half bench
-* period holds one write and one regeneration.
+* period holds one write and one regeneration. Until the regenerated node has
+* risen both data of the other latch are high, and a write then pulls both of
+* its nodes low, which at ss, 1.62 V, 85 C the cross pair no longer leaves within
+* a half period. The lvt nfets put the threshold low to keep that time short.
 xpfb fb tb hl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.78 as=1.555 pd=4.78 ps=3.07
-xnfb fb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.635 pd=2.98 ps=2.27
+xnfb fb tb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.98 as=1.22 pd=4.98 ps=3.27 $ fb falls as tb leaves vss
 xpfbb fbb t hl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.78 as=1.555 pd=4.78 ps=3.07
-xnfbb fbb t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.49 as=0.635 pd=2.98 ps=2.27
+xnfbb fbb t vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.98 as=1.22 pd=4.98 ps=3.27
 
 * Output buffers
 * The phase gates load these and not the latch nodes.

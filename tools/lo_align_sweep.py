@@ -90,6 +90,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", nargs="?", choices=["simulate", "simulate-search"],
                         help="run as a discrete-model command bench")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--target", default="make lo-align-sweep", help="the make target named in the record")
+    parser.add_argument("--runs", default=os.path.join("build", "lo_align_sweep"), help="folder of the run folders")
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--samples", type=int, default=2, help="mismatch samples of the sign-off models (signoff sim takes 2 or more)")
     parser.add_argument("--models", default="discrete,continuous")
@@ -106,13 +109,14 @@ def main():
     counts = {"discrete": 1, "continuous": 1 + args.samples}
     processes = {}
     for models in args.models.split(","):
-        out = os.path.join(sweep.ROOT, "build", "lo_align_sweep", models)
-        command = (["signoff", "sim", CONFIG] + [bench for bench, _ in BENCHES[models]]
+        folder = args.runs
+        out = os.path.join(sweep.ROOT, folder, models)
+        command = (["signoff", "sim", args.config] + [bench for bench, _ in BENCHES[models]]
                    + ["--corner", args.corner, "-j", str(2 * counts[models]), "--out", out])
         if models == "continuous":
             command[-4:-4] = ["--samples", str(args.samples)]
         print(" ".join(command), flush=True)
-        log = os.path.join("build", "lo_align_sweep", models + ".log")
+        log = os.path.join(folder, models + ".log")
         os.makedirs(os.path.dirname(out), exist_ok=True)
         with open(os.path.join(sweep.ROOT, log), "w") as output:
             processes[models] = (subprocess.Popen(command, cwd=sweep.ROOT, stdout=output, stderr=subprocess.STDOUT),
@@ -146,11 +150,11 @@ def main():
             failures.append("%s models: signoff sim exited with status %d, see %s" % (models, status, log))
 
     with open(os.path.join(sweep.ROOT, args.output), "w") as handle:
-        sweep.header(handle, "make lo-align-sweep (tools/lo_align_sweep.py): signoff sim %s, the steps and the search "
+        sweep.header(handle, "%s (tools/lo_align_sweep.py): signoff sim %s, the steps and the search "
                      "of lo_align on the discrete models and lo_align --samples %d, at %s, models %s; the spread and the "
                      "distance are the larger of the steps' and the search's, and lo_run's setup is the search's; a run "
                      "without figures is listed as failed"
-                     % (CONFIG, args.samples, args.corner, args.models), failures, judged)
+                     % (args.target, args.config, args.samples, args.corner, args.models), failures, judged)
         handle.write("# discrete models: the section of %s for the corner's process with the corner's own r+c "
                      "files; continuous: the sign-off models, the nominal run and its mismatch samples\n"
                      % clock_sweep.LIBRARY)
