@@ -112,6 +112,7 @@ The project needs these tools, which the machine provides: `signoff` (the projec
 | `make clock-wiring` | The extracted clock_gen at LO 800 MHz at tt and ss_cold with every wiring capacitor of its extraction scaled by 1, 1.5 and 2, recorded with any failure in doc/data/clock_wiring.csv |
 | `make element-drawn` | Conversion gain, S11 and the LO phases' non-overlap of code 0x00 at ss, 1.62 V, 85 C and LO 800 MHz, with the extracted array and clock_gen drawn and extracted, recorded with any failure in doc/data/element_drawn_ss_hot.csv (about 5 minutes on 1 core) |
 | `make lo-align-sweep` | lo_align's steps and search at ss_cold on the kit's discrete models and on the nominal run and two mismatch samples of the sign-off models, with clock_gen as the element simulates it, recorded with any failure in doc/data/lo_align_sweep.csv (about 8 minutes on 8 cores) |
+| `make lo-align-drawn` | The mismatch samples of `make lo-align-sweep` on the sign-off models with clock_gen drawn and extracted, recorded with any failure in doc/data/lo_align_drawn.csv (about 8 minutes on 6 cores) |
 | `make phase-band` | The phase bench at LO 400 and 800 MHz at every corner with the match tone at the LO, read with every window 0, 10 and 30 ns earlier, recorded with any failure in doc/data/phase_band.csv; fails when a run misses 0.2 degree or 0.035 dB (about 15 minutes on 6 cores) |
 | `make flow` | The stock OpenROAD flow of the sequencer on sky130hd in build/flow, with the worst setup and hold slack over the slow and fast corners and the detailed-route violations |
 | `make sequencer` | The sequencer bench: the chip testbench with four element models, and the reset test, in Icarus |

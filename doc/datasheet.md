@@ -45,7 +45,7 @@ One piquad_ctrl and one lo_sync serve the four elements of a chip. Both run from
 | LO frequency | 400 MHz | 600 MHz | 800 MHz |
 | Control clock | | 100 MHz | |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). clock_gen is also judged at ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors), where the slow devices have the least speed.
 
 Every figure in this datasheet is simulated on the kit's continuous models (libs.tech/combined), which sign-off uses, except the rows of the LO generator's sweep marked discrete, which use the kit's ngspice library (sky130.lib.spice).
 
@@ -125,20 +125,22 @@ clock_gen divides the bench clock by two in two nfet-clocked latches (the I latc
 
 | Run | Corner | Non-overlap | Quadrature error | Rail gap |
 |---|---|---|---|---|
-| schematic with the drawn junctions (`signoff sim signoff/clock_gen.toml clock --schematic` on 7f6a05e) | tt | 40.5 ps | 0.057 degree | 27.9 mV |
-| | ss_cold | 44.7 ps | 0.194 degree | 50.1 mV |
-| | ff_hot | 50.3 ps | 0.050 degree | 23.7 mV |
-| extracted (clean-clone CI run of 606ce98) | tt | 45.1 ps | 1.107 degree | 36.6 mV |
-| | ss_cold | 46.9 ps | 1.251 degree | 234.8 mV |
-| | ff_hot | 58.6 ps | 0.837 degree | 30.8 mV |
+| schematic with the drawn junctions (`signoff sim signoff/clock_gen.toml clock --schematic` on the circuit of 0b8a30b) | tt | 34.7 ps | 0.068 degree | 27.4 mV |
+| | ss_cold | 37.2 ps | 0.072 degree | 42.5 mV |
+| | ff_hot | 44.9 ps | 0.056 degree | 23.3 mV |
+| | ss, 1.62 V, 85 C | 50.3 ps | 0.115 degree | 76.8 mV |
+| extracted (`signoff run signoff/clock_gen.toml` on 0b8a30b) | tt | 37.0 ps | 1.106 degree | 36.0 mV |
+| | ss_cold | 36.5 ps | 1.622 degree | 172.5 mV |
+| | ff_hot | 51.2 ps | 0.929 degree | 30.4 mV |
+| | ss, 1.62 V, 85 C | 55.3 ps | 2.520 degree | 244.6 mV |
 
-The extracted block misses lo_iq_error at tt and ss_cold and rail_gap_mv at ss_cold, where its 800 MHz pulses peak at 1.36 to 1.45 V, and even the schematic stops 50.1 mV short of vdd there, so the phase gates and drivers are short of speed at ss_cold and 800 MHz. The element still simulates the schematic (design note on the drawn clock generator at ss_cold). On the schematic the divider starts four elements on one lo_sync together at every corner on the sign-off models and at tt and ff_hot on the kit's discrete models, and one element starts 48 ps late in the first step at ss_cold on the discrete models (design review R47). With mismatch the schematic's quadrature error reads 1.21 to 2.68 degrees at ss_cold and 0.61 to 1.46 degrees at tt in ten fixed-seed samples (design review D6). The frequency sweep (`make clock-sweep`, doc/data/clock_sweep.csv) and the wiring sweep (`make clock-wiring`) are not rerun on this block, so their records still hold the former drawing's runs.
+The row lo_nonoverlap holds at all four corners, and the project's own row lo_nonoverlap_hot holds it at ss, 1.62 V, 85 C with high resistors and capacitors (ss_hot). The extracted block misses lo_iq_error at tt and at the two ss corners and rail_gap_mv at the two ss corners, where its 800 MHz pulses peak at 1.45 to 1.50 V (ss_cold) and 1.38 to 1.42 V (ss_hot). The element still simulates the schematic. With the drawn block as a leaf, code 0x00 at ss_hot and LO 800 MHz gives 11.05 dB of conversion gain and S11 of -28.3 dB (`make element-drawn` on 0b8a30b, doc/data/element_drawn_ss_hot.csv), and the element draws 19.73 mW at tt and LO 800 MHz against 18.88 mW with the schematic (design note on the drawn clock generator at ss, 1.62 V, 85 C). On the schematic the divider starts four elements on one lo_sync within 10 ps at every corner on the sign-off models at the nominal parameters, but at ss_cold it spreads them by 37.2 ps on the kit's discrete models (design review R47) and by 5.22 and 23.64 ps in two fixed-seed mismatch samples (`make lo-align-sweep` on 0b8a30b). Drawn and extracted, the four blocks spread by 14.90 ps over lo_align's search at the nominal parameters and by 144.49 and 222.04 ps in the same samples (`make lo-align-drawn` on 0b8a30b). With mismatch the schematic's quadrature error read 1.21 to 2.68 degrees at ss_cold and 0.61 to 1.46 degrees at tt in ten fixed-seed samples on 7f6a05e, before the feedback inverters of 0b8a30b (design review D6). The frequency sweep (`make clock-sweep`, doc/data/clock_sweep.csv) and the wiring sweep (`make clock-wiring`) are not rerun on this block, so their records still hold the former drawing's runs.
 
 The drawn slice array, 811 by 233 um in two device rows, fifteen slices in the order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8 with a dummy at each end (design note on the slice array layout):
 
 ![slice array](slice_array.png)
 
-clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um, drawn by the row scheme of layout/rows.py) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). clock_gen (63 by 91 um) is drawn by a script of its own in rows like the kit's standard cells, and its fast nets carry 17.4 fF at most. Extracted, it divides at every corner, but misses lo_iq_error and rail_gap_mv (design notes on the clock generator layout and on the drawn clock generator at ss_cold).
+clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics. lna_bias (162 by 121 um, drawn by the row scheme of layout/rows.py) ends in SIGNOFF PASS: its bias lines settle within 10 mV in 94.8, 165.5 and 54.5 ns at tt, ss_cold and ff_hot on the extracted block against the bias_settle row's 200 ns (CI run, the same as in that of 760c2f4). Its matched nfet units move vbp from 0.588 to 0.716 V at tt with the array as load, and a resizing on units that gives back the levels is not built yet (design review L1, design note on the bias reference on unit devices). clock_gen (63 by 91 um) is drawn by a script of its own in rows like the kit's standard cells, and its fast nets carry 17.4 fF at most. Extracted, it divides at every corner, ss, 1.62 V, 85 C included, but misses lo_iq_error and rail_gap_mv (design notes on the clock generator layout, on the drawn clock generator at ss_cold and on the drawn clock generator at ss, 1.62 V, 85 C).
 
 ![clock_gen](clock_gen.png)
 

@@ -109,7 +109,7 @@ The capture's aperture came from the lo_align steps. With cdp and cdn from six-i
 
 The lo_align runs are `signoff sim signoff/piquad.toml lo_align` on e57f1f7 (the capture on the receivers' copies, before the drawing's sizes and the lo3 mask's own reset inverter) and the discrete ones `signoff sim sweeps/lo_align.toml lo_align_discrete --schematic` on 52a8312 (tt and ff_hot) and 7f6a05e (ss_cold). At ss_cold on the discrete models element 3, whose lo_sync comes 63 ps after element 0's, starts 48 ps late in the first step only, and every later step lies within 0.6 ps.
 
-The block as drawn is 62.6 x 91.3 um (design note on the clock generator layout). Extracted, it divides at every corner, but two rows miss (`signoff run signoff/clock_gen.toml` on 7f6a05e).
+The block as drawn is 62.6 x 91.3 um (design note on the clock generator layout). Extracted, it divides at the three signed-off corners, but two rows miss (`signoff run signoff/clock_gen.toml` on 7f6a05e). At ss, 1.62 V, 85 C it stopped dividing at LO 800 MHz, and its feedback inverters and write tails were resized for that corner (design note on the drawn clock generator at ss, 1.62 V, 85 C). The figures below are those of 7f6a05e, before that change.
 
 | Corner | Non-overlap, 400 / 800 MHz (ps) | Quadrature error, 400 / 800 MHz (degree) | Rail gap, 400 / 800 MHz (mV) |
 |---|---|---|---|
@@ -144,4 +144,4 @@ From 6.25 to 10.5 um each milliwatt costs 0.014 dB of gain and 0.073 dB of noise
 
 ## Status
 
-Open. The divider with nfet-clocked latches is built and drawn, and divides extracted at every corner. Its quadrature error (1.1 to 1.3 degrees at tt and ss_cold) and the rail gap at ss_cold and 800 MHz still miss on the drawing, the element with the drawing extracted reads 19.71 mW, and the quadrature error under mismatch is not sized for. clock_gen stays a schematic in signoff/piquad.toml until these hold.
+Open. The divider with nfet-clocked latches is built and drawn, and divides extracted at tt, ss_cold, ff_hot and ss, 1.62 V, 85 C, with the figures of the design note on the drawn clock generator at ss, 1.62 V, 85 C. Its quadrature error and the rail gap at the two ss corners still miss on the drawing, the quadrature error under mismatch is not sized for, and four drawn blocks on one lo_sync spread by far more than 10 ps under mismatch. clock_gen stays a schematic in signoff/piquad.toml until these hold.
