@@ -24,7 +24,7 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Sign-off status
 
-`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN: its schematic divides over the band at every corner on the sign-off models, and its drawing, in rows like the kit's standard cells by a script of its own, divides once extracted at tt and ff_hot but not at ss_cold and LO 800 MHz. A divider with nfet-clocked latches and three-input phase gates meets the block's rows at every corner in scratch runs on the drawing's wiring, and its start logic, drawing and review are next (design note on the drawn clock generator at ss_cold). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost, D6 for the quadrature error under mismatch), and the CI's cost and packing, lo_align's CPU time and the planted faults' wall time after the sign-off stage, which the work on the sign-off's cost left short (ci_wall_time, lo_align_cost, fault_reruns). Every row of the specification is met at every corner where it applies.
+`signoff run` judges a configuration against its locked limits, and only a last line of SIGNOFF PASS is signed off. signoff/piquad.toml (the element) and signoff/slice_array.toml (the drawn array: DRC, LVS, array S11 at three corners, the LO lines' wiring on the extraction and a planted layout fault) both end in SIGNOFF PASS. clock_gen and lna_bias are drawn and judged alone by signoff/clock_gen.toml and signoff/lna_bias.toml, but the element still simulates their schematics, which carry no wiring. lna_bias ends in SIGNOFF PASS. clock_gen ends in SIGNOFF OPEN. The nfet-clocked divider is drawn (DRC and LVS pass) and divides extracted at tt, ss_cold, ff_hot and ss_hot (ss, 1.62 V, 85 C). It misses lo_iq_error and rail_gap_mv, and it is not yet a leaf of the element (design notes on the drawn clock generator at ss_cold and at ss, 1.62 V, 85 C). signoff/pending holds those rows, the two blocks as leaves of the element still to come, and the faults of the design review that are not fixed (R35 and R47 for the discrete models at ss_cold, R43 for two readings of the phase-band record, R36 and R37 for the beam changes, R44 for the power with the drawn blocks, R45 for their drawings, M6 and M7 for the margins that lo_sync_distance and the phase rows lost, D6 for the quadrature error under mismatch), and the CI's cost and packing, lo_align's CPU time and the planted faults' wall time after the sign-off stage, which the work on the sign-off's cost left short (ci_wall_time, lo_align_cost, fault_reruns). Every row of the specification is met at every corner where it applies.
 
 ## Results
 

@@ -26,7 +26,7 @@ One piquad_ctrl and one lo_sync serve the four elements of a chip. Both run from
 | | rst_n | input | asynchronous assertion, released inside on the second clk edge | reset, which puts the chip in sleep (pd high, lo_run low, every sel low) |
 | | wake | input | asynchronous, sampled by two flip-flops, so it acts 2 to 3 clk cycles after it changes | wakes (rising) and sleeps (falling) the four elements |
 | | code0 to code3 [7:0] | input | registered on clk, 2 ns of input delay allowed | each element's code, two bits a group, code[1:0] for the 1-slice group |
-| | hold [4:0] | input | 0 to 31 cycles, read while the elements start (12 by default, 120 ns) | control cycles between lo_run and the closed crossbars |
+| | hold [4:0] | input | 0 to 31 cycles, read while the elements start (12 by default, 120 ns); each count above 12 adds 10 ns to the wake-up time, so counts above 24 miss the 300 ns wake-up | control cycles between lo_run and the closed crossbars |
 | | pd | output | falls on the first clk edge after the synchronised wake rises, rises one cycle after lo_run falls | to the four elements and to lo_sync |
 | | lo_run | output | rises 4 cycles after pd falls, falls one cycle after the crossbars open on a falling wake | to lo_sync |
 | | sel0 to sel3 [15:0] | output | close hold cycles after lo_run and open on the first edge after the synchronised wake falls; one-hot per group, break-before-make with one open cycle at a code change | each element's crossbar selects |
@@ -63,7 +63,7 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 | RMS phase error, outer ring | by superposition, both tones at -40 dBm | 0.136 deg | 0.136 deg | 0.204 deg | at most 2.5 deg | phase bench, CI run, extracted array |
 | RMS phase error over mismatch | ten samples at tt | 0.120 deg | sigma 0.075 deg | 0.361 deg | at most 2.5 deg each; sigma over ten at most 1.5 deg | phase bench, CI run, extracted array |
 | DSB noise figure, estimate | .noise with the mixer as a loading resistance, tt |  | 7.96 dB |  | at most 9 dB | noise bench, CI run, extracted array |
-| Wake-up time | pd release to within 1 dB, tone at the LO | 171.6 ns | 172.9 ns | 175.3 ns | at most 300 ns | wakeup bench, CI run, extracted array |
+| Wake-up time | pd release to within 1 dB, tone at the LO, hold 12 (the default) | 171.6 ns | 172.9 ns | 175.3 ns | at most 300 ns | wakeup bench, CI run, extracted array |
 | Power | awake, LO 800 MHz, with a quarter of lo_sync, tt |  | 17.93 mW |  | at most 20 mW (0.5 mW of margin held by a row of the project's own) | power bench, CI run, extracted array |
 | Power-down current | ff_hot, with a quarter of lo_sync |  |  | 1.43 uA | at most 2 uA (stretch) | powerdown bench, CI run, extracted array |
 | Stability, least mu | 1 MHz to 20 GHz | 1.052 | 1.063 | 1.080 | at least 1 | stability bench, CI run, schematic slices |
@@ -76,8 +76,8 @@ Every figure in this datasheet is simulated on the kit's continuous models (libs
 | Supply current at release | peak, lna_bias and the array of one element | 7.9 mA | 13.1 mA | 18.9 mA | | startup bench, CI run, extracted array |
 | Bias start-up | zero-current state and 1 us supply ramp | 93.1 ns | 142.2 ns | 220.0 ns | at most 1000 ns | bias_startup bench, CI run, extracted array |
 | Baseband pole | maximum-amplitude code, dominant pole of the group lines and the bank, from the block runs | 29.4 MHz | 35.7 MHz | 41.3 MHz | 10 to 45 MHz (plan's budget) | model bench, CI run, slice array extracted |
-| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period | 0.0001 ps | 0.0031 ps | 0.0093 ps | at most 10 ps | lo_align bench, CI run, schematic |
-| LO alignment over a search | the same over a search of lo_run's phase to 1e-6 ps | 0.000005 ps | 0.00002 ps | 0.0195 ps | at most 10 ps | lo_align_search bench, CI run, schematic |
+| LO alignment of four elements | first lo0 edges, LO 800 MHz, 25 steps of lo_run over lo_sync's sampling period, nominal parameters. With mismatch the spread exceeds 10 ps (signoff/pending) | 0.0001 ps | 0.0031 ps | 0.0093 ps | at most 10 ps | lo_align bench, CI run, schematic |
+| LO alignment over a search | the same over a search of lo_run's phase to 1e-6 ps, nominal parameters. With mismatch the spread exceeds 10 ps (signoff/pending) | 0.000005 ps | 0.00002 ps | 0.0195 ps | at most 10 ps | lo_align_search bench, CI run, schematic |
 | lo_sync against its normal edges | largest distance over the steps, and over the search | 0.556 ps, 0.355 ps | 0.783 ps, 0.355 ps | 0.783 ps, 0.690 ps | at most 10 ps (rows of the project's own) | lo_align and lo_align_search benches, CI run, schematic |
 | Model against transistors | conversion gain at code 0x00 | -0.348 dB | -0.329 dB | -0.235 dB | within 1 dB | model bench, CI run, model and extracted array |
 | Out-of-beam IIP3 improvement | four elements, interferers at the first null | 12.48 dB | 12.48 dB | 12.48 dB | at least 12 dB (stretch) | model bench, CI run, model |
