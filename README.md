@@ -28,22 +28,22 @@ The technique follows "A Beamformer with Constant-Gm Vector Modulators and its S
 
 ## Results
 
-Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align and lo_align_search hold no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 0.5 fF a phase between clock_gen's outputs and the array's LO pins, which meet at the array's top edge. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of 606ce98, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). Its clock_gen is the divider with nfet-clocked latches (design note on the drawn clock generator at ss_cold, The divider as built), whose schematic the element simulates. Against the run of 3cd0540 with the former divider the element draws 0.92 mW more (18.85 against 17.93 mW), the outer ring's phase error reads 0.172 to 0.221 against 0.136 to 0.204 degree, the superposition in the phase samples reaches -0.213 against 0.121 degree, lo_alignment at ss_cold reads 3.33 against 0.0093 ps, and the gain, S11, noise, wake-up, stability and start-up rows read within 0.06 dB, 0.4 dB, 0.01 dB, 0.6 ns, 0.001 and 0.1 ns of their former figures. Gains are referred to the port (half the source EMF behind 50 ohm).
+Every figure below is from transistors in ngspice with the kit's models. Benches that hold the slice array simulate its extraction (capacitance only, build/gds/slice_array.gds through Magic), which includes the LO lines' feeds from the array's top edge. The stability bench builds its own schematic slices around one probed LNA, and lo_align and lo_align_search hold no array. Every other block is simulated as a schematic with junction areas and without wiring of its own: clock_gen and lna_bias, which are drawn but not yet leaves of the element, and group_filter, the crossbars, bb_bank and lo_sync, which are not drawn. The element holds the only estimated wire loads between blocks, 30 fF on each baseband node and 0.5 fF a phase between clock_gen's outputs and the array's LO pins, which meet at the array's top edge. The model rows compare the real-number model with one element transient, and the logic rows come from the RTL in Icarus and the routed sequencer. Unless a row says otherwise, each figure is from the one run of each configuration that `.ci/run` made on a clean clone of a25fd56, which ended in SIGNOFF PASS for the element, the array and lna_bias and in SIGNOFF OPEN for clock_gen, with every planted fault caught (three for the element, one each for the array and clock_gen). Its clock_gen is the divider with nfet-clocked latches, with the low-threshold feedback inverters and 9 um write tails that let the drawing divide at ss, 1.62 V, 85 C (design note on the drawn clock generator at ss, 1.62 V, 85 C), and the element simulates its schematic. Against the run of 606ce98, before that change, the element draws 0.03 mW more (18.88 against 18.85 mW), the outer ring's phase error reads 0.138 to 0.190 against 0.172 to 0.221 degree, the superposition in the phase samples reaches -0.080 against -0.213 degree, lo_alignment at ss_cold reads 2.61 against 3.33 ps, and the gain, S11, noise, wake-up, stability and start-up rows read within 0.01 dB, 0.1 dB, 0.01 dB, 0.3 ns, 0.001 and 0.1 ns of their former figures. Gains are referred to the port (half the source EMF behind 50 ohm).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.031 deg | 0.029 deg | 0.012 deg | 4.97 deg | element |
-| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.53 dB | 13.32 dB | 10.50 dB | 4.50 dB | element |
-| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -17.8 dB | -19.4 dB | -18.5 dB | 7.8 dB | phase |
-| phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.172 deg | 0.196 deg | 0.221 deg | 2.28 deg | phase |
-| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.048 deg | |  | 1.45 deg | phase |
-| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.161 to 0.303 deg | |  | 2.20 deg | phase |
-| superposition_phase (project's own): direct code against superposition | within 0.3 deg | 0.001 deg (samples -0.213 to 0.026) | -0.026 deg | 0.008 deg | 0.09 deg | phase |
-| superposition_gain (project's own) | within 0.05 dB | 0.010 dB (samples -0.035 to 0.012) | 0.001 dB | 0.018 dB | 0.015 dB | phase |
+| function_tt, function: rotation error of the four quadrant codes | at most 5 deg | 0.025 deg | 0.043 deg | 0.010 deg | 4.96 deg | element |
+| gain: conversion gain at the maximum-amplitude codes | at least 6 dB | 12.53 dB | 13.33 dB | 10.50 dB | 4.50 dB | element |
+| s11: S11 at 600 MHz, worst of the fourteen phase-bench codes, tones at -40 dBm | at most -10 dB | -17.8 dB | -19.4 dB | -18.4 dB | 7.8 dB | phase |
+| phase_error: RMS phase error of the outer ring | at most 2.5 deg | 0.154 deg | 0.190 deg | 0.138 deg | 2.31 deg | phase |
+| phase_error_sigma, ten mismatch samples | at most 1.5 deg | 0.040 deg | |  | 1.46 deg | phase |
+| phase_error_samples (project's own), each of the ten samples | at most 2.5 deg | 0.168 to 0.295 deg | |  | 2.21 deg | phase |
+| superposition_phase (project's own): direct code against superposition | within 0.3 deg | -0.005 deg (samples -0.080 to -0.002) | 0.016 deg | 0.011 deg | 0.22 deg | phase |
+| superposition_gain (project's own) | within 0.05 dB | 0.008 dB (samples -0.010 to 0.014) | 0.007 dB | 0.010 dB | 0.036 dB | phase |
 | noise_figure: DSB noise figure, an estimate from .noise | at most 9 dB | 7.96 dB | |  | 1.04 dB | noise |
-| wakeup: power-down release to within 1 dB | at most 300 ns | 173.0 ns | 175.9 ns | 171.7 ns | 124.1 ns | wakeup |
-| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.85 mW | |  | 1.15 mW | power |
-| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 18.85 mW | |  | 0.65 mW | power |
+| wakeup: power-down release to within 1 dB, hold 12 | at most 300 ns | 172.9 ns | 175.6 ns | 171.6 ns | 124.4 ns | wakeup |
+| power: element power at LO 800 MHz, with a quarter of lo_sync | at most 20 mW | 18.88 mW | |  | 1.12 mW | power |
+| power_margin (project's own): the power row with 0.5 mW of margin | at most 19.5 mW | 18.88 mW | |  | 0.62 mW | power |
 | powerdown_current (stretch), with a quarter of lo_sync | at most 2 uA |  | | 1.45 uA | 0.55 uA | powerdown |
 | stability: least mu, 1 MHz to 20 GHz, schematic slices | at least 1 | 1.063 | 1.052 | 1.080 | 0.052 | stability |
 | follower_loop (project's own): least follower loop phase margin, extracted | at least 45 deg | 51.4 deg | 49.3 deg | 55.0 deg | 4.3 deg | follower_loop |
@@ -52,17 +52,19 @@ Every figure below is from transistors in ngspice with the kit's models. Benches
 | startup_samples (project's own): each of ten mismatch samples at ss_cold | at most 150 ns | | 121.0 to 139.2 ns | | 10.8 ns | startup |
 | startup_excursion (project's own): furthest any stored node goes beyond vss or vdd after release | at most 0.3 V | 0.058 V | 0.008 V | 0.115 V | 0.19 V | startup |
 | bias_startup (project's own): from zero current and from a supply ramp | at most 1000 ns | 142.2 ns | 220.0 ns | 93.1 ns | 780 ns | bias_startup |
-| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period | at most 10 ps | 0.0005 ps | 3.33 ps | 0.0002 ps | 6.67 ps | lo_align |
-| lo_alignment_search (project's own): the same over a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.0005 ps | 0.0517 ps | 0.0002 ps | 9.95 ps | lo_align_search |
-| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps | at most 10 ps | 0.722 ps | 1.140 ps | 0.690 ps | 8.86 ps | lo_align |
-| lo_sync_distance_search (project's own): the same over the search | at most 10 ps | 0.260 ps | 0.645 ps | 0.944 ps | 9.06 ps | lo_align_search |
-| model_gain: model against transistors, code 0x00 | within 1 dB | -0.324 dB | -0.172 dB | -0.352 dB | 0.65 dB | model |
+| lo_alignment (project's own): spread of four elements' first lo0 edges over 25 steps across lo_sync's sampling period | at most 10 ps | 0.0005 ps | 2.61 ps | 0.0001 ps | 7.39 ps | lo_align |
+| lo_alignment_search (project's own): the same over a search of lo_run's phase to 1e-6 ps | at most 10 ps | 0.0007 ps | 0.0924 ps | 0.0002 ps | 9.91 ps | lo_align_search |
+| lo_sync_distance (project's own): largest distance of lo_sync from the nearer of its normal edges over the same steps | at most 10 ps | 0.723 ps | 1.141 ps | 0.691 ps | 8.86 ps | lo_align |
+| lo_sync_distance_search (project's own): the same over the search | at most 10 ps | 0.259 ps | 0.645 ps | 0.944 ps | 9.06 ps | lo_align_search |
+| model_gain: model against transistors, code 0x00 | within 1 dB | -0.327 dB | -0.189 dB | -0.340 dB | 0.66 dB | model |
 | iip3_improvement (stretch), four elements, interferers at the first null, on the model | at least 12 dB | 12.48 dB | 12.48 dB | 12.48 dB | 0.48 dB | model |
 | array_s11: S11 of the extracted array alone at 600 MHz | at most -10 dB | -18.1 dB | -20.0 dB | -18.8 dB | 8.1 dB | array (slice_array) |
 | lo_wire (slice_array, project's own): extracted wiring of the heaviest LO line, feed included, with the element's 0.5 fF between clock_gen and the array | at most 130 fF | 128.83 fF | | | 1.17 fF | lo_wiring (slice_array) |
 | lo_balance (slice_array, project's own): heaviest less lightest LO line | at most 2 fF | 0.017 fF | | | 1.98 fF | lo_wiring (slice_array) |
 | lo_to_rf_in, lo_to_bias, lo_to_groups, lo_to_slice_nets, lo_to_one_slice_net (slice_array, project's own): each LO line's wiring to those nets, worst line | 0, 4.8, 33, 28 and 1.23 fF at most | 0, 4.32, 22.67, 19.49 and 0.90 fF | | | 0, 0.48, 10.3, 8.5 and 0.33 fF | lo_wiring (slice_array) |
 | floating_nets (slice_array, project's own): extracted nets that meet no device and no port | 0 | 0 | | | | lo_wiring (slice_array) |
+| lo_nonoverlap (clock_gen): least gap between consecutive LO phases at LO 400 and 800 MHz, clock_gen extracted | at least 10 ps | 37.0 ps | 36.5 ps | 51.2 ps | 26.5 ps | clock (clock_gen) |
+| lo_nonoverlap_hot (clock_gen, project's own): the same at ss, 1.62 V, 85 C (ss_hot) | at least 10 ps | 55.3 ps at ss_hot | | | 45.3 ps | clock (clock_gen) |
 | logic_bench: sequencer bench failures | 0 | 0 | |  |  | sequencer |
 | logic_reset: unknown outputs in the reset test | 0 | 0 | |  |  | sequencer |
 | setup_slack: worst over the slow and fast corners, routed | at least 0 ns | 0.446 ns | |  | 0.446 ns | flow |
@@ -75,26 +77,25 @@ The datasheet adds what sign-off does not run, from make targets whose records a
 
 ### CI time
 
-The clean-clone CI runs of 606ce98 and 89efcba, with the same circuits, benches and configurations, took 2756 and 3304 s and 330 and 399 core-minutes on an otherwise idle 8-core machine with an empty HOME, and `.ci/run` printed costs of 0.567 and 0.509 (119.6 and 134.6 core-minutes of simulation outside the phase bench against the phase bench's 210.8 and 264.6) and packings of 1.11 and 1.10 (the wall time against the core-minutes over eight cores). Every figure read the same in both, but every bench took 4 to 38% more CPU time in the later run, so the machine's own speed moved between them and only the ratios within one run compare. On the same machine the clean clone of 3cd0540, with the former divider, took 3337 s and 374 core-minutes, with a cost of 0.457 and a packing of 1.19, and that of 49272bc, whose circuits, benches and configurations are those of 3e5861f, took 3839 s and 404 core-minutes, with a cost of 0.60 and a packing of 1.27, but for much of its time one to four scratch simulations ran beside it, so its CPU times read high: clock_gen's clock bench and the element bench, which the two commits share, took 1.5 and 1.2 times the CPU time that they took in the later run. The clean clone of 3e5861f ran on another machine, about 1.8 times slower (the phase run at tt took 33.2 CPU minutes there against 18.8 here), in 6782 s, with a cost of 0.54 and a packing of 1.26. CI must end within 120 minutes to land.
+The clean-clone CI run of a25fd56 took 2288 s and 272 core-minutes on an otherwise idle 8-core machine with an empty HOME, and `.ci/run` printed a cost of 0.635 (105.8 core-minutes of simulation outside the phase bench against the phase bench's 166.6) and a packing of 1.120 (the wall time against the core-minutes over eight cores). The clean clone of 717e17b, before the clock generator's change and the fourth corner of signoff/clock_gen.toml, ran next on the same machine in 2750 s and 328 core-minutes, with a cost of 0.646 and a packing of 1.117. The fourth corner adds one clock bench run (5.5 CPU minutes). The wakeup, power, model and lo_align benches took 30 to 45% less CPU time in the run of a25fd56 (wakeup 4.3 to 4.5 against 7.1 to 8.3 minutes, power 1.6 against 2.7, lo_align 4.5 to 5.1 against 6.4 to 7.7), while the phase, element, array and clock benches, whose cost the slice array or the extracted clock_gen sets, took 5 to 10% less. The machine's speed therefore moved a little between the two runs, and the resized divider's schematic is cheaper to simulate where it sets a bench's cost. Earlier clean-clone runs took 2756 and 3304 s for 606ce98 and 89efcba, with the circuits of 717e17b, and 3337 s for 3cd0540, with the former divider, at speeds of the machine that were not compared with these two. CI must end within 120 minutes to land.
 
-The packing now meets the 1.12 aimed at, and the cost, aimed at 0.45 or less, is short (signoff/pending, ci_wall_time). The clock bench now carries the other three elements' clock_gen and the lo_sync block on its bench-clock line, at 5.1 to 5.4 CPU minutes a run against 0.8 to 0.9, which adds about 13 core-minutes outside the phase bench. In the run of 3cd0540 the cost missed by 0.007 after three cuts: lo_align's steps and search as two benches (40.4 against 51.3 core-minutes, the latter beside scratch simulations, and 0.90 to 0.93 in paired runs), the second planted circuit fault on the noise row (8.2 against 13.0 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost). That run's packing was lost at its end, where the phase bench's second wave ended at minute 42, lo_align's six runs, whose rows are the project's own and so start only once every bench of the specification's rows has, ran from minute 38 to 49 in place of 40 to 59, and the planted faults then took six minutes on two cores: signoff reran the model bench's three corners for the fault that stays on model_gain two at a time, beside the noise and sequencer faults, which end within a minute.
+The packing meets the 1.12 aimed at, and the cost, aimed at 0.45 or less, is short (signoff/pending, ci_wall_time). The clock bench carries the other three elements' clock_gen and the lo_sync block on its bench-clock line, at 5.5 to 5.8 CPU minutes a run against 0.8 to 0.9 before they were added (3cd0540), which is about 22 core-minutes outside the phase bench. The cuts tried on the cost were lo_align's steps and search as two benches (0.90 to 0.93 of the single bench's CPU time in paired runs), the second planted circuit fault on the noise row (8.2 against 13.0 core-minutes of reruns), and the cuts of the wake-up, power, model, array and bias start-up benches (design note on the phase bench cost).
 
-| Bench | Runs in CI | CPU minutes a run, 606ce98 (89efcba read 4 to 38% more) | CPU minutes a run, 3cd0540, same machine | CPU minutes a run, 49272bc, same machine | CPU minutes a run, 3e5861f, another machine |
-|---|---|---|---|---|---|
-| phase | 13 (3 corners, 10 samples at tt) | 14.2 to 18.3 (15.9 at tt) | 17.1 to 22.5 (18.8 at tt) | 18.4 to 21.0 (20.6 at tt) | 30.5 to 41.2 (33.2 at tt) |
-| lo_align, the steps | 3 | 6.2 to 7.0 | 6.6 to 7.9 | 15.8 to 18.3, steps and search in one run | 23.1 to 30.2, steps and search in one run |
-| lo_align_search | 3 | 5.3 to 6.2 | 5.3 to 6.9 | | |
-| wakeup | 3 | 6.6 to 7.7 | 8.3 to 9.2 | 9.0 to 10.4 | 14.5 to 16.2 |
-| element | 3 | 6.1 to 6.5 | 5.4 to 5.8 | 6.3 to 7.1 | 9.7 to 10.7 |
-| power | 1 | 3.1 | 3.4 | 5.4 | 8.8 |
-| model | 3, and 3 for the planted circuit fault on model_gain | 2.3 to 3.2, and 1.5 to 2.0 | 2.5 to 3.3, and 2.7 to 2.8 | 2.5 to 3.2, and 6 of 2.0 to 2.3 for two faults | 4.4 to 5.2, and 6 of 4.4 to 4.9 |
-| array (slice_array) | 3 | 1.2 to 1.3 | 1.3 to 1.4 | 3.2 to 3.5 | 4.5 to 4.8 |
-| bias_startup | 3 | 0.2 | 0.2 | 1.1 to 1.4 | 2.6 to 3.3 |
-| clock (clock_gen) | 3 | 5.1 to 5.4 | 0.8 to 0.9 | 1.3 to 1.4 | 1.9 to 2.0 |
-| startup | 13 (3 corners, 10 samples at ss_cold) | 0.2 to 0.4 | 0.3 to 0.5 | 0.3 to 0.5 | 0.6 to 1.1 |
-| follower_loop, powerdown | 3 and 1 | 0.3 to 0.4 and 0.3 | 0.3 to 0.4 and 0.4 | 0.3 to 0.4 and 0.3 | 0.8 and 0.7 |
-| bias (lna_bias), stability, noise | 3, 3 and 1, and 1 for the planted fault on the noise row | 0.1 or less | 0.1 or less | 0.2 or less | 0.2 or less |
-| lo_wiring (slice_array), flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run | not an ngspice run | not an ngspice run |
+| Bench | Runs in CI | CPU minutes a run, a25fd56 | CPU minutes a run, 717e17b, same machine | CPU minutes a run, 606ce98, an earlier run |
+|---|---|---|---|---|
+| phase | 13 (3 corners, 10 samples at tt) | 9.4 to 18.2 (15.3 at tt) | 13.4 to 17.4 (16.4 at tt) | 14.2 to 18.3 (15.9 at tt) |
+| lo_align, the steps | 3 | 4.5 to 5.1 | 6.4 to 7.7 | 6.2 to 7.0 |
+| lo_align_search | 3 | 4.4 to 5.3 | 5.8 to 6.6 | 5.3 to 6.2 |
+| wakeup | 3 | 4.3 to 4.5 | 7.1 to 8.3 | 6.6 to 7.7 |
+| element | 3 | 6.2 to 6.3 | 6.8 to 7.0 | 6.1 to 6.5 |
+| power | 1 | 1.6 | 2.7 | 3.1 |
+| model | 3, and 3 for the planted circuit fault on model_gain | 1.7 to 1.9, and 1.8 to 2.3 | 2.6 to 2.7, and 1.5 to 2.6 | 2.3 to 3.2, and 1.5 to 2.0 |
+| array (slice_array) | 3 | 1.1 to 1.3 | 1.2 to 1.4 | 1.2 to 1.3 |
+| clock (clock_gen) | 4 (3 for 717e17b and 606ce98) | 5.5 to 5.8 | 5.7 to 6.3 | 5.1 to 5.4 |
+| startup | 13 (3 corners, 10 samples at ss_cold) | 0.2 to 0.4 | 0.2 to 0.4 | 0.2 to 0.4 |
+| follower_loop, powerdown | 3 and 1 | 0.2 to 0.3 and 0.2 | 0.3 to 0.4 and 0.2 | 0.3 to 0.4 and 0.3 |
+| bias_startup, bias (lna_bias), stability, noise | 3, 3, 3 and 1, and 1 for the planted fault on the noise row | 0.2 or less | 0.2 or less | 0.2 or less |
+| lo_wiring (slice_array), flow, sequencer | 1 each, and 1 for the planted logic fault | not an ngspice run | not an ngspice run | not an ngspice run |
 
 CPU time is ngspice's own analysis time, which `.ci/run` tabulates for every run (tools/bench_times.py) before it prints the cost and the packing. The planted layout faults rerun only LVS. Earlier runs on other machines are in the design note on the phase bench cost (CPU time in CI).
 

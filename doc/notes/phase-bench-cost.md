@@ -167,7 +167,7 @@ Each pair is a paired scratch run of 49272bc against the cut (signoff sim of sig
 
 ## CPU time in CI
 
-CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and `.ci/run` tabulates for every run (tools/bench_times.py). The clean-clone CI runs of 606ce98 and 89efcba, with the nfet-clocked divider in the element and the same circuits, took 2756 and 3304 s and 330 and 399 core-minutes on the same machine, with the phase bench's thirteen runs at 210.8 and 264.6 core-minutes, costs of 0.567 and 0.509 and packings of 1.11 and 1.10. Every figure read the same and every bench took 4 to 38% more CPU time in the later run, so the machine's speed moved between them. The clock bench, whose bench-clock line now carries the other three elements' clock_gen and the lo_sync block, took 5.1 to 5.4 CPU minutes a run against 0.8 to 0.9 in the run of 3cd0540. The clean-clone CI run of 3cd0540 on an otherwise idle 8-core machine took 3337 s and 374 core-minutes, with the phase bench's thirteen runs at 257.0 core-minutes and everything else at 117.3, a cost of 0.457 and a packing of 1.19 (README, CI time, which tabulates every bench against the clean clone of 49272bc on the same machine and that of 3e5861f on another). The figures below are from earlier runs.
+CPU time is ngspice's own analysis time, which every deck prints with `rusage time` and `.ci/run` tabulates for every run (tools/bench_times.py). The clean-clone CI runs of a25fd56 and 717e17b ran one after the other on one otherwise idle 8-core machine, in 2288 and 2750 s and 272 and 328 core-minutes, with costs of 0.635 and 0.646 and packings of 1.120 and 1.117 (README, CI time, which tabulates every bench of both). The clean-clone CI runs of 606ce98 and 89efcba, with the nfet-clocked divider in the element and the same circuits, took 2756 and 3304 s and 330 and 399 core-minutes on the same machine, with the phase bench's thirteen runs at 210.8 and 264.6 core-minutes, costs of 0.567 and 0.509 and packings of 1.11 and 1.10. Every figure read the same and every bench took 4 to 38% more CPU time in the later run, so the machine's speed moved between them. The clock bench, whose bench-clock line now carries the other three elements' clock_gen and the lo_sync block, took 5.1 to 5.4 CPU minutes a run against 0.8 to 0.9 in the run of 3cd0540. The clean-clone CI run of 3cd0540 on an otherwise idle 8-core machine took 3337 s and 374 core-minutes, with the phase bench's thirteen runs at 257.0 core-minutes and everything else at 117.3, a cost of 0.457 and a packing of 1.19 (README, CI time, which tabulates every bench against the clean clone of 49272bc on the same machine and that of 3e5861f on another). The figures below are from earlier runs.
 
 The table is from the clean-clone CI run of acea63c (`bash .ci/run` with CI=true and an empty HOME on an otherwise idle 8-core machine).
 
