@@ -109,14 +109,13 @@ def main():
     counts = {"discrete": 1, "continuous": 1 + args.samples}
     processes = {}
     for models in args.models.split(","):
-        folder = args.runs
-        out = os.path.join(sweep.ROOT, folder, models)
+        out = os.path.join(sweep.ROOT, args.runs, models)
         command = (["signoff", "sim", args.config] + [bench for bench, _ in BENCHES[models]]
                    + ["--corner", args.corner, "-j", str(2 * counts[models]), "--out", out])
         if models == "continuous":
             command[-4:-4] = ["--samples", str(args.samples)]
         print(" ".join(command), flush=True)
-        log = os.path.join(folder, models + ".log")
+        log = os.path.join(args.runs, models + ".log")
         os.makedirs(os.path.dirname(out), exist_ok=True)
         with open(os.path.join(sweep.ROOT, log), "w") as output:
             processes[models] = (subprocess.Popen(command, cwd=sweep.ROOT, stdout=output, stderr=subprocess.STDOUT),

@@ -85,7 +85,7 @@ The steps are now the bench lo_align, unchanged, and the search the bench lo_ali
 | ss_cold | 848.5 s (419.9 and 428.6 s) | 424.7 s | 361.2 s | 0.93 | 0.500 |
 | ff_hot | 988.2 s (484.5 and 503.6 s) | 493.5 s | 397.3 s | 0.90 | 0.499 |
 
-These are paired scratch runs of 49272bc's single bench and the two benches, nine runs started together (signoff sim at the three corners). In the clean-clone CI runs of 3cd0540 and 49272bc on one machine the two benches took 40.4 core-minutes against 51.3 (0.79), and their longer run 7.9 against 18.3 CPU minutes. The longer run, the steps, is half of the single bench in the paired runs, but the CPU time is 0.90 to 0.93 of it, against the two thirds aimed at. The lead before lo_run costs little in the old probes (elements idle, about one Newton iteration a point), so skipping it takes only a third of a probe's CPU time, while the steps, which must stay as they are, are already half of the old cost. Two thirds would leave the search a third of its old cost, about 150 s at tt, for at least 21 probes within a picosecond of the boundary, where the four elements must run into their first edges.
+These are paired scratch runs of 49272bc's single bench and the two benches, nine runs started together (signoff sim at the three corners). In the clean-clone CI runs of 3cd0540 and 49272bc on one machine the two benches took 40.4 core-minutes against 51.3 (0.79), and their longer run 7.9 against 18.3 CPU minutes. The longer run, the steps, is half of the single bench in the paired runs, but the CPU time is 0.90 to 0.93 of it, against the two thirds aimed at. The time before lo_run costs little in the old probes (elements idle, about one Newton iteration a point), so skipping it takes only a third of a probe's CPU time, while the steps, which must stay as they are, are already half of the old cost. Two thirds would leave the search a third of its old cost, about 150 s at tt, for at least 21 probes within a picosecond of the boundary, where the four elements must run into their first edges.
 
 | Attempt | Change | CPU time | Figures |
 |---|---|---|---|
