@@ -138,7 +138,7 @@ The test command is `make test`.
 | flow/ | The sequencer's OpenROAD flow: script, design settings, constraints and report reader |
 | benches/ | ngspice decks of the sign-off benches, the port, clock and load lines that the element decks share, the model and sequencer benches, their post scripts and the measurement library |
 | signoff/ | The configurations, the locked limits and the pending list |
-| sweeps/ | The configurations of the LO, LO generator, phase-band, linearity and mixer-node product sweeps, which sign-off does not run |
+| sweeps/ | The configurations of the LO, LO generator, LO start alignment, phase-band, linearity and mixer-node product sweeps and of the element and the LO start alignment with clock_gen drawn, which sign-off does not run |
 | tests/ | Unit tests of the measurements, the sequencer testbenches, the model's tests, planted faults |
 | tools/ | Set-up, the LO, LO generator, phase-band, linearity, power and level sweeps, readings of phase-bench run folders without the gate (phase_readings.py), the CPU-time table of a sign-off run, and the datasheet's records and plots |
 | doc/ | Datasheet, design review, design notes, records (doc/data) and plots |

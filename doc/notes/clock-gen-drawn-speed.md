@@ -144,4 +144,4 @@ From 6.25 to 10.5 um each milliwatt costs 0.014 dB of gain and 0.073 dB of noise
 
 ## Status
 
-Open. The divider with nfet-clocked latches is built and drawn, and divides extracted at tt, ss_cold, ff_hot and ss, 1.62 V, 85 C, with the figures of the design note on the drawn clock generator at ss, 1.62 V, 85 C. Its quadrature error and the rail gap at the two ss corners still miss on the drawing, the quadrature error under mismatch is not sized for, and four drawn blocks on one lo_sync spread by far more than 10 ps under mismatch. clock_gen stays a schematic in signoff/piquad.toml until these hold.
+Open. The divider with nfet-clocked latches is built and drawn, and divides extracted at tt, ss_cold, ff_hot and ss, 1.62 V, 85 C, with the figures of the design note on the drawn clock generator at ss, 1.62 V, 85 C. Its quadrature error at tt and at the two ss corners and its rail gap at the two ss corners still miss on the drawing, the quadrature error under mismatch is not sized for, and four drawn blocks on one lo_sync spread by far more than 10 ps under mismatch. clock_gen stays a schematic in signoff/piquad.toml until these hold.
